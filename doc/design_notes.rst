@@ -1,0 +1,110 @@
+Design notes
+============
+
+Each entry is a design failure met while the lane was built, with its cause and the fix.
+The runs named are bench decks under ``benches/`` at the corner given.
+
+Transmitter
+-----------
+
+Wide single-finger PMOS
+   A 54 um single-finger PMOS gave 79 ohm against the 40 ohm expected, because the
+   kit model does not scale a single finger with width. The SST output devices use
+   six fingers (PMOS) and two (NMOS).
+
+Divider too slow for the 1 GHz stage
+   The first ``div2`` took 220 ps from clock to q, which left the last serializer
+   stage under 80 ps of set-up at slow. One side of each clocked gate is now driven
+   straight from ck through a single local inverter, q is taken one gate after the
+   slave node, and the fixed delay D was moved behind the divider tap.
+
+Level 1 to 2 passing through level 0
+   Pull-up edges lagged pull-down edges by about 45 ps, so a 1 to 2 transition dipped
+   to 24 mV (``tx_driver``, typical). The last predriver's pull-down and the mux output
+   PMOS were made stronger, and the transition now stays between 92 and 214 mV.
+
+Channel
+-------
+
+Skin network with too much inductance
+   A chain of R parallel L blocks in series needed about 2.5 nH/mm of low-frequency
+   inductance to fit the skin loss. It was replaced by a parallel R-L ladder fitted to
+   both the real and the imaginary part of rdc + rs (1 + j) sqrt(f).
+
+Far-end crosstalk stuck at a cancellation point
+   With 10 % capacitive coupling the FEXT bottomed out near -29.7 dB for K of 0.22 to
+   0.25, because the skin ladder's internal inductance dilutes the inductive coupling.
+   With 7 % capacitive coupling and K of 0.262 the FEXT is dominated by the inductive
+   part and rises steadily with K (``channel``, typical).
+
+Too few sections
+   Fifteen sections were 2.2 dB off a 200-section ladder at 6 GHz. The ladder has 20.
+
+Receiver front end
+------------------
+
+Output current sinks
+   NMOS sinks added under the CTLE loads, to allow a larger load resistor at the same
+   common mode, could not stay saturated at an output near 0.15 V. They were removed.
+
+Input pair wells
+   With each input device's well on its own source, the line-side device lost
+   saturation at a line of 0 V (27 mV margin at typical). The wells are tied to vdd,
+   which raises the threshold and gives 50 to 81 mV of margin for about 8 % less gain.
+
+Floating peaking-capacitor plates
+   The inner plates of the pk0 capacitors floated up through gate leakage and held the
+   switch open, so the step did nothing. Each plate has an rppd to VSS.
+
+Grounded peaking capacitors
+   Capacitors from each source to ground added only 0.1 dB of peaking. The peaking
+   steps are now a capacitor across the sources and a resistance step.
+
+Shunt calibration switch charge
+   A 0.15/20 um shunt switch injected its channel charge into vref, +9.5 mV when cal
+   rose and -11.6 mV when it fell (``vref_cal``). It is a minimum-size switch behind
+   500 kohm of rppd.
+
+Series calibration switch closing too fast
+   When cal fell, the gate's 150 mV step reached vref through Cs and the reference
+   device's gate capacitance and moved it 2.5 mV. A weak calb pull-up with 150 fF
+   closes the series switch slowly, for 0.74 mV at worst. Training must wait 1 us
+   after cal falls before it locks the PRBS checker.
+
+vref settling
+   With 1.63 pF, vref took 33 ns to settle at the slow corners. The capacitor is now
+   1.3 pF, which settles in 29.5 ns and divides the clock ripple by about 27.
+
+Receiver clocking and back end
+------------------------------
+
+Slow clock comparator
+   A mirror-loaded first stage put 600 ps on its output, because the wide pair's
+   drain capacitance sits at a high impedance. rppd loads followed by current
+   comparators replaced it.
+
+Wide-device threshold
+   A single-finger 28 um PMOS has a higher threshold than the 2 um reference, so the
+   tail carried 4.8 times the reference current instead of 14. Finger widths are now
+   matched (ng=10).
+
+Demultiplexer race moved to phase B
+   With the retiming latch open while ck is low, phase B's load enable arrived after
+   its clock edge at slow and B's word slipped by one symbol. The latch now holds
+   while ck is low, so B waits a full cycle, and A's hold is covered by the divider
+   delay (``demux4``, every corner).
+
+Bench traps
+-----------
+
+Comparison in ngspice control
+   In a ``.control`` section ``>`` redirects output, so ``let bit = v > x`` wrote a
+   file instead of comparing. Benches use ``gt``.
+
+Measures printed as figures
+   ``meas`` prints ``name = value``, which the bench runner collects as a figure.
+   Intermediate measures go to ``/dev/null`` or are replaced by vector expressions.
+
+DC sweep after a transient
+   A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
+   The DC sweep runs first.

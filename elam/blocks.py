@@ -1,0 +1,99 @@
+import numpy as np
+
+from elam import measure
+from elam.spice import SimulationError
+
+BLOCK_DECKS = [
+    "benches/tx_skew.sp",
+    "benches/clk_delay.sp",
+    "benches/slicer_dac.sp",
+    "benches/vref_cal.sp",
+    "benches/demux4.sp",
+    "benches/slicer_timing.sp",
+    "benches/clk_rx.sp",
+    "benches/tx_serializer.sp",
+    "benches/tx_driver.sp",
+    "benches/ctle_ac.sp",
+    "benches/return_loss.sp",
+    "benches/channel.sp",
+]
+
+# the lane's stated rules read these, so the lane bench repeats them at its corner
+LANE_DECKS = [
+    "benches/tx_skew.sp",
+    "benches/clk_delay.sp",
+    "benches/slicer_dac.sp",
+    "benches/vref_cal.sp",
+    "benches/clk_rx.sp",
+    "benches/tx_driver.sp",
+    "benches/ctle_ac.sp",
+    "benches/return_loss.sp",
+    "benches/channel.sp",
+]
+
+REQUIRED = {
+    "benches/channel.sp": ["channel_loss_db", "channel_fext_a_db", "channel_fext_b_db"],
+    "benches/ctle_ac.sp": ["ctle_dc_gain", "ctle_peaking_db", "ctle_out_cm_mv", "ctle_delay_ps"],
+    "benches/return_loss.sp": ["return_loss_db"],
+    "benches/vref_cal.sp": ["vref_mv", "vref_disturbance_mv"],
+    "benches/slicer_dac.sp": ["dac_range_mv", "dac_step_mv", "dac_offset_mv", "dac_lsb_mv", "dac_monotonic"],
+    "benches/slicer_timing.sp": ["slicer_kickback_mv", "slicer_power_uw"],
+    "benches/tx_driver.sp": ["level0_mv", "level1_mv", "level2_mv", "level3_mv", "msb_lsb_skew_ps"],
+    "benches/tx_serializer.sp": ["serializer_errors"],
+    "benches/clk_rx.sp": ["clock_insertion_ps"],
+    "benches/demux4.sp": ["demux_errors"],
+    "benches/tx_skew.sp": ["tx_clock_skew_ps"],
+    "benches/clk_delay.sp": ["dly_range_ps", "dly_step_ps"],
+}
+
+
+def _complex_table(path, vectors):
+    data = measure.read_table(path, 1 + 2 * vectors)
+    freq = data[:, 0]
+    return freq, [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(vectors)]
+
+
+def block_figures(raw, folder):
+    """Figures of every block deck, with the rows' figures taken from the data files.
+
+    The decks echo their own estimates too, and a gap of more than a tenth of a
+    dB between the two means that one of them reads the data wrongly.
+    """
+    figures = {}
+    for deck, names in REQUIRED.items():
+        if deck not in raw and deck not in LANE_DECKS:
+            continue
+        if deck not in raw:
+            raise SimulationError(f"{deck} did not run")
+        missing = [name for name in names if name not in raw[deck]]
+        if missing:
+            raise SimulationError(f"{deck}: no figure {', '.join(missing)}")
+    for deck, values in raw.items():
+        for name, value in values.items():
+            if name in figures:
+                raise SimulationError(f"{deck}: figure {name} is printed by two decks")
+            figures[name] = value
+
+    freq, (s21, fext_a, fext_b) = _complex_table(folder / "channel" / "channel_s.txt", 3)
+    loss = measure.insertion_loss_db(freq, s21)
+    fext = [-measure.insertion_loss_db(freq, response) for response in (fext_a, fext_b)]
+    _agree("channel_loss_db", loss, figures["channel_loss_db"])
+    figures["channel_loss_db"] = loss
+    figures["channel_fext_db"] = min(fext)
+
+    freq, (zin,) = _complex_table(folder / "return_loss" / "return_loss.txt", 1)
+    worst = measure.return_loss_db(freq, zin, fmin=10e6, fmax=1e9)
+    _agree("return_loss_db", worst, figures["return_loss_db"])
+    figures["return_loss_db"] = worst
+
+    freq, (gain,) = _complex_table(folder / "ctle_ac" / "ctle_gain.txt", 1)
+    peaking = measure.peaking_db(freq, gain)
+    _agree("ctle_peaking_db", peaking, figures["ctle_peaking_db"])
+    figures["ctle_peaking_db"] = peaking
+    figures["ctle_dc_gain"] = float(np.abs(gain[0]))
+    return figures
+
+
+def _agree(name, python_value, deck_value, tolerance=0.1):
+    if abs(python_value - deck_value) > tolerance:
+        raise SimulationError(f"{name}: {python_value:.3f} from the data file against {deck_value:.3f} from the deck")

@@ -1,0 +1,345 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from elam import measure, prbs, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "lane.sp"
+
+UI = 0.5e-9
+WORD = 8 * UI
+SYMBOLS = 127
+EDGE = 40e-12
+SOURCE_OHMS = 200
+
+# transmit word timing, from the serializer bench: the word clock's first rising
+# edge after reset, and the delay after it at which the bench changes the inputs
+RESET_RELEASE = 2.2e-9
+FIRST_WORD_EDGE = 2.5e-9
+LAUNCH_AFTER_EDGE = 1.2e-9
+SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
+
+START_UP = 30e-9
+CAPTURE_MARGIN = 2e-9
+NEIGHBOUR_SEEDS = (0x35, 0x5A)
+SLICERS = ("a0", "a1", "a2", "b0", "b1", "b2")
+RECEIVED = [f"{phase}{kind}{k}" for phase in "ab" for kind in "ml" for k in range(4)]
+
+
+def pwl(events, low, high):
+    """PWL text for a bit stream given as (time, bit) changes, with real edges."""
+    points = [(0.0, low if events[0][1] == 0 else high)]
+    level = points[0][1]
+    for instant, bit in events:
+        target = high if bit else low
+        if target != level:
+            points.append((instant, level))
+            points.append((instant + EDGE, target))
+            level = target
+    body = " ".join(f"{t * 1e9:.4f}n {v:.4f}" for t, v in points)
+    return f"pwl({body})"
+
+
+def bit_source(name, node, events, high):
+    return [
+        f"v{name} {name}_src 0 {pwl(events, 0.0, high)}",
+        f"r{name} {name}_src {node} {SOURCE_OHMS}",
+    ]
+
+
+def transmit_symbols(count):
+    bits = prbs.prbs7(2 * count)
+    return prbs.pam4_symbols(bits)
+
+
+def data_stimulus(symbols, vddtx):
+    """The sixteen serializer inputs, one word of eight symbols every 4 ns."""
+    lines = []
+    words = len(symbols) // 8
+    for position in range(8):
+        index = SERIAL_ORDER[position]
+        for kind, shift in (("m", 1), ("l", 0)):
+            events = []
+            for word in range(words):
+                symbol = symbols[8 * word + position]
+                events.append((FIRST_WORD_EDGE + LAUNCH_AFTER_EDGE + word * WORD, (symbol >> shift) & 1))
+            lines += bit_source(f"{kind}{index}", f"{kind}{index}", events, vddtx)
+    return lines
+
+
+def neighbour_stimulus(count, vddtx):
+    lines = []
+    for name, seed in zip(("na", "nb"), NEIGHBOUR_SEEDS):
+        symbols = prbs.pam4_symbols(prbs.prbs7(2 * count, seed=seed))
+        start = FIRST_WORD_EDGE + LAUNCH_AFTER_EDGE + 3 * WORD
+        for kind, shift in (("msb", 1), ("lsb", 0)):
+            events = [(start + k * UI, (level >> shift) & 1) for k, level in enumerate(symbols)]
+            lines += bit_source(f"{name}{kind}", f"{name}_{kind}", events, vddtx)
+    return lines
+
+
+def slicer_codes(figures, settings):
+    """Threshold codes by a fixed rule on this corner's block figures.
+
+    Each threshold is the CTLE's DC output at the midpoint of two adjacent line
+    levels, where a line level is the driver's level times the channel's DC
+    gain, taken against this corner's vref. The code is that threshold less the
+    DAC offset over the DAC step.
+    """
+    levels = [figures[f"level{k}_mv"] * figures["channel_dc_gain"] for k in range(4)]
+    line, output, sweep_vref = figures["ctle_transfer"]
+    codes = {}
+    thresholds = {}
+    for k in range(3):
+        middle = (levels[k] + levels[k + 1]) / 2
+        threshold = float(np.interp(middle - figures["vref_mv"] + sweep_vref, line, output))
+        code = int(round((threshold - figures["dac_offset_mv"]) / figures["dac_lsb_mv"]))
+        code = max(-128, min(127, code))
+        for phase in "ab":
+            codes[f"{phase}{k}"] = code
+            thresholds[f"{phase}{k}"] = figures["dac_offset_mv"] + code * figures["dac_lsb_mv"]
+    return codes, thresholds
+
+
+def clock_tap(taps, centre_ps):
+    """Forwarded-clock delay tap that moves the clock edges onto the eye centre.
+
+    centre_ps is where the data eye is centred, against the slicer clock edges
+    with the delay line at tap 0. The tap whose added delay is nearest to it,
+    modulo one unit interval, is taken: with half-rate clocks a whole unit
+    interval only swaps phases A and B.
+    """
+    period = UI * 1e12
+    needed = centre_ps % period
+    added = np.asarray(taps) - taps[0]
+    distance = np.abs((added - needed + period / 2) % period - period / 2)
+    return int(np.argmin(distance)), float(needed)
+
+
+def eye_centre_ps(shifts_ps, opening):
+    """Centre of the eye nearest the clock edge, or where it comes closest to opening."""
+    opening = np.asarray(opening)
+    if np.any(opening > 0) and not np.all(opening > 0):
+        return -measure.sampling_offset_ps(np.asarray(shifts_ps) * 1e-12, opening, 0.0)
+    return float(shifts_ps[int(np.argmax(opening))])
+
+
+def code_bits(code):
+    value = code & 0xFF
+    return [(value >> bit) & 1 for bit in range(8)]
+
+
+def clock_instance(tap):
+    selects = ["vddtx_clk" if (tap >> bit) & 1 else "0" for bit in range(4)]
+    return [f"xtxclk ck90 rstb_tx {' '.join(selects)} txclkp txclkn vddtx_clk 0 tx_clock"]
+
+
+def lane_instance(codes):
+    ports = ["ctlep", "ctlen", "cka", "ckb", "ck2", "ck4"]
+    for name in SLICERS:
+        ports += ["vdd_rx" if bit else "0" for bit in code_bits(codes[name])]
+    ports += RECEIVED + ["vdd_rx", "0"]
+    lines = ["xlane " + ports[0]]
+    for start in range(1, len(ports), 12):
+        lines.append("+ " + " ".join(ports[start:start + 12]))
+    lines[-1] += " rx_lane"
+    return lines
+
+
+def block_data(folder):
+    """Block bench results that the lane's stated rules read: CTLE transfer and channel DC gain."""
+    levels = measure.read_table(folder / "blocks" / "ctle_ac" / "ctle_levels.txt", 4)
+    line_mv, output_mv, vref_mv = levels[:, 1] * 1e3, levels[:, 2] * 1e3, levels[:, 3] * 1e3
+    freq_table = measure.read_table(folder / "blocks" / "channel" / "channel_s.txt", 7)
+    dc_gain = float(np.abs(freq_table[0, 1] + 1j * freq_table[0, 2]))
+    taps = measure.read_table(folder / "blocks" / "clk_delay" / "clk_delay_taps.txt", 2)[:, 1]
+    if len(taps) != 16:
+        raise spice.SimulationError(f"clk_delay: {len(taps)} tap delays, 16 expected")
+    return {
+        "ctle_transfer": (line_mv, output_mv, float(np.mean(vref_mv))),
+        "channel_dc_gain": dc_gain,
+        "clock_taps_ps": taps,
+    }
+
+
+COLUMNS = [
+    "ctlep", "ctlen", "cka", "ckb", "ck4", "vdd_rx", "vdd_rxclk",
+    *RECEIVED,
+    "i_vtxd", "i_vtxc", "i_vrxd", "i_vrxc",
+]
+
+
+def read_wave(path):
+    data = measure.read_table(path, 1 + len(COLUMNS))
+    wave = {name: data[:, 1 + k] for k, name in enumerate(COLUMNS)}
+    wave["time"] = data[:, 0]
+    return wave
+
+
+def sampling_instants(wave, vdd):
+    """Rising edges of each phase's clock at the slicer pins, merged in time order."""
+    edges = []
+    for phase in "ab":
+        for instant in measure.crossings(wave["time"], wave[f"ck{phase}"], vdd / 2, rising=True):
+            edges.append((instant, phase))
+    edges.sort()
+    return edges
+
+
+def align_levels(samples, symbols):
+    """Sent level of each sample: the offset into the sent stream that best fits the samples."""
+    levels = np.array(symbols, dtype=float)
+    best = None
+    for offset in range(len(symbols) - len(samples) + 1):
+        window = levels[offset:offset + len(samples)]
+        fit = np.corrcoef(window, samples)[0, 1]
+        if best is None or fit > best[0]:
+            best = (fit, offset)
+    fit, offset = best
+    if fit < 0.5:
+        raise spice.SimulationError(f"lane: the slicer-input samples fit no offset of the sent stream (best {fit:.2f})")
+    return [symbols[offset + k] for k in range(len(samples))], offset
+
+
+def received_symbols(wave, vdd):
+    """Symbols of the 16-bit words captured on the receive word clock, A0 B0 A1 B1 ... oldest first."""
+    time = wave["time"]
+    captures = measure.crossings(time, wave["ck4"], vdd / 2, rising=True)
+    symbols = []
+    stamps = []
+    for instant in captures:
+        bits = {name: measure.sample(time, wave[name], [instant])[0] > vdd / 2 for name in RECEIVED}
+        for k in range(4):
+            for phase in "ab":
+                symbols.append(2 * bits[f"{phase}m{k}"] + bits[f"{phase}l{k}"])
+        stamps.append(instant)
+    return symbols, stamps
+
+
+SWEEP_PS = np.arange(-500, 501, 5)
+PHASE_SYMBOLS = 48
+MAX_LATENCY = 24
+CLOCK_SHARE = 1 / 16
+
+
+def back_end_loads():
+    """Input loads of the receiver back end, for the phase run that leaves it out."""
+    lines = [
+        "xloadp ctlep 0 cparasitic c=60f",
+        "xloadn ctlen 0 cparasitic c=60f",
+        "xloada cka 0 cparasitic c=85f",
+        "xloadb ckb 0 cparasitic c=85f",
+    ]
+    lines += [f"rtie_{name} {name} 0 1k" for name in RECEIVED]
+    return lines
+
+
+def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap):
+    vddtx = settings["vddtx"]
+    stimulus = [f".param rx_reset_release={RESET_RELEASE * 1e9:.3f}n", f".csparam stop_time={stop:.4e}"]
+    stimulus += data_stimulus(symbols, vddtx)
+    stimulus += neighbour_stimulus(len(symbols), vddtx)
+    stimulus += receiver
+    stimulus += clock_instance(tap)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "lane_stimulus.spice").write_text("\n".join(stimulus) + "\n")
+    began = os.times()
+    spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None)
+    ended = os.times()
+    cpu = (ended.children_user + ended.children_system) - (began.children_user + began.children_system)
+    return read_wave(run_dir / "lane_wave.txt"), cpu
+
+
+def sampling_phase(folder, settings, overrides, symbols):
+    """Eye centre against the clock edges, from a short run without the receiver back end.
+
+    This stands in for the phase search of training: the back end is replaced by
+    its input loads, the clock delay sits at tap 0, and the eye is scanned over
+    one unit interval either side of the slicer clock edges.
+    """
+    stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
+    wave, cpu = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
+    time = wave["time"]
+    differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
+    edges = [instant for instant, _ in sampling_instants(wave, settings["vdd"]) if instant >= START_UP]
+    instants = np.array(edges[:PHASE_SYMBOLS - 2])
+    opening = []
+    for shift in SWEEP_PS:
+        samples = measure.sample(time, differential, instants + shift * 1e-12)
+        levels, _ = align_levels(samples, symbols)
+        opening.append(min(measure.inner_eyes(samples, levels)))
+    return eye_centre_ps(SWEEP_PS, opening), max(opening), cpu
+
+
+def run_lane(settings, figures, folder, overrides):
+    figures = {**figures, **block_data(folder)}
+    vdd, vddtx = settings["vdd"], settings["vddtx"]
+    stop = START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
+    words = int(np.ceil((stop - FIRST_WORD_EDGE) / WORD)) + 1
+    symbols = transmit_symbols(8 * words)
+    codes, thresholds = slicer_codes(figures, settings)
+
+    centre, best_eye, phase_cpu = sampling_phase(folder, settings, overrides, symbols)
+    tap, needed = clock_tap(figures["clock_taps_ps"], centre)
+
+    wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, lane_instance(codes), tap)
+    result = analyse(wave, symbols, thresholds, vdd, vddtx)
+    result.update({f"code_{name}": float(code) for name, code in codes.items()})
+    result["clock_tap"] = float(tap)
+    result["clock_delay_needed_ps"] = needed
+    result["phase_scan_eye_mv"] = best_eye
+    result["lane_cpu_s"] = cpu + phase_cpu
+    result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
+    return result
+
+
+def analyse(wave, symbols, thresholds, vdd, vddtx):
+    time = wave["time"]
+    differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
+    edges = [(instant, phase) for instant, phase in sampling_instants(wave, vdd) if instant >= START_UP]
+    if len(edges) < SYMBOLS:
+        raise spice.SimulationError(f"lane: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
+    edges = edges[:SYMBOLS]
+    instants = np.array([instant for instant, _ in edges])
+    phases = [phase for _, phase in edges]
+    if any(phases[k] == phases[k + 1] for k in range(len(phases) - 1)):
+        raise spice.SimulationError("lane: the phase A and B clock edges do not alternate")
+
+    samples = measure.sample(time, differential, instants)
+    levels, offset = align_levels(samples, symbols)
+    eyes = measure.inner_eyes(samples, levels)
+    result = {"inner_eye_mv": float(min(eyes))}
+    for k, eye in enumerate(eyes):
+        result[f"inner_eye_{k}_mv"] = float(eye)
+
+    opening = []
+    for shift in SWEEP_PS:
+        shifted = measure.sample(time, differential, instants + shift * 1e-12)
+        opening.append(min(measure.inner_eyes(shifted, levels)))
+    result["sampling_offset_ps"] = measure.sampling_offset_ps(SWEEP_PS * 1e-12, np.array(opening), 0.0)
+
+    for phase in "ab":
+        chosen = [k for k, value in enumerate(phases) if value == phase]
+        centres = measure.eye_centres(samples[chosen], [levels[k] for k in chosen])
+        for k, centre in enumerate(centres):
+            result[f"threshold_error_{phase}{k}_mv"] = thresholds[f"{phase}{k}"] - float(centre)
+
+    received, stamps = received_symbols(wave, vdd)
+    first = int(np.searchsorted(stamps, START_UP))
+    latency, errors, compared = measure.compare_symbols(levels, received[8 * first:], MAX_LATENCY)
+    result.update({"symbol_errors": float(errors), "symbols_compared": float(compared), "latency_symbols": float(latency)})
+
+    start, stop = instants[0], instants[0] + SYMBOLS * UI
+    supplies = [
+        (vddtx, -wave["i_vtxd"]),
+        (wave["vdd_rx"], -wave["i_vrxd"]),
+        (vddtx, -wave["i_vtxc"] * CLOCK_SHARE),
+        (wave["vdd_rxclk"], -wave["i_vrxc"] * CLOCK_SHARE),
+    ]
+    energy = measure.energy_pj_per_bit(time, supplies, start, stop, 2 * SYMBOLS)
+    if energy <= 0:
+        raise spice.SimulationError(f"lane: supply energy {energy:.3g} pJ/bit is not positive")
+    result["energy_pj_per_bit"] = energy
+    return result

@@ -1,0 +1,195 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+FATAL = re.compile(r"(^|\s)(error|fatal)\b|no such vector|simulation\(s\) aborted|timestep too small|doAnalyses", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def config():
+    with open(ROOT / "signoff" / "elam.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corners():
+    with open(ROOT / "signoff" / "elam.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def leaf_cells():
+    return list(config()["library"]["cells"])
+
+
+def leaf_file(cell):
+    return ROOT / "circuits" / f"{cell}.sp"
+
+
+def corner_header(name, **params):
+    """Model header for a run outside signoff, in the form that signoff writes."""
+    corner = corners()[name]
+    values = {"vdd": corner["vdd"], **corner.get("params", {}), **params}
+    process = corner["process"]
+    res, cap, hbt = (corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def hand_netlist():
+    parts = ["* leaf cells, read from circuits/"]
+    for cell in leaf_cells():
+        path = leaf_file(cell)
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts) + "\n"
+
+
+def write_spiceinit(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+    ]
+    lines += [f"osdi {OSDI}/{name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def _inline(path, leaves, seen, run_dir):
+    """Deck text with hierarchy files inlined and leaf cells dropped.
+
+    Leaf cells come from the netlist that signoff hands over (schematic or
+    extracted), so a hierarchy file's own include of a leaf must not win.
+    """
+    out = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            out.append(line)
+            continue
+        target = Path(match.group(1))
+        if not target.is_absolute() and (run_dir / target).exists():
+            out.append(line)
+            continue
+        if not target.is_absolute():
+            local = (path.parent / target).resolve()
+            target = local if local.exists() else (ROOT / target).resolve()
+        if target in leaves:
+            out.append(f"* {target.name} comes from the cell netlist")
+            continue
+        if not target.exists():
+            raise SimulationError(f"{path}: included file {match.group(1)} not found")
+        if target in seen:
+            continue
+        seen.add(target)
+        out.append(f"* from {target.relative_to(ROOT) if ROOT in target.parents else target}")
+        out.extend(_inline(target, leaves, seen, run_dir))
+    return out
+
+
+def assemble(deck, run_dir, header, netlist, extra=""):
+    """Write the run deck: title, models, cells, then the deck's own lines."""
+    deck = Path(deck).resolve()
+    leaves = {leaf_file(cell).resolve() for cell in leaf_cells()}
+    body = _inline(deck, leaves, set(), Path(run_dir))
+    title, rest = body[0], body[1:]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if extra:
+        lines.append(extra.rstrip("\n"))
+    lines += rest
+    target = Path(run_dir) / deck.name
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600):
+    """Run one deck in run_dir and return the figures that it echoes.
+
+    Under signoff the header and the cell netlist are the ones it hands over.
+    By hand they are written here from the corner table and circuits/.
+    """
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ)
+    header = env.get("SIGNOFF_HEADER")
+    netlist = env.get("SIGNOFF_NETLIST")
+    if not header or params:
+        header_path = run_dir / "header.spice"
+        if header:
+            text = Path(header).read_text()
+            for key, value in (params or {}).items():
+                text = re.sub(rf"^\.param {key}=.*$", f".param {key}={value}", text, flags=re.M)
+                if f".param {key}=" not in text:
+                    text += f".param {key}={value}\n"
+            header_path.write_text(text)
+        else:
+            header_path.write_text(corner_header(corner or "typical", **(params or {})))
+        header = str(header_path)
+    if not netlist:
+        netlist_path = run_dir / "cells.spice"
+        netlist_path.write_text(hand_netlist())
+        netlist = str(netlist_path)
+    if "SPICE_USERINIT_DIR" not in env:
+        write_spiceinit(run_dir / "spiceinit")
+        env["SPICE_USERINIT_DIR"] = str(run_dir / "spiceinit")
+    env.setdefault("PDK", "ihp-sg13g2")
+    env.setdefault("PDK_ROOT", str(PDK_ROOT))
+    target = assemble(deck, run_dir, header, netlist, extra)
+    log = run_dir / (target.stem + ".log")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", target.name], cwd=run_dir, env=env,
+            capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{target.name}: timed out after {timeout} s") from error
+    log.write_text(result.stdout + "\n" + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{target.name}: ngspice exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"{target.name}: {line.strip()} (see {log})")
+    return parse_figures(result.stdout)
+
+
+def require(figures, names, deck):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"{deck}: no figure {', '.join(missing)}")
+    return [figures[name] for name in names]

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from elam import spice  # noqa: E402
+from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
+from elam.lane import run_lane  # noqa: E402
+
+
+def corner_settings(args):
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    table = spice.corners()[corner]
+    settings = {
+        "corner": corner,
+        "vdd": float(os.environ.get("SIGNOFF_VDD", table["vdd"])),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", table["temp"])),
+    }
+    for key, value in table.get("params", {}).items():
+        settings[key] = float(os.environ.get(f"SIGNOFF_{key.upper()}", value))
+    overrides = dict(item.split("=", 1) for item in args.param)
+    settings.update({key: float(value) for key, value in overrides.items()})
+    return settings, overrides
+
+
+def run_blocks(decks, settings, folder, jobs, overrides):
+    """Block decks at this corner, side by side, one thread each."""
+
+    def one(deck):
+        run_dir = folder / "blocks" / Path(deck).stem
+        return deck, spice.run(ROOT / deck, run_dir, corner=settings["corner"], params=overrides or None)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        raw = dict(pool.map(one, decks))
+    return block_figures(raw, folder / "blocks")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--param", action="append", default=[])
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ELAM_JOBS", "3")))
+    args = parser.parse_args()
+
+    settings, overrides = corner_settings(args)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "runs" / args.bench / settings["corner"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        decks = BLOCK_DECKS if args.bench == "blocks" else LANE_DECKS
+        figures = run_blocks(decks, settings, folder, args.jobs, overrides)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        if args.bench == "lane":
+            for name, value in run_lane(settings, figures, folder, overrides).items():
+                print(f"{name} = {value:.6g}")
+    except (spice.SimulationError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from elam import lane, prbs
+from elam.spice import SimulationError
+
+
+def block_figures(gain=1.0, offset=0.0, step=2.0, vref=150.0):
+    line = np.linspace(0, 330, 331)
+    return {
+        "level0_mv": 0.0, "level1_mv": 100.0, "level2_mv": 200.0, "level3_mv": 300.0,
+        "channel_dc_gain": 1.0,
+        "ctle_transfer": (line, gain * (line - 150.0), 150.0),
+        "vref_mv": vref,
+        "dac_offset_mv": offset,
+        "dac_lsb_mv": step,
+    }
+
+
+def test_codes_put_thresholds_between_levels():
+    codes, thresholds = lane.slicer_codes(block_figures(), {})
+    assert [codes[f"a{k}"] for k in range(3)] == [-50, 0, 50]
+    assert thresholds["b2"] == pytest.approx(100.0)
+
+
+def test_codes_follow_gain_and_step():
+    doubled, _ = lane.slicer_codes(block_figures(gain=2.0), {})
+    assert doubled["a2"] == 100
+    fine, _ = lane.slicer_codes(block_figures(step=1.0), {})
+    assert fine["a0"] == -100
+
+
+def test_codes_take_out_dac_offset_and_vref():
+    codes, _ = lane.slicer_codes(block_figures(offset=10.0), {})
+    assert codes["a1"] == -5
+    shifted, _ = lane.slicer_codes(block_figures(vref=160.0), {})
+    assert shifted["a1"] == -5
+
+
+def test_codes_clip_at_full_scale():
+    codes, _ = lane.slicer_codes(block_figures(gain=4.0, step=1.0), {})
+    assert codes["a0"] == -128 and codes["a2"] == 127
+
+
+def test_code_bits_are_twos_complement_lsb_first():
+    assert lane.code_bits(1) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert lane.code_bits(-1) == [1] * 8
+    assert lane.code_bits(-128) == [0] * 7 + [1]
+
+
+TAPS = 100.0 + 35.0 * np.arange(16)
+
+
+def test_clock_tap_known_answer():
+    tap, needed = lane.clock_tap(TAPS, 50.0)
+    assert needed == pytest.approx(50.0)
+    assert tap == 1
+
+
+def test_clock_tap_wraps_around_the_unit_interval():
+    assert lane.clock_tap(TAPS, -2.0) == (0, pytest.approx(498.0))
+    assert lane.clock_tap(TAPS, 520.0) == (15, pytest.approx(20.0))
+
+
+def test_clock_tap_sign_of_centre():
+    assert lane.clock_tap(TAPS, 105.0)[0] == 3
+    assert lane.clock_tap(TAPS, -105.0)[0] == 11
+
+
+def test_eye_centre_of_open_eye():
+    shifts = np.arange(-500, 501, 5)
+    opening = 40.0 - np.abs(shifts - 120.0) * 0.5
+    assert lane.eye_centre_ps(shifts, opening) == pytest.approx(120.0, abs=1.0)
+    assert lane.eye_centre_ps(shifts, 40.0 - np.abs(shifts + 120.0) * 0.5) == pytest.approx(-120.0, abs=1.0)
+
+
+def test_eye_centre_of_closed_eye_is_its_best_point():
+    shifts = np.arange(-500, 501, 5)
+    opening = -10.0 - np.abs(shifts - 60.0) * 0.1
+    assert lane.eye_centre_ps(shifts, opening) == pytest.approx(60.0)
+
+
+def test_align_levels_finds_offset():
+    symbols = prbs.pam4_symbols(prbs.prbs7(2 * 200))
+    samples = np.array([60.0 * level - 90.0 for level in symbols[37:37 + 127]])
+    levels, offset = lane.align_levels(samples, symbols)
+    assert offset % 127 == 37
+    assert levels == symbols[37:37 + 127]
+
+
+def test_align_levels_rejects_noise():
+    symbols = prbs.pam4_symbols(prbs.prbs7(2 * 200))
+    samples = np.random.default_rng(3).normal(size=127)
+    with pytest.raises(SimulationError):
+        lane.align_levels(samples, symbols)
+
+
+def test_pwl_has_real_edges_and_starts_at_first_bit():
+    text = lane.pwl([(1e-9, 1), (2e-9, 1), (3e-9, 0), (4e-9, 1)], 0.0, 1.2)
+    values = text[len("pwl("):-1].split()
+    assert values == ["0.0000n", "1.2000", "3.0000n", "1.2000", "3.0400n", "0.0000", "4.0000n", "0.0000", "4.0400n", "1.2000"]
+
+
+def synthetic_wave(symbols, vdd=1.2, start=4e-9):
+    """A word clock and sixteen demultiplexer outputs holding the given symbols."""
+    step = 1e-11
+    time = np.arange(0, start + 4e-9 * (len(symbols) // 8) + 4e-9, step)
+    wave = {"time": time, "ck4": np.where((time % 4e-9) < 2e-9, vdd, 0.0)}
+    for name in lane.RECEIVED:
+        wave[name] = np.zeros_like(time)
+    for word in range(len(symbols) // 8):
+        window = (time >= start + word * 4e-9 - 2e-9) & (time < start + word * 4e-9 + 2e-9)
+        for k in range(4):
+            for index, phase in enumerate("ab"):
+                level = symbols[8 * word + 2 * k + index]
+                wave[f"{phase}m{k}"][window] = vdd * (level >> 1)
+                wave[f"{phase}l{k}"][window] = vdd * (level & 1)
+    return wave
+
+
+def test_received_symbols_interleave_phases():
+    symbols = [0, 1, 2, 3, 3, 2, 1, 0] * 3
+    received, stamps = lane.received_symbols(synthetic_wave(symbols), 1.2)
+    assert received[:24] == symbols
+    assert np.all(np.diff(stamps) == pytest.approx(4e-9))
