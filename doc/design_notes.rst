@@ -94,6 +94,79 @@ Demultiplexer race moved to phase B
    while ck is low, so B waits a full cycle, and A's hold is covered by the divider
    delay (``demux4``, every corner).
 
+Slicer
+------
+
+Single PMOS StrongARM too slow
+   Its latch settles near 0.55 V, where both device types are near threshold at
+   slow_cold, and a 20 mV input took 543 ps. A two-stage comparator (PMOS
+   integrating stage into an NMOS StrongARM) brought that to about 320 ps.
+
+PMOS double tail
+   The integrating nodes coupled through the hold devices' gate-drain capacitance,
+   and a large imbalance (code -65 at zero input) gave the wrong decision. The
+   topology was dropped.
+
+SR latch loading the comparator
+   Driven straight from the comparator outputs, the latch loaded them by an amount
+   that depended on its state, which pulled each decision towards the last one. The
+   latch has a state-independent input stage.
+
+Decision memory
+   The floating y nodes carried the last decision (6 mV at typical). A PMOS reset
+   was added and about 3 mV of memory remains, which breaks monotonicity at
+   slow_cold (``slicer_dac``). This is still open.
+
+Threshold DAC driver resistance
+   The R-2R ladders' drivers for bits 4 to 7 added enough resistance to bend the
+   ladder, and they were made wider.
+
+Clock delay line
+----------------
+
+Receiver clock insertion far over budget
+   The clock receiver with its spine for 16 lanes and the local buffer came out at
+   560 ps at typical and 891 ps at slow_cold (``clk_rx``), against 150 ps. The
+   comparator takes about 190 ps on a 0.8 V/ns input and the 1.6 pF spine needs
+   five inverting stages. A fixed delay D could not track this, so the forwarded
+   clock now passes a 16-tap delay line (``clk_delay``) set by a phase scan.
+
+Tap step against range
+   Sixteen taps of one inverter type cannot give 500 ps of range at fast and a
+   40 ps step at slow, because one inverter is 1.97 times slower at slow. The line
+   is sized for the range (48 ps steps at fast, 97 ps at slow). Thirty-two taps are
+   needed to meet both.
+
+Taps alternating in step
+   The first mux stage's transmission gates sat on the chain nodes, so the mux load
+   depended on s0 and steps alternated 44 and 61 ps at fast. Each node now drives a
+   half-size tap inverter.
+
+Lane integration
+----------------
+
+Subcircuit defined inside another
+   ``.include`` lines placed after a ``.subckt`` line made the included blocks
+   local to that subcircuit, so the lane could not instance ``tx_driver`` at the
+   top. Every hierarchy file has its includes above its ``.subckt`` line.
+
+Wire resistor in a listed cell
+   signoff's cell netlist has no ``Rparasitic``, so the pad's strap is a wide rppd
+   of 1.7 ohm and the pad metal was cut to keep 200 fF at the pad.
+
+Sampling phase from block figures
+   A rule that set the clock tap from the CTLE delay, the clock insertion delay and
+   the transmit clock skew missed the eye centre by about 100 ps in a typical lane
+   run, because the slicer aperture and the clock pair's odd-mode delay are in no
+   block figure. The lane bench now scans the eye in a short run without the
+   receiver back end and sets the tap from that, which stands in for training.
+
+Lane run time
+   With a 5 ps maximum step, 12 ns of lane took 300 s of CPU, where device
+   evaluation of about 2,800 kit devices dominates and KLU did not help. A 20 ps
+   maximum step took 119 s and moved the differential samples by at most 1.6 mV and
+   the clock edges by 5 ps.
+
 Bench traps
 -----------
 

@@ -69,3 +69,33 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - costs margin
      - A dummy predriver input on the LSB net.
      - ``tx_driver`` prints ``msb_lsb_skew_ps`` and the 1 to 2 transition range.
+   * - S1
+     - Each lane's dividers followed its own clock buffer while the logic takes all
+       16 lanes on one word clock. Released near a clock edge, one lane counts the
+       edge and another the next, so their words change 1 to 3 ns apart for good.
+     - corrupts words on some resets
+     - One divider pair on each die serves every lane: on the receiver it hangs off
+       the clock spine next to the clock receiver, and each lane's demux4 retimes
+       ck2 and ck4 on its own phase clock. The transmitter's dividers are still in
+       each lane's ``tx_data``.
+     - A two-lane reset test is not built yet (pending), nor the move of the
+       transmit dividers.
+   * - S2
+     - A vref node shared by 16 CTLEs couples them: fifteen lanes rising together
+       kick it by over 30 mV, while the bench with one lane shows 2.5 mV.
+     - lane errs on real traffic
+     - Every lane has its own vref_gen (two rppd and a cap_cmim) from the clock
+       pair, and the forwarded clock's termination carries all sixteen.
+     - ``rx_clock`` holds the sixteen vref_gen on the clock pair in every lane run
+       and in ``vref_cal``. The other lanes' CTLEs with switching data are not in
+       the bench (pending).
+   * - S3
+     - D sits on the transmit die and tracks its process, while it must match
+       delays on the receive die. A slow transmitter with a fast receiver samples
+       about 45 ps early, with no adjustment.
+     - costs a row
+     - The forwarded clock passes a 16-tap delay line (``clk_delay``) whose tap is
+       a static setting, chosen by a phase scan in place of training.
+     - ``clk_delay`` bench at every corner; ``lane`` prints ``clock_tap`` and
+       ``sampling_offset_ps``. A lane run with the opposite corner on each die is
+       not built yet (pending).

@@ -80,27 +80,16 @@ def neighbour_stimulus(count, vddtx):
     return lines
 
 
-def slicer_codes(figures, settings):
-    """Threshold codes by a fixed rule on this corner's block figures.
-
-    Each threshold is the CTLE's DC output at the midpoint of two adjacent line
-    levels, where a line level is the driver's level times the channel's DC
-    gain, taken against this corner's vref. The code is that threshold less the
-    DAC offset over the DAC step.
-    """
-    levels = [figures[f"level{k}_mv"] * figures["channel_dc_gain"] for k in range(4)]
-    line, output, sweep_vref = figures["ctle_transfer"]
+def threshold_codes(thresholds, offset_mv, step_mv):
+    """DAC codes for the three thresholds, and the thresholds that those codes give."""
     codes = {}
-    thresholds = {}
-    for k in range(3):
-        middle = (levels[k] + levels[k + 1]) / 2
-        threshold = float(np.interp(middle - figures["vref_mv"] + sweep_vref, line, output))
-        code = int(round((threshold - figures["dac_offset_mv"]) / figures["dac_lsb_mv"]))
-        code = max(-128, min(127, code))
+    placed = {}
+    for k, threshold in enumerate(thresholds):
+        code = int(max(-128, min(127, round((threshold - offset_mv) / step_mv))))
         for phase in "ab":
             codes[f"{phase}{k}"] = code
-            thresholds[f"{phase}{k}"] = figures["dac_offset_mv"] + code * figures["dac_lsb_mv"]
-    return codes, thresholds
+            placed[f"{phase}{k}"] = offset_mv + code * step_mv
+    return codes, placed
 
 
 def clock_tap(taps, centre_ps):
@@ -149,19 +138,11 @@ def lane_instance(codes):
 
 
 def block_data(folder):
-    """Block bench results that the lane's stated rules read: CTLE transfer and channel DC gain."""
-    levels = measure.read_table(folder / "blocks" / "ctle_ac" / "ctle_levels.txt", 4)
-    line_mv, output_mv, vref_mv = levels[:, 1] * 1e3, levels[:, 2] * 1e3, levels[:, 3] * 1e3
-    freq_table = measure.read_table(folder / "blocks" / "channel" / "channel_s.txt", 7)
-    dc_gain = float(np.abs(freq_table[0, 1] + 1j * freq_table[0, 2]))
+    """The clock delay line's tap delays from the blocks run at this corner."""
     taps = measure.read_table(folder / "blocks" / "clk_delay" / "clk_delay_taps.txt", 2)[:, 1]
     if len(taps) != 16:
         raise spice.SimulationError(f"clk_delay: {len(taps)} tap delays, 16 expected")
-    return {
-        "ctle_transfer": (line_mv, output_mv, float(np.mean(vref_mv))),
-        "channel_dc_gain": dc_gain,
-        "clock_taps_ps": taps,
-    }
+    return {"clock_taps_ps": taps}
 
 
 COLUMNS = [
@@ -270,7 +251,14 @@ def sampling_phase(folder, settings, overrides, symbols):
         samples = measure.sample(time, differential, instants + shift * 1e-12)
         levels, _ = align_levels(samples, symbols)
         opening.append(min(measure.inner_eyes(samples, levels)))
-    return eye_centre_ps(SWEEP_PS, opening), max(opening), cpu
+    centre = eye_centre_ps(SWEEP_PS, opening)
+
+    def thresholds_at(shift_ps):
+        samples = measure.sample(time, differential, instants + shift_ps * 1e-12)
+        levels, _ = align_levels(samples, symbols)
+        return [float(centre) for centre in measure.eye_centres(samples, levels)]
+
+    return centre, max(opening), thresholds_at, cpu
 
 
 def run_lane(settings, figures, folder, overrides):
@@ -279,10 +267,12 @@ def run_lane(settings, figures, folder, overrides):
     stop = START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
     words = int(np.ceil((stop - FIRST_WORD_EDGE) / WORD)) + 1
     symbols = transmit_symbols(8 * words)
-    codes, thresholds = slicer_codes(figures, settings)
-
-    centre, best_eye, phase_cpu = sampling_phase(folder, settings, overrides, symbols)
-    tap, needed = clock_tap(figures["clock_taps_ps"], centre)
+    centre, best_eye, thresholds_at, phase_cpu = sampling_phase(folder, settings, overrides, symbols)
+    taps = figures["clock_taps_ps"]
+    tap, needed = clock_tap(taps, centre)
+    added = taps[tap] - taps[0]
+    landing = added - UI * 1e12 * round((added - centre) / (UI * 1e12))
+    codes, thresholds = threshold_codes(thresholds_at(landing), figures["dac_offset_mv"], figures["dac_lsb_mv"])
 
     wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, lane_instance(codes), tap)
     result = analyse(wave, symbols, thresholds, vdd, vddtx)
@@ -318,7 +308,7 @@ def analyse(wave, symbols, thresholds, vdd, vddtx):
     for shift in SWEEP_PS:
         shifted = measure.sample(time, differential, instants + shift * 1e-12)
         opening.append(min(measure.inner_eyes(shifted, levels)))
-    result["sampling_offset_ps"] = measure.sampling_offset_ps(SWEEP_PS * 1e-12, np.array(opening), 0.0)
+    result["sampling_offset_ps"] = -eye_centre_ps(SWEEP_PS, opening)
 
     for phase in "ab":
         chosen = [k for k, value in enumerate(phases) if value == phase]

@@ -5,41 +5,20 @@ from elam import lane, prbs
 from elam.spice import SimulationError
 
 
-def block_figures(gain=1.0, offset=0.0, step=2.0, vref=150.0):
-    line = np.linspace(0, 330, 331)
-    return {
-        "level0_mv": 0.0, "level1_mv": 100.0, "level2_mv": 200.0, "level3_mv": 300.0,
-        "channel_dc_gain": 1.0,
-        "ctle_transfer": (line, gain * (line - 150.0), 150.0),
-        "vref_mv": vref,
-        "dac_offset_mv": offset,
-        "dac_lsb_mv": step,
-    }
-
-
-def test_codes_put_thresholds_between_levels():
-    codes, thresholds = lane.slicer_codes(block_figures(), {})
+def test_threshold_codes_take_out_offset_and_step():
+    codes, placed = lane.threshold_codes([-100.0, 0.0, 100.0], 0.0, 2.0)
     assert [codes[f"a{k}"] for k in range(3)] == [-50, 0, 50]
-    assert thresholds["b2"] == pytest.approx(100.0)
+    assert codes["b2"] == 50 and placed["b2"] == pytest.approx(100.0)
+    shifted, _ = lane.threshold_codes([-100.0, 0.0, 100.0], 10.0, 2.0)
+    assert [shifted[f"a{k}"] for k in range(3)] == [-55, -5, 45]
+    coarse, _ = lane.threshold_codes([-100.0, 0.0, 100.0], 0.0, 4.0)
+    assert coarse["a2"] == 25
 
 
-def test_codes_follow_gain_and_step():
-    doubled, _ = lane.slicer_codes(block_figures(gain=2.0), {})
-    assert doubled["a2"] == 100
-    fine, _ = lane.slicer_codes(block_figures(step=1.0), {})
-    assert fine["a0"] == -100
-
-
-def test_codes_take_out_dac_offset_and_vref():
-    codes, _ = lane.slicer_codes(block_figures(offset=10.0), {})
-    assert codes["a1"] == -5
-    shifted, _ = lane.slicer_codes(block_figures(vref=160.0), {})
-    assert shifted["a1"] == -5
-
-
-def test_codes_clip_at_full_scale():
-    codes, _ = lane.slicer_codes(block_figures(gain=4.0, step=1.0), {})
+def test_threshold_codes_clip_at_full_scale():
+    codes, placed = lane.threshold_codes([-400.0, 0.0, 400.0], 0.0, 2.0)
     assert codes["a0"] == -128 and codes["a2"] == 127
+    assert placed["a2"] == pytest.approx(254.0)
 
 
 def test_code_bits_are_twos_complement_lsb_first():
