@@ -161,6 +161,28 @@ Sampling phase from block figures
    block figure. The lane bench now scans the eye in a short run without the
    receiver back end and sets the tap from that, which stands in for training.
 
+Slicer thresholds from the DC transfer
+   Codes set from the CTLE's DC transfer at the midpoints of the driver levels put
+   the upper threshold 53 to 65 mV below its eye centre in a typical lane run, and
+   13 symbols of 127 were wrong. The CTLE's peaking and the channel's ISI move the
+   levels at the sampling instant away from the DC levels. Medians of each level in
+   the eye scan were still 18 mV off for the upper eye, whose distributions are
+   lopsided. The codes now put each threshold at its eye's centre from the eye scan,
+   which lands within 4 mV of the full run's centres on the same data.
+
+Eye scan cut off by its window
+   A scan of 250 ps either side of the clock edge failed when the edge sat near a
+   crossing, because the open eye ran past the window's end. The scan covers one
+   unit interval either side, so an open eye always closes inside it.
+
+Lane operating point at slow_cold
+   The whole lane's operating point failed at slow_cold (-40 C, vddtx 1.26 V): gmin
+   and source stepping both gave up, with nodes behind off transmission gates and
+   the ESD diodes near floating. A run that fails so is repeated with a 1e12 ohm
+   shunt on every node (``.options rshunt``), which lets gmin stepping finish and
+   carries picoamps. The lane prints ``operating_point_shunt`` = 1 when it was used.
+   KLU also converged, but changes the numerics of every run.
+
 Lane run time
    With a 5 ps maximum step, 12 ns of lane took 300 s of CPU, where device
    evaluation of about 2,800 kit devices dominates and KLU did not help. A 20 ps

@@ -74,10 +74,10 @@ covers it. Where that test is not built yet, the case stands on the pending list
        16 lanes on one word clock. Released near a clock edge, one lane counts the
        edge and another the next, so their words change 1 to 3 ns apart for good.
      - corrupts words on some resets
-     - One divider pair on each die serves every lane: on the receiver it hangs off
-       the clock spine next to the clock receiver, and each lane's demux4 retimes
-       ck2 and ck4 on its own phase clock. The transmitter's dividers are still in
-       each lane's ``tx_data``.
+     - On the receiver one divider pair, on the clock supply shared by the sixteen
+       lanes, makes ck2 and ck4 for every lane, and each lane's demux4 retimes them
+       on its own phase clock. The transmitter's dividers are still in each lane's
+       ``tx_data``.
      - A two-lane reset test is not built yet (pending), nor the move of the
        transmit dividers.
    * - S2
@@ -95,7 +95,9 @@ covers it. Where that test is not built yet, the case stands on the pending list
        about 45 ps early, with no adjustment.
      - costs a row
      - The forwarded clock passes a 16-tap delay line (``clk_delay``) whose tap is
-       a static setting, chosen by a phase scan in place of training.
+       a static setting, chosen by an eye scan in place of training. The receiver's
+       clock insertion delay came out at 560 ps, far over the 150 ps budget, so
+       the tap also carries the whole clock-path delay.
      - ``clk_delay`` bench at every corner; ``lane`` prints ``clock_tap`` and
        ``sampling_offset_ps``. A lane run with the opposite corner on each die is
        not built yet (pending).

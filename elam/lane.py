@@ -81,12 +81,12 @@ def neighbour_stimulus(count, vddtx):
 
 
 def threshold_codes(thresholds, offset_mv, step_mv):
-    """DAC codes for the three thresholds, and the thresholds that those codes give."""
+    """DAC codes for each phase's three thresholds, and the thresholds that those codes give."""
     codes = {}
     placed = {}
-    for k, threshold in enumerate(thresholds):
-        code = int(max(-128, min(127, round((threshold - offset_mv) / step_mv))))
-        for phase in "ab":
+    for phase, values in thresholds.items():
+        for k, threshold in enumerate(values):
+            code = int(max(-128, min(127, round((threshold - offset_mv) / step_mv))))
             codes[f"{phase}{k}"] = code
             placed[f"{phase}{k}"] = offset_mv + code * step_mv
     return codes, placed
@@ -200,7 +200,8 @@ def received_symbols(wave, vdd):
 
 
 SWEEP_PS = np.arange(-500, 501, 5)
-PHASE_SYMBOLS = 48
+OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
+PHASE_SYMBOLS = SYMBOLS + 2
 MAX_LATENCY = 24
 CLOCK_SHARE = 1 / 16
 
@@ -227,10 +228,35 @@ def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap):
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "lane_stimulus.spice").write_text("\n".join(stimulus) + "\n")
     began = os.times()
-    spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None)
+    shunted = 0.0
+    try:
+        spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None)
+    except spice.SimulationError:
+        # the whole lane's operating point fails at slow_cold, where the kit's models
+        # leave nodes behind off switches nearly floating; a 1e12 ohm shunt on every
+        # node lets gmin stepping finish and moves no node by more than picoamps
+        if OPERATING_POINT_FAILED not in (run_dir / "lane.log").read_text():
+            raise
+        spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=".options rshunt=1e12")
+        shunted = 1.0
     ended = os.times()
     cpu = (ended.children_user + ended.children_system) - (began.children_user + began.children_system)
-    return read_wave(run_dir / "lane_wave.txt"), cpu
+    return read_wave(run_dir / "lane_wave.txt"), cpu, shunted
+
+
+def landing_thresholds(added_ps, centre_ps, thresholds_at):
+    """Each phase's thresholds where its clock edges land once the tap adds added_ps.
+
+    The scan's edges move by the added delay, taken modulo a unit interval next to
+    the eye centre. Every whole unit interval dropped hands one phase's edges to
+    the other, so an odd count swaps the phases' thresholds.
+    """
+    period = UI * 1e12
+    intervals = round((added_ps - centre_ps) / period)
+    found = thresholds_at(added_ps - intervals * period)
+    if intervals % 2:
+        found = {"a": found["b"], "b": found["a"]}
+    return found
 
 
 def sampling_phase(folder, settings, overrides, symbols):
@@ -241,11 +267,13 @@ def sampling_phase(folder, settings, overrides, symbols):
     one unit interval either side of the slicer clock edges.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
-    wave, cpu = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
+    wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
-    edges = [instant for instant, _ in sampling_instants(wave, settings["vdd"]) if instant >= START_UP]
-    instants = np.array(edges[:PHASE_SYMBOLS - 2])
+    edges = [edge for edge in sampling_instants(wave, settings["vdd"]) if edge[0] >= START_UP]
+    edges = edges[:PHASE_SYMBOLS - 2]
+    instants = np.array([instant for instant, _ in edges])
+    phases = np.array([phase for _, phase in edges])
     opening = []
     for shift in SWEEP_PS:
         samples = measure.sample(time, differential, instants + shift * 1e-12)
@@ -255,8 +283,11 @@ def sampling_phase(folder, settings, overrides, symbols):
 
     def thresholds_at(shift_ps):
         samples = measure.sample(time, differential, instants + shift_ps * 1e-12)
-        levels, _ = align_levels(samples, symbols)
-        return [float(centre) for centre in measure.eye_centres(samples, levels)]
+        levels = np.array(align_levels(samples, symbols)[0])
+        return {
+            phase: [float(value) for value in measure.eye_centres(samples[phases == phase], levels[phases == phase])]
+            for phase in "ab"
+        }
 
     return centre, max(opening), thresholds_at, cpu
 
@@ -270,16 +301,17 @@ def run_lane(settings, figures, folder, overrides):
     centre, best_eye, thresholds_at, phase_cpu = sampling_phase(folder, settings, overrides, symbols)
     taps = figures["clock_taps_ps"]
     tap, needed = clock_tap(taps, centre)
-    added = taps[tap] - taps[0]
-    landing = added - UI * 1e12 * round((added - centre) / (UI * 1e12))
-    codes, thresholds = threshold_codes(thresholds_at(landing), figures["dac_offset_mv"], figures["dac_lsb_mv"])
+    codes, thresholds = threshold_codes(
+        landing_thresholds(taps[tap] - taps[0], centre, thresholds_at), figures["dac_offset_mv"], figures["dac_lsb_mv"]
+    )
 
-    wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, lane_instance(codes), tap)
+    wave, cpu, shunted = simulate(folder / "lane", settings, overrides, symbols, stop, lane_instance(codes), tap)
     result = analyse(wave, symbols, thresholds, vdd, vddtx)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
     result["clock_tap"] = float(tap)
     result["clock_delay_needed_ps"] = needed
     result["phase_scan_eye_mv"] = best_eye
+    result["operating_point_shunt"] = shunted
     result["lane_cpu_s"] = cpu + phase_cpu
     result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
     return result

@@ -6,17 +6,18 @@ from elam.spice import SimulationError
 
 
 def test_threshold_codes_take_out_offset_and_step():
-    codes, placed = lane.threshold_codes([-100.0, 0.0, 100.0], 0.0, 2.0)
+    codes, placed = lane.threshold_codes({"a": [-100.0, 0.0, 100.0], "b": [-90.0, 10.0, 110.0]}, 0.0, 2.0)
     assert [codes[f"a{k}"] for k in range(3)] == [-50, 0, 50]
-    assert codes["b2"] == 50 and placed["b2"] == pytest.approx(100.0)
-    shifted, _ = lane.threshold_codes([-100.0, 0.0, 100.0], 10.0, 2.0)
+    assert [codes[f"b{k}"] for k in range(3)] == [-45, 5, 55]
+    assert placed["b2"] == pytest.approx(110.0)
+    shifted, _ = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, 10.0, 2.0)
     assert [shifted[f"a{k}"] for k in range(3)] == [-55, -5, 45]
-    coarse, _ = lane.threshold_codes([-100.0, 0.0, 100.0], 0.0, 4.0)
+    coarse, _ = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, 0.0, 4.0)
     assert coarse["a2"] == 25
 
 
 def test_threshold_codes_clip_at_full_scale():
-    codes, placed = lane.threshold_codes([-400.0, 0.0, 400.0], 0.0, 2.0)
+    codes, placed = lane.threshold_codes({"a": [-400.0, 0.0, 400.0]}, 0.0, 2.0)
     assert codes["a0"] == -128 and codes["a2"] == 127
     assert placed["a2"] == pytest.approx(254.0)
 
@@ -57,6 +58,22 @@ def test_eye_centre_of_closed_eye_is_its_best_point():
     shifts = np.arange(-500, 501, 5)
     opening = -10.0 - np.abs(shifts - 60.0) * 0.1
     assert lane.eye_centre_ps(shifts, opening) == pytest.approx(60.0)
+
+
+def scan(shift_ps):
+    return {"a": [shift_ps, 1.0, 2.0], "b": [shift_ps, 10.0, 20.0]}
+
+
+def test_landing_thresholds_within_a_unit_interval():
+    assert lane.landing_thresholds(130.0, 120.0, scan) == {"a": [pytest.approx(130.0), 1.0, 2.0], "b": [pytest.approx(130.0), 10.0, 20.0]}
+
+
+def test_landing_thresholds_swap_phases_on_odd_intervals():
+    found = lane.landing_thresholds(630.0, 120.0, scan)
+    assert found["a"] == [pytest.approx(130.0), 10.0, 20.0] and found["b"] == [pytest.approx(130.0), 1.0, 2.0]
+    assert lane.landing_thresholds(1130.0, 120.0, scan)["a"] == [pytest.approx(130.0), 1.0, 2.0]
+    found = lane.landing_thresholds(-370.0, 120.0, scan)
+    assert found["a"][1] == 10.0
 
 
 def test_align_levels_finds_offset():

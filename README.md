@@ -17,7 +17,72 @@ model of a package trace, and no compliance with any standard is claimed.
                                                                     +--[vref filter, one per lane]
 ```
 
-RESULTS_TABLE
+## Results
+
+The rows below are the specification's, as printed in `spec/table.md` by the sign-off run of
+commit 258a9f1 in a fresh clone (`.ci/run`, 2026-12-20). Every figure comes from transistor
+netlists simulated as schematics, with the kit's junction areas and estimated wire loads; no
+layout is extracted yet and no figure comes from a model. The verdict of that run was
+SIGNOFF FAIL: prbs_typical missed with 2 symbols and prbs_length was not on the pending list.
+Both were addressed after it, as the lane results below say.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 2 | symbols | typical | 2 | 2 | missed on the schematic |
+| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 |  | symbols |  |  |  | not measured |
+| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 |  | symbols |  |  |  | not measured |
+| PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 |  | symbols |  |  |  | not measured |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 |  | mV |  |  |  | not measured |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 |  | mV |  |  |  | not measured |
+| CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.2354 | dB | slow | 5.2354 | 6.3856 | met on the schematic |
+| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.729 | dB | slow | 21.729 | 26.429 | met on the schematic |
+| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 |  | mV |  |  |  | not measured |
+| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 3.1132 | pJ/bit | typical | 3.1132 | 3.1132 | met on the schematic |
+| victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.2479 | dB | typical | 7.2479 | 7.2479 | met on the schematic |
+| far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | typical | -29.54 | -29.54 | met on the schematic |
+| model inner eye against the transistor inner eye at the same corner | at most 20 |  | % |  |  |  | not measured |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 |  | % |  |  |  | not measured |
+| model estimate of the smallest inner eye at 1e-12 over 16 lanes, with its stated noise, jitter and crosstalk | at least 15 |  | mV |  |  |  | not measured (stretch) |
+| failed checks of the self-checking logic bench closed around the model | at most 0 |  | checks |  |  |  | not measured |
+| bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 |  | cases |  |  |  | not measured |
+| outputs that are unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack of the routed logic at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic at the slow corner | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route violations of the logic after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+
+Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 416 bits simulated a run:
+
+| Corner | Symbol errors | Smallest inner eye (mV) | Sampling offset (ps) | Clock tap | Energy (pJ/bit) | Run |
+|---|---|---|---|---|---|---|
+LANE_ROWS
+
+The lane's thresholds now come from a scan over the same 127 symbols, one eye per phase,
+and a failed operating point is retried with a 1e12 ohm shunt on every node. These changes
+came after the sign-off run of 258a9f1, so its lane figures at slow and fast are from the
+earlier rules, and CI reruns every corner on the current commit.
+
+## How the lane is judged
+
+The `lane` bench runs the whole lane as transistors: the serializer trees, the SST driver and
+the forwarded clock lane on the transmitter, both neighbours' drivers fed with PRBS7 of other
+seeds, the coupled package channel and the clock pair, and on the receiver the pads and
+terminations, the CTLE, six slicers, the thermometer decoders, the demultiplexers and the clock
+path with the loads of the other fifteen lanes. Every resistor and capacitor in the blocks is
+the kit's rppd, cap_cmim or cparasitic, and every bench source drives through a resistor with
+40 ps edges.
+
+Each lane run first repeats the block benches that it needs at its corner, then runs the same
+deck without the receiver back end for an eye scan, and then the whole lane. 127 PAM4 symbols
+(two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those sent,
+after 30 ns of start-up. The eye is taken on the CTLE outputs at each slicer's own clock edges.
+A lane run at one corner simulates 416 bits and takes about 30 minutes of CPU.
+
+Two settings stand in for training until the logic trains on the model. The forwarded clock's
+delay tap is the one nearest the eye centre that the scan finds, and each slicer's threshold
+code puts its threshold at the centre of its inner eye in that scan. Both rules are printed
+with every run (`clock_tap`, `code_a0` to `code_b2`) and listed in `signoff/pending`.
 
 ## Using it
 
