@@ -32,7 +32,7 @@ def main():
     edges = edges[:lane.SYMBOLS]
     offsets = np.linspace(-lane.UI, lane.UI, 201)
 
-    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=80)
     for instant in edges:
         if instant + lane.UI > time[-1]:
             break

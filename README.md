@@ -24,7 +24,7 @@ commit 258a9f1 in a fresh clone (`.ci/run`, 2026-12-20). Every figure comes from
 netlists simulated as schematics, with the kit's junction areas and estimated wire loads; no
 layout is extracted yet and no figure comes from a model. The verdict of that run was
 SIGNOFF FAIL: prbs_typical missed with 2 symbols and prbs_length was not on the pending list.
-Both were addressed after it, as the lane results below say.
+Both now stand on the pending list with their reasons, and no other row changed status.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,12 +56,25 @@ Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 416 bits simul
 
 | Corner | Symbol errors | Smallest inner eye (mV) | Sampling offset (ps) | Clock tap | Energy (pJ/bit) | Run |
 |---|---|---|---|---|---|---|
-LANE_ROWS
+| typical | 4 | 19.1 | -27.6 | 10 | 3.12 | lane bench on commit 49b4f59 (`python3 scripts/bench.py lane --corner typical`) |
+| typical | 2 | 18.0 | -16.7 | 2 | 3.11 | sign-off run of commit 258a9f1 |
+| slow | 63 | 4.1 | 12.6 | 3 | 2.57 | sign-off run of commit 258a9f1 |
+| slow, 60 mVpp on vdd | 55 | -18.0 | 25.0 | 3 | 2.57 | sign-off run of commit 258a9f1 |
+| fast | 9 | 8.5 | 42.7 | 9 | 3.74 | sign-off run of commit 258a9f1 |
+| slow_cold | not compared | | | | | the clock does not toggle the slicer clocks in the lane run |
 
 The lane's thresholds now come from a scan over the same 127 symbols, one eye per phase,
 and a failed operating point is retried with a 1e12 ohm shunt on every node. These changes
 came after the sign-off run of 258a9f1, so its lane figures at slow and fast are from the
-earlier rules, and CI reruns every corner on the current commit.
+earlier rules, and CI reruns every corner on the current commit. With the thresholds within
+2.4 mV of every eye centre and every inner eye open, 4 symbols of 127 are still wrong at
+typical, so the errors arise behind the CTLE, in the slicers or the back end.
+
+![eye at the slicer inputs, typical](doc/img/eye_typical.png)
+
+The eye above is from the typical lane run on commit 49b4f59, drawn on the CTLE outputs
+around each slicer's clock edge. The channel's loss and crosstalk
+(`doc/img/channel.png`) are from the channel bench's .ac run at typical.
 
 ## How the lane is judged
 
@@ -77,7 +90,7 @@ Each lane run first repeats the block benches that it needs at its corner, then 
 deck without the receiver back end for an eye scan, and then the whole lane. 127 PAM4 symbols
 (two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those sent,
 after 30 ns of start-up. The eye is taken on the CTLE outputs at each slicer's own clock edges.
-A lane run at one corner simulates 416 bits and takes about 30 minutes of CPU.
+A lane run at one corner simulates 416 bits and takes 30 to 45 minutes of CPU.
 
 Two settings stand in for training until the logic trains on the model. The forwarded clock's
 delay tap is the one nearest the eye centre that the scan finds, and each slicer's threshold
