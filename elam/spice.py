@@ -24,10 +24,17 @@ def config():
         return tomllib.load(handle)
 
 
-def corners():
-    with open(ROOT / "signoff" / "elam.limits.toml", "rb") as handle:
-        limits = tomllib.load(handle)
-    return {corner["name"]: corner for corner in limits["corner"]}
+def corners(crossed=True):
+    """The locked corners, and the crossed corners of hand runs after them."""
+    files = [ROOT / "signoff" / "elam.limits.toml"]
+    if crossed:
+        files.append(ROOT / "benches" / "crossed_corners.toml")
+    table = {}
+    for path in files:
+        with open(path, "rb") as handle:
+            for corner in tomllib.load(handle)["corner"]:
+                table.setdefault(corner["name"], corner)
+    return table
 
 
 def leaf_cells():
