@@ -1,22 +1,33 @@
 PYTHON ?= python3
 CORNER ?= typical
 CONFIG = signoff/elam.toml
+VENV = .venv
+RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all test lane blocks signoff demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan demux-margins plots clean
 
 all: test
 
-test:
-	$(PYTHON) -m pytest -q tests
+$(VENV)/stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
-blocks:
-	signoff sim $(CONFIG) blocks --corner $(CORNER)
+venv: $(VENV)/stamp
 
-lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+test: venv
+	$(RUN) python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+blocks: venv
+	$(RUN) signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+lane: venv
+	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
+
+signoff: venv
+	mkdir -p build
+	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 
 # the launch-window search of the demultiplexer, ten runs more than the blocks bench
 demux-margins:

@@ -66,6 +66,10 @@ wrdata lane_wave.txt v(ctlep) v(ctlen) v(cka) v(ckb) v(ck4) v(vdd_rx) v(vdd_rxcl
 + v(am0) v(am1) v(am2) v(am3) v(al0) v(al1) v(al2) v(al3)
 + v(bm0) v(bm1) v(bm2) v(bm3) v(bl0) v(bl1) v(bl2) v(bl3)
 + i(vtxd) i(vtxc) i(vrxd) i(vrxc)
+* the slicers' own decisions, when the receiver back end is in the run
+if slicers > 0
+  wrdata lane_slicers.txt v(xlane.ta0) v(xlane.ta1) v(xlane.ta2) v(xlane.tb0) v(xlane.tb1) v(xlane.tb2)
+end
 let points = length(time)
 echo "lane_points = $&points"
 .endc

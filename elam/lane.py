@@ -152,19 +152,25 @@ COLUMNS = [
 ]
 
 
-def read_wave(path):
+def read_wave(path, slicers=None):
     data = measure.read_table(path, 1 + len(COLUMNS))
     wave = {name: data[:, 1 + k] for k, name in enumerate(COLUMNS)}
     wave["time"] = data[:, 0]
+    if slicers is not None:
+        decisions = measure.read_table(slicers, 1 + len(SLICERS))
+        if len(decisions) != len(data) or not np.allclose(decisions[:, 0], data[:, 0]):
+            raise spice.SimulationError(f"{slicers}: its time points differ from {path}")
+        wave.update({f"q{name}": decisions[:, 1 + k] for k, name in enumerate(SLICERS)})
     return wave
 
 
-def sampling_instants(wave, vdd):
-    """Rising edges of each phase's clock at the slicer pins, merged in time order."""
+def sampling_instants(wave, vdd, aperture_ps):
+    """Each phase's effective sampling instants, its clock's rising crossings at the
+    slicer pins plus the slicers' aperture delay, merged in time order."""
     edges = []
     for phase in "ab":
         for instant in measure.crossings(wave["time"], wave[f"ck{phase}"], vdd / 2, rising=True):
-            edges.append((instant, phase))
+            edges.append((instant + aperture_ps * 1e-12, phase))
     edges.sort()
     return edges
 
@@ -206,9 +212,17 @@ MAX_LATENCY = 24
 CLOCK_SHARE = 1 / 16
 
 
+SLICER_NODES = [f"xlane.t{name}" for name in SLICERS]
+
+
+def receiver_lines(codes):
+    """The receiver back end with its slicer codes, and the slicers' outputs saved."""
+    return lane_instance(codes) + [".csparam slicers=1", ".save " + " ".join(f"v({node})" for node in SLICER_NODES)]
+
+
 def back_end_loads():
     """Input loads of the receiver back end, for the phase run that leaves it out."""
-    lines = [
+    lines = [".csparam slicers=0",
         "xloadp ctlep 0 cparasitic c=60f",
         "xloadn ctlen 0 cparasitic c=60f",
         "xloada cka 0 cparasitic c=85f",
@@ -241,7 +255,8 @@ def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap):
         shunted = 1.0
     ended = os.times()
     cpu = (ended.children_user + ended.children_system) - (began.children_user + began.children_system)
-    return read_wave(run_dir / "lane_wave.txt"), cpu, shunted
+    slicers = run_dir / "lane_slicers.txt" if any(line.startswith("xlane ") for line in receiver) else None
+    return read_wave(run_dir / "lane_wave.txt", slicers), cpu, shunted
 
 
 def landing_thresholds(added_ps, centre_ps, thresholds_at):
@@ -259,18 +274,18 @@ def landing_thresholds(added_ps, centre_ps, thresholds_at):
     return found
 
 
-def sampling_phase(folder, settings, overrides, symbols):
-    """Eye centre against the clock edges, from a short run without the receiver back end.
+def sampling_phase(folder, settings, overrides, symbols, aperture_ps):
+    """Eye centre against the sampling instants, from a short run without the receiver back end.
 
     This stands in for the phase search of training: the back end is replaced by
     its input loads, the clock delay sits at tap 0, and the eye is scanned over
-    one unit interval either side of the slicer clock edges.
+    one unit interval either side of the slicers' effective sampling instants.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
     wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
-    edges = [edge for edge in sampling_instants(wave, settings["vdd"]) if edge[0] >= START_UP]
+    edges = [edge for edge in sampling_instants(wave, settings["vdd"], aperture_ps) if edge[0] >= START_UP]
     edges = edges[:PHASE_SYMBOLS - 2]
     instants = np.array([instant for instant, _ in edges])
     phases = np.array([phase for _, phase in edges])
@@ -292,35 +307,58 @@ def sampling_phase(folder, settings, overrides, symbols):
     return centre, max(opening), thresholds_at, cpu
 
 
-def run_lane(settings, figures, folder, overrides):
+def scan_settings(folder, settings, overrides, symbols, figures):
+    """Tap and thresholds from the eye scan of the phase run, the stand-in for training."""
+    aperture = figures["slicer_aperture_ps"]
+    centre, best_eye, thresholds_at, cpu = sampling_phase(folder, settings, overrides, symbols, aperture)
+    taps = figures["clock_taps_ps"]
+    tap, needed = clock_tap(taps, centre)
+    thresholds = landing_thresholds(taps[tap] - taps[0], centre, thresholds_at)
+    return {"tap": tap, "thresholds": thresholds, "cpu": cpu, "figures": {
+        "clock_delay_needed_ps": needed, "phase_scan_eye_mv": best_eye}}
+
+
+def run_lane(settings, figures, folder, overrides, choose=scan_settings):
+    """One transistor lane run with the tap and codes that choose() gives."""
     figures = {**figures, **block_data(folder)}
+    if "slicer_aperture_ps" not in figures:
+        raise spice.SimulationError("lane: no slicer_aperture_ps from the slicer bench, so no sampling instant")
+    aperture = figures["slicer_aperture_ps"]
     vdd, vddtx = settings["vdd"], settings["vddtx"]
     stop = START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
     words = int(np.ceil((stop - FIRST_WORD_EDGE) / WORD)) + 1
     symbols = transmit_symbols(8 * words)
-    centre, best_eye, thresholds_at, phase_cpu = sampling_phase(folder, settings, overrides, symbols)
-    taps = figures["clock_taps_ps"]
-    tap, needed = clock_tap(taps, centre)
-    codes, thresholds = threshold_codes(
-        landing_thresholds(taps[tap] - taps[0], centre, thresholds_at), figures["dac_offset_mv"], figures["dac_lsb_mv"]
-    )
+    chosen = choose(folder, settings, overrides, symbols, figures)
+    tap = chosen["tap"]
+    codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
 
-    wave, cpu, shunted = simulate(folder / "lane", settings, overrides, symbols, stop, lane_instance(codes), tap)
-    result = analyse(wave, symbols, thresholds, vdd, vddtx)
+    wave, cpu, shunted = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap)
+    result = analyse(wave, symbols, thresholds, vdd, vddtx, aperture)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
+    result.update(chosen.get("figures", {}))
     result["clock_tap"] = float(tap)
-    result["clock_delay_needed_ps"] = needed
-    result["phase_scan_eye_mv"] = best_eye
     result["operating_point_shunt"] = shunted
-    result["lane_cpu_s"] = cpu + phase_cpu
+    result["lane_cpu_s"] = cpu + chosen.get("cpu", 0.0)
     result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
     return result
 
 
-def analyse(wave, symbols, thresholds, vdd, vddtx):
+def slicer_decisions(wave, instants, phases, name):
+    """One slicer's decisions, read from its output latch half a period after each of its phase's instants.
+
+    The SR latch holds a decision from its clock-to-output delay until the next
+    decision a period later, so half a period after the sampling instant it is settled.
+    """
+    phase = name[0]
+    chosen = [k for k, value in enumerate(phases) if value == phase]
+    reading = measure.sample(wave["time"], wave[f"q{name}"], instants[chosen] + UI)
+    return chosen, (reading > wave["vdd_rx"].mean() / 2).astype(int)
+
+
+def analyse(wave, symbols, thresholds, vdd, vddtx, aperture_ps):
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
-    edges = [(instant, phase) for instant, phase in sampling_instants(wave, vdd) if instant >= START_UP]
+    edges = [(instant, phase) for instant, phase in sampling_instants(wave, vdd, aperture_ps) if instant >= START_UP]
     if len(edges) < SYMBOLS:
         raise spice.SimulationError(f"lane: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
     edges = edges[:SYMBOLS]
@@ -342,11 +380,22 @@ def analyse(wave, symbols, thresholds, vdd, vddtx):
         opening.append(min(measure.inner_eyes(shifted, levels)))
     result["sampling_offset_ps"] = -eye_centre_ps(SWEEP_PS, opening)
 
+    # each slicer against the level sent, and its threshold from its own decisions
+    levels = np.array(levels)
     for phase in "ab":
         chosen = [k for k, value in enumerate(phases) if value == phase]
-        centres = measure.eye_centres(samples[chosen], [levels[k] for k in chosen])
+        centres = measure.eye_centres(samples[chosen], levels[chosen])
         for k, centre in enumerate(centres):
-            result[f"threshold_error_{phase}{k}_mv"] = thresholds[f"{phase}{k}"] - float(centre)
+            name = f"{phase}{k}"
+            result[f"threshold_set_error_{name}_mv"] = thresholds[name] - float(centre)
+            if f"q{name}" not in wave:
+                continue
+            chosen, decided = slicer_decisions(wave, instants, phases, name)
+            expected = (levels[chosen] > k).astype(int)
+            result[f"slicer_errors_{name}"] = float(np.count_nonzero(decided != expected))
+            if decided.min() != decided.max():
+                found, _ = measure.decision_threshold(samples[chosen], decided)
+                result[f"threshold_error_{name}_mv"] = found - float(centre)
 
     received, stamps = received_symbols(wave, vdd)
     first = int(np.searchsorted(stamps, START_UP))

@@ -119,3 +119,38 @@ def test_received_symbols_interleave_phases():
     received, stamps = lane.received_symbols(synthetic_wave(symbols), 1.2)
     assert received[:24] == symbols
     assert np.all(np.diff(stamps) == pytest.approx(4e-9))
+
+
+def _latched_wave(decisions, instants, delay, high=1.2):
+    """A slicer output that takes each decision delay after its instant and holds it."""
+    time = np.arange(0, instants[-1] + 2e-9, 5e-12)
+    output = np.zeros_like(time)
+    for instant, decision in zip(instants, decisions):
+        output[time >= instant + delay] = high * decision
+    return {"time": time, "qa1": output, "vdd_rx": np.full_like(time, high)}
+
+
+def test_slicer_decisions_read_each_phase_own_instants():
+    instants = 1e-9 + 0.5e-9 * np.arange(8)
+    phases = ["a", "b"] * 4
+    sent = [1, 0, 0, 1]
+    wave = _latched_wave(sent, instants[0::2], 150e-12)
+    chosen, decided = lane.slicer_decisions(wave, instants, phases, "a1")
+    assert chosen == [0, 2, 4, 6]
+    assert list(decided) == sent
+
+
+def test_slicer_decisions_too_slow_a_latch_reads_the_old_decision():
+    instants = 1e-9 + 0.5e-9 * np.arange(8)
+    phases = ["a", "b"] * 4
+    wave = _latched_wave([1, 0, 1, 0], instants[0::2], 600e-12)
+    _, decided = lane.slicer_decisions(wave, instants, phases, "a1")
+    assert list(decided) == [0, 1, 0, 1]
+
+
+def test_slicer_decisions_fail_outside_the_data():
+    instants = 1e-9 + 0.5e-9 * np.arange(8)
+    wave = _latched_wave([1, 0, 1, 0], instants[0::2], 100e-12)
+    wave = {name: values[:300] for name, values in wave.items()}
+    with pytest.raises(Exception):
+        lane.slicer_decisions(wave, instants, ["a", "b"] * 4, "a1")

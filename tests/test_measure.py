@@ -434,3 +434,47 @@ def test_eye_open_everywhere_fails():
     time = np.arange(0, 1001e-12, 10e-12)
     with pytest.raises(MeasurementError, match="cuts off"):
         measure.sampling_offset_ps(time, np.full_like(time, 0.05), 300e-12)
+
+
+def test_decision_threshold_known_answer():
+    samples = [-30.0, -10.0, 5.0, 20.0, 40.0]
+    threshold, wrong = measure.decision_threshold(samples, [0, 0, 0, 1, 1])
+    assert threshold == pytest.approx(12.5)
+    assert wrong == 0
+
+
+def test_decision_threshold_inverted_decisions_move_it():
+    # swapping which side decides 1 must not give the same answer
+    samples = [-30.0, -10.0, 5.0, 20.0, 40.0]
+    threshold, wrong = measure.decision_threshold(samples, [1, 1, 0, 0, 0])
+    assert wrong == 2
+    assert threshold != pytest.approx(12.5)
+
+
+def test_decision_threshold_counts_disagreements_in_both_orders():
+    samples = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
+    threshold, wrong = measure.decision_threshold(samples, [0, 0, 1, 0, 1, 1])
+    assert wrong == 1
+    assert threshold in (pytest.approx(15.0), pytest.approx(35.0))
+    reordered = samples[::-1]
+    again, wrong_again = measure.decision_threshold(reordered, [1, 1, 0, 1, 0, 0])
+    assert wrong_again == 1 and again == pytest.approx(threshold)
+
+
+def test_decision_threshold_scales_with_input():
+    samples = np.array([-4.0, -2.0, 2.0, 4.0]) + 100.0
+    threshold, _ = measure.decision_threshold(samples, [0, 0, 1, 1])
+    doubled, _ = measure.decision_threshold(2 * samples, [0, 0, 1, 1])
+    assert threshold == pytest.approx(100.0)
+    assert doubled == pytest.approx(200.0)
+
+
+def test_decision_threshold_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([1.0, 2.0], [0, 0])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([1.0, 2.0], [0, 2])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([1.0, 2.0, 3.0], [0, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([1.0, float("nan")], [0, 1])
