@@ -387,15 +387,18 @@ def analyse(wave, symbols, thresholds, vdd, vddtx, aperture_ps):
         centres = measure.eye_centres(samples[chosen], levels[chosen])
         for k, centre in enumerate(centres):
             name = f"{phase}{k}"
-            result[f"threshold_set_error_{name}_mv"] = thresholds[name] - float(centre)
+            result[f"threshold_error_{name}_mv"] = thresholds[name] - float(centre)
             if f"q{name}" not in wave:
                 continue
             chosen, decided = slicer_decisions(wave, instants, phases, name)
             expected = (levels[chosen] > k).astype(int)
             result[f"slicer_errors_{name}"] = float(np.count_nonzero(decided != expected))
-            if decided.min() != decided.max():
+            # decisions against the slicer's own dac threshold show whether it acts there
+            placed = (samples[chosen] > thresholds[name]).astype(int)
+            result[f"slicer_disagreements_{name}"] = float(np.count_nonzero(decided != placed))
+            if np.any(decided != expected) and decided.min() != decided.max():
                 found, _ = measure.decision_threshold(samples[chosen], decided)
-                result[f"threshold_error_{name}_mv"] = found - float(centre)
+                result[f"decided_threshold_error_{name}_mv"] = found - float(centre)
 
     received, stamps = received_symbols(wave, vdd)
     first = int(np.searchsorted(stamps, START_UP))
