@@ -78,6 +78,18 @@ if margin < 10
   echo "ctle_saturation_margin_mv = $&margin_mv"
 end
 
+* offset, the differential output with the line at vref
+let reference = mean(v(vref))
+let above = line ge reference
+let line_hi = vecmin(line + 10 * (1 - above))
+let line_lo = vecmax(line - 10 * above)
+let diff_hi = vecmin(diff + 10 * (1 - above))
+let diff_lo = vecmax(diff - 10 * above)
+if ( line_hi > line_lo & line_hi < 1 & line_lo > -1 )
+  let offset_mv = 1000 * (diff_lo + (diff_hi - diff_lo) * (reference - line_lo) / (line_hi - line_lo))
+  echo "ctle_offset_mv = $&offset_mv"
+end
+
 * smallest over largest step between the four line levels
 let step_small = 1
 let step_large = 0
@@ -109,7 +121,7 @@ if ( step_small > 0 & step_large > 0 )
 end
 
 * gain from the line at the pad core to the differential output
-ac dec 40 1e6 20e9
+ac dec 200 1e6 20e9
 let gain = mag((v(outp) - v(outn)) / v(core))
 let gain_db = db(gain)
 let response = (v(outp) - v(outn)) / v(core)

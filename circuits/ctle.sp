@@ -1,24 +1,36 @@
 .subckt ctle in vref outp outn pk0 pk1 cal vdd vss
-* bias reference
-xrref bias vss vss rppd w=1u l=50u b=0 $ about 45 ua at typical
-xpbias bias bias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+* constant-gm bias
+* The pair's gm follows 1/rb, so gm times the load and degeneration resistors, and with it
+* the gain and peaking, holds over process and temperature. The current rises with temperature.
+xpref bias bias vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 $ one tenth of a tail
+xpwide nbias bias rb vdd sg13_lv_pmos w=40u l=0.3u ng=4
+xrb vdd rb vss rppd w=1u l=8.8u b=0 $ 2.3 kohm, about 35 ua at typical
+xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xnmir bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* start-up
+* With no bias current nbias sits at vss, start rises and pulls bias low. Once running,
+* xnsu holds start near vss.
+xpsu start vss vdd vdd sg13_lv_pmos w=0.15u l=10u
+xnsu start nbias vss vss sg13_lv_nmos w=2u l=0.5u
+xnkick bias start vss vss sg13_lv_nmos w=1u l=0.5u
 
 * tails
-xptn srcn bias vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 $ five times the reference
-xptp srcp bias vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10
+xptn srcn bias vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10 $ about 0.4 ma
+xptp srcp bias vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10
 
 * input pair
 * The wells sit on vdd, not on the sources. The body effect raises the threshold,
 * which keeps the line-side device saturated with the line at 0 V and the output high.
-xpinn outn gate srcn vdd sg13_lv_pmos w=56u l=0.13u ng=8 $ near weak inversion, widest within 100 ff of input
-xpinp outp vref srcp vdd sg13_lv_pmos w=56u l=0.13u ng=8
+xpinn outn gate srcn vdd sg13_lv_pmos w=68u l=0.13u ng=20 $ widest within 100 ff of input with its miller share
+xpinp outp vref srcp vdd sg13_lv_pmos w=68u l=0.13u ng=20
 
 * degeneration
-xrs srcn srcp vss rppd w=2u l=10.5u b=0 $ 1.4 kohm, peaking with pk1 high
-xcs srcn srcp cap_cmim w=24u l=24u
+xrs srcn srcp vss rppd w=3u l=7.8u b=0 $ 700 ohm with pk1 high
+xcs srcn srcp cap_cmim w=21.9u l=21.9u $ 0.72 pf, with the pk0 step a zero near 250 mhz
 
-* resistance step, parallel path opened by pk1
-xrparn srcn parn vss rppd w=2u l=14.7u b=0 $ brings rs to about 1.1 kohm with pk1 low
+* resistance step, parallel path closed by pk1 low
+xrparn srcn parn vss rppd w=2u l=14.7u b=0 $ brings rs to about 590 ohm with pk1 low
 xrparp srcp parp vss rppd w=2u l=14.7u b=0
 xtgn parn pk1b parp vss sg13_lv_nmos w=4u l=0.13u $ transmission gate, the sources sit at 0.5 to 0.95 v
 xtgp parn pk1 parp vdd sg13_lv_pmos w=8u l=0.13u
@@ -27,15 +39,15 @@ xinvn1 pk1b pk1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * capacitance step on pk0
 * The rppd hold the inner plates at vss. Left floating, gate leakage pulls them up and opens the switch.
-xc0n srcn step0n cap_cmim w=28u l=28u $ 0.6 pf across the sources when closed
-xc0p srcp step0p cap_cmim w=28u l=28u
+xc0n srcn step0n cap_cmim w=16.4u l=16.4u $ 0.2 pf across the sources when closed
+xc0p srcp step0p cap_cmim w=16.4u l=16.4u
 xh0n step0n vss vss rppd w=0.5u l=20u b=0
 xh0p step0p vss vss rppd w=0.5u l=20u b=0
-xs0 step0n pk0 step0p vss sg13_lv_nmos w=8u l=0.13u
+xs0 step0n pk0 step0p vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 30 ohm, far below the 0.8 kohm of the step at 1 ghz
 
 * loads
-xrln outn vss vss rppd w=2u l=9.4u b=0 $ 1.25 kohm, output common mode near 0.29 v
-xrlp outp vss vss rppd w=2u l=9.4u b=0
+xrln outn vss vss rppd w=3u l=8u b=0 $ 720 ohm, output common mode near 0.3 v
+xrlp outp vss vss rppd w=3u l=8u b=0
 
 * calibration switches
 * The shunt reaches vref through 500 kohm, so the gate charge arrives slower than the
@@ -46,9 +58,9 @@ xrlp outp vss vss rppd w=2u l=9.4u b=0
 xinvpc calb cal vdd vdd sg13_lv_pmos w=0.15u l=8u
 xinvnc calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcslow calb vss cap_cmim w=10u l=10u
-xseries in calb gate vss sg13_lv_nmos w=4u l=0.13u $ about 300 ohm, pole far above 1 ghz
+xseries in calb gate vss sg13_lv_nmos w=4u l=0.13u $ about 150 ohm, pole far above 1 ghz
 xshunt gate cal shunt vss sg13_lv_nmos w=0.15u l=0.13u
-xrshunt shunt vref vss rppd w=0.5u l=960u b=0
+xrshunt shunt vref vss rppd w=0.5u l=106u b=8 $ nine legs
 
 * wire loads
 xwon outn vss cparasitic c=5f
@@ -56,4 +68,5 @@ xwop outp vss cparasitic c=5f
 xwsn srcn vss cparasitic c=5f
 xwsp srcp vss cparasitic c=5f
 xwg gate vss cparasitic c=2f
+xwb bias vss cparasitic c=5f
 .ends
