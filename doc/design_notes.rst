@@ -203,3 +203,44 @@ Measures printed as figures
 DC sweep after a transient
    A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
    The DC sweep runs first.
+
+CTLE rework
+-----------
+
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal`` in
+the run folder ``/work/runs/ctle``.
+
+Gain peak at half the Nyquist frequency
+   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``base_ctle_slow``),
+   because its 0.6 mW left a 1.25 kohm load and a 0.8 pF degeneration with the zero
+   and first pole far below 1 GHz. The pair now carries about 0.4 mA a side into a
+   720 ohm load, with 700 ohm and 0.92 pF of degeneration at the lane setting, and peaks
+   at 1.00 GHz at typical (``final/ctle_ac_typical``).
+
+Peaking drifting with the bias
+   A resistor reference gave the pair 4.2 mS at slow against 5.4 mS at slow_cold, so
+   the peaking at slow fell 0.7 dB below slow_cold (``s1``). A constant-gm reference
+   makes gm follow 1/R, and the peaking now stays within 0.2 dB over the locked
+   corners. Its current rises with temperature, so the output common mode spans
+   0.20 V (slow_cold) to 0.32 V (slow), and 0.38 V at fast_hot_low.
+
+Peak frequency window
+   rppd and cap_cmim at their wcs and bcs corners move the zero and first pole by
+   about 20 %, and ss at 125 C takes 3 % more, while the window of 0.8 to 1.25 GHz
+   allows 22 %. The peak reads 0.805 GHz at slow and 1.232 GHz at fast. A blend of the
+   constant-gm and resistor references steadied the common mode but raised the fast
+   peak to 1.3 GHz (``h2``), so it was not kept. The bench now finds the peak on a
+   grid of 200 points a decade, where 40 a decade gave steps of 6 %.
+
+DC gain held below 1.2 by the output load
+   At least 5 dB of peaking at 1 GHz at slow costs DC gain: the 85 fF of slicer load
+   and about 45 fF of drain and overlap capacitance of the pair leave 1.07 at slow.
+   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``x/noload_slow``).
+   A wider pair adds as much load as it adds gm, and the 100 fF input budget stops it
+   at 68 um (94 fF at typical).
+
+Step response behind the ac response
+   A 162 mV step at slow_cold reaches the output up to 56 mV later than the linear
+   response of the same bench predicts, at 170 ps (26 mV at typical). The peaked
+   output asks each side for about three quarters of its tail current when the output
+   common mode is 0.2 V, and the line-side device nearly cuts off. Not fixed.
