@@ -30,6 +30,7 @@ xrs srcn srcp vss rppd w=3u l=7.8u b=0 $ 700 ohm with pk1 high
 xcs srcn srcp cap_cmim w=21.9u l=21.9u $ 0.72 pf, with the pk0 step a zero near 250 mhz
 
 * resistance step, parallel path closed by pk1 low
+* The lane runs with pk0 and pk1 high, the most peaking. Each low step takes 0.5 to 0.7 dB off.
 xrparn srcn parn vss rppd w=2u l=14.7u b=0 $ brings rs to about 590 ohm with pk1 low
 xrparp srcp parp vss rppd w=2u l=14.7u b=0
 xtgn parn pk1b parp vss sg13_lv_nmos w=4u l=0.13u $ transmission gate, the sources sit at 0.5 to 0.95 v
