@@ -33,7 +33,10 @@ LANE_DECKS = [
 
 REQUIRED = {
     "benches/channel.sp": ["channel_loss_db", "channel_fext_a_db", "channel_fext_b_db"],
-    "benches/ctle_ac.sp": ["ctle_dc_gain", "ctle_peaking_db", "ctle_out_cm_mv", "ctle_delay_ps"],
+    "benches/ctle_ac.sp": [
+        "ctle_dc_gain", "ctle_peaking_db", "ctle_peak_freq_ghz", "ctle_out_cm_mv", "ctle_delay_ps",
+        "ctle_offset_mv", "ctle_saturation_margin_mv", "ctle_level_ratio", "ctle_power_mw",
+    ],
     "benches/return_loss.sp": ["return_loss_db"],
     "benches/vref_cal.sp": ["vref_mv", "vref_disturbance_mv"],
     "benches/slicer_dac.sp": ["dac_range_mv", "dac_step_mv", "dac_offset_mv", "dac_lsb_mv", "dac_monotonic"],
