@@ -47,6 +47,10 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     settings = settings or {}
     levels = data.require(figures, LEVELS)
     vref, = data.require(figures, ["vref_mv"])
+    vddtx, = data.require(settings, ["vddtx"])
+    # The vref bench drives the clock pair from an ideal vddtx/2 through 50 ohm. In
+    # the lane the clock lane's SST units set its swing as they set level 3.
+    vref *= levels[3] / (vddtx / 4 * 1e3)
     skew, insertion, ckb_offset, ctle_delay = data.require(figures, TIMING)
     lsb, dac_offset = data.require(figures, DAC)
     if aperture_ps is None:

@@ -127,7 +127,7 @@ def level_tails(pulses, instant, assumptions, gain=1.0):
     return axis, below, above
 
 
-def jitter_points(assumptions, step=0.5e-12):
+def jitter_points(assumptions, step=1e-12):
     """Sampling offsets and their weights: Gaussian random jitter with the sine of the supply noise."""
     sigma = assumptions.jitter_ps * 1e-12
     amplitude = assumptions.supply_jitter_pp_ps / 2 * 1e-12

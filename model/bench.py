@@ -1,0 +1,144 @@
+from pathlib import Path
+
+import numpy as np
+
+from model import data, link, receiver, stateye
+from model.channel import EDGE, UI
+from model.data import ModelError
+
+# the channel deck's transient pulse: 0.3 V from its source into 50 ohm, edges as EDGE
+DECK_PULSE_V = 0.3
+DECK_PULSE_START = 100e-12
+
+
+def _setup(blocks_folder, figures, settings, aperture_ps=None):
+    folder = data.block_folder(blocks_folder)
+    rx = receiver.from_blocks(folder, figures, settings, aperture_ps=aperture_ps)
+    return folder, rx, link.Lane(rx)
+
+
+def _statistical(lane, tap, settings):
+    assumptions = stateye.Assumptions(supply_jitter_pp_ps=lane.receiver.clock_jitter_pp_ps)
+    lanes, worst = stateye.statistical_eye(lane, tap, assumptions)
+    return assumptions, lanes, worst
+
+
+def channel_figures(folder, rx):
+    channel = rx.channel
+    time, source, far = data.channel_pulse(folder)
+    start = DECK_PULSE_START + EDGE / 2
+    model = channel.victim.trapezoid(time, start, UI, EDGE) * DECK_PULSE_V / 2
+    return {
+        "model_channel_delay_ps": channel.delay * 1e12,
+        "model_channel_dc_gain": channel.dc_gain,
+        "model_channel_fit_error_db": channel.fit_error_db,
+        "model_channel_pulse_error_mv": channel.pulse_error * max(rx.levels_mv),
+        "model_channel_deck_error_mv": float(np.max(np.abs(model - far))) * 1e3,
+        "model_fext_pulse_error_mv": channel.fext_pulse_error * max(rx.levels_mv),
+    }
+
+
+def ctle_figures(rx, lane):
+    pair = rx.ctle
+    return {
+        "model_ctle_dc_gain": pair.dc_gain,
+        "model_ctle_zero_ghz": pair.zero_hz / 1e9,
+        "model_ctle_pole1_ghz": pair.pole1_hz / 1e9,
+        "model_ctle_pole2_ghz": pair.pole2_hz / 1e9,
+        "model_ctle_gm_rs": pair.gm_rs,
+        "model_ctle_peak_ghz": pair.peak_hz() / 1e9,
+        "model_ctle_fit_error_db": rx.extra["ctle_fit_error_db"],
+        "model_ctle_curve_gain": rx.extra["ctle_curve_gain"],
+        "model_ctle_pure_delay_ps": lane.pure_delay * 1e12,
+        "model_ctle_offset_mv": lane.offset_mv,
+    }
+
+
+def eye_figures(lane, tap, passes):
+    result = {"model_tap": float(tap), "model_tap_window_taps": float(sum(passes)), "model_taps": float(len(passes))}
+    eyes = lane.eyes(tap)
+    result["model_inner_eye_mv"] = float(min(eyes))
+    for k, eye in enumerate(eyes):
+        result[f"model_inner_eye_{k}_mv"] = float(eye)
+    windows, centres = lane.window_eyes(tap)
+    result["model_window_eye_mv"] = float(min(windows))
+    for k, eye in enumerate(windows):
+        result[f"model_window_eye_{k}_mv"] = float(eye)
+    shifts, sweep = lane.eye_sweep(tap)
+    result["model_sampling_offset_ps"] = -link.eye_centre(shifts, sweep.min(axis=1)) * 1e12
+    _, codes, placed = lane.thresholds(tap)
+    for name in placed:
+        result[f"model_threshold_{name}_mv"] = float(placed[name])
+        result[f"model_code_{name}"] = float(codes[name])
+    return result
+
+
+def block_figures(blocks_folder, figures, settings):
+    """Model figures of a blocks run at its corner.
+
+    settings may hold model_dir, the folder for the bathtub data; without it
+    the data go to a folder named model beside the blocks folder.
+    """
+    folder, rx, lane = _setup(blocks_folder, figures, settings)
+    tap, passes = link.predict(lane)
+    result = {}
+    result.update(channel_figures(folder, rx))
+    result.update(ctle_figures(rx, lane))
+    pulses = stateye.Pulses(lane)
+    for k, level in enumerate(pulses.levels_mv):
+        result[f"model_ctle_level{k}_mv"] = float(level)
+    result["model_clock_delay_ps"] = lane.clock_delay * 1e12
+    result.update(eye_figures(lane, tap, passes))
+
+    assumptions, lanes, worst = _statistical(lane, tap, settings)
+    result.update(assumptions.figures())
+    result["model_eye_1e12_mv"] = float(min(min(item["heights"]) for item in lanes))
+    result["model_margin_1e12_mv"] = float(min(min(item["margins"]) for item in lanes))
+    result["model_worst_lane"] = float(worst)
+    offsets, rates = stateye.bathtub(lane, tap, assumptions, lanes[worst]["skew_ps"], lanes[worst]["gain"])
+    target = Path(settings.get("model_dir") or folder.parent / "model")
+    write_bathtub(target / "bathtub.txt", offsets, rates, settings, worst)
+    return result
+
+
+def write_bathtub(path, offsets, rates, settings, lane_number):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# corner {settings.get('corner', 'unknown')} lane {lane_number}: offset_ps ber_eye0 ber_eye1 ber_eye2"]
+    for offset, row in zip(offsets, rates):
+        lines.append(f"{offset * 1e12:.3f} " + " ".join(f"{max(value, 1e-300):.6e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
+    """Model and AMI eyes of the lane's pattern, and their errors against the transistor eye.
+
+    The eyes are taken at the tap that the lane ran with when figures hold
+    clock_tap, and at the model's own tap otherwise.
+    """
+    from model import ami
+
+    if not transistor_inner_eye_mv > 0:
+        raise ModelError(f"the transistor inner eye is {transistor_inner_eye_mv} mV, so no relative error can be formed")
+    _, rx, lane = _setup(blocks_folder, figures, settings)
+    if "clock_tap" in figures:
+        tap = int(figures["clock_tap"])
+    else:
+        tap, _ = link.predict(lane)
+    model_eye = float(min(lane.eyes(tap)))
+    found = ami.run(lane, tap)
+    ami_eye = float(min(found["eyes"]))
+    result = {
+        "model_lane_tap": float(tap),
+        "model_lane_inner_eye_mv": model_eye,
+        "ami_inner_eye_mv": ami_eye,
+        "model_error_pct": 100 * abs(model_eye - transistor_inner_eye_mv) / transistor_inner_eye_mv,
+        "ami_error_pct": 100 * abs(ami_eye - transistor_inner_eye_mv) / transistor_inner_eye_mv,
+        "ami_symbol_errors": float(found["errors"]),
+        "ami_symbols_compared": float(found["compared"]),
+    }
+    for k, (model_k, ami_k) in enumerate(zip(lane.eyes(tap), found["eyes"])):
+        result[f"model_lane_inner_eye_{k}_mv"] = float(model_k)
+        result[f"ami_inner_eye_{k}_mv"] = float(ami_k)
+    return result
