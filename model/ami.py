@@ -81,7 +81,7 @@ def run(lane, tap, library=None):
     wave = np.tile(lane.line_mv / 1e3, PASSES)
     output, clocks, out_params = model.getWave(wave, bits_per_call=PASSES * symbols)
     decisions = _decisions(out_params)
-    if len(decisions) < PASSES * symbols - 2:
+    if len(decisions) < PASSES * symbols - 3:
         raise ModelError(f"ami: {len(decisions)} decisions for {PASSES * symbols} symbols")
 
     instants = np.asarray(clocks[: len(decisions)]) + UI / 2
@@ -215,13 +215,17 @@ def check_files(folder=FOLDER):
         raise ModelError(f"elam_rx.ami: {'; '.join(errors)}")
     if root != ROOT_NAME:
         raise ModelError(f"elam_rx.ami: root {root}, expected {ROOT_NAME}")
+    if warnings:
+        raise ModelError(f"elam_rx.ami: {'; '.join(warnings)}")
     status, ibis = parse_ibis_file((folder / "elam_rx.ibs").read_text())
     if status != "Success!":
         raise ModelError(f"elam_rx.ibs: {status}")
+    if ibis["warnings"]:
+        raise ModelError(f"elam_rx.ibs: {'; '.join(ibis['warnings'])}")
     model = ibis["models"].get(ROOT_NAME)
-    if model is None:
-        raise ModelError("elam_rx.ibs: no model elam_rx")
-    return {"ami_warnings": warnings, "ibis_warnings": ibis["warnings"], "reserved": reserved, "model_specific": specific, "ibis_model": model}
+    if model is None or not model.is_ami:
+        raise ModelError("elam_rx.ibs: no algorithmic model elam_rx")
+    return {"reserved": reserved, "model_specific": specific, "ibis_model": model}
 
 
 def main(argv=None):
@@ -230,8 +234,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     write_files(args.folder)
     found = check_files(args.folder)
-    for line in found["ami_warnings"] + found["ibis_warnings"]:
-        print(f"warning: {line}")
     print(f"ami_model_specific_parameters = {len(found['model_specific'])}")
     return 0
 

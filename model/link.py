@@ -136,7 +136,8 @@ class Lane:
         wave = pad_wave(pulse, (0.0, 1.0, 0.0, 0.0))
         response = r.channel.victim(freq) * r.ctle.shape(freq) * np.exp(-2j * np.pi * freq * self.pure_delay)
         out = np.fft.irfft(np.fft.rfft(wave) * response, count)
-        return float(self.time[int(np.argmax(out))])
+        peak = float(self.time[int(np.argmax(out))])
+        return peak - self.period if peak > self.period / 2 else peak
 
     def launch_offset(self, tap, phase):
         """Sampling instant after the launch of the symbol it samples, and that symbol's index offset.
