@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import channel as channel_fit
 from model import data, link, receiver, stateye
 from model.channel import EDGE, UI
 from model.data import ModelError
@@ -76,8 +77,9 @@ def eye_figures(lane, tap, passes):
 def block_figures(blocks_folder, figures, settings):
     """Model figures of a blocks run at its corner.
 
-    settings may hold model_dir, the folder for the bathtub data; without it
-    the data go to a folder named model beside the blocks folder.
+    settings may hold model_dir, the folder for the bathtub data and the
+    channel's SPICE fit; without it they go to a folder named model beside the
+    blocks folder.
     """
     folder, rx, lane = _setup(blocks_folder, figures, settings)
     tap, passes = link.predict(lane)
@@ -97,14 +99,16 @@ def block_figures(blocks_folder, figures, settings):
     result["model_worst_lane"] = float(worst)
     offsets, rates = stateye.bathtub(lane, tap, assumptions, lanes[worst]["skew_ps"], lanes[worst]["gain"])
     target = Path(settings.get("model_dir") or folder.parent / "model")
-    write_bathtub(target / "bathtub.txt", offsets, rates, settings, worst)
+    write_bathtub(target / "bathtub.txt", offsets, rates)
+    channel_fit.write_spice(rx.channel, target / "channel_fit.sp")
     return result
 
 
-def write_bathtub(path, offsets, rates, settings, lane_number):
+def write_bathtub(path, offsets, rates):
+    """Offset from the sampling instant in ps, then the error rate of each inner eye, one row an offset."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# corner {settings.get('corner', 'unknown')} lane {lane_number}: offset_ps ber_eye0 ber_eye1 ber_eye2"]
+    lines = []
     for offset, row in zip(offsets, rates):
         lines.append(f"{offset * 1e12:.3f} " + " ".join(f"{max(value, 1e-300):.6e}" for value in row))
     path.write_text("\n".join(lines) + "\n")

@@ -78,6 +78,15 @@ def ctle_levels(folder):
     return columns["line"], columns["diff"], columns["v(vref)"]
 
 
+def termination_ohms(folder):
+    """Receiver input resistance at the lowest frequency of the return-loss run."""
+    freq, (zin,) = read_complex(block_folder(folder) / "return_loss" / "return_loss.txt", 1)
+    resistance = float(zin[0].real)
+    if not 10 < resistance < 500:
+        raise ModelError(f"return_loss.txt: input resistance {resistance:.3g} ohm at {freq[0]:.3g} Hz")
+    return resistance
+
+
 def clock_taps(folder):
     """Delay of every launch-delay tap in ps, as many as the bench wrote."""
     taps = measure.read_table(block_folder(folder) / "clk_delay" / "clk_delay_taps.txt", 2)[:, 1]

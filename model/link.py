@@ -40,10 +40,22 @@ class Receiver:
     timing_ps: float = 0.0
     ctle_offset_mv: float = 0.0
     clock_jitter_pp_ps: float = 0.0
+    termination_ohms: float = 50.0
     extra: dict = field(default_factory=dict)
 
     def with_lane(self, **changes):
         return replace(self, **changes)
+
+    @property
+    def load_gain(self):
+        """1 + the termination's reflection, which the channel's 50 ohm ports leave out.
+
+        The driver's levels are measured into 50 ohm and the channel's S21 between
+        50 ohm ports, so a termination away from 50 ohm scales what arrives by
+        this, to first order. vref sees the same termination and the same factor
+        in its own bench, so it is left as it is.
+        """
+        return 2 * self.termination_ohms / (self.termination_ohms + 50.0)
 
 
 def pattern(seed=0x7F, count=SYMBOLS):
@@ -106,7 +118,7 @@ class Lane:
         if neighbours:
             for seed, response in zip(NEIGHBOUR_SEEDS, (r.channel.fext_a, r.channel.fext_b)):
                 line += np.fft.rfft(pad_wave(pattern(seed, len(self.symbols)), r.levels_mv)) * response(freq)
-        self.line_mv = np.fft.irfft(line, count)
+        self.line_mv = np.fft.irfft(line, count) * r.load_gain
 
         # vref follows the clock pair's levels, which the same channel carries to the receiver
         self.vref_rx_mv = r.vref_mv * r.channel.dc_gain

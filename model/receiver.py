@@ -78,6 +78,7 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
         dac_lsb_mv=lsb,
         dac_offset_mv=dac_offset,
         clock_jitter_pp_ps=jitter,
+        termination_ohms=data.termination_ohms(folder),
     )
     receiver.extra.update(
         ctle_fit_error_db=ctle_fit.fit_error_db(fitted_ctle, freq, gain),

@@ -65,10 +65,10 @@ class Pulses:
         self.victim = np.fft.irfft(spectrum * r.channel.victim(freq) * shape, count) / r.channel.dc_gain
         self.neighbours = [np.fft.irfft(spectrum * response(freq) * shape, count) for response in (r.channel.fext_a, r.channel.fext_b)]
         self.time = np.arange(count) * DT
-        line_levels = np.asarray(r.levels_mv) * r.channel.dc_gain / 1e3
+        line_levels = np.asarray(r.levels_mv) * r.channel.dc_gain * r.load_gain / 1e3
         self.levels_mv = r.gain * r.curve(line_levels, lane.vref_rx_mv / 1e3) * 1e3 + r.ctle_offset_mv
         self.slope = r.gain * r.curve.slope(lane.vref_rx_mv / 1e3, lane.vref_rx_mv / 1e3)
-        self.neighbour_levels_mv = np.asarray(r.levels_mv) - np.mean(r.levels_mv)
+        self.neighbour_levels_mv = (np.asarray(r.levels_mv) - np.mean(r.levels_mv)) * r.load_gain
 
     def cursors(self, wave, instant):
         n = np.arange(int(round(self.period / UI)))

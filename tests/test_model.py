@@ -270,6 +270,9 @@ def write_blocks(folder, taps=(600.0, 660.0, 725.0)):
     np.savetxt(folder / "ctle_ac" / "ctle_gain.txt", np.column_stack([cfreq, gain.real, gain.imag]))
     line_v = np.arange(-0.02, 0.34, 0.001)
     np.savetxt(folder / "ctle_ac" / "ctle_levels.txt", np.column_stack([2 * line_v, line_v, 1.3 * (line_v - 0.15), 0.15 + 0 * line_v]))
+    (folder / "return_loss").mkdir()
+    rfreq = np.geomspace(1e7, 1e9, 81)
+    np.savetxt(folder / "return_loss" / "return_loss.txt", np.column_stack([rfreq, 55.0 + 0 * rfreq, -rfreq * 1e-9]))
     (folder / "clk_delay").mkdir()
     np.savetxt(folder / "clk_delay" / "clk_delay_taps.txt", np.column_stack([taps, taps]))
     return folder
@@ -290,6 +293,14 @@ def test_receiver_from_blocks_reads_every_file(tmp_path):
     assert list(rx.taps_ps) == [600.0, 660.0, 725.0]
     assert rx.aperture_ps == 40.0
     assert data.block_folder(tmp_path) == folder
+    assert rx.termination_ohms == pytest.approx(55.0)
+    assert rx.load_gain == pytest.approx(110 / 105)
+
+
+def test_termination_scales_the_eyes():
+    matched = flat_lane()
+    heavy = flat_lane(termination_ohms=75.0)
+    assert min(heavy.eyes(2)) == pytest.approx(1.2 * min(matched.eyes(2)), rel=0.01)
 
 
 def test_missing_aperture_or_figure_fails(tmp_path):
@@ -310,6 +321,9 @@ def test_missing_or_garbled_files_fail(tmp_path):
     levels.write_text("\n".join(text) + "\n")
     with pytest.raises(MeasurementError):
         data.ctle_levels(folder)
+    (folder / "return_loss" / "return_loss.txt").write_text("1e7 0.5 0\n")
+    with pytest.raises(ModelError, match="resistance"):
+        data.termination_ohms(folder)
     (folder / "channel" / "channel_s.txt").unlink()
     with pytest.raises(MeasurementError, match="no such file"):
         data.channel_data(folder)
