@@ -203,3 +203,28 @@ Measures printed as figures
 DC sweep after a transient
    A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
    The DC sweep runs first.
+
+Model
+-----
+
+Channel fit with all of its delay taken out
+   The vector fit of the victim's S21 with the whole smallest phase delay (371 ps)
+   taken out gave poles near 12 GHz with residues of 1e19, a response of 160 at
+   20 GHz and a pulse 30 times too large (blocks run at typical on commit a6b1d5f).
+   Near the ladder's cut-off the remainder's phase turns quickly, and nothing above
+   10 GHz holds the fit. About half of the delay is now taken out, eight complex pole
+   pairs are fitted without a constant term, and the fit's pulse is within 0.2 mV of
+   an FFT of the data for a 300 mV pulse.
+
+FFT check on a coarse time grid
+   The first FFT check of the channel's pulse sampled the 30 ps edges every 50 ps,
+   which moved the edge and gave 35 mV of false difference. The check now samples
+   every picosecond.
+
+Termination away from 50 ohm
+   At slow the receiver's input is 57.5 ohm (rppd at wcs), while the channel's S21
+   and the driver's levels are taken at 50 ohm. The model put the middle eye 9 mV
+   below the trimmed zero and no tap passed the phase search (blocks run at slow,
+   commit a6b1d5f). The received wave is now scaled by 2 Rt/(Rt + 50), with Rt from
+   the return-loss run. vref needs no such factor, because its own bench terminates
+   the clock pair in the same resistors.

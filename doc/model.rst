@@ -1,0 +1,274 @@
+Model and AMI model
+===================
+
+The model in ``model/`` predicts the slicer inputs of one lane from the channel deck and
+the block benches at one corner. It runs the 127-symbol pattern with both neighbours for
+the comparison with the transistor lane, predicts the launch-delay tap and the six
+thresholds, builds the statistical eye of 16 lanes and writes the logic bench's table.
+The AMI model in ``ami/`` is the same receiver equaliser and slicers in C++, loaded by
+pyibis-ami. Every figure of the model is a model estimate, never a transistor result.
+
+Channel
+-------
+
+The channel deck's .ac run gives the victim's S21 and the far-end crosstalk of each
+neighbour between 50 ohm ports, from 10 MHz to 10 GHz. A share of the smallest phase
+delay in the band, :math:`\tau`, is taken out, the rest is fitted with scikit-rf's
+vector fit (eight complex pole pairs, no constant term), and :math:`\tau` is put back
+as a pure delay:
+
+.. math::
+
+   S_{21}(s) = e^{-s\tau} \sum_k \frac{r_k}{s - p_k}
+
+The share is 0.4, 0.5 or 0.6, whichever gives the closest pulse. With all of the delay
+taken out, the remainder's phase turns quickly near the ladder's cut-off and the fit
+needs poles that blow up above 10 GHz. The crosstalk responses are fitted with the
+victim's delay.
+
+The pulse response of the fit, for one unit interval with 30 ps edges, is computed from
+the poles and residues in closed form and compared with an inverse FFT of the measured
+S21. It is also compared with the deck's own transient pulse. For SPICE, the fit is
+written as scikit-rf's equivalent subcircuit with a lossless T line (``rel=10``) of
+delay :math:`\tau` behind it (``channel_fit.sp`` in the run's model folder).
+
+CTLE
+----
+
+The CTLE is a source-degenerated pair. Its small-signal response is
+
+.. math::
+
+   H(s) = A_0 \frac{1 + s/\omega_z}{(1 + s/\omega_{p1})(1 + s/\omega_{p2})},
+   \quad \omega_z = \frac{1}{R_s C_s},
+   \quad \omega_{p1} = \frac{1 + g_m R_s/2}{R_s C_s},
+   \quad \omega_{p2} = \frac{1}{R_L C_L},
+   \quad A_0 = \frac{g_m R_L}{1 + g_m R_s/2}
+
+:math:`A_0`, :math:`\omega_z`, :math:`1 + g_m R_s/2` and :math:`\omega_{p2}` are fitted
+to the CTLE bench's .ac data from 1 MHz to 4 GHz in log magnitude and phase, with a
+pure delay for the poles beyond the band. The large signal goes through the static curve
+first. The CTLE bench sweeps the line at the pad core with vref at its bench value and
+writes the differential output (``ctle_levels.txt``, columns named by the deck's
+``wrdata`` line). The model applies that curve to the line voltage, with the curve moved
+by the difference between the lane's vref and the bench's, and then applies
+:math:`H(s)/A_0`. The output's half-way crossing for the CTLE bench's step is set to
+``ctle_delay_ps`` by a pure delay, because the transistor step is slower than the .ac
+response suggests.
+
+Levels, reference and termination
+---------------------------------
+
+The driver levels ``level0_mv`` to ``level3_mv`` are measured into 50 ohm, which is the
+incident wave of the channel's S21. The receiver's input resistance at 10 MHz from the
+return-loss run, :math:`R_t`, scales the received wave by :math:`2R_t/(R_t + 50)`, the
+first-order effect of a termination away from 50 ohm. The vref bench drives the clock pair
+from an ideal :math:`v_{ddtx}/2` through 50 ohm. In the lane the clock lane's SST units set
+its swing as they set level 3, and the same channel carries it, so
+
+.. math::
+
+   v_{ref,rx} = \mathtt{vref\_mv} \cdot \frac{\mathtt{level3\_mv}}{v_{ddtx}/4} \cdot S_{21}(0)
+
+The CTLE's own offset is the static curve at :math:`v_{ref,rx}`. Slicer thresholds are
+``dac_offset_mv`` plus the code times ``dac_lsb_mv``.
+
+Sampling instant
+----------------
+
+The symbol's eye centre leaves the transmitter pads at time 0. The sampling instant of
+phase A at tap :math:`k` is
+
+.. math::
+
+   t_A = \mathtt{tx\_clock\_skew\_ps} + (d_k - d_0) + \tau_{clk}
+         + \mathtt{clock\_insertion\_ps} + \mathtt{slicer\_aperture\_ps}
+
+where :math:`d_k` are the launch-delay taps (``clk_delay_taps.txt``, as many as the
+bench wrote) and :math:`\tau_{clk}` is the delay of a 1 GHz clock's crossings through the
+fitted channel, since the clock pair is the same line. Phase B samples
+``ckb_rise_offset_ps`` after half a clock period. The data reach the slicers through
+the fitted channel and the CTLE with its delay, so ``ctle_delay_ps`` enters on the data
+side. With supply noise (``rxnoise`` above zero) the instants move by a 125 MHz sine of
+``clock_jitter_ps`` peak to peak.
+
+Pattern, eyes and tap
+---------------------
+
+The victim sends PAM4 from PRBS7 (seed 0x7F, two bits a symbol, MSB first) and the
+neighbours the same with seeds 0x35 and 0x5A, edge-aligned with the victim. The model
+takes the periodic steady state of the 127 symbols by FFT on a 1 ps grid. Each phase
+samples every symbol once over two passes. The inner eyes are the lowest sample of the
+upper level less the highest of the lower one. The windowed eye of each eye is its
+smallest opening over +/-40 ps about its own centre.
+
+The predicted tap follows the phase search. A tap passes when the middle slicers, at the
+CTLE's own offset, make no MSB error. The tap farthest from the edges of its window is
+kept, the earliest on a tie, and the first and last taps count as window edges. Where
+no tap passes, the tap with the widest smallest eye is reported and
+``model_tap_window_taps`` is 0. The thresholds are the eye centres of each phase plus
+the slicer's offset, placed on the DAC's codes.
+
+Statistical eye
+---------------
+
+The statistical eye uses the pulse responses of the same chain. The static curve acts
+symbol by symbol, each symbol worth its settled output level, and the crosstalk uses the
+curve's slope at vref. The distribution of all other cursors is built by convolution on
+a 0.05 mV grid, mixed over the jitter, and spread by the noise. The eye height at 1e-12
+is the upper level's low tail less the lower level's high tail at that probability. The
+assumptions are printed with the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Assumption
+     - Value
+     - Figure
+   * - random noise at the slicer input, CTLE and slicer together
+     - 1.0 mV rms
+     - ``model_stat_noise_mv``
+   * - random jitter not shared by the forwarded clock
+     - 1.0 ps rms
+     - ``model_stat_jitter_ps``
+   * - supply noise, a sine of the clock path's move
+     - ``clock_jitter_ps`` peak to peak when ``rxnoise`` is set
+     - ``model_stat_supply_jitter_pp_ps``
+   * - crosstalk
+     - both neighbours, fitted far-end responses, random data
+     -
+   * - lane-to-lane skew, and half a tap step of error at the shared tap
+     - 5 ps rms, uniform
+     - ``model_stat_lane_skew_ps``
+   * - lane-to-lane CTLE gain
+     - 2 % rms
+     - ``model_stat_lane_gain_pct``
+   * - residual slicer offset after trim
+     - uniform within half a DAC step
+     -
+   * - lanes, seed
+     - 16, 2026
+     - ``model_stat_lanes``
+
+The bathtub is the error rate of each inner eye of the worst lane against the sampling
+offset, with the thresholds at the eye centres. ``scripts/plot_bathtub.py`` draws it from
+``bathtub.txt`` in the run's model folder.
+
+.. image:: img/bathtub.png
+
+The bathtub above is from the blocks bench at typical on commit a6b1d5f, read with the
+aperture set to 0 ps, because that run predates ``slicer_aperture_ps``. Its eye is closed
+at 1e-12.
+
+AMI model
+---------
+
+``ami/elam_rx.cpp`` is built by ``make -C ami`` (``g++ -O2 -shared -fPIC``) into
+``elam_rx.so``. ``AMI_Init`` multiplies the impulse response by the static curve's slope
+at vref, filters it with :math:`H(s)/A_0` by the bilinear transform and delays it.
+``AMI_GetWave`` applies the static curve to every sample, then the filter and the delay,
+and decides each symbol with the three thresholds of its phase at the sampling instant.
+It returns the clock times and the decisions (``(decisions ...)`` in its output
+parameters). ``python3 -m model.ami`` writes ``elam_rx.ami`` and ``elam_rx.ibs`` with the
+nominal table's values as defaults and checks both with pyibis-ami's parsers. The bench
+passes the corner's values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``ctle_zero_hz``, ``ctle_pole1_hz``, ``ctle_pole2_hz``
+     - the fitted zero and poles
+   * - ``ctle_delay_ps``
+     - pure delay behind the filter
+   * - ``ctle_gain``, ``ctle_offset_mv``
+     - lane gain and offset over the static curve
+   * - ``vref_mv``
+     - reference at the receiver, for the small-signal gain of Init
+   * - ``ctle_curve``
+     - table of line and output in mV, every 10 mV from -100 to 500 mV
+   * - ``first_sample_ps``, ``phase_b_offset_ps``
+     - first phase A instant, and phase B's offset from half a period
+   * - ``thresholds_mv``, ``slicer_offsets_mv``
+     - a0 a1 a2 b0 b1 b2
+
+Logic bench table
+-----------------
+
+``python3 -m model.logic_table OUT [--blocks FOLDER]`` writes the table of the logic
+bench. With ``--blocks`` the receiver is the one of that blocks run. Without it, only the
+channel deck runs, at typical in a temporary folder, and the nominal table of
+``model/receiver.py`` sets the blocks. ``--calibration-fault LANE`` gives that lane's
+slicer a1 an offset of 400 mV, and ``--stuck-level LANE:LEVEL`` holds every sample of
+that lane at the level's settled value. The samples are taken at absolute instants, so
+when a tap moves the sampling point by a unit interval the same entry holds the next
+symbol, taken by the other phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Per-lane spread, seed 7
+     - Sigma
+   * - slicer offset, each of six
+     - 8 mV
+   * - CTLE offset
+     - 2 mV
+   * - timing
+     - 5 ps
+   * - CTLE gain
+     - 2 %
+
+Results
+-------
+
+The runs below are blocks benches of commit a6b1d5f. The typical run is the project's
+blocks bench at typical and the slow run is ``ELAM_JOBS=1 python3 scripts/bench.py blocks
+--corner slow``. Neither has ``slicer_aperture_ps``, so both were read with the aperture
+set to 0 ps, at the clock crossing. The transistor eyes are the lane runs in the README
+(typical, tap 10, on commit 49b4f59; slow, tap 3, in the sign-off run of 258a9f1), taken
+at the slicers' clock edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+   * - channel fit, worst pulse difference against the FFT of S21 (mV, 300 mV pulse)
+     - 0.21
+     - 0.19
+   * - channel fit against the deck's transient pulse (mV)
+     - 0.02
+     - 0.02
+   * - CTLE fit: DC gain, zero, first and second pole (GHz)
+     - 1.03, 0.080, 0.218, 1.32
+     - 0.98, 0.065, 0.166, 1.03
+   * - CTLE fit error up to 4 GHz (dB)
+     - 0.012
+     - 0.070
+   * - predicted tap (taps passing)
+     - 10 (5)
+     - 2 (5)
+   * - model inner eyes at the lane's tap (mV)
+     - 21.2, 21.5, 19.2
+     - 14.3, 12.4, 9.3
+   * - transistor inner eyes at the same tap (mV)
+     - 19, 33, 27 (smallest 19.1)
+     - smallest 4.1
+   * - model and AMI error of the smallest eye (%)
+     - 0.5, 0.4
+     - 127, 127
+   * - windowed eye at the predicted tap (mV)
+     - 13.0
+     - 2.8
+   * - smallest eye at 1e-12 over 16 lanes (mV)
+     - -67.5
+     - -134.9
+
+At typical the model's smallest eye at the lane's tap agrees with the transistors, and it
+predicts the lane's own tap, but its middle eye is 12 mV smaller than the transistors'.
+At slow the transistor lane ran with older threshold rules and made 63 symbol errors, so
+its eye is not a fair reference for the model. With the nominal table (the CTLE of zero
+410 MHz, poles 1 and 2 GHz, DC gain 1.3) on the typical channel, the model gives 69 mV
+over the window and 30.7 mV at 1e-12 over 16 lanes.
