@@ -2,13 +2,19 @@ import argparse
 import re
 import subprocess
 import sys
+from ctypes import c_double
 from pathlib import Path
 
 import numpy as np
+from pyibisami.ami.model import AMIModel, AMIModelInitializer
+from pyibisami.ami.parser import parse_ami_file_contents
+from pyibisami.ibis.parser import parse_ibis_file
 
 from elam import measure
+from model.ctle import linear_curve
 from model.data import ModelError
 from model.link import DT, UI
+from model.receiver import NOMINAL
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "ami"
@@ -56,10 +62,6 @@ def parameters(lane, tap):
 
 def run(lane, tap, library=None):
     """The pattern's pad waveform through the AMI model's GetWave: its eyes and its slicers' decisions."""
-    from ctypes import c_double
-
-    from pyibisami.ami.model import AMIModel, AMIModelInitializer
-
     library = Path(library or build())
     values = parameters(lane, tap)
     per_symbol = int(round(UI / DT))
@@ -178,9 +180,6 @@ Executable Linux_gcc_64 elam_rx.so elam_rx.ami
 
 def write_files(folder=FOLDER):
     """The .ami and .ibs files, with the nominal table's values as the .ami defaults."""
-    from model.receiver import NOMINAL
-    from model.ctle import linear_curve
-
     curve = linear_curve(NOMINAL["ctle_dc_gain"], NOMINAL["vref_mv"] / 1e3).resampled(
         CURVE_RANGE_MV[0] / 1e3, CURVE_RANGE_MV[1] / 1e3, 50.0 / 1e3
     )
@@ -206,9 +205,6 @@ def write_files(folder=FOLDER):
 
 def check_files(folder=FOLDER):
     """Parse the .ami and .ibs files with pyibis-ami's parsers; any error fails."""
-    from pyibisami.ami.parser import parse_ami_file_contents
-    from pyibisami.ibis.parser import parse_ibis_file
-
     folder = Path(folder)
     errors, warnings, root, _, reserved, specific = parse_ami_file_contents((folder / "elam_rx.ami").read_text())
     if errors:

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import ami, data, link, receiver, stateye
 from model import channel as channel_fit
-from model import data, link, receiver, stateye
 from model.channel import EDGE, UI
 from model.data import ModelError
 
@@ -121,8 +121,6 @@ def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
     The eyes are taken at the tap that the lane ran with when figures hold
     clock_tap, and at the model's own tap otherwise.
     """
-    from model import ami
-
     if not transistor_inner_eye_mv > 0:
         raise ModelError(f"the transistor inner eye is {transistor_inner_eye_mv} mV, so no relative error can be formed")
     _, rx, lane = _setup(blocks_folder, figures, settings)

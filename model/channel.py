@@ -1,7 +1,9 @@
 import warnings
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+import skrf
 
 from model.data import ModelError
 
@@ -76,8 +78,6 @@ def fit(freq, response, delay):
     The response is carried as the S21 and S12 of a matched two-port, so that the
     fit can also be written as a SPICE subcircuit.
     """
-    import skrf
-
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if freq.ndim != 1 or len(freq) < 20 or response.shape != freq.shape:
@@ -187,8 +187,6 @@ def build(freq, s21, fext_a, fext_b):
 
 def write_spice(channel, path, name="channel_fit"):
     """The victim's fit as a SPICE subcircuit, with its delay as a lossless T line (rel=10) behind it."""
-    from pathlib import Path
-
     path = Path(path)
     fitted = path.with_name(path.stem + "_poles.sp")
     channel.fitting.write_spice_subcircuit_s(str(fitted), fitted_model_name=f"{name}_poles")

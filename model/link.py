@@ -3,6 +3,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from elam import measure, prbs
+from model.ctle import step_delay
 from model.data import ModelError
 
 UI = 0.5e-9
@@ -92,7 +93,7 @@ def clock_delay(channel, dt=DT):
     received = np.fft.irfft(np.fft.rfft(sent) * channel.victim(freq), count)
     sent_edge = _rising_zero(time, sent)
     received_edge = _rising_zero(time, received)
-    return ((received_edge - sent_edge) % period)
+    return (received_edge - sent_edge) % period
 
 
 def _rising_zero(time, wave):
@@ -137,8 +138,6 @@ class Lane:
         The transistor step is slower than its .ac response, so the fitted
         delay of the .ac data is not used for timing.
         """
-        from model.ctle import step_delay
-
         return receiver.ctle_delay_ps * 1e-12 - step_delay(receiver.ctle.shape, 0.0, receiver.curve)
 
     def _pulse_peak(self, freq, count):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from elam import spice
 from model import data, link, receiver, stateye
 from model.data import ModelError
 
@@ -116,8 +117,6 @@ def header_settings(folder):
 
 def channel_only(corner="typical"):
     """Fitted channel from the channel deck alone, run into a temporary folder."""
-    from elam import spice
-
     with tempfile.TemporaryDirectory(prefix="elam_channel_") as folder:
         run = Path(folder) / "blocks" / "channel"
         spice.run(ROOT / "benches" / "channel.sp", run, corner=corner)

@@ -2,12 +2,10 @@ import shutil
 
 import numpy as np
 import pytest
+from test_model import flat_lane, known_ctle
 
-pytest.importorskip("pyibisami")
-
-from model import ami, ctle, link  # noqa: E402
-from model.data import ModelError  # noqa: E402
-from test_model import flat_lane, known_ctle  # noqa: E402
+from model import ami, ctle, link
+from model.data import ModelError
 
 
 @pytest.fixture(scope="module")

@@ -1,11 +1,9 @@
 import numpy as np
 import pytest
 
-pytest.importorskip("skrf")
-
-from model import bench, channel, ctle, data, link, logic_table, receiver, stateye  # noqa: E402
-from model.data import ModelError  # noqa: E402
-from elam.measure import MeasurementError  # noqa: E402
+from elam.measure import MeasurementError
+from model import bench, channel, ctle, data, link, logic_table, receiver, stateye
+from model.data import ModelError
 
 UI = link.UI
 
