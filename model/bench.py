@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from elam import lane as lane_bench
 from model import ami, data, link, receiver, stateye
 from model import channel as channel_fit
 from model.channel import EDGE, UI
@@ -115,15 +116,36 @@ def write_bathtub(path, offsets, rates):
     return path
 
 
+def lane_neighbour_shift_ps(figures):
+    """Delay of the lane bench's neighbour symbols after the victim's, at the drivers' inputs.
+
+    The lane bench feeds the neighbours' drivers straight from sources that
+    start three words after the victim's first word, while the victim's first
+    symbol leaves the serializer at tfirst, the serializer bench's first data
+    edge. Each source edge takes EDGE to its half-way point.
+    """
+    first, = data.require(figures, ["tfirst"])
+    start = lane_bench.FIRST_WORD_EDGE + lane_bench.LAUNCH_AFTER_EDGE + 3 * lane_bench.WORD + lane_bench.EDGE / 2
+    return (start - first) * 1e12
+
+
 def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
     """Model and AMI eyes of the lane's pattern, and their errors against the transistor eye.
 
     The eyes are taken at the tap that the lane ran with when figures hold
-    clock_tap, and at the model's own tap otherwise.
+    clock_tap, and at the model's own tap otherwise. The neighbours are timed
+    as the lane bench times them, from neighbour_shift_ps when figures hold it
+    and from the serializer bench's first edge otherwise.
     """
     if not transistor_inner_eye_mv > 0:
         raise ModelError(f"the transistor inner eye is {transistor_inner_eye_mv} mV, so no relative error can be formed")
-    _, rx, lane = _setup(blocks_folder, figures, settings)
+    if "neighbour_shift_ps" in figures:
+        shift_ps = float(figures["neighbour_shift_ps"])
+    else:
+        shift_ps = lane_neighbour_shift_ps(figures)
+    folder = data.block_folder(blocks_folder)
+    rx = receiver.from_blocks(folder, figures, settings)
+    lane = link.Lane(rx, neighbour_shift=shift_ps * 1e-12)
     if "clock_tap" in figures:
         tap = int(figures["clock_tap"])
     else:
@@ -139,7 +161,14 @@ def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
         "ami_error_pct": 100 * abs(ami_eye - transistor_inner_eye_mv) / transistor_inner_eye_mv,
         "ami_symbol_errors": float(found["errors"]),
         "ami_symbols_compared": float(found["compared"]),
+        "model_lane_neighbour_shift_ps": shift_ps,
     }
+    if "sampling_offset_ps" in figures:
+        # the model's eye where the lane itself sampled, which sets the timing chain aside
+        shifts, sweep = lane.eye_sweep(tap)
+        own_offset = -link.eye_centre(shifts, sweep.min(axis=1))
+        at_lane = lane.eyes(tap, shift=float(figures["sampling_offset_ps"]) * 1e-12 - own_offset)
+        result["model_eye_at_lane_offset_mv"] = float(min(at_lane))
     for k, (model_k, ami_k) in enumerate(zip(lane.eyes(tap), found["eyes"])):
         result[f"model_lane_inner_eye_{k}_mv"] = float(model_k)
         result[f"ami_inner_eye_{k}_mv"] = float(ami_k)

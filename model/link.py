@@ -104,9 +104,13 @@ def _rising_zero(time, wave):
 
 
 class Lane:
-    """The periodic waveform at the slicer inputs for the 127-symbol pattern with both neighbours switching."""
+    """The periodic waveform at the slicer inputs for the 127-symbol pattern with both neighbours switching.
 
-    def __init__(self, receiver, symbols=None, neighbours=True):
+    The neighbours' symbols leave with the victim's, as the lanes of one slice
+    share the transmit clock, unless neighbour_shift delays them.
+    """
+
+    def __init__(self, receiver, symbols=None, neighbours=True, neighbour_shift=0.0):
         self.receiver = receiver
         self.symbols = pattern() if symbols is None else np.asarray(symbols)
         r = receiver
@@ -118,7 +122,8 @@ class Lane:
         line = np.fft.rfft(pad_wave(self.symbols, r.levels_mv)) * r.channel.victim(freq)
         if neighbours:
             for seed, response in zip(NEIGHBOUR_SEEDS, (r.channel.fext_a, r.channel.fext_b)):
-                line += np.fft.rfft(pad_wave(pattern(seed, len(self.symbols)), r.levels_mv)) * response(freq)
+                sent = np.roll(pad_wave(pattern(seed, len(self.symbols)), r.levels_mv), int(round(neighbour_shift / DT)))
+                line += np.fft.rfft(sent) * response(freq)
         self.line_mv = np.fft.irfft(line, count) * r.load_gain
 
         # vref follows the clock pair's levels, which the same channel carries to the receiver

@@ -365,6 +365,24 @@ def test_lane_figures_refuse_a_closed_transistor_eye(tmp_path):
         bench.lane_figures(tmp_path, FIGURES, {"vddtx": 1.2}, 0.0)
 
 
+def test_lane_neighbour_shift_follows_the_lane_stimulus():
+    assert bench.lane_neighbour_shift_ps({"tfirst": 6.43e-9}) == pytest.approx(15720.0 - 6430.0, abs=0.01)
+    assert bench.lane_neighbour_shift_ps({"tfirst": 7.43e-9}) == pytest.approx(15720.0 - 7430.0, abs=0.01)
+    with pytest.raises(ModelError, match="tfirst"):
+        bench.lane_neighbour_shift_ps({})
+
+
+def test_neighbour_shift_moves_the_crosstalk():
+    base = flat_receiver()
+    base.channel.fext_a.weights = [0.05]
+    base.channel.fext_b.weights = [0.05]
+    aligned = link.Lane(base).line_mv
+    shifted = link.Lane(base, neighbour_shift=UI).line_mv
+    assert not np.allclose(aligned, shifted)
+    victim = link.Lane(base, neighbours=False).line_mv
+    assert np.max(np.abs(aligned - victim)) == pytest.approx(0.05 * 300 * 2, abs=1.0)
+
+
 # the logic bench's table
 
 def test_logic_table_round_trip_and_faults(tmp_path):
