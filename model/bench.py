@@ -19,7 +19,7 @@ def _setup(blocks_folder, figures, settings, aperture_ps=None):
     return folder, rx, link.Lane(rx)
 
 
-def _statistical(lane, tap, settings):
+def _statistical(lane, tap):
     assumptions = stateye.Assumptions(supply_jitter_pp_ps=lane.receiver.clock_jitter_pp_ps)
     lanes, worst = stateye.statistical_eye(lane, tap, assumptions)
     return assumptions, lanes, worst
@@ -62,7 +62,7 @@ def eye_figures(lane, tap, passes):
     result["model_inner_eye_mv"] = float(min(eyes))
     for k, eye in enumerate(eyes):
         result[f"model_inner_eye_{k}_mv"] = float(eye)
-    windows, centres = lane.window_eyes(tap)
+    windows, _ = lane.window_eyes(tap)
     result["model_window_eye_mv"] = float(min(windows))
     for k, eye in enumerate(windows):
         result[f"model_window_eye_{k}_mv"] = float(eye)
@@ -93,7 +93,7 @@ def block_figures(blocks_folder, figures, settings):
     result["model_clock_delay_ps"] = lane.clock_delay * 1e12
     result.update(eye_figures(lane, tap, passes))
 
-    assumptions, lanes, worst = _statistical(lane, tap, settings)
+    assumptions, lanes, worst = _statistical(lane, tap)
     result.update(assumptions.figures())
     result["model_eye_1e12_mv"] = float(min(min(item["heights"]) for item in lanes))
     result["model_margin_1e12_mv"] = float(min(min(item["margins"]) for item in lanes))

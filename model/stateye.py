@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+
 from model.link import DT, UI, pad_wave
 
 LANES = 16
