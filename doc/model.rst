@@ -71,7 +71,9 @@ its swing as they set level 3, and the same channel carries it, so
    v_{ref,rx} = \mathtt{vref\_mv} \cdot \frac{\mathtt{level3\_mv}}{v_{ddtx}/4} \cdot S_{21}(0)
 
 The CTLE's own offset is the static curve at :math:`v_{ref,rx}`. Slicer thresholds are
-``dac_offset_mv`` plus the code times ``dac_lsb_mv``.
+``dac_offset_mv`` plus the code times ``dac_lsb_mv``. The blocks runs simulate no
+mismatch, so a slicer has no offset beyond ``dac_offset_mv`` at a corner, and mismatch
+enters through the lanes' spread of the statistical eye and the logic bench table.
 
 Sampling instant
 ----------------

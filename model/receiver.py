@@ -59,6 +59,8 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     if float(settings.get("rxnoise", 0.0)) > 0:
         jitter, = data.require(figures, ["clock_jitter_ps"])
 
+    # The blocks run has no mismatch, so each slicer's offset is the DAC's own
+    # dac_offset_mv and nothing more. Mismatch enters through the lanes' spread.
     freq, gain = data.ctle_gain(folder)
     line, output, curve_vref = data.ctle_levels(folder)
     curve = ctle_fit.StaticCurve(line, output, float(np.mean(curve_vref)))
