@@ -224,12 +224,10 @@ symbol, taken by the other phase.
 Results
 -------
 
-The runs below are blocks benches of commit a6b1d5f. The typical run is the project's
-blocks bench at typical and the slow run is ``ELAM_JOBS=1 python3 scripts/bench.py blocks
---corner slow``. Neither has ``slicer_aperture_ps``, so both were read with the aperture
-set to 0 ps, at the clock crossing. The transistor eyes are the lane runs in the README
-(typical, tap 10, on commit 49b4f59; slow, tap 3, in the sign-off run of 258a9f1), taken
-at the slicers' clock edges.
+The runs below are blocks benches of commit a6b1d5f, at typical (the project's blocks
+bench) and at slow and fast (``ELAM_JOBS=1 python3 scripts/bench.py blocks --corner
+CORNER``). None of them has ``slicer_aperture_ps``, so each was read with the aperture
+set to 0 ps, at the clock crossing.
 
 .. list-table::
    :header-rows: 1
@@ -237,40 +235,88 @@ at the slicers' clock edges.
    * - Figure
      - Typical
      - Slow
+     - Fast
    * - channel fit, worst pulse difference against the FFT of S21 (mV, 300 mV pulse)
      - 0.21
      - 0.19
+     - 0.24
    * - channel fit against the deck's transient pulse (mV)
+     - 0.02
      - 0.02
      - 0.02
    * - CTLE fit: DC gain, zero, first and second pole (GHz)
      - 1.03, 0.080, 0.218, 1.32
      - 0.98, 0.065, 0.166, 1.03
+     - 1.05, 0.099, 0.282, 1.68
    * - CTLE fit error up to 4 GHz (dB)
      - 0.012
      - 0.070
+     - 0.014
    * - predicted tap (taps passing)
      - 10 (5)
      - 2 (5)
-   * - model inner eyes at the lane's tap (mV)
-     - 21.2, 21.5, 19.2
-     - 14.3, 12.4, 9.3
-   * - transistor inner eyes at the same tap (mV)
-     - 19, 33, 27 (smallest 19.1)
-     - smallest 4.1
-   * - model and AMI error of the smallest eye (%)
-     - 0.5, 0.4
-     - 127, 127
-   * - windowed eye at the predicted tap (mV)
+     - 8 (4)
+   * - smallest inner eye at the predicted tap (mV)
+     - 19.2
+     - -30.2
+     - 12.1
+   * - smallest windowed eye at the predicted tap (mV)
      - 13.0
      - 2.8
+     - 10.2
    * - smallest eye at 1e-12 over 16 lanes (mV)
      - -67.5
      - -134.9
+     - -64.2
 
-At typical the model's smallest eye at the lane's tap agrees with the transistors, and it
-predicts the lane's own tap, but its middle eye is 12 mV smaller than the transistors'.
-At slow the transistor lane ran with older threshold rules and made 63 symbol errors, so
-its eye is not a fair reference for the model. With the nominal table (the CTLE of zero
-410 MHz, poles 1 and 2 GHz, DC gain 1.3) on the typical channel, the model gives 69 mV
-over the window and 30.7 mV at 1e-12 over 16 lanes.
+The lane comparison uses the lane bench's own neighbour timing. Its neighbours' drivers
+start 9.29 ns after the victim's first symbol leaves the serializer at typical, so their
+edges fall 0.57 unit intervals after the victim's. The transistor eyes are the lane runs
+in the README (typical on commit 49b4f59, slow and fast in the sign-off run of 258a9f1),
+at the tap that each ran with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical, tap 10
+     - Slow, tap 3
+     - Fast, tap 9
+   * - transistor inner eyes (mV)
+     - 19, 33, 27
+     - 4.1 (smallest)
+     - 8.5 (smallest)
+   * - model inner eyes (mV)
+     - 27.4, 36.9, 33.0
+     - 7.8, 26.3, 20.7
+     - 16.4, -0.1, 13.3
+   * - AMI inner eyes (mV)
+     - 27.4, 36.9, 33.0
+     - 7.8, 26.3, 20.7
+     - 16.4, -0.1, 13.3
+   * - model and AMI error of the smallest eye (%)
+     - 43, 43
+     - 89, 89
+     - 101, 101
+   * - transistor and model sampling offset (ps)
+     - -27.6, -8.5
+     - 12.6
+     - 42.7
+   * - model's smallest eye at the transistor's sampling offset (mV)
+     - 18.4
+     - 15.9
+     - 12.5
+
+At typical the model samples 19 ps later in the eye than the transistor lane does. At
+the lane's own sampling offset its eyes are 18.0, 31.5 and 29.4 mV against the
+transistors' 19, 33 and 27 mV, so the gap lies in the timing chain, which takes the
+clock through the data line's fit, rather than in the levels. The neighbours' timing
+matters as much. With edges aligned, as in a slice, the model gives 21.2, 21.5 and
+19.2 mV at typical, and over all alignments of the neighbours its smallest eye ranges
+from -23 to 34 mV. The slow and fast lane runs used older threshold rules and made 63
+and 9 symbol errors, so they are weak references. The AMI model agrees with the Python
+model within 0.01 mV at every corner.
+
+With the nominal table (the CTLE of zero 410 MHz, poles 1 and 2 GHz, DC gain 1.3) on
+the typical channel, the model gives 69 mV over the window and 30.7 mV at 1e-12 over 16
+lanes.
