@@ -300,15 +300,15 @@ at the tap that each ran with.
      - 101, 101
    * - transistor and model sampling offset (ps)
      - -27.6, -8.5
-     - 12.6
-     - 42.7
+     - 12.6, -15.0
+     - 42.7, 61.0
    * - model's smallest eye at the transistor's sampling offset (mV)
      - 18.4
      - 15.9
      - 12.5
 
 At typical the model samples 19 ps later in the eye than the transistor lane does. At
-the lane's own sampling offset its eyes are 18.0, 31.5 and 29.4 mV against the
+the lane's own sampling offset its eyes are 18.4, 31.9 and 29.6 mV against the
 transistors' 19, 33 and 27 mV, so the gap lies in the timing chain, which takes the
 clock through the data line's fit, rather than in the levels. The neighbours' timing
 matters as much. With edges aligned, as in a slice, the model gives 21.2, 21.5 and
