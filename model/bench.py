@@ -1,3 +1,5 @@
+import argparse
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +9,7 @@ from model import ami, data, link, receiver, stateye
 from model import channel as channel_fit
 from model.channel import EDGE, UI
 from model.data import ModelError
+from model.logic_table import header_settings
 
 # the channel deck's transient pulse: 0.3 V from its source into 50 ohm, edges as EDGE
 DECK_PULSE_V = 0.3
@@ -173,3 +176,41 @@ def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
         result[f"model_lane_inner_eye_{k}_mv"] = float(model_k)
         result[f"ami_inner_eye_{k}_mv"] = float(ami_k)
     return result
+
+
+def main(argv=None):
+    """Hand run of the model on a blocks run folder, printing name = value lines."""
+    parser = argparse.ArgumentParser(description="model figures of a blocks run, by hand")
+    parser.add_argument("blocks")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--aperture-ps", type=float, help="stands in for slicer_aperture_ps in a run that lacks it")
+    parser.add_argument("--model-dir")
+    parser.add_argument("--lane-eye-mv", type=float, help="the transistor lane's smallest inner eye, for the lane figures")
+    parser.add_argument("--clock-tap", type=int)
+    parser.add_argument("--sampling-offset-ps", type=float)
+    args = parser.parse_args(argv)
+    try:
+        folder = data.block_folder(args.blocks)
+        figures = data.logged_figures(folder)
+        if args.aperture_ps is not None:
+            figures["slicer_aperture_ps"] = args.aperture_ps
+        settings = {"corner": args.corner, "rxnoise": 0.0, **header_settings(folder)}
+        if args.model_dir:
+            settings["model_dir"] = args.model_dir
+        result = block_figures(folder, figures, settings)
+        if args.lane_eye_mv is not None:
+            if args.clock_tap is not None:
+                figures["clock_tap"] = args.clock_tap
+            if args.sampling_offset_ps is not None:
+                figures["sampling_offset_ps"] = args.sampling_offset_ps
+            result.update(lane_figures(folder, figures, settings, args.lane_eye_mv))
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
