@@ -221,13 +221,48 @@ symbol, taken by the other phase.
    * - CTLE gain
      - 2 %
 
+Running the model
+-----------------
+
+The blocks and lane benches call ``model.bench.block_figures`` and
+``model.bench.lane_figures`` with the corner's block figures. By hand,
+``python3 -m model.bench FOLDER`` prints the model figures of a blocks run folder, and
+``--lane-eye-mv``, ``--clock-tap`` and ``--sampling-offset-ps`` add the lane comparison.
+``--aperture-ps`` stands in for ``slicer_aperture_ps`` in a run that lacks it, and
+without it such a run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``model_inner_eye_mv``, ``model_inner_eye_0_mv`` to ``_2_mv``
+     - inner eyes at the aperture at the predicted tap
+   * - ``model_window_eye_mv``
+     - smallest of the three eyes' smallest openings over +/-40 ps about their centres
+   * - ``model_tap``, ``model_tap_window_taps``
+     - predicted tap, and the taps that pass the phase search
+   * - ``model_threshold_a0_mv`` to ``model_threshold_b2_mv``
+     - thresholds on the DAC's codes, with ``model_code_a0`` to ``model_code_b2``
+   * - ``model_ctle_level0_mv`` to ``model_ctle_level3_mv``
+     - settled CTLE output at each driver level after the channel
+   * - ``model_channel_pulse_error_mv``
+     - worst difference of the fit's pulse from the FFT of S21
+   * - ``model_eye_1e12_mv``, ``model_margin_1e12_mv``
+     - smallest eye at 1e-12 over 16 lanes, and the smallest threshold margin
+   * - ``model_error_pct``, ``ami_error_pct``
+     - 100 times the difference of the smallest inner eye from the transistors', over
+       the transistors'
+   * - ``model_eye_at_lane_offset_mv``
+     - the model's smallest eye at the lane's own sampling offset
+
 Results
 -------
 
 The runs below are blocks benches of commit a6b1d5f, at typical (the project's blocks
 bench) and at slow and fast (``ELAM_JOBS=1 python3 scripts/bench.py blocks --corner
-CORNER``). None of them has ``slicer_aperture_ps``, so each was read with the aperture
-set to 0 ps, at the clock crossing.
+CORNER``). None of them has ``slicer_aperture_ps``, so each was read with
+``python3 -m model.bench FOLDER --aperture-ps 0``, at the clock crossing.
 
 .. list-table::
    :header-rows: 1
