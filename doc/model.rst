@@ -260,8 +260,8 @@ Results
 -------
 
 The runs below are blocks benches of commit a6b1d5f, at typical (the project's blocks
-bench) and at slow and fast (``ELAM_JOBS=1 python3 scripts/bench.py blocks --corner
-CORNER``). None of them has ``slicer_aperture_ps``, so each was read with
+bench) and at slow, fast and slow_cold (``ELAM_JOBS=1 python3 scripts/bench.py blocks
+--corner CORNER``). None of them has ``slicer_aperture_ps``, so each was read with
 ``python3 -m model.bench FOLDER --aperture-ps 0``, at the clock crossing.
 
 .. list-table::
@@ -271,11 +271,14 @@ CORNER``). None of them has ``slicer_aperture_ps``, so each was read with
      - Typical
      - Slow
      - Fast
+     - Slow_cold
    * - channel fit, worst pulse difference against the FFT of S21 (mV, 300 mV pulse)
      - 0.21
      - 0.19
      - 0.24
+     - 0.22
    * - channel fit against the deck's transient pulse (mV)
+     - 0.02
      - 0.02
      - 0.02
      - 0.02
@@ -283,26 +286,32 @@ CORNER``). None of them has ``slicer_aperture_ps``, so each was read with
      - 1.03, 0.080, 0.218, 1.32
      - 0.98, 0.065, 0.166, 1.03
      - 1.05, 0.099, 0.282, 1.68
+     - 1.07, 0.067, 0.193, 1.10
    * - CTLE fit error up to 4 GHz (dB)
      - 0.012
      - 0.070
      - 0.014
+     - 0.075
    * - predicted tap (taps passing)
      - 10 (5)
      - 2 (5)
      - 8 (4)
+     - 4 (3)
    * - smallest inner eye at the predicted tap (mV)
      - 19.2
      - -30.2
      - 12.1
+     - -4.0
    * - smallest windowed eye at the predicted tap (mV)
      - 13.0
      - 2.8
      - 10.2
+     - 4.6
    * - smallest eye at 1e-12 over 16 lanes (mV)
      - -67.5
      - -134.9
      - -64.2
+     - -126.8
 
 The lane comparison uses the lane bench's own neighbour timing. Its neighbours' drivers
 start 9.29 ns after the victim's first symbol leaves the serializer at typical, so their
