@@ -353,8 +353,10 @@ at the tap that each ran with.
 
 At typical the model samples 19 ps later in the eye than the transistor lane does. At
 the lane's own sampling offset its eyes are 18.4, 31.9 and 29.6 mV against the
-transistors' 19, 33 and 27 mV, so the gap lies in the timing chain, which takes the
-clock through the data line's fit, rather than in the levels. The neighbours' timing
+transistors' 19, 33 and 27 mV, so the gap lies in the timing chain rather than in the
+levels. The clock pair is its own ladder. A hand run of the channel deck that also
+wrote the pair's differential S21 put the clock's crossings 9.4 ps earlier than the data
+line's fit does (397.4 against 406.8 ps), which is half of the gap. The neighbours' timing
 matters as much. With edges aligned, as in a slice, the model gives 21.2, 21.5 and
 19.2 mV at typical, and over all alignments of the neighbours its smallest eye ranges
 from -23 to 34 mV. The slow and fast lane runs used older threshold rules and made 63
