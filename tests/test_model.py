@@ -243,7 +243,8 @@ def test_isi_distribution_of_a_post_cursor_spreads_each_level():
     assert probability.sum() == pytest.approx(1.0)
     assert main == pytest.approx(0.8, abs=0.01)
     spread = grid[probability > 1e-9]
-    assert spread.max() - spread.min() == pytest.approx(0.2 / 0.8 * 0.8 * 300, abs=1.0)
+    # the post-cursor moves the sample by 0.2 of the 300 mV between the outer levels
+    assert spread.max() - spread.min() == pytest.approx(0.2 * 300, abs=1.0)
 
 
 def test_jitter_points_weigh_a_gaussian():
