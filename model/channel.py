@@ -10,7 +10,7 @@ from model.data import ModelError
 # starting poles of the vector fit, log-spaced over the band
 REAL_POLES = 0
 COMPLEX_POLES = 8
-# Only part of the smallest phase delay is taken out. With all of it out, the
+# only part of the smallest phase delay is taken out. With all of it out, the
 # remainder's phase turns quickly near the ladder's cut-off and the fit needs
 # poles that blow up above the band; the share that gives the closest pulse wins.
 DELAY_SHARES = (0.4, 0.5, 0.6)

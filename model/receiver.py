@@ -9,7 +9,7 @@ TIMING = ["tx_clock_skew_ps", "clock_insertion_ps", "ckb_rise_offset_ps", "ctle_
 LEVELS = ["level0_mv", "level1_mv", "level2_mv", "level3_mv"]
 DAC = ["dac_lsb_mv", "dac_offset_mv"]
 
-# Block parameters for a run without block benches, where only the channel deck is
+# block parameters for a run without block benches, where only the channel deck is
 # simulated. The timing puts the eye centre inside the tap range.
 NOMINAL = {
     "level0_mv": 0.0,
@@ -48,7 +48,7 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     levels = data.require(figures, LEVELS)
     vref, = data.require(figures, ["vref_mv"])
     vddtx, = data.require(settings, ["vddtx"])
-    # The vref bench drives the clock pair from an ideal vddtx/2 through 50 ohm. In
+    # the vref bench drives the clock pair from an ideal vddtx/2 through 50 ohm. In
     # the lane the clock lane's SST units set its swing as they set level 3.
     vref *= levels[3] / (vddtx / 4 * 1e3)
     skew, insertion, ckb_offset, ctle_delay = data.require(figures, TIMING)
@@ -59,7 +59,7 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     if float(settings.get("rxnoise", 0.0)) > 0:
         jitter, = data.require(figures, ["clock_jitter_ps"])
 
-    # The blocks run has no mismatch, so each slicer's offset is the DAC's own
+    # the blocks run has no mismatch, so each slicer's offset is the DAC's own
     # dac_offset_mv and nothing more. Mismatch enters through the lanes' spread.
     freq, gain = data.ctle_gain(folder)
     line, output, curve_vref = data.ctle_levels(folder)
