@@ -21,6 +21,8 @@ BLOCK_DECKS = [
 # the lane's stated rules read these, so the lane bench repeats them at its corner
 LANE_DECKS = [
     "benches/tx_skew.sp",
+    "benches/tx_serializer.sp",
+    "benches/slicer_timing.sp",
     "benches/clk_delay.sp",
     "benches/slicer_dac.sp",
     "benches/vref_cal.sp",

@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 from elam import spice  # noqa: E402
 from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
 from elam.lane import run_lane  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+from model.data import ModelError  # noqa: E402
 
 
 def corner_settings(args):
@@ -40,6 +42,14 @@ def run_blocks(decks, settings, folder, jobs, overrides):
     return block_figures(raw, folder / "blocks")
 
 
+def model_settings_choice(folder, settings, overrides, symbols, figures):
+    """Tap and thresholds that the model predicts at this corner, the stand-in for training."""
+    thresholds = {
+        phase: [figures[f"model_threshold_{phase}{k}_mv"] for k in range(3)] for phase in "ab"
+    }
+    return {"tap": int(figures["model_tap"]), "thresholds": thresholds}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane"])
@@ -56,12 +66,19 @@ def main():
     try:
         decks = BLOCK_DECKS if args.bench == "blocks" else LANE_DECKS
         figures = run_blocks(decks, settings, folder, args.jobs, overrides)
+        model_settings = {**settings, "model_dir": str(folder / "model")}
+        figures.update(model_bench.block_figures(folder / "blocks", figures, model_settings))
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if args.bench == "lane":
-            for name, value in run_lane(settings, figures, folder, overrides).items():
+            result = run_lane(settings, figures, folder, overrides, choose=model_settings_choice)
+            for name, value in result.items():
                 print(f"{name} = {value:.6g}")
-    except (spice.SimulationError, ValueError) as error:
+            merged = {**figures, **result}
+            comparison = model_bench.lane_figures(folder / "blocks", merged, model_settings, result["inner_eye_mv"])
+            for name, value in comparison.items():
+                print(f"{name} = {value:.6g}")
+    except (spice.SimulationError, ModelError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0
