@@ -203,3 +203,29 @@ Measures printed as figures
 DC sweep after a transient
    A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
    The DC sweep runs first.
+
+Logic
+-----
+
+Trim driven by frozen decisions
+   In the logic bench (fault-free table, run folder logic/try) the first middle slicer's
+   code ran towards full scale during offset trim. The checkers had been given a clock
+   enable so that only the selected lane's runs during trim and adaptation, but the trim
+   count reads its decisions from that checker's registered word, which then stood still.
+   The selected lane's checker now runs in trim as well.
+
+Outer slicer read through a stuck neighbour
+   The outer slicers are read through the LSB, the exclusive OR of all three decisions of
+   a phase. A slicer whose offset lies beyond the DAC range cannot be parked low, inverts
+   the LSB, and drives the trim of its neighbour to full scale, so the failure was charged
+   to the wrong slicer. Each outer trim now starts with one count at the parked code and
+   reads the LSB relative to it.
+
+Simulation time in Icarus
+   The first bench took about 3 minutes of CPU for 20 us of training, where a whole
+   training runs about 1 ms. Per-bit continuous assignments and functions in the PRBS
+   checkers, automatic variables in the behavioural receiver and bit-wise non-blocking
+   writes to the receiver inputs each cost far more in Icarus than the logic they model.
+   The checkers and the transmit generator now work on whole vectors once a cycle, the
+   idle checkers hold during trim and adaptation, and the behavioural receiver caches its
+   decisions for every pattern position and writes whole input vectors.

@@ -1,0 +1,509 @@
+ELAM logic
+==========
+
+The logic of one ELAM slice is synthesisable SystemVerilog under ``rtl/`` in two parts.
+The transmit part (``elam_tx``) sits on the transmit die and feeds the sixteen 8:1 mux
+trees. The receive part (``elam_rx``) sits on the receive die, takes the demultiplexed
+words of the sixteen lanes, sets the slicer codes and trains the link. The host reaches
+both parts through one register bus on the receive part, which forwards the transmit
+part's registers over a second bus between the dies. The launch-delay tap that training
+chooses travels the same way.
+
+One training engine in the receive part visits the lanes in turn. Only the PRBS checkers
+and the pass maps of the phase search are kept per lane.
+
+Clocks and reset
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Rate
+     - Source
+     - Used by
+   * - ``register_clock``
+     - 100 MHz
+     - host
+     - registers, training engine, time-outs (both parts)
+   * - ``word_clock`` of ``elam_tx``
+     - 250 MHz
+     - transmit divider
+     - pattern generator and lane outputs
+   * - ``word_clock`` of ``elam_rx``
+     - 250 MHz
+     - receive divider (forwarded clock)
+     - checkers, measurement, first stage of the gearbox
+   * - ``half_clock`` of ``elam_rx``
+     - 125 MHz
+     - receive divider
+     - 32-bit output words
+
+``half_clock`` must rise with every second rising edge of the receive ``word_clock``,
+as it does when both come from the same divider. ``reset_n`` is asserted asynchronously
+and each clock domain releases it through its own two-stage synchroniser, so a domain
+without a clock stays in reset and cannot hang the others.
+
+Settings cross from the register clock into a word-clock domain as static values. The
+engine changes them only while no measurement runs, and then raises a request that
+crosses through a two-stage synchroniser. The word-clock domain answers with an
+acknowledge through another synchroniser, and its results are held static until the
+request falls. The pattern settings of the transmit part are locked while its ``RUN``
+bit is set, and ``RUN`` itself is synchronised into the transmit word clock. Every time-out
+is counted on the register clock, so a dead forwarded clock ends in a time-out.
+
+Word format
+-----------
+
+Symbols are levels 0 to 3 (level = 2 MSB + LSB). The analog receiver delivers eight
+symbols a lane every 250 MHz cycle, in the order A0 B0 A1 B1 A2 B2 A3 B3 with A0 the
+oldest, as four MSB and four LSB bits of each phase. The receive gearbox joins two such
+words into one 32-bit word at 125 MHz. In every word of the logic, symbol k occupies bits
+2k+1 (MSB) and 2k (LSB), and symbol 0 is the oldest. The transmit outputs give symbol k
+of a lane as bit k of ``tx_msb`` and ``tx_lsb``, and bit 0 is sent first.
+
+The test pattern takes two consecutive PRBS bits a symbol, MSB first. PRBS7 is
+x^7 + x^6 + 1, PRBS15 is x^15 + x^14 + 1 and PRBS31 is x^31 + x^28 + 1, each started
+from the all-ones state. The MSB stream of a PAM4 PRBS7 pattern is itself PRBS7, and the
+LSB of a symbol equals the MSB sent 63 symbols earlier. Training relies on both facts and
+therefore always uses PRBS7.
+
+Transmit part ports
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - ``register_clock``
+     - in
+     - 1
+     -
+     - register clock
+   * - ``reset_n``
+     - in
+     - 1
+     - async
+     - reset, active low
+   * - ``address``
+     - in
+     - 8
+     - register
+     - register address
+   * - ``write_data``
+     - in
+     - 16
+     - register
+     - write data
+   * - ``write``
+     - in
+     - 1
+     - register
+     - write strobe
+   * - ``read``
+     - in
+     - 1
+     - register
+     - read strobe
+   * - ``read_data``
+     - out
+     - 16
+     - register
+     - read data, valid with ``read_valid``
+   * - ``read_valid``
+     - out
+     - 1
+     - register
+     - one cycle after ``read``
+   * - ``word_clock``
+     - in
+     - 1
+     -
+     - transmit word clock
+   * - ``data_in``
+     - in
+     - 16 x 16
+     - word
+     - mission data, eight symbols a lane
+   * - ``tx_msb``, ``tx_lsb``
+     - out
+     - 16 x 8
+     - word
+     - MSB and LSB streams to the mux trees
+   * - ``launch_tap``
+     - out
+     - 6
+     - static
+     - select of the forwarded clock's launch delay
+
+Receive part ports
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Clock
+     - Function
+   * - ``register_clock``, ``reset_n``
+     - in
+     - 1, 1
+     -
+     - as in the transmit part
+   * - ``address``
+     - in
+     - 10
+     - register
+     - host register address
+   * - ``write_data``, ``write``, ``read``
+     - in
+     - 16, 1, 1
+     - register
+     - host bus
+   * - ``read_data``, ``read_valid``
+     - out
+     - 16, 1
+     - register
+     - read data and its strobe, one cycle after ``read`` for a local register and
+       three cycles for a transmit register
+   * - ``remote_address``, ``remote_write_data``, ``remote_write``, ``remote_read``
+     - out
+     - 8, 16, 1, 1
+     - register
+     - bus to the transmit part
+   * - ``remote_read_data``, ``remote_read_valid``
+     - in
+     - 16, 1
+     - register
+     - read data from the transmit part
+   * - ``word_clock``, ``half_clock``
+     - in
+     - 1, 1
+     -
+     - receive word clock and its half
+   * - ``rx_msb_a``, ``rx_lsb_a``, ``rx_msb_b``, ``rx_lsb_b``
+     - in
+     - 16 x 4 each
+     - word
+     - decoded symbols of phase A and B, bit 4l + i is symbol i of lane l
+   * - ``rx_data``
+     - out
+     - 16 x 32
+     - half
+     - received words, bits 32l upwards for lane l
+   * - ``slicer_code``
+     - out
+     - 16 x 6 x 8
+     - static
+     - threshold codes, bits 48l + 8s upwards for slicer s (a0 a1 a2 b0 b1 b2) of lane l
+   * - ``ctle_cal``
+     - out
+     - 16
+     - static
+     - calibration switch of each lane's CTLE, asserted during its offset trim
+   * - ``divider_reset_n``
+     - out
+     - 1
+     - register
+     - reset of the receive dividers, pulsed after the phase search
+   * - ``training_done``
+     - out
+     - 1
+     - register
+     - training has ended
+   * - ``good_lanes``
+     - out
+     - 16
+     - register
+     - good-lane mask
+
+The demultiplexer retimes its words to the receive word clock, so the receive part uses
+``rx_msb_a`` and the other symbol inputs without an input register. The slicer index s
+is 0 to 2 for the lower, middle and upper threshold of phase A and 3 to 5 for phase B.
+
+Receive part registers
+----------------------
+
+Addresses 0x000 to 0x0FF are local. Addresses 0x100 to 0x1FF reach the transmit part's
+register at the low eight bits. Writes to the transmit part are ignored while training
+runs, because the engine owns that bus then. Reset values are given in hexadecimal where
+they are bit fields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x000
+     - CONTROL
+     - W, R
+     - 0
+     - bit 0 START (starts training), bit 1 MEASURE (counts errors on COUNTER_LANE),
+       bits 3:2 PATTERN for MEASURE (0 PRBS7, 1 PRBS15, 2 PRBS31); bits 0 and 1 read as 0
+   * - 0x001
+     - STATUS
+     - R
+     - 0
+     - bit 0 busy, bit 1 done, bit 2 slice failed, bit 3 a time-out occurred,
+       bits 6:4 current step, bits 11:8 current lane
+   * - 0x002
+     - GOOD_LANES
+     - R
+     - 0
+     - good-lane mask after training
+   * - 0x003
+     - TAP
+     - R
+     - 0
+     - launch-delay tap chosen by the phase search
+   * - 0x004
+     - TAP_COUNT
+     - RW
+     - 40
+     - number of launch-delay taps searched, at most 48
+   * - 0x005
+     - MIN_WINDOW
+     - RW
+     - 3
+     - narrowest common window, in taps, that the search accepts
+   * - 0x006
+     - SETTLE_WORDS
+     - RW
+     - 32
+     - words waited after a tap step before the search counts
+   * - 0x007
+     - SEARCH_WORDS
+     - RW
+     - 128
+     - words counted at each tap
+   * - 0x008
+     - ADAPT_WORDS
+     - RW
+     - 16
+     - words of each adaptation step
+   * - 0x009
+     - CHECK_WORDS
+     - RW
+     - 1024
+     - words counted by the check and by MEASURE
+   * - 0x00A
+     - WAIT_CYCLES
+     - RW
+     - 1000
+     - register cycles waited after reset for vref and the bias
+   * - 0x00B
+     - TIMEOUT_TRIM
+     - RW
+     - 256
+     - time-out of the trim of one slicer, in units of 16 register cycles
+   * - 0x00C
+     - TIMEOUT_SEARCH
+     - RW
+     - 4096
+     - time-out of the whole phase search, same unit
+   * - 0x00D
+     - TIMEOUT_LOCK
+     - RW
+     - 64
+     - time-out of PRBS lock, same unit
+   * - 0x00E
+     - TIMEOUT_ADAPT
+     - RW
+     - 1024
+     - time-out of the adaptation of one slicer, same unit
+   * - 0x00F
+     - TIMEOUT_CHECK
+     - RW
+     - 512
+     - time-out of the check and of MEASURE, same unit
+   * - 0x010
+     - COUNTER_LANE
+     - RW
+     - 0
+     - lane whose errors the check and MEASURE count
+   * - 0x011
+     - BIT_ERRORS
+     - R
+     - 0
+     - bit errors counted, saturating at 0xFFFF
+   * - 0x012
+     - SYMBOL_ERRORS
+     - R
+     - 0
+     - symbol errors counted, saturating at 0xFFFF
+   * - 0x013
+     - CHECK_PASS
+     - R
+     - 0
+     - lanes locked and error-free in the last check (valid for PRBS7)
+   * - 0x020 + l
+     - LANE_STATUS
+     - R
+     - 0xE0
+     - lane l: bit 0 good, bit 1 failed on a time-out, bits 4:2 failed step,
+       bits 7:5 failed slicer (7 when no slicer is to blame)
+   * - 0x080 + 8l + s
+     - SLICER_CODE
+     - RW
+     - 0
+     - 8-bit two's-complement code of slicer s of lane l, sign-extended on read;
+       writable while training does not run
+
+The step numbers in STATUS and LANE_STATUS are 1 reset, 2 offset trim, 3 phase search,
+4 PRBS lock, 5 threshold adaptation, 6 check and 7 done.
+
+Transmit part registers
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x00
+     - TX_CONTROL
+     - RW
+     - 0
+     - bit 0 RUN, bits 2:1 PATTERN (0 PRBS7, 1 PRBS15, 2 PRBS31), bit 3 DATA (send
+       ``data_in`` instead of the pattern); PATTERN and DATA change only while RUN is clear
+   * - 0x01
+     - TX_TAP
+     - RW
+     - 0
+     - launch-delay tap
+   * - 0x02
+     - TX_LANES
+     - RW
+     - 0xFFFF
+     - lane enables, changed only while RUN is clear; a disabled lane sends level 0
+
+While RUN is clear every lane sends level 0. One generator serves all lanes.
+
+Training
+--------
+
+A write of START to CONTROL clears the lane status, marks every lane good and runs the
+steps below. A failure in one lane clears its bit in GOOD_LANES, records the step and the
+slicer in its LANE_STATUS and training goes on with the others. Training always ends with
+STATUS showing done, and the slice-failed bit is set when no lane is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Work
+     - Time-out
+     - A lane fails when
+   * - 1 reset
+     - the engine stops the transmit part, enables every lane, starts PRBS7 and waits
+       WAIT_CYCLES
+     - none (counted wait)
+     -
+   * - 2 offset trim
+     - every lane in turn, each slicer in turn
+     - TIMEOUT_TRIM for each slicer
+     - a code reaches full scale before its first sign change, or a time-out
+   * - 3 phase search
+     - all lanes together, every tap
+     - TIMEOUT_SEARCH for the step
+     - no tap is error-free for it
+   * - 4 PRBS lock
+     - all lanes together
+     - TIMEOUT_LOCK
+     - its checker does not lock
+   * - 5 adaptation
+     - every good lane in turn, each slicer in turn
+     - TIMEOUT_ADAPT for each slicer
+     - a code reaches full scale before its first sign change, or a time-out
+   * - 6 check
+     - all lanes together
+     - TIMEOUT_CHECK
+     - its checker is not locked or counts an error
+
+With the reset values a slicer's trim ends within about 3,000 register cycles and its
+time-out is 4,096. A search over 40 taps takes about 9,000 cycles against 65,536.
+
+Offset trim
+~~~~~~~~~~~
+
+During the trim of a lane its ``ctle_cal`` is asserted, which opens the CTLE's series
+switch and ties its line-side gate to vref, so every slicer of the lane sees the CTLE's
+own offset. The slicers not being trimmed are parked at code +127, where they decide
+low. The code of the slicer being trimmed starts at 0 and moves by one step against the
+majority of 16 of its decisions (a majority of ones raises it) until the direction has
+reversed 8 times. The middle slicers are trimmed first and read through the MSB. The
+outer slicers are read through the LSB, which is the exclusive OR of all three
+decisions, so each outer trim starts with one count at the parked code. A slicer stuck
+high in the same lane would invert the LSB, and that first count removes the inversion,
+so the failure is charged to the slicer that cannot be trimmed. The trimmed codes are
+written back when the lane is finished.
+
+Phase search
+~~~~~~~~~~~~
+
+With the middle slicers at their trimmed zero, the engine reads the transmit part's tap
+and steps it to 0, then steps it through every tap up to TAP_COUNT - 1, one step at a
+time. At each tap every lane's checker counts MSB errors over SEARCH_WORDS words after
+SETTLE_WORDS words of settling. The checkers are self-synchronising here, so a word slip
+during a tap change only costs errors inside the settling time. A lane passes a tap when
+it counts no error and shows no loss of signal, so a lane stuck at level 0, which reads
+only zeros, fails every tap. Each lane's pass map is stored.
+
+A lane that passes no tap is failed. Over the remaining lanes a tap's smallest distance to
+the edge of any lane's window is its distance to the nearest tap where some lane fails, or
+to the end of the range. The engine therefore takes the taps where every remaining lane
+passes, finds the earliest run of at least MIN_WINDOW such taps, and keeps its centre
+(the earlier one of two). The earliest window is kept because the launch delay drifts with
+temperature and vddtx. When the remaining lanes have no common window, all of them fail
+and the slice fails. The tap is then stepped down to the kept value, the receive dividers
+are reset for 16 register cycles and the engine waits 64 cycles.
+
+PRBS lock
+~~~~~~~~~
+
+Each checker locks on the MSB stream of its lane alone, which the trimmed middle slicers
+decide. It locks after 8 error-free words, never on the all-zero state, and more than 7
+equal MSBs in a row count as loss of signal and break the lock. A lane whose checker is
+not locked and error-free over 64 words fails.
+
+Threshold adaptation
+~~~~~~~~~~~~~~~~~~~~
+
+Each slicer of a good lane tracks the median of the level above its threshold and then of
+the level below it, on those symbols of its phase whose expected level, taken from the
+locked checker, is that level. Each update counts the slicer's decisions on those
+symbols over ADAPT_WORDS words and moves the code up when most were high and down when
+most were low (sign-sign). The step starts at 16 codes and halves at each reversal down
+to one code, and the tracking ends after 8 more reversals. The code is then set to the
+mean of the two medians. The middle slicers go first, read through the MSB. The lower
+slicers are read through the LSB on levels 0 and 1 and the upper slicers on levels 2 and
+3, where the other two decisions are known. A lane's checker is locked again at the start
+of its adaptation.
+
+Check
+~~~~~
+
+Every lane's checker then locks on whole symbols and counts over CHECK_WORDS words. A lane
+fails when its checker is not locked or sees an error. The bit and symbol errors of
+COUNTER_LANE are left in BIT_ERRORS and SYMBOL_ERRORS.
+
+After training
+--------------
+
+MEASURE repeats the check on demand with the pattern set in CONTROL, which the host must
+also set in the transmit part. Bit and symbol errors are counted for COUNTER_LANE by a
+checker that runs PRBS7, PRBS15 and PRBS31. The per-lane checkers run PRBS7 only, so
+CHECK_PASS is meaningful for PRBS7. Loss of signal is judged for PRBS7 only, since the
+longer patterns send longer runs.

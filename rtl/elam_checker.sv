@@ -1,0 +1,113 @@
+// bit vectors here run newest first, so the recurrence is a pair of shifts
+module elam_checker #(
+  parameter bit ALL_PATTERNS = 1'b1
+) (
+  input  logic        clock,
+  input  logic        reset_n,
+  input  logic [15:0] word,
+  input  logic        full,
+  input  logic [1:0]  pattern,
+  input  logic        active,
+  input  logic        restart,
+  input  logic        may_lock,
+  output logic        locked,
+  output logic [15:0] bit_errors,
+  output logic        word_error,
+  output logic [7:0]  expected_msb,
+  output logic        loss
+);
+  localparam int LOCK_WORDS = 8;
+
+  logic [15:0] bits;
+  logic [7:0]  msb;
+  logic [30:0] history;
+  logic [6:0]  earlier_msb;
+  logic [2:0]  clean_words;
+
+  for (genvar p = 0; p < 8; p++) begin : newest_first
+    assign bits[2*p] = word[14-2*p];
+    assign bits[2*p+1] = word[15-2*p];
+    assign msb[p] = word[15-2*p];
+  end
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      history <= '0;
+      earlier_msb <= '0;
+      locked <= 1'b0;
+      clean_words <= '0;
+      bit_errors <= '0;
+      word_error <= 1'b0;
+      expected_msb <= '0;
+      loss <= 1'b0;
+    end else if (active) begin : check
+      logic [46:0] line, generated, taps_long, taps_short;
+      logic [15:0] incoming, predicted, errors, mask;
+      logic [30:0] next_history;
+      logic [14:0] window, ones_run, zeros_run;
+      logic [1:0]  used_pattern;
+      logic nonzero, lost, clean;
+
+      used_pattern = (ALL_PATTERNS && full) ? pattern : 2'd0;
+      incoming = full ? bits : {8'd0, msb};
+      mask = full ? 16'hFFFF : 16'h00FF;
+
+      // the MSB stream of a PRBS7 symbol stream is itself PRBS7
+      line = full ? {history, incoming} : {8'd0, history, incoming[7:0]};
+      generated = line;
+      for (int pass = 0; pass < 3; pass++) begin
+        case (used_pattern)
+          2'd1: begin taps_long = generated >> 15; taps_short = generated >> 14; end
+          2'd2: begin taps_long = generated >> 31; taps_short = generated >> 28; end
+          default: begin taps_long = generated >> 7; taps_short = generated >> 6; end
+        endcase
+        predicted = (taps_long[15:0] ^ taps_short[15:0]) & mask;
+        if (full) generated = {history, predicted};
+        else generated = {8'd0, history, predicted[7:0]};
+      end
+      case (used_pattern)
+        2'd1: begin taps_long = line >> 15; taps_short = line >> 14; end
+        2'd2: begin taps_long = line >> 31; taps_short = line >> 28; end
+        default: begin taps_long = line >> 7; taps_short = line >> 6; end
+      endcase
+      if (!locked) predicted = (taps_long[15:0] ^ taps_short[15:0]) & mask;
+      errors = (predicted ^ incoming) & mask;
+      next_history = locked ? generated[30:0] : line[30:0];
+
+      // lock refuses the all-zero state
+      case (used_pattern)
+        2'd1: nonzero = |next_history[14:0];
+        2'd2: nonzero = |next_history;
+        default: nonzero = |next_history[6:0];
+      endcase
+
+      // loss of signal: more than 7 equal MSBs in a row, which PRBS7 never sends
+      window = {earlier_msb, msb};
+      ones_run = window & (window >> 1) & (window >> 2) & (window >> 3) &
+                 (window >> 4) & (window >> 5) & (window >> 6) & (window >> 7);
+      zeros_run = ~window & (~window >> 1) & (~window >> 2) & (~window >> 3) &
+                  (~window >> 4) & (~window >> 5) & (~window >> 6) & (~window >> 7);
+      lost = used_pattern == 2'd0 && |(ones_run[7:0] | zeros_run[7:0]);
+
+      clean = ~|errors && !lost && nonzero;
+
+      history <= next_history;
+      earlier_msb <= msb[6:0];
+      bit_errors <= errors;
+      word_error <= |errors;
+      loss <= lost;
+      expected_msb <= full ? {predicted[15], predicted[13], predicted[11], predicted[9],
+                              predicted[7], predicted[5], predicted[3], predicted[1]} : predicted[7:0];
+
+      if (restart) begin
+        locked <= 1'b0;
+        clean_words <= '0;
+      end else if (!locked) begin
+        clean_words <= clean ? clean_words + 3'd1 : 3'd0;
+        if (clean && may_lock && clean_words == 3'(LOCK_WORDS - 1)) locked <= 1'b1;
+      end else if (lost) begin
+        locked <= 1'b0;
+        clean_words <= '0;
+      end
+    end
+endmodule

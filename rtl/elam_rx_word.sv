@@ -1,0 +1,177 @@
+module elam_rx_word #(
+  parameter int LANES = 16
+) (
+  input  logic                clock,
+  input  logic                reset_n,
+  input  logic [LANES*4-1:0]  msb_a,
+  input  logic [LANES*4-1:0]  lsb_a,
+  input  logic [LANES*4-1:0]  msb_b,
+  input  logic [LANES*4-1:0]  lsb_b,
+  output logic [LANES*16-1:0] word,
+
+  // static settings from the register clock domain
+  input  logic [2:0]          mode,
+  input  logic [3:0]          lane,
+  input  logic                phase,
+  input  logic [1:0]          slicer,
+  input  logic [1:0]          target,
+  input  logic [1:0]          pattern,
+  input  logic                relock,
+  input  logic [15:0]         settle_words,
+  input  logic [15:0]         count_words,
+  input  logic                request,
+  output logic                acknowledge,
+
+  // static results for the register clock domain
+  output logic [LANES-1:0]    passed,
+  output logic [15:0]         ones,
+  output logic [15:0]         total
+);
+  localparam logic [2:0] MODE_TRIM = 3'd0;
+  localparam logic [2:0] MODE_SEARCH = 3'd1;
+  localparam logic [2:0] MODE_LOCK = 3'd2;
+  localparam logic [2:0] MODE_ADAPT = 3'd3;
+  localparam logic [2:0] MODE_CHECK = 3'd4;
+
+  typedef enum logic [1:0] {IDLE, SETTLE, COUNT, HOLD} state_t;
+
+  state_t state;
+  logic request_synced, restart, full, may_lock;
+  logic [15:0] counter;
+  logic [LANES-1:0] locked, loss, word_error, error_seen, loss_seen;
+  logic [7:0] expected_msb [LANES];
+  logic [15:0] unused_errors [LANES];
+
+  elam_sync_bit request_sync (.clock, .reset_n, .value(request), .synced(request_synced));
+
+  // the demultiplexer delivers its words retimed to this clock, so they are used without a register
+  for (genvar l = 0; l < LANES; l++) begin : capture
+    for (genvar i = 0; i < 4; i++) begin : symbols
+      assign word[l*16 + 4*i +: 2] = {msb_a[l*4+i], lsb_a[l*4+i]};
+      assign word[l*16 + 4*i + 2 +: 2] = {msb_b[l*4+i], lsb_b[l*4+i]};
+    end
+  end
+
+  // checkers, whose symbol vectors run newest first; during trim and adaptation only the selected lane's runs
+  assign restart = (mode == MODE_SEARCH) || (state == IDLE && request_synced && !acknowledge && relock);
+  assign full = mode == MODE_CHECK;
+  assign may_lock = mode != MODE_SEARCH && mode != MODE_TRIM;
+
+  for (genvar l = 0; l < LANES; l++) begin : lanes
+    elam_checker #(.ALL_PATTERNS(1'b0)) lane_checker (
+      .clock, .reset_n, .word(word[l*16 +: 16]), .full, .pattern,
+      .active((mode != MODE_TRIM && mode != MODE_ADAPT) || lane == 4'(l)), .restart, .may_lock,
+      .locked(locked[l]), .bit_errors(unused_errors[l]), .word_error(word_error[l]),
+      .expected_msb(expected_msb[l]), .loss(loss[l]));
+  end
+
+  // error counts come from one checker on the selected lane that also runs PRBS15 and PRBS31
+  logic [15:0] selected_word, counted_errors;
+  logic [7:0] selected_msb, selected_lsb, unused_expected;
+  logic unused_locked, unused_loss, unused_error;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) selected_word <= '0;
+    else selected_word <= word[lane*16 +: 16];
+
+  // the selected lane's word, newest symbol first, in step with the checkers' outputs
+  for (genvar p = 0; p < 8; p++) begin : selected_symbols
+    assign selected_msb[p] = selected_word[15-2*p];
+    assign selected_lsb[p] = selected_word[14-2*p];
+  end
+
+  elam_checker #(.ALL_PATTERNS(1'b1)) selected_checker (
+    .clock, .reset_n, .word(selected_word), .full(1'b1), .pattern, .active(mode == MODE_CHECK), .restart, .may_lock,
+    .locked(unused_locked), .bit_errors(counted_errors), .word_error(unused_error),
+    .expected_msb(unused_expected), .loss(unused_loss));
+
+  // expected MSBs of the selected lane, newest in bit 0
+  logic [62:0] expected_history;
+  logic [3:0] filled;
+
+  // measurement
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      state <= IDLE;
+      acknowledge <= 1'b0;
+      counter <= '0;
+      filled <= '0;
+      expected_history <= '0;
+      error_seen <= '0;
+      loss_seen <= '0;
+      passed <= '0;
+      ones <= '0;
+      total <= '0;
+    end else begin : measure
+      logic [7:0] decision, phase_mask, qualifies, expected, counted;
+      logic [15:0] symbol_errors;
+      logic [4:0] word_ones, word_total;
+
+      expected = expected_msb[lane];
+      decision = (slicer == 2'd1) ? selected_msb : selected_lsb;
+      phase_mask = phase ? 8'b0101_0101 : 8'b1010_1010;
+
+      // in PRBS7 the LSB of a symbol is the MSB sent 63 symbols earlier
+      qualifies = phase_mask & {8{filled[3]}} & ~(expected ^ {8{target[1]}}) &
+                  ~(expected_history[62:55] ^ {8{target[0]}});
+
+      for (int k = 0; k < 8; k++) symbol_errors[k] = counted_errors[2*k] | counted_errors[2*k+1];
+      case (mode)
+        MODE_TRIM: begin
+          counted = decision & phase_mask;
+          word_total = 5'd4;
+        end
+        MODE_ADAPT: begin
+          counted = decision & qualifies;
+          word_total = 5'(qualifies[0]) + 5'(qualifies[1]) + 5'(qualifies[2]) + 5'(qualifies[3]) +
+                       5'(qualifies[4]) + 5'(qualifies[5]) + 5'(qualifies[6]) + 5'(qualifies[7]);
+        end
+        default: begin
+          counted = '0;
+          word_total = '0;
+          for (int k = 0; k < 8; k++) word_total += 5'(symbol_errors[k]);
+        end
+      endcase
+      word_ones = 5'(counted[0]) + 5'(counted[1]) + 5'(counted[2]) + 5'(counted[3]) +
+                  5'(counted[4]) + 5'(counted[5]) + 5'(counted[6]) + 5'(counted[7]);
+      if (mode == MODE_CHECK || mode == MODE_LOCK)
+        for (int k = 0; k < 16; k++) word_ones += 5'(counted_errors[k]);
+
+      expected_history <= {expected_history[54:0], expected};
+      if (!filled[3]) filled <= filled + 4'd1;
+
+      case (state)
+        IDLE:
+          if (request_synced && !acknowledge) begin
+            counter <= settle_words;
+            filled <= '0;
+            state <= SETTLE;
+          end
+        SETTLE:
+          if (counter == '0) begin
+            counter <= count_words;
+            error_seen <= '0;
+            loss_seen <= '0;
+            ones <= '0;
+            total <= '0;
+            state <= COUNT;
+          end else counter <= counter - 16'd1;
+        COUNT: begin
+          error_seen <= error_seen | word_error;
+          loss_seen <= loss_seen | loss;
+          ones <= (ones > 16'hFFFF - 16'(word_ones)) ? 16'hFFFF : ones + 16'(word_ones);
+          total <= (total > 16'hFFFF - 16'(word_total)) ? 16'hFFFF : total + 16'(word_total);
+          if (counter <= 16'd1) state <= HOLD;
+          else counter <= counter - 16'd1;
+        end
+        HOLD:
+          if (!acknowledge) begin
+            passed <= ~error_seen & ~loss_seen & ((mode == MODE_SEARCH) ? {LANES{1'b1}} : locked);
+            acknowledge <= 1'b1;
+          end else if (!request_synced) begin
+            acknowledge <= 1'b0;
+            state <= IDLE;
+          end
+      endcase
+    end
+endmodule

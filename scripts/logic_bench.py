@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Logic bench: the training cases around the model's table, and the Icarus reset test.
+
+python3 scripts/logic_bench.py [--dir RUN_FOLDER] [--table-command "python3 -m model.logic_table"]
+"""
+import argparse
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["elam_sync.sv", "elam_checker.sv", "elam_gearbox.sv", "elam_rx_word.sv",
+       "elam_rx_train.sv", "elam_rx.sv", "elam_tx.sv"]
+TOPS = {"elam_rx": "elam_rx.sv", "elam_tx": "elam_tx.sv"}
+
+CALIBRATION_LANE = 5
+STUCK_LANE = 9
+
+# register cycles for training, and a simulated-time ceiling that ends any hang
+TRAINING_CYCLES = 400000
+LIMIT_NS = 20_000_000
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_case_log(text):
+    """Checks and results of one case's simulation log.
+
+    Returns a dict with the failed check names, the failure count the bench reports, and the
+    tap and calibration flag where the case prints them. A log without its failure count, with
+    a count that disagrees with its failed checks, or with no check at all is an error.
+    """
+    checks = []
+    results = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"check (\S+) (pass|FAIL)\b.*", line.strip())
+        if match:
+            checks.append((match.group(1), match.group(2) == "pass"))
+            continue
+        match = re.fullmatch(r"result (\w+) = (-?\d+)", line.strip())
+        if match:
+            if match.group(1) in results:
+                raise BenchError(f"result {match.group(1)} printed twice")
+            results[match.group(1)] = int(match.group(2))
+        elif line.startswith("result "):
+            raise BenchError(f"unreadable result line: {line.strip()!r}")
+    if "failures" not in results:
+        raise BenchError("no failure count in the log (the simulation did not finish)")
+    if not checks:
+        raise BenchError("no check in the log")
+    failed = [name for name, passed in checks if not passed]
+    if results["failures"] != len(failed):
+        raise BenchError(f"the log reports {results['failures']} failures but lists {len(failed)} failed checks")
+    return {"failed": failed, "failures": results["failures"], "tap": results.get("tap"),
+            "calibration_flagged": results.get("calibration_flagged")}
+
+
+def parse_reset_log(text, expected_outputs):
+    """Count of unknown outputs from the reset test's log, which must have checked every output."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(unknown_outputs|outputs_checked) = (\d+)", line.strip())
+        if match:
+            found[match.group(1)] = int(match.group(2))
+    if "unknown_outputs" not in found or "outputs_checked" not in found:
+        raise BenchError("the reset test printed no result")
+    if found["outputs_checked"] != expected_outputs:
+        raise BenchError(f"the reset test checked {found['outputs_checked']} outputs of {expected_outputs}")
+    return found["unknown_outputs"]
+
+
+def top_outputs(source):
+    """Names of the output ports of the module in a SystemVerilog file (ANSI port list)."""
+    header = source.split(");", 1)[0]
+    return re.findall(r"\boutput\s+logic\s*(?:\[[^\]]*\]\s*)?(\w+)", header)
+
+
+def run(command, log, cwd):
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command))} failed with exit code {result.returncode}, see {log}")
+    return Path(log).read_text()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    parser.add_argument("--table-command", default=f"{shlex.quote(sys.executable)} -m model.logic_table")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ELAM_JOBS", "1")))
+    args = parser.parse_args()
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"missing tool: {tool}")
+
+        # tables from the model
+        environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+        tables = {
+            "good": [],
+            "calibration": ["--calibration-fault", str(CALIBRATION_LANE)],
+            "stuck3": ["--stuck-level", f"{STUCK_LANE}:3"],
+            "stuck0": ["--stuck-level", f"{STUCK_LANE}:0"],
+        }
+        for name, options in tables.items():
+            command = shlex.split(args.table_command) + [str(folder / f"table_{name}.txt")] + options
+            result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+            if result.returncode != 0 or not (folder / f"table_{name}.txt").is_file():
+                raise BenchError(f"table {name}: {' '.join(command)} failed: {result.stderr.strip()[-400:]}")
+
+        # build
+        sources = [str(ROOT / "rtl" / name) for name in RTL]
+        run(["iverilog", "-g2012", "-o", str(folder / "tb_logic.vvp"), "-s", "tb_logic", *sources,
+             str(ROOT / "benches" / "logic" / "tb_logic.sv")], folder / "build_logic.log", folder)
+        run(["iverilog", "-g2012", "-o", str(folder / "tb_reset.vvp"), "-s", "tb_reset", *sources,
+             str(ROOT / "benches" / "logic" / "tb_reset.sv")], folder / "build_reset.log", folder)
+
+        def simulate(case, table, extra=()):
+            command = ["vvp", "-n", str(folder / "tb_logic.vvp"), f"+case={case}",
+                       f"+table={folder / f'table_{table}.txt'}", f"+cycles={TRAINING_CYCLES}",
+                       f"+stop_ns={LIMIT_NS}", *extra]
+            return parse_case_log(run(command, folder / f"case_{case}_{table}.log", folder))
+
+        # the fault-free case sets the tap that the other cases must keep
+        good = simulate("good", "good", [f"+trace={folder / 'training_trace.txt'}"])
+        if good["tap"] is None:
+            raise BenchError("the fault-free case printed no tap")
+        tap = f"+expect_tap={good['tap']}"
+        cases = [
+            ("calibration", "calibration", [f"+fault_lane={CALIBRATION_LANE}", tap]),
+            ("stuck", "stuck3", [f"+fault_lane={STUCK_LANE}", tap]),
+            ("stuck", "stuck0", [f"+fault_lane={STUCK_LANE}", tap]),
+            ("dead_clock", "good", []),
+            ("reset", "good", [tap]),
+            ("slip", "good", [tap]),
+        ]
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            outcomes = list(pool.map(lambda case: simulate(*case), cases))
+
+        reset_log = run(["vvp", "-n", str(folder / "tb_reset.vvp")], folder / "reset.log", folder)
+        expected_outputs = sum(len(top_outputs((ROOT / "rtl" / source).read_text())) for source in TOPS.values())
+        unknown = parse_reset_log(reset_log, expected_outputs)
+    except (BenchError, OSError) as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    for (case, table, _), outcome in zip([("good", "good", [])] + cases, [good] + outcomes):
+        failures += outcome["failures"]
+        listed = ", ".join(outcome["failed"]) or "none"
+        print(f"# case {case} on table {table}: {outcome['failures']} failed checks ({listed})")
+    flagged = sum(1 for outcome in outcomes if outcome["calibration_flagged"] == 1)
+    print(f"# trained tap {good['tap']}, training trace in {folder / 'training_trace.txt'}")
+    print(f"failures = {failures}")
+    print(f"calibration_failures_flagged = {flagged}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

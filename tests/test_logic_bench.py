@@ -1,0 +1,105 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import logic_bench  # noqa: E402
+import plot_training  # noqa: E402
+
+CASE_LOG = """\
+bench: training took 31200 register cycles, status 0x0072
+check good_done pass status 0x0072
+check good_mask FAIL mask 0xfdff expected 0xffff
+result tap = 17
+check good_tap_reference pass tap 17 reference 17
+result calibration_flagged = 1
+result failures = 1
+"""
+
+
+def test_case_log_known_answer():
+    outcome = logic_bench.parse_case_log(CASE_LOG)
+    assert outcome["failures"] == 1
+    assert outcome["failed"] == ["good_mask"]
+    assert outcome["tap"] == 17
+    assert outcome["calibration_flagged"] == 1
+
+
+def test_case_log_without_count_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case_log(CASE_LOG.replace("result failures = 1\n", ""))
+
+
+def test_case_log_count_must_match_checks():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case_log(CASE_LOG.replace("result failures = 1", "result failures = 0"))
+
+
+def test_case_log_garbled_result_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case_log(CASE_LOG.replace("result tap = 17", "result tap = seventeen"))
+
+
+def test_case_log_without_checks_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case_log("result failures = 0\n")
+
+
+def test_reset_log_known_answer():
+    text = "unknown output elam_rx.rx_data\noutputs_checked = 17\nunknown_outputs = 1\n"
+    assert logic_bench.parse_reset_log(text, 17) == 1
+    assert logic_bench.parse_reset_log(text.replace("= 1\n", "= 0\n"), 17) == 0
+
+
+def test_reset_log_missing_or_short_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_reset_log("outputs_checked = 17\n", 17)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_reset_log("outputs_checked = 16\nunknown_outputs = 0\n", 17)
+
+
+def test_top_outputs_lists_every_output():
+    source = """module top #(parameter int N = 4) (
+  input  logic clock,
+  output logic [N-1:0] data,
+  output logic done,
+  input  logic [3:0] select
+);
+  logic inner;
+endmodule
+"""
+    assert logic_bench.top_outputs(source) == ["data", "done"]
+
+
+def test_rtl_tops_have_their_outputs():
+    root = Path(__file__).resolve().parent.parent / "rtl"
+    assert len(logic_bench.top_outputs((root / "elam_rx.sv").read_text())) == 12
+    assert len(logic_bench.top_outputs((root / "elam_tx.sv").read_text())) == 5
+
+
+def test_trace_known_answer(tmp_path):
+    trace = tmp_path / "trace.txt"
+    trace.write_text("100 1 0 0 0 0 0 0 0\n250 2 0 -3 127 127 127 127 127\n900 3 12 -3 5 -7 2 4 -1\n")
+    rows = plot_training.read_trace(trace)
+    assert rows[1] == (250, 2, 0, -3, 127, 127, 127, 127, 127)
+    assert [row[2] for row in rows] == [0, 0, 12]
+
+
+@pytest.mark.parametrize("text", [
+    "100 1 0 0 0 0 0 0 0\n",
+    "100 1 0 0 0 0 0 0 0\n200 1 0 0 0 0 0 0\n",
+    "100 1 0 0 0 0 0 0 0\n200 1 0 0 0 0 0 0 x\n",
+    "100 1 0 0 0 0 0 0 0\n50 1 0 0 0 0 0 0 0\n",
+    "100 1 0 0 0 0 0 0 0\n200 1 0 0 0 0 0 0 200\n",
+])
+def test_trace_garbled_fails(tmp_path, text):
+    trace = tmp_path / "trace.txt"
+    trace.write_text(text)
+    with pytest.raises(ValueError):
+        plot_training.read_trace(trace)
+
+
+def test_trace_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        plot_training.read_trace(tmp_path / "none.txt")
