@@ -9,8 +9,10 @@ both parts through one register bus on the receive part, which forwards the tran
 part's registers over a second bus between the dies. The launch-delay tap that training
 chooses travels the same way.
 
-One training engine in the receive part visits the lanes in turn. Only the PRBS checkers
-and the pass maps of the phase search are kept per lane.
+One training engine in the receive part visits the lanes in turn. Each lane has its own
+self-synchronising PRBS7 checker, and one free-running checker serves the lane that the
+engine has selected. The synthesised parts take 12,953 (receive) and 1,140 (transmit)
+cells of the kit's standard-cell library, 14,093 together.
 
 Clocks and reset
 ----------------
@@ -269,7 +271,7 @@ they are bit fields.
      - TAP_COUNT
      - RW
      - 40
-     - number of launch-delay taps searched, at most 48
+     - number of launch-delay taps searched, at most 63
    * - 0x005
      - MIN_WINDOW
      - RW
@@ -433,7 +435,8 @@ STATUS showing done, and the slice-failed bit is set when no lane is left.
      - its checker is not locked or counts an error
 
 With the reset values a slicer's trim ends within about 3,000 register cycles and its
-time-out is 4,096. A search over 40 taps takes about 9,000 cycles against 65,536.
+time-out is 4,096. A search over 48 taps takes about 10,000 cycles against 65,536, and the
+adaptation of one slicer about 2,000 cycles against 16,384.
 
 Offset trim
 ~~~~~~~~~~~
@@ -454,56 +457,61 @@ Phase search
 ~~~~~~~~~~~~
 
 With the middle slicers at their trimmed zero, the engine reads the transmit part's tap
-and steps it to 0, then steps it through every tap up to TAP_COUNT - 1, one step at a
-time. At each tap every lane's checker counts MSB errors over SEARCH_WORDS words after
-SETTLE_WORDS words of settling. The checkers are self-synchronising here, so a word slip
-during a tap change only costs errors inside the settling time. A lane passes a tap when
-it counts no error and shows no loss of signal, so a lane stuck at level 0, which reads
-only zeros, fails every tap. Each lane's pass map is stored.
+and steps it to 0. It then sweeps the tap up to TAP_COUNT - 1 and back down to 0, one step
+at a time. At each tap every lane's checker counts MSB errors over SEARCH_WORDS words after
+SETTLE_WORDS words of settling. The checkers are self-synchronising, so a word slip during
+a tap change only costs errors inside the settling time. A lane passes a tap when it counts
+no error and shows no loss of signal, so a lane stuck at level 0, which reads only zeros,
+fails every tap. Each lane is judged on its own at every tap, so one failed lane cannot
+fail the others.
 
-A lane that passes no tap is failed. Over the remaining lanes a tap's smallest distance to
-the edge of any lane's window is its distance to the nearest tap where some lane fails, or
-to the end of the range. The engine therefore takes the taps where every remaining lane
-passes, finds the earliest run of at least MIN_WINDOW such taps, and keeps its centre
-(the earlier one of two). The earliest window is kept because the launch delay drifts with
-temperature and vddtx. When the remaining lanes have no common window, all of them fail
-and the slice fails. The tap is then stepped down to the kept value, the receive dividers
-are reset for 16 register cycles and the engine waits 64 cycles.
+The upward sweep finds the lanes that pass at least one tap, and every other lane fails.
+Over the remaining lanes a tap's smallest distance to the edge of any lane's window is its
+distance to the nearest tap where some remaining lane fails, or to the end of the range.
+The downward sweep therefore measures again and looks at the taps where every remaining
+lane passes. It keeps the earliest run of at least MIN_WINDOW such taps and its centre
+(the earlier one of two). The lanes' pass maps are measured in the second sweep rather
+than stored, which saves 16 bits a tap. The earliest window is kept because the launch
+delay drifts with temperature and vddtx. When the remaining lanes have no common window,
+all of them fail and the slice fails. The tap is then stepped up to the kept value, the
+receive dividers are reset for 16 register cycles and the engine waits 64 cycles.
 
 PRBS lock
 ~~~~~~~~~
 
-Each checker locks on the MSB stream of its lane alone, which the trimmed middle slicers
-decide. It locks after 8 error-free words, never on the all-zero state, and more than 7
+Each lane's checker predicts every MSB from the seven before it, which the trimmed middle
+slicers decide. It counts as locked after 8 clean words, where a clean word has no error,
+no loss of signal and a nonzero history, so the all-zero state never locks. More than 7
 equal MSBs in a row count as loss of signal and break the lock. A lane whose checker is
-not locked and error-free over 64 words fails.
+not locked and clean over 64 words fails.
 
 Threshold adaptation
 ~~~~~~~~~~~~~~~~~~~~
 
 Each slicer of a good lane tracks the median of the level above its threshold and then of
-the level below it, on those symbols of its phase whose expected level, taken from the
-locked checker, is that level. Each update counts the slicer's decisions on those
+the level below it, on those symbols of its phase whose expected level is that level. The
+expected levels come from the free-running checker, which locks on the lane's MSB stream
+at the start of the lane's adaptation. Each update counts the slicer's decisions on those
 symbols over ADAPT_WORDS words and moves the code up when most were high and down when
 most were low (sign-sign). The step starts at 16 codes and halves at each reversal down
 to one code, and the tracking ends after 8 more reversals. The code is then set to the
 mean of the two medians. The middle slicers go first, read through the MSB. The lower
 slicers are read through the LSB on levels 0 and 1 and the upper slicers on levels 2 and
-3, where the other two decisions are known. A lane's checker is locked again at the start
-of its adaptation.
+3, where the other two decisions are known.
 
 Check
 ~~~~~
 
-Every lane's checker then locks on whole symbols and counts over CHECK_WORDS words. A lane
-fails when its checker is not locked or sees an error. The bit and symbol errors of
-COUNTER_LANE are left in BIT_ERRORS and SYMBOL_ERRORS.
+Every lane's checker then checks whole symbols, two bits each, over CHECK_WORDS words
+after locking. A lane fails when its checker is not locked or sees an error. The
+free-running checker counts the bit and symbol errors of COUNTER_LANE into BIT_ERRORS and
+SYMBOL_ERRORS.
 
 After training
 --------------
 
 MEASURE repeats the check on demand with the pattern set in CONTROL, which the host must
-also set in the transmit part. Bit and symbol errors are counted for COUNTER_LANE by a
-checker that runs PRBS7, PRBS15 and PRBS31. The per-lane checkers run PRBS7 only, so
-CHECK_PASS is meaningful for PRBS7. Loss of signal is judged for PRBS7 only, since the
-longer patterns send longer runs.
+also set in the transmit part. Bit and symbol errors are counted for COUNTER_LANE by the
+free-running checker, which runs PRBS7, PRBS15 and PRBS31. The lanes' own checkers run
+PRBS7 only, so CHECK_PASS is meaningful for PRBS7. Loss of signal is judged for PRBS7
+only, since the longer patterns send longer runs.

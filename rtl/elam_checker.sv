@@ -1,7 +1,5 @@
 // bit vectors here run newest first, so the recurrence is a pair of shifts
-module elam_checker #(
-  parameter bit ALL_PATTERNS = 1'b1
-) (
+module elam_checker (
   input  logic        clock,
   input  logic        reset_n,
   input  logic [15:0] word,
@@ -48,13 +46,14 @@ module elam_checker #(
       logic [1:0]  used_pattern;
       logic nonzero, lost, clean;
 
-      used_pattern = (ALL_PATTERNS && full) ? pattern : 2'd0;
+      used_pattern = full ? pattern : 2'd0;
       incoming = full ? bits : {8'd0, msb};
       mask = full ? 16'hFFFF : 16'h00FF;
 
       // the MSB stream of a PRBS7 symbol stream is itself PRBS7
+      // free-running prediction from the history alone, then the self-synchronising one
       line = full ? {history, incoming} : {8'd0, history, incoming[7:0]};
-      generated = line;
+      generated = full ? {history, 16'd0} : {8'd0, history, 8'd0};
       for (int pass = 0; pass < 3; pass++) begin
         case (used_pattern)
           2'd1: begin taps_long = generated >> 15; taps_short = generated >> 14; end

@@ -36,11 +36,9 @@ module elam_rx_word #(
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, HOLD} state_t;
 
   state_t state;
-  logic request_synced, restart, full, may_lock;
+  logic request_synced, restart, full;
   logic [15:0] counter;
   logic [LANES-1:0] locked, loss, word_error, error_seen, loss_seen;
-  logic [7:0] expected_msb [LANES];
-  logic [15:0] unused_errors [LANES];
 
   elam_sync_bit request_sync (.clock, .reset_n, .value(request), .synced(request_synced));
 
@@ -52,38 +50,43 @@ module elam_rx_word #(
     end
   end
 
-  // checkers, whose symbol vectors run newest first; during trim and adaptation only the selected lane's runs
-  assign restart = (mode == MODE_SEARCH) || (state == IDLE && request_synced && !acknowledge && relock);
+  // every lane has a self-synchronising checker for the search, lock and check
+  assign restart = state == IDLE && request_synced && !acknowledge && relock;
   assign full = mode == MODE_CHECK;
-  assign may_lock = mode != MODE_SEARCH && mode != MODE_TRIM;
 
   for (genvar l = 0; l < LANES; l++) begin : lanes
-    elam_checker #(.ALL_PATTERNS(1'b0)) lane_checker (
-      .clock, .reset_n, .word(word[l*16 +: 16]), .full, .pattern,
-      .active((mode != MODE_TRIM && mode != MODE_ADAPT) || lane == 4'(l)), .restart, .may_lock,
-      .locked(locked[l]), .bit_errors(unused_errors[l]), .word_error(word_error[l]),
-      .expected_msb(expected_msb[l]), .loss(loss[l]));
+    elam_lane_checker lane_checker (
+      .clock, .reset_n, .word(word[l*16 +: 16]), .full,
+      .active(mode == MODE_SEARCH || mode == MODE_LOCK || mode == MODE_CHECK), .restart,
+      .locked(locked[l]), .word_error(word_error[l]), .loss(loss[l]));
   end
 
-  // error counts come from one checker on the selected lane that also runs PRBS15 and PRBS31
-  logic [15:0] selected_word, counted_errors;
-  logic [7:0] selected_msb, selected_lsb, unused_expected;
-  logic unused_locked, unused_loss, unused_error;
+  // one free-running checker on the selected lane gives the expected symbols for adaptation
+  // and counts errors, in PRBS7, PRBS15 or PRBS31
+  logic [15:0] selected_word, decided_word, counted_errors;
+  logic [7:0] selected_msb, selected_lsb, expected;
+  logic selected_locked, selected_loss, selected_error;
 
   always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) selected_word <= '0;
-    else selected_word <= word[lane*16 +: 16];
+    if (!reset_n) begin
+      selected_word <= '0;
+      decided_word <= '0;
+    end else begin
+      selected_word <= word[lane*16 +: 16];
+      decided_word <= selected_word;
+    end
 
-  // the selected lane's word, newest symbol first, in step with the checkers' outputs
-  for (genvar p = 0; p < 8; p++) begin : selected_symbols
-    assign selected_msb[p] = selected_word[15-2*p];
-    assign selected_lsb[p] = selected_word[14-2*p];
+  elam_checker selected_checker (
+    .clock, .reset_n, .word(selected_word), .full, .pattern,
+    .active(mode == MODE_ADAPT || mode == MODE_CHECK), .restart, .may_lock(1'b1),
+    .locked(selected_locked), .bit_errors(counted_errors), .word_error(selected_error),
+    .expected_msb(expected), .loss(selected_loss));
+
+  // the decided word, newest symbol first, in step with the checker's outputs
+  for (genvar p = 0; p < 8; p++) begin : decided_symbols
+    assign selected_msb[p] = decided_word[15-2*p];
+    assign selected_lsb[p] = decided_word[14-2*p];
   end
-
-  elam_checker #(.ALL_PATTERNS(1'b1)) selected_checker (
-    .clock, .reset_n, .word(selected_word), .full(1'b1), .pattern, .active(mode == MODE_CHECK), .restart, .may_lock,
-    .locked(unused_locked), .bit_errors(counted_errors), .word_error(unused_error),
-    .expected_msb(unused_expected), .loss(unused_loss));
 
   // expected MSBs of the selected lane, newest in bit 0
   logic [62:0] expected_history;
@@ -103,11 +106,10 @@ module elam_rx_word #(
       ones <= '0;
       total <= '0;
     end else begin : measure
-      logic [7:0] decision, phase_mask, qualifies, expected, counted;
+      logic [7:0] decision, phase_mask, qualifies, counted;
       logic [15:0] symbol_errors;
       logic [4:0] word_ones, word_total;
 
-      expected = expected_msb[lane];
       decision = (slicer == 2'd1) ? selected_msb : selected_lsb;
       phase_mask = phase ? 8'b0101_0101 : 8'b1010_1010;
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-SOURCES = ["elam_sync.sv", "elam_checker.sv", "elam_gearbox.sv", "elam_rx_word.sv", "elam_rx_train.sv",
+SOURCES = ["elam_sync.sv", "elam_lane_checker.sv", "elam_checker.sv", "elam_gearbox.sv", "elam_rx_word.sv", "elam_rx_train.sv",
            "elam_rx.sv", "elam_tx.sv"]
 TOPS = ["elam_rx", "elam_tx"]
 
