@@ -434,9 +434,11 @@ STATUS showing done, and the slice-failed bit is set when no lane is left.
      - TIMEOUT_CHECK
      - its checker is not locked or counts an error
 
-With the reset values a slicer's trim ends within about 3,000 register cycles and its
-time-out is 4,096. A search over 48 taps takes about 10,000 cycles against 65,536, and the
-adaptation of one slicer about 2,000 cycles against 16,384.
+In the logic bench, with the reset values, a slicer's trim took about 200 register cycles
+and can take about 1,700 when it runs to full scale, against a time-out of 4,096. The
+search over 48 taps took about 8,600 cycles against 65,536, and the adaptation of one
+slicer about 800 cycles against 16,384. A whole training took about 105,000 cycles
+(1.05 ms).
 
 Offset trim
 ~~~~~~~~~~~
@@ -515,3 +517,62 @@ also set in the transmit part. Bit and symbol errors are counted for COUNTER_LAN
 free-running checker, which runs PRBS7, PRBS15 and PRBS31. The lanes' own checkers run
 PRBS7 only, so CHECK_PASS is meaningful for PRBS7. Loss of signal is judged for PRBS7
 only, since the longer patterns send longer runs.
+
+Verification
+------------
+
+The logic bench (``scripts/logic_bench.py``, the ``logic`` bench of the sign-off
+configuration) compiles both parts and ``benches/logic/tb_logic.sv`` in Icarus and closes
+the loops around a behavioural receiver of 16 lanes. The receiver reads the model's table
+(``python3 -m model.logic_table``), takes the samples of the tap that the transmit part's
+``launch_tap`` selects, follows the pattern that the transmit part sends, adds each
+slicer's offset, compares with DAC_OFFSET_UV + code x STEP_UV and decodes the thermometer
+code into the symbol inputs. While a lane's ``ctle_cal`` is asserted its slicers see the
+table's CTLE offset instead. Every case is bounded by register-clock cycles and by a
+ceiling of simulated time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Table
+     - Passes when
+   * - good
+     - fault-free
+     - training ends in DONE with all 16 lanes, the tap is within one tap of the one the
+       table gives for the trimmed middle slicers, the transmit part holds it, the receive
+       dividers were reset after the last tap change, and 2,000 output words of every lane
+       and the logic's own check are error-free
+   * - calibration
+     - one slicer of lane 5 offset beyond the DAC range
+     - as good with lane 5 out of the mask, and lane 5 flagged in offset trim by full scale
+       before its time-out
+   * - stuck, level 3 and level 0
+     - lane 9 held at one level
+     - as good with lane 9 out of the mask, lane 9 flagged in the phase search, and the same
+       tap as the good case
+   * - dead_clock
+     - fault-free, receive word clock stopped
+     - training ends in DONE with an empty mask, the slice failed and every lane flagged
+       for a time-out in offset trim
+   * - reset
+     - fault-free
+     - a reset during adaptation clears status, mask, codes, cal and tap, and training
+       started again passes as good with the same tap
+   * - slip
+     - fault-free
+     - the word moves by two symbols at the 12th tap change and training still passes as
+       good with the same tap
+
+The bench prints ``failures`` (failed checks over all cases) and
+``calibration_failures_flagged`` (calibration cases whose lane was flagged within its
+time-out). ``benches/logic/tb_reset.sv`` drives every input of both parts, holds reset for
+four register cycles and checks every output for unknown bits four cycles after release,
+and the bench prints ``unknown_outputs``. ``scripts/logic_cells.py`` maps both parts to the
+kit's standard cells with yosys and prints the cell count.
+
+.. figure:: img/training.png
+
+   Slicer codes and launch tap of lane 0 during training in the good case of the logic
+   bench. The table came from a stand-in generator with raised-cosine pulses, 16 lanes,
+   48 taps of 18 ps and random offsets, not from the model.

@@ -107,7 +107,7 @@ module elam_rx_word #(
       total <= '0;
     end else begin : measure
       logic [7:0] decision, phase_mask, qualifies, counted;
-      logic [15:0] symbol_errors;
+      logic [7:0] symbol_errors;
       logic [4:0] word_ones, word_total;
 
       decision = (slicer == 2'd1) ? selected_msb : selected_lsb;
@@ -136,7 +136,7 @@ module elam_rx_word #(
       endcase
       word_ones = 5'(counted[0]) + 5'(counted[1]) + 5'(counted[2]) + 5'(counted[3]) +
                   5'(counted[4]) + 5'(counted[5]) + 5'(counted[6]) + 5'(counted[7]);
-      if (mode == MODE_CHECK || mode == MODE_LOCK)
+      if (mode == MODE_CHECK)
         for (int k = 0; k < 16; k++) word_ones += 5'(counted_errors[k]);
 
       expected_history <= {expected_history[54:0], expected};

@@ -54,19 +54,24 @@ def main():
         codes_axis.step(time, [row[3 + index] for row in rows], where="post", label=name, linewidth=1)
     tap_axis.step(time, [row[2] for row in rows], where="post", color="black", linewidth=1)
 
-    # step boundaries
-    for previous, row in zip(rows, rows[1:]):
-        if row[1] != previous[1]:
-            for axis in (codes_axis, tap_axis):
-                axis.axvline(row[0] / 1000, color="grey", linewidth=0.5, linestyle=":")
-            if row[1] in STEPS:
-                codes_axis.annotate(STEPS[row[1]], (row[0] / 1000, 1.0), xycoords=("data", "axes fraction"),
-                                    rotation=90, va="top", ha="right", fontsize=7, color="grey")
+    # steps as shaded spans
+    colours = {1: "#eeeeee", 2: "#fde0c5", 3: "#d6e9f8", 4: "#fff3b0", 5: "#dcf2d6", 6: "#eadcf2", 7: "#ffffff"}
+    starts = [0] + [index for index in range(1, len(rows)) if rows[index][1] != rows[index - 1][1]]
+    shown = set()
+    for number, first in enumerate(starts):
+        last = starts[number + 1] if number + 1 < len(starts) else len(rows) - 1
+        step = rows[first][1]
+        label = STEPS.get(step) if step not in shown else None
+        shown.add(step)
+        for axis in (codes_axis, tap_axis):
+            axis.axvspan(time[first], time[last], color=colours.get(step, "#ffffff"), alpha=0.8, linewidth=0,
+                         label=label if axis is tap_axis else None)
 
     codes_axis.set_ylabel("slicer code")
     codes_axis.legend(ncol=6, fontsize=7, loc="lower right")
     codes_axis.grid(True, alpha=0.3)
     tap_axis.set_ylabel("launch tap")
+    tap_axis.legend(ncol=4, fontsize=7, loc="upper right")
     tap_axis.set_xlabel("time (us)")
     tap_axis.grid(True, alpha=0.3)
     if args.title:

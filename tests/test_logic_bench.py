@@ -103,3 +103,25 @@ def test_trace_garbled_fails(tmp_path, text):
 def test_trace_missing_fails(tmp_path):
     with pytest.raises(OSError):
         plot_training.read_trace(tmp_path / "none.txt")
+
+
+import logic_cells  # noqa: E402
+
+YOSYS_STAT = """\
+=== elam_tx ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+     1186        - cells
+     1140 2.31E+04 cells
+      700 1.15E+04   sg13g2_dfrbpq_1
+"""
+
+
+def test_cell_count_takes_the_mapped_count():
+    assert logic_cells.cell_count(YOSYS_STAT) == 1140
+
+
+def test_cell_count_missing_fails():
+    with pytest.raises(ValueError):
+        logic_cells.cell_count("=== elam_tx ===\n   1186 wires\n")

@@ -315,9 +315,13 @@ module tb_logic;
   logic [15:0] lane_status [LANES];
 
   task automatic read_lanes(output logic [15:0] mask, output logic [15:0] tap);
+    logic [15:0] value;
     register_read(10'h002, mask);
     register_read(10'h003, tap);
-    for (int l = 0; l < LANES; l++) register_read(10'h020 + 10'(l), lane_status[l]);
+    for (int l = 0; l < LANES; l++) begin
+      register_read(10'h020 + 10'(l), value);
+      lane_status[l] = value;
+    end
   endtask
 
   // receive data after training, checked on the 32-bit words against PRBS7 of the whole bit stream
