@@ -472,7 +472,8 @@ Over the remaining lanes a tap's smallest distance to the edge of any lane's win
 distance to the nearest tap where some remaining lane fails, or to the end of the range.
 The downward sweep therefore measures again and looks at the taps where every remaining
 lane passes. It keeps the earliest run of at least MIN_WINDOW such taps and its centre
-(the earlier one of two). The lanes' pass maps are measured in the second sweep rather
+(the earlier one of two). MIN_WINDOW keeps a sliver at the start of the range, such as the
+end of the previous unit interval's eye, from being taken. The lanes' pass maps are measured in the second sweep rather
 than stored, which saves 16 bits a tap. The earliest window is kept because the launch
 delay drifts with temperature and vddtx. When the remaining lanes have no common window,
 all of them fail and the slice fails. The tap is then stepped up to the kept value, the

@@ -346,25 +346,25 @@ module tb_logic;
     end
   endtask
 
-  // expected tap from the table with the middle slicers at their trimmed zero (the CTLE offset)
-  function automatic int reference_tap(input logic [15:0] mask);
-    int best, start, length;
+  // expected tap from the table with the middle slicers at their trimmed zero (the CTLE offset);
+  // a tap may sample a neighbouring symbol of the pattern, so shifts of up to two symbols pass
+  function int reference_tap(input logic [15:0] mask);
+    int start, length, margin;
     bit lane_pass [LANES][MAX_TAPS];
-    bit any [LANES];
     bit pass, all;
-    int margin;
-    for (int l = 0; l < LANES; l++) begin
-      any[l] = 1'b0;
+    for (int l = 0; l < LANES; l++)
       for (int t = 0; t < table_taps; t++) begin
-        pass = 1'b1;
-        for (int k = 0; k < PERIOD; k++) begin
-          margin = sample_uv[l][t][k] - cal_uv[l];
-          if ((margin > 0) != pattern_level[k][1] || margin > -2*step_uv && margin < 2*step_uv) pass = 1'b0;
+        lane_pass[l][t] = 1'b0;
+        for (int shift = -2; shift <= 2; shift++) begin
+          pass = 1'b1;
+          for (int k = 0; k < PERIOD; k++) begin
+            margin = sample_uv[l][t][k] - cal_uv[l];
+            if ((margin > 0) != pattern_level[(k + shift + PERIOD) % PERIOD][1] || (margin > -2*step_uv && margin < 2*step_uv))
+              pass = 1'b0;
+          end
+          if (pass) lane_pass[l][t] = 1'b1;
         end
-        lane_pass[l][t] = pass;
-        if (pass) any[l] = 1'b1;
       end
-    end
     start = -1;
     length = 0;
     for (int t = 0; t <= table_taps; t++) begin
