@@ -434,11 +434,11 @@ STATUS showing done, and the slice-failed bit is set when no lane is left.
      - TIMEOUT_CHECK
      - its checker is not locked or counts an error
 
-In the logic bench, with the reset values, a slicer's trim took about 200 register cycles
-and can take about 1,700 when it runs to full scale, against a time-out of 4,096. The
-search over 48 taps took about 8,600 cycles against 65,536, and the adaptation of one
-slicer about 800 cycles against 16,384. A whole training took about 105,000 cycles
-(1.05 ms).
+In the logic bench on the model's table, with the reset values, a slicer's trim took about
+140 register cycles on average, and one that runs to full scale takes about 1,700, against
+a time-out of 4,096. The search over 48 taps took about 8,900 cycles against 65,536, the
+adaptation of one slicer about 730 cycles against 16,384, and the whole training 93,400
+cycles (0.93 ms).
 
 Offset trim
 ~~~~~~~~~~~
@@ -575,5 +575,5 @@ kit's standard cells with yosys and prints the cell count.
 .. figure:: img/training.png
 
    Slicer codes and launch tap of lane 0 during training in the good case of the logic
-   bench. The table came from a stand-in generator with raised-cosine pulses, 16 lanes,
-   48 taps of 18 ps and random offsets, not from the model.
+   bench, on the model's table for its nominal receiver (no blocks run behind it, 48 taps),
+   made by ``scripts/plot_training.py`` from the bench's training trace.

@@ -50,8 +50,8 @@ module elam_checker (
       incoming = full ? bits : {8'd0, msb};
       mask = full ? 16'hFFFF : 16'h00FF;
 
+      // free-running prediction from the history alone, then the self-synchronising one;
       // the MSB stream of a PRBS7 symbol stream is itself PRBS7
-      // free-running prediction from the history alone, then the self-synchronising one
       line = full ? {history, incoming} : {8'd0, history, incoming[7:0]};
       generated = full ? {history, 16'd0} : {8'd0, history, 8'd0};
       for (int pass = 0; pass < 3; pass++) begin

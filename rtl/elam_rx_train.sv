@@ -658,7 +658,7 @@ module elam_rx_train #(
             timer <= {timeout_adapt, 4'd0};
             state <= ADAPT_MEASURE;
           end
-        // the lane's checker stood still while other lanes adapted, so it locks again first
+        // the free-running checker locks on each lane's stream before its first slicer
         ADAPT_MEASURE:
           if (!read) begin
             work_code <= signed'(code_read);
