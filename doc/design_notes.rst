@@ -229,3 +229,16 @@ Simulation time in Icarus
    The checkers and the transmit generator now work on whole vectors once a cycle, the
    idle checkers hold during trim and adaptation, and the behavioural receiver caches its
    decisions for every pattern position and writes whole input vectors.
+
+Bench reference on the model's table
+   The logic bench's own reference tap, taken from the table with the middle slicers at
+   the CTLE offset, found no window on the model's table while the logic trained to tap
+   23 without an error (good case, run folder logic/model). The model's samples at a tap
+   that moves the sampling point by a unit interval belong to the neighbouring symbol, and
+   the reference compared each entry with its own symbol. It now accepts a shift of up to
+   two symbols, as the self-synchronising checkers do.
+
+Unknown lane status in the dead-clock case
+   Fifteen lanes read back as unknown in the dead-clock case (stand-in table, run folder
+   logic/bench2). Icarus left a task's output unassigned when it was an element of an
+   unpacked array; the logic had flagged every lane. The bench reads into a variable first.

@@ -11,8 +11,9 @@ chooses travels the same way.
 
 One training engine in the receive part visits the lanes in turn. Each lane has its own
 self-synchronising PRBS7 checker, and one free-running checker serves the lane that the
-engine has selected. The synthesised parts take 12,953 (receive) and 1,140 (transmit)
-cells of the kit's standard-cell library, 14,093 together.
+engine has selected. The synthesised parts take 12,900 (receive) and 1,140 (transmit)
+cells of the kit's typical 1.2 V standard-cell library, 14,040 together, as mapped by yosys
+in ``scripts/logic_cells.py``.
 
 Clocks and reset
 ----------------
@@ -53,6 +54,13 @@ acknowledge through another synchroniser, and its results are held static until 
 request falls. The pattern settings of the transmit part are locked while its ``RUN``
 bit is set, and ``RUN`` itself is synchronised into the transmit word clock. Every time-out
 is counted on the register clock, so a dead forwarded clock ends in a time-out.
+
+The static settings (``mode``, ``lane``, ``settle_words`` and the others between
+``elam_rx_train`` and ``elam_rx_word``) and the static results (``passed``, ``ones``,
+``total``) need no single-cycle timing between the register and word clocks, and neither
+do the paths into the first stage of each synchroniser. ``half_clock`` is a related clock
+of the receive ``word_clock``, and the gearbox's path from the 250 MHz register to the
+125 MHz register is timed as a single-cycle path of the faster clock.
 
 Word format
 -----------
@@ -571,6 +579,34 @@ time-out). ``benches/logic/tb_reset.sv`` drives every input of both parts, holds
 four register cycles and checks every output for unknown bits four cycles after release,
 and the bench prints ``unknown_outputs``. ``scripts/logic_cells.py`` maps both parts to the
 kit's standard cells with yosys and prints the cell count.
+
+On the model's tables for its nominal receiver (48 taps, no blocks run behind them) every
+case passed, and on a second set of tables from raised-cosine pulses with wider offsets
+(48 taps of 18 ps) as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model's tables
+     - Raised-cosine tables
+   * - failures
+     - 0
+     - 0
+   * - calibration_failures_flagged
+     - 1
+     - 1
+   * - unknown_outputs
+     - 0
+     - 0
+   * - tap kept in the good case
+     - 23
+     - 13
+   * - register cycles of the good training
+     - 93,400
+     - 104,800
+
+The seven cases take about 25 CPU minutes in Icarus, most of it the five full trainings.
 
 .. figure:: img/training.png
 
