@@ -268,3 +268,41 @@ Termination away from 50 ohm
    commit a6b1d5f). The received wave is now scaled by 2 Rt/(Rt + 50), with Rt from
    the return-loss run. vref needs no such factor, because its own bench terminates
    the clock pair in the same resistors.
+Logic
+-----
+
+Trim driven by frozen decisions
+   In the logic bench (fault-free table, run folder logic/try) the first middle slicer's
+   code ran towards full scale during offset trim. The checkers had been given a clock
+   enable so that only the selected lane's runs during trim and adaptation, but the trim
+   count reads its decisions from that checker's registered word, which then stood still.
+   The selected lane's checker now runs in trim as well.
+
+Outer slicer read through a stuck neighbour
+   The outer slicers are read through the LSB, the exclusive OR of all three decisions of
+   a phase. A slicer whose offset lies beyond the DAC range cannot be parked low, inverts
+   the LSB, and drives the trim of its neighbour to full scale, so the failure was charged
+   to the wrong slicer. Each outer trim now starts with one count at the parked code and
+   reads the LSB relative to it.
+
+Simulation time in Icarus
+   The first bench took about 3 minutes of CPU for 20 us of training, where a whole
+   training runs about 1 ms. Per-bit continuous assignments and functions in the PRBS
+   checkers, automatic variables in the behavioural receiver and bit-wise non-blocking
+   writes to the receiver inputs each cost far more in Icarus than the logic they model.
+   The checkers and the transmit generator now work on whole vectors once a cycle, the
+   idle checkers hold during trim and adaptation, and the behavioural receiver caches its
+   decisions for every pattern position and writes whole input vectors.
+
+Bench reference on the model's table
+   The logic bench's own reference tap, taken from the table with the middle slicers at
+   the CTLE offset, found no window on the model's table while the logic trained to tap
+   23 without an error (good case, run folder logic/model). The model's samples at a tap
+   that moves the sampling point by a unit interval belong to the neighbouring symbol, and
+   the reference compared each entry with its own symbol. It now accepts a shift of up to
+   two symbols, as the self-synchronising checkers do.
+
+Unknown lane status in the dead-clock case
+   Fifteen lanes read back as unknown in the dead-clock case (stand-in table, run folder
+   logic/bench2). Icarus left a task's output unassigned when it was an element of an
+   unpacked array; the logic had flagged every lane. The bench reads into a variable first.
