@@ -48,6 +48,7 @@ echo "ctle_power_mw = $&power_mw"
 * level linearity, line swept from 0 to 0.33 V with vref at 0.15 V
 alter vckp dc = 0.6
 save all @n.xfront.xctle.xpinn.nsg13_lv_pmos[vds] @n.xfront.xctle.xpinn.nsg13_lv_pmos[vdss] @n.xfront.xctle.xpinp.nsg13_lv_pmos[vds] @n.xfront.xctle.xpinp.nsg13_lv_pmos[vdss] @n.xfront.xctle.xptn.nsg13_lv_pmos[vds] @n.xfront.xctle.xptn.nsg13_lv_pmos[vdss] @n.xfront.xctle.xptp.nsg13_lv_pmos[vds] @n.xfront.xctle.xptp.nsg13_lv_pmos[vdss]
+save @n.xfront.xctle.xp2n.nsg13_lv_pmos[vds] @n.xfront.xctle.xp2n.nsg13_lv_pmos[vdss] @n.xfront.xctle.xp2p.nsg13_lv_pmos[vds] @n.xfront.xctle.xp2p.nsg13_lv_pmos[vdss] @n.xfront.xctle.xpt2n.nsg13_lv_pmos[vds] @n.xfront.xctle.xpt2n.nsg13_lv_pmos[vdss] @n.xfront.xctle.xpt2p.nsg13_lv_pmos[vds] @n.xfront.xctle.xpt2p.nsg13_lv_pmos[vdss]
 dc vdata -0.02 0.68 0.001
 alter vckp dc = $&clockhigh
 let line = v(core)
@@ -70,6 +71,22 @@ if device_margin < margin
   let margin = device_margin
 end
 let device_margin = vecmin(@n.xfront.xctle.xptp.nsg13_lv_pmos[vds] - @n.xfront.xctle.xptp.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+if device_margin < margin
+  let margin = device_margin
+end
+let device_margin = vecmin(@n.xfront.xctle.xp2n.nsg13_lv_pmos[vds] - @n.xfront.xctle.xp2n.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+if device_margin < margin
+  let margin = device_margin
+end
+let device_margin = vecmin(@n.xfront.xctle.xp2p.nsg13_lv_pmos[vds] - @n.xfront.xctle.xp2p.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+if device_margin < margin
+  let margin = device_margin
+end
+let device_margin = vecmin(@n.xfront.xctle.xpt2n.nsg13_lv_pmos[vds] - @n.xfront.xctle.xpt2n.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+if device_margin < margin
+  let margin = device_margin
+end
+let device_margin = vecmin(@n.xfront.xctle.xpt2p.nsg13_lv_pmos[vds] - @n.xfront.xctle.xpt2p.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end

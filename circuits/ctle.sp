@@ -2,11 +2,17 @@
 * constant-gm bias
 * The pair's gm follows 1/rb, so gm times the load and degeneration resistors, and with it
 * the gain and peaking, holds over process and temperature. The current rises with temperature.
-xpref bias bias vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1 $ one tenth of a tail
+xpref bias bias vdd vdd sg13_lv_pmos w=10u l=0.3u ng=1
 xpwide nbias bias rb vdd sg13_lv_pmos w=40u l=0.3u ng=4
 xrb vdd rb vss rppd w=1u l=8.8u b=0 $ 2.3 kohm, about 35 ua at typical
 xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xnmir bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
+
+* tail bias
+* The tails copy the reference current from a diode twice as wide as the core's, so they
+* run at a lower overdrive and stay saturated with the second stage's sources near 0.83 V at slow.
+xnmir2 tailbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 $ one tenth of a tail
 
 * start-up
 * With no bias current nbias sits at vss, start rises and pulls bias low. Once running,
@@ -15,22 +21,22 @@ xpsu start vss vdd vdd sg13_lv_pmos w=0.15u l=10u
 xnsu start nbias vss vss sg13_lv_nmos w=2u l=0.5u
 xnkick bias start vss vss sg13_lv_nmos w=1u l=0.5u
 
-* tails
-xptn srcn bias vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10 $ about 0.4 ma
-xptp srcp bias vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10
+* first-stage tails
+xptn srcn tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 $ about 0.4 ma
+xptp srcp tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20
 
-* input pair
+* first-stage input pair
 * The wells sit on vdd, not on the sources. The body effect raises the threshold,
 * which keeps the line-side device saturated with the line at 0 V and the output high.
-xpinn outn gate srcn vdd sg13_lv_pmos w=68u l=0.13u ng=20 $ widest within 100 ff of input with its miller share
-xpinp outp vref srcp vdd sg13_lv_pmos w=68u l=0.13u ng=20
+xpinn midn gate srcn vdd sg13_lv_pmos w=68u l=0.13u ng=20 $ widest within 100 ff of input with its miller share
+xpinp midp vref srcp vdd sg13_lv_pmos w=68u l=0.13u ng=20
 
-* degeneration
+* first-stage degeneration
 xrs srcn srcp vss rppd w=3u l=7.8u b=0 $ 700 ohm with pk1 high
-xcs srcn srcp cap_cmim w=21.9u l=21.9u $ 0.72 pf, with the pk0 step a zero near 250 mhz
+xcs srcn srcp cap_cmim w=20u l=20u $ 0.6 pf, with the pk0 step a zero near 280 mhz
 
 * resistance step, parallel path closed by pk1 low
-* The lane runs with pk0 and pk1 high, the most peaking. Each low step takes 0.5 to 0.7 dB off.
+* The lane runs with pk0 and pk1 high, the most peaking. Each low step takes about 0.75 dB off.
 xrparn srcn parn vss rppd w=2u l=14.7u b=0 $ brings rs to about 590 ohm with pk1 low
 xrparp srcp parp vss rppd w=2u l=14.7u b=0
 xtgn parn pk1b parp vss sg13_lv_nmos w=4u l=0.13u $ transmission gate, the sources sit at 0.5 to 0.95 v
@@ -46,9 +52,22 @@ xh0n step0n vss vss rppd w=0.5u l=20u b=0
 xh0p step0p vss vss rppd w=0.5u l=20u b=0
 xs0 step0n pk0 step0p vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 30 ohm, far below the 0.8 kohm of the step at 1 ghz
 
-* loads
-xrln outn vss vss rppd w=3u l=8u b=0 $ 720 ohm, output common mode near 0.3 v
-xrlp outp vss vss rppd w=3u l=8u b=0
+* first-stage loads
+* The second stage's gates, not the slicers, load the first stage, so its bandwidth leaves
+* room for a lower load and drains low enough to keep the line-side device saturated.
+xrln midn vss vss rppd w=3u l=5.5u b=0 $ 500 ohm
+xrlp midp vss vss rppd w=3u l=5.5u b=0
+
+* second stage
+* Crossed gates keep the output's sign. It carries the 85 fF of slicer load per output.
+xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20
+xpt2p src2p tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20
+xp2n outn midp src2n vdd sg13_lv_pmos w=32u l=0.13u ng=10 $ about 3.6 ms at 0.4 ma, narrow to keep the first-stage pole high
+xp2p outp midn src2p vdd sg13_lv_pmos w=32u l=0.13u ng=10
+xrs2 src2n src2p vss rppd w=3u l=1.45u b=0 $ about 150 ohm
+xcs2 src2n src2p cap_cmim w=11.5u l=11.5u $ 0.2 pf, lifts the response against the two output poles
+xrl2n outn vss vss rppd w=3u l=8.4u b=0 $ 750 ohm, output common mode near 0.3 v
+xrl2p outp vss vss rppd w=3u l=8.4u b=0
 
 * calibration switches
 * The shunt reaches vref through 500 kohm, so the gate charge arrives slower than the
@@ -63,11 +82,29 @@ xseries in calb gate vss sg13_lv_nmos w=4u l=0.13u $ about 150 ohm, pole far abo
 xshunt gate cal shunt vss sg13_lv_nmos w=0.15u l=0.13u
 xrshunt shunt vref vss rppd w=0.5u l=106u b=8 $ nine legs
 
+* common-mode feedback on the tail bias
+* The constant-gm current rises with temperature. Once the first stage's common mode passes
+* the threshold of xncm, which falls at hot and fast corners, xpinj feeds current into the
+* tail diode and all four tails carry less. This holds the first stage's drains within the
+* line-side device's saturation and the output below 0.35 V at ff, 125 C and 1.14 V.
+* Cold, xncm stays off.
+xrcmp midp cmsense vss rppd w=0.5u l=40u b=0 $ 20 kohm, 2 % of the first-stage load
+xrcmn midn cmsense vss rppd w=0.5u l=40u b=0
+xncm subd cmsense vss vss sg13_lv_nmos w=8u l=0.5u ng=1
+xpsubd subd subd vdd vdd sg13_lv_pmos w=2u l=0.3u
+xpinj tailbias subd vdd vdd sg13_lv_pmos w=2u l=0.3u
+
 * wire loads
+xwmn midn vss cparasitic c=5f
+xwmp midp vss cparasitic c=5f
+xws2n src2n vss cparasitic c=5f
+xws2p src2p vss cparasitic c=5f
+xwcm cmsense vss cparasitic c=2f
 xwon outn vss cparasitic c=5f
 xwop outp vss cparasitic c=5f
 xwsn srcn vss cparasitic c=5f
 xwsp srcp vss cparasitic c=5f
 xwg gate vss cparasitic c=2f
 xwb bias vss cparasitic c=5f
+xwtb tailbias vss cparasitic c=5f
 .ends
