@@ -244,3 +244,95 @@ Step response behind the ac response
    response of the same bench predicts, at 170 ps (26 mV at typical). The peaked
    output asks each side for about three quarters of its tail current when the output
    common mode is 0.2 V, and the line-side device nearly cuts off. Not fixed.
+
+CTLE gain, second attempt
+-------------------------
+
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal`` in the
+run folder ``/work/runs/ctle2``. Each candidate was also judged by a linear eye estimate,
+the product of the channel's .ac data and the CTLE's, with PRBS7 on the victim and both
+neighbours, read as the smallest inner eye over +/-40 ps about the centre. The slow
+channel serves slow and slow_cold, the typical channel the other corners. On this
+estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow (``base``).
+
+The table gives the DC gain at typical, slow, slow_cold and fast, the peaking at 1 GHz
+and the peak frequency at slow, the smallest saturation margin and the eye estimate at
+typical and slow. Candidate A ran at typical and slow only.
+
+=========  ===================  ==========================  ========  =========  ======  ===========
+Candidate  Run                  DC gain                     Peaking   Peak       Margin  Eye
+                                                            (dB)      (GHz)      (mV)    (mV)
+=========  ===================  ==========================  ========  =========  ======  ===========
+rework     ``base``             1.089, 1.071, 1.095, 1.102  5.21      0.805      25      51.4, 47.5
+A          ``cand_a``           1.165, 1.121                4.47      0.717      -15     59.7, 50.7
+B          ``cand_b``           1.523, 1.487, 1.494, 1.571  4.49      0.701      -50     74.9, 64.3
+C          ``c1``               1.363, 1.317, 1.324, 1.418  5.67      0.824      54      58.7, 50.8
+D          ``cand_d``           1.294, 1.227, 1.283, 1.348  5.58      0.824      84      56.2, 48.5
+E          ``final``            1.375, 1.273, 1.353, 1.443  5.21      0.824      85      63.7, 57.2
+=========  ===================  ==========================  ========  =========  ======  ===========
+
+A, single stage with common-mode sinks
+   NMOS sinks on the outputs, their gates at the output common mode through 8 kohm
+   resistors, were to carry part of the tail current so that loads raised from 720 to
+   890 ohm keep the output near 0.3 V. Below 0.37 V the sinks carry little current, the
+   output common mode rose to 365 mV at slow, and the larger load lowered the output pole
+   and put the peak at 0.72 GHz at slow. Dropped.
+
+B, two stages
+   The first stage drives only the gates of a second degenerated pair, which carries the
+   85 fF slicer load. The gain rose to 1.5 with a wide eye, but the peak fell to 0.70 GHz
+   at slow, and the second stage's tails lost saturation with their sources near 0.9 V.
+   Dropped, and continued as C.
+
+C, two stages with a second tail bias
+   The tails copy the reference current from a diode twice as wide as the core's, which
+   lowers their overdrive and gives 54 mV of margin at slow. A 0.12 pF capacitor across
+   the second stage's degeneration restores 5.6 dB of peaking. Power reached 2.52 mW at
+   fast, and fast_hot_low still failed with 378 mV of output common mode and -62 mV of
+   margin. Dropped, and continued as D.
+
+D, common-mode feedback from the output
+   An NMOS at the output common mode feeds current into the tail diode through a PMOS
+   mirror once its threshold is passed, which happens at hot and fast corners only. The
+   output common mode at fast_hot_low fell to 311 mV, but the first stage's line-side
+   device there kept -11 mV of margin. Dropped, and continued as E.
+
+E, feedback from the first stage
+   The feedback senses the first stage's common mode, the first-stage load falls to
+   500 ohm, and the second stage carries a 150 ohm and 0.2 pF degeneration with its
+   wells on vdd. Kept. It meets every figure of the budget at the four locked corners,
+   and at fast_hot_low it now gives 291 mV of output common mode, 52.5 mV of margin and a
+   level ratio of 0.95.
+
+The kept design at every corner it ran (``final``, ``return_loss`` and ``vref_cal`` in
+the same folder):
+
+==================  =======  =====  =========  =====  ============  ==================  ==================
+Figure              typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
+==================  =======  =====  =========  =====  ============  ==================  ==================
+DC gain             1.375    1.273  1.353      1.443  1.122         1.203               1.528
+Peaking (dB)        5.40     5.21   5.34       5.24   4.73          4.90                5.78
+Peak (GHz)          1.013    0.824  0.853      1.232  1.098         1.124               0.903
+Output cm (mV)      296      302    213        298    291           314                 286
+Margin (mV)         176      85     110        171    52.5          39                  163
+Level ratio         0.961    0.957  0.944      0.964  0.953         0.966               0.952
+Power (mW)          2.08     1.83   1.30       2.45   2.18          2.33                1.92
+Delay (ps)          74       92     94         62     74            74                  78
+Return loss (dB)    25.9     21.3   22.1       25.8   26.3
+Input cap (fF)      87       85     87         89     85
+Vref disturb. (mV)  0.67     0.64   0.72       0.69   0.61
+Eye estimate (mV)   63.7     57.2   60.6       69.7   59.5
+==================  =======  =====  =========  =====  ============  ==================  ==================
+
+At fast_hot_low the DC gain of 1.12 and the peaking of 4.73 dB stay short of the budget,
+because the feedback takes current off the pairs there. At fast_passives_slow the gain of
+1.53 passes the budget's top, and at slow_passives_fast the second stage's tails keep
+39 mV of margin (11 mV in the first rework). Each peaking step of pk0 or pk1 takes about 0.75 dB off
+at typical. The output settles from a supply ramp at every corner run
+(``final/startup_*``), at slow only after the calibration switch has closed, about 300 ns.
+
+Common-mode feedback of the wrong sign
+   The first feedback drew its current out of the tail diode's node, which raises the
+   diode's current and with it every tail. At fast_hot_low the output common mode rose to
+   462 mV (``cand_wrongsign``). The sensing NMOS now drives a PMOS mirror that feeds
+   current into that node instead.
