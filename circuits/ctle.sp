@@ -9,10 +9,10 @@ xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xnmir bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * tail bias
-* The tails copy the reference current from a diode twice as wide as the core's, so they
+* The tails copy the reference current from a diode three times as wide as the core's, so they
 * run at a lower overdrive and stay saturated with the second stage's sources near 0.83 V at slow.
 xnmir2 tailbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 $ one tenth of a tail
+xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 $ one tenth of a tail
 
 * start-up
 * With no bias current nbias sits at vss, start rises and pulls bias low. Once running,
@@ -22,8 +22,8 @@ xnsu start nbias vss vss sg13_lv_nmos w=2u l=0.5u
 xnkick bias start vss vss sg13_lv_nmos w=1u l=0.5u
 
 * first-stage tails
-xptn srcn tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20 $ about 0.4 ma
-xptp srcp tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20
+xptn srcn tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30 $ about 0.4 ma
+xptp srcp tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
 
 * first-stage input pair
 * The wells sit on vdd, not on the sources. The body effect raises the threshold,
@@ -36,7 +36,7 @@ xrs srcn srcp vss rppd w=3u l=7.8u b=0 $ 700 ohm with pk1 high
 xcs srcn srcp cap_cmim w=20u l=20u $ 0.6 pf, with the pk0 step a zero near 280 mhz
 
 * resistance step, parallel path closed by pk1 low
-* The lane runs with pk0 and pk1 high, the most peaking. Each low step takes about 0.75 dB off.
+* The lane runs with pk0 and pk1 high, the most peaking. Each low step takes 0.7 to 0.8 dB off.
 xrparn srcn parn vss rppd w=2u l=14.7u b=0 $ brings rs to about 590 ohm with pk1 low
 xrparp srcp parp vss rppd w=2u l=14.7u b=0
 xtgn parn pk1b parp vss sg13_lv_nmos w=4u l=0.13u $ transmission gate, the sources sit at 0.5 to 0.95 v
@@ -60,8 +60,8 @@ xrlp midp vss vss rppd w=3u l=5.5u b=0
 
 * second stage
 * Crossed gates keep the output's sign. It carries the 85 fF of slicer load per output.
-xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20
-xpt2p src2p tailbias vdd vdd sg13_lv_pmos w=200u l=0.3u ng=20
+xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
+xpt2p src2p tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
 xp2n outn midp src2n vdd sg13_lv_pmos w=32u l=0.13u ng=10 $ about 3.6 ms at 0.4 ma, narrow to keep the first-stage pole high
 xp2p outp midn src2p vdd sg13_lv_pmos w=32u l=0.13u ng=10
 xrs2 src2n src2p vss rppd w=3u l=1.45u b=0 $ about 150 ohm

@@ -269,6 +269,7 @@ B          ``cand_b``           1.523, 1.487, 1.494, 1.571  4.49      0.701     
 C          ``c1``               1.363, 1.317, 1.324, 1.418  5.67      0.824      54      58.7, 50.8
 D          ``cand_d``           1.294, 1.227, 1.283, 1.348  5.58      0.824      84      56.2, 48.5
 E          ``final``            1.375, 1.273, 1.353, 1.443  5.21      0.824      85      63.7, 57.2
+F          ``final2``           1.383, 1.280, 1.362, 1.452  5.34      0.824      95      62.3, 55.3
 =========  ===================  ==========================  ========  =========  ======  ===========
 
 A, single stage with common-mode sinks
@@ -282,54 +283,62 @@ B, two stages
    The first stage drives only the gates of a second degenerated pair, which carries the
    85 fF slicer load. The gain rose to 1.5 with a wide eye, but the peak fell to 0.70 GHz
    at slow, and the second stage's tails lost saturation with their sources near 0.9 V.
-   Dropped, and continued as C.
+   Extended as C.
 
 C, two stages with a second tail bias
    The tails copy the reference current from a diode twice as wide as the core's, which
-   lowers their overdrive and gives 54 mV of margin at slow. A 0.12 pF capacitor across
-   the second stage's degeneration restores 5.6 dB of peaking. Power reached 2.52 mW at
+   lowers their overdrive, and the second pair's wells sit on its sources. With a 590 ohm
+   first-stage load this gives 54 mV of margin at slow. A 0.12 pF capacitor across the
+   second stage's degeneration restores 5.6 dB of peaking. Power reached 2.52 mW at
    fast, and fast_hot_low still failed with 378 mV of output common mode and -62 mV of
-   margin. Dropped, and continued as D.
+   margin. Extended as D.
 
 D, common-mode feedback from the output
    An NMOS at the output common mode feeds current into the tail diode through a PMOS
    mirror once its threshold is passed, which happens at hot and fast corners only. The
    output common mode at fast_hot_low fell to 311 mV, but the first stage's line-side
-   device there kept -11 mV of margin. Dropped, and continued as E.
+   device there kept -11 mV of margin. Extended as E.
 
 E, feedback from the first stage
    The feedback senses the first stage's common mode, the first-stage load falls to
    500 ohm, and the second stage carries a 150 ohm and 0.2 pF degeneration with its
-   wells on vdd. Kept. It meets every figure of the budget at the four locked corners,
-   and at fast_hot_low it now gives 291 mV of output common mode, 52.5 mV of margin and a
-   level ratio of 0.95.
+   wells on vdd. It meets every figure of the budget at the four locked corners, and at
+   fast_hot_low it gives 291 mV of output common mode, 52.5 mV of margin and a level ratio
+   of 0.95. At slow_passives_fast the second stage's tails keep only 39 mV of margin.
+   Continued as F.
 
-The kept design at every corner it ran (``final``, ``return_loss`` and ``vref_cal`` in
+F, tails at a lower overdrive
+   The tail diode is three times as wide as the core's, and the tails grow to 300 um.
+   The tails at slow_passives_fast gain 13 mV of margin, and the peaking at slow rises
+   to 5.34 dB for 2 mV less eye. Kept.
+
+The kept design at every corner it ran (``final2``, ``return_loss`` and ``vref_cal`` in
 the same folder):
 
 ==================  =======  =====  =========  =====  ============  ==================  ==================
 Figure              typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
 ==================  =======  =====  =========  =====  ============  ==================  ==================
-DC gain             1.375    1.273  1.353      1.443  1.122         1.203               1.528
-Peaking (dB)        5.40     5.21   5.34       5.24   4.73          4.90                5.78
-Peak (GHz)          1.013    0.824  0.853      1.232  1.098         1.124               0.903
-Output cm (mV)      296      302    213        298    291           314                 286
-Margin (mV)         176      85     110        171    52.5          39                  163
-Level ratio         0.961    0.957  0.944      0.964  0.953         0.966               0.952
-Power (mW)          2.08     1.83   1.30       2.45   2.18          2.33                1.92
-Delay (ps)          74       92     94         62     74            74                  78
-Return loss (dB)    25.9     21.3   22.1       25.8   26.3
-Input cap (fF)      87       85     87         89     85
-Vref disturb. (mV)  0.67     0.64   0.72       0.69   0.61
-Eye estimate (mV)   63.7     57.2   60.6       69.7   59.5
+DC gain             1.383    1.280  1.362      1.452  1.129         1.211               1.538
+Peaking (dB)        5.54     5.34   5.47       5.39   4.87          5.06                5.91
+Peak (GHz)          1.013    0.824  0.862      1.232  1.098         1.124               0.903
+Output cm (mV)      298      305    216        301    294           318                 289
+Margin (mV)         174      95     119        169    50.8          51.9                161
+Level ratio         0.961    0.957  0.945      0.964  0.953         0.966               0.952
+Power (mW)          2.10     1.84   1.31       2.47   2.20          2.35                1.94
+Delay (ps)          74       92     95         62     74            74                  78
+Return loss (dB)    25.9     21.3   22.0       25.8   26.2
+Input cap (fF)      89       87     89         90     87
+Vref disturb. (mV)  0.68     0.65   0.72       0.70   0.62
+Eye estimate (mV)   62.3     55.3   58.6       68.0   58.4
 ==================  =======  =====  =========  =====  ============  ==================  ==================
 
-At fast_hot_low the DC gain of 1.12 and the peaking of 4.73 dB stay short of the budget,
-because the feedback takes current off the pairs there. At fast_passives_slow the gain of
-1.53 passes the budget's top, and at slow_passives_fast the second stage's tails keep
-39 mV of margin (11 mV in the first rework). Each peaking step of pk0 or pk1 takes about 0.75 dB off
-at typical. The output settles from a supply ramp at every corner run
-(``final/startup_*``), at slow only after the calibration switch has closed, about 300 ns.
+At fast_hot_low the DC gain of 1.13 and the peaking of 4.87 dB stay short of the budget,
+because the feedback takes current off the pairs there, and the margin of 50.8 mV is
+close to its limit. At fast_passives_slow the gain of 1.54 passes the budget's top. Each
+peaking step of pk0 or pk1 takes 0.7 to 0.8 dB off at typical, and pk1 low raises the
+DC gain to 1.50 there. The output settles from a supply ramp at every corner run
+(``final2/startup_*``), at slow only after the calibration switch has closed, about
+300 ns.
 
 Common-mode feedback of the wrong sign
    The first feedback drew its current out of the tail diode's node, which raises the
