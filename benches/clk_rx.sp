@@ -1,161 +1,190 @@
-clk_rx bench, forwarded clock pair through a lossy line to one lane's slicer clocks
+clk_rx bench, the forwarded clock from the transmit clock lane through the package to one lane's slicer clocks
+.include circuits/txclk_buf.sp
+.include circuits/ser_mux2.sp
+.include circuits/sst_unit.sp
 .include circuits/pad.sp
-.include circuits/rx_term.sp
-.include circuits/vref_gen.sp
-.include circuits/clk_rx.sp
-.include circuits/clk_buf.sp
+.include channel/clock_channel.sp
+.include circuits/rx_clock.sp
+.include circuits/slicer.sp
+.include circuits/div2.sp
 
-.param tstart=3n
-.param cline=6.8p
+.param tstart=2n
 .csparam tstart={tstart}
 .csparam half={vdd/2}
 .csparam vsup={vdd}
-.csparam noise={rxnoise}
 
-* supplies, with the receiver noise on both
-vclk vddclk 0 dc {vdd} sin({vdd} {rxnoise/2} 125meg 0 0 0)
-vbuf vddbuf 0 dc {vdd} sin({vdd} {rxnoise/2} 125meg 0 0 0)
-vpadsup vddpad 0 dc {vdd}
+* supplies, the receiver's with its switching noise as in the lane
+vtx vddtx 0 {vddtx}
+vrxc vdd_rxclk 0 sin({vdd} {rxnoise/2} 125meg)
+vrx vdd_rx 0 sin({vdd} {rxnoise/2} 125meg)
+vslicer vdd_slicer 0 sin({vdd} {rxnoise/2} 125meg)
+vdivider vdd_divider 0 sin({vdd} {rxnoise/2} 125meg)
 
-* transmitter clock pair, both lines low until tstart
-vsrcp srcp 0 pulse(0 {2*vddtx/4} {tstart} 40p 40p 460p 1n)
-vsrcn srcn 0 pulse(0 {2*vddtx/4} {tstart+500p} 40p 40p 460p 1n)
+* ck90 through 50 ohm, dead until tstart
+vck ck90_src 0 pulse(0 {vddtx} {tstart} 40p 40p 460p 1n)
+rck ck90_src ck90 50
 
-* 50 ohm source and a two-section rc line, about 8 dB down at 1 ghz
-* so the fundamental arrives at about 140 mvpp with 10 percent of third harmonic
-rsrcp srcp linep 50
-rsrcn srcn linen 50
-cl1p linep 0 {cline}
-cl1n linen 0 {cline}
-rlinep linep padp 10
-rlinen linen padn 10
-cl2p padp 0 {cline}
-cl2n padn 0 {cline}
+* transmit clock lane without its delay line, clkp follows ck90 and clkn is its inverse
+xckin ck90 ck vddtx 0 txclk_buf
+xwck ck 0 cparasitic c=13f
+xmuxp 0 vddtx ck clkp vddtx 0 ser_mux2
+xmuxn vddtx 0 ck clkn vddtx 0 ser_mux2
+xwclkp clkp 0 cparasitic c=5f
+xwclkn clkn 0 cparasitic c=5f
 
-* pads and termination
-xpadp padp corep vddpad 0 pad
-xpadn padn coren vddpad 0 pad
-xtermp corep 0 rx_term
-xtermn coren 0 rx_term
+* three units toggle and three are held low on each line
+xp0 clkp linep vddtx 0 sst_unit
+xp1 clkp linep vddtx 0 sst_unit
+xp2 clkp linep vddtx 0 sst_unit
+xp3 0 linep vddtx 0 sst_unit
+xp4 0 linep vddtx 0 sst_unit
+xp5 0 linep vddtx 0 sst_unit
+xn0 clkn linen vddtx 0 sst_unit
+xn1 clkn linen vddtx 0 sst_unit
+xn2 clkn linen vddtx 0 sst_unit
+xn3 0 linen vddtx 0 sst_unit
+xn4 0 linen vddtx 0 sst_unit
+xn5 0 linen vddtx 0 sst_unit
+xwlinep linep 0 cparasitic c=20f
+xwlinen linen 0 cparasitic c=20f
+xtxpadp txclkp linep vddtx 0 pad
+xtxpadn txclkn linen vddtx 0 pad
 
-* the sixteen lanes' vref filters
-xvref0 corep coren vref0 0 vref_gen
-xvref1 corep coren vref1 0 vref_gen
-xvref2 corep coren vref2 0 vref_gen
-xvref3 corep coren vref3 0 vref_gen
-xvref4 corep coren vref4 0 vref_gen
-xvref5 corep coren vref5 0 vref_gen
-xvref6 corep coren vref6 0 vref_gen
-xvref7 corep coren vref7 0 vref_gen
-xvref8 corep coren vref8 0 vref_gen
-xvref9 corep coren vref9 0 vref_gen
-xvref10 corep coren vref10 0 vref_gen
-xvref11 corep coren vref11 0 vref_gen
-xvref12 corep coren vref12 0 vref_gen
-xvref13 corep coren vref13 0 vref_gen
-xvref14 corep coren vref14 0 vref_gen
-xvref15 corep coren vref15 0 vref_gen
+xchannel txclkp txclkn rxclkp rxclkn clock_channel
 
-xdut corep coren cka ckb vddclk 0 clk_rx
+xclock rxclkp rxclkn cka ckb dcka dckb vref vdd_rxclk vdd_rx 0 rx_clock
 
-* spine, 300 um of metal each way, three sections
-xsa1 cka sa1 Rparasitic r=15
-xsa2 sa1 sa2 Rparasitic r=15
-xsa3 sa2 spinea Rparasitic r=15
-xca0 cka 0 cparasitic c=10f
-xca1 sa1 0 cparasitic c=20f
-xca2 sa2 0 cparasitic c=20f
-xca3 spinea 0 cparasitic c=10f
-xsb1 ckb sb1 Rparasitic r=15
-xsb2 sb1 sb2 Rparasitic r=15
-xsb3 sb2 spineb Rparasitic r=15
-xcb0 ckb 0 cparasitic c=10f
-xcb1 sb1 0 cparasitic c=20f
-xcb2 sb2 0 cparasitic c=20f
-xcb3 spineb 0 cparasitic c=10f
+* each phase's three slicers with a small input and code zero
+vslp slp 0 0.285
+vsln sln 0 0.265
+vlow lo 0 0
+xsa0 slp sln cka lo lo lo lo lo lo lo lo qa0 qba0 vdd_slicer 0 slicer
+xsa1 slp sln cka lo lo lo lo lo lo lo lo qa1 qba1 vdd_slicer 0 slicer
+xsa2 slp sln cka lo lo lo lo lo lo lo lo qa2 qba2 vdd_slicer 0 slicer
+xwcka cka 0 cparasitic c=15f
+xsb0 slp sln ckb lo lo lo lo lo lo lo lo qb0 qbb0 vdd_slicer 0 slicer
+xsb1 slp sln ckb lo lo lo lo lo lo lo lo qb1 qbb1 vdd_slicer 0 slicer
+xsb2 slp sln ckb lo lo lo lo lo lo lo lo qb2 qbb2 vdd_slicer 0 slicer
+xwckb ckb 0 cparasitic c=15f
 
-* the other 15 lanes' clk_buf inputs, spread along the spine
-xla1 sa1 0 cparasitic c=45f
-xla2 sa2 0 cparasitic c=45f
-xla3 spinea 0 cparasitic c=45f
-xlb1 sb1 0 cparasitic c=45f
-xlb2 sb2 0 cparasitic c=45f
-xlb3 spineb 0 cparasitic c=45f
-
-* this lane, at the far end
-xbufa spinea lanea vddbuf 0 clk_buf
-xbufb spineb laneb vddbuf 0 clk_buf
-xlanea lanea 0 cparasitic c=100f
-xlaneb laneb 0 cparasitic c=100f
+* demultiplexer clocks, two demux4 clock inputs each and the shared dividers on phase a
+vrst rst_src 0 pwl(0 0 8n 0 8.03n {vdd})
+rrst rst_src rstb 200
+xdiv2 dcka rstb ck2 ck2b vdd_divider 0 div2
+xdiv4 ck2 rstb ck4 ck4b vdd_divider 0 div2
+xwck2 ck2 0 cparasitic c=60f
+xwck4 ck4 0 cparasitic c=60f
+xwdcka dcka 0 cparasitic c=45f
+xwdckb dckb 0 cparasitic c=35f
 
 .control
 set num_threads=1
-tran 5p 24n 0 10p
+tran 5p 29n 0 10p
 
-let vd = v(padp) - v(padn)
-meas tran idlemax max v(cka) from=1n to=$&tstart
-meas tran idlemin min v(cka) from=1n to=$&tstart
-let idle = (idlemax - idlemin) * 1000
-echo "clk_idle_swing_mv = $&idle"
-
-* delay of each cycle from the pad crossing to the lane clock
-let ncyc = 17
-let delay = vector(ncyc)
-let high = vector(ncyc)
-let skewr = vector(ncyc)
-let skewf = vector(ncyc)
-let spacing = vector(ncyc)
-let good = 1
+* per pad cycle, each phase's rising edge after its own pad crossing
+let vd = v(rxclkp) - v(rxclkn)
+let ncyc = 24
+let dela = vector(ncyc)
+let delb = vector(ncyc)
+let higha = vector(ncyc)
+let highb = vector(ncyc)
+let offa = vector(ncyc)
+let offb = vector(ncyc)
+let padok = 1
 let k = 1
 while k <= ncyc
-  meas tran tcross trig at=0 targ vd val=0 rise=$&k td=$&tstart
-  meas tran tlane trig at=0 targ v(lanea) val=$&half rise=1 td=$&tcross
-  meas tran tra trig at=0 targ v(cka) val=$&half rise=1 td=$&tcross
-  meas tran tfa trig at=0 targ v(cka) val=$&half fall=1 td=$&tra
-  meas tran tfb trig at=0 targ v(ckb) val=$&half fall=1 td=$&tcross
-  meas tran trb trig at=0 targ v(ckb) val=$&half rise=1 td=$&tfb
-  if tcross lt 0 or tlane lt 0 or tra lt 0 or tfa lt 0 or tfb lt 0 or trb lt 0
-    let good = 0
+  let tpr = -1
+  let tpf = -1
+  let tra = -1
+  let tfa = -1
+  let trb = -1
+  let tfb = -1
+  let tda = -1
+  let tdb = -1
+  meas tran tpr when vd=0 rise=$&k td=$&tstart > /dev/null
+  meas tran tpf when vd=0 fall=$&k td=$&tstart > /dev/null
+  if tpr lt 0 or tpf lt 0
+    let padok = 0
+  else
+    meas tran tra when v(cka)=$&half rise=1 td=$&tpr > /dev/null
+    meas tran tfa when v(cka)=$&half fall=1 td=$&tra > /dev/null
+    meas tran trb when v(ckb)=$&half rise=1 td=$&tpf > /dev/null
+    meas tran tfb when v(ckb)=$&half fall=1 td=$&trb > /dev/null
+    meas tran tda when v(dcka)=$&half rise=1 td=$&tpr > /dev/null
+    meas tran tdb when v(dckb)=$&half rise=1 td=$&tpf > /dev/null
   end
-  let delay[k-1] = tlane - tcross
-  let high[k-1] = tfa - tra
-  let skewr[k-1] = tra - tfb
-  let skewf[k-1] = tfa - trb
-  let spacing[k-1] = trb - tra
+  let dela[k-1] = tra - tpr
+  let delb[k-1] = trb - tpf
+  let higha[k-1] = tfa - tra
+  let highb[k-1] = tfb - trb
+  let offa[k-1] = tda - tra
+  let offb[k-1] = tdb - trb
+  if tra lt 0 or tfa lt 0 or trb lt 0 or tfb lt 0 or tda lt 0 or tdb lt 0
+    let dela[k-1] = -1
+    let delb[k-1] = -1
+  end
   let k = k + 1
 end
 
-if good = 1
-  let settled = delay[ncyc-1]
+* cycles 9 to 24, two periods of the supply noise, must all be there
+let wa = dela[8,23]
+let wb = delb[8,23]
+if padok = 0 or vecmin(wa) lt 0 or vecmin(wb) lt 0
+  echo "clk_rx: a pad crossing or a clock edge is missing, no timing figures"
+else
+  let meana = mean(wa)
+  let meanb = mean(wb)
+  let ins = max(meana, meanb) * 1e12
+  let skew = (meanb - meana) * 1e12
+  let jit = max(vecmax(wa) - vecmin(wa), vecmax(wb) - vecmin(wb)) * 1e12
+  let ha = higha[8,23]
+  let hb = highb[8,23]
+  let dutymin = min(vecmin(ha), vecmin(hb)) / 1n * 100
+  let dutymax = max(vecmax(ha), vecmax(hb)) / 1n * 100
+  let demuxa = mean(offa[8,23]) * 1e12
+  let demuxb = mean(offb[8,23]) * 1e12
+  echo "clock_insertion_ps = $&ins"
+  echo "clock_ab_skew_ps = $&skew"
+  echo "clock_jitter_pp_ps = $&jit"
+  echo "clock_duty_min_pct = $&dutymin"
+  echo "clock_duty_max_pct = $&dutymax"
+  echo "demux_clock_offset_a_ps = $&demuxa"
+  echo "demux_clock_offset_b_ps = $&demuxb"
+
+  * start-up ends after the last cycle whose edges stray by 50 ps or whose duty is outside 30 to 70 percent
   let startup = 0
-  let k = 1
-  while k <= ncyc
-    if abs(delay[k-1] - settled) gt 10p
-      let startup = k
+  let k = 0
+  while k < ncyc
+    let strays = 0
+    if dela[k] lt 0 or delb[k] lt 0
+      let strays = 1
+    else
+      if abs(dela[k] - meana) gt 50p or abs(delb[k] - meanb) gt 50p
+        let strays = 1
+      end
+      if higha[k] lt 300p or higha[k] gt 700p or highb[k] lt 300p or highb[k] gt 700p
+        let strays = 1
+      end
+    end
+    if strays = 1
+      let startup = k + 1
     end
     let k = k + 1
   end
   let startup = startup + 1
-  let tail = delay[8,ncyc-1]
-  let ins = mean(tail) * 1e12
-  let jit = (vecmax(tail) - vecmin(tail)) * 1e12
-  let duty = mean(high[8,ncyc-1]) / 1n * 100
-  let sk = max(abs(mean(skewr[8,ncyc-1])), abs(mean(skewf[8,ncyc-1]))) * 1e12
-  echo "clock_insertion_ps = $&ins"
-  echo "clock_jitter_ps = $&jit"
-  echo "cka_duty_pct = $&duty"
-  let bshift = (mean(spacing[8,ncyc-1]) - 500p) * 1e12
-  echo "cka_ckb_skew_ps = $&sk"
-  echo "ckb_rise_offset_ps = $&bshift"
-  if noise = 0
-    echo "clk_startup_cycles = $&startup"
-  end
-else
-  echo "clk_rx: an edge is missing, no timing figures"
+  echo "clock_startup_cycles = $&startup"
 end
 
-meas tran iclk avg i(vclk) from=12n to=22n
-let pclk = -iclk * vsup * 1e6
-echo "clk_rx_power_uw = $&pclk"
+* supply power over the last sixteen cycles
+let tfrom = tstart + 8.5n
+let tto = tfrom + 16n
+meas tran irxc avg i(vrxc) from=$&tfrom to=$&tto > /dev/null
+meas tran irx avg i(vrx) from=$&tfrom to=$&tto > /dev/null
+let pshared = -irxc * vsup * 1000
+let plane = -irx * vsup * 1000
+let pshare = pshared / 16 + plane
+echo "clock_power_mw = $&pshared"
+echo "clock_lane_power_mw = $&plane"
+echo "clock_share_mw = $&pshare"
 .endc
 .end

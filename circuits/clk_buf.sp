@@ -1,11 +1,20 @@
-.subckt clk_buf in out vdd vss
-* input stage
-xp1 mid in vdd vdd sg13_lv_pmos w=3u l=0.13u $ fanout of 4 into the output stage, 9 ff on the spine
-xn1 mid in vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmid mid vss cparasitic c=1f
+.subckt clk_buf inp inn ck mid vdd vss
 
-* output stage
-xp2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u $ about 100 ff of slicer, divider and demux clock pins plus wire
-xn2 out mid vss vss sg13_lv_nmos w=6u l=0.13u
-xout out vss cparasitic c=5f
+* tail bias
+xrbias vdd nbias vss rppd w=0.5u l=60u b=0 $ about 16 ua at slow_cold
+xnbias nbias nbias vss vss sg13_lv_nmos w=1u l=0.26u
+xwbias nbias vss cparasitic c=1f
+
+* spine comparator on a mirror load, mid falls as inp rises
+xtail tail nbias vss vss sg13_lv_nmos w=24u l=0.26u ng=4 $ 24 reference devices
+xin1 mid inp tail vss sg13_lv_nmos w=6u l=0.13u
+xin2 dio inn tail vss sg13_lv_nmos w=6u l=0.13u
+xpd dio dio vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpm mid dio vdd vdd sg13_lv_pmos w=6u l=0.13u
+xwdio dio vss cparasitic c=1f
+xwmid mid vss cparasitic c=1f
+
+* slicer clock driver, one stage so the path keeps to its delay at the slow corners
+xp ck mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ three slicer clock pins of 22 ff and their wire
+xn ck mid vss vss sg13_lv_nmos w=5u l=0.13u
 .ends

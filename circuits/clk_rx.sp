@@ -1,53 +1,55 @@
-.subckt clk_rx inp inn cka ckb vdd vss
-* tail bias
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.26u
-xrbias pbias vss vss rppd w=0.5u l=20u b=0 $ about 45 ua of reference
-xbias pbias vss cparasitic c=2f
+.subckt clk_rx inp inn ckp ckn vdd vss
 
-* input pair on resistor loads, about 2.8 kohm so the outputs sit near 0.6 v
-xtail tail pbias vdd vdd sg13_lv_pmos w=20u l=0.26u ng=10 $ ten fingers of the reference device
-xinp dp inp tail vdd sg13_lv_pmos w=16u l=0.13u $ wide, so the tail keeps some headroom at slow_cold
-xinn dn inn tail vdd sg13_lv_pmos w=16u l=0.13u
-xrdp dp vss vss rppd w=1u l=10.8u b=0
-xrdn dn vss vss rppd w=1u l=10.8u b=0
-xwdp dp vss cparasitic c=2f
-xwdn dn vss cparasitic c=2f
+* bias reference
+xrref vdd nref vss rppd w=0.5u l=18.9u b=0 $ about 50 ua at slow_cold
+xnref nref nref vss vss sg13_lv_nmos w=2u l=0.26u
+xwref nref vss cparasitic c=2f
 
-* current comparators, each output pulled down by one side and up by the other
-* the pull-ups are 5 percent stronger so both outputs rest high, and cka and ckb low, with no clock
-xfp fp dp vss vss sg13_lv_nmos w=4u l=0.13u
-xfn fn dn vss vss sg13_lv_nmos w=4u l=0.13u
-xmp fp fp vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmn fn fn vdd vdd sg13_lv_pmos w=8u l=0.13u
-xupa outa fp vdd vdd sg13_lv_pmos w=8.4u l=0.13u
-xdna outa dn vss vss sg13_lv_nmos w=4u l=0.13u
-xupb outb fn vdd vdd sg13_lv_pmos w=8.4u l=0.13u
-xdnb outb dp vss vss sg13_lv_nmos w=4u l=0.13u
-xwfp fp vss cparasitic c=2f
-xwfn fn vss cparasitic c=2f
-xwouta outa vss cparasitic c=1f
-xwoutb outb vss cparasitic c=1f
+* pmos mirror for the followers
+xnpref pref nref vss vss sg13_lv_nmos w=4u l=0.26u
+xpref pref pref vdd vdd sg13_lv_pmos w=4u l=0.26u
+xwpref pref vss cparasitic c=2f
 
-* cka drivers
-xpa1 a1 outa vdd vdd sg13_lv_pmos w=2u l=0.13u
-xna1 a1 outa vss vss sg13_lv_nmos w=1u l=0.13u
-xpa2 a2 a1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xna2 a2 a1 vss vss sg13_lv_nmos w=3u l=0.13u
-xpa3 cka a2 vdd vdd sg13_lv_pmos w=20u l=0.13u $ sixteen clk_buf inputs and the spine, about 200 ff
-xna3 cka a2 vss vss sg13_lv_nmos w=10u l=0.13u
+* source followers lift the pads' 150 mv common mode to the nmos gates
+* dc coupled, so a dead clock holds the static state of the pair and the pads' own crossings are kept
+xsfp gp pref vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2 $ two reference currents
+xsfn gn pref vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2
+xfp vss inp gp vdd sg13_lv_pmos w=8u l=0.13u
+xfn vss inn gn vdd sg13_lv_pmos w=8u l=0.13u
+xwgp gp vss cparasitic c=2f
+xwgn gn vss cparasitic c=2f
 
-* ckb drivers
-xpb1 b1 outb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xnb1 b1 outb vss vss sg13_lv_nmos w=1u l=0.13u
-xpb2 b2 b1 vdd vdd sg13_lv_pmos w=6u l=0.13u
-xnb2 b2 b1 vss vss sg13_lv_nmos w=3u l=0.13u
-xpb3 ckb b2 vdd vdd sg13_lv_pmos w=20u l=0.13u
-xnb3 ckb b2 vss vss sg13_lv_nmos w=10u l=0.13u
+* three gain stages
+xtail1 tail1 nref vss vss sg13_lv_nmos w=18u l=0.26u ng=4 $ nine reference devices
+xinp bn gp tail1 vss sg13_lv_nmos w=12u l=0.13u ng=2
+xinn bp gn tail1 vss sg13_lv_nmos w=12u l=0.13u ng=2
+xrbp vdd bp vss rppd w=1u l=3.1u b=0 $ 800 ohm
+xrbn vdd bn vss rppd w=1u l=3.1u b=0
+xwbp bp vss cparasitic c=3f
+xwbn bn vss cparasitic c=3f
+xwtail1 tail1 vss cparasitic c=2f
+xtailg tailg nref vss vss sg13_lv_nmos w=18u l=0.26u ng=4
+xgp cn bp tailg vss sg13_lv_nmos w=12u l=0.13u ng=2
+xgn cp bn tailg vss sg13_lv_nmos w=12u l=0.13u ng=2
+xrcp vdd cp vss rppd w=1u l=3.1u b=0
+xrcn vdd cn vss rppd w=1u l=3.1u b=0
+xwcp cp vss cparasitic c=3f
+xwcn cn vss cparasitic c=3f
+xwtailg tailg vss cparasitic c=2f
+xtailh tailh nref vss vss sg13_lv_nmos w=18u l=0.26u ng=4
+xhp an cp tailh vss sg13_lv_nmos w=12u l=0.13u ng=2
+xhn ap cn tailh vss sg13_lv_nmos w=12u l=0.13u ng=2
+xrap vdd ap vss rppd w=1u l=3.1u b=0
+xran vdd an vss rppd w=1u l=3.1u b=0
+xwap ap vss cparasitic c=3f
+xwan an vss cparasitic c=3f
+xwtailh tailh vss cparasitic c=2f
 
-xwa1 a1 vss cparasitic c=1f
-xwa2 a2 vss cparasitic c=2f
-xwb1 b1 vss cparasitic c=1f
-xwb2 b2 vss cparasitic c=2f
-xcka cka vss cparasitic c=5f
-xckb ckb vss cparasitic c=5f
+* spine driver, fully switched
+xtail2 tail2 nref vss vss sg13_lv_nmos w=100u l=0.26u ng=20 $ fifty reference devices
+xdp ckn ap tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdn ckp an tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xwtail2 tail2 vss cparasitic c=3f
+xrlp vdd ckp vss rppd w=10u l=4.6u b=0 $ 120 ohm against the spine's 250 ff
+xrln vdd ckn vss rppd w=10u l=4.6u b=0
 .ends

@@ -3,8 +3,10 @@
 .include circuits/vref_gen.sp
 .include circuits/clk_rx.sp
 .include circuits/clk_buf.sp
+.include circuits/demux_buf.sp
 
-.subckt rx_clock padp padn cka ckb vref vdd vddlane vss
+.subckt rx_clock padp padn cka ckb dcka dckb vref vdd vddlane vss
+
 * pads and termination
 xpadp padp corep vdd vss pad
 xpadn padn coren vdd vss pad
@@ -29,33 +31,34 @@ xvref13 corep coren vref13 vss vref_gen
 xvref14 corep coren vref14 vss vref_gen
 xvref15 corep coren vref15 vss vref_gen
 
-xrx corep coren spa0 spb0 vdd vss clk_rx
+xrx corep coren spp spn vdd vss clk_rx
 
-* spines, 300 um of metal each, in three sections
-xra1 spa0 spa1 Rparasitic r=15
-xra2 spa1 spa2 Rparasitic r=15
-xra3 spa2 spa3 Rparasitic r=15
-xca0 spa0 vss cparasitic c=10f
-xca1 spa1 vss cparasitic c=20f
-xca2 spa2 vss cparasitic c=20f
-xca3 spa3 vss cparasitic c=10f
-xrb1 spb0 spb1 Rparasitic r=15
-xrb2 spb1 spb2 Rparasitic r=15
-xrb3 spb2 spb3 Rparasitic r=15
-xcb0 spb0 vss cparasitic c=10f
-xcb1 spb1 vss cparasitic c=20f
-xcb2 spb2 vss cparasitic c=20f
-xcb3 spb3 vss cparasitic c=10f
+* spine towards this lane, 300 um of 1 um metal 3 each line, about 30 ohm and 60 ff
+* with the other seven lanes' comparator inputs, two gates on each line per lane
+xrp1 spp spp1 Rparasitic r=10
+xrp2 spp1 spp2 Rparasitic r=10
+xrp3 spp2 spp3 Rparasitic r=10
+xcp1 spp1 vss cparasitic c=45f
+xcp2 spp2 vss cparasitic c=45f
+xcp3 spp3 vss cparasitic c=36f
+xrn1 spn spn1 Rparasitic r=10
+xrn2 spn1 spn2 Rparasitic r=10
+xrn3 spn2 spn3 Rparasitic r=10
+xcn1 spn1 vss cparasitic c=45f
+xcn2 spn2 vss cparasitic c=45f
+xcn3 spn3 vss cparasitic c=36f
 
-* the other fifteen lanes' clk_buf inputs, 9 ff each, spread along the spines
-xla1 spa1 vss cparasitic c=45f
-xla2 spa2 vss cparasitic c=45f
-xla3 spa3 vss cparasitic c=45f
-xlb1 spb1 vss cparasitic c=45f
-xlb2 spb2 vss cparasitic c=45f
-xlb3 spb3 vss cparasitic c=45f
+* spine the other way, the same metal with eight lanes
+xrpo spp sppo Rparasitic r=15
+xrno spn spno Rparasitic r=15
+xcpo0 spp vss cparasitic c=30f
+xcno0 spn vss cparasitic c=30f
+xcpo sppo vss cparasitic c=126f
+xcno spno vss cparasitic c=126f
 
-* this lane, at the far end, on the lane's own supply
-xbufa spa3 cka vddlane vss clk_buf
-xbufb spb3 ckb vddlane vss clk_buf
+* this lane at the far end, on the lane's own supply
+xbufa spp3 spn3 cka mida vddlane vss clk_buf
+xbufb spn3 spp3 ckb midb vddlane vss clk_buf
+xdemuxa midb dcka vddlane vss demux_buf
+xdemuxb mida dckb vddlane vss demux_buf
 .ends
