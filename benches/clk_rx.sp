@@ -74,8 +74,8 @@ xdiv2 dcka rstb ck2 ck2b vdd_divider 0 div2
 xdiv4 ck2 rstb ck4 ck4b vdd_divider 0 div2
 xwck2 ck2 0 cparasitic c=60f
 xwck4 ck4 0 cparasitic c=60f
-xwdcka dcka 0 cparasitic c=45f
-xwdckb dckb 0 cparasitic c=35f
+xwdcka dcka 0 cparasitic c=20f
+xwdckb dckb 0 cparasitic c=10f
 
 .control
 set num_threads=1
@@ -90,6 +90,8 @@ let higha = vector(ncyc)
 let highb = vector(ncyc)
 let offa = vector(ncyc)
 let offb = vector(ncyc)
+let tpads = vector(ncyc)
+let tpadf = vector(ncyc)
 let padok = 1
 let k = 1
 while k <= ncyc
@@ -113,6 +115,8 @@ while k <= ncyc
     meas tran tda when v(dcka)=$&half rise=1 td=$&tpr > /dev/null
     meas tran tdb when v(dckb)=$&half rise=1 td=$&tpf > /dev/null
   end
+  let tpads[k-1] = tpr
+  let tpadf[k-1] = tpf
   let dela[k-1] = tra - tpr
   let delb[k-1] = trb - tpf
   let higha[k-1] = tfa - tra
@@ -151,18 +155,18 @@ else
   echo "demux_clock_offset_a_ps = $&demuxa"
   echo "demux_clock_offset_b_ps = $&demuxb"
 
-  * start-up ends after the last cycle whose edges stray by 50 ps or whose duty is outside 30 to 70 percent
+  * start-up ends after the last pad cycle in which either phase misses its edge or runs at a
+  * period more than 100 ps from 1 ns
   let startup = 0
   let k = 0
-  while k < ncyc
+  while k < ncyc - 1
     let strays = 0
-    if dela[k] lt 0 or delb[k] lt 0
+    if dela[k] lt 0 or delb[k] lt 0 or dela[k+1] lt 0 or delb[k+1] lt 0
       let strays = 1
     else
-      if abs(dela[k] - meana) gt 50p or abs(delb[k] - meanb) gt 50p
-        let strays = 1
-      end
-      if higha[k] lt 300p or higha[k] gt 700p or highb[k] lt 300p or highb[k] gt 700p
+      let perioda = tpads[k+1] + dela[k+1] - tpads[k] - dela[k]
+      let periodb = tpadf[k+1] + delb[k+1] - tpadf[k] - delb[k]
+      if abs(perioda - 1n) gt 100p or abs(periodb - 1n) gt 100p
         let strays = 1
       end
     end

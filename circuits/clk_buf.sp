@@ -12,9 +12,9 @@ xin2 dio inn tail vss sg13_lv_nmos w=6u l=0.13u
 xpd dio dio vdd vdd sg13_lv_pmos w=6u l=0.13u
 xpm mid dio vdd vdd sg13_lv_pmos w=6u l=0.13u
 xwdio dio vss cparasitic c=1f
-xwmid mid vss cparasitic c=1f
+xwmid mid vss cparasitic c=2f
 
-* slicer clock driver, one stage so the path keeps to its delay at the slow corners
+* slicer clock driver, a single stage because an inverter costs 70 ps at the slow corners
 xp ck mid vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ three slicer clock pins of 22 ff and their wire
 xn ck mid vss vss sg13_lv_nmos w=5u l=0.13u
 .ends

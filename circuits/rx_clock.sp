@@ -59,6 +59,6 @@ xcno spno vss cparasitic c=126f
 * this lane at the far end, on the lane's own supply
 xbufa spp3 spn3 cka mida vddlane vss clk_buf
 xbufb spn3 spp3 ckb midb vddlane vss clk_buf
-xdemuxa midb dcka vddlane vss demux_buf
-xdemuxb mida dckb vddlane vss demux_buf
+xdemuxa mida dcka vddlane vss demux_buf
+xdemuxb midb dckb vddlane vss demux_buf
 .ends
