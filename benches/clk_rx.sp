@@ -79,11 +79,11 @@ xwdckb dckb 0 cparasitic c=10f
 
 .control
 set num_threads=1
-tran 5p 29n 0 10p
+tran 5p 45n 0 10p
 
 * per pad cycle, each phase's rising edge after its own pad crossing
 let vd = v(rxclkp) - v(rxclkn)
-let ncyc = 24
+let ncyc = 40
 let dela = vector(ncyc)
 let delb = vector(ncyc)
 let higha = vector(ncyc)
@@ -130,9 +130,9 @@ while k <= ncyc
   let k = k + 1
 end
 
-* cycles 9 to 24, two periods of the supply noise, must all be there
-let wa = dela[8,23]
-let wb = delb[8,23]
+* cycles 25 to 40, two periods of the supply noise after the channel's slow settling, must all be there
+let wa = dela[24,39]
+let wb = delb[24,39]
 if padok = 0 or vecmin(wa) lt 0 or vecmin(wb) lt 0
   echo "clk_rx: a pad crossing or a clock edge is missing, no timing figures"
 else
@@ -141,12 +141,12 @@ else
   let ins = max(meana, meanb) * 1e12
   let skew = (meanb - meana) * 1e12
   let jit = max(vecmax(wa) - vecmin(wa), vecmax(wb) - vecmin(wb)) * 1e12
-  let ha = higha[8,23]
-  let hb = highb[8,23]
+  let ha = higha[24,39]
+  let hb = highb[24,39]
   let dutymin = min(vecmin(ha), vecmin(hb)) / 1n * 100
   let dutymax = max(vecmax(ha), vecmax(hb)) / 1n * 100
-  let demuxa = mean(offa[8,23]) * 1e12
-  let demuxb = mean(offb[8,23]) * 1e12
+  let demuxa = mean(offa[24,39]) * 1e12
+  let demuxb = mean(offb[24,39]) * 1e12
   echo "clock_insertion_ps = $&ins"
   echo "clock_ab_skew_ps = $&skew"
   echo "clock_jitter_pp_ps = $&jit"
@@ -180,7 +180,7 @@ else
 end
 
 * supply power over the last sixteen cycles
-let tfrom = tstart + 8.5n
+let tfrom = tstart + 24.5n
 let tto = tfrom + 16n
 meas tran irxc avg i(vrxc) from=$&tfrom to=$&tto > /dev/null
 meas tran irx avg i(vrx) from=$&tfrom to=$&tto > /dev/null

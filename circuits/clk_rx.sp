@@ -50,6 +50,6 @@ xtail2 tail2 nref vss vss sg13_lv_nmos w=100u l=0.26u ng=20 $ fifty reference de
 xdp ckn ap tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xdn ckp an tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xwtail2 tail2 vss cparasitic c=3f
-xrlp vdd ckp vss rppd w=10u l=4.6u b=0 $ 120 ohm against the spine's 250 ff
-xrln vdd ckn vss rppd w=10u l=4.6u b=0
+xrlp vdd ckp vss rppd w=10u l=5.8u b=0 $ 150 ohm against the spine's 500 ff
+xrln vdd ckn vss rppd w=10u l=5.8u b=0
 .ends
