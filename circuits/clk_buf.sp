@@ -7,7 +7,7 @@ xwbias nbias vss cparasitic c=1f
 
 * spine comparator on a mirror load, mid falls as inp rises
 xtail tail nbias vss vss sg13_lv_nmos w=24u l=0.26u ng=4 $ 24 reference devices
-xin1 mid inp tail vss sg13_lv_nmos w=4u l=0.13u
+xin1 mid inp tail vss sg13_lv_nmos w=4u l=0.13u $ small, the two comparators put 23 ff on each spine line
 xin2 dio inn tail vss sg13_lv_nmos w=4u l=0.13u
 xpd dio dio vdd vdd sg13_lv_pmos w=6u l=0.13u
 xpm mid dio vdd vdd sg13_lv_pmos w=6u l=0.13u

@@ -12,7 +12,7 @@ xwpref pref vss cparasitic c=2f
 
 * source followers lift the pads' 150 mv common mode to the nmos gates
 * dc coupled, so a dead clock holds the static state of the pair and the pads' own crossings are kept
-xsfp gp pref vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2 $ two reference currents
+xsfp gp pref vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2 $ about 0.2 ma each
 xsfn gn pref vdd vdd sg13_lv_pmos w=8u l=0.26u ng=2
 xfp vss inp gp vdd sg13_lv_pmos w=8u l=0.13u
 xfn vss inn gn vdd sg13_lv_pmos w=8u l=0.13u
@@ -23,7 +23,7 @@ xwgn gn vss cparasitic c=2f
 xtail1 tail1 nref vss vss sg13_lv_nmos w=18u l=0.26u ng=4 $ nine reference devices
 xinp bn gp tail1 vss sg13_lv_nmos w=12u l=0.13u ng=2
 xinn bp gn tail1 vss sg13_lv_nmos w=12u l=0.13u ng=2
-xrbp vdd bp vss rppd w=1u l=3.1u b=0 $ 800 ohm
+xrbp vdd bp vss rppd w=1u l=3.1u b=0 $ 800 ohm, a 0.4 v swing on the next gates
 xrbn vdd bn vss rppd w=1u l=3.1u b=0
 xwbp bp vss cparasitic c=3f
 xwbn bn vss cparasitic c=3f
@@ -45,7 +45,7 @@ xwap ap vss cparasitic c=3f
 xwan an vss cparasitic c=3f
 xwtailh tailh vss cparasitic c=2f
 
-* spine driver, fully switched
+* spine driver
 xtail2 tail2 nref vss vss sg13_lv_nmos w=100u l=0.26u ng=20 $ fifty reference devices
 xdp ckn ap tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xdn ckp an tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4

@@ -203,3 +203,58 @@ Measures printed as figures
 DC sweep after a transient
    A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
    The DC sweep runs first.
+
+Receiver clock path
+-------------------
+
+Comparator rest state at slow_cold
+   The first clock receiver rested on ratioed current comparators whose pull-ups were 5 %
+   stronger than their pull-downs, and in the lane at slow_cold its slicer clocks did not
+   start. The receiver is now a chain of NMOS current-mode stages behind PMOS source
+   followers, DC coupled to the pads, so a dead forwarded clock holds the static state of
+   the pair (clkn high) and the first pad edge switches every stage (``clk_rx``, every
+   corner, start-up in one cycle).
+
+AC coupling at the receiver input
+   A version with cap_cmim coupling into the first NMOS pair (0.5 ns) lost the first clock
+   cycle, toggled the spine at random while the clock was dead, and removed the transmit
+   clock's duty distortion (43.5 % high at the pads at slow). Phase A then followed the
+   rising pad crossing 67 ps later than phase B followed the falling one, against one
+   launch tap for both phases (``clk_rx``, slow, /work/runs/clock/v9_s). The input is DC
+   coupled through PMOS followers, which lift the pads' 150 mV common mode to the NMOS
+   gates.
+
+Inverter delay at the slow corners
+   A chain of fanout-3 inverters takes 65 to 75 ps a stage at slow and slow_cold and about
+   50 ps at typical (a five-stage chain at each corner, /work/runs/clock/dc). A comparator
+   followed by two inverters gave 510 to 555 ps at slow against 400 ps with one inverter
+   (``clk_rx``, /work/runs/clock/v12_s and v13_s), so each clk_buf drives the slicer clocks
+   with one stage.
+
+Slicer clock pin
+   One slicer's clock pin takes 25 fC per edge at slow, about 22 fF, so a phase's three
+   slicers and their wire are about 80 fF rather than 45 fF (/work/runs/clock/dc, slc.sp).
+
+Spine load of the lane comparators
+   The spine was first loaded with 6 fF for each comparator input. A transient of one
+   clk_buf at slow drew 3.9 fC from the input whose drain swings and 1.9 fC from the other
+   for a 0.25 V step (6.3 and 3.2 fC with 8 um input devices), so each lane loads each
+   spine line with 23 fF and a line carries about 500 fF with its metal
+   (/work/runs/clock/cin). The comparator's input devices were cut to 4 um and the spine
+   resistors to 150 ohm.
+
+Slow settling of the received clock
+   After a dead start the received clock settles over tens of nanoseconds, because the
+   channel's skin-effect branches have time constants near 20 ns: at slow the pads' high
+   time went from 423 ps in the second cycle to 472 ps in the 26th. The receiver's delay
+   followed it by up to 2.5 ps for each ps (``clk_rx``, slow, /work/runs/clock/full2_slow),
+   so the bench measures delay, duty and supply sensitivity over cycles 25 to 40.
+
+Receiver clock insertion still over budget
+   Each current-mode stage gains only about 1.5 at 1 GHz at the hot slow corners, where
+   its 0.4 V swing meets an overdrive near 0.2 V, so the chain stays linear and its stages
+   add about 45 ps each. The pad to spine delay is about 220 ps at slow, the comparator
+   about 80 ps and the slicer clock driver about 130 ps, and the path misses its 150 ps
+   budget by about a factor of three (``clk_rx``, /work/runs/clock/r2_*). Phase B, which
+   switches on the smaller half of the asymmetric pad signal, is the marginal one at the
+   slow corners.
