@@ -258,3 +258,11 @@ Receiver clock insertion still over budget
    budget by about a factor of three (``clk_rx``, /work/runs/clock/r2_*). Phase B, which
    switches on the smaller half of the asymmetric pad signal, is the marginal one at the
    slow corners.
+
+Supply sensitivity of the clock path
+   With 60 mVpp at 125 MHz on the receiver supplies the delay moves 24.9 ps peak to peak
+   at slow_cold and 22.7 ps at slow, against 20 ps. With the noise on the clock receiver's
+   supply alone it moves 15.3 ps, and on the lane's supplies alone 10.3 ps (slow_cold,
+   /work/runs/clock/split_rxc and split_rx). The bias currents are set by rppd from the
+   supply, so they move by about 5 % with the noise, and a supply-independent reference
+   for clk_rx is the next step.
