@@ -45,10 +45,10 @@ xpadna narx narxcore vdd_rxnb 0 pad
 xtermna narxcore 0 rx_term
 xpadnb nbrx nbrxcore vdd_rxnb 0 pad
 xtermnb nbrxcore 0 rx_term
-xclock rxclkp rxclkn cka ckb vref vdd_rxclk vdd_rx 0 rx_clock
+xclock rxclkp rxclkn cka ckb dcka dckb vref vdd_rxclk vdd_rx 0 rx_clock
 
 * word clock dividers, shared by the sixteen lanes
-xdiv2 cka rstb_rx ck2 ck2b vdd_rxclk 0 div2
+xdiv2 dcka rstb_rx ck2 ck2b vdd_rxclk 0 div2
 xdiv4 ck2 rstb_rx ck4 ck4b vdd_rxclk 0 div2
 xwck2 ck2 0 cparasitic c=60f
 xwck4 ck4 0 cparasitic c=60f

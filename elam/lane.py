@@ -126,7 +126,7 @@ def clock_instance(tap):
 
 
 def lane_instance(codes):
-    ports = ["ctlep", "ctlen", "cka", "ckb", "ck2", "ck4"]
+    ports = ["ctlep", "ctlen", "cka", "ckb", "dcka", "dckb", "ck2", "ck4"]
     for name in SLICERS:
         ports += ["vdd_rx" if bit else "0" for bit in code_bits(codes[name])]
     ports += RECEIVED + ["vdd_rx", "0"]

@@ -5,7 +5,7 @@ from model import ctle as ctle_fit
 from model import data
 from model.link import Receiver
 
-TIMING = ["tx_clock_skew_ps", "clock_insertion_ps", "ckb_rise_offset_ps", "ctle_delay_ps"]
+TIMING = ["tx_clock_skew_ps", "clock_insertion_ps", "clock_ab_skew_ps", "ctle_delay_ps"]
 LEVELS = ["level0_mv", "level1_mv", "level2_mv", "level3_mv"]
 DAC = ["dac_lsb_mv", "dac_offset_mv"]
 
@@ -30,7 +30,7 @@ NOMINAL = {
     "slicer_aperture_ps": 40.0,
     "tx_clock_skew_ps": 0.0,
     "clock_insertion_ps": 150.0,
-    "ckb_rise_offset_ps": 0.0,
+    "clock_ab_skew_ps": 0.0,
 }
 
 
@@ -57,7 +57,7 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
         aperture_ps, = data.require(figures, ["slicer_aperture_ps"])
     jitter = 0.0
     if float(settings.get("rxnoise", 0.0)) > 0:
-        jitter, = data.require(figures, ["clock_jitter_ps"])
+        jitter, = data.require(figures, ["clock_jitter_pp_ps"])
 
     # the blocks run has no mismatch, so each slicer's offset is the DAC's own
     # dac_offset_mv and nothing more. Mismatch enters through the lanes' spread.
@@ -109,7 +109,7 @@ def nominal(fitted_channel, table=NOMINAL):
         taps_ps=taps,
         tx_clock_skew_ps=table["tx_clock_skew_ps"],
         clock_insertion_ps=table["clock_insertion_ps"],
-        ckb_offset_ps=table["ckb_rise_offset_ps"],
+        ckb_offset_ps=table["clock_ab_skew_ps"],
         aperture_ps=table["slicer_aperture_ps"],
         dac_lsb_mv=table["dac_lsb_mv"],
         dac_offset_mv=table["dac_offset_mv"],

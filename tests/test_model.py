@@ -279,7 +279,7 @@ def write_blocks(folder, taps=(600.0, 660.0, 725.0)):
 
 FIGURES = {
     "level0_mv": 0.0, "level1_mv": 100.0, "level2_mv": 200.0, "level3_mv": 300.0, "vref_mv": 150.0,
-    "tx_clock_skew_ps": 0.0, "clock_insertion_ps": 150.0, "ckb_rise_offset_ps": 0.0, "ctle_delay_ps": 60.0,
+    "tx_clock_skew_ps": 0.0, "clock_insertion_ps": 150.0, "clock_ab_skew_ps": 0.0, "ctle_delay_ps": 60.0,
     "dac_lsb_mv": 2.4, "dac_offset_mv": 0.0,
 }
 
