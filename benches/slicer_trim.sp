@@ -50,6 +50,38 @@ set num_threads=1
 set noaskquit
 setplot const
 
+* untrimmed offset: the differential input where the decision flips at code 0,
+* bisected in 12 steps over +-40 mV, each decision after a low one
+let low = -0.04
+let high = 0.04
+let step = 0
+while step lt 12
+  let middle = (low + high) / 2
+  let plus = middle / 2
+  let minus = -middle / 2
+  alter @vdp[pulse] = [ -0.02 $&plus 0.6n 30p 30p 10n 20n ]
+  alter @vdn[pulse] = [ 0.02 $&minus 0.6n 30p 30p 10n 20n ]
+  tran 10p 2.4n
+  meas tran decision find v(q) at=2.35n > /dev/null
+  set verdict = $&decision
+  destroy all
+  setplot const
+  if $verdict gt $&half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let untrimmed = 1000 * (low + high) / 2
+if abs(untrimmed) gt 39.9
+  echo "untrimmed offset search ran into its window"
+  quit 1
+end
+echo "untrimmed_offset_mv = $&untrimmed"
+alter @vdp[pulse] = [ 0 0 0.6n 30p 30p 10n 20n ]
+alter @vdn[pulse] = [ 0 0 0.6n 30p 30p 10n 20n ]
+
 * search: each round holds a code for 16 decisions and moves it one step up when
 * most were high (the threshold sits below the input) and down otherwise, until
 * the majority has changed sign 8 times
@@ -88,7 +120,7 @@ while changes lt 8
   let level = (rest % 2) * vddv
   alter @vd7[dc] = $&level
 
-  tran 10p 16.4n
+  tran 20p 16.4n
   let highs = 0
   let edge = 0
   while edge lt 16
