@@ -3,9 +3,8 @@ slicer timing, aperture, decision memory, kickback and power on a ctle output
 
 .param cm=0.275
 .param mg=1 mc=0
-.param l0=0.005 l1=-0.005 l2=0 l3=0.005 l4=0 l5=0 l6=0 l7=0 l8=0 l9=0
-.param th=0 a1=0.003 b1=0.003 a2=0.0015 b2=0.0045 a3=0.0045 b3=0.0015
-.param p1=0 p2=0 p3=0
+.param l0=0.005 l1=-0.005 l2=0 l3=0.005 l4=0 l5=0 l6=0 l7=0 l8=0 l9=0 l10=0 l11=0
+.param th=0 p1=0
 .csparam vddv={vdd}
 .csparam half={vdd/2}
 
@@ -20,26 +19,22 @@ xrcka cka_src cka 0 rppd w=1u l=1.5u
 xrckb ckb_src ckb 0 rppd w=1u l=1.5u
 
 * differential input as the sum of two sources on the common mode; the level
-* source changes 100 ps after each phase a edge, the step source holds the three
-* steps of the aperture search, each after a low decision
+* source changes 100 ps after each phase a edge, the step source holds the step
+* of the aperture search after a low decision, then a large step that times the line
 vcmp cmp 0 {cm}
 vcmn cmn 0 {cm}
 vlp lp cmp pwl(0 {mg*l0/2} 0.6n {mg*l0/2} 0.63n {mg*l1/2} 1.6n {mg*l1/2} 1.63n {mg*l2/2}
 + 2.6n {mg*l2/2} 2.63n {mg*l3/2} 3.6n {mg*l3/2} 3.63n {mg*l4/2} 4.6n {mg*l4/2} 4.63n {mg*l5/2}
 + 5.6n {mg*l5/2} 5.63n {mg*l6/2} 6.6n {mg*l6/2} 6.63n {mg*l7/2} 7.6n {mg*l7/2} 7.63n {mg*l8/2}
-+ 8.6n {mg*l8/2} 8.63n {mg*l9/2})
++ 8.6n {mg*l8/2} 8.63n {mg*l9/2} 9.6n {mg*l9/2} 9.63n {mg*l10/2} 10.6n {mg*l10/2} 10.63n {mg*l11/2})
 vln ln cmn pwl(0 {-mg*l0/2} 0.6n {-mg*l0/2} 0.63n {-mg*l1/2} 1.6n {-mg*l1/2} 1.63n {-mg*l2/2}
 + 2.6n {-mg*l2/2} 2.63n {-mg*l3/2} 3.6n {-mg*l3/2} 3.63n {-mg*l4/2} 4.6n {-mg*l4/2} 4.63n {-mg*l5/2}
 + 5.6n {-mg*l5/2} 5.63n {-mg*l6/2} 6.6n {-mg*l6/2} 6.63n {-mg*l7/2} 7.6n {-mg*l7/2} 7.63n {-mg*l8/2}
-+ 8.6n {-mg*l8/2} 8.63n {-mg*l9/2})
-vsp sp lp pwl(0 {mc*(th-a1)/2}
-+ {1.5e-9+p1} {mc*(th-a1)/2} {1.53e-9+p1} {mc*(th+b1)/2} 2n {mc*(th+b1)/2} 2.03n {mc*(th-a2)/2}
-+ {3.5e-9+p2} {mc*(th-a2)/2} {3.53e-9+p2} {mc*(th+b2)/2} 4n {mc*(th+b2)/2} 4.03n {mc*(th-a3)/2}
-+ {5.5e-9+p3} {mc*(th-a3)/2} {5.53e-9+p3} {mc*(th+b3)/2} 6n {mc*(th+b3)/2} 6.03n {mc*(th+0.05)/2})
-vsn sn ln pwl(0 {-mc*(th-a1)/2}
-+ {1.5e-9+p1} {-mc*(th-a1)/2} {1.53e-9+p1} {-mc*(th+b1)/2} 2n {-mc*(th+b1)/2} 2.03n {-mc*(th-a2)/2}
-+ {3.5e-9+p2} {-mc*(th-a2)/2} {3.53e-9+p2} {-mc*(th+b2)/2} 4n {-mc*(th+b2)/2} 4.03n {-mc*(th-a3)/2}
-+ {5.5e-9+p3} {-mc*(th-a3)/2} {5.53e-9+p3} {-mc*(th+b3)/2} 6n {-mc*(th+b3)/2} 6.03n {-mc*(th+0.05)/2})
++ 8.6n {-mg*l8/2} 8.63n {-mg*l9/2} 9.6n {-mg*l9/2} 9.63n {-mg*l10/2} 10.6n {-mg*l10/2} 10.63n {-mg*l11/2})
+vsp sp lp pwl(0 {mc*(th-0.003)/2} {1.5e-9+p1} {mc*(th-0.003)/2} {1.53e-9+p1} {mc*(th+0.003)/2}
++ 2n {mc*(th+0.003)/2} 2.03n {mc*(th+0.05)/2})
+vsn sn ln pwl(0 {-mc*(th-0.003)/2} {1.5e-9+p1} {-mc*(th-0.003)/2} {1.53e-9+p1} {-mc*(th+0.003)/2}
++ 2n {-mc*(th+0.003)/2} 2.03n {-mc*(th+0.05)/2})
 
 * ctle output impedance
 xrp sp inp 0 rppd w=0.5u l=2.8u
@@ -110,90 +105,59 @@ if abs(after_low_mv) gt 7.9
   quit 1
 end
 
-* aperture, a step from th-a to th+b at the pins, bisected in time: the decision
-* flips where a share b/(a+b) of the sensitivity lies before the step
+* aperture, a step from 3 mV below to 3 mV above the threshold, bisected in time:
+* the decision flips where half of the comparator's sensitivity lies before the
+* step's midpoint at the pins
 alterparam mg = 0
 alterparam mc = 1
 alterparam th = $&after_low
-let early = 0 * vector(3) - 300e-12
-let late = 0 * vector(3) + 300e-12
+let early = -300e-12
+let late = 300e-12
 let step = 0
-while step < 8
+while step lt 8
   let middle = (early + late) / 2
-  let p_one = middle[0]
-  let p_two = middle[1]
-  let p_three = middle[2]
-  alterparam p1 = $&p_one
-  alterparam p2 = $&p_two
-  alterparam p3 = $&p_three
+  alterparam p1 = $&middle
   reset
-  tran 5p 6.5n
+  tran 5p 2.45n
   meas tran q1 find v(q) at=2.35n > /dev/null
-  meas tran q2 find v(q) at=4.35n > /dev/null
-  meas tran q3 find v(q) at=6.35n > /dev/null
-  let level = after_low + 0.02575
+  let level = after_low + 0.0265
   let source_wave = v(sp) - v(sn)
   let pin_wave = v(inp) - v(inn)
-  meas tran source_cross when source_wave=$&level rise=1 from=5.99n > /dev/null
-  meas tran pin_cross when pin_wave=$&level rise=1 from=5.99n > /dev/null
+  meas tran source_cross when source_wave=$&level rise=1 from=1.99n > /dev/null
+  meas tran pin_cross when pin_wave=$&level rise=1 from=1.99n > /dev/null
   meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
-  meas tran edge2 when v(cka)=$&half rise=4 > /dev/null
-  meas tran edge3 when v(cka)=$&half rise=6 > /dev/null
   set verdict1 = $&q1
-  set verdict2 = $&q2
-  set verdict3 = $&q3
-  set delay_s = $&pin_cross
+  set pin_s = $&pin_cross
   set source_s = $&source_cross
-  set shift1 = $&edge1
-  set shift2 = $&edge2
-  set shift3 = $&edge3
+  set edge_s = $&edge1
   destroy all
   setplot const
   if $verdict1 gt $&half
-    let early[0] = middle[0]
+    let early = middle
   else
-    let late[0] = middle[0]
-  end
-  if $verdict2 gt $&half
-    let early[1] = middle[1]
-  else
-    let late[1] = middle[1]
-  end
-  if $verdict3 gt $&half
-    let early[2] = middle[2]
-  else
-    let late[2] = middle[2]
+    let late = middle
   end
   let step = step + 1
 end
 
-* source step midpoints to pin crossings: the median step by the measured delay,
-* the quartile steps through the level th with the line's time constant delay/ln 2
-let delay = $delay_s - $source_s
-let edges = vector(3)
-let edges[0] = $shift1 - 1.5e-9
-let edges[1] = $shift2 - 3.5e-9
-let edges[2] = $shift3 - 5.5e-9
-let found = (early + late) / 2 + 15e-12 - edges
+* source step midpoint to the pins by the delay of the large step
+let delay = $pin_s - $source_s
 if delay le 0
   echo "aperture: no step delay from the source to the pins"
   quit 1
 end
-let tau = delay / ln(2)
-let aperture = 1e12 * (found[0] + delay)
-let quartile_low = found[2] + tau * ln(4)
-let quartile_high = found[1] + tau * ln(4 / 3)
-let window = 1e12 * (quartile_high - quartile_low)
-let edge_ps = 1e12 * delay
-echo "input step delay to the pins $&edge_ps ps"
-echo "slicer_aperture_ps = $&aperture"
-echo "slicer_window_ps = $&window"
-if (abs(middle[0]) gt 290e-12) | (abs(middle[1]) gt 290e-12) | (abs(middle[2]) gt 290e-12)
+if abs(middle) gt 290e-12
   echo "aperture search ran into its window"
   quit 1
 end
+let aperture = 1e12 * ((early + late) / 2 + 15e-12 + delay - ($edge_s - 1.5e-9))
+let edge_ps = 1e12 * delay
+echo "input step delay to the pins $&edge_ps ps"
+echo "slicer_aperture_ps = $&aperture"
 
-* decision at 1 mV either side, full swing, power and kickback
+* decision at 1 mV either side, each held for a second cycle so that no later input
+* step reaches the comparator while it resolves; a step that arrives while it is
+* still resolving can reverse it. Then full swing and power
 alterparam mg = 1
 alterparam mc = 0
 let above = after_low + 0.001
@@ -201,42 +165,50 @@ let below = after_high - 0.001
 alterparam l0 = 0.005
 alterparam l1 = -0.005
 alterparam l2 = $&above
-alterparam l3 = 0.005
+alterparam l3 = $&above
 alterparam l4 = $&below
-alterparam l5 = 0.1
+alterparam l5 = $&below
 alterparam l6 = -0.1
 alterparam l7 = 0.1
 alterparam l8 = -0.1
-alterparam l9 = -0.1
+alterparam l9 = 0.1
+alterparam l10 = -0.1
+alterparam l11 = -0.1
 reset
-tran 2p 9.5n
+tran 2p 12.3n
 meas tran qbefore_set find v(q) at=2.45n > /dev/null
 meas tran qset find v(q) at=3.4n > /dev/null
-meas tran qbefore_clear find v(q) at=4.45n > /dev/null
 meas tran qclear find v(q) at=5.4n > /dev/null
-meas tran qbig find v(q) at=6.4n > /dev/null
-meas tran qsmall find v(q) at=7.4n > /dev/null
+meas tran qbig find v(q) at=8.4n > /dev/null
+meas tran qsmall find v(q) at=9.4n > /dev/null
 
-let resolved = (qbefore_set lt half) & (qset gt half) & (qbefore_clear gt half) & (qclear lt half)
+* the decision counts once the comparator hands it to the output latch, which
+* must be done a set-up time before the comparator resets at the falling edge
+let resolved = (qbefore_set lt half) & (qset gt half) & (qclear lt half)
 if resolved
   meas tran edge_set when v(cka)=$&half rise=3 > /dev/null
+  meas tran latch_set when v(xdut.set)=$&half rise=1 from=2.5n > /dev/null
   meas tran q_set when v(q)=$&half rise=1 from=2.5n > /dev/null
   meas tran edge_clear when v(cka)=$&half rise=5 > /dev/null
+  meas tran latch_clear when v(xdut.reset)=$&half rise=1 from=4.5n > /dev/null
   meas tran q_clear when v(q)=$&half fall=1 from=4.5n > /dev/null
-  let decision = 1e12 * (q_set - edge_set)
-  if 1e12 * (q_clear - edge_clear) gt decision
-    let decision = 1e12 * (q_clear - edge_clear)
+  let decision = 1e12 * (latch_set - edge_set)
+  if 1e12 * (latch_clear - edge_clear) gt decision
+    let decision = 1e12 * (latch_clear - edge_clear)
   end
+  let output_set = 1e12 * (q_set - edge_set)
+  let output_clear = 1e12 * (q_clear - edge_clear)
+  echo "q at 1 mV $&output_set ps rising, $&output_clear ps falling"
   echo "slicer_decision_ps = $&decision"
 else
   echo "slicer decision at 1 mV not resolved within the cycle"
 end
 
 if (qbig gt half) & (qsmall lt half)
-  meas tran edge_small when v(cka)=$&half rise=7 > /dev/null
-  meas tran q_small when v(q)=$&half fall=1 from=6.5n > /dev/null
   meas tran edge_big when v(cka)=$&half rise=8 > /dev/null
   meas tran q_big when v(q)=$&half rise=1 from=7.5n > /dev/null
+  meas tran edge_small when v(cka)=$&half rise=9 > /dev/null
+  meas tran q_small when v(q)=$&half fall=1 from=8.5n > /dev/null
   let clk_q = 1e12 * (q_small - edge_small)
   if 1e12 * (q_big - edge_big) gt clk_q
     let clk_q = 1e12 * (q_big - edge_big)
@@ -246,20 +218,21 @@ else
   echo "slicer full-swing decisions wrong"
 end
 
-meas tran supply avg i(vdut) from=5.5n to=9.5n > /dev/null
+meas tran supply avg i(vdut) from=7.5n to=11.5n > /dev/null
 let power = -supply * vddv * 1e6
 echo "slicer_power_uw = $&power"
 
 * kickback, differential and common mode, at phase b's sampling instant once the
-* input has settled
-meas tran tb when v(ckb)=$&half rise=9 > /dev/null
+* input has settled; the three slicers of a phase kick together, so the slicer under
+* test counts three times
+meas tran tb when v(ckb)=$&half rise=12 > /dev/null
 let instant = tb + aperture * 1e-12
 let kick_diff_wave = v(inp) - v(inn) - v(sp) + v(sn)
 let kick_cm_wave = (v(inp) + v(inn) - v(sp) - v(sn)) / 2
 meas tran kick_diff find kick_diff_wave at=$&instant > /dev/null
 meas tran kick_cm find kick_cm_wave at=$&instant > /dev/null
-let kick = 1000 * abs(kick_diff)
-let kick_cm = 1000 * abs(kick_cm)
+let kick = 3000 * abs(kick_diff)
+let kick_cm = 3000 * abs(kick_cm)
 echo "slicer_kickback_mv = $&kick"
 echo "slicer_kickback_cm_mv = $&kick_cm"
 .endc

@@ -51,11 +51,11 @@ set noaskquit
 setplot const
 
 * untrimmed offset: the differential input where the decision flips at code 0,
-* bisected in 12 steps over +-40 mV, each decision after a low one
+* bisected in 10 steps over +-40 mV, each decision after a low one
 let low = -0.04
 let high = 0.04
 let step = 0
-while step lt 12
+while step lt 10
   let middle = (low + high) / 2
   let plus = middle / 2
   let minus = -middle / 2
@@ -164,11 +164,11 @@ echo "trim_code = $&code"
 echo "trim_rounds = $&rounds"
 
 * residual offset at the trimmed code: the differential input where the decision
-* flips, bisected in 12 steps over +-20 mV, each decision after a low one
+* flips, bisected in 10 steps over +-20 mV, each decision after a low one
 let low = -0.02
 let high = 0.02
 let step = 0
-while step lt 12
+while step lt 10
   let middle = (low + high) / 2
   let plus = middle / 2
   let minus = -middle / 2
