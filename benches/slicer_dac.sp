@@ -43,6 +43,10 @@ xdut inp inn ck c0 c1 c2 c3 c4 c5 c6 c7 q qb vdd 0 slicer
 xlq q 0 cparasitic c=4f
 xlqb qb 0 cparasitic c=4f
 
+* each run starts from a low decision, so a decision that the comparator does not
+* hand to the output latch within its half period reads low rather than at random
+.ic v(q)=0
+
 .control
 set num_threads=1
 set noaskquit

@@ -203,3 +203,91 @@ Measures printed as figures
 DC sweep after a transient
    A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
    The DC sweep runs first.
+
+Slicer, second pass
+-------------------
+
+Threshold DAC device count
+   Each 2R leg of the two R-2R ladders was two resistors in series. A leg is now one
+   resistor of twice the length, which takes the DAC from 54 to 36 rppd with its 32 MOS
+   code drivers unchanged, and the slicer from 119 to 104 kit devices (63 to 66 MOS
+   with the new reset and latch devices). In a one-slicer transient at slow the 36
+   resistors took about a fifth of the run time, so the code drivers now dominate the
+   DAC's cost. A differential ladder needs each bit and its complement from drivers on
+   the analog supply, so they stay.
+
+Decision memory from incomplete reset
+   With the output latch fed through inverters only, 0.94 mV of memory remained at slow
+   (the threshold after a high decision below the one after a low decision). The reset
+   devices leave a few mV between out1 and out2 and between y1 and y2 after half a
+   period. Each pair is now also shorted while ck is low, and x1 and x2 by an NMOS,
+   which brought the memory to 0.13 mV at slow, typical and fast (``slicer_timing``,
+   runs f_timing_slow, f_timing_typical, f_timing_fast). At slow_cold 0.81 mV remains
+   (f_timing_slow_cold). Wider shorting devices and much larger threshold-gate
+   capacitors did not change it. It grows to 2.06 mV when the latch-input inverters'
+   PMOS is cut from 1 to 0.3 um (run exp/sk_sc), so it comes through those inverters,
+   whose load depends on the output latch's state while the comparator is still near
+   its metastable level. It is still open.
+
+Output latch on the comparator outputs
+   The output stage's pull-ups took their gates from out1 and out2, so the charge they
+   drew depended on the latch state. The comparator now drives two equal inverters, and
+   q comes from a tristate driver held by a weak feedback inverter.
+
+Slow regeneration at the slow corners
+   The comparator outputs fall together to about 0.53 V and regenerate from there, where
+   both latch device types are near threshold. At slow the time constant was 68 ps. The
+   integrating stage adds little gain, because its PMOS inputs run with about 0.45 V of
+   overdrive. Doubling the latch devices and moving the trip point of the latch-input
+   inverters below the metastable level brought it to 46 ps. A 1 mV input now reaches
+   the output latch 382 ps after the clock at slow and 478 ps at slow_cold, against
+   400 ps (``slicer_timing``, f_timing_slow and f_timing_slow_cold), and q follows
+   about 145 ps later, still before the comparator's reset clears the latch input.
+
+Late input steps reverse a slow decision
+   At slow_cold a decision on -1.5 mV was reversed by a 100 mV step that reached the
+   pins about 200 ps after the clock edge, while the comparator was still resolving
+   (``slicer_timing`` sequence, run exp/dsc).
+   The timing bench holds each 1 mV input for a second cycle. In the lane the next
+   symbol's transition can arrive within that time, so a decision with little overdrive
+   can follow the next symbol.
+
+Aperture measurement
+   The aperture delay is found by bisecting, in eight runs, the time of a step from 3 mV
+   below to 3 mV above the threshold, fed through the CTLE output impedance. The
+   decision flips where half of the comparator's sensitivity lies before the step's
+   midpoint at the pins. The step's delay from the source to the pins, 150 to 190 ps, is
+   timed on a large step in the same run. A window width from steps of unequal size
+   relied on the line's single-pole shape and came out negative, so it is not printed.
+
+Timing bench cost
+   The timing bench with six slicers on the CTLE output took over 8 CPU minutes at slow,
+   and one slicer alone costs about a tenth of that. The bench holds the slicer under
+   test with the other five as 50 fF of input-pair capacitance per side, counts the
+   slicer's kickback three times for the three slicers of a phase, and takes about 80 s
+   of CPU at one corner.
+
+Untrimmed offset from channel-length mismatch
+   Twenty fixed-seed samples at typical gave an untrimmed offset sigma of 12 mV against
+   8 mV (``slicer_trim``, run f_trim20_typical). The kit draws each device's length with
+   a sigma of 2 nm whatever its area, which at 0.13 um is 1.5 % of the current per
+   device and about 5 mV of offset for each of the input and threshold pairs. Gate
+   offsets of 10 mV moved the threshold by 5.6 mV on the strongarm input device, 4.1 mV
+   on a latch NMOS and 0.8 mV on a latch PMOS (runs exp/o_m1, o_ln1, o_lp1, typical), so
+   the second stage adds about 4.7 mV through the first stage's gain of 1.8. Longer
+   input and threshold pairs are the fix, at the cost of input capacitance or of
+   integration speed, and are not made yet. The trim still leaves at most 3.0 mV.
+
+Threshold DAC read at slow_cold
+   At slow_cold code 127 read 3.3 mV below code 126 (``slicer_dac``, run
+   dac_slow_cold), because a decision near the threshold that the comparator had not
+   handed to the output latch before its reset left q at the operating point, and the
+   bisection read its sign at random. Each run now starts with q low, so such a
+   decision reads low.
+
+Trim search cost
+   The search holds each code for 16 decisions at 1 GHz, and a sample takes 9 to 18
+   rounds. With 20 ps steps in the rounds a sample costs about 49 s of CPU at typical,
+   so 20 samples at four corners cost about 66 CPU minutes. Of the 231 rounds at
+   typical, 39 gave between 6 and 10 high decisions, where the code sat next to the
+   threshold and the decisions alternated, and the others gave 0 or 16.
