@@ -18,9 +18,9 @@ vckb ckb_src 0 pulse({vdd} 0 0.485n 30p 30p 470p 1n)
 xrcka cka_src cka 0 rppd w=1u l=1.5u
 xrckb ckb_src ckb 0 rppd w=1u l=1.5u
 
-* differential input as the sum of two sources on the common mode; the level
-* source changes 100 ps after each phase a edge, the step source holds the step
-* of the aperture search after a low decision, then a large step that times the line
+* differential input as the sum of two sources on the common mode. The level source
+* changes 100 ps after each phase a edge. The step source holds the aperture step
+* after a low decision, then a large step that times the line
 vcmp cmp 0 {cm}
 vcmn cmn 0 {cm}
 vlp lp cmp pwl(0 {mg*l0/2} 0.6n {mg*l0/2} 0.63n {mg*l1/2} 1.6n {mg*l1/2} 1.63n {mg*l2/2}
@@ -42,7 +42,7 @@ xrn sn inn 0 rppd w=0.5u l=2.8u
 xcp inp 0 cap_cmim w=7.5u l=7.5u
 xcn inn 0 cap_cmim w=7.5u l=7.5u
 
-* code zero for the slicer under test; the other five slicers on this output as
+* code zero for the slicer under test, with the other five slicers on this output as
 * the capacitance of their input pairs
 vlow lo 0 0
 xdut inp inn cka lo lo lo lo lo lo lo lo q qb vddut 0 slicer
@@ -68,7 +68,7 @@ let high_a = 0.008
 let low_b = -0.008
 let high_b = 0.008
 let step = 0
-while step < 8
+while step lt 8
   let test_a = (low_a + high_a) / 2
   let test_b = (low_b + high_b) / 2
   alterparam l2 = $&test_a
@@ -100,7 +100,7 @@ let after_high_mv = 1000 * after_high
 let hysteresis = after_high_mv - after_low_mv
 echo "code 0 threshold_mv $&after_low_mv after a low decision, $&after_high_mv after a high one"
 echo "slicer_hysteresis_mv = $&hysteresis"
-if abs(after_low_mv) gt 7.9
+if (abs(after_low_mv) gt 7.9) | (abs(after_high_mv) gt 7.9)
   echo "threshold search ran into its window"
   quit 1
 end

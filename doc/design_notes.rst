@@ -264,7 +264,7 @@ Timing bench cost
    The timing bench with six slicers on the CTLE output took over 8 CPU minutes at slow,
    and one slicer alone costs about a tenth of that. The bench holds the slicer under
    test with the other five as 50 fF of input-pair capacitance per side, counts the
-   slicer's kickback three times for the three slicers of a phase, and takes about 80 s
+   slicer's kickback three times for the three slicers of a phase, and takes 60 to 80 s
    of CPU at one corner.
 
 Untrimmed offset from channel-length mismatch
