@@ -330,7 +330,11 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     symbols = transmit_symbols(8 * words)
     chosen = choose(folder, settings, overrides, symbols, figures)
     tap = chosen["tap"]
-    codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
+    if "codes" in chosen:
+        codes = dict(chosen["codes"])
+        thresholds = {name: figures["dac_offset_mv"] + code * figures["dac_lsb_mv"] for name, code in codes.items()}
+    else:
+        codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
 
     wave, cpu, shunted = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap)
     result = analyse(wave, symbols, thresholds, vdd, vddtx, aperture)

@@ -51,9 +51,18 @@ def lane_samples(lane):
     return table
 
 
-def build(base, calibration_fault=None, stuck=None):
-    """The table's numbers: header, slicer offsets, CTLE offsets and samples, all in microvolts."""
+def build(base, calibration_fault=None, stuck=None, nominal_lane=None):
+    """The table's numbers: header, slicer offsets, CTLE offsets and samples, all in microvolts.
+
+    nominal_lane, where given, is left without spread, so that it stands for the
+    lane that the transistor bench simulates.
+    """
     values = spread()
+    if nominal_lane is not None:
+        values["slicer_offsets_mv"][nominal_lane] = 0.0
+        values["ctle_offsets_mv"][nominal_lane] = 0.0
+        values["timing_ps"][nominal_lane] = 0.0
+        values["gain"][nominal_lane] = 1.0
     offsets = values["slicer_offsets_mv"].copy()
     if calibration_fault is not None:
         offsets[calibration_fault, FAULT_SLICER] = FAULT_OFFSET_MV

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elam import spice  # noqa: E402
+from elam import spice, training  # noqa: E402
 from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
 from elam.lane import run_lane  # noqa: E402
 from model import bench as model_bench  # noqa: E402
@@ -42,12 +42,13 @@ def run_blocks(decks, settings, folder, jobs, overrides):
     return block_figures(raw, folder / "blocks")
 
 
-def model_settings_choice(folder, settings, overrides, symbols, figures):
-    """Tap and thresholds that the model predicts at this corner, the stand-in for training."""
-    thresholds = {
-        phase: [figures[f"model_threshold_{phase}{k}_mv"] for k in range(3)] for phase in "ab"
-    }
-    return {"tap": int(figures["model_tap"]), "thresholds": thresholds}
+def trained_choice(folder, settings, overrides, symbols, figures):
+    """Tap and lane 0's codes that the logic finds when it trains on the model of this corner."""
+    began = os.times()
+    tap, codes, _ = training.train(folder, settings, figures)
+    ended = os.times()
+    cpu = (ended.children_user + ended.children_system) - (began.children_user + began.children_system)
+    return {"tap": tap, "codes": codes, "cpu": cpu, "figures": {"training_cpu_s": cpu}}
 
 
 def main():
@@ -71,7 +72,7 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if args.bench == "lane":
-            result = run_lane(settings, figures, folder, overrides, choose=model_settings_choice)
+            result = run_lane(settings, figures, folder, overrides, choose=trained_choice)
             for name, value in result.items():
                 print(f"{name} = {value:.6g}")
             merged = {**figures, **result}

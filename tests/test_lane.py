@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from elam import lane, prbs
+from elam import lane, prbs, training
 from elam.spice import SimulationError
 
 
@@ -154,3 +154,30 @@ def test_slicer_decisions_fail_outside_the_data():
     wave = {name: values[:300] for name, values in wave.items()}
     with pytest.raises(Exception):
         lane.slicer_decisions(wave, instants, ["a", "b"] * 4, "a1")
+
+
+TRAINED = """bench: training took 93400 register cycles, status 0x0002
+check good_done pass status 0x0002
+result tap = 23
+lane 0 codes -41 3 44 -40 2 45
+lane 1 codes -39 1 46 -42 0 43
+result failures = 0
+"""
+
+
+def test_parse_training_known_answer():
+    tap, codes = training.parse_training(TRAINED)
+    assert tap == 23
+    assert codes == {"a0": -41, "a1": 3, "a2": 44, "b0": -40, "b1": 2, "b2": 45}
+    assert training.parse_training(TRAINED, lane=1)[1]["a0"] == -39
+
+
+def test_parse_training_refuses_a_failed_or_cut_log():
+    with pytest.raises(SimulationError):
+        training.parse_training(TRAINED.replace("result failures = 0", "check x FAIL\nresult failures = 1"))
+    with pytest.raises(SimulationError):
+        training.parse_training(TRAINED.replace("result failures = 0\n", ""))
+    with pytest.raises(SimulationError):
+        training.parse_training(TRAINED.replace("lane 0 codes", "lane 7 codes"))
+    with pytest.raises(SimulationError):
+        training.parse_training(TRAINED.replace("-41 3", "-141 300"))
