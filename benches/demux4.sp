@@ -1,36 +1,34 @@
-demux4 bench, both phases of one lane from clk_buf clocks and a reset div2 chain
-.include circuits/clk_buf.sp
-.include circuits/div2.sp
+demux4 bench, both phases of one lane on 40 ps CMOS clocks with the receive dividers
+.include circuits/rx_dividers.sp
 .include circuits/therm_dec.sp
 .include circuits/demux4.sp
 
-.param tshift=0.45n
+.param tshift=0.3n
 .csparam half={vdd/2}
 
 vsup vdd 0 dc {vdd}
 
-* 1 ghz clocks a and b from bench sources, each through a lane's clk_buf
+* 1 ghz phase clocks through 50 ohm, as from the demultiplexer's own small buffer
 vcka srca 0 pulse(0 {vdd} 1n 40p 40p 460p 1n)
 vckb srcb 0 pulse({vdd} 0 1n 40p 40p 460p 1n)
-rcka srca cka_in 50
-rckb srcb ckb_in 50
-xbufa cka_in cka vdd 0 clk_buf
-xbufb ckb_in ckb vdd 0 clk_buf
-* the phase's three slicers, three more demux4 clocks and the wire
-xlda cka 0 cparasitic c=80f
-xldb ckb 0 cparasitic c=80f
+rcka srca cka 50
+rckb srcb ckb 50
+* the other demux4 of each phase and the wire
+xlda cka 0 cparasitic c=15f
+xldb ckb 0 cparasitic c=15f
 
-* dividers on cka, released from reset after 3 ns
-vrst rsrc 0 pwl(0 0 3n 0 3.04n {vdd})
+* dividers on phase a through their own buffer, reset released at an arbitrary 3.3 ns
+rckd srca ckdiv 50
+vrst rsrc 0 pwl(0 0 3.3n 0 3.33n {vdd})
 rrst rsrc rstb 1k
-xdiv2 cka rstb ck2 ck2b vdd 0 div2
-xdiv4 ck2 rstb ck4 ck4b vdd 0 div2
-* the other lane demux4 inputs on the divided clocks
-xl2 ck2 0 cparasitic c=8f
-xl4 ck4 0 cparasitic c=8f
+xdividers ckdiv rstb ck2 ck4 vdd 0 rx_dividers
+* the wire along sixteen lanes and the other 62 demux4
+xl2 ck2 0 cparasitic c=130f
+xl4 ck4 0 cparasitic c=140f
 
-* slicer outputs, bit n launched tshift after source edge n, through therm_dec
-* with t1 and t2 low lsb follows t0
+* slicer outputs, bit n launched tshift after source edge n
+* phase a toggles t0 with t1 and t2 low, so the lsb path carries it
+* phase b toggles t1 with t0 high and t2 low, so the msb path carries it
 vda sla 0 pwl(
 + 0 0 1n 0 1.04n 0 2n 0 2.04n 0 3n 0
 + 3.04n 0 4n 0 4.04n {vdd} 5n {vdd} 5.04n 0 6n 0
@@ -40,12 +38,6 @@ vda sla 0 pwl(
 + 15.04n 0 16n 0 16.04n {vdd} 17n {vdd} 17.04n 0 18n 0
 + 18.04n {vdd} 19n {vdd} 19.04n {vdd} 20n {vdd} 20.04n 0 21n 0
 + 21.04n {vdd} 22n {vdd} 22.04n {vdd} 23n {vdd} 23.04n {vdd} 24n {vdd}
-+ 24.04n {vdd} 25n {vdd} 25.04n 0 26n 0 26.04n {vdd} 27n {vdd}
-+ 27.04n {vdd} 28n {vdd} 28.04n 0 29n 0 29.04n 0 30n 0
-+ 30.04n 0 31n 0 31.04n {vdd} 32n {vdd} 32.04n {vdd} 33n {vdd}
-+ 33.04n 0 34n 0 34.04n {vdd} 35n {vdd} 35.04n 0 36n 0
-+ 36.04n 0 37n 0 37.04n {vdd} 38n {vdd} 38.04n 0 39n 0
-+ 39.04n {vdd} 40n {vdd} 40.04n {vdd}
 + ) td={tshift}
 vdb slb 0 pwl(
 + 0 0 1.5n 0 1.54n 0 2.5n 0 2.54n 0 3.5n 0
@@ -56,22 +48,21 @@ vdb slb 0 pwl(
 + 15.54n 0 16.5n 0 16.54n 0 17.5n 0 17.54n 0 18.5n 0
 + 18.54n 0 19.5n 0 19.54n {vdd} 20.5n {vdd} 20.54n 0 21.5n 0
 + 21.54n {vdd} 22.5n {vdd} 22.54n 0 23.5n 0 23.54n 0 24.5n 0
-+ 24.54n 0 25.5n 0 25.54n {vdd} 26.5n {vdd} 26.54n {vdd} 27.5n {vdd}
-+ 27.54n {vdd} 28.5n {vdd} 28.54n {vdd} 29.5n {vdd} 29.54n 0 30.5n 0
-+ 30.54n 0 31.5n 0 31.54n {vdd} 32.5n {vdd} 32.54n 0 33.5n 0
-+ 33.54n 0 34.5n 0 34.54n 0 35.5n 0 35.54n {vdd} 36.5n {vdd}
-+ 36.54n 0 37.5n 0 37.54n {vdd} 38.5n {vdd} 38.54n {vdd} 39.5n {vdd}
-+ 39.54n 0 40.5n 0 40.54n 0
 + ) td={tshift}
-rda sla t0a 200
-rdb slb t0b 200
+rda sla ta 200
+rdb slb tb 200
 rlow low 0 1k
-xtha t0a low low msba da vdd 0 therm_dec
-xthb t0b low low msbb db vdd 0 therm_dec
+rhigh high vdd 1k
+xtha ta low low msba da vdd 0 therm_dec
+xthb high tb low db lsbb vdd 0 therm_dec
+* the other phase's demux4 on each unused decoder output
+xlmsba msba 0 cparasitic c=4f
+xllsbb lsbb 0 cparasitic c=4f
 
 xdma da cka ck2 ck4 qa0 qa1 qa2 qa3 vdd 0 demux4
 xdmb db ckb ck2 ck4 qb0 qb1 qb2 qb3 vdd 0 demux4
-xlq qa0 0 cparasitic c=5f
+* logic inputs
+xlq0 qa0 0 cparasitic c=5f
 xlq1 qa1 0 cparasitic c=5f
 xlq2 qa2 0 cparasitic c=5f
 xlq3 qa3 0 cparasitic c=5f
@@ -82,77 +73,87 @@ xlq7 qb3 0 cparasitic c=5f
 
 .control
 set num_threads=1
-compose pa values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1
-compose pb values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0
+compose pa values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1
+compose pb values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0
 
-* margins are taken on the slicer output's launch after the clock edge at the demux pin
+* the launch is taken at the decoder input after the clock edge at the demux pin
 * the slicer may change at the clock edge itself and has settled 450 ps after it at worst
 * state lives in shell variables, since vectors go with the plot of each run
-set tbuf = 100p
-set tloc = 100p
+set tpin = 0
 set lo = 0
 set hi = 0
 set errors = 0
 set earliest = 0
 set latest = 0
 
-* run 0 is the nominal launch of 300 ps and measures the clock delays
+* run 0 is the nominal launch of 300 ps after the pin edge and measures the clock timing
 * runs 1 to 5 bisect the early edge of the launch window, runs 6 to 10 the late edge
 * the search costs ten runs, so the blocks bench takes run 0 alone and
 * make demux-margins sets runs to 11
 set runs = 1
-let run = 0
 set run = 0
 while $run < $runs
   if $run = 0
     set launch = 300p
   end
   if $run = 1
-    set lo = -500p
+    set lo = -400p
     set hi = 300p
   end
   if $run = 6
     set lo = 300p
-    set hi = 1300p
+    set hi = 1100p
   end
   if $run > 0
     let mid = ($lo + $hi) / 2
     set launch = "$&mid"
   end
-  let shift = $launch + $tbuf
+  let shift = $launch + $tpin
   alterparam tshift = $&shift
   reset
   tran 5p 20n 0 20p
+
   if $run = 0
-    meas tran tck trig v(srca) val=$&half rise=10 targ v(cka) val=$&half rise=10
-    meas tran tck2 trig v(srca) val=$&half rise=10 targ v(xdma.ckp) val=$&half rise=10
-    let tl = tck2 - tck
+    meas tran tck trig v(srca) val=$&half rise=10 targ v(cka) val=$&half rise=10 > /dev/null
+    meas tran tck2 when v(ck2)=$&half cross=1 td=9.9n > /dev/null
+    meas tran tck4 when v(ck4)=$&half cross=1 td=9.9n > /dev/null
     let tn = shift - tck
-    set tbuf = "$&tck"
-    set tloc = "$&tl"
+    set tpin = "$&tck"
     set launch = "$&tn"
+    * divided clocks after the phase a pin edge before them
+    let ck2ps = (tck2 - tck - 1n * floor((tck2 - tck) / 1n)) * 1e12
+    let ck4ps = (tck4 - tck - 1n * floor((tck4 - tck) / 1n)) * 1e12
+    set ck2delay = "$&ck2ps"
+    set ck4delay = "$&ck4ps"
   end
 
-  * a load is seen as en high just before the internal clock edge
+  * a load is seen as the gated clock high just before the pin edge of each phase
+  * phase b must load half a cycle after phase a, or the word order is broken
   let bad = 0
   let loads = 0
   let k = 8
-  while k < 20
-    let te = k * 1n + $tbuf + $tloc - 80p
-    let te2 = te + 50p
-    meas tran en avg v(xdma.en) from=$&te to=$&te2
-    if en gt half
+  while k < 19
+    let te = k * 1n + $tpin - 150p
+    let te2 = te + 100p
+    meas tran ga avg v(xdma.load) from=$&te to=$&te2 > /dev/null
+    let te = te + 0.5n
+    let te2 = te2 + 0.5n
+    meas tran gb avg v(xdmb.load) from=$&te to=$&te2 > /dev/null
+    if ga gt half
       let loads = loads + 1
-      let ts = k * 1n + $tbuf + 2n
+      if gb lt half
+        let bad = bad + 1
+      end
+      let ts = k * 1n + $tpin + 1.5n
       let ts2 = ts + 0.2n
-      meas tran va0 avg v(qa0) from=$&ts to=$&ts2
-      meas tran va1 avg v(qa1) from=$&ts to=$&ts2
-      meas tran va2 avg v(qa2) from=$&ts to=$&ts2
-      meas tran va3 avg v(qa3) from=$&ts to=$&ts2
-      meas tran vb0 avg v(qb0) from=$&ts to=$&ts2
-      meas tran vb1 avg v(qb1) from=$&ts to=$&ts2
-      meas tran vb2 avg v(qb2) from=$&ts to=$&ts2
-      meas tran vb3 avg v(qb3) from=$&ts to=$&ts2
+      meas tran va0 avg v(qa0) from=$&ts to=$&ts2 > /dev/null
+      meas tran va1 avg v(qa1) from=$&ts to=$&ts2 > /dev/null
+      meas tran va2 avg v(qa2) from=$&ts to=$&ts2 > /dev/null
+      meas tran va3 avg v(qa3) from=$&ts to=$&ts2 > /dev/null
+      meas tran vb0 avg v(qb0) from=$&ts to=$&ts2 > /dev/null
+      meas tran vb1 avg v(qb1) from=$&ts to=$&ts2 > /dev/null
+      meas tran vb2 avg v(qb2) from=$&ts to=$&ts2 > /dev/null
+      meas tran vb3 avg v(qb3) from=$&ts to=$&ts2 > /dev/null
       let got = vector(8) * 0
       let got[0] = va0 gt half
       let got[1] = va1 gt half
@@ -164,7 +165,7 @@ while $run < $runs
       let got[7] = vb3 gt half
       let i = 0
       while i < 4
-        let idx = k - 6 + i
+        let idx = k - 5 + i
         if got[i] ne pa[idx]
           let bad = bad + 1
         end
@@ -172,6 +173,10 @@ while $run < $runs
           let bad = bad + 1
         end
         let i = i + 1
+      end
+    else
+      if gb gt half
+        let bad = bad + 1
       end
     end
     let k = k + 1
@@ -208,9 +213,9 @@ while $run < $runs
   set run = "$&next"
 end
 
-let tbufps = $tbuf * 1e12
 echo "demux_errors = $errors"
-echo "demux_clk_buf_delay_ps = $&tbufps"
+echo "demux_ck2_delay_ps = $ck2delay"
+echo "demux_ck4_delay_ps = $ck4delay"
 if $runs = 11
   let early = $earliest * 1e12
   let late = $latest * 1e12

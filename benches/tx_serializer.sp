@@ -1,32 +1,33 @@
 tx_serializer word order through the 8:1 tree
+.include circuits/tx_clocks.sp
 .include circuits/txclk_buf.sp
-.include circuits/clk_buf.sp
-.include circuits/div2.sp
 .include circuits/tx_serializer.sp
 .include circuits/tx_driver.sp
 
 vsup vdd 0 {vddtx}
 
-* clocks as in tx_data, 1 GHz through 50 ohm with rising edges at 0.5 ns + n
+* clocks as in tx_clocks and tx_data, 1 GHz through 50 ohm with rising edges at 0.5 ns + n
 vck ck0src 0 pulse(0 {vddtx} 0.5n 40p 40p 460p 1n)
 rck ck0src ck0 50
-xbuf ck0 ckin vdd 0 txclk_buf
-xdelay1 ckin ckd1 vdd 0 clk_buf
-xdelay2 ckd1 ck1 vdd 0 clk_buf
-xdiv2 ckin rstb ck2 ck2b vdd 0 div2
-xdiv4 ck2 rstb ck4 ck4b vdd 0 div2
-xword ck4 wordclk vdd 0 txclk_buf
-xwckin ckin 0 cparasitic c=8f
-xwck1 ck1 0 cparasitic c=10f
-xwck2 ck2 0 cparasitic c=10f
-xwck4 ck4 0 cparasitic c=12f
+xclocks ck0 rstb ck1 ck2 ck4 wordclk vdd 0 tx_clocks
 xwword wordclk 0 cparasitic c=20f
+* the other fifteen lanes' clock buffers
+xother1 ck1 0 cparasitic c=90f
+xother2 ck2 0 cparasitic c=90f
+xother4 ck4 0 cparasitic c=90f
+xbuf1 ck1 ck1l vdd 0 txclk_buf
+xbuf2 ck2 ck2l vdd 0 txclk_buf
+xbuf4 ck4 ck4l vdd 0 txclk_buf
+xwck1 ck1l 0 cparasitic c=10f
+xwck2 ck2l 0 cparasitic c=10f
+xwck4 ck4l 0 cparasitic c=12f
 
 * the lsb tree shares the clocks
-xserlsb 0 0 0 0 0 0 0 0 ck1 ck2 ck4 ylsb vdd 0 tx_serializer
+xserlsb 0 0 0 0 0 0 0 0 ck1l ck2l ck4l ylsb vdd 0 tx_serializer
 
-* reset released while ck0 is low, so the first divided edge follows ck0 at 2.5 ns
-vrst rstsrc 0 pwl(0 0 2.2n 0 2.23n {vddtx})
+* reset released while ck0 is low, retimed on the ck0 edge at 1.5 ns, so the first
+* divided edge follows ck0 at 2.5 ns
+vrst rstsrc 0 pwl(0 0 1.2n 0 1.23n {vddtx})
 rrst rstsrc rstb 200
 
 * four words, each 1.2 ns after a ck0 edge and so after wordclk at every corner
@@ -47,7 +48,7 @@ rd5 src5 d5 200
 rd6 src6 d6 200
 rd7 src7 d7 200
 
-xser d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck2 ck4 y vdd 0 tx_serializer
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck1l ck2l ck4l y vdd 0 tx_serializer
 
 * both trees load the driver as in tx_data
 xdrv y ylsb pad vdd 0 tx_driver
@@ -63,8 +64,8 @@ linearize v(y) v(wordclk)
 * word clock edge, then the first symbol of the first word at y
 let tck4 = -1
 let tfirst = -1
-meas tran tck4 when v(wordclk)=$&half rise=1
-meas tran tfirst when v(y)=$&half rise=1 td=5n
+meas tran tck4 when v(wordclk)=$&half rise=1 > /dev/null
+meas tran tfirst when v(y)=$&half rise=1 td=5n > /dev/null
 if tck4 < 0 or tfirst < 0
   echo "serializer bench: clock or data edge not found"
   quit 1

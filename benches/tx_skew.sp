@@ -1,4 +1,5 @@
 tx_skew forwarded clock against the data eye at the transmitter pads, clock delay at tap 0
+.include circuits/tx_clocks.sp
 .include circuits/tx_data.sp
 .include circuits/tx_clock.sp
 
@@ -15,8 +16,12 @@ rrst rst_src rstb 200
 * symbols alternate between levels 0 and 3, so the line moves every unit interval
 vlow low 0 0
 vhigh high 0 {vddtx}
-xtx ck0 rstb low high low high low high low high low high low high low high low high
-+ wordclk txpad vddtx 0 tx_data
+xtxclocks ck0 rstb ck1 ck2 ck4 wordclk vddtx 0 tx_clocks
+xtx ck1 ck2 ck4 low high low high low high low high low high low high low high low high
++ txpad vddtx 0 tx_data
+xtxothers1 ck1 0 cparasitic c=90f
+xtxothers2 ck2 0 cparasitic c=90f
+xtxothers4 ck4 0 cparasitic c=90f
 xclk ck90 rstb low low low low txclkp txclkn vddtx 0 tx_clock
 
 * far-end terminations
