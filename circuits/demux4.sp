@@ -1,32 +1,34 @@
 .subckt demux4 d ck ck2 ck4 q0 q1 q2 q3 vdd vss
 
 * local clock
-xpck ckn ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ eight transmission gates and the load gate
+xpck ckn ck vdd vdd sg13_lv_pmos w=2u l=0.13u $ nine transmission gates and the load gate
 xnck ckn ck vss vss sg13_lv_nmos w=1u l=0.13u
 xwckn ckn vss cparasitic c=3f
 
-* load enable, decoded in the cycle with ck2 low and ck4 high
-* only ck2 moves the decode, so ck4 arriving a divider delay later makes no glitch
-xpc2 ck2n ck2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnc2 ck2n ck2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xper1 enrawn ck2n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xper2 enrawn ck4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xner1 enrawn ck2n nr vss sg13_lv_nmos w=0.6u l=0.13u
-xner2 nr ck4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+* ck2 and ck4 retimed by latches open while ck is high, so they only move in that half
+* on phase a the divider's edge passes at once, on phase b it waits for the rising edge
+xnl2i ck2 ck l2 vss sg13_lv_nmos w=0.5u l=0.13u
+xpl2i ck2 ckn l2 vdd sg13_lv_pmos w=1u l=0.13u
+xpl2a l2n l2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnl2a l2n l2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpl2k l2 l2n vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, overdriven by the input gate
+xnl2k l2 l2n vss vss sg13_lv_nmos w=0.15u l=0.5u
+xnl4i ck4 ck l4 vss sg13_lv_nmos w=0.5u l=0.13u
+xpl4i ck4 ckn l4 vdd sg13_lv_pmos w=1u l=0.13u
+xpl4a l4n l4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnl4a l4n l4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpl4k l4 l4n vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xnl4k l4 l4n vss vss sg13_lv_nmos w=0.15u l=0.5u
 
-* retimed on this phase's clock by a latch open while ck is high, then gated with ck low,
-* so the output latches open for the low half of one cycle in four and a late enable
-* can only move while the gate is shut
-xnei enrawn ck enn vss sg13_lv_nmos w=0.5u l=0.13u
-xpei enrawn ckn enn vdd sg13_lv_pmos w=1u l=0.13u
-xpea en enn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnea en enn vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpek enn en vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ keeper, overdriven by the input gate
-xnek enn en vss vss sg13_lv_nmos w=0.15u l=0.5u
-xpg1 loadn en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpg2 loadn ckn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xng1 loadn en ng vss sg13_lv_nmos w=1u l=0.13u
-xng2 ng ckn vss vss sg13_lv_nmos w=1u l=0.13u
+* output latches open while ck is low in the cycle with ck2 low and ck4 high
+* the retimed clocks only move while ck is high, so the gated clock has no glitch
+* as long as the latches settle before the falling edge
+xpg1 loadn l2n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpg2 loadn l4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpg3 loadn ckn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xng1 loadn ckn ng1 vss sg13_lv_nmos w=1.5u l=0.13u
+xng2 ng1 l2n ng2 vss sg13_lv_nmos w=1.5u l=0.13u
+xng3 ng2 l4 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xpld load loadn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnld load loadn vss vss sg13_lv_nmos w=0.5u l=0.13u
 xwload load vss cparasitic c=2f
