@@ -17,15 +17,15 @@ xdelay3 ckin ck1 vddtx vss txclk_buf
 xdelay4 ckin ck1 vddtx vss txclk_buf
 xdelay5 ckin ck1 vddtx vss txclk_buf
 
-* dividers straight on ck0, since their line drivers and the lane buffers add two stages
-* that ck1 does not have
+* dividers straight on ck0, since ck2 and ck4 pass a line driver and a lane buffer
+* beyond the divider, where dividers in each lane drove the muxes themselves
 * reset released on a rising ck0 edge, so ck2 and ck4 first rise on the next one
 xsync ck0 rstb rstbs vddtx vss rst_sync
 xdiv2 ck0 rstbs ck2d ck2b vddtx vss div2
 xdiv4 ck2d rstbs ck4d ck4b vddtx vss div2
 xword ck4d wordclk vddtx vss txclk_buf
 
-* line drivers alike on the three clocks
+* ck2 and ck4 line drivers
 xline20 ck2d ck2 vddtx vss txclk_buf
 xline21 ck2d ck2 vddtx vss txclk_buf
 xline22 ck2d ck2 vddtx vss txclk_buf

@@ -203,3 +203,37 @@ Measures printed as figures
 DC sweep after a transient
    A ``dc`` sweep run after a ``tran`` of a pulse source read 0.40 V for a 0 V source.
    The DC sweep runs first.
+
+Demultiplexer and shared dividers
+---------------------------------
+
+Demultiplexer device count
+   Each demux4 held 170 MOS, so the four of a lane held 680: four master-slave
+   flops in the shift register and four more, each behind a load multiplexer, in the
+   output register. The output register is now four static latches that read the
+   shift chain's masters while a gated clock is open, in the low half of one cycle in
+   four. The masters hold while ck is high, so the gated clock may close a few gates
+   after the rising edge without a race, and the chain needs three flops and one
+   extra master. A demux4 holds 88 MOS (``demux4``, typical,
+   /work/runs/backend/margins/typical).
+
+Load enable decoded ahead of its retiming latch
+   With ck2 and ck4 decoded by an inverter and a NAND before a single retiming
+   latch, phase a's enable reached the latch 17 ps before the falling edge that
+   closes it at slow, so phase a loaded one cycle late and phase b's word came first
+   (``demux4``, slow, /work/runs/backend/chk/dbg_slow). ck2 and ck4 are retimed by
+   their own latches again and decoded behind them, which leaves phase a the time
+   from ck2's arrival to the falling edge less one latch.
+
+Transmit clock lines for sixteen lanes
+   With the dividers moved out of the lanes, each lane buffers ck1, ck2 and ck4
+   from lines that carry 60 fF of wire and fifteen more buffer inputs. Driven by one
+   buffer and by the dividers' own outputs, ck1 arrived 77 ps and ck2 220 ps later
+   than in the lane-local dividers at typical, which would have moved the forwarded
+   clock against the data and left the last serializer stage little set-up at slow
+   (``tx_serializer``, typical, slow and fast, /work/runs/backend/txnew). The ck0
+   input buffer and the ck1 line driver are three and six buffers in parallel, the
+   ck2 and ck4 lines have four each, and the dividers take ck0 straight. ck1 now
+   arrives within 3 ps of the old delay at every corner. ck2 and ck4 are 80 to
+   160 ps later, which moves the last stage's sampling towards the middle of its
+   window, and the first symbol leaves within 5 ps of its old time.
