@@ -1,11 +1,12 @@
 ELAM lane, one data lane and the forwarded clock through the package with both neighbours switching
+.include circuits/tx_clocks.sp
 .include circuits/tx_data.sp
 .include circuits/tx_clock.sp
 .include circuits/tx_driver.sp
 .include circuits/rx_front.sp
 .include circuits/rx_clock.sp
 .include circuits/rx_lane.sp
-.include circuits/div2.sp
+.include circuits/rx_dividers.sp
 .include channel/data_channel.sp
 .include channel/clock_channel.sp
 .include lane_stimulus.spice
@@ -31,7 +32,12 @@ vrstrx rstrx_src 0 pwl(0 0 {rx_reset_release} 0 {rx_reset_release+30p} {vdd})
 rrstrx rstrx_src rstb_rx 200
 
 * transmitter die
-xtx ck0 rstb_tx m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7 wordclk_tx txpad vddtx_data 0 tx_data
+xtxclocks ck0 rstb_tx ck1_tx ck2_tx ck4_tx wordclk_tx vddtx_data 0 tx_clocks
+xtx ck1_tx ck2_tx ck4_tx m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7 txpad vddtx_data 0 tx_data
+* the other fifteen lanes' clock buffer inputs on the shared lines
+xtxothers1 ck1_tx 0 cparasitic c=90f
+xtxothers2 ck2_tx 0 cparasitic c=90f
+xtxothers4 ck4_tx 0 cparasitic c=90f
 xneighboura na_msb na_lsb napad vddtx_nb 0 tx_driver
 xneighbourb nb_msb nb_lsb nbpad vddtx_nb 0 tx_driver
 
@@ -48,10 +54,10 @@ xtermnb nbrxcore 0 rx_term
 xclock rxclkp rxclkn cka ckb dcka dckb vref vdd_rxclk vdd_rx 0 rx_clock
 
 * word clock dividers, shared by the sixteen lanes
-xdiv2 dcka rstb_rx ck2 ck2b vdd_rxclk 0 div2
-xdiv4 ck2 rstb_rx ck4 ck4b vdd_rxclk 0 div2
-xwck2 ck2 0 cparasitic c=60f
-xwck4 ck4 0 cparasitic c=60f
+xrxdividers dcka rstb_rx ck2 ck4 vdd_rxclk 0 rx_dividers
+* lines to the sixteen lanes' demux4
+xwck2 ck2 0 cparasitic c=130f
+xwck4 ck4 0 cparasitic c=140f
 
 .save v(ctlep) v(ctlen) v(cka) v(ckb) v(ck4) v(vdd_rx) v(vdd_rxclk)
 .save v(am0) v(am1) v(am2) v(am3) v(al0) v(al1) v(al2) v(al3)

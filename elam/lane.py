@@ -17,7 +17,7 @@ SOURCE_OHMS = 200
 # transmit word timing, from the serializer bench: the word clock's first rising
 # edge after reset, and the delay after it at which the bench changes the inputs
 RESET_RELEASE = 2.2e-9
-FIRST_WORD_EDGE = 2.5e-9
+FIRST_WORD_EDGE = 3.5e-9
 LAUNCH_AFTER_EDGE = 1.2e-9
 SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
 
