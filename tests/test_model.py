@@ -368,7 +368,7 @@ def test_lane_figures_refuse_a_closed_transistor_eye(tmp_path):
 
 def test_lane_neighbour_shift_follows_the_lane_stimulus():
     assert bench.lane_neighbour_shift_ps({"tfirst": 6.43e-9}) == pytest.approx(16720.0 - 6430.0, abs=0.01)
-    assert bench.lane_neighbour_shift_ps({"tfirst": 7.43e-9}) == pytest.approx(15720.0 - 7430.0, abs=0.01)
+    assert bench.lane_neighbour_shift_ps({"tfirst": 7.43e-9}) == pytest.approx(16720.0 - 7430.0, abs=0.01)
     with pytest.raises(ModelError, match="tfirst"):
         bench.lane_neighbour_shift_ps({})
 
