@@ -100,6 +100,8 @@ let after_high_mv = 1000 * after_high
 let hysteresis = after_high_mv - after_low_mv
 echo "code 0 threshold_mv $&after_low_mv after a low decision, $&after_high_mv after a high one"
 echo "slicer_hysteresis_mv = $&hysteresis"
+let memory = abs(hysteresis)
+echo "slicer_memory_mv = $&memory"
 if (abs(after_low_mv) gt 7.9) | (abs(after_high_mv) gt 7.9)
   echo "threshold search ran into its window"
   quit 1
