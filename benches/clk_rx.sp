@@ -81,6 +81,15 @@ xwdckb dckb 0 cparasitic c=10f
 set num_threads=1
 tran 5p 45n 0 10p
 
+* this lane's vref from the real clock lane through the package, once its filter has settled
+meas tran vref_lane avg v(vref) from=35n to=45n
+let vref_lane_mv = vref_lane * 1000
+echo "clock_vref_mv = $&vref_lane_mv"
+meas tran pad_p avg v(rxclkp) from=35n to=45n
+meas tran pad_n avg v(rxclkn) from=35n to=45n
+let pad_cm_mv = (pad_p + pad_n) * 500
+echo "clock_pad_cm_mv = $&pad_cm_mv"
+
 * per pad cycle, each phase's rising edge after its own pad crossing
 let vd = v(rxclkp) - v(rxclkn)
 let ncyc = 40

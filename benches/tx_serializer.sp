@@ -89,5 +89,7 @@ end
 let latency_ps = latency*1e12
 echo "serializer_errors = $&errors"
 echo "serializer_latency_ps = $&latency_ps"
+let first_ns = tfirst * 1e9
+echo "serializer_first_edge_ns = $&first_ns"
 .endc
 .end

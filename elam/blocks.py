@@ -47,9 +47,9 @@ REQUIRED = {
         "slicer_kickback_mv", "slicer_power_uw",
     ],
     "benches/tx_driver.sp": ["level0_mv", "level1_mv", "level2_mv", "level3_mv", "msb_lsb_skew_ps"],
-    "benches/tx_serializer.sp": ["serializer_errors"],
+    "benches/tx_serializer.sp": ["serializer_errors", "serializer_first_edge_ns"],
     "benches/clk_rx.sp": [
-        "clock_insertion_ps", "clock_ab_skew_ps", "clock_jitter_pp_ps", "clock_duty_min_pct", "clock_duty_max_pct",
+        "clock_vref_mv", "clock_insertion_ps", "clock_ab_skew_ps", "clock_jitter_pp_ps", "clock_duty_min_pct", "clock_duty_max_pct",
         "demux_clock_offset_a_ps", "demux_clock_offset_b_ps", "clock_startup_cycles", "clock_power_mw",
         "clock_lane_power_mw", "clock_share_mw",
     ],

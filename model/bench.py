@@ -124,10 +124,11 @@ def lane_neighbour_shift_ps(figures):
 
     The lane bench feeds the neighbours' drivers straight from sources that
     start three words after the victim's first word, while the victim's first
-    symbol leaves the serializer at tfirst, the serializer bench's first data
+    symbol leaves the serializer at serializer_first_edge_ns, the serializer bench's first data
     edge. Each source edge takes EDGE to its half-way point.
     """
-    first, = data.require(figures, ["tfirst"])
+    first_ns, = data.require(figures, ["serializer_first_edge_ns"])
+    first = first_ns * 1e-9
     start = lane_bench.FIRST_WORD_EDGE + lane_bench.LAUNCH_AFTER_EDGE + 3 * lane_bench.WORD + lane_bench.EDGE / 2
     return (start - first) * 1e12
 

@@ -46,11 +46,12 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     """
     settings = settings or {}
     levels = data.require(figures, LEVELS)
-    vref, = data.require(figures, ["vref_mv"])
-    vddtx, = data.require(settings, ["vddtx"])
-    # the vref bench drives the clock pair from an ideal vddtx/2 through 50 ohm. In
-    # the lane the clock lane's SST units set its swing as they set level 3.
-    vref *= levels[3] / (vddtx / 4 * 1e3)
+    channel = fitted_channel or fit_channel(folder)
+    # vref as the clock receiver bench finds it, with the transmit clock lane's own
+    # SST units and the package in front of it. The lane carries it through the
+    # channel model as it does the levels, so it is referred back to the pads here.
+    clock_vref, = data.require(figures, ["clock_vref_mv"])
+    vref = clock_vref / channel.dc_gain
     skew, insertion, ckb_offset, ctle_delay = data.require(figures, TIMING)
     lsb, dac_offset = data.require(figures, DAC)
     if aperture_ps is None:
@@ -66,7 +67,7 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     curve = ctle_fit.StaticCurve(line, output, float(np.mean(curve_vref)))
     fitted_ctle = ctle_fit.fit(freq, gain)
     receiver = Receiver(
-        channel=fitted_channel or fit_channel(folder),
+        channel=channel,
         ctle=fitted_ctle,
         curve=curve,
         levels_mv=tuple(levels),

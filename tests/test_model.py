@@ -280,7 +280,7 @@ def write_blocks(folder, taps=(600.0, 660.0, 725.0)):
 FIGURES = {
     "level0_mv": 0.0, "level1_mv": 100.0, "level2_mv": 200.0, "level3_mv": 300.0, "vref_mv": 150.0,
     "tx_clock_skew_ps": 0.0, "clock_insertion_ps": 150.0, "clock_ab_skew_ps": 0.0, "ctle_delay_ps": 60.0,
-    "dac_lsb_mv": 2.4, "dac_offset_mv": 0.0,
+    "dac_lsb_mv": 2.4, "dac_offset_mv": 0.0, "clock_vref_mv": 135.0,
 }
 
 
@@ -294,6 +294,7 @@ def test_receiver_from_blocks_reads_every_file(tmp_path):
     assert data.block_folder(tmp_path) == folder
     assert rx.termination_ohms == pytest.approx(55.0)
     assert rx.load_gain == pytest.approx(110 / 105)
+    assert rx.vref_mv * rx.channel.dc_gain == pytest.approx(135.0)
 
 
 def test_termination_scales_the_eyes():
@@ -309,6 +310,10 @@ def test_missing_aperture_or_figure_fails(tmp_path):
     figures = {**FIGURES, "slicer_aperture_ps": 40.0}
     del figures["ctle_delay_ps"]
     with pytest.raises(ModelError, match="ctle_delay_ps"):
+        receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
+    figures = {**FIGURES, "slicer_aperture_ps": 40.0}
+    del figures["clock_vref_mv"]
+    with pytest.raises(ModelError, match="clock_vref_mv"):
         receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
 
 
@@ -367,9 +372,9 @@ def test_lane_figures_refuse_a_closed_transistor_eye(tmp_path):
 
 
 def test_lane_neighbour_shift_follows_the_lane_stimulus():
-    assert bench.lane_neighbour_shift_ps({"tfirst": 6.43e-9}) == pytest.approx(16720.0 - 6430.0, abs=0.01)
-    assert bench.lane_neighbour_shift_ps({"tfirst": 7.43e-9}) == pytest.approx(16720.0 - 7430.0, abs=0.01)
-    with pytest.raises(ModelError, match="tfirst"):
+    assert bench.lane_neighbour_shift_ps({"serializer_first_edge_ns": 6.43}) == pytest.approx(16720.0 - 6430.0, abs=0.01)
+    assert bench.lane_neighbour_shift_ps({"serializer_first_edge_ns": 7.43}) == pytest.approx(16720.0 - 7430.0, abs=0.01)
+    with pytest.raises(ModelError, match="serializer_first_edge_ns"):
         bench.lane_neighbour_shift_ps({})
 
 
