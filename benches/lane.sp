@@ -63,6 +63,7 @@ xwck4 ck4 0 cparasitic c=140f
 .save v(am0) v(am1) v(am2) v(am3) v(al0) v(al1) v(al2) v(al3)
 .save v(bm0) v(bm1) v(bm2) v(bm3) v(bl0) v(bl1) v(bl2) v(bl3)
 .save i(vtxd) i(vtxc) i(vrxd) i(vrxc)
+.save v(txpad) v(rxpad) v(vref)
 
 .control
 set num_threads=1
@@ -71,7 +72,7 @@ tran 10p $&stop_time 0 20p
 wrdata lane_wave.txt v(ctlep) v(ctlen) v(cka) v(ckb) v(ck4) v(vdd_rx) v(vdd_rxclk)
 + v(am0) v(am1) v(am2) v(am3) v(al0) v(al1) v(al2) v(al3)
 + v(bm0) v(bm1) v(bm2) v(bm3) v(bl0) v(bl1) v(bl2) v(bl3)
-+ i(vtxd) i(vtxc) i(vrxd) i(vrxc)
++ i(vtxd) i(vtxc) i(vrxd) i(vrxc) v(txpad) v(rxpad) v(vref)
 * the slicers' own decisions, when the receiver back end is in the run
 if slicers > 0
   wrdata lane_slicers.txt v(xlane.ta0) v(xlane.ta1) v(xlane.ta2) v(xlane.tb0) v(xlane.tb1) v(xlane.tb2)

@@ -148,7 +148,7 @@ def block_data(folder):
 COLUMNS = [
     "ctlep", "ctlen", "cka", "ckb", "ck4", "vdd_rx", "vdd_rxclk",
     *RECEIVED,
-    "i_vtxd", "i_vtxc", "i_vrxd", "i_vrxc",
+    "i_vtxd", "i_vtxc", "i_vrxd", "i_vrxc", "txpad", "rxpad", "vref",
 ]
 
 
@@ -404,6 +404,8 @@ def analyse(wave, symbols, thresholds, vdd, vddtx, aperture_ps):
                 found, _ = measure.decision_threshold(samples[chosen], decided)
                 result[f"decided_threshold_error_{name}_mv"] = found - float(centre)
 
+    # the line at the receive pad and vref at the same instants, less the ctle's delay
+    result["vref_lane_mv"] = float(np.mean(measure.sample(time, wave["vref"], instants))) * 1e3
     received, stamps = received_symbols(wave, vdd)
     first = int(np.searchsorted(stamps, START_UP))
     latency, errors, compared = measure.compare_symbols(levels, received[8 * first:], MAX_LATENCY)
