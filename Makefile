@@ -4,7 +4,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan two-lane-reset demux-margins plots clean
 
 all: test
 
@@ -28,6 +28,14 @@ signoff: venv
 	mkdir -p build
 	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
+
+# the lane with its tap and codes from an eye scan of the lane itself, beside training
+eye-scan: venv
+	$(RUN) python3 scripts/bench.py lane --settings scan --corner $(CORNER) --dir $(CURDIR)/runs/eye-scan/$(CORNER)
+
+# two lanes on one divider pair, reset released at five instants of a clock period
+two-lane-reset: venv
+	$(RUN) python3 scripts/deck.py benches/two_lane_reset.sp --corner $(CORNER) --dir $(CURDIR)/runs/two-lane-reset/$(CORNER)
 
 # the launch-window search of the demultiplexer, ten runs more than the blocks bench
 demux-margins:

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand and reported only faults they could show.
-A second set of cases came later from reading the plan against the specification.
+A second set of cases came later from reading the plan against the specification
+(S1 to S3), and a third from the first transistor lane (V1 to V11).
 The table gives each failing case, its severity, the fix, and the test or run that
 covers it. Where that test is not built yet, the case stands on the pending list
 (``signoff/pending``).
@@ -55,7 +56,8 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - blocks good lanes
      - Per-lane status, training continues past a failure, time-outs on the
        register clock.
-     - logic bench (not built yet, pending).
+     - ``logic`` bench: a lane whose calibration cannot succeed among good lanes
+       (row ``logic_calibration_fault``) and a dead forwarded clock.
    * - R6
      - vref came from the receiver supply while the levels follow vddtx, so every
        level sat 18 to 23 mV off at slow_cold.
@@ -74,12 +76,12 @@ covers it. Where that test is not built yet, the case stands on the pending list
        16 lanes on one word clock. Released near a clock edge, one lane counts the
        edge and another the next, so their words change 1 to 3 ns apart for good.
      - corrupts words on some resets
-     - On the receiver one divider pair, on the clock supply shared by the sixteen
-       lanes, makes ck2 and ck4 for every lane, and each lane's demux4 retimes them
-       on its own phase clock. The transmitter's dividers are still in each lane's
-       ``tx_data``.
-     - A two-lane reset test is not built yet (pending), nor the move of the
-       transmit dividers.
+     - One divider pair on each die with its reset retimed by ``rst_sync``
+       (``tx_clocks`` and ``rx_dividers``), and each lane's demux4 retimes ck2 and
+       ck4 on its own phase clock.
+     - ``two_lane_reset`` deck (``make two-lane-reset``): two lanes from one
+       divider pair of ``tx_clocks`` and two demux4 from ``rx_dividers``, reset
+       released at five instants of a clock period.
    * - S2
      - A vref node shared by 16 CTLEs couples them: fifteen lanes rising together
        kick it by over 30 mV, while the bench with one lane shows 2.5 mV.
@@ -101,3 +103,99 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - ``clk_delay`` bench at every corner; ``lane`` prints ``clock_tap`` and
        ``sampling_offset_ps``. A lane run with the opposite corner on each die is
        not built yet (pending).
+   * - V1
+     - At typical 4 of 127 symbols were wrong while every inner eye was open at the
+       slicers' clock crossings. The slicers decide 30 to 95 ps after the crossing,
+       where the eye is another.
+     - blocks prbs_typical
+     - The slicer bench measures the aperture delay at every corner, and the lane
+       reads its eye, its sampling offset and each threshold at the crossing plus
+       that delay. The model samples there too.
+     - ``blocks`` prints ``slicer_aperture_ps`` at every corner; ``lane`` prints
+       ``inner_eye_mv``, ``sampling_offset_ps`` and ``threshold_error_*`` at the
+       aperture, and each slicer's errors against the level sent
+       (``slicer_errors_*``); row ``prbs_typical``.
+   * - V2
+     - The CTLE peaked at 0.5 GHz with a DC gain of 1.03, which left long
+       post-cursors and an eye no better than at the line.
+     - costs every eye row
+     - Two cascaded source-degenerated stages with common-mode feedback on the tail
+       bias, sized on a linear eye estimate for the smallest eye over +/-40 ps.
+     - Project rows ``ctle_peak_window``, ``ctle_dc_gain`` and ``ctle_linearity``
+       at every corner; ``blocks`` prints ``model_window_eye_mv``; rows
+       ``ctle_peaking`` and ``eye_slow``.
+   * - V3
+     - The receiver clock path was 563 to 903 ps long and moved 111 ps with 60 mVpp
+       on its supply.
+     - costs eye_supply_noise, prbs_supply_noise
+     - CML receiver and spine, one CML-to-CMOS converter per phase at the slicers
+       and a separate demultiplexer clock buffer (``demux_buf``).
+     - ``clk_rx`` prints ``clock_insertion_ps`` and ``clock_jitter_pp_ps``; project
+       rows ``clock_insertion`` and ``clock_supply_jitter`` at both slow corners,
+       both still missed (pending).
+   * - V4
+     - The launch delay stepped 64 ps at typical and 98 ps at slow.
+     - costs every eye row
+     - Not repaired yet. Two reworks (an interpolated 64-code line and a coarse and
+       fine line) are recorded in the design notes, and the 16-tap line stays.
+     - ``clk_delay`` prints ``dly_range_ps`` and ``dly_step_ps``; project rows
+       ``launch_delay_range`` and ``launch_delay_step`` (pending).
+   * - V5
+     - The slicer kept its last decision (3.25 mV), did not resolve 1 mV within the
+       cycle, and its DAC was not monotonic at slow_cold.
+     - costs margin and slicer_offset
+     - Both stages are reset and equalised every cycle, the output latch no longer
+       loads the comparator, and the DAC bench starts each run from a known state.
+     - Project rows ``slicer_memory``, ``slicer_decision_time``, ``dac_monotonic``,
+       ``dac_range`` and ``dac_step``; row ``slicer_offset`` from ``slicer_trim``.
+   * - V6
+     - A lane bench at one corner took 30 to 45 CPU minutes.
+     - blocks CI within its limit
+     - One lane transient per corner with the tap and codes that training found on
+       the model (the eye scan is the ``eye-scan`` make target). demux4 fell from
+       170 to 88 MOS and the slicer from 119 to 104 devices.
+     - ``lane`` prints ``lane_cpu_s`` and ``bits_simulated``; the README gives both.
+       The 15-minute aim is not met (pending ``lane_cpu_budget``).
+   * - V7
+     - At slow_cold the lane's slicer clocks did not start, because the clock
+       receiver's rest state hung on a ratioed pull-up.
+     - blocks prbs_corners at slow_cold
+     - The CML receiver has no ratioed rest state. Its bench drives it from the
+       transmit clock lane's SST units through the package clock channel, from a
+       dead clock.
+     - ``clk_rx`` prints ``clock_startup_cycles`` and the duty of both phases at
+       every corner (project row ``clock_start``); rows ``prbs_corners`` and
+       ``prbs_length`` at slow_cold.
+   * - V8
+     - One lane stuck high failed the phase search for all sixteen, and a lane with
+       an open bump locked on the all-zero state and passed.
+     - blocks good lanes; ships a dead lane
+     - Each lane is judged on its own at every tap and a lane with no error-free tap
+       is dropped. Lock refuses the all-zero state, and more than 7 equal MSBs in a
+       row is loss of signal.
+     - ``logic`` bench cases with one lane held at level 3 and one at level 0 among
+       good lanes (row ``logic_bench``).
+   * - V9
+     - The launch delay is CMOS delay that nothing on the data side matches, so the
+       sampling point drifts with temperature and vddtx after training.
+     - costs eye rows after temperature moves
+     - The phase search keeps the earliest window. The drift figures and the
+       retraining rule are not in the datasheet yet.
+     - The train-cold, run-hot make target is not built (pending
+       ``train_cold_run_hot``).
+   * - V10
+     - A tap change at an arbitrary instant put a runt on the forwarded clock.
+     - blocks training on silicon
+     - The training logic steps one tap at a time, counts after a settling time and
+       resets the receive dividers after the search. The delay line's retimed
+       select is not built (see V4).
+     - ``logic`` bench case that adds a clock cycle at a tap change; the delay
+       line's runt check is pending with V4.
+   * - V11
+     - The model's CTLE was linear while the transistors compress the outer levels.
+     - costs model_agreement and ami_agreement
+     - The model and the AMI model apply the CTLE's static curve at the four line
+       levels ahead of its linear filter.
+     - ``blocks`` prints ``model_ctle_level0_mv`` to ``model_ctle_level3_mv``
+       beside ``ctle_levels.txt``; ``lane`` prints ``model_error_pct`` and
+       ``ami_error_pct``.

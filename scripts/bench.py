@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from elam import spice, training  # noqa: E402
 from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
-from elam.lane import run_lane  # noqa: E402
+from elam.lane import run_lane, scan_settings  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model.data import ModelError  # noqa: E402
 
@@ -58,6 +58,8 @@ def main():
     parser.add_argument("--param", action="append", default=[])
     parser.add_argument("--dir", default=None)
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("ELAM_JOBS", "3")))
+    parser.add_argument("--settings", choices=["trained", "scan"], default="trained",
+                        help="tap and codes from training on the model, or from an eye scan of the lane itself")
     args = parser.parse_args()
 
     settings, overrides = corner_settings(args)
@@ -72,7 +74,8 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         if args.bench == "lane":
-            result = run_lane(settings, figures, folder, overrides, choose=trained_choice)
+            choose = trained_choice if args.settings == "trained" else scan_settings
+            result = run_lane(settings, figures, folder, overrides, choose=choose)
             for name, value in result.items():
                 print(f"{name} = {value:.6g}")
             merged = {**figures, **result}
