@@ -92,7 +92,12 @@ def fit(freq, gain):
                 best = result
     fitted = model(best.x)
     if fitted.pole2_hz < fitted.pole1_hz:
-        raise ModelError("ctle fit: the output pole fell below the first pole")
+        # the response is the same with its two poles swapped, and a two-stage CTLE at
+        # the slow corners puts its output pole below the degeneration pole
+        if fitted.pole2_hz <= fitted.zero_hz:
+            raise ModelError("ctle fit: both poles fell below the zero")
+        fitted = Degenerated(fitted.dc_gain, fitted.zero_hz, fitted.pole2_hz / fitted.zero_hz, fitted.pole1_hz,
+                             fitted.delay)
     return fitted
 
 

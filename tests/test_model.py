@@ -131,6 +131,16 @@ def test_ctle_fit_recovers_the_degenerated_pair():
     assert fitted.gm_rs == pytest.approx(2 * (1e9 / 410e6 - 1), rel=0.01)
 
 
+def test_ctle_fit_orders_an_output_pole_below_the_first():
+    freq = np.geomspace(1e6, 2e10, 173)
+    slow_output = ctle.Degenerated(dc_gain=1.3, zero_hz=300e6, degeneration=1.5e9 / 300e6, pole2_hz=0.8e9, delay=15e-12)
+    fitted = ctle.fit(freq, slow_output(freq))
+    assert fitted.pole1_hz == pytest.approx(0.8e9, rel=0.01)
+    assert fitted.pole2_hz == pytest.approx(1.5e9, rel=0.01)
+    assert fitted.zero_hz == pytest.approx(300e6, rel=0.01)
+    assert np.allclose(fitted(freq), slow_output(freq), rtol=1e-3)
+
+
 def test_ctle_peaking_follows_the_equations():
     pair = known_ctle()
     s = 2j * np.pi * 1e9
