@@ -589,3 +589,60 @@ Transmit clock lines for sixteen lanes
    arrives within 3 ps of the old delay at every corner. ck2 and ck4 are 80 to
    160 ps later, which moves the last stage's sampling towards the middle of its
    window, and the first symbol leaves within 5 ps of its old time.
+
+Launch delay reworks
+--------------------
+
+Two reworks of the launch delay were simulated and neither is in the lane yet, so
+the sixteen-tap line with its binary select stays. Both runs were hand runs of
+``clk_delay`` on their own branches.
+
+Interpolated line of 64 codes
+   Sixteen coarse stages, two 16-leaf trees and a four-unit interpolator with a
+   Gray-coded select retimed inside the block (732 MOS). Its taps were not monotonic
+   at any corner run, because a tree switch that carries no weight still moved an
+   output edge by up to 82 ps, the wrap from the last tap to the first left pulses of
+   193 ps at slow, and the duty moved by about 20 ps from code to code. The bench
+   took 11 to 15 CPU minutes at one corner.
+
+Coarse and fine line
+   The sixteen coarse taps with a fine stage of two switched NMOS gate loads behind
+   the tree, a six-bit binary select retimed by flops on the output's falling edge
+   (340 MOS). Its taps rose in order at slow and fast, with steps of 4.5 to 55.3 ps at
+   slow and a range of 724 ps at fast. The fine loads span only about 35 ps of the
+   88 ps coarse step at slow, because a released load keeps its depletion charge, so
+   the carries stay at 45 to 55 ps, and the narrowest pulse across a select change
+   was 415 ps at slow and 407 ps at fast. It was not run at typical or slow_cold, nor
+   in a lane, before this landing. The next try needs a stronger driver on the fine
+   node and a fine range that spans a coarse step.
+
+Lane trained on the model
+-------------------------
+
+Eye read at the clock crossing
+   The first lane read its eye at the slicers' clock crossings, while the slicers
+   decide 59 to 95 ps later (``slicer_aperture_ps``). The same typical lane, with
+   the thresholds and the tap from an eye scan at the crossing plus 60 ps, carried
+   all 127 symbols (lane bench at typical on the first lane's blocks, 416 bits). The
+   lane now reads its eye, its sampling offset and each threshold at the aperture of
+   its own corner.
+
+vref of the model
+   The model took vref from the vref bench, which drives the clock pair from an ideal
+   source, and carried it through the channel's DC gain to 130 mV at typical. With
+   the transmit clock lane's own SST units and the package in front, the clock
+   receiver bench finds 140.7 mV. Trained on that model, the lane's codes sat 13 to
+   37 mV above the eye centres, and 5 of 127 symbols were wrong (upper slicers a2
+   and b2, from their saved decisions, lane bench at typical). The clock receiver
+   bench now prints ``clock_vref_mv`` and the model takes vref from it.
+
+CTLE fit at the slow corners
+   The two-stage CTLE puts its output pole below its degeneration pole at slow and
+   slow_cold, and the model's fit refused it, so the lane bench stopped before the
+   transistor run. The response is the same with the two poles swapped, so the fit
+   now orders them.
+
+Serializer edge read from a stray print
+   The model took the serializer's first edge from a ``meas`` line that printed
+   ``tfirst``. Once that measure went to ``/dev/null`` the lane bench failed. The
+   serializer bench prints ``serializer_first_edge_ns`` by name.

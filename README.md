@@ -9,12 +9,12 @@ model of a package trace, and no compliance with any standard is claimed.
 ## Block diagram
 
 ```
- bits 2x8 @250 MHz        package (coupled RLGC ladders)                          receiver die
- m0..m7 --[8:1 tree]--+                                                   +--[pad, 50R]--[CTLE]--+--[3 slicers, ckA]--[therm]--[1:4]--+
- l0..l7 --[8:1 tree]--+--[SST 2:1:3]--[pad]== victim ==[pad]               |        ^vref          +--[3 slicers, ckB]--[therm]--[1:4]--+--> 16 bit @250 MHz
- ck0 1 GHz --[buf]--[/2, /4]        neighbours a, b switching              |
- ck90 1 GHz --[buf]--[2:1]--[SST]--[pad]== clkp/clkn ==[pad]--[50R]--+--[clock receiver]--ckA, ckB--[spine, 16 lanes]--[local buffers]
-                                                                    +--[vref filter, one per lane]
+ bits 2x8 @250 MHz        package (coupled RLGC ladders)                 receiver die
+ m0..m7 --[8:1 tree]--+                                          +--[pad, 50R]--[CTLE, 2 stages]--+--[3 slicers, ckA]--[therm]--[1:4]--+
+ l0..l7 --[8:1 tree]--+--[SST 2:1:3]--[pad]== victim ==[pad]      |        ^vref                  +--[3 slicers, ckB]--[therm]--[1:4]--+--> 16 bit @250 MHz
+ ck0 1 GHz --[tx_clocks: /2, /4, reset retimed]  neighbours a, b  |                                                                    --> RTL 2:1 --> 32 bit @125 MHz
+ ck90 1 GHz --[launch delay, tap]--[2:1]--[SST]--[pad]== clkp/clkn ==[pad]--[50R]--+--[CML clock receiver]==CML spine, 16 lanes==[clk_buf per phase]--ckA, ckB
+                                                                                   +--[vref filter, one per lane]               [demux_buf]--[rx_dividers: /2, /4]
 ```
 
 ## Results
@@ -78,51 +78,59 @@ around each slicer's clock edge. The channel's loss and crosstalk
 
 ## How the lane is judged
 
-The `lane` bench runs the whole lane as transistors: the serializer trees, the SST driver and
-the forwarded clock lane on the transmitter, both neighbours' drivers fed with PRBS7 of other
-seeds, the coupled package channel and the clock pair, and on the receiver the pads and
-terminations, the CTLE, six slicers, the thermometer decoders, the demultiplexers and the clock
-path with the loads of the other fifteen lanes. Every resistor and capacitor in the blocks is
-the kit's rppd, cap_cmim or cparasitic, and every bench source drives through a resistor with
-40 ps edges.
+The `lane` bench runs the whole lane as transistors: the shared transmit clocks, the
+serializer trees and SST driver, the forwarded clock lane with its launch delay, both
+neighbours' drivers fed with PRBS7 of other seeds, the coupled package channel and the clock
+pair, and on the receiver the pads and terminations, the CTLE, six slicers, the thermometer
+decoders, the demultiplexers, the receive dividers and the CML clock path with the loads of
+the other fifteen lanes. Every resistor and capacitor in the blocks is the kit's rppd,
+cap_cmim or cparasitic, and every bench source drives through a resistor with 40 ps edges.
 
-Each lane run first repeats the block benches that it needs at its corner, then runs the same
-deck without the receiver back end for an eye scan, and then the whole lane. 127 PAM4 symbols
-(two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those sent,
-after 30 ns of start-up. The eye is taken on the CTLE outputs at each slicer's own clock edges.
-A lane run at one corner simulates 416 bits and takes 30 to 45 minutes of CPU.
-
-Two settings stand in for training until the logic trains on the model. The forwarded clock's
-delay tap is the one nearest the eye centre that the scan finds, and each slicer's threshold
-code puts its threshold at the centre of its inner eye in that scan. Both rules are printed
-with every run (`clock_tap`, `code_a0` to `code_b2`) and listed in `signoff/pending`.
+Each lane run first repeats the block benches that it needs at its corner and fits the model
+to them (`model/`, see `doc/model.rst`). The model then writes the table of sixteen lanes'
+slicer inputs at every launch-delay tap, lane 0 as the simulated lane and fifteen spread
+around it by fixed seeds, and the training logic (`rtl/`, see `doc/logic.rst`) trains on that
+table in Icarus: offset trim, phase search, PRBS lock and sign-sign threshold adaptation. The
+tap it keeps and lane 0's six codes go to the transistor lane, which runs once. 127 PAM4
+symbols (two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those
+sent, after 30 ns of start-up. The eye, the sampling offset and each threshold's placement are
+read on the CTLE outputs at each slicer's own clock crossing plus the slicer's aperture delay
+from the slicer bench at the same corner, and each slicer's saved decisions are compared with
+the level sent (`slicer_errors_*`). A lane run simulates 412 bits.
 
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45 and the SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off. Anything short of that is work in progress, and the items still
-open are listed in `signoff/pending`.
+with ngspice 45, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and g++. Only a `signoff run`
+whose last line is `SIGNOFF PASS` is signed off. Anything short of that is work in progress,
+and the items still open are listed in `signoff/pending`. The Makefile builds its own Python
+environment in `.venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest,
+scikit-rf and pyibis-ami).
 
 | Command | What it does |
 |---|---|
-| `make lane` | the whole transistor lane at the typical corner (`signoff sim signoff/elam.toml lane --corner typical`) |
-| `make test` | the tests of the measurement code (`python3 -m pytest -q tests`) |
-| `make blocks CORNER=slow` | every block bench at one corner |
+| `make lane` | the whole transistor lane at the typical corner, trained on the model (`signoff sim signoff/elam.toml lane --corner typical`) |
+| `make test` | the tests of the measurement code, the model and the logic bench's parser |
+| `make blocks CORNER=slow` | every block bench and the model at one corner |
 | `make signoff` | `signoff run signoff/elam.toml`, every bench at every corner |
+| `make eye-scan CORNER=slow` | the lane with its tap and codes from an eye scan of the lane itself |
+| `make two-lane-reset CORNER=slow` | two lanes on one divider pair, reset at five instants |
 
-`.ci/run` installs the Python packages, runs the tests and the whole sign-off run, and prints
-the pending list.
+`.ci/run` installs what it needs, runs the tests and the whole sign-off run, and prints the
+pending list.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written subcircuits on the kit's devices |
+| `rtl/` | the training logic, synthesisable SystemVerilog for 16 lanes |
+| `model/` | the model: channel fit, CTLE, pattern and statistical eyes, the logic bench's table |
+| `ami/` | the IBIS-AMI receiver model in C++ with its .ami and .ibs files |
 | `channel/` | the package channel, coupled RLGC ladders |
-| `benches/` | ngspice decks, one for each block bench and one for the lane |
+| `benches/` | ngspice decks, one for each block bench and one for the lane; the logic benches in `benches/logic/` |
 | `elam/` | the deck runner, the lane's stimulus and analysis, and the measurement code |
-| `scripts/bench.py` | the `blocks` and `lane` benches that signoff runs |
+| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`) and the plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the plots |
