@@ -43,10 +43,12 @@ demux-margins:
 	sed 's/^set runs = 1$$/set runs = 11/' benches/demux4.sp > runs/demux-margins/demux4_search.sp
 	$(PYTHON) scripts/deck.py runs/demux-margins/demux4_search.sp --corner $(CORNER) --dir $(CURDIR)/runs/demux-margins/$(CORNER)
 
-# plots from the last lane and blocks runs at typical
-plots:
-	$(PYTHON) scripts/plot_channel.py build/signoff/elam.sim.lane/spec/lane/typical/blocks/channel/channel_s.txt doc/img/channel.png
-	$(PYTHON) scripts/plot_eye.py build/signoff/elam.sim.lane/spec/lane/typical doc/img/eye_typical.png
+# plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
+# with APERTURE its slicer_aperture_ps
+plots: venv
+	$(RUN) python3 scripts/plot_channel.py runs/lane/$(CORNER)/blocks/channel/channel_s.txt doc/img/channel.png
+	$(RUN) python3 scripts/plot_eye.py runs/lane/$(CORNER) doc/img/eye_$(CORNER).png --aperture-ps $(APERTURE)
+	$(RUN) python3 scripts/plot_bathtub.py runs/lane/$(CORNER)/model/bathtub.txt doc/img/bathtub.png
 
 clean:
 	rm -rf build runs

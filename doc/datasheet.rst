@@ -56,15 +56,18 @@ Signalling
    * - Symbol rate
      - 2 GBd, PAM4, level = 2 MSB + LSB (binary coded in the analog path)
    * - Line levels into 50 ohm at vddtx 1.2 V
-     - 0, 98.5, 197.5, 296.8 mV (``tx_driver``, typical)
+     - 0, 97.3, 195.1, 293.2 mV (``tx_driver``, typical)
    * - Driver output impedance
-     - 50.3 to 51.0 ohm at typical, 57.5 to 58.9 ohm at slow (``tx_driver``)
+     - 51.5 to 52.3 ohm at typical, 58.6 to 60.0 ohm at slow (``tx_driver``)
    * - Reference vref
      - common mode of the terminated clock pair, one filter of two 6 kohm rppd and
        1.3 pF a lane
    * - Sampling
      - half rate, three slicers on each of ckA and ckB, thresholds by 8-bit signed
-       DAC codes
+       DAC codes, at the clock crossing plus the slicer's aperture delay (59 to 95 ps)
+   * - Training
+     - offset trim, phase search over the launch-delay taps, PRBS lock and sign-sign
+       threshold adaptation by the receive logic (see the logic reference)
    * - Word
      - 16 bits at 250 MHz, A0 B0 A1 B1 A2 B2 A3 B3 oldest first, MSB first in each
        symbol
@@ -86,7 +89,7 @@ Receiver front end ports (``ctle``)
      - reference, the lane's own filter of the clock pair's common mode
    * - outp, outn
      - output
-     - differential output to the six slicers, common mode 0.24 to 0.33 V
+     - differential output to the six slicers, common mode 0.22 to 0.31 V
    * - pk0, pk1
      - input
      - peaking steps, both high in the lane
@@ -100,10 +103,9 @@ Receiver front end ports (``ctle``)
 Block figures
 -------------
 
-Every figure below is from the ``blocks`` bench of the sign-off run of commit 258a9f1 in a
-fresh clone (2026-12-20), on transistor schematics with estimated wire loads. The slicer's
-decision time at 1 mV is not printed at any corner, because the slicer does not resolve
-1 mV within the cycle.
+Every figure below is printed by the block runs of the lane bench at each corner, hand runs
+on the same code as the sign-off run of commit 875792c (2026-12-20), on transistor schematics
+with estimated wire loads. The CTLE is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -114,35 +116,55 @@ decision time at 1 mV is not printed at any corner, because the slicer does not 
      - slow_cold
      - fast
    * - CTLE DC gain
-     - 1.03
-     - 0.98
-     - 1.07
-     - 1.05
+     - 1.38
+     - 1.28
+     - 1.36
+     - 1.45
    * - CTLE peaking at 1 GHz (dB)
-     - 6.59
-     - 5.24
-     - 6.39
-     - 7.46
+     - 5.53
+     - 5.34
+     - 5.47
+     - 5.39
+   * - CTLE gain peak (GHz)
+     - 1.013
+     - 0.824
+     - 0.862
+     - 1.232
    * - CTLE output common mode (mV)
-     - 286
-     - 260
-     - 236
-     - 326
+     - 298
+     - 305
+     - 216
+     - 301
+   * - CTLE headroom with the line at 0 V (mV)
+     - 174
+     - 95
+     - 119
+     - 169
+   * - CTLE level ratio
+     - 0.961
+     - 0.957
+     - 0.945
+     - 0.964
+   * - CTLE power (mW)
+     - 2.10
+     - 1.84
+     - 1.31
+     - 2.47
    * - Return loss, 10 MHz to 1 GHz (dB)
-     - 26.4
-     - 21.7
-     - 22.5
-     - 25.6
-   * - vref (mV)
-     - 147.8
-     - 147.6
-     - 161.6
-     - 147.3
+     - 25.9
+     - 21.3
+     - 22.0
+     - 25.8
+   * - vref, clock receiver bench (mV)
+     - 140.7
+     - 133.6
+     - 149.1
+     - 145.8
    * - vref move when cal switches (mV)
-     - 0.67
-     - 0.64
-     - 0.71
-     - 0.73
+     - 0.68
+     - 0.65
+     - 0.72
+     - 0.70
    * - Driver level 1 into 50 ohm (mV)
      - 97.3
      - 85.8
@@ -164,52 +186,115 @@ decision time at 1 mV is not printed at any corner, because the slicer does not 
      - 0
      - 0
    * - Threshold DAC range (mV)
-     - 369
+     - 372
      - 369
      - 372
-     - 373
-   * - Largest DAC step measured (mV)
-     - 2.99
-     - 3.68
-     - 5.97
-     - 3.02
+     - 378
+   * - Largest DAC step (mV)
+     - 3.24
+     - 3.21
+     - 3.26
+     - 3.29
    * - DAC monotonic
      - 1
      - 1
-     - 0
      - 1
+     - 1
+   * - Slicer aperture delay (ps)
+     - 76.7
+     - 93.8
+     - 95.1
+     - 58.7
+   * - Slicer decision memory (mV)
+     - 0.12
+     - 0.12
+     - 0.81
+     - 0.12
+   * - Slicer 1 mV decision time (ps)
+     - 271
+     - 382
+     - 478
+     - 193
    * - Slicer kickback (mV)
-     - 0.05
+     - 0.39
+     - 0.21
      - 0.10
-     - 0.11
-     - 0.02
-   * - Clock insertion delay (ps)
-     - 563
-     - 809
-     - 903
-     - 402
-   * - Clock delay step, largest (ps)
+     - 0.48
+   * - Clock insertion delay, pads to slicer clock (ps)
+     - 366
+     - 466
+     - 416
+     - 300
+   * - Clock start-up from a dead clock (cycles)
+     - 1
+     - 2
+     - 1
+     - 1
+   * - Clock path share a lane (mW)
+     - 2.08
+     - 1.62
+     - 1.59
+     - 2.67
+   * - Launch delay step, largest (ps)
      - 64
      - 98
      - 69
      - 51
-   * - Clock delay range (ps)
+   * - Launch delay range (ps)
      - 947
      - 1316
      - 1002
      - 695
-   * - Demultiplexer errors
+   * - Transmit clock skew at tap 0 (ps)
+     - -39.2
+     - 157.4
+     - 7.0
+     - -181.7
+
+Lane results
+------------
+
+Each lane run carries 127 PAM4 symbols after 30 ns of start-up with both neighbours
+switching, 412 bits simulated, with the tap and codes that the logic found on the model of
+its corner. The runs are those of the Block figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Symbol errors
+     - Smallest inner eye (mV)
+     - Sampling offset (ps)
+     - Energy (pJ/bit)
+   * - typical
      - 0
+     - 31.1
+     - -29.2
+     - 4.25
+   * - slow
+     - 8
+     - 47.7
+     - -2.0
+     - 3.57
+   * - slow_cold
      - 0
+     - 42.2
+     - -65.6
+     - 3.97
+   * - fast
      - 0
-     - 0
-   * - Channel loss at 1 GHz (dB)
-     - 7.25
-     - 7.25
-     - 7.25
-     - 7.25
-   * - Channel FEXT at 1 GHz (dB)
-     - -29.54
-     - -29.54
-     - -29.54
-     - -29.54
+     - 64.7
+     - -54.6
+     - 5.09
+
+The energy counts all supply energy of the lane, driver to decoded word, with a sixteenth
+of the forwarded clock path, over the bits compared. The eight errors at slow are the lowest
+slicers' own decisions. The drift of the sampling point with temperature and vddtx after
+training, and the retraining rule, are not characterised yet.
+
+Models
+------
+
+The model and its IBIS-AMI receiver (``ami/elam_rx.ami``, ``ami/elam_rx.ibs`` and the shared
+object built by ``make -C ami``) are described in the model reference, with the noise,
+jitter, crosstalk and lane spread that the statistical eye assumes.

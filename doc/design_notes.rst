@@ -646,3 +646,15 @@ Serializer edge read from a stray print
    The model took the serializer's first edge from a ``meas`` line that printed
    ``tfirst``. Once that measure went to ``/dev/null`` the lane bench failed. The
    serializer bench prints ``serializer_first_edge_ns`` by name.
+
+Lowest slicers at slow
+   The trained lane at slow carried 119 of 127 symbols with every threshold within
+   7 mV of its eye centre and an eye of 47.7 mV. Read from their own saved outputs,
+   slicers a0 and b0 made all eight errors: at their threshold of -124 mV each
+   decided 1 on four level-0 symbols whose input at the aperture was 28 to 53 mV
+   below it. Their decisions fit a threshold 39 to 49 mV lower. Half of those
+   symbols are followed by level 2 or 3 and the others follow level 1 or 2, so the
+   slicer appears to weigh its input over a wider window than the aperture measured
+   at code 0 suggests, which lets the neighbouring symbols in at a large DAC offset.
+   The slicer bench measures the aperture at code 0 only, and it is not mended yet
+   (lane bench at slow).

@@ -62,13 +62,16 @@ Levels, reference and termination
 The driver levels ``level0_mv`` to ``level3_mv`` are measured into 50 ohm, which is the
 incident wave of the channel's S21. The receiver's input resistance at 10 MHz from the
 return-loss run, :math:`R_t`, scales the received wave by :math:`2R_t/(R_t + 50)`, the
-first-order effect of a termination away from 50 ohm. The vref bench drives the clock pair
-from an ideal :math:`v_{ddtx}/2` through 50 ohm. In the lane the clock lane's SST units set
-its swing as they set level 3, and the same channel carries it, so
+first-order effect of a termination away from 50 ohm. vref is the clock receiver bench's
+``clock_vref_mv``, the lane's own vref filter behind the transmit clock lane's SST units and
+the package clock channel, so the model takes
 
 .. math::
 
-   v_{ref,rx} = \mathtt{vref\_mv} \cdot \frac{\mathtt{level3\_mv}}{v_{ddtx}/4} \cdot S_{21}(0)
+   v_{ref,rx} = \mathtt{clock\_vref\_mv}
+
+The vref bench, which drives the clock pair from an ideal source, put it 10 mV lower at
+typical, and thresholds trained on that sat 13 to 37 mV off in the lane.
 
 The CTLE's own offset is the static curve at :math:`v_{ref,rx}`. Slicer thresholds are
 ``dac_offset_mv`` plus the code times ``dac_lsb_mv``. The blocks runs simulate no
@@ -158,9 +161,9 @@ offset, with the thresholds at the eye centres. ``scripts/plot_bathtub.py`` draw
 
 .. image:: img/bathtub.png
 
-The bathtub above is from the blocks bench at typical on commit a6b1d5f, read with the
-aperture set to 0 ps, because that run predates ``slicer_aperture_ps``. Its eye is closed
-at 1e-12.
+The bathtub above is from the blocks of the typical lane run in the README, on the same
+code as the sign-off run of commit 875792c. Its smallest eye at 1e-12 over 16 lanes is
+3.1 mV at typical (the stretch row asks for 15 mV).
 
 AMI model
 ---------
@@ -258,6 +261,48 @@ without it such a run fails.
 
 Results
 -------
+
+Against the trained lane
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor lane runs of the README's table, one a corner on the same code as the
+sign-off run of commit 875792c, give these agreements of the smallest inner eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor eye (mV)
+     - Model eye (mV)
+     - Model and AMI error (%)
+     - Smallest eye at 1e-12 over 16 lanes (mV)
+   * - typical
+     - 31.1
+     - 36.1
+     - 16.0
+     - 3.1
+   * - slow
+     - 47.7
+     - 36.3
+     - 24.0
+     - -4.5
+   * - slow_cold
+     - 42.2
+     - 51.4
+     - 21.8
+     - -1.4
+   * - fast
+     - 64.7
+     - 71.5
+     - 10.5
+     - 8.1
+
+At typical the transistors' level 3 sits about 19 mV below the model's at the slicer
+inputs, while the model's static curve is nearly straight there, so the compression comes
+from the CTLE's large-signal steps, which the linear filter does not follow.
+
+On the first lane
+~~~~~~~~~~~~~~~~~
 
 The runs below are blocks benches of commit a6b1d5f, at typical (the project's blocks
 bench) and at slow, fast and slow_cold (``ELAM_JOBS=1 python3 scripts/bench.py blocks

@@ -19,62 +19,66 @@ model of a package trace, and no compliance with any standard is claimed.
 
 ## Results
 
-The rows below are the specification's, as printed in `spec/table.md` by the sign-off run of
-commit 258a9f1 in a fresh clone (`.ci/run`, 2026-12-20). Every figure comes from transistor
-netlists simulated as schematics, with the kit's junction areas and estimated wire loads; no
-layout is extracted yet and no figure comes from a model. The verdict of that run was
-SIGNOFF FAIL: prbs_typical missed with 2 symbols and prbs_length was not on the pending list.
-Both now stand on the pending list with their reasons, and no other row changed status.
+The rows below are the specification's. Their figures come from the hand runs of the lane
+bench at the four corners, on the same code as commit 875792c, whose sign-off run in a fresh
+clone (`.ci/run`) was still running when this table was written; the rows with 60 mVpp on
+the receiver supply and the 20-sample slicer trim are measured only by that run. Every
+figure comes from transistor netlists simulated as schematics, with the kit's junction areas
+and estimated wire loads, except the model and AMI rows, which are model estimates, and the
+logic rows, which are RTL in Icarus. No layout is extracted yet, so the CTLE's figures are the
+schematic's too. The project's own rows on the design review's budgets are in
+`signoff/elam.toml`, and those it misses are on the pending list.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 2 | symbols | typical | 2 | 2 | missed on the schematic |
-| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 |  | symbols |  |  |  | not measured |
-| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 |  | symbols |  |  |  | not measured |
-| PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 |  | symbols |  |  |  | not measured |
-| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 |  | mV |  |  |  | not measured |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 |  | mV |  |  |  | not measured |
-| CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.2354 | dB | slow | 5.2354 | 6.3856 | met on the schematic |
-| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.729 | dB | slow | 21.729 | 26.429 | met on the schematic |
-| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 |  | mV |  |  |  | not measured |
-| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 3.1132 | pJ/bit | typical | 3.1132 | 3.1132 | met on the schematic |
-| victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.2479 | dB | typical | 7.2479 | 7.2479 | met on the schematic |
-| far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | typical | -29.54 | -29.54 | met on the schematic |
-| model inner eye against the transistor inner eye at the same corner | at most 20 |  | % |  |  |  | not measured |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 |  | % |  |  |  | not measured |
-| model estimate of the smallest inner eye at 1e-12 over 16 lanes, with its stated noise, jitter and crosstalk | at least 15 |  | mV |  |  |  | not measured (stretch) |
-| failed checks of the self-checking logic bench closed around the model | at most 0 |  | checks |  |  |  | not measured |
-| bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 |  | cases |  |  |  | not measured |
-| outputs that are unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack of the routed logic at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic at the slow corner | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route violations of the logic after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 0 | symbols | typical | met on the schematic |
+| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 8 | symbols | slow | missed on the schematic, pending |
+| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 |  | symbols | slow, slow_cold | sign-off run only, pending |
+| PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 42.2 | mV | slow_cold | met on the schematic |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 |  | mV | slow, slow_cold | sign-off run only |
+| CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.34 | dB | slow | met on the schematic |
+| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
+| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 5.41 | mV | fast, 3 samples by hand | met on the schematic (20 samples a corner in the sign-off run) |
+| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.25 | pJ/bit | typical | met on the schematic |
+| victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
+| far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
+| model inner eye against the transistor inner eye at the same corner | at most 20 | 24.0 | % | slow | missed (model), pending |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 24.0 | % | slow | missed (model), pending |
+| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -4.45 | mV | slow | missed (model estimate, stretch) |
+| failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
+| bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
+| outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
+| slack and route rows of the logic's OpenROAD flow (five rows) |  |  |  |  | not measured, pending |
 
-Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 416 bits simulated a run:
+Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 412 bits simulated a run,
+with the tap and lane 0's codes that the logic found on the model of the same corner. The
+figures are from hand runs of the lane bench on the same code as the sign-off run (one run a
+corner, `python3 scripts/bench.py lane --corner CORNER`).
 
-| Corner | Symbol errors | Smallest inner eye (mV) | Sampling offset (ps) | Clock tap | Energy (pJ/bit) | Run |
-|---|---|---|---|---|---|---|
-| typical | 4 | 19.1 | -27.6 | 10 | 3.12 | lane bench on commit 49b4f59 (`python3 scripts/bench.py lane --corner typical`) |
-| typical | 2 | 18.0 | -16.7 | 2 | 3.11 | sign-off run of commit 258a9f1 |
-| slow | 63 | 4.1 | 12.6 | 3 | 2.57 | sign-off run of commit 258a9f1 |
-| slow, 60 mVpp on vdd | 55 | -18.0 | 25.0 | 3 | 2.57 | sign-off run of commit 258a9f1 |
-| fast | 9 | 8.5 | 42.7 | 9 | 3.74 | sign-off run of commit 258a9f1 |
-| slow_cold | not compared | | | | | the clock does not toggle the slicer clocks in the lane run |
+| Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0 | 31.1 | 36.1 | 16.0 | -29.2 | 3 | -46 -3 40 / -47 -3 40 | 4.25 | 1959 |
+| slow | 8 | 47.7 | 36.3 | 24.0 | -2.0 | 5 | -43 -5 35 / -43 -5 35 | 3.57 | 1591 |
+| slow_cold | 0 | 42.2 | 51.4 | 21.8 | -65.6 | 1 | -49 -5 40 / -50 -5 39 | 3.97 | 1993 |
+| fast | 0 | 64.7 | 71.5 | 10.5 | -54.6 | 8 | -46 -1 45 / -46 -1 45 | 5.09 | 2139 |
 
-The lane's thresholds now come from a scan over the same 127 symbols, one eye per phase,
-and a failed operating point is retried with a 1e12 ohm shunt on every node. These changes
-came after the sign-off run of 258a9f1, so its lane figures at slow and fast are from the
-earlier rules, and CI reruns every corner on the current commit. With the thresholds within
-2.4 mV of every eye centre and every inner eye open, 4 symbols of 127 are still wrong at
-typical, so the errors arise behind the CTLE, in the slicers or the back end.
+The lane CPU time counts the training in Icarus (130 to 150 s) and the transistor run, not the
+block runs before them. At slow the eight errors are the lowest slicers' own (a0 and b0
+decided 1 on level-0 symbols 28 to 53 mV below their thresholds, from their saved outputs),
+while every threshold sat within 7 mV of its eye centre. The energy is all supply energy of
+the lane with a sixteenth of the forwarded clock path, over the bits compared.
 
-![eye at the slicer inputs, typical](doc/img/eye_typical.png)
+![eye at the slicer inputs, slow](doc/img/eye_slow.png)
 
-The eye above is from the typical lane run on commit 49b4f59, drawn on the CTLE outputs
-around each slicer's clock edge. The channel's loss and crosstalk
-(`doc/img/channel.png`) are from the channel bench's .ac run at typical.
+The eye above is the slow corner's, on the CTLE outputs about each slicer's clock crossing
+plus its aperture delay. `doc/img/eye_typical.png`, `eye_slow_cold.png` and `eye_fast.png`
+are the other corners, all from the lane runs of the table above. `doc/img/bathtub.png` is the
+model's statistical eye of sixteen lanes at typical from the typical lane run's blocks
+(`doc/model.rst` states its noise, jitter, crosstalk and spread), and
+`doc/img/training.png` is the training trace of one lane from the logic bench on the model's
+nominal table. The channel's loss and crosstalk (`doc/img/channel.png`) are from the
+channel bench's .ac run at typical.
 
 ## How the lane is judged
 
