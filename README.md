@@ -21,8 +21,9 @@ model of a package trace, and no compliance with any standard is claimed.
 
 The rows below are the specification's. Their figures come from the hand runs of the lane
 bench at the four corners, on the same code as commit 875792c, whose sign-off run in a fresh
-clone (`.ci/run`) was still running when this table was written; the rows with 60 mVpp on
-the receiver supply and the 20-sample slicer trim are measured only by that run. Every
+clone (`.ci/run`) was still running when this table was written. The rows with 60 mVpp on
+the receiver supply are from that run's lane benches, which had finished, and the 20-sample
+slicer trim of every corner is measured only by that run. Every
 figure comes from transistor netlists simulated as schematics, with the kit's junction areas
 and estimated wire loads, except the model and AMI rows, which are model estimates, and the
 logic rows, which are RTL in Icarus. No layout is extracted yet, so the CTLE's figures are the
@@ -33,10 +34,10 @@ schematic's too. The project's own rows on the design review's budgets are in
 |---|---|---|---|---|---|
 | PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 0 | symbols | typical | met on the schematic |
 | PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 8 | symbols | slow | missed on the schematic, pending |
-| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 |  | symbols | slow, slow_cold | sign-off run only, pending |
+| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 25 | symbols | slow_cold (6 at slow) | missed on the schematic, pending |
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
 | smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 42.2 | mV | slow_cold | met on the schematic |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 |  | mV | slow, slow_cold | sign-off run only |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 39.3 | mV | slow_cold (49.1 at slow) | met on the schematic |
 | CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.34 | dB | slow | met on the schematic |
 | worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
 | residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 5.41 | mV | fast, 3 samples by hand | met on the schematic (20 samples a corner in the sign-off run) |
