@@ -4,7 +4,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan two-lane-reset demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset demux-margins plots clean
 
 all: test
 
@@ -32,6 +32,11 @@ signoff: venv
 # the lane with its tap and codes from an eye scan of the lane itself, beside training
 eye-scan: venv
 	$(RUN) python3 scripts/bench.py lane --settings scan --corner $(CORNER) --dir $(CURDIR)/runs/eye-scan/$(CORNER)
+
+# trained on the model at -40 C and run at 125 C, and the reverse, both at ss and 1.14 V on either die
+train-cold-run-hot: venv
+	$(RUN) python3 scripts/bench.py lane --corner slow --trained-at slow_cold --param vddtx=1.14 --dir $(CURDIR)/runs/train-cold-run-hot/cold_to_hot
+	$(RUN) python3 scripts/bench.py lane --corner slow_cold --trained-at slow --param vddtx=1.14 --dir $(CURDIR)/runs/train-cold-run-hot/hot_to_cold
 
 # two lanes on one divider pair, reset released at five instants of a clock period
 two-lane-reset: venv

@@ -15,16 +15,18 @@ from model import bench as model_bench  # noqa: E402
 from model.data import ModelError  # noqa: E402
 
 
-def corner_settings(args):
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+def corner_settings(args, corner=None):
+    """The corner's supply, temperature and parameters; signoff's environment sets the lane's own."""
+    environment = os.environ if corner is None else {}
+    corner = corner or environment.get("SIGNOFF_CORNER") or args.corner
     table = spice.corners()[corner]
     settings = {
         "corner": corner,
-        "vdd": float(os.environ.get("SIGNOFF_VDD", table["vdd"])),
-        "temp": float(os.environ.get("SIGNOFF_TEMP", table["temp"])),
+        "vdd": float(environment.get("SIGNOFF_VDD", table["vdd"])),
+        "temp": float(environment.get("SIGNOFF_TEMP", table["temp"])),
     }
     for key, value in table.get("params", {}).items():
-        settings[key] = float(os.environ.get(f"SIGNOFF_{key.upper()}", value))
+        settings[key] = float(environment.get(f"SIGNOFF_{key.upper()}", value))
     overrides = dict(item.split("=", 1) for item in args.param)
     settings.update({key: float(value) for key, value in overrides.items()})
     return settings, overrides
@@ -51,6 +53,34 @@ def trained_choice(folder, settings, overrides, symbols, figures):
     return {"tap": tap, "codes": codes, "cpu": cpu, "figures": {"training_cpu_s": cpu}}
 
 
+def trained_elsewhere(args, overrides):
+    """Training on the model of another corner, whose tap and codes the lane then runs with.
+
+    The lane also trains on its own corner's model, so the bench prints both taps
+    and how far apart in time they lie on this corner's delay line.
+    """
+    trained_settings, _ = corner_settings(args, args.trained_at)
+
+    def choose(folder, settings, lane_overrides, symbols, figures):
+        trained_folder = folder / f"trained_at_{args.trained_at}"
+        found = run_blocks(LANE_DECKS, trained_settings, trained_folder, args.jobs, overrides)
+        found.update(model_bench.block_figures(trained_folder / "blocks", found,
+                                               {**trained_settings, "model_dir": str(trained_folder / "model")}))
+        chosen = trained_choice(trained_folder, trained_settings, overrides, symbols, found)
+        own = trained_choice(folder, settings, overrides, symbols, figures)
+        taps = figures["clock_taps_ps"]
+        chosen["figures"].update({
+            "trained_at_tap": float(chosen["tap"]),
+            "own_corner_tap": float(own["tap"]),
+            "tap_drift_ps": float(taps[own["tap"]] - taps[chosen["tap"]]),
+            **{f"own_corner_code_{name}": float(code) for name, code in own["codes"].items()},
+        })
+        chosen["cpu"] += own["cpu"]
+        return chosen
+
+    return choose
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["blocks", "lane"])
@@ -60,6 +90,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("ELAM_JOBS", "3")))
     parser.add_argument("--settings", choices=["trained", "scan"], default="trained",
                         help="tap and codes from training on the model, or from an eye scan of the lane itself")
+    parser.add_argument("--trained-at", default=None,
+                        help="train on the model of this corner and run the transistor lane at --corner")
     args = parser.parse_args()
 
     settings, overrides = corner_settings(args)
@@ -75,6 +107,8 @@ def main():
             print(f"{name} = {value:.6g}")
         if args.bench == "lane":
             choose = trained_choice if args.settings == "trained" else scan_settings
+            if args.trained_at:
+                choose = trained_elsewhere(args, overrides)
             result = run_lane(settings, figures, folder, overrides, choose=choose)
             for name, value in result.items():
                 print(f"{name} = {value:.6g}")
