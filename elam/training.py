@@ -7,8 +7,7 @@ from elam import spice
 from model import logic_table, receiver
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["elam_sync.sv", "elam_lane_checker.sv", "elam_checker.sv", "elam_gearbox.sv", "elam_rx_word.sv",
-       "elam_rx_train.sv", "elam_rx.sv", "elam_tx.sv"]
+RTL = (ROOT / "rtl" / "sources.f").read_text().split()
 SLICER_ORDER = ("a0", "a1", "a2", "b0", "b1", "b2")
 LANE = 0
 

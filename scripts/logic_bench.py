@@ -14,8 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["elam_sync.sv", "elam_lane_checker.sv", "elam_checker.sv", "elam_gearbox.sv", "elam_rx_word.sv",
-       "elam_rx_train.sv", "elam_rx.sv", "elam_tx.sv"]
+RTL = (ROOT / "rtl" / "sources.f").read_text().split()
 TOPS = {"elam_rx": "elam_rx.sv", "elam_tx": "elam_tx.sv"}
 
 CALIBRATION_LANE = 5
