@@ -122,8 +122,8 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - Two cascaded source-degenerated stages with common-mode feedback on the tail
        bias, sized on a linear eye estimate for the smallest eye over +/-40 ps.
      - Project rows ``ctle_peak_window``, ``ctle_dc_gain`` and ``ctle_linearity``
-       at every corner; ``blocks`` prints ``model_window_eye_mv``; rows
-       ``ctle_peaking`` and ``eye_slow``.
+       at every corner and ``model_window_eye`` (the model's smallest eye over
+       +/-40 ps) at the slow corners; rows ``ctle_peaking`` and ``eye_slow``.
    * - V3
      - The receiver clock path was 563 to 903 ps long and moved 111 ps with 60 mVpp
        on its supply.
@@ -148,6 +148,8 @@ covers it. Where that test is not built yet, the case stands on the pending list
        loads the comparator, and the DAC bench starts each run from a known state.
      - Project rows ``slicer_memory``, ``slicer_decision_time``, ``dac_monotonic``,
        ``dac_range`` and ``dac_step``; row ``slicer_offset`` from ``slicer_trim``.
+       The planted fault ``dac_leg_length`` draws one ladder leg at the wrong
+       length and fails ``dac_monotonic``.
    * - V6
      - A lane bench at one corner took 30 to 45 CPU minutes.
      - blocks CI within its limit
@@ -198,4 +200,7 @@ covers it. Where that test is not built yet, the case stands on the pending list
        levels ahead of its linear filter.
      - ``blocks`` prints ``model_ctle_level0_mv`` to ``model_ctle_level3_mv``
        beside ``ctle_levels.txt``; ``lane`` prints ``model_error_pct`` and
-       ``ami_error_pct``.
+       ``ami_error_pct``. The planted fault ``ctle_degeneration_cap_shorted``
+       shorts the first stage's degeneration capacitor and fails the model's row
+       ``model_window_eye`` (29.5 mV against 35 at slow on a patched copy, with
+       the peaking at 1.9 dB).
