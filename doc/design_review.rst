@@ -202,5 +202,5 @@ covers it. Where that test is not built yet, the case stands on the pending list
        beside ``ctle_levels.txt``; ``lane`` prints ``model_error_pct`` and
        ``ami_error_pct``. The planted fault ``ctle_degeneration_cap_shorted``
        shorts the first stage's degeneration capacitor and fails the model's row
-       ``model_window_eye`` (29.5 mV against 35 at slow on a patched copy, with
-       the peaking at 1.9 dB).
+       ``model_window_eye``: 29.5 mV against 35 at slow, with the peaking at
+       1.9 dB (``blocks`` on a patched copy, run /work/runs/lead/f1/blocks_slow).
