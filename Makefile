@@ -4,7 +4,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins plots clean
 
 all: test
 
@@ -41,6 +41,10 @@ train-cold-run-hot: venv
 # two lanes on one divider pair, reset released at five instants of a clock period
 two-lane-reset: venv
 	$(RUN) python3 scripts/deck.py benches/two_lane_reset.sp --corner $(CORNER) --dir $(CURDIR)/runs/two-lane-reset/$(CORNER)
+
+# sixteen receivers on one forwarded-clock pair, fifteen switching beside a quiet one
+vref-lanes: venv
+	$(RUN) python3 scripts/deck.py benches/vref_lanes.sp --corner $(CORNER) --dir $(CURDIR)/runs/vref-lanes/$(CORNER)
 
 # the launch-window search of the demultiplexer, ten runs more than the blocks bench
 demux-margins:

@@ -89,8 +89,11 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - Every lane has its own vref_gen (two rppd and a cap_cmim) from the clock
        pair, and the forwarded clock's termination carries all sixteen.
      - ``rx_clock`` holds the sixteen vref_gen on the clock pair in every lane run
-       and in ``vref_cal``. The other lanes' CTLEs with switching data are not in
-       the bench (pending).
+       and in ``vref_cal``. The ``vref_lanes`` deck (``make vref-lanes``) holds
+       sixteen receivers on one clock pair and steps fifteen of them from level 0
+       to level 3 together: the quiet lane's vref moved 0.13 mV and its CTLE
+       output 0.73 mV at typical, while each switching lane's own vref moved
+       4.1 mV (run /work/runs/lead/s2/typical).
    * - S3
      - D sits on the transmit die and tracks its process, while it must match
        delays on the receive die. A slow transmitter with a fast receiver samples
