@@ -658,3 +658,96 @@ Lowest slicers at slow
    at code 0 suggests, which lets the neighbouring symbols in at a large DAC offset.
    The slicer bench measures the aperture at code 0 only, and it is not mended yet
    (lane bench at slow).
+
+Model agreement
+---------------
+
+The row asks that the model's and the AMI model's smallest inner eye at the lane's tap
+lie within 20 % of the transistor lane's at every corner. The sign-off run gave 16.0 %
+at typical, 24.0 % at slow, 21.8 % at slow_cold and 10.5 % at fast. This attempt
+split the difference with the saved waveforms of those four lane runs, used only to
+diagnose, and refitted the CTLE from a new block deck on a branch. The row is still
+missed, and the refit is not in the model.
+
+Where the model and the transistors part
+   The model's pad wave, fitted in time to the transmit pad and laid over the receive
+   pad, agrees within 3 ps and 2.4 % of gain at every corner (8 to 9 mV rms, with
+   the neighbours' crosstalk in both). vref agrees within 0.3 mV. The CTLE output of
+   the lane led the model's by 19.5, 23.5, 29.5 and 13 ps (typical, slow, slow_cold,
+   fast) at 0.94 to 0.97 of its gain. The slicers' sampling instants, taken from the
+   transmit pad's eye centre, came 43, 37, 34 and 40 ps earlier in the lane than the
+   model puts them for phase A, and 55, 47, 55 and 56 ps earlier for phase B. The clock
+   receiver bench puts phase B 0.2 to 1.2 ps after half a period (9 ps before it at
+   slow), while in the lane it fell 10 to 20 ps before. Measured in each one's own
+   eye, the lane sampled 29.2, 2.0, 65.6 and 54.6 ps before its eye centre and the
+   model, at the lane's tap, 4.0 and 19.0 ps after it at typical and slow and 41.0 and
+   24.5 ps before it at slow_cold and fast, so the model read its eye 21 to 33 ps later
+   than the lane did. The waves are those of the sign-off run's four lane benches,
+   copied to the run folder model2/ref.
+
+How much of it is the CTLE
+   The lane's CTLE output is reproduced well by the model's form. A static curve, the
+   two-pole filter and a pure delay fitted to the lane's own receive pad and CTLE
+   output (a diagnosis, never used by the model) give eyes of 49.9, 30.8 and 32.3 mV
+   at the lane's own sampling instants at typical, against the transistors' 50.2,
+   33.1 and 31.1 mV, and 53.0, 50.5 and 55.5 mV at slow against 54.4, 47.7 and 52.8 mV.
+   The outer levels are compressed by up to 8 mV on average at typical and 12 mV at
+   fast beyond that fit, and not at slow. The 19 mV by which level 3 looked
+   compressed at typical is mostly the model sampling elsewhere on the waveform. At
+   slow_cold, where the lane sampled 66 ps before its eye centre, the same fit is 14 mV
+   off on two eyes, because the samples lie on the eye's steep flank.
+
+CTLE delay from the largest step
+   The model's pure delay set the half-way crossing of the CTLE bench's step, from the
+   mid level to the top level, to ``ctle_delay_ps``. That step is the largest the line
+   makes and crosses later than the steps of a pattern. A ``ctle_pattern`` deck, tried on a branch,
+   sends the model's PRBS7 pattern through the data channel into the pad, termination
+   and CTLE, loaded with the lane's six slicers at code zero and their routing. The
+   refit took gain, zero, both poles and delay from one period of its output. On that
+   output the .ac fit with the step delay is 10.3, 14.1, 19.1 and 7.3 mV rms off and
+   the pattern fit 4.3, 4.2, 6.5 and 4.1 mV (typical, slow, slow_cold, fast). The
+   fitted delay is 39.3, 50.0, 46.3 and 33.0 ps against the step's 50.6, 62.6, 67.2
+   and 42.6 ps. A hand run of the CTLE bench with vref at the lane's 140.7 mV gave the
+   same DC gain (1.383) as at 150 mV, so the reference's level does not explain the
+   lane's lower gain. The lane saves the receive pad and not the pad core, so part of
+   the gain and delay differences may lie in the pad (hand runs of ``ctle_pattern`` at
+   the four corners in the run folders model2/ctle_pattern_CORNER, and of the CTLE
+   bench in model2/diag).
+
+Result of the attempt
+   A script on the branch formed the lane figures again from the saved folders with
+   the new deck's output at each corner. The pattern fit makes the model's CTLE
+   earlier by 10 to 21 ps, and with the sampling instants unchanged the model now reads
+   its eye 41 to 58 ps later than the lane did, so the errors grew at three corners.
+
+   ==========  ===========  ==============  ===============  ======================
+   Corner      Transistor   Model and AMI   Model and AMI    Model at the lane's
+               eye (mV)     before (%)      after (%)        sampling offset (mV)
+   ==========  ===========  ==============  ===============  ======================
+   typical     31.1         16.0            30.7             29.6
+   slow        47.7         24.0            39.1             35.1
+   slow_cold   42.2         21.8            30.6             40.5
+   fast        64.7         10.5            10.2             69.9
+   ==========  ===========  ==============  ===============  ======================
+
+   The AMI model agrees with the model within 0.02 % at every corner. The error that
+   remains is the sampling instant. It sums the transmit skew bench, the launch delay's
+   taps, the data line's delay for the clock pair, the clock receiver bench's
+   insertion and the slicer's aperture, taken from five benches with different
+   drivers and loads, and it comes out 34 to 56 ps late. The clock pair's own ladder
+   is about 9 ps faster than the data line, which explains part of it. A hand run at
+   typical that joined the transmit skew bench's transmitter at tap 0 to the data
+   channel, the receive front end, the clock channel, the clock receiver and six
+   slicers put the slicer clock A 246 to 252 ps after the transmit eye centre, drifting
+   down by about 1.5 ps a cycle because its 30 ns did not let vref settle. The block
+   figures sum to 234 ps there, and the lane gives 191 ps once its tap's 189 ps is
+   taken off. The lane's own clock tree is therefore the likeliest place of the
+   difference, and the run is too short to say more (run folder model2/diag). A bench
+   that carries the forwarded clock from the launch delay at a tap through the clock
+   channel and the clock receiver to the slicer clocks, against the data eye at the
+   transmit pad, would give the model that sum in one figure. The ``ctle_pattern``
+   deck costs about 400 CPU seconds a corner (six clocked slicers over 75 ns).
+
+   The refit was left out of the model, which keeps the .ac fit and the step's delay,
+   because it made the row worse at three corners and the deck added 400 CPU seconds to
+   each blocks and lane bench. The sampling instant is the next thing to mend.
