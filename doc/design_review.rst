@@ -92,8 +92,9 @@ covers it. Where that test is not built yet, the case stands on the pending list
        and in ``vref_cal``. The ``vref_lanes`` deck (``make vref-lanes``) holds
        sixteen receivers on one clock pair and steps fifteen of them from level 0
        to level 3 together: the quiet lane's vref moved 0.13 mV and its CTLE
-       output 0.73 mV at typical, while each switching lane's own vref moved
-       4.1 mV (run /work/runs/lead/s2/typical).
+       output 0.73 mV at typical (0.15 and 0.60 mV at slow), while each switching
+       lane's own vref moved 4.1 mV (3.6 mV at slow), runs
+       /work/runs/lead/s2/typical and /work/runs/lead/s2/slow.
    * - S3
      - D sits on the transmit die and tracks its process, while it must match
        delays on the receive die. A slow transmitter with a fast receiver samples
