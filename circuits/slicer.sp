@@ -6,13 +6,16 @@ xckn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u
 xwck ckb vss cparasitic c=3f
 
 * integrating input stage, pmos for the low common mode
-xtail tail ckb vdd vdd sg13_lv_pmos w=10u l=0.13u
+xtail tail ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
 xin1 x1 inp tail vdd sg13_lv_pmos w=4u l=0.13u $ offset sigma inside the trim range, 10 ff of input
 xin2 x2 inn tail vdd sg13_lv_pmos w=4u l=0.13u
 
-* threshold pair, a copy of the input pair so the threshold follows the dac voltage one to one
-xdac1 x1 g1 tail vdd sg13_lv_pmos w=4u l=0.13u
-xdac2 x2 g2 tail vdd sg13_lv_pmos w=4u l=0.13u
+* threshold pair, a copy of the input pair so the threshold follows the dac voltage one to one.
+* it has its own half of the tail switch, whose drop holds each pair's current when the
+* input common mode moves away from the dac's, so the threshold's gain stays near one
+xtailg tailg ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
+xdac1 x1 g1 tailg vdd sg13_lv_pmos w=4u l=0.13u
+xdac2 x2 g2 tailg vdd sg13_lv_pmos w=4u l=0.13u
 
 xrx1 x1 ckb vss vss sg13_lv_nmos w=1u l=0.13u
 xrx2 x2 ckb vss vss sg13_lv_nmos w=1u l=0.13u
