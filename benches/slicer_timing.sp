@@ -42,10 +42,12 @@ xrn sn inn 0 rppd w=0.5u l=2.8u
 xcp inp 0 cap_cmim w=7.5u l=7.5u
 xcn inn 0 cap_cmim w=7.5u l=7.5u
 
-* code zero for the slicer under test, with the other five slicers on this output as
-* the capacitance of their input pairs
+* code zero for the slicer under test, or the lane's outer code -45 while outer is set,
+* with the other five slicers on this output as the capacitance of their input pairs
+.param outer=0
 vlow lo 0 0
-xdut inp inn cka lo lo lo lo lo lo lo lo q qb vddut 0 slicer
+vouter hi 0 {outer*vdd}
+xdut inp inn cka hi hi lo lo hi lo hi hi q qb vddut 0 slicer
 xslicersp inp 0 cparasitic c=50f
 xslicersn inn 0 cparasitic c=50f
 
@@ -107,55 +109,104 @@ if (abs(after_low_mv) gt 7.9) | (abs(after_high_mv) gt 7.9)
   quit 1
 end
 
-* aperture, a step from 3 mV below to 3 mV above the threshold, bisected in time:
-* the decision flips where half of the comparator's sensitivity lies before the
-* step's midpoint at the pins
+* threshold at the outer code, read on the second edge with the step of the aperture
+* runs held until after it. The threshold gates settle for several periods after the
+* operating point, so a threshold read on a later edge would not hold for the aperture
 alterparam mg = 0
 alterparam mc = 1
-alterparam th = $&after_low
-let early = -300e-12
-let late = 300e-12
+alterparam outer = 1
+alterparam p1 = 0.4e-9
+let low_o = -0.3
+let high_o = 0
 let step = 0
-while step lt 8
-  let middle = (early + late) / 2
-  alterparam p1 = $&middle
+while step lt 11
+  let test_o = (low_o + high_o) / 2
+  alterparam th = $&test_o
   reset
   tran 5p 2.45n
-  meas tran q1 find v(q) at=2.35n > /dev/null
-  let level = after_low + 0.0265
-  let source_wave = v(sp) - v(sn)
-  let pin_wave = v(inp) - v(inn)
-  meas tran source_cross when source_wave=$&level rise=1 from=1.99n > /dev/null
-  meas tran pin_cross when pin_wave=$&level rise=1 from=1.99n > /dev/null
-  meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
-  set verdict1 = $&q1
-  set pin_s = $&pin_cross
-  set source_s = $&source_cross
-  set edge_s = $&edge1
+  meas tran qo find v(q) at=2.35n > /dev/null
+  set verdict_o = $&qo
   destroy all
   setplot const
-  if $verdict1 gt $&half
-    let early = middle
+  if $verdict_o gt $&half
+    let high_o = test_o
   else
-    let late = middle
+    let low_o = test_o
   end
   let step = step + 1
 end
+let outer_threshold = (low_o + high_o) / 2 - 0.003
+let outer_mv = 1000 * outer_threshold
+echo "code -45 threshold_mv $&outer_mv on the second edge"
+if (low_o lt -0.299) | (high_o gt -0.001)
+  echo "outer threshold search ran into its window"
+  quit 1
+end
 
-* source step midpoint to the pins by the delay of the large step
-let delay = $pin_s - $source_s
-if delay le 0
-  echo "aperture: no step delay from the source to the pins"
-  quit 1
+* aperture at code 0 and at the outer code, a step from 3 mV below to 3 mV above the
+* threshold, bisected in time: the decision flips where half of the comparator's
+* sensitivity lies before the step's midpoint at the pins
+alterparam mg = 0
+alterparam mc = 1
+let case = 0
+while case lt 2
+  let threshold = after_low
+  if case = 1
+    let threshold = outer_threshold
+  end
+  alterparam outer = $&case
+  alterparam th = $&threshold
+  let early = -300e-12
+  let late = 300e-12
+  let step = 0
+  while step lt 8
+    let middle = (early + late) / 2
+    alterparam p1 = $&middle
+    reset
+    tran 5p 2.45n
+    meas tran q1 find v(q) at=2.35n > /dev/null
+    let level = threshold + 0.0265
+    let source_wave = v(sp) - v(sn)
+    let pin_wave = v(inp) - v(inn)
+    meas tran source_cross when source_wave=$&level rise=1 from=1.99n > /dev/null
+    meas tran pin_cross when pin_wave=$&level rise=1 from=1.99n > /dev/null
+    meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
+    set verdict1 = $&q1
+    set pin_s = $&pin_cross
+    set source_s = $&source_cross
+    set edge_s = $&edge1
+    destroy all
+    setplot const
+    if $verdict1 gt $&half
+      let early = middle
+    else
+      let late = middle
+    end
+    let step = step + 1
+  end
+
+  * source step midpoint to the pins by the delay of the large step
+  let delay = $pin_s - $source_s
+  if delay le 0
+    echo "aperture: no step delay from the source to the pins"
+    quit 1
+  end
+  if abs(middle) gt 290e-12
+    echo "aperture search ran into its window"
+    quit 1
+  end
+  let found = 1e12 * ((early + late) / 2 + 15e-12 + delay - ($edge_s - 1.5e-9))
+  let edge_ps = 1e12 * delay
+  echo "input step delay to the pins $&edge_ps ps"
+  if case = 0
+    let aperture = found
+    echo "slicer_aperture_ps = $&aperture"
+  else
+    echo "slicer_aperture_outer_ps = $&found"
+  end
+  let case = case + 1
 end
-if abs(middle) gt 290e-12
-  echo "aperture search ran into its window"
-  quit 1
-end
-let aperture = 1e12 * ((early + late) / 2 + 15e-12 + delay - ($edge_s - 1.5e-9))
-let edge_ps = 1e12 * delay
-echo "input step delay to the pins $&edge_ps ps"
-echo "slicer_aperture_ps = $&aperture"
+alterparam outer = 0
 
 * decision at 1 mV either side, each held for a second cycle so that no later input
 * step reaches the comparator while it resolves; a step that arrives while it is
