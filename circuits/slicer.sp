@@ -14,6 +14,9 @@ xin2 x2 inn tail vdd sg13_lv_pmos w=4u l=0.13u
 * it has its own half of the tail switch, whose drop holds each pair's current when the
 * input common mode moves away from the dac's, so the threshold's gain stays near one
 xtailg tailg ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
+* the two tails float while ck is low, each at a voltage set by leakage, so they are
+* joined then to start every decision from one tail voltage
+xeqt tail ckb tailg vss sg13_lv_nmos w=0.5u l=0.13u
 xdac1 x1 g1 tailg vdd sg13_lv_pmos w=4u l=0.13u
 xdac2 x2 g2 tailg vdd sg13_lv_pmos w=4u l=0.13u
 
