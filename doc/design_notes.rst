@@ -658,3 +658,67 @@ Lowest slicers at slow
    at code 0 suggests, which lets the neighbouring symbols in at a large DAC offset.
    The slicer bench measures the aperture at code 0 only, and it is not mended yet
    (lane bench at slow).
+
+Slicer, third pass
+------------------
+
+Lowest slicers at slow, replayed
+   The lane's saved slicer inputs and phase A clock at slow, replayed into one slicer
+   at code -43, gave the lane's own decisions at all 78 phase A instants from 30 to
+   108 ns, including its five errors in that span (run slicer3/replay/a0_ideal). Before
+   each clock edge the threshold gates held their difference within 0.5 mV of
+   -118.9 mV, and the last decision moved it by 0.17 mV, so neither DAC settling nor
+   kickback on the gates explains the errors. The aperture at code -45 was 100 ps
+   against 94 ps at code 0 (``slicer_timing``, run slicer3/timing_slow_old), too
+   little to take in a neighbouring symbol.
+
+Threshold gain set by the input common mode
+   The input pair and the threshold pair shared one tail. The threshold gates sit at
+   0.25 V at slow, while the CTLE output's common mode is 0.31 V in the lane and rises
+   to 0.35 V during each integration from the slicers' own kickback. The DAC bench
+   drives 0.275 V. With less overdrive the input pair loses tail current to the
+   threshold pair, so the threshold grows with the input common mode, most while the
+   tail is still rising at the start of the integration. At code -43 the threshold
+   was -101, -116, -135 and -157 mV at 0.214, 0.26, 0.307 and 0.347 V of input common
+   mode at slow, and -97 to -171 mV at slow_cold (runs slicer3/cm/base_slow and
+   base_slow_cold). At code 0 the effect vanishes, so the timing bench and the middle
+   slicers never showed it.
+
+Split tail
+   Each pair now has its own half of the tail switch, 5 um each for the same total
+   width, and each pair's current is held by its own switch drop. At code -43 the
+   threshold reads -109, -117, -127 and -137 mV over the same common modes (run
+   slicer3/cm/eq_slow), half the former slope. Replayed on the lane's 127 symbols at
+   slow, slicers a0 and b0 made no error in their 63 and 64 decisions, where each made
+   4 in the lane (``slicer_replay``, runs slicer3/final/replay_a0 and replay_b0). At
+   the four locked corners the decision time and the clock to output moved by less than
+   1 %, the memory not at all, the aperture at code 0 by at most 2.4 ps and the power
+   by 1 %, and the kickback stayed below 0.5 mV (``slicer_timing``, runs
+   slicer3/final/timing_*). The DAC's mean step at slow fell from 2.90 to 2.84 mV,
+   because the shared tail had raised its gain at the bench's common mode
+   (``slicer_dac``, runs slicer3/final/dac_*).
+
+Floating tails at the operating point
+   With the two tails apart, the DAC bench read code 16 at fast 1.2 mV high and
+   printed a step of 4.26 mV (run slicer3/dac_fast). While ck is low the threshold
+   pair's tail floats at a voltage set by leakage, and its operating point moved by
+   2 mV from one bisection run to the next, enough to flip a decision 1.2 mV from the
+   threshold (run slicer3/dacdbg/full4_fast). An NMOS now joins the two tails while ck
+   is low, and the step is 3.32 mV (run slicer3/final/dac_fast).
+
+Aperture at the outer code
+   The timing bench also finds the threshold and the aperture at code -45, on the
+   second clock edge after the operating point, and prints
+   ``slicer_aperture_outer_ps``. The threshold gates settle over several periods after
+   the operating point, so a threshold read on a later edge did not hold for the
+   aperture runs and the search ran into its window. The aperture at code -45 differs
+   from the one at code 0 by -5 to +14 ps over the four corners.
+
+Common mode still open
+   The threshold still moves by about 0.2 mV for each mV of input common mode at slow
+   and 0.3 mV at slow_cold at code -43. The CTLE's output common mode is 0.30 to
+   0.31 V at typical, slow and fast, but 0.21 V at slow_cold, where the threshold at
+   code -43 sits about 13 mV closer to zero than at the DAC bench's 0.275 V (run
+   slicer3/cm/split_slow_cold, before the tails were joined).
+   Tracking the input common mode on the threshold gates would need a resistive sense
+   on the CTLE output, which loads it with six slicers, so it is not made.
