@@ -722,3 +722,29 @@ Common mode still open
    slicer3/cm/split_slow_cold, before the tails were joined).
    Tracking the input common mode on the threshold gates would need a resistive sense
    on the CTLE output, which loads it with six slicers, so it is not made.
+
+Decision memory at slow_cold, third attempt
+   The memory stayed at 0.81 mV whatever was changed on the output side at slow_cold:
+   a q pull-down of 4 um instead of 2 um, and the pull-down driven through two more
+   inverters, both left it at 0.81 mV, and a pull-down of 0.5 um raised it to 1.19 mV
+   (``slicer_timing`` memory and decision runs, slicer3/t3/v2_slow_cold,
+   v3_slow_cold and v1_slow_cold). Joining the two tails with a PMOS on ck instead of
+   the NMOS on the inverted clock also left it at 0.81 mV (v7_slow_cold). At slow_cold
+   the tails sit near 0.77 V while ck is low, so the NMOS joins them only at the other
+   corners. None of these is kept.
+
+Source settling in the memory figure
+   The timing bench changes its level 870 ps before each test edge, and through the
+   CTLE output impedance the pins still carry part of the previous level at the edge.
+   With the slicer's clock stopped the pins differ by 0.36 mV at slow_cold and 0.38 mV
+   at slow between the test after a low decision and the test after a high one (runs
+   slicer3/t3/pnc_sc and pnc_s), and by 0.40 and 0.42 mV with it running. This lowers
+   the threshold read after a high decision, the same sign as the printed memory. Taken
+   off, the memory at the pins would be about 0.43 mV at slow_cold and 0.25 mV of the
+   other sign at slow. ``slicer_memory_mv`` is still read at the source, with the
+   settling in it.
+
+Decision time at slow_cold
+   The decision at 1 mV still reaches the output latch 478 ps after the clock at
+   slow_cold against 400 ps. The variants above moved it by at most 6 ps, and no other
+   change was tried.
