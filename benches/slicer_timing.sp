@@ -4,7 +4,7 @@ slicer timing, aperture, decision memory, kickback and power on a ctle output
 .param cm=0.275
 .param mg=1 mc=0
 .param l0=0.005 l1=-0.005 l2=0 l3=0.005 l4=0 l5=0 l6=0 l7=0 l8=0 l9=0 l10=0 l11=0
-.param th=0 p1=0
+.param th=0 p1=0 clocked=1
 .csparam vddv={vdd}
 .csparam half={vdd/2}
 
@@ -13,7 +13,7 @@ vdut vddut 0 {vdd}
 
 * half-rate clocks from a buffer-like source, mid-rail at 0.5 ns plus whole periods,
 * phase b samples on the falling edge of phase a
-vcka cka_src 0 pulse(0 {vdd} 0.485n 30p 30p 470p 1n)
+vcka cka_src 0 pulse(0 {vdd*clocked} 0.485n 30p 30p 470p 1n)
 vckb ckb_src 0 pulse({vdd} 0 0.485n 30p 30p 470p 1n)
 xrcka cka_src cka 0 rppd w=1u l=1.5u
 xrckb ckb_src ckb 0 rppd w=1u l=1.5u
@@ -207,6 +207,38 @@ while case lt 2
   let case = case + 1
 end
 alterparam outer = 0
+
+* the memory sequence once more at the two thresholds found, with the clock stopped, to
+* read at the sampling instants how much of the previous level the source has not yet
+* settled at the pins. slicer_memory_mv keeps that residue, so the memory without it is
+* printed beside it
+alterparam mg = 1
+alterparam mc = 0
+alterparam clocked = 0
+alterparam l0 = 0.005
+alterparam l1 = -0.005
+alterparam l2 = $&after_low
+alterparam l3 = 0.005
+alterparam l4 = $&after_high
+reset
+tran 5p 5.4n
+let residue = v(inp) - v(inn) - v(sp) + v(sn)
+let at_low = 2.5e-9 + aperture * 1e-12
+let at_high = 4.5e-9 + aperture * 1e-12
+meas tran residue_low find residue at=$&at_low > /dev/null
+meas tran residue_high find residue at=$&at_high > /dev/null
+let settled = abs(residue_low) lt 0.005 & abs(residue_high) lt 0.005
+let pins_memory = abs(hysteresis + 1000 * (residue_high - residue_low))
+set settled_s = $&settled
+set pins_value = $&pins_memory
+destroy all
+setplot const
+alterparam clocked = 1
+if $settled_s = 0
+  echo "memory at the pins: residue not read"
+  quit 1
+end
+echo "slicer_memory_pins_mv = $pins_value"
 
 * decision at 1 mV either side, each held for a second cycle so that no later input
 * step reaches the comparator while it resolves; a step that arrives while it is

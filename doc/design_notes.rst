@@ -737,12 +737,15 @@ Source settling in the memory figure
    The timing bench changes its level 870 ps before each test edge, and through the
    CTLE output impedance the pins still carry part of the previous level at the edge.
    With the slicer's clock stopped the pins differ by 0.36 mV at slow_cold and 0.38 mV
-   at slow between the test after a low decision and the test after a high one (runs
-   slicer3/t3/pnc_sc and pnc_s), and by 0.40 and 0.42 mV with it running. This lowers
-   the threshold read after a high decision, the same sign as the printed memory. Taken
-   off, the memory at the pins would be about 0.43 mV at slow_cold and 0.25 mV of the
-   other sign at slow. ``slicer_memory_mv`` is still read at the source, with the
-   settling in it.
+   at slow between the test after a low decision and the test after a high one, 30 ps
+   before the edge (runs slicer3/t3/pnc_sc and pnc_s). This lowers the threshold read
+   after a high decision, the same sign as the printed memory. The bench now reads that
+   residue at the sampling instant in a run with the clock stopped and prints the
+   memory without it as ``slicer_memory_pins_mv``: 0.57 mV at slow_cold, 0.11 mV at
+   slow, 0.003 mV at typical and 0.07 mV at fast, against 0.81, 0.125, 0.125 and 0.125
+   mV for ``slicer_memory_mv`` (runs slicer3/final3/timing_*). Both carry the 0.06 mV
+   resolution of the threshold search. ``slicer_memory_mv`` is unchanged, and the
+   memory at slow_cold stays above 0.5 mV either way.
 
 Decision time at slow_cold
    The decision at 1 mV still reaches the output latch 478 ps after the clock at
