@@ -713,6 +713,8 @@ Aperture at the outer code
    the operating point, so a threshold read on a later edge did not hold for the
    aperture runs and the search ran into its window. The aperture at code -45 differs
    from the one at code 0 by -5 to +14 ps over the four corners.
+   With this search and the memory reading below, the bench takes about 125 s of CPU
+   at slow, against 64 s before.
 
 Common mode still open
    The threshold still moves by about 0.2 mV for each mV of input common mode at slow
