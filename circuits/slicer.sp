@@ -15,7 +15,8 @@ xin2 x2 inn tail vdd sg13_lv_pmos w=4u l=0.13u
 * input common mode moves away from the dac's, so the threshold's gain stays near one
 xtailg tailg ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
 * the two tails float while ck is low, each at a voltage set by leakage, so they are
-* joined then to start every decision from one tail voltage
+* joined then to start every decision from one tail voltage. At slow_cold they sit near
+* 0.77 v, where this nmos stays off
 xeqt tail ckb tailg vss sg13_lv_nmos w=0.5u l=0.13u
 xdac1 x1 g1 tailg vdd sg13_lv_pmos w=4u l=0.13u
 xdac2 x2 g2 tailg vdd sg13_lv_pmos w=4u l=0.13u
