@@ -43,8 +43,8 @@ REQUIRED = {
     "benches/vref_cal.sp": ["vref_mv", "vref_disturbance_mv"],
     "benches/slicer_dac.sp": ["dac_range_mv", "dac_step_mv", "dac_offset_mv", "dac_lsb_mv", "dac_monotonic"],
     "benches/slicer_timing.sp": [
-        "slicer_aperture_ps", "slicer_hysteresis_mv", "slicer_memory_mv", "slicer_decision_ps", "slicer_clk_q_ps",
-        "slicer_kickback_mv", "slicer_power_uw",
+        "slicer_aperture_ps", "slicer_aperture_outer_ps", "slicer_hysteresis_mv", "slicer_memory_mv",
+        "slicer_memory_pins_mv", "slicer_decision_ps", "slicer_clk_q_ps", "slicer_kickback_mv", "slicer_power_uw",
     ],
     "benches/tx_driver.sp": ["level0_mv", "level1_mv", "level2_mv", "level3_mv", "msb_lsb_skew_ps"],
     "benches/tx_serializer.sp": ["serializer_errors", "serializer_first_edge_ns"],
