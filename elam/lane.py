@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import numpy as np
@@ -206,7 +205,6 @@ def received_symbols(wave, vdd):
 
 
 SWEEP_PS = np.arange(-500, 501, 5)
-OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 PHASE_SYMBOLS = SYMBOLS + 2
 MAX_LATENCY = 24
 CLOCK_SHARE = 1 / 16
@@ -241,22 +239,10 @@ def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap):
     stimulus += clock_instance(tap)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "lane_stimulus.spice").write_text("\n".join(stimulus) + "\n")
-    began = os.times()
-    shunted = 0.0
-    try:
-        spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None)
-    except spice.SimulationError:
-        # the whole lane's operating point fails at slow_cold, where the kit's models
-        # leave nodes behind off switches nearly floating; a 1e12 ohm shunt on every
-        # node lets gmin stepping finish and moves no node by more than picoamps
-        if OPERATING_POINT_FAILED not in (run_dir / "lane.log").read_text():
-            raise
-        spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=".options rshunt=1e12")
-        shunted = 1.0
-    ended = os.times()
-    cpu = (ended.children_user + ended.children_system) - (began.children_user + began.children_system)
+    usage = {}
+    spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, usage=usage)
     slicers = run_dir / "lane_slicers.txt" if any(line.startswith("xlane ") for line in receiver) else None
-    return read_wave(run_dir / "lane_wave.txt", slicers), cpu, shunted
+    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"]
 
 
 def landing_thresholds(added_ps, centre_ps, thresholds_at):
@@ -282,7 +268,7 @@ def sampling_phase(folder, settings, overrides, symbols, aperture_ps):
     one unit interval either side of the slicers' effective sampling instants.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
-    wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
+    wave, cpu = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
     edges = [edge for edge in sampling_instants(wave, settings["vdd"], aperture_ps) if edge[0] >= START_UP]
@@ -336,12 +322,11 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     else:
         codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
 
-    wave, cpu, shunted = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap)
+    wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap)
     result = analyse(wave, symbols, thresholds, vdd, vddtx, aperture)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
     result.update(chosen.get("figures", {}))
     result["clock_tap"] = float(tap)
-    result["operating_point_shunt"] = shunted
     result["lane_cpu_s"] = cpu + chosen.get("cpu", 0.0)
     result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
     return result

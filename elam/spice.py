@@ -2,6 +2,8 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
 import tomllib
 from pathlib import Path
 
@@ -145,11 +147,12 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600):
+def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600, usage=None):
     """Run one deck in run_dir and return the figures that it echoes.
 
     Under signoff the header and the cell netlist are the ones it hands over.
     By hand they are written here from the corner table and circuits/.
+    The run's CPU seconds are added to usage["cpu_s"] when usage is given.
     """
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -179,20 +182,40 @@ def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600):
     env.setdefault("PDK_ROOT", str(PDK_ROOT))
     target = assemble(deck, run_dir, header, netlist, extra)
     log = run_dir / (target.stem + ".log")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", target.name], cwd=run_dir, env=env,
-            capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{target.name}: timed out after {timeout} s") from error
-    log.write_text(result.stdout + "\n" + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{target.name}: ngspice exited {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
+    returncode, stdout, stderr, cpu = _ngspice(target.name, run_dir, env, timeout)
+    if usage is not None:
+        usage["cpu_s"] = usage.get("cpu_s", 0.0) + cpu
+    log.write_text(stdout + "\n" + stderr)
+    if returncode is None:
+        raise SimulationError(f"{target.name}: timed out after {timeout} s")
+    if returncode != 0:
+        raise SimulationError(f"{target.name}: ngspice exited {returncode}, see {log}")
+    for line in (stdout + stderr).splitlines():
         if FATAL.search(line) and "warning" not in line.lower():
             raise SimulationError(f"{target.name}: {line.strip()} (see {log})")
-    return parse_figures(result.stdout)
+    return parse_figures(stdout)
+
+
+def _ngspice(name, run_dir, env, timeout):
+    """Exit code (None on timeout), output and CPU seconds of one batch run.
+
+    The child is reaped with wait4 so that its own CPU time is read, since decks
+    run side by side in threads and the process-wide child times mix them.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=run_dir, env=env, stdout=out, stderr=err, text=True)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            expired = not timer.is_alive()
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        returncode = None if expired and process.returncode < 0 else process.returncode
+        return returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime
 
 
 def require(figures, names, deck):

@@ -33,13 +33,21 @@ def corner_settings(args):
 def run_blocks(decks, settings, folder, jobs, overrides):
     """Block decks at this corner, side by side, one thread each."""
 
+    cpu = {}
+
     def one(deck):
         run_dir = folder / "blocks" / Path(deck).stem
-        return deck, spice.run(ROOT / deck, run_dir, corner=settings["corner"], params=overrides or None)
+        usage = {}
+        figures = spice.run(ROOT / deck, run_dir, corner=settings["corner"], params=overrides or None, usage=usage)
+        cpu[f"{Path(deck).stem}_cpu_s"] = usage["cpu_s"]
+        return deck, figures
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         raw = dict(pool.map(one, decks))
-    return block_figures(raw, folder / "blocks")
+    figures = block_figures(raw, folder / "blocks")
+    figures.update(cpu)
+    figures["block_cpu_s"] = sum(cpu.values())
+    return figures
 
 
 def trained_choice(folder, settings, overrides, symbols, figures):
@@ -85,6 +93,8 @@ def main():
     except (spice.SimulationError, ModelError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
+    used = os.times()
+    print(f"bench_cpu_s = {used.user + used.system + used.children_user + used.children_system:.6g}")
     return 0
 
 

@@ -1,0 +1,60 @@
+import pytest
+
+from elam import spice
+
+DIVIDER = """divider of three equal resistors
+v1 top 0 1.2
+r1 top mid 1k
+r2 mid low 1k
+r3 low 0 1k
+.control
+op
+let upper = v(mid)
+let lower = v(low)
+echo "divider_upper_v = $&upper"
+echo "divider_lower_v = $&lower"
+.endc
+.end
+"""
+
+SLOW = """a run far longer than its timeout
+v1 a 0 pulse(0 1 0 1p 1p 1p 2p)
+r1 a b 1k
+c1 b 0 1f
+.control
+tran 1f 1u
+.endc
+.end
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_run_reads_figures_and_counts_cpu(tmp_path):
+    deck = write(tmp_path, "divider.sp", DIVIDER)
+    usage = {}
+    figures = spice.run(deck, tmp_path / "first", usage=usage)
+    assert figures["divider_upper_v"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["divider_lower_v"] == pytest.approx(0.4, abs=1e-6)
+    first = usage["cpu_s"]
+    assert 0 < first < 60
+    spice.run(deck, tmp_path / "second", usage=usage)
+    assert usage["cpu_s"] > first
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    deck = write(tmp_path, "broken.sp", DIVIDER.replace("r3 low 0 1k", "r3 low 0 1k\nx1 top 0 nosuchcell"))
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path / "broken")
+
+
+def test_run_fails_on_timeout_and_still_counts_cpu(tmp_path):
+    deck = write(tmp_path, "slow.sp", SLOW)
+    usage = {}
+    with pytest.raises(spice.SimulationError, match="timed out"):
+        spice.run(deck, tmp_path / "slow", timeout=3, usage=usage)
+    assert usage["cpu_s"] > 1
