@@ -658,3 +658,119 @@ Lowest slicers at slow
    at code 0 suggests, which lets the neighbouring symbols in at a large DAC offset.
    The slicer bench measures the aperture at code 0 only, and it is not mended yet
    (lane bench at slow).
+
+Lane run time
+-------------
+
+The lane deck was measured at typical with ngspice's own statistics (``rusage all``)
+and with the CPU time of the ngspice process. CPU seconds on the shared machine vary
+by 10 to 15 % from run to run, so the settings were compared by their Newton
+iterations and time points over the first 20 ns of the lane.
+
+Where the time goes
+   The lane at typical is 9,731 circuit equations. Over 20 ns it took 253 CPU s, of
+   which 57 s went to the operating point and 191 s to the transient. Device
+   evaluation (matrix load) took 159 s of the transient and factor and solve 25 s, so
+   the matrix solver is not where the time goes. The run accepted 1,791 time points,
+   about 90 in each nanosecond, at 4.5 Newton iterations each, and rejected 242.
+   With the receiver back end (slicers, decoders and demultiplexers) replaced by its
+   input loads, as in the phase run, the lane is 5,793 equations and took 133 CPU s
+   for 1,783 time points. The back end therefore costs about half of the CPU time of
+   each time point but does not set the step. The step appears to be set by the edges
+   in the front end and by the sources, whose corners are breakpoints about 80 ps
+   apart.
+
+Operating point
+   Without the node shunt, dynamic gmin stepping, true gmin stepping and source
+   stepping all fail at typical, and the transient operating point ran for more than
+   10 minutes before it was stopped (``/work/runs/speed/exp/opfail``). The lane deck
+   now carries ``.options rshunt=1e12`` from the start instead of repeating a failed
+   run with it, so the result is the one the retry gave and the failed attempt,
+   about 6 CPU minutes at typical, is saved. With the shunt the operating point
+   takes 2,320 iterations at typical, and 434 without the back end. At slow it needs the
+   transient operating point, which then succeeds. The figure
+   ``operating_point_shunt`` is gone, since every run now carries the shunt.
+
+Settings tried
+   Each setting was tried alone over 20 ns at typical, in run folders under
+   ``/work/runs/speed/exp``.
+
+   ======================================  ==========  ========  ========  ======  ====
+   Setting                                 Iterations  Accepted  Rejected  CPU s   Kept
+   ======================================  ==========  ========  ========  ======  ====
+   sparse solver, trap, trtol 7, 20 ps     8,048       1,791     242       253     yes
+   KLU, no operating point                 none        none      none      81      no
+   maximum step 40 ps                      8,351       1,721     336       260     no
+   gear integration                        11,645      2,403     602       351     no
+   abstol 1e-10, vntol 1e-5                7,848       1,782     242       248     no
+   trtol 14                                7,105       1,632     95        259     no
+   ======================================  ==========  ========  ========  ======  ====
+
+   ngspice 45 on this machine is built with KLU but uses the sparse solver unless
+   told. Under KLU the operating point fails with a singular matrix at the PSP noise
+   node of a slicer transistor, shunt or not, and factor and solve are a tenth of
+   the time anyway. A larger maximum step and gear integration take more time
+   points. The looser absolute tolerances save 2 % of the iterations. A doubled
+   trtol saved 12 % of the iterations, and over the whole lane 1,167 CPU s against
+   1,413 s (``/work/runs/speed/exp/trtol14_full``), with no slicer decision changed, but it moved the inner eye by 0.9 mV and the
+   sampling instants by up to 4.7 ps, more than the half millivolt that the lane may
+   move, so it is not kept. The deck saves 36 vectors and writes them once at the
+   end, which is not a measurable part of the run.
+
+Block runs of the lane bench
+   The lane bench repeats eleven block decks at its corner, because benches share no
+   results. The table gives the CPU time of each at typical, run one at a time, and
+   what the lane and the model read from it.
+
+   ===============  ======  =============================================================
+   Deck             CPU s   Read by the lane bench
+   ===============  ======  =============================================================
+   tx_skew          81      ``tx_clock_skew_ps`` (model timing)
+   tx_serializer    55      ``serializer_first_edge_ns`` (neighbour timing of the model)
+   slicer_timing    70      ``slicer_aperture_ps`` (sampling instants, model)
+   clk_delay        188     the sixteen tap delays
+   slicer_dac       96      ``dac_offset_mv`` and ``dac_lsb_mv`` (codes to thresholds)
+   vref_cal         111     nothing
+   clk_rx           200     ``clock_vref_mv``, ``clock_insertion_ps``, ``clock_ab_skew_ps``, ``clock_jitter_pp_ps``
+   tx_driver        37      the four line levels (model)
+   ctle_ac          3       gain and level data, ``ctle_delay_ps`` (model)
+   return_loss      1       input impedance data (model termination)
+   channel          8       S-parameter and pulse data (model)
+   ===============  ======  =============================================================
+
+   The eleven decks take 848 CPU s at typical and 865 s at slow. The vref bench feeds
+   nothing in the lane bench and can be left to the blocks bench. The DAC bench
+   sweeps all 256 codes for its monotonicity and range, where the lane needs only
+   the offset and the step, and the slicer timing bench goes on to the decision time,
+   clock-to-output delay and kickback after the aperture. A version of each that stops
+   at what the lane reads would save most of their 166 s. The model's block figures
+   (statistical eye over sixteen lanes and bathtub) take 29 CPU s of Python in the
+   lane bench, which the blocks bench prints as well, but the plot target reads the
+   bathtub from the lane bench's folder.
+
+Whole lane runs
+   The lane deck with the shunt from the start took 1,413 CPU s at typical for
+   10,765 time points and 46,905 transient iterations
+   (``/work/runs/speed/exp/base_full``), against 1,787 s of ngspice in the sign-off
+   run (its lane_cpu_s less its training), where a failed run came first. Its waveforms and figures are the sign-off
+   run's to the last digit. At slow, with the tap and codes that training found on
+   the model of that corner, the lane took 1,418 CPU s
+   (``/work/runs/speed/lane_slow_hand``) and gave the sign-off result again, an inner
+   eye of 47.7 mV and 8 symbol errors, all from slicers a0 and b0.
+
+   =========================  ==========  ============  =========
+   CPU s at typical           Sign-off    This change   Proposed
+   =========================  ==========  ============  =========
+   block decks                848         848           about 630
+   model block figures        29          29            29
+   training on the model      159         159           159
+   lane transient             1,787       1,413         1,413
+   =========================  ==========  ============  =========
+
+   The proposed column is an estimate that drops the vref bench from the lane bench
+   and stops the DAC and slicer timing benches at what the lane reads. The model and
+   AMI comparison after the lane run was not timed. Even so the lane bench stays near
+   37 CPU minutes against its budget of 15, because the lane transient alone
+   takes 24. Reaching the budget needs the transient cut to about a third, by fewer
+   time points or fewer devices in the run, and none of the simulator's settings
+   gives that without moving the result.
