@@ -672,24 +672,23 @@ Where the time goes
    which 57 s went to the operating point and 191 s to the transient. Device
    evaluation (matrix load) took 159 s of the transient and factor and solve 25 s, so
    the matrix solver is not where the time goes. The run accepted 1,791 time points,
-   about 90 in each nanosecond, at 4.5 Newton iterations each, and rejected 242.
-   With the receiver back end (slicers, decoders and demultiplexers) replaced by its
-   input loads, as in the phase run, the lane is 5,793 equations and took 133 CPU s
-   for 1,783 time points. The back end therefore costs about half of the CPU time of
-   each time point but does not set the step. The step appears to be set by the edges
-   in the front end and by the sources, whose corners are breakpoints about 80 ps
-   apart.
+   about 90 in each nanosecond, at 4.5 Newton iterations each, and rejected 242. With
+   the receiver back end (slicers, decoders and demultiplexers) replaced by its input
+   loads, as in the phase run, the lane is 5,793 equations and took 133 CPU s for
+   1,783 time points. The back end therefore costs about half of the CPU time of each
+   time point but does not set the step. The step appears to be set by the edges in
+   the front end and by the sources, whose corners are breakpoints about 80 ps apart.
 
 Operating point
    Without the node shunt, dynamic gmin stepping, true gmin stepping and source
    stepping all fail at typical, and the transient operating point ran for more than
    10 minutes before it was stopped (``/work/runs/speed/exp/opfail``). The lane deck
    now carries ``.options rshunt=1e12`` from the start instead of repeating a failed
-   run with it, so the result is the one the retry gave and the failed attempt,
-   about 6 CPU minutes at typical, is saved. With the shunt the operating point
-   takes 2,320 iterations at typical, and 434 without the back end. At slow it needs the
-   transient operating point, which then succeeds. The figure
-   ``operating_point_shunt`` is gone, since every run now carries the shunt.
+   run with it, so the result is the one the retry gave and the failed attempt, about
+   6 CPU minutes at typical, is saved. With the shunt the operating point takes 2,320
+   iterations at typical, and 434 without the back end. At slow it needs the transient
+   operating point, which then succeeds. The figure ``operating_point_shunt`` is gone,
+   since every run now carries the shunt.
 
 Settings tried
    Each setting was tried alone over 20 ns at typical, in run folders under
@@ -708,14 +707,14 @@ Settings tried
 
    ngspice 45 on this machine is built with KLU but uses the sparse solver unless
    told. Under KLU the operating point fails with a singular matrix at the PSP noise
-   node of a slicer transistor, shunt or not, and factor and solve are a tenth of
-   the time anyway. A larger maximum step and gear integration take more time
-   points. The looser absolute tolerances save 2 % of the iterations. A doubled
-   trtol saved 12 % of the iterations, and over the whole lane 1,167 CPU s against
-   1,413 s (``/work/runs/speed/exp/trtol14_full``), with no slicer decision changed, but it moved the inner eye by 0.9 mV and the
-   sampling instants by up to 4.7 ps, more than the half millivolt that the lane may
-   move, so it is not kept. The deck saves 36 vectors and writes them once at the
-   end, which is not a measurable part of the run.
+   node of a slicer transistor, shunt or not, and factor and solve are a tenth of the
+   time anyway. A larger maximum step and gear integration take more time points. The
+   looser absolute tolerances save 2 % of the iterations. A doubled trtol saved 12 %
+   of the iterations, and over the whole lane 1,167 CPU s against 1,413 s
+   (``/work/runs/speed/exp/trtol14_full``), with no slicer decision changed, but it
+   moved the inner eye by 0.9 mV and the sampling instants by up to 4.7 ps, more than
+   the half millivolt that the lane may move, so it is not kept. The deck saves 36
+   vectors and writes them once at the end, which is not a measurable part of the run.
 
 Block runs of the lane bench
    The lane bench repeats eleven block decks at its corner, because benches share no
@@ -731,7 +730,7 @@ Block runs of the lane bench
    clk_delay        188     the sixteen tap delays
    slicer_dac       96      ``dac_offset_mv`` and ``dac_lsb_mv`` (codes to thresholds)
    vref_cal         111     nothing
-   clk_rx           200     ``clock_vref_mv``, ``clock_insertion_ps``, ``clock_ab_skew_ps``, ``clock_jitter_pp_ps``
+   clk_rx           200     ``clock_vref_mv``, the insertion delay, the A to B skew and the jitter
    tx_driver        37      the four line levels (model)
    ctle_ac          3       gain and level data, ``ctle_delay_ps`` (model)
    return_loss      1       input impedance data (model termination)
@@ -739,9 +738,9 @@ Block runs of the lane bench
    ===============  ======  =============================================================
 
    The eleven decks take 848 CPU s at typical and 865 s at slow. The vref bench feeds
-   nothing in the lane bench and can be left to the blocks bench. The DAC bench
-   sweeps all 256 codes for its monotonicity and range, where the lane needs only
-   the offset and the step, and the slicer timing bench goes on to the decision time,
+   nothing in the lane bench and can be left to the blocks bench. The DAC bench sweeps
+   all 256 codes for its monotonicity and range, where the lane needs only the offset
+   and the step, and the slicer timing bench goes on to the decision time,
    clock-to-output delay and kickback after the aperture. A version of each that stops
    at what the lane reads would save most of their 166 s. The model's block figures
    (statistical eye over sixteen lanes and bathtub) take 29 CPU s of Python in the
@@ -749,14 +748,14 @@ Block runs of the lane bench
    bathtub from the lane bench's folder.
 
 Whole lane runs
-   The lane deck with the shunt from the start took 1,413 CPU s at typical for
-   10,765 time points and 46,905 transient iterations
-   (``/work/runs/speed/exp/base_full``), against 1,787 s of ngspice in the sign-off
-   run (its lane_cpu_s less its training), where a failed run came first. Its waveforms and figures are the sign-off
-   run's to the last digit. At slow, with the tap and codes that training found on
-   the model of that corner, the lane took 1,418 CPU s
-   (``/work/runs/speed/lane_slow_hand``) and gave the sign-off result again, an inner
-   eye of 47.7 mV and 8 symbol errors, all from slicers a0 and b0.
+   The lane deck with the shunt from the start took 1,413 CPU s at typical for 10,765
+   time points and 46,905 transient iterations (``/work/runs/speed/exp/base_full``),
+   against 1,787 s of ngspice in the sign-off run (its lane_cpu_s less its training),
+   where a failed run came first. Its waveforms and figures are the sign-off run's to
+   the last digit. At slow, with the tap and codes that training found on the model of
+   that corner, the lane took 1,418 CPU s (``/work/runs/speed/lane_slow_hand``) and
+   gave the sign-off result again, an inner eye of 47.7 mV and 8 symbol errors, all
+   from slicers a0 and b0.
 
    =========================  ==========  ============  =========
    CPU s at typical           Sign-off    This change   Proposed
@@ -770,7 +769,7 @@ Whole lane runs
    The proposed column is an estimate that drops the vref bench from the lane bench
    and stops the DAC and slicer timing benches at what the lane reads. The model and
    AMI comparison after the lane run was not timed. Even so the lane bench stays near
-   37 CPU minutes against its budget of 15, because the lane transient alone
-   takes 24. Reaching the budget needs the transient cut to about a third, by fewer
-   time points or fewer devices in the run, and none of the simulator's settings
-   gives that without moving the result.
+   37 CPU minutes against its budget of 15, because the lane transient alone takes 24.
+   Reaching the budget needs the transient cut to about a third, by fewer time points
+   or fewer devices in the run, and none of the simulator's settings gives that
+   without moving the result.
