@@ -25,7 +25,6 @@ LANE_DECKS = [
     "benches/slicer_timing.sp",
     "benches/clk_delay.sp",
     "benches/slicer_dac.sp",
-    "benches/vref_cal.sp",
     "benches/clk_rx.sp",
     "benches/tx_driver.sp",
     "benches/ctle_ac.sp",
