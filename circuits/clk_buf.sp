@@ -1,7 +1,19 @@
 .subckt clk_buf inp inn ck mid vdd vss
 
+* supply-independent bias, a beta multiplier with its start-up
+xbn refn refn vss vss sg13_lv_nmos w=2u l=1u
+xbk refp refn refs vss sg13_lv_nmos w=8u l=1u $ four times the diode, gm set by the resistor alone
+xbr refs vss vss rppd w=0.5u l=19u b=0
+xbp refp refp vdd vdd sg13_lv_pmos w=4u l=1u
+xbm refn refp vdd vdd sg13_lv_pmos w=4u l=1u
+xsn start refn vss vss sg13_lv_nmos w=1u l=0.5u
+xsp start vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ a weak pull-up, 0.2 ua
+xss refp start refn vss sg13_lv_nmos w=0.5u l=0.5u $ pulls the core out of its dead state
+xwrefn refn vss cparasitic c=1f
+xwrefp refp vss cparasitic c=1f
+
 * tail bias
-xrbias vdd nbias vss rppd w=0.5u l=60u b=0 $ about 16 ua at slow_cold
+xrbias nbias refp vdd vdd sg13_lv_pmos w=7u l=1u $ about 16 ua at slow_cold and 25 ua at slow
 xnbias nbias nbias vss vss sg13_lv_nmos w=1u l=0.26u
 xwbias nbias vss cparasitic c=1f
 
