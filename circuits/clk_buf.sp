@@ -19,8 +19,8 @@ xwbias nbias vss cparasitic c=1f
 
 * spine comparator on a mirror load, mid falls as inp rises
 xtail tail nbias vss vss sg13_lv_nmos w=24u l=0.26u ng=4 $ 24 reference devices
-xin1 mid inp tail vss sg13_lv_nmos w=4u l=0.13u $ small, the two comparators put 23 ff on each spine line
-xin2 dio inn tail vss sg13_lv_nmos w=4u l=0.13u
+xin1 mid inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 8 um for headroom under the tail, 38 ff on each spine line with the other comparator
+xin2 dio inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 xpd dio dio vdd vdd sg13_lv_pmos w=6u l=0.13u
 xpm mid dio vdd vdd sg13_lv_pmos w=6u l=0.13u
 xwdio dio vss cparasitic c=1f

@@ -58,10 +58,10 @@ xwan an vss cparasitic c=3f
 xwtailh tailh vss cparasitic c=2f
 
 * spine driver
-xtail2 tail2 nref vss vss sg13_lv_nmos w=100u l=0.26u ng=20 $ fifty reference devices
-xdp ckn ap tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xdn ckp an tail2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xtail2 tail2 nref vss vss sg13_lv_nmos w=150u l=0.26u ng=30 $ 75 reference devices
+xdp ckn ap tail2 vss sg13_lv_nmos w=30u l=0.13u ng=6
+xdn ckp an tail2 vss sg13_lv_nmos w=30u l=0.13u ng=6
 xwtail2 tail2 vss cparasitic c=3f
-xrlp vdd ckp vss rppd w=10u l=5.8u b=0 $ 150 ohm against the spine's 500 ff
-xrln vdd ckn vss rppd w=10u l=5.8u b=0
+xrlp vdd ckp vss rppd w=10u l=3.85u b=0 $ 100 ohm against the spine's 700 ff
+xrln vdd ckn vss rppd w=10u l=3.85u b=0
 .ends

@@ -34,28 +34,28 @@ xvref15 corep coren vref15 vss vref_gen
 xrx corep coren spp spn vdd vss clk_rx
 
 * spine towards this lane, 300 um of 1 um metal 3 each line, about 30 ohm and 60 ff
-* each lane's two comparators load a line with 23 ff, most of it the miller charge of the
-* input device whose drain swings, so the other seven lanes add 161 ff spread along it
+* each lane's two comparators load a line with 38 ff, most of it the miller charge of the
+* input device whose drain swings, so the other seven lanes add 266 ff spread along it
 xrp1 spp spp1 Rparasitic r=10
 xrp2 spp1 spp2 Rparasitic r=10
 xrp3 spp2 spp3 Rparasitic r=10
-xcp1 spp1 vss cparasitic c=74f
-xcp2 spp2 vss cparasitic c=74f
-xcp3 spp3 vss cparasitic c=74f
+xcp1 spp1 vss cparasitic c=109f
+xcp2 spp2 vss cparasitic c=109f
+xcp3 spp3 vss cparasitic c=109f
 xrn1 spn spn1 Rparasitic r=10
 xrn2 spn1 spn2 Rparasitic r=10
 xrn3 spn2 spn3 Rparasitic r=10
-xcn1 spn1 vss cparasitic c=74f
-xcn2 spn2 vss cparasitic c=74f
-xcn3 spn3 vss cparasitic c=74f
+xcn1 spn1 vss cparasitic c=109f
+xcn2 spn2 vss cparasitic c=109f
+xcn3 spn3 vss cparasitic c=109f
 
 * spine the other way, the same metal with eight lanes
 xrpo spp sppo Rparasitic r=15
 xrno spn spno Rparasitic r=15
 xcpo0 spp vss cparasitic c=30f
 xcno0 spn vss cparasitic c=30f
-xcpo sppo vss cparasitic c=214f
-xcno spno vss cparasitic c=214f
+xcpo sppo vss cparasitic c=334f
+xcno spno vss cparasitic c=334f
 
 * this lane at the far end, on the lane's own supply
 xbufa spp3 spn3 cka mida vddlane vss clk_buf
