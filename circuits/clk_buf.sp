@@ -13,13 +13,13 @@ xwrefn refn vss cparasitic c=1f
 xwrefp refp vss cparasitic c=1f
 
 * tail bias
-xrbias nbias refp vdd vdd sg13_lv_pmos w=7u l=1u $ about 16 ua at slow_cold and 25 ua at slow
+xmbias nbias refp vdd vdd sg13_lv_pmos w=7u l=1u $ about 16 ua at slow_cold and 25 ua at slow
 xnbias nbias nbias vss vss sg13_lv_nmos w=1u l=0.26u
 xwbias nbias vss cparasitic c=1f
 
 * spine comparator on a mirror load, mid falls as inp rises
 xtail tail nbias vss vss sg13_lv_nmos w=24u l=0.26u ng=4 $ 24 reference devices
-xin1 mid inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 8 um for headroom under the tail, 38 ff on each spine line with the other comparator
+xin1 mid inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 8 um lift the triode tail, 38 ff on each spine line
 xin2 dio inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 xpd dio dio vdd vdd sg13_lv_pmos w=6u l=0.13u
 xpm mid dio vdd vdd sg13_lv_pmos w=6u l=0.13u

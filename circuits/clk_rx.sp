@@ -13,7 +13,7 @@ xwrefn refn vss cparasitic c=1f
 xwrefp refp vss cparasitic c=1f
 
 * bias reference
-xrref nref refp vdd vdd sg13_lv_pmos w=18u l=1u $ about 65 ua at slow and 42 ua at slow_cold
+xmref nref refp vdd vdd sg13_lv_pmos w=18u l=1u $ about 65 ua at slow and 42 ua at slow_cold
 xnref nref nref vss vss sg13_lv_nmos w=2u l=0.26u
 xwref nref vss cparasitic c=2f
 

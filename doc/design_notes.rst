@@ -658,3 +658,61 @@ Lowest slicers at slow
    at code 0 suggests, which lets the neighbouring symbols in at a large DAC offset.
    The slicer bench measures the aperture at code 0 only, and it is not mended yet
    (lane bench at slow).
+
+Receiver clock path, third attempt
+----------------------------------
+
+The runs named here are hand runs of ``clk_rx`` under /work/runs/clock3, at slow unless
+another corner is given, with 60 mVpp at 125 MHz on the receiver supplies where the
+supply move is quoted. The ``ex_`` runs are the same deck with the crossing of each stage
+printed for cycles 25 to 40.
+
+Where the supply move came from
+   Split by stage at slow (``ex_base_slow``), the pads to the spine moved 3.3 ps peak to
+   peak and the lane's comparator and slicer clock driver the other 20 ps of 22.8 ps.
+   With the noise on the clock receiver's supply alone the comparator's output moved
+   13.4 ps (``ex_base_slow_rxc``), with the noise on the lane's supply alone 8.0 ps at
+   the slicer clock (``ex_base_slow_rx``). The comparator's tail device sat at 0.13 to
+   0.16 V, in triode under input devices with about 0.9 V of gate voltage, so its
+   current followed the spine's common mode, which the load resistors tie to the clock
+   receiver's supply.
+
+Bias from the supply
+   The rppd bias of clk_rx and of each clk_buf moved its current by about 11 % peak to
+   peak with the noise. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
+   the source of the wide device, long PMOS mirrors) and a start-up device that an
+   inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
+   from 1.08 to 1.32 V (DC sweep, /work/runs/clock3/bias). The current rises from
+   slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
+   sized for the old currents at slow_cold. This took the move from 22.8 to 20.2 ps and
+   the insertion from 466 to 436 ps at slow (``exB1_slow``), because the comparator's
+   tail now carries 25 ua reference devices at slow instead of about 17.
+
+Wider mirror load
+   A 14 um PMOS mirror in the comparator, for more headroom above the input devices,
+   slowed the comparator by 35 ps and raised the move to 27.0 ps (``exB2_slow``).
+
+Wider comparator inputs
+   8 um input devices lift the tail by about 30 mV on average and 60 mV at its peak,
+   and cut the comparator's delay from 68 to 38 ps. Each lane then loads each spine
+   line with 38 fF instead of 23 fF (6.3 and 3.2 fC for a 0.25 V step, measured for
+   the second attempt), so the other lanes' loads in rx_clock went up to match. The
+   spine load resistors went from 150 to 100 ohm with 1.5 times the spine current,
+   which the 16 lanes share. With both, the move is 12.1 ps at slow and 18.3 ps at
+   slow_cold (``exB4_slow``, ``exB4_slow_cold``), under the 20 ps budget.
+
+Remaining supply move
+   What remains comes from the slicer clock driver. The comparator's low output level
+   is set by its tail and so by ground, so the driver's PMOS sees the whole supply
+   move, and the slicer clock rises about 10 ps earlier at the top of the noise than
+   at its bottom. At slow_cold the driver takes 147 ps and the margin to 20 ps is
+   1.7 ps.
+
+Insertion still over budget
+   The path is 420 ps at slow and 439 ps at slow_cold against 150 ps. At slow the
+   follower takes 24 ps, the three gain stages 122 ps, the spine driver 84 ps, the
+   spine 11 ps, the comparator 39 ps and the slicer clock driver 139 ps. The 100 ohm
+   spine did not shorten the spine driver's 84 ps, because its input edges from the
+   third stage set it. The driver's 139 to 147 ps is most of the gap, as the second
+   attempt found, and no further stage can be removed from the path while the
+   slicer's clock pins need a full CMOS swing.
