@@ -664,18 +664,31 @@ Receiver clock path, third attempt
 
 The runs named here are hand runs of ``clk_rx`` under /work/runs/clock3, at slow unless
 another corner is given, with 60 mVpp at 125 MHz on the receiver supplies where the
-supply move is quoted. The ``ex_`` runs are the same deck with the crossing of each stage
+supply move is quoted. The ``ex`` runs are the same deck with the crossing of each stage
 printed for cycles 25 to 40.
+
+The table gives the insertion delay and its peak-to-peak move at slow for each step.
+
+=============================================  ================  =========  ====
+Step                                           Run               Insertion  Move
+                                                                 (ps)       (ps)
+=============================================  ================  =========  ====
+second attempt as committed                    ``ex_base_slow``  465.8      22.8
+beta multiplier bias                           ``exB1_slow``     436.4      20.2
+beta multiplier, 14 um mirror load             ``exB2_slow``     477.2      27.0
+beta multiplier, 8 um comparator inputs        ``exB3_slow``     406.6      11.9
+the same with their spine load, 100 ohm spine  ``exB4_slow``     420.0      12.1
+=============================================  ================  =========  ====
 
 Where the supply move came from
    Split by stage at slow (``ex_base_slow``), the pads to the spine moved 3.3 ps peak to
-   peak and the lane's comparator and slicer clock driver the other 20 ps of 22.8 ps.
+   peak and the lane's comparator and slicer clock driver the rest of 22.8 ps.
    With the noise on the clock receiver's supply alone the comparator's output moved
    13.4 ps (``ex_base_slow_rxc``), with the noise on the lane's supply alone 8.0 ps at
-   the slicer clock (``ex_base_slow_rx``). The comparator's tail device sat at 0.13 to
-   0.16 V, in triode under input devices with about 0.9 V of gate voltage, so its
-   current followed the spine's common mode, which the load resistors tie to the clock
-   receiver's supply.
+   the slicer clock (``ex_base_slow_rx``). The comparator's tail device sits at 0.13 to
+   0.16 V (``exB2_slow``), in triode under input devices with about 0.9 V of gate
+   voltage, so its current follows the spine's common mode, which the load resistors tie
+   to the clock receiver's supply.
 
 Bias from the supply
    The rppd bias of clk_rx and of each clk_buf moved its current by about 11 % peak to
@@ -686,15 +699,18 @@ Bias from the supply
    slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
    sized for the old currents at slow_cold. This took the move from 22.8 to 20.2 ps and
    the insertion from 466 to 436 ps at slow (``exB1_slow``), because the comparator's
-   tail now carries 25 ua reference devices at slow instead of about 17.
+   tail now carries 25 ua reference devices at slow instead of about 17. The clock
+   receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
+   the comparator, and the lane's supply alone 6.7 ps (``exB1_slow_rxc``,
+   ``exB1_slow_rx``).
 
 Wider mirror load
    A 14 um PMOS mirror in the comparator, for more headroom above the input devices,
    slowed the comparator by 35 ps and raised the move to 27.0 ps (``exB2_slow``).
 
 Wider comparator inputs
-   8 um input devices lift the tail by about 30 mV on average and 60 mV at its peak,
-   and cut the comparator's delay from 68 to 38 ps. Each lane then loads each spine
+   8 um input devices lift the tail from 0.13 to 0.16 V on average, and cut the
+   comparator's delay from 68 to 38 ps. The tail device is still in triode. Each lane then loads each spine
    line with 38 fF instead of 23 fF (6.3 and 3.2 fC for a 0.25 V step, measured for
    the second attempt), so the other lanes' loads in rx_clock went up to match. The
    spine load resistors went from 150 to 100 ohm with 1.5 times the spine current,
@@ -702,11 +718,11 @@ Wider comparator inputs
    slow_cold (``exB4_slow``, ``exB4_slow_cold``), under the 20 ps budget.
 
 Remaining supply move
-   What remains comes from the slicer clock driver. The comparator's low output level
-   is set by its tail and so by ground, so the driver's PMOS sees the whole supply
-   move, and the slicer clock rises about 10 ps earlier at the top of the noise than
-   at its bottom. At slow_cold the driver takes 147 ps and the margin to 20 ps is
-   1.7 ps.
+   What remains appears at the slicer clock driver, which rises about 10 ps earlier at
+   the top of the noise than at its bottom while the comparator's output crosses mid
+   rail about 8 ps later. The comparator's low output level follows its tail, which
+   stays near ground, so the driver's PMOS most likely sees the whole supply move. At
+   slow_cold the driver takes 147 ps and the margin to 20 ps is 1.7 ps.
 
 Insertion still over budget
    The path is 420 ps at slow and 439 ps at slow_cold against 150 ps. At slow the
