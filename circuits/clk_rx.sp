@@ -7,7 +7,7 @@ xbr refs vss vss rppd w=0.5u l=19u b=0
 xbp refp refp vdd vdd sg13_lv_pmos w=4u l=1u
 xbm refn refp vdd vdd sg13_lv_pmos w=4u l=1u
 xsn start refn vss vss sg13_lv_nmos w=1u l=0.5u
-xsp start vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ a weak pull-up, 0.2 ua
+xsp start vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, so the start-up device turns off
 xss refp start refn vss sg13_lv_nmos w=0.5u l=0.5u $ pulls the core out of its dead state
 xwrefn refn vss cparasitic c=1f
 xwrefp refp vss cparasitic c=1f

@@ -732,3 +732,27 @@ Insertion still over budget
    third stage set it. The driver's 139 to 147 ps is most of the gap, as the second
    attempt found, and no further stage can be removed from the path while the
    slicer's clock pins need a full CMOS swing.
+
+The kept design at every corner it ran (``final_`` runs), with 60 mVpp on the receiver
+supplies at slow and slow_cold and none at the other corners:
+
+=================  =======  =====  =========  =====  ============  ==================  ==================
+Figure             typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
+=================  =======  =====  =========  =====  ============  ==================  ==================
+Insertion (ps)     382.5    420.0  439.1      352.0  339.1         342.4               421.9
+Move (ps)          1.3      12.1   18.3       1.4    1.5           7.6                 1.4
+Duty, least (%)    50.1     54.7   53.3       46.8   50.3          62.7                44.9
+Duty, most (%)     54.7     65.3   61.8       51.5   56.7          72.5                49.5
+A/B skew (ps)      0.7      -9.5   -5.5       -0.1   -1.3          -17.2               0.1
+Start-up (cycles)  1        2      2          1      1             4                   1
+vref (mV)          140.7    133.6  149.1      145.8  131.7         127.9               150.1
+Share (mW)         2.41     2.12   1.79       2.67   2.77          2.38                2.29
+=================  =======  =====  =========  =====  ============  ==================  ==================
+
+The delay moves 19 ps between slow and slow_cold, against 50 ps before, because the
+constant-gm bias gives more current hot than cold. For the same reason the path is
+422 ps at fast_passives_slow, where cold devices meet high-value resistors, against
+338 ps in an earlier state of the second attempt (/work/runs/clock/r2_*). At slow_passives_fast the slicer clocks are high for up to
+72.5 % of the period, the clock starts in 4 cycles, and the delay has not settled over
+cycles 25 to 40 (7.6 ps without supply noise), where that earlier state gave 64.3 %,
+2 cycles and 3.9 ps. This is not mended yet.
