@@ -756,3 +756,9 @@ constant-gm bias gives more current hot than cold. For the same reason the path 
 72.5 % of the period, the clock starts in 4 cycles, and the delay has not settled over
 cycles 25 to 40 (7.6 ps without supply noise), where that earlier state gave 64.3 %,
 2 cycles and 3.9 ps. This is not mended yet.
+
+At slow without supply noise the path is 420.5 ps (``final_slow_quiet``). At typical it
+is 382.5 ps against 366.3 ps for the second attempt as committed (``base_typical``), and
+the clock path's share of a lane's power is 2.41 mW against 2.08 mW and the 0.8 mW
+budget. The lane's own part rose from 1.68 to 1.96 mW and the shared part from 6.51 to
+7.16 mW.
