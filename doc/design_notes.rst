@@ -697,7 +697,11 @@ Bias from the supply
    inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
    from 1.08 to 1.32 V (DC sweep, /work/runs/clock3/bias). The current rises from
    slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
-   sized for the old currents at slow_cold. This took the move from 22.8 to 20.2 ps and
+   sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
+   at zero the core starts at slow_cold, fast, slow_passives_fast and fast_passives_slow
+   (/work/runs/clock3/bias/ramp_*). Without its start-up device it also started at
+   slow_cold, from leakage alone, so the device stays for the dead state that leakage
+   does not leave. This took the move from 22.8 to 20.2 ps and
    the insertion from 466 to 436 ps at slow (``exB1_slow``), because the comparator's
    tail now carries 25 ua reference devices at slow instead of about 17. The clock
    receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
