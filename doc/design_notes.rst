@@ -692,7 +692,7 @@ Where the supply move came from
 
 Bias from the supply
    The rppd bias of clk_rx and of each clk_buf moved its current by about 11 % peak to
-   peak with the noise. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
+   peak with the noise, 60 mV against about 0.55 V across the resistor. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
    the source of the wide device, long PMOS mirrors) and a start-up device that an
    inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
    from 1.08 to 1.32 V (DC sweep, /work/runs/clock3/bias). The current rises from
@@ -701,9 +701,9 @@ Bias from the supply
    at zero the core starts at slow_cold, fast, slow_passives_fast and fast_passives_slow
    (/work/runs/clock3/bias/ramp_*). Without its start-up device it also started at
    slow_cold, from leakage alone, so the device stays for the dead state that leakage
-   does not leave. This took the move from 22.8 to 20.2 ps and
-   the insertion from 466 to 436 ps at slow (``exB1_slow``), because the comparator's
-   tail now carries 25 ua reference devices at slow instead of about 17. The clock
+   does not leave. This took the move from 22.8 to 20.2 ps and the insertion from 466
+   to 436 ps at slow (``exB1_slow``), partly because the comparator's tail now carries
+   25 ua reference devices at slow instead of about 17. The clock
    receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
    the comparator, and the lane's supply alone 6.7 ps (``exB1_slow_rxc``,
    ``exB1_slow_rx``).
@@ -714,8 +714,8 @@ Wider mirror load
 
 Wider comparator inputs
    8 um input devices lift the tail from 0.13 to 0.16 V on average, and cut the
-   comparator's delay from 68 to 38 ps. The tail device is still in triode. Each lane then loads each spine
-   line with 38 fF instead of 23 fF (6.3 and 3.2 fC for a 0.25 V step, measured for
+   comparator's delay from 68 to 38 ps. The tail device is still in triode. Each lane
+   then loads each spine line with 38 fF instead of 23 fF (6.3 and 3.2 fC for a 0.25 V step, measured for
    the second attempt), so the other lanes' loads in rx_clock went up to match. The
    spine load resistors went from 150 to 100 ohm with 1.5 times the spine current,
    which the 16 lanes share. With both, the move is 12.1 ps at slow and 18.3 ps at
@@ -731,9 +731,9 @@ Remaining supply move
 Insertion still over budget
    The path is 420 ps at slow and 439 ps at slow_cold against 150 ps. At slow the
    follower takes 24 ps, the three gain stages 122 ps, the spine driver 84 ps, the
-   spine 11 ps, the comparator 39 ps and the slicer clock driver 139 ps. The 100 ohm
-   spine did not shorten the spine driver's 84 ps, because its input edges from the
-   third stage set it. The driver's 139 to 147 ps is most of the gap, as the second
+   spine 11 ps, the comparator 39 ps and the slicer clock driver 139 ps. With the heavier
+   spine load, the 100 ohm spine and 1.5 times its current left the spine driver at
+   84 ps. The driver's 139 to 147 ps is most of the gap, as the second
    attempt found, and no further stage can be removed from the path while the
    slicer's clock pins need a full CMOS swing.
 
