@@ -733,9 +733,9 @@ Insertion still over budget
    follower takes 24 ps, the three gain stages 122 ps, the spine driver 84 ps, the
    spine 11 ps, the comparator 39 ps and the slicer clock driver 139 ps. With the heavier
    spine load, the 100 ohm spine and 1.5 times its current left the spine driver at
-   84 ps. The driver's 139 to 147 ps is most of the gap, as the second
-   attempt found, and no further stage can be removed from the path while the
-   slicer's clock pins need a full CMOS swing.
+   84 ps. The driver's 139 to 147 ps is the largest part of the gap, as the
+   second attempt found. Dropping one of the three gain stages, about 40 ps at slow,
+   was not tried in this attempt.
 
 The kept design at every corner it ran (``final_`` runs), with 60 mVpp on the receiver
 supplies at slow and slow_cold and none at the other corners:
