@@ -959,3 +959,110 @@ Whole lane runs
    Reaching the budget needs the transient cut to about a third, by fewer time points
    or fewer devices in the run, and none of the simulator's settings gives that
    without moving the result.
+Receiver clock path, third attempt
+----------------------------------
+
+The runs named here are hand runs of ``clk_rx`` under /work/runs/clock3, at slow unless
+another corner is given, with 60 mVpp at 125 MHz on the receiver supplies where the
+supply move is quoted. The ``ex`` runs are the same deck with the crossing of each stage
+printed for cycles 25 to 40.
+
+The table gives the insertion delay and its peak-to-peak move at slow for each step.
+
+=============================================  ================  =========  ====
+Step                                           Run               Insertion  Move
+                                                                 (ps)       (ps)
+=============================================  ================  =========  ====
+second attempt as committed                    ``ex_base_slow``  465.8      22.8
+beta multiplier bias                           ``exB1_slow``     436.4      20.2
+beta multiplier, 14 um mirror load             ``exB2_slow``     477.2      27.0
+beta multiplier, 8 um comparator inputs        ``exB3_slow``     406.6      11.9
+the same with their spine load, 100 ohm spine  ``exB4_slow``     420.0      12.1
+=============================================  ================  =========  ====
+
+Where the supply move came from
+   Split by stage at slow (``ex_base_slow``), the pads to the spine moved 3.3 ps peak to
+   peak and the lane's comparator and slicer clock driver the rest of 22.8 ps.
+   With the noise on the clock receiver's supply alone the comparator's output moved
+   13.4 ps (``ex_base_slow_rxc``), with the noise on the lane's supply alone 8.0 ps at
+   the slicer clock (``ex_base_slow_rx``). The comparator's tail device sits at 0.13 to
+   0.16 V (``exB2_slow``), in triode under input devices with about 0.9 V of gate
+   voltage, so its current follows the spine's common mode, which the load resistors tie
+   to the clock receiver's supply.
+
+Bias from the supply
+   The rppd bias of clk_rx and of each clk_buf moved its current by about 11 % peak to
+   peak with the noise, 60 mV against about 0.55 V across the resistor. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
+   the source of the wide device, long PMOS mirrors) and a start-up device that an
+   inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
+   from 1.08 to 1.32 V (DC sweep, /work/runs/clock3/bias). The current rises from
+   slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
+   sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
+   at zero the core starts at slow_cold, fast, slow_passives_fast and fast_passives_slow
+   (/work/runs/clock3/bias/ramp_*). Without its start-up device it also started at
+   slow_cold, from leakage alone, so the device stays for the dead state that leakage
+   does not leave. This took the move from 22.8 to 20.2 ps and the insertion from 466
+   to 436 ps at slow (``exB1_slow``), partly because the comparator's tail now carries
+   25 ua reference devices at slow instead of about 17. The clock
+   receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
+   the comparator, and the lane's supply alone 6.7 ps (``exB1_slow_rxc``,
+   ``exB1_slow_rx``).
+
+Wider mirror load
+   A 14 um PMOS mirror in the comparator, for more headroom above the input devices,
+   slowed the comparator by 35 ps and raised the move to 27.0 ps (``exB2_slow``).
+
+Wider comparator inputs
+   8 um input devices lift the tail from 0.13 to 0.16 V on average, and cut the
+   comparator's delay from 68 to 38 ps. The tail device is still in triode. Each lane
+   then loads each spine line with 38 fF instead of 23 fF (6.3 and 3.2 fC for a 0.25 V step, measured for
+   the second attempt), so the other lanes' loads in rx_clock went up to match. The
+   spine load resistors went from 150 to 100 ohm with 1.5 times the spine current,
+   which the 16 lanes share. With both, the move is 12.1 ps at slow and 18.3 ps at
+   slow_cold (``exB4_slow``, ``exB4_slow_cold``), under the 20 ps budget.
+
+Remaining supply move
+   What remains appears at the slicer clock driver, which rises about 10 ps earlier at
+   the top of the noise than at its bottom while the comparator's output crosses mid
+   rail about 8 ps later. The comparator's low output level follows its tail, which
+   stays near ground, so the driver's PMOS most likely sees the whole supply move. At
+   slow_cold the driver takes 147 ps and the margin to 20 ps is 1.7 ps.
+
+Insertion still over budget
+   The path is 420 ps at slow and 439 ps at slow_cold against 150 ps. At slow the
+   follower takes 24 ps, the three gain stages 122 ps, the spine driver 84 ps, the
+   spine 11 ps, the comparator 39 ps and the slicer clock driver 139 ps. With the heavier
+   spine load, the 100 ohm spine and 1.5 times its current left the spine driver at
+   84 ps. The driver's 139 to 147 ps is the largest part of the gap, as the
+   second attempt found. Dropping one of the three gain stages, about 40 ps at slow,
+   was not tried in this attempt.
+
+The kept design at every corner it ran (``final_`` runs), with 60 mVpp on the receiver
+supplies at slow and slow_cold and none at the other corners:
+
+=================  =======  =====  =========  =====  ============  ==================  ==================
+Figure             typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
+=================  =======  =====  =========  =====  ============  ==================  ==================
+Insertion (ps)     382.5    420.0  439.1      352.0  339.1         342.4               421.9
+Move (ps)          1.3      12.1   18.3       1.4    1.5           7.6                 1.4
+Duty, least (%)    50.1     54.7   53.3       46.8   50.3          62.7                44.9
+Duty, most (%)     54.7     65.3   61.8       51.5   56.7          72.5                49.5
+A/B skew (ps)      0.7      -9.5   -5.5       -0.1   -1.3          -17.2               0.1
+Start-up (cycles)  1        2      2          1      1             4                   1
+vref (mV)          140.7    133.6  149.1      145.8  131.7         127.9               150.1
+Share (mW)         2.41     2.12   1.79       2.67   2.77          2.38                2.29
+=================  =======  =====  =========  =====  ============  ==================  ==================
+
+The delay moves 19 ps between slow and slow_cold, against 50 ps before, because the
+constant-gm bias gives more current hot than cold. For the same reason the path is
+422 ps at fast_passives_slow, where cold devices meet high-value resistors, against
+338 ps in an earlier state of the second attempt (/work/runs/clock/r2_*). At slow_passives_fast the slicer clocks are high for up to
+72.5 % of the period, the clock starts in 4 cycles, and the delay has not settled over
+cycles 25 to 40 (7.6 ps without supply noise), where that earlier state gave 64.3 %,
+2 cycles and 3.9 ps. This is not mended yet.
+
+At slow without supply noise the path is 420.5 ps (``final_slow_quiet``). At typical it
+is 382.5 ps against 366.3 ps for the second attempt as committed (``base_typical``), and
+the clock path's share of a lane's power is 2.41 mW against 2.08 mW and the 0.8 mW
+budget. The lane's own part rose from 1.68 to 1.96 mW and the shared part from 6.51 to
+7.16 mW.
