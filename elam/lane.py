@@ -68,11 +68,17 @@ def data_stimulus(symbols, vddtx):
     return lines
 
 
-def neighbour_stimulus(count, vddtx):
+def neighbour_start(first_edge):
+    """The neighbours' first source change, which crosses half-way with the victim's first
+    serializer edge, so that the three drivers switch together as in a slice."""
+    return first_edge - EDGE / 2
+
+
+def neighbour_stimulus(count, vddtx, first_edge):
     lines = []
+    start = neighbour_start(first_edge)
     for name, seed in zip(("na", "nb"), NEIGHBOUR_SEEDS):
         symbols = prbs.pam4_symbols(prbs.prbs7(2 * count, seed=seed))
-        start = FIRST_WORD_EDGE + LAUNCH_AFTER_EDGE + 3 * WORD
         for kind, shift in (("msb", 1), ("lsb", 0)):
             events = [(start + k * UI, (level >> shift) & 1) for k, level in enumerate(symbols)]
             lines += bit_source(f"{name}{kind}", f"{name}_{kind}", events, vddtx)
@@ -230,11 +236,11 @@ def back_end_loads():
     return lines
 
 
-def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap):
+def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge):
     vddtx = settings["vddtx"]
     stimulus = [f".param rx_reset_release={RESET_RELEASE * 1e9:.3f}n", f".csparam stop_time={stop:.4e}"]
     stimulus += data_stimulus(symbols, vddtx)
-    stimulus += neighbour_stimulus(len(symbols), vddtx)
+    stimulus += neighbour_stimulus(len(symbols), vddtx, first_edge)
     stimulus += receiver
     stimulus += clock_instance(tap)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -260,7 +266,7 @@ def landing_thresholds(added_ps, centre_ps, thresholds_at):
     return found
 
 
-def sampling_phase(folder, settings, overrides, symbols, aperture_ps):
+def sampling_phase(folder, settings, overrides, symbols, aperture_ps, first_edge):
     """Eye centre against the sampling instants, from a short run without the receiver back end.
 
     This stands in for the phase search of training: the back end is replaced by
@@ -268,7 +274,7 @@ def sampling_phase(folder, settings, overrides, symbols, aperture_ps):
     one unit interval either side of the slicers' effective sampling instants.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
-    wave, cpu = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0)
+    wave, cpu = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
     edges = [edge for edge in sampling_instants(wave, settings["vdd"], aperture_ps) if edge[0] >= START_UP]
@@ -296,7 +302,8 @@ def sampling_phase(folder, settings, overrides, symbols, aperture_ps):
 def scan_settings(folder, settings, overrides, symbols, figures):
     """Tap and thresholds from the eye scan of the phase run, the stand-in for training."""
     aperture = figures["slicer_aperture_ps"]
-    centre, best_eye, thresholds_at, cpu = sampling_phase(folder, settings, overrides, symbols, aperture)
+    centre, best_eye, thresholds_at, cpu = sampling_phase(folder, settings, overrides, symbols, aperture,
+                                                           figures["serializer_first_edge_ns"] * 1e-9)
     taps = figures["clock_taps_ps"]
     tap, needed = clock_tap(taps, centre)
     thresholds = landing_thresholds(taps[tap] - taps[0], centre, thresholds_at)
@@ -322,7 +329,8 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     else:
         codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
 
-    wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap)
+    wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
+                         figures["serializer_first_edge_ns"] * 1e-9)
     result = analyse(wave, symbols, thresholds, vdd, vddtx, aperture)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
     result.update(chosen.get("figures", {}))

@@ -122,15 +122,14 @@ def write_bathtub(path, offsets, rates):
 def lane_neighbour_shift_ps(figures):
     """Delay of the lane bench's neighbour symbols after the victim's, at the drivers' inputs.
 
-    The lane bench feeds the neighbours' drivers straight from sources that
-    start three words after the victim's first word, while the victim's first
-    symbol leaves the serializer at serializer_first_edge_ns, the serializer bench's first data
-    edge. Each source edge takes EDGE to its half-way point.
+    The lane bench starts the neighbours' sources so that their edges cross
+    half-way with the victim's first serializer edge, serializer_first_edge_ns
+    of the serializer bench, which leaves no shift.
     """
     first_ns, = data.require(figures, ["serializer_first_edge_ns"])
     first = first_ns * 1e-9
-    start = lane_bench.FIRST_WORD_EDGE + lane_bench.LAUNCH_AFTER_EDGE + 3 * lane_bench.WORD + lane_bench.EDGE / 2
-    return (start - first) * 1e12
+    start = lane_bench.neighbour_start(first)
+    return (start + lane_bench.EDGE / 2 - first) * 1e12
 
 
 def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):

@@ -181,3 +181,25 @@ def test_parse_training_refuses_a_failed_or_cut_log():
         training.parse_training(TRAINED.replace("lane 0 codes", "lane 7 codes"))
     with pytest.raises(SimulationError):
         training.parse_training(TRAINED.replace("-41 3", "-141 300"))
+
+
+def neighbour_crossings(first_edge):
+    """Half-way instants of every change of the first neighbour's MSB source."""
+    line = next(text for text in lane.neighbour_stimulus(40, 1.2, first_edge) if text.startswith("vnamsb "))
+    values = [float(item.rstrip("n")) for item in line[line.index("pwl(") + 4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [(a[0] + b[0]) / 2 * 1e-9 for a, b in zip(points[1::2], points[2::2])]
+
+
+@pytest.mark.parametrize("first_edge", [6.43e-9, 7.18e-9])
+def test_neighbours_switch_with_the_victims_first_edge(first_edge):
+    crossings = np.array(neighbour_crossings(first_edge))
+    assert len(crossings) > 10
+    assert crossings[0] >= first_edge - 1e-13
+    units = (crossings - first_edge) / lane.UI
+    assert np.allclose(units, np.round(units), atol=1e-3)
+
+
+def test_neighbours_follow_a_later_victim_edge():
+    early, late = neighbour_crossings(6.43e-9), neighbour_crossings(6.68e-9)
+    assert late[0] - early[0] == pytest.approx(0.25e-9, abs=1e-12)
