@@ -78,7 +78,8 @@ foreach out v(outstep) v(outcarry) v(outwrap)
   end
   while tedge gt 0 and tedge lt tend
     let tnext = -1
-    meas tran tnext when $out=$&half cross=1 td=$&tedge > /dev/null
+    let tafter = tedge + 5p
+    meas tran tnext when $out=$&half cross=1 td=$&tafter > /dev/null
     if tnext le tedge
       let good = 0
       break

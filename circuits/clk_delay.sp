@@ -7,7 +7,7 @@ xpi1 t0 i0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xni1 t0 i0 vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 * coarse line, one inverter pair a step
-xpa0 h0 t0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xpa0 h0 t0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ wide, so a selected node's tree load moves its step little
 xna0 h0 t0 vss vss sg13_lv_nmos w=0.75u l=0.13u
 xpb0 t1 h0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xnb0 t1 h0 vss vss sg13_lv_nmos w=0.75u l=0.13u
@@ -73,7 +73,7 @@ xpend tend h15 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ dummy, so the last tap sees
 xnend tend h15 vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 * coarse code to gray code ahead of the flops, so a coarse step moves one tree level
-xpsb2 sb2 s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpsb2 sb2 s2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static, minimum size
 xnsb2 sb2 s2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpsb3 sb3 s3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xnsb3 sb3 s3 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -101,7 +101,7 @@ xnma0 s0 ck m0 vss sg13_lv_nmos w=0.3u l=0.13u
 xpma0 s0 sel m0 vdd sg13_lv_pmos w=0.3u l=0.13u
 xpmi0 mb0 m0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnmi0 mb0 m0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpmk0 m0 mb0 vdd vdd sg13_lv_pmos w=0.15u l=1u
+xpmk0 m0 mb0 vdd vdd sg13_lv_pmos w=0.15u l=1u $ long keepers, which the gates overwrite
 xnmk0 m0 mb0 vss vss sg13_lv_nmos w=0.15u l=1u
 xnsa0 mb0 sel l0 vss sg13_lv_nmos w=0.3u l=0.13u
 xpsa0 mb0 ck l0 vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -141,7 +141,7 @@ xpmk3 m3 mb3 vdd vdd sg13_lv_pmos w=0.15u l=1u
 xnmk3 m3 mb3 vss vss sg13_lv_nmos w=0.15u l=1u
 xnsa3 mb3 sel l3 vss sg13_lv_nmos w=0.3u l=0.13u
 xpsa3 mb3 ck l3 vdd sg13_lv_pmos w=0.6u l=0.13u
-xpsi3 q3 l3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpsi3 q3 l3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the widest tree level
 xnsi3 q3 l3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpsk3 l3 q3 vdd vdd sg13_lv_pmos w=0.15u l=1u
 xnsk3 l3 q3 vss vss sg13_lv_nmos w=0.15u l=1u
@@ -173,7 +173,7 @@ xnsk5 l5 q5 vss vss sg13_lv_nmos w=0.15u l=1u
 * tree select complements
 xpcb0 c0b q2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xncb0 c0b q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcb1 c1b q3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpcb1 c1b q3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the widest tree level
 xncb1 c1b q3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpcb2 c2b q4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xncb2 c2b q4 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -283,13 +283,13 @@ xw4_0 m4_0 vss cparasitic c=4f
 xpf f sel vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnf f sel vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcf0 f x0 cap_cmim w=1.4u l=1.4u $ about 20 ps at slow, a quarter of the coarse step
-xsf0 x0 q0 vss vss sg13_lv_nmos w=1u l=0.13u
+xsf0 x0 q0 vss vss sg13_lv_nmos w=1u l=0.13u $ a few ps of rc with its load
 xcf1 f x1 cap_cmim w=2u l=2u
 xsf1 x1 q1 vss vss sg13_lv_nmos w=2u l=0.13u
 xwf f vss cparasitic c=1f
 
 * output stage
-xpg g f vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpg g f vdd vdd sg13_lv_pmos w=3u l=0.13u $ fanout three into the output stage
 xng g f vss vss sg13_lv_nmos w=1.5u l=0.13u
 xpo out g vdd vdd sg13_lv_pmos w=10u l=0.13u $ about 60 ff of two mux clock pins and wire
 xno out g vss vss sg13_lv_nmos w=5u l=0.13u
