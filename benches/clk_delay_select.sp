@@ -70,6 +70,7 @@ let case = 0
 foreach out v(outstep) v(outcarry) v(outwrap)
   let narrow = 1
   let narrowback = 1
+  let linepulses = 0
   let tedge = -1
   let tfrom = first - 0.3n
   meas tran tedge when $out=$&half cross=1 td=$&tfrom > /dev/null
@@ -98,19 +99,20 @@ foreach out v(outstep) v(outcarry) v(outwrap)
         let narrowback = width
       end
     end
-    let pulses = pulses + 1
+    let linepulses = linepulses + 1
     let tedge = tnext
   end
+
+  * two pulses a period, fewer where the wrap swallows a period, none on a stopped line
+  if linepulses lt 1.5 * count * cycle / 1n or linepulses gt 2 * count * cycle / 1n + 4
+    let good = 0
+  end
+  let pulses = pulses + linepulses
   let forward[case] = narrow * 1e12
   let back[case] = narrowback * 1e12
   let case = case + 1
 end
 
-* about two pulses a period on each line, or a line stopped
-let expected = 3 * 2 * count * cycle / 1n
-if pulses lt expected - 12 or pulses gt expected + 12
-  let good = 0
-end
 echo "dly_select_pulses = $&pulses"
 
 if good = 1

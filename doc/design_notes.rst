@@ -658,3 +658,82 @@ Lowest slicers at slow
    at code 0 suggests, which lets the neighbouring symbols in at a large DAC offset.
    The slicer bench measures the aperture at code 0 only, and it is not mended yet
    (lane bench at slow).
+
+Launch delay, third attempt
+---------------------------
+
+Sixteen coarse taps of one inverter pair each feed a tree of transmission-gate
+muxes, and a fine stage behind the tree adds one of four loads. The select stays
+six plain binary bits, LSB first (tap = 4 x coarse + fine, s0 and s1 the fine
+bits, s2 to s5 the coarse bits). The block holds 268 MOS and two cap_cmim, against
+340 MOS in the second attempt.
+
+Coarse tree in Gray order
+   Three transmission-gate XORs turn the coarse bits into Gray code ahead of the
+   select flops, and the tree's leaves hold the taps in Gray order. A coarse step
+   then switches one tree level only, and that level's two inputs carry the old
+   and the new tap. The binary tree of the second attempt switched up to four
+   levels on a carry and showed taps far from both codes for a moment. The tree
+   reads the inverted line nodes directly, without tap buffers.
+
+Fine loads of metal-insulator-metal capacitors
+   The fine node carries two cap_cmim loads of 2.9 and 6.0 fF, each switched to
+   ground by an NMOS. A released load floats behind the switch's drain junction and
+   keeps no depletion charge, so the fine range grows with the load. At slow the
+   fine steps are 19.6 to 21.9 ps and the carries 18.0 to 26.3 ps.
+
+Select flops clocked by the tree output
+   Six flops load the select at the rising edge of the tree output (sel), while
+   the fine node is low. The slaves are clocked by sel itself, without a clock
+   inverter, to keep the clock-to-output delay short.
+
+Tree of two gate levels between inverters
+   A first tree had an inverter after every second gate level and 0.5 um tap
+   buffers in front. The pulses at the tree output shrank to 250 ps at typical
+   (run folder ``/work/runs/delay3/tune/dbg``), because the gate pairs behind the
+   weak buffers gave slow, uneven edges. Each level now has a gate pair and an
+   inverter, and the first level reads the line nodes directly.
+
+Tree load on the line nodes
+   Without tap buffers a line node carries its first-level gate and, while selected,
+   that gate's output node. Which half of the nodes is loaded follows the lowest
+   tree bit, so the coarse steps alternated between 84 and 105 ps at slow (run folder
+   ``/work/runs/delay3/tune/slow2``). With first-level gates of 0.15 and 0.3 um, a
+   small first-level inverter and line inverters 1.5 times as wide, the steps are 72
+   to 94 ps, and the carries stay under 27 ps (``/work/runs/delay3/dly3_slow``).
+
+Slow select flops
+   With the slaves clocked through two inverters from sel and strong output
+   inverters on the tree selects, the flops took 400 to 550 ps from sel to their
+   outputs at slow. In the sweep, tap 8 read 82 ps short, because the select had
+   not yet moved under the edge that was read (run folder
+   ``/work/runs/delay3/dbg_sweep``). The slaves are now clocked by sel directly and
+   the select drivers are sized to their levels.
+
+Edges in flight during a switch
+   A switch of the lowest tree level also moves the load on half of the line nodes
+   under the edges already in the line, so the first edges after such a switch came
+   up to 10 ps early, and the sweep read steps of 12 and 30 ps around them (slot of
+   2.5 ns, run folder ``/work/runs/delay3/dly_slow``). The bench now reads each tap
+   from the first clock edge that enters the line after the switch, with a slot of
+   4.5 ns. The lane holds its tap, so only the bench meets this.
+
+Select change lands one edge apart
+   At slow the selects move 156 ps (fine bits) to 276 ps (coarse bits) after the
+   rising edge of sel, which with the tree's own delay puts a first-level switch more
+   than half a period after the edge at its inputs. The fine change then reaches the
+   output one edge before the coarse change, so tap 11 to 12 shortens every low
+   pulse by about three fine steps and tap 32 back to 31 shortens a high pulse by
+   about 120 ps (``clk_delay_select`` bench at slow, run folder
+   ``/work/runs/delay3/dbg_sel``). It is not mended. The switch of every level must
+   land within half a period of the edge at its inputs at slow, which needs the
+   flop clock from a point ahead of the tree output or a clock-to-output delay under
+   about 100 ps at slow.
+
+Pulse count of the wrap
+   The select bench first required about two pulses a period on every line. The
+   change from tap 63 to tap 0 stretches one pulse to about 1.2 ns and the return
+   stretches one to 0.8 ns, because the delay moves by 1.31 ns at slow, so the wrap
+   line carried 162 pulses where the others carried 202, and the bench printed no
+   figures (run folder ``/work/runs/delay3/sel_slow``). Each line must now carry at
+   least 1.5 pulses a nanosecond.
