@@ -737,3 +737,52 @@ Pulse count of the wrap
    line carried 162 pulses where the others carried 202, and the bench printed no
    figures (run folder ``/work/runs/delay3/sel_slow``). Each line must now carry at
    least 1.5 pulses a nanosecond.
+
+Benches
+   The ``clk_delay`` bench sweeps one line through all 64 taps with a binary count,
+   one tap every 4.5 ns, and reads each tap from the first clock edge that enters
+   the line after the select has switched. It writes the 64 tap delays to
+   ``clk_delay_taps.txt`` and costs 259 to 377 CPU seconds at one corner. The
+   ``clk_delay_select`` bench drives three lines from one clock and moves their
+   selects from tap 11 to 12, from 31 to 32 and from 63 to 0 at 20 instants that
+   step through the period by 50 ps, each change returning half a 5.05 ns cycle
+   later. It prints the narrowest pulse after the changes (``dly_min_pulse_ps``) and
+   after the returns (``dly_min_pulse_back_ps``), and prints no pulse figure when a
+   crossing is missing or a line carries too few pulses. It costs 322 to 437 CPU
+   seconds at one corner.
+
+Results
+   The tables give the figures at the four locked corners. The sweep ran in
+   ``/work/runs/delay3/dly3_slow`` at slow and ``/work/runs/delay3/dly_CORNER`` at
+   the others, and the select bench in ``/work/runs/delay3/sel2_CORNER``.
+
+   ========================  ========  ========  =========  ========
+   Figure                    Typical   Slow      Slow_cold  Fast
+   ========================  ========  ========  =========  ========
+   ``dly_tap0_ps``           721.9     1033.6    789.4      505.2
+   ``dly_range_ps``          923.1     1309.7    986.7      677.7
+   ``dly_step_ps``           22.4      26.3      19.5       22.6
+   ``dly_step_min_ps``       12.4      18.0      9.7        6.7
+   ``dly_monotonic``         1         1         1          1
+   ``dly_duty_min_pct``      49.2      49.6      49.5       49.3
+   ``dly_duty_max_pct``      50.1      51.0      50.3       50.1
+   ``dly_sweep_pulse_ps``    463.4     429.0     448.3      481.7
+   ``dly_power_uw``          748.2     666.2     816.0      837.7
+   ========================  ========  ========  =========  ========
+
+   ===========================  ========  ========  =========  ========
+   Figure                       Typical   Slow      Slow_cold  Fast
+   ===========================  ========  ========  =========  ========
+   ``dly_min_pulse_step_ps``    464.7     386.1     452.9      480.3
+   ``dly_min_pulse_carry_ps``   459.9     433.3     452.1      475.7
+   ``dly_min_pulse_wrap_ps``    491.6     488.6     494.2      490.1
+   ``dly_min_pulse_ps``         459.9     386.1     452.1      475.7
+   ``dly_min_pulse_back_ps``    416.5     375.0     442.3      233.8
+   ===========================  ========  ========  =========  ========
+
+   The taps rise in order at every corner, the largest step is 26.3 ps at slow and
+   19.5 ps at slow_cold, and the range at fast is 678 ps, so the step and range
+   budgets are met. The narrowest pulse after a select change misses 500 ps less one
+   step at every corner, by 88 ps at slow, 28 ps at slow_cold, 18 ps at typical and
+   2 ps at fast, for the reason given above. The narrowest pulse after a return includes the wrap from tap 0 to tap 63,
+   a forward move of 678 ps at fast that leaves a 234 ps pulse whatever the instant.
