@@ -23,6 +23,7 @@ SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
 START_UP = 30e-9
 CAPTURE_MARGIN = 2e-9
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
+TAP_BITS = 6
 SLICERS = ("a0", "a1", "a2", "b0", "b1", "b2")
 RECEIVED = [f"{phase}{kind}{k}" for phase in "ab" for kind in "ml" for k in range(4)]
 
@@ -126,7 +127,7 @@ def code_bits(code):
 
 
 def clock_instance(tap):
-    selects = ["vddtx_clk" if (tap >> bit) & 1 else "0" for bit in range(4)]
+    selects = ["vddtx_clk" if (tap >> bit) & 1 else "0" for bit in range(TAP_BITS)]
     return [f"xtxclk ck90 rstb_tx {' '.join(selects)} txclkp txclkn vddtx_clk 0 tx_clock"]
 
 
@@ -145,8 +146,8 @@ def lane_instance(codes):
 def block_data(folder):
     """The clock delay line's tap delays from the blocks run at this corner."""
     taps = measure.read_table(folder / "blocks" / "clk_delay" / "clk_delay_taps.txt", 2)[:, 1]
-    if len(taps) != 16:
-        raise spice.SimulationError(f"clk_delay: {len(taps)} tap delays, 16 expected")
+    if len(taps) != 2 ** TAP_BITS:
+        raise spice.SimulationError(f"clk_delay: {len(taps)} tap delays, {2 ** TAP_BITS} expected")
     return {"clock_taps_ps": taps}
 
 

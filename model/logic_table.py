@@ -18,6 +18,8 @@ SLICER_OFFSET_SIGMA_MV = 8.0
 CTLE_OFFSET_SIGMA_MV = 2.0
 TIMING_SIGMA_PS = 5.0
 GAIN_SIGMA = 0.02
+# the tap count register is six bits wide, so the search reaches taps 0 to 62
+SEARCHED_TAPS = 63
 FAULT_OFFSET_MV = 400.0
 FAULT_SLICER = 1
 
@@ -33,13 +35,17 @@ def spread(lanes=LANES, seed=SEED):
     }
 
 
+def searched_taps(rx):
+    return min(len(rx.taps_ps), SEARCHED_TAPS)
+
+
 def lane_samples(lane):
     """Slicer input in mV at every tap for every symbol of the pattern, phases alternating from phase A.
 
     The instants are absolute, so once a tap moves the sampling point by a unit
     interval the same entry holds the next symbol, taken by the other phase.
     """
-    taps = len(lane.receiver.taps_ps)
+    taps = searched_taps(lane.receiver)
     _, first_shift = lane.launch_offset(0, "a")
     count = len(lane.symbols)
     table = np.zeros((taps, count))
@@ -79,7 +85,7 @@ def build(base, calibration_fault=None, stuck=None, nominal_lane=None):
         if stuck is not None and stuck[0] == number:
             table[:] = stateye.Pulses(lane).levels_mv[stuck[1]]
         samples.append(table)
-    header = [LANES, len(base.taps_ps), len(samples[0][0]), base.dac_lsb_mv * 1e3, base.dac_offset_mv * 1e3]
+    header = [LANES, searched_taps(base), len(samples[0][0]), base.dac_lsb_mv * 1e3, base.dac_offset_mv * 1e3]
     return header, offsets, np.array(ctle_offsets), np.array(samples)
 
 
