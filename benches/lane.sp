@@ -11,10 +11,6 @@ ELAM lane, one data lane and the forwarded clock through the package with both n
 .include channel/clock_channel.sp
 .include lane_stimulus.spice
 
-* nodes behind off switches and the esd diodes leave the whole lane's operating point
-* nearly singular, so every node gets a 1e12 ohm shunt, which carries picoamps
-.options rshunt=1e12
-
 * supplies, split so that the lane's own energy can be counted
 vtxd vddtx_data 0 {vddtx}
 vtxc vddtx_clk 0 {vddtx}

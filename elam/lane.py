@@ -212,6 +212,11 @@ def received_symbols(wave, vdd):
 
 
 SWEEP_PS = np.arange(-500, 501, 5)
+# Nodes behind off switches and the ESD diodes leave the whole lane's operating point
+# nearly singular, and a 1e12 ohm shunt on every node, which carries picoamps, lets it
+# converge at most corners. Where the shunted solve fails, the plain one is tried.
+OPERATING_POINT_OPTIONS = (".options rshunt=1e12", "")
+OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 PHASE_SYMBOLS = SYMBOLS + 2
 MAX_LATENCY = 24
 CLOCK_SHARE = 1 / 16
@@ -247,9 +252,16 @@ def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_e
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "lane_stimulus.spice").write_text("\n".join(stimulus) + "\n")
     usage = {}
-    spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, usage=usage)
+    for attempt, options in enumerate(OPERATING_POINT_OPTIONS):
+        try:
+            spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=options, usage=usage)
+            break
+        except spice.SimulationError:
+            failed = OPERATING_POINT_FAILED in (run_dir / "lane.log").read_text()
+            if not failed or attempt == len(OPERATING_POINT_OPTIONS) - 1:
+                raise
     slicers = run_dir / "lane_slicers.txt" if any(line.startswith("xlane ") for line in receiver) else None
-    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"]
+    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"], float(attempt)
 
 
 def landing_thresholds(added_ps, centre_ps, thresholds_at):
@@ -275,7 +287,7 @@ def sampling_phase(folder, settings, overrides, symbols, aperture_ps, first_edge
     one unit interval either side of the slicers' effective sampling instants.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
-    wave, cpu = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
+    wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
     edges = [edge for edge in sampling_instants(wave, settings["vdd"], aperture_ps) if edge[0] >= START_UP]
@@ -330,12 +342,13 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     else:
         codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
 
-    wave, cpu = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
+    wave, cpu, attempt = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
                          figures["serializer_first_edge_ns"] * 1e-9)
     result = analyse(wave, symbols, thresholds, vdd, vddtx, aperture)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
     result.update(chosen.get("figures", {}))
     result["clock_tap"] = float(tap)
+    result["operating_point_attempt"] = attempt
     result["lane_cpu_s"] = cpu + chosen.get("cpu", 0.0)
     result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
     return result
