@@ -214,8 +214,9 @@ def received_symbols(wave, vdd):
 SWEEP_PS = np.arange(-500, 501, 5)
 # Nodes behind off switches and the ESD diodes leave the whole lane's operating point
 # nearly singular, and a 1e12 ohm shunt on every node, which carries picoamps, lets it
-# converge at most corners. Where the shunted solve fails, the plain one is tried.
-OPERATING_POINT_OPTIONS = (".options rshunt=1e12", "")
+# converge at the slow corners. At typical and fast the transmit clock pad's ESD diode
+# stalls it, and a gmin of 1e-10 S, 100 pA at a volt, lets it through there.
+OPERATING_POINT_OPTIONS = (".options rshunt=1e12", ".options rshunt=1e12 gmin=1e-10", "")
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 PHASE_SYMBOLS = SYMBOLS + 2
 MAX_LATENCY = 24
