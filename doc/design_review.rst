@@ -133,10 +133,13 @@ covers it. Where that test is not built yet, the case stands on the pending list
        on its supply.
      - costs eye_supply_noise, prbs_supply_noise
      - CML receiver and spine, one CML-to-CMOS converter per phase at the slicers
-       and a separate demultiplexer clock buffer (``demux_buf``).
+       and a separate demultiplexer clock buffer (``demux_buf``). The current-mode
+       stages and the converters take their bias from a beta-multiplier reference
+       with a start-up device, so the bias no longer follows the supply. The path
+       is still about three times its 150 ps budget at the slow corners.
      - ``clk_rx`` prints ``clock_insertion_ps`` and ``clock_jitter_pp_ps``; project
-       rows ``clock_insertion`` and ``clock_supply_jitter`` at both slow corners,
-       both still missed (pending).
+       rows ``clock_insertion`` (pending) and ``clock_supply_jitter`` at both slow
+       corners, the latter from the lane bench's own runs with 60 mVpp.
    * - V4
      - The launch delay stepped 64 ps at typical and 98 ps at slow.
      - costs every eye row
@@ -155,6 +158,11 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - costs margin and slicer_offset
      - Both stages are reset and equalised every cycle, the output latch no longer
        loads the comparator, and the DAC bench starts each run from a known state.
+       The input pair and the threshold pair each have their own half of the tail
+       switch, joined while the clock is low, because a shared tail made the
+       threshold at a large code follow the input common mode (the lowest slicers'
+       errors at slow, found by replaying the lane's saved inputs into one slicer
+       with ``scripts/slicer_replay.py``).
      - Project rows ``slicer_memory``, ``slicer_decision_time``, ``dac_monotonic``,
        ``dac_range`` and ``dac_step``; row ``slicer_offset`` from ``slicer_trim``.
        The planted fault ``dac_leg_length`` draws one ladder leg at the wrong
