@@ -22,7 +22,7 @@ xtx ck1 ck2 ck4 low high low high low high low high low high low high low high l
 xtxothers1 ck1 0 cparasitic c=90f
 xtxothers2 ck2 0 cparasitic c=90f
 xtxothers4 ck4 0 cparasitic c=90f
-xclk ck90 rstb low low low low low low txclkp txclkn vddtx 0 tx_clock
+xclk ck90 rstb low low low low txclkp txclkn vddtx 0 tx_clock
 
 * far-end terminations
 rdata txpad 0 50

@@ -4,12 +4,12 @@
 .include circuits/pad.sp
 .include circuits/clk_delay.sp
 
-.subckt tx_clock ck90 rstb s0 s1 s2 s3 s4 s5 padp padn vddtx vss
+.subckt tx_clock ck90 rstb s0 s1 s2 s3 padp padn vddtx vss
 
 xckin ck90 ckin vddtx vss txclk_buf
 
 * sampling phase, a static tap from training
-xdelay ckin s0 s1 s2 s3 s4 s5 ck vddtx vss clk_delay
+xdelay ckin s0 s1 s2 s3 ck vddtx vss clk_delay
 xwckin ckin vss cparasitic c=5f
 
 * the data lane's last mux with fixed inputs, so clkp follows ck90 and clkn is its inverse

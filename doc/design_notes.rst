@@ -1193,3 +1193,17 @@ Results
    step at every corner, by 88 ps at slow, 28 ps at slow_cold, 18 ps at typical and
    2 ps at fast, for the reason given above. The narrowest pulse after a return includes the wrap from tap 0 to tap 63,
    a forward move of 678 ps at fast that leaves a 234 ps pulse whatever the instant.
+
+Static select in the transmit clock lane
+   The sweep bench steps the select as a counter. Tied to a static code in the
+   transmit clock lane, as in the lane, the line gave the bench's delay at taps 1, 4
+   and 8 but not at taps 16 and 32 (``tx_skew`` at slow with the select tied,
+   runs /work/runs/lead/skew16/slow_CODE: the clock at tap 16 sat 259 ps from where
+   the bench's taps put it). The flop of Gray bit 3 never loaded. Its master node
+   stayed at 0.2 V at slow and 0.55 V at typical against 1.14 V on its pass-gate XOR
+   output (run /work/runs/lead/skew16/q_slow), because the XOR's pass devices and
+   the master's own pass gates could not overwrite the keeper that the operating
+   point had set. The lane trained on tap 16 at slow from the bench's taps and
+   sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (run
+   /work/runs/lead/B_slow). The line is left out of the lane until the select path
+   writes its flops from any starting state, and the sixteen-tap line stays.

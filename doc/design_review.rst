@@ -143,15 +143,13 @@ covers it. Where that test is not built yet, the case stands on the pending list
    * - V4
      - The launch delay stepped 64 ps at typical and 98 ps at slow.
      - costs every eye row
-     - A 64-tap line: sixteen coarse taps of one inverter pair each, read through a
-       tree in Gray order, and a fine stage of two MIM loads switched to ground,
-       which span one coarse step. Steps of 22.4, 26.3, 19.5 and 22.6 ps
-       (typical, slow, slow_cold, fast) and 678 ps of range at fast (``clk_delay``
-       hand runs /work/runs/delay3/dly3_slow and dly_CORNER). Two earlier reworks
-       are in the design notes.
-     - ``clk_delay`` prints ``dly_range_ps``, ``dly_step_ps`` and
-       ``dly_monotonic``; project rows ``launch_delay_range``,
-       ``launch_delay_step`` and ``launch_delay_monotonic``.
+     - Not repaired yet. Three reworks are recorded in the design notes. The third,
+       a 64-tap line with a Gray-ordered coarse tree and switched MIM fine loads,
+       met the steps in its sweep bench, but with a static select in the transmit
+       clock lane one select flop did not load and tap 16 sat 259 ps from its
+       bench delay at slow, so the 16-tap line stays.
+     - ``clk_delay`` prints ``dly_range_ps`` and ``dly_step_ps``; project rows
+       ``launch_delay_range`` and ``launch_delay_step`` (pending).
    * - V5
      - The slicer kept its last decision (3.25 mV), did not resolve 1 mV within the
        cycle, and its DAC was not monotonic at slow_cold.
@@ -205,17 +203,11 @@ covers it. Where that test is not built yet, the case stands on the pending list
    * - V10
      - A tap change at an arbitrary instant put a runt on the forwarded clock.
      - blocks training on silicon
-     - The select is retimed inside ``clk_delay`` by six flops on the tree output's
-       rising edge, with the coarse bits in Gray code so that a coarse step moves
-       one tree level. The training logic steps one tap at a time, counts after a
-       settling time and resets the receive dividers after the search. The
-       narrowest pulse is still short at slow (386 ps against 470), because the
-       flops' outputs move 156 to 276 ps after their clock there and the fine
-       change reaches the output one edge before the coarse one (pending).
-     - ``clk_delay_select`` deck at every corner: the select changes at 20
-       instants of a period for a step, the largest carry and last to first, and
-       the deck prints the narrowest pulse (row ``launch_delay_glitch``);
-       ``logic`` bench case that adds a clock cycle at a tap change.
+     - The training logic steps one tap at a time, counts after a settling time and
+       resets the receive dividers after the search. The delay line's retimed
+       select is not built (see V4).
+     - ``logic`` bench case that adds a clock cycle at a tap change; the delay
+       line's runt check is pending with V4.
    * - V11
      - The model's CTLE was linear while the transistors compress the outer levels.
      - costs model_agreement and ami_agreement

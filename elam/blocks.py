@@ -54,10 +54,7 @@ REQUIRED = {
     ],
     "benches/demux4.sp": ["demux_errors"],
     "benches/tx_skew.sp": ["tx_clock_skew_ps"],
-    "benches/clk_delay.sp": [
-        "dly_tap0_ps", "dly_range_ps", "dly_step_ps", "dly_step_min_ps", "dly_monotonic", "dly_duty_min_pct",
-        "dly_duty_max_pct", "dly_power_uw",
-    ],
+    "benches/clk_delay.sp": ["dly_range_ps", "dly_step_ps"],
 }
 
 

@@ -23,7 +23,7 @@ SERIAL_ORDER = [0, 1, 2, 3, 4, 5, 6, 7]
 START_UP = 30e-9
 CAPTURE_MARGIN = 2e-9
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
-TAP_BITS = 6
+TAP_BITS = 4
 SLICERS = ("a0", "a1", "a2", "b0", "b1", "b2")
 RECEIVED = [f"{phase}{kind}{k}" for phase in "ab" for kind in "ml" for k in range(4)]
 
