@@ -346,30 +346,34 @@ module tb_logic;
     end
   endtask
 
-  // expected tap from the table with the middle slicers at their trimmed zero (the CTLE offset);
-  // a tap may sample a neighbouring symbol of the pattern, so shifts of up to two symbols pass
-  function int reference_tap(input logic [15:0] mask);
-    int start, length, margin;
-    bit lane_pass [LANES][MAX_TAPS];
-    bit pass, all;
-    for (int l = 0; l < LANES; l++)
-      for (int t = 0; t < table_taps; t++) begin
-        lane_pass[l][t] = 1'b0;
-        for (int shift = -2; shift <= 2; shift++) begin
-          pass = 1'b1;
-          for (int k = 0; k < PERIOD; k++) begin
-            margin = sample_uv[l][t][k] - cal_uv[l];
-            if ((margin > 0) != pattern_level[(k + shift + PERIOD) % PERIOD][1] || (margin > -2*step_uv && margin < 2*step_uv))
-              pass = 1'b0;
-          end
-          if (pass) lane_pass[l][t] = 1'b1;
-        end
+  // whether a lane's middle slicer, at its trimmed zero (the CTLE offset), reads the pattern's
+  // MSB at a tap, with at least the given margin; a tap may sample a neighbouring symbol
+  // of the pattern, so shifts of up to two symbols pass
+  function bit lane_reads(input int l, input int t, input int margin_uv);
+    int margin;
+    bit pass;
+    for (int shift = -2; shift <= 2; shift++) begin
+      pass = 1'b1;
+      for (int k = 0; k < PERIOD; k++) begin
+        margin = sample_uv[l][t][k] - cal_uv[l];
+        if ((margin > 0) != pattern_level[(k + shift + PERIOD) % PERIOD][1] || (margin > -margin_uv && margin < margin_uv))
+          pass = 1'b0;
       end
+      if (pass) return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  // expected tap: the centre of the earliest run of at least three taps that every lane of
+  // the mask reads without error, the search's own rule
+  function int reference_tap(input logic [15:0] mask);
+    int start, length;
+    bit all;
     start = -1;
     length = 0;
     for (int t = 0; t <= table_taps; t++) begin
       all = t < table_taps;
-      for (int l = 0; l < LANES; l++) if (mask[l] && t < table_taps && !lane_pass[l][t]) all = 1'b0;
+      for (int l = 0; l < LANES; l++) if (mask[l] && t < table_taps && !lane_reads(l, t, 1)) all = 1'b0;
       if (all) begin
         if (length == 0) start = t;
         length++;
@@ -379,6 +383,14 @@ module tb_logic;
       end
     end
     return -1;
+  endfunction
+
+  // the lanes of the mask that read the pattern at a tap with two DAC steps of margin
+  function int lanes_without_margin(input logic [15:0] mask, input int t);
+    int count;
+    count = 0;
+    for (int l = 0; l < LANES; l++) if (mask[l] && !lane_reads(l, t, 2*step_uv)) count++;
+    return count;
   endfunction
 
   // the lanes that the table lets through, and the stuck lanes that it does not
@@ -394,6 +406,9 @@ module tb_logic;
     reference = reference_tap(expected_mask);
     check(reference >= 0 && (int'(tap) - reference) <= 1 && (reference - int'(tap)) <= 1, {label, "_tap_reference"},
           $sformatf("tap %0d reference %0d", tap, reference));
+    check(int'(tap) < table_taps && lanes_without_margin(expected_mask, int'(tap)) == 0, {label, "_tap_margin"},
+          $sformatf("tap %0d, lanes without two steps of margin %0d", tap,
+                    int'(tap) < table_taps ? lanes_without_margin(expected_mask, int'(tap)) : LANES));
     if (expect_tap >= 0) check(int'(tap) == expect_tap, {label, "_tap_unchanged"}, $sformatf("tap %0d expected %0d", tap, expect_tap));
     check(launch_tap == tap[5:0], {label, "_tap_written"}, $sformatf("transmit tap %0d", launch_tap));
     for (int l = 0; l < LANES; l++)
