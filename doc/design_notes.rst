@@ -1207,3 +1207,33 @@ Static select in the transmit clock lane
    sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (run
    /work/runs/lead/B_slow). The line is left out of the lane until the select path
    writes its flops from any starting state, and the sixteen-tap line stays.
+
+Lane integration, third pass
+----------------------------
+
+Neighbours launched with the victim
+   The lane bench started the neighbours' sources three words after the victim's first
+   word, so their edges sat 284 ps away from the victim's modulo a unit interval. They
+   now switch with the victim's first serializer edge, as the sixteen lanes of a slice
+   do, and the model times them the same way. With the slicer and clock path changes
+   of the same runs the smallest inner eye at typical went from 31.1 to 58.5 mV and
+   the model's error from 16.0 to 3.8 % (lane bench at typical, run
+   /work/runs/lead/A_typical), because the far-end crosstalk, which follows the
+   aggressors' edges, now falls on the victim's own transitions.
+
+Operating point after the clock bias change
+   With the beta-multiplier bias in the clock path and the node shunt on every node,
+   the lane's operating point failed at fast and at typical, stalling at the transmit
+   clock pad's ESD diode (runs /work/runs/lead/A_fast and B_typical_failed). A gmin of
+   1e-10 S with the shunt converged at typical (run /work/runs/lead/op_gmin), so the
+   lane tries the shunt alone, then the shunt with that gmin, then neither, and prints
+   which attempt ran as ``operating_point_attempt``.
+
+Expected tap in the logic bench at slow
+   Training at slow stopped on the logic bench's own check of the tap (run
+   /work/runs/lead/A_slow). The search kept tap 5, the centre of taps 4 to 6, the
+   earliest run of three taps that every lane read without error. The check's
+   reference asked for two DAC steps of margin at every tap of the run, found only
+   taps 5 and 6 there, and expected tap 11 a unit interval later. The reference now
+   follows the search's rule, and a second check asks that the chosen tap itself
+   holds two steps of margin in every lane, which tap 5 does.
