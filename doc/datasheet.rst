@@ -103,9 +103,11 @@ Receiver front end ports (``ctle``)
 Block figures
 -------------
 
-Every figure below is printed by the block runs of the lane bench at each corner, hand runs
-on the same code as the sign-off run of commit 875792c (2026-12-20), on transistor schematics
-with estimated wire loads. The CTLE is not drawn yet.
+Every figure below is printed by the block runs of the lane bench at each corner, in the
+hand runs of the lane results below (2026-12-20), on transistor schematics with estimated
+wire loads. The CTLE is not drawn yet. The reference's move when the calibration switch
+closes is measured by the blocks bench alone (``vref_cal``), 0.65 mV at slow in the sign-off
+run of commit 875792c, whose circuits in that path are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -126,10 +128,10 @@ with estimated wire loads. The CTLE is not drawn yet.
      - 5.47
      - 5.39
    * - CTLE gain peak (GHz)
-     - 1.013
-     - 0.824
-     - 0.862
-     - 1.232
+     - 1.01
+     - 0.82
+     - 0.86
+     - 1.23
    * - CTLE output common mode (mV)
      - 298
      - 305
@@ -160,11 +162,6 @@ with estimated wire loads. The CTLE is not drawn yet.
      - 133.6
      - 149.1
      - 145.8
-   * - vref move when cal switches (mV)
-     - 0.68
-     - 0.65
-     - 0.72
-     - 0.70
    * - Driver level 1 into 50 ohm (mV)
      - 97.3
      - 85.8
@@ -186,15 +183,15 @@ with estimated wire loads. The CTLE is not drawn yet.
      - 0
      - 0
    * - Threshold DAC range (mV)
-     - 372
-     - 369
-     - 372
-     - 378
+     - 370
+     - 361
+     - 365
+     - 381
    * - Largest DAC step (mV)
-     - 3.24
-     - 3.21
-     - 3.26
-     - 3.29
+     - 3.22
+     - 3.07
+     - 3.17
+     - 3.32
    * - DAC monotonic
      - 1
      - 1
@@ -202,44 +199,49 @@ with estimated wire loads. The CTLE is not drawn yet.
      - 1
    * - Slicer aperture delay (ps)
      - 76.7
-     - 93.8
-     - 95.1
-     - 58.7
+     - 96.2
+     - 97.5
+     - 58.6
+   * - Slicer aperture delay at code -45 (ps)
+     - 90.6
+     - 108.0
+     - 92.9
+     - 62.7
    * - Slicer decision memory (mV)
      - 0.12
      - 0.12
      - 0.81
      - 0.12
    * - Slicer 1 mV decision time (ps)
-     - 271
-     - 382
+     - 272
+     - 383
      - 478
-     - 193
+     - 194
    * - Slicer kickback (mV)
      - 0.39
-     - 0.21
-     - 0.10
-     - 0.48
+     - 0.22
+     - 0.11
+     - 0.47
    * - Clock insertion delay, pads to slicer clock (ps)
-     - 366
-     - 466
-     - 416
-     - 300
+     - 382
+     - 420
+     - 440
+     - 352
    * - Clock start-up from a dead clock (cycles)
      - 1
      - 2
-     - 1
+     - 2
      - 1
    * - Clock path share a lane (mW)
-     - 2.08
-     - 1.62
-     - 1.59
+     - 2.41
+     - 2.13
+     - 1.79
      - 2.67
    * - Launch delay step, largest (ps)
-     - 64
-     - 98
-     - 69
-     - 51
+     - 64.1
+     - 98.2
+     - 68.6
+     - 50.8
    * - Launch delay range (ps)
      - 947
      - 1316

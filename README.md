@@ -120,6 +120,8 @@ scikit-rf and pyibis-ami).
 | `make signoff` | `signoff run signoff/elam.toml`, every bench at every corner |
 | `make eye-scan CORNER=slow` | the lane with its tap and codes from an eye scan of the lane itself |
 | `make two-lane-reset CORNER=slow` | two lanes on one divider pair, reset at five instants |
+| `make train-cold-run-hot` | trains on the model at -40 C and runs the transistor lane at 125 C with that tap and those codes, and the reverse, at ss and 1.14 V on both dies |
+| `make vref-lanes CORNER=slow` | sixteen receivers on one forwarded-clock pair, fifteen of them stepping together beside a quiet one |
 
 `.ci/run` installs what it needs, runs the tests and the whole sign-off run, and prints the
 pending list.
