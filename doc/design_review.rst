@@ -171,8 +171,10 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - One lane transient per corner with the tap and codes that training found on
        the model (the eye scan is the ``eye-scan`` make target). demux4 fell from
        170 to 88 MOS and the slicer from 119 to 104 devices.
-     - ``lane`` prints ``lane_cpu_s`` and ``bits_simulated``; the README gives both.
-       The 15-minute aim is not met (pending ``lane_cpu_budget``).
+     - ``lane`` prints ``lane_cpu_s``, ``block_cpu_s``, ``bench_cpu_s`` and
+       ``bits_simulated``; the README gives them. The 15-minute aim is not met: the
+       lane bench took 2326 CPU seconds at typical, 1457 of them in the lane
+       transient and its training (pending ``lane_cpu_budget``).
    * - V7
      - At slow_cold the lane's slicer clocks did not start, because the clock
        receiver's rest state hung on a ratioed pull-up.
