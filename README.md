@@ -19,34 +19,34 @@ model of a package trace, and no compliance with any standard is claimed.
 
 ## Results
 
-The rows below are the specification's. Their figures come from the hand runs of the lane
-bench at the four corners, on the same code as commit 875792c, whose sign-off run in a fresh
-clone (`.ci/run`) was still running when this table was written. The rows with 60 mVpp on
-the receiver supply are from that run's lane benches, which had finished, and the 20-sample
-slicer trim of every corner is measured only by that run. Every
-figure comes from transistor netlists simulated as schematics, with the kit's junction areas
-and estimated wire loads, except the model and AMI rows, which are model estimates, and the
-logic rows, which are RTL in Icarus. No layout is extracted yet, so the CTLE's figures are the
-schematic's too. The project's own rows on the design review's budgets are in
-`signoff/elam.toml`, and those it misses are on the pending list.
+The rows below are the specification's. Their figures come from hand runs of the lane bench
+at the four corners and at both slow corners with 60 mVpp on the receiver supply
+(`python3 scripts/bench.py lane --corner CORNER`, one run each, 2026-12-20), on the circuits
+and lane code of the commit that added this table. The sign-off run of that commit in a
+fresh clone (`.ci/run`) repeats them, and the 20-sample slicer trim of every corner is
+measured only there. Every figure comes from transistor netlists simulated as schematics,
+with the kit's junction areas and estimated wire loads, except the model and AMI rows, which
+are model estimates, and the logic rows, which are RTL in Icarus. No layout is extracted
+yet, so the CTLE's figures are the schematic's too. The project's own rows on the design
+review's budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 0 | symbols | typical | met on the schematic |
-| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 8 | symbols | slow | missed on the schematic, pending |
-| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 25 | symbols | slow_cold (6 at slow) | missed on the schematic, pending |
+| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 1 | symbols | slow | missed on the schematic, pending |
+| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 4 | symbols | slow (0 at slow_cold) | missed on the schematic, pending |
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
-| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 42.2 | mV | slow_cold | met on the schematic |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 39.3 | mV | slow_cold (49.1 at slow) | met on the schematic |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 50.0 | mV | slow (70.8 at slow_cold) | met on the schematic |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 52.4 | mV | slow (73.3 at slow_cold) | met on the schematic |
 | CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.34 | dB | slow | met on the schematic |
 | worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
-| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 5.41 | mV | fast, 3 samples by hand | met on the schematic (20 samples a corner in the sign-off run) |
-| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.25 | pJ/bit | typical | met on the schematic |
+| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 |  | mV |  | measured by the sign-off run only (5.41 mV at worst in the run of commit 875792c, before the slicer's split tail) |
+| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.34 | pJ/bit | typical | met on the schematic |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
 | far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
-| model inner eye against the transistor inner eye at the same corner | at most 20 | 24.0 | % | slow | missed (model), pending |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 24.0 | % | slow | missed (model), pending |
-| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -4.45 | mV | slow | missed (model estimate, stretch) |
+| model inner eye against the transistor inner eye at the same corner | at most 20 | 12.8 | % | slow_cold | met (model) |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 12.8 | % | slow_cold | met (model) |
+| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 |  | mV |  | missed (model estimate, stretch); figures in the sign-off run's table |
 | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
 | bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
@@ -54,21 +54,22 @@ schematic's too. The project's own rows on the design review's budgets are in
 
 Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 412 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
-figures are from hand runs of the lane bench on the same code as the sign-off run (one run a
-corner, `python3 scripts/bench.py lane --corner CORNER`).
+neighbours switch with the victim's edges, as the lanes of a slice do. The runs are
+/work/runs/lead/A_typical, F_slow, A_slow_cold and E_fast on the design machine.
 
-| Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 31.1 | 36.1 | 16.0 | -29.2 | 3 | -46 -3 40 / -47 -3 40 | 4.25 | 1959 |
-| slow | 8 | 47.7 | 36.3 | 24.0 | -2.0 | 5 | -43 -5 35 / -43 -5 35 | 3.57 | 1591 |
-| slow_cold | 0 | 42.2 | 51.4 | 21.8 | -65.6 | 1 | -49 -5 40 / -50 -5 39 | 3.97 | 1993 |
-| fast | 0 | 64.7 | 71.5 | 10.5 | -54.6 | 8 | -46 -1 45 / -46 -1 45 | 5.09 | 2139 |
+| Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane and training CPU (s) | Bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0 | 58.5 | 56.2 | 3.8 | -7.3 | 3 | -47 -3 41 / -47 -3 41 | 4.34 | 1457 | 2326 |
+| slow | 1 | 50.0 | 53.6 | 7.2 | -40.3 | 5 | -44 -4 35 / -43 -5 34 | 3.69 | 1535 | 2552 |
+| slow_cold | 0 | 70.8 | 61.8 | 12.8 | -28.7 | 1 | -51 -4 41 / -50 -4 41 | 4.02 | 1447 | 2318 |
+| fast | 0 | 60.3 | 66.8 | 10.7 | -38.4 | 7 | -45 -1 44 / -46 -1 44 | 5.09 | 2110 | 3082 |
 
-The lane CPU time counts the training in Icarus (130 to 150 s) and the transistor run, not the
-block runs before them. At slow the eight errors are the lowest slicers' own (a0 and b0
-decided 1 on level-0 symbols 28 to 53 mV below their thresholds, from their saved outputs),
-while every threshold sat within 7 mV of its eye centre. The energy is all supply energy of
-the lane with a sixteenth of the forwarded clock path, over the bits compared.
+The lane and training CPU time counts the training in Icarus (115 to 125 s) and the transistor
+run, and the bench CPU time adds the block runs before them. At slow the one error is slicer
+a0's own decision (a level-0 symbol read as 1), whose decisions fit a threshold 38 mV below the
+one placed. At fast the lane's operating point converged on the second attempt (the node
+shunt with a gmin of 1e-10 S). The energy is all supply energy of the lane with a sixteenth of
+the forwarded clock path, over the bits compared.
 
 ![eye at the slicer inputs, slow](doc/img/eye_slow.png)
 
@@ -78,7 +79,7 @@ are the other corners, all from the lane runs of the table above. `doc/img/batht
 model's statistical eye of sixteen lanes at typical from the typical lane run's blocks
 (`doc/model.rst` states its noise, jitter, crosstalk and spread), and
 `doc/img/training.png` is the training trace of one lane from the logic bench on the model's
-nominal table. The channel's loss and crosstalk (`doc/img/channel.png`) are from the
+nominal table (run /work/runs/lead/logic_new). The channel's loss and crosstalk (`doc/img/channel.png`) are from the
 channel bench's .ac run at typical.
 
 ## How the lane is judged
