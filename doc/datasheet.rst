@@ -256,9 +256,9 @@ run of commit 875792c, whose circuits in that path are unchanged.
 Lane results
 ------------
 
-Each lane run carries 127 PAM4 symbols after 30 ns of start-up with both neighbours
-switching, 412 bits simulated, with the tap and codes that the logic found on the model of
-its corner. The runs are those of the Block figures.
+Each lane run carries 127 PAM4 symbols after 30 ns of start-up, 412 bits simulated, with the
+tap and codes that the logic found on the model of its corner and both neighbours switching
+on the victim's edges. The runs are those of the Block figures.
 
 .. list-table::
    :header-rows: 1
@@ -270,29 +270,28 @@ its corner. The runs are those of the Block figures.
      - Energy (pJ/bit)
    * - typical
      - 0
-     - 31.1
-     - -29.2
-     - 4.25
+     - 58.5
+     - -7.3
+     - 4.34
    * - slow
-     - 8
-     - 47.7
-     - -2.0
-     - 3.57
+     - 1
+     - 50.0
+     - -40.3
+     - 3.69
    * - slow_cold
      - 0
-     - 42.2
-     - -65.6
-     - 3.97
+     - 70.8
+     - -28.7
+     - 4.02
    * - fast
      - 0
-     - 64.7
-     - -54.6
+     - 60.3
+     - -38.4
      - 5.09
 
 The energy counts all supply energy of the lane, driver to decoded word, with a sixteenth
-of the forwarded clock path, over the bits compared. The eight errors at slow are the lowest
-slicers' own decisions. The drift of the sampling point with temperature and vddtx after
-training, and the retraining rule, are not characterised yet.
+of the forwarded clock path, over the bits compared. The error at slow is slicer a0's own
+decision on a level-0 symbol.
 
 Models
 ------
