@@ -1237,3 +1237,13 @@ Expected tap in the logic bench at slow
    taps 5 and 6 there, and expected tap 11 a unit interval later. The reference now
    follows the search's rule, and a second check asks that the chosen tap itself
    holds two steps of margin in every lane, which tap 5 does.
+
+Lowest slicer at slow after the split tail
+   With the input and threshold pairs on separate tail halves, the lane at slow lost one
+   symbol of 127 where it had lost eight, again at slicer a0: a level-0 symbol read as 1,
+   its decisions fitting a threshold 38 mV below the one placed, with an eye of 50.0 mV
+   (lane bench at slow, run /work/runs/lead/F_slow). The threshold at a large code still
+   moves about 0.2 mV for each mV of the input's common mode, and the lane's CTLE output
+   sits about 30 mV above the 0.275 V at which the DAC bench reads the step. Reading the
+   DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
+   next step.
