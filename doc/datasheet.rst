@@ -293,6 +293,47 @@ The energy counts all supply energy of the lane, driver to decoded word, with a 
 of the forwarded clock path, over the bits compared. The error at slow is slicer a0's own
 decision on a level-0 symbol.
 
+Drift after training
+--------------------
+
+The launch delay is CMOS delay on the transmit die that nothing on the data side matches, so
+the sampling point moves with temperature and vddtx after training. ``make
+train-cold-run-hot`` trains on the model at ss, 1.14 V on both dies and -40 C, runs the
+transistor lane at 125 C with that tap and those codes, and does the reverse (runs
+/work/runs/lead/v9/cold_to_hot and hot_to_cold, 2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trained at
+     - Run at
+     - Tap (own corner's)
+     - Symbol errors
+     - Smallest inner eye (mV)
+     - Sampling offset (ps)
+   * - -40 C
+     - 125 C
+     - 5 (5)
+     - 2
+     - 50.0
+     - -40.4
+   * - 125 C
+     - -40 C
+     - 5 (5)
+     - 0
+     - 63.9
+     - -11.4
+
+Both corners train to the same tap of the sixteen, whose steps of 65 to 98 ps are coarser
+than the drift. With that tap the sampling point sits 40.4 ps before the eye centre at 125 C
+and 11.4 ps before it at -40 C, a drift of about 0.18 ps per degree. The two codes by which
+the cold training places the lowest thresholds lower cost one more symbol at 125 C, where
+the lowest slicers are already marginal (see the lane results). At slow_cold the clock
+against the data at the transmit pads moves by 155 ps between vddtx 1.26 and 1.14 V at tap 0
+(``tx_skew``), about 13 ps for each 10 mV of vddtx. Training should be repeated after the
+die temperature has moved by more than 50 degrees or vddtx by more than 10 mV, which keeps
+the drift under about 13 ps of the 40 ps sampling budget.
+
 Models
 ------
 

@@ -198,10 +198,12 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - The launch delay is CMOS delay that nothing on the data side matches, so the
        sampling point drifts with temperature and vddtx after training.
      - costs eye rows after temperature moves
-     - The phase search keeps the earliest window. The drift figures and the
-       retraining rule are not in the datasheet yet.
-     - The train-cold, run-hot make target is not built (pending
-       ``train_cold_run_hot``).
+     - The phase search keeps the earliest window. The datasheet gives the drift
+       (about 0.18 ps per degree at ss, 13 ps per 10 mV of vddtx) and the
+       retraining rule.
+     - ``make train-cold-run-hot`` (runs /work/runs/lead/v9/cold_to_hot and
+       hot_to_cold): trained at -40 C and run at 125 C, 2 of 127 symbols wrong at
+       the marginal lowest slicers; trained at 125 C and run at -40 C, none.
    * - V10
      - A tap change at an arbitrary instant put a runt on the forwarded clock.
      - blocks training on silicon
