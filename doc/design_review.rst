@@ -163,8 +163,9 @@ covers it. Where that test is not built yet, the case stands on the pending list
        with ``scripts/slicer_replay.py``).
      - Project rows ``slicer_memory``, ``slicer_decision_time``, ``dac_monotonic``,
        ``dac_range`` and ``dac_step``; row ``slicer_offset`` from ``slicer_trim``.
-       The planted fault ``dac_leg_length`` draws one ladder leg at the wrong
-       length and fails ``dac_monotonic``.
+       The planted fault ``dac_leg_length`` (one ladder leg at the wrong length)
+       stopped the slicer timing bench in the sign-off run rather than failing
+       ``dac_monotonic``, so it is a listed miss on the pending list.
    * - V6
      - A lane bench at one corner took 30 to 45 CPU minutes.
      - blocks CI within its limit
