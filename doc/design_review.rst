@@ -163,9 +163,10 @@ covers it. Where that test is not built yet, the case stands on the pending list
        with ``scripts/slicer_replay.py``).
      - Project rows ``slicer_memory``, ``slicer_decision_time``, ``dac_monotonic``,
        ``dac_range`` and ``dac_step``; row ``slicer_offset`` from ``slicer_trim``.
-       The planted fault ``dac_leg_length`` (one ladder leg at the wrong length)
-       stopped the slicer timing bench in the sign-off run rather than failing
-       ``dac_monotonic``, so it is a listed miss on the pending list.
+       The DAC rows come from the ``dac`` deck bench (the threshold DAC deck alone),
+       which the planted fault ``dac_leg_length`` (one ladder leg at the wrong length)
+       reruns at the four corners; on a patched copy at typical it gave
+       ``dac_monotonic`` 0 and a largest step of 82.9 mV.
    * - V6
      - A lane bench at one corner took 30 to 45 CPU minutes.
      - blocks CI within its limit
