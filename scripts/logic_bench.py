@@ -111,11 +111,16 @@ def main():
             "stuck3": ["--stuck-level", f"{STUCK_LANE}:3"],
             "stuck0": ["--stuck-level", f"{STUCK_LANE}:0"],
         }
-        for name, options in tables.items():
+
+        def table(item):
+            name, options = item
             command = shlex.split(args.table_command) + [str(folder / f"table_{name}.txt")] + options
             result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
             if result.returncode != 0 or not (folder / f"table_{name}.txt").is_file():
                 raise BenchError(f"table {name}: {' '.join(command)} failed: {result.stderr.strip()[-400:]}")
+
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            list(pool.map(table, tables.items()))
 
         # build
         sources = [str(ROOT / "rtl" / name) for name in RTL]
