@@ -53,10 +53,10 @@ demux-margins:
 	$(PYTHON) scripts/deck.py runs/demux-margins/demux4_search.sp --corner $(CORNER) --dir $(CURDIR)/runs/demux-margins/$(CORNER)
 
 # plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
-# with APERTURE its slicer_aperture_ps
+# with APERTURE its slicer_aperture_ps and TAP its clock_tap
 plots: venv
 	$(RUN) python3 scripts/plot_channel.py runs/lane/$(CORNER)/blocks/channel/channel_s.txt doc/img/channel.png
-	$(RUN) python3 scripts/plot_eye.py runs/lane/$(CORNER) doc/img/eye_$(CORNER).png --aperture-ps $(APERTURE)
+	$(RUN) python3 scripts/plot_eye.py runs/lane/$(CORNER) doc/img/eye_$(CORNER).png --aperture-ps $(APERTURE) --tap $(TAP)
 	$(RUN) python3 scripts/plot_bathtub.py runs/lane/$(CORNER)/model/bathtub.txt doc/img/bathtub.png
 
 clean:

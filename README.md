@@ -73,9 +73,12 @@ the forwarded clock path, over the bits compared.
 
 ![eye at the slicer inputs, slow](doc/img/eye_slow.png)
 
-The eye above is the slow corner's, on the CTLE outputs about each slicer's clock crossing
-plus its aperture delay. `doc/img/eye_typical.png`, `eye_slow_cold.png` and `eye_fast.png`
-are the other corners, all from the lane runs of the table above. `doc/img/bathtub.png` is the
+The eyes above are the slow corner's, on the CTLE outputs about each slicer's clock crossing
+plus its aperture delay: the transistor lane on the left, and on the right the model fitted
+to the same run's block benches, sampled at the same tap. `doc/img/eye_typical.png`,
+`eye_slow_cold.png` and `eye_fast.png` are the other corners, all from the lane runs of the
+table above. The model's sampling offset differs from the lane's by 15 to 37 ps at the four
+corners (`model_sampling_offset_ps` against `sampling_offset_ps` of the same runs). `doc/img/bathtub.png` is the
 model's statistical eye of sixteen lanes at typical from the typical lane run's blocks
 (`doc/model.rst` states its noise, jitter, crosstalk and spread), and
 `doc/img/training.png` is the training trace of one lane from the logic bench on the model's
