@@ -58,7 +58,9 @@ rload pad 0 50
 
 .control
 set num_threads=1
-tran 5p 22n 0 10p
+* the last sample, mid symbol in the fourth word, falls near 22.4 ns at slow
+save v(y) v(wordclk)
+tran 5p 23n 0 10p
 linearize v(y) v(wordclk)
 
 * word clock edge, then the first symbol of the first word at y
@@ -75,10 +77,15 @@ let latency = tfirst - tck4
 * sample mid symbol, 0.25 ns after the launch of each bit
 compose expected values 1 0 1 1 0 0 1 0 0 1 0 0 1 1 0 1 1 1 0 1 0 0 0 1 0 1 1 0 1 0 1 1
 let step = time[1] - time[0]
+let last = length(time) - 1
 let errors = 0
 let k = 0
 while k < 32
   let index = floor((tfirst + 0.25e-9 + k*0.5e-9 - time[0])/step + 0.5)
+  if index > last
+    echo "serializer bench: sample $&k beyond the end of the run"
+    quit 1
+  end
   let level = v(y)[index]
   let bit = level gt half
   if bit ne expected[k]

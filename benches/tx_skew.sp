@@ -33,8 +33,12 @@ rclkn txclkn 0 50
 
 .control
 set num_threads=1
-tran 5p 16n 0 10p
-meas tran data_edge when v(txpad)=$&mid rise=3 td=10n > /dev/null
+save v(txpad) v(txclkp) v(txclkn)
+tran 5p 10n 0 10p
+
+* the pads have settled two nanoseconds after reset, and an edge a whole number of
+* words later passes the same muxes, so the third edge after 6 ns serves
+meas tran data_edge when v(txpad)=$&mid rise=3 td=6n > /dev/null
 meas tran clock_edge when v(txclkp)=v(txclkn) rise=1 td=$&data_edge > /dev/null
 if ( data_edge > 0 & clock_edge > data_edge )
   let skew = (clock_edge - data_edge - 250p) * 1e12

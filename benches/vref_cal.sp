@@ -62,10 +62,12 @@ rcal calsrc cal 1k
 .control
 set num_threads=1
 
-tran 10p 900n
+* steps of up to 200 ps between the clock edges, where vref moves only on its 5 ns
+* time constant, and only the vectors the figures read
+save v(vref) v(xfront.xctle.gate) v(midcore)
+tran 10p 900n 0 200p
 let t = time
 let vref_mv = 1000 * v(vref)
-wrdata vref_cal.txt v(vref) v(xfront.xctle.gate) v(cal) v(xfront.xctle.calb) v(ckp) v(ckn)
 
 * level before cal, averaged over whole clock periods
 let before = (t ge 80n) & (t le 100n)

@@ -1247,3 +1247,219 @@ Lowest slicer at slow after the split tail
    sits about 30 mV above the 0.275 V at which the DAC bench reads the step. Reading the
    DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
    next step.
+
+Cost of the transmit and reference decks
+----------------------------------------
+
+Skew read a word after the settled pads
+   ``tx_skew`` ran for 16 ns to read the third rising data edge after 10 ns. With the
+   data inputs static the pads settle within two nanoseconds of the reset release at
+   2.2 ns. In one typical run the skew read at every rising edge from 4.1 ns to 14.1 ns
+   alternated between two values 0.23 ps apart, and edges 2 ns apart agreed within
+   0.004 ps (run /work/runs/btx/diag_tx_skew_typical). The deck now reads the third
+   edge after 6 ns, one word earlier and through the same muxes, stops at 10 ns and
+   saves only the three pad vectors. A step limit of 20 ps in place of 10 ps moved the
+   skew by 0.46 ps at slow (run /work/runs/btx/exp_skew_a20_slow), so the limit stays.
+
+Last serializer sample beyond the run
+   The last of the 32 samples in ``tx_serializer`` falls at 22.19 ns at typical and
+   22.35 ns at slow, after the end of the 22 ns run, and ngspice read it from the last
+   point with only a warning. The last two expected bits are both ones, so a wrong last
+   bit could not have been seen. The run now lasts 23 ns and stops with an error when a
+   sample lies beyond its end, and the corrected reading finds no error at any of the
+   four corners. A step limit of 20 ps moved ``serializer_first_edge_ns`` by 2.9 ps and
+   the latency by 2.1 ps at typical (run /work/runs/btx/exp_ser_m20_typical), so the
+   10 ps limit stays. Saving only the two vectors that the deck reads pays for the
+   longer run.
+
+Reference deck steps
+   ``vref_cal`` stepped at most 10 ps through its 900 ns, about 100 800 points, and wrote
+   six vectors to a text file that nothing read. With a 200 ps limit the simulator still
+   places about 28 points in each clock period at the edges, 25 200 in all, and a 500 ps
+   limit gave the same figures, so the clock edges now set the step. The file is no
+   longer written and only three vectors are saved. The run keeps its 900 ns, because
+   after cal falls the series switch discharges the gate at 590 ns at typical, 632 ns at
+   slow_cold and 649 ns at slow, and the move of vref that this causes belongs to
+   ``vref_disturbance_mv`` (0.40 mV at typical, 0.50 mV at slow_cold).
+
+Figures and CPU seconds
+   The tables give each printed figure and the deck's CPU seconds before and after, one
+   run each with one thread (runs /work/runs/btx/before_DECK_CORNER and
+   /work/runs/btx/after_DECK_CORNER). CPU seconds vary by about a tenth from run to run
+   with the machine's load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Figure
+        - typical before
+        - typical after
+        - slow before
+        - slow after
+      * - ``tx_skew``
+        - ``tx_clock_skew_ps``
+        - -39.19
+        - -39.186
+        - 157.43
+        - 157.433
+      * - ``tx_skew``
+        - CPU seconds
+        - 83.6
+        - 53.1
+        - 88.6
+        - 44.2
+      * - ``tx_serializer``
+        - ``serializer_errors``
+        - 0
+        - 0
+        - 0
+        - 0
+      * - ``tx_serializer``
+        - ``serializer_latency_ps``
+        - 3567.45
+        - 3567.45
+        - 3598.6
+        - 3598.6
+      * - ``tx_serializer``
+        - ``serializer_first_edge_ns``
+        - 6.43571
+        - 6.43571
+        - 6.60282
+        - 6.60282
+      * - ``tx_serializer``
+        - CPU seconds
+        - 54.9
+        - 55.2
+        - 63.2
+        - 49.5
+      * - ``vref_cal``
+        - ``vref_mv``
+        - 147.799
+        - 147.799
+        - 147.595
+        - 147.595
+      * - ``vref_cal``
+        - ``vref_offset_mv``
+        - -0.0270946
+        - -0.0273358
+        - -0.0435013
+        - -0.0438355
+      * - ``vref_cal``
+        - ``vref_ripple_mv``
+        - 0.00985898
+        - 0.00984686
+        - 0.0143571
+        - 0.0143139
+      * - ``vref_cal``
+        - ``vref_settle_ns``
+        - 24.5235
+        - 24.528
+        - 29.6037
+        - 29.5949
+      * - ``vref_cal``
+        - ``vref_disturbance_mv``
+        - 0.678942
+        - 0.679701
+        - 0.646757
+        - 0.646812
+      * - ``vref_cal``
+        - ``cal_gate_error_mv``
+        - -0.0818898
+        - -0.0821423
+        - -0.371717
+        - -0.372089
+      * - ``vref_cal``
+        - CPU seconds
+        - 101.1
+        - 24.3
+        - 115.3
+        - 21.9
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Figure
+        - slow_cold before
+        - slow_cold after
+        - fast before
+        - fast after
+      * - ``tx_skew``
+        - ``tx_clock_skew_ps``
+        - 7.03
+        - 7.024
+        - -181.7
+        - -181.699
+      * - ``tx_skew``
+        - CPU seconds
+        - 77.7
+        - 49.9
+        - 77.5
+        - 49.4
+      * - ``tx_serializer``
+        - ``serializer_errors``
+        - 0
+        - 0
+        - 0
+        - 0
+      * - ``tx_serializer``
+        - ``serializer_latency_ps``
+        - 3574.28
+        - 3574.28
+        - 3541.1
+        - 3541.1
+      * - ``tx_serializer``
+        - ``serializer_first_edge_ns``
+        - 6.46097
+        - 6.46097
+        - 6.32182
+        - 6.32182
+      * - ``tx_serializer``
+        - CPU seconds
+        - 50.8
+        - 48.6
+        - 46.6
+        - 44.0
+      * - ``vref_cal``
+        - ``vref_mv``
+        - 161.597
+        - 161.597
+        - 147.332
+        - 147.332
+      * - ``vref_cal``
+        - ``vref_offset_mv``
+        - -0.0428644
+        - -0.0431608
+        - -0.015932
+        - -0.0161336
+      * - ``vref_cal``
+        - ``vref_ripple_mv``
+        - 0.014289
+        - 0.0142716
+        - 0.00648824
+        - 0.00652085
+      * - ``vref_cal``
+        - ``vref_settle_ns``
+        - 29.515
+        - 29.504
+        - 20.1434
+        - 20.1303
+      * - ``vref_cal``
+        - ``vref_disturbance_mv``
+        - 0.719876
+        - 0.720894
+        - 0.698443
+        - 0.704967
+      * - ``vref_cal``
+        - ``cal_gate_error_mv``
+        - -0.156063
+        - -0.156607
+        - 0.00245945
+        - 0.00208404
+      * - ``vref_cal``
+        - CPU seconds
+        - 85.6
+        - 26.8
+        - 66.2
+        - 19.4
