@@ -1269,8 +1269,10 @@ Last serializer sample beyond the run
    sample lies beyond its end, and the corrected reading finds no error at any of the
    four corners. A step limit of 20 ps moved ``serializer_first_edge_ns`` by 2.9 ps and
    the latency by 2.1 ps at typical (run /work/runs/btx/exp_ser_m20_typical), so the
-   10 ps limit stays. Saving only the two vectors that the deck reads pays for the
-   longer run.
+   10 ps limit stays, and the deck saves only the two vectors that it reads. The
+   longer run costs about 7 % more, 40.6 against 37.8 CPU seconds at typical in
+   back-to-back runs (runs /work/runs/btx/rep_after_tx_serializer_typical and
+   rep_before_tx_serializer_typical).
 
 Reference deck steps
    ``vref_cal`` stepped at most 10 ps through its 900 ns, about 100 800 points, and wrote
@@ -1285,8 +1287,10 @@ Reference deck steps
 Figures and CPU seconds
    The tables give each printed figure and the deck's CPU seconds before and after, one
    run each with one thread (runs /work/runs/btx/before_DECK_CORNER and
-   /work/runs/btx/after_DECK_CORNER). CPU seconds vary by about a tenth from run to run
-   with the machine's load.
+   /work/runs/btx/after_DECK_CORNER). CPU seconds on this shared machine vary by up to a
+   third with its load, so the decks were also run back to back at typical (runs
+   /work/runs/btx/rep_before_DECK_typical and rep_after_DECK_typical). There
+   ``tx_skew`` took 37.4 against 58.4 s and ``vref_cal`` 19.0 against 64.1 s.
 
    .. list-table::
       :header-rows: 1
