@@ -64,39 +64,62 @@ set noaskquit
 setplot const
 
 * thresholds at code 0 after a low and after a high decision, both searched in
-* each run: edge 1.5 ns decides low, 2.5 ns the first test, 3.5 ns high, 4.5 ns the second
-let low_a = -0.008
-let high_a = 0.008
-let low_b = -0.008
-let high_b = 0.008
-let step = 0
-while step lt 8
-  let test_a = (low_a + high_a) / 2
-  let test_b = (low_b + high_b) / 2
-  alterparam l2 = $&test_a
-  alterparam l4 = $&test_b
-  reset
-  tran 5p 5.4n
-  meas tran qa find v(q) at=3.35n > /dev/null
-  meas tran qb find v(q) at=5.35n > /dev/null
-  set verdict_a = $&qa
-  set verdict_b = $&qb
-  destroy all
-  setplot const
-  if $verdict_a gt $&half
-    let high_a = test_a
-  else
-    let low_a = test_a
+* each run: edge 1.5 ns decides low, 2.5 ns the first test, 3.5 ns high, 4.5 ns the second.
+* The +-1 mV window runs the last five steps of the +-8 mV one, so thresholds inside it
+* are found with the same pairs of tests. A search that ends at its window's edge is
+* repeated over +-8 mV, then over +-32 mV with two more steps on the same lattice
+let window = 0.001
+let steps = 5
+let pass = 0
+while pass lt 2
+  let low_a = -window
+  let high_a = window
+  let low_b = -window
+  let high_b = window
+  let step = 0
+  while step lt steps
+    let test_a = (low_a + high_a) / 2
+    let test_b = (low_b + high_b) / 2
+    alterparam l2 = $&test_a
+    alterparam l4 = $&test_b
+    reset
+    tran 5p 5.4n
+    meas tran qa find v(q) at=3.35n > /dev/null
+    meas tran qb find v(q) at=5.35n > /dev/null
+    set verdict_a = $&qa
+    set verdict_b = $&qb
+    destroy all
+    setplot const
+    if $verdict_a gt $&half
+      let high_a = test_a
+    else
+      let low_a = test_a
+    end
+    if $verdict_b gt $&half
+      let high_b = test_b
+    else
+      let low_b = test_b
+    end
+    let step = step + 1
   end
-  if $verdict_b gt $&half
-    let high_b = test_b
-  else
-    let low_b = test_b
+  let after_low = (low_a + high_a) / 2
+  let after_high = (low_b + high_b) / 2
+  let edge = window - 0.0001
+  let pass = 2
+  if (abs(after_low) gt edge) | (abs(after_high) gt edge)
+    if window lt 0.005
+      let window = 0.008
+      let steps = 8
+      let pass = 1
+    else
+      if window lt 0.03
+        let window = 0.032
+        let steps = 10
+        let pass = 1
+      end
+    end
   end
-  let step = step + 1
 end
-let after_low = (low_a + high_a) / 2
-let after_high = (low_b + high_b) / 2
 let after_low_mv = 1000 * after_low
 let after_high_mv = 1000 * after_high
 let hysteresis = after_high_mv - after_low_mv
@@ -104,7 +127,7 @@ echo "code 0 threshold_mv $&after_low_mv after a low decision, $&after_high_mv a
 echo "slicer_hysteresis_mv = $&hysteresis"
 let memory = abs(hysteresis)
 echo "slicer_memory_mv = $&memory"
-if (abs(after_low_mv) gt 7.9) | (abs(after_high_mv) gt 7.9)
+if (abs(after_low) gt edge) | (abs(after_high) gt edge)
   echo "threshold search ran into its window"
   quit 1
 end
@@ -116,29 +139,56 @@ alterparam mg = 0
 alterparam mc = 1
 alterparam outer = 1
 alterparam p1 = 0.4e-9
-let low_o = -0.3
-let high_o = 0
-let step = 0
-while step lt 11
-  let test_o = (low_o + high_o) / 2
-  alterparam th = $&test_o
-  reset
-  tran 5p 2.45n
-  meas tran qo find v(q) at=2.35n > /dev/null
-  set verdict_o = $&qo
-  destroy all
-  setplot const
-  if $verdict_o gt $&half
-    let high_o = test_o
-  else
-    let low_o = test_o
+
+* the first window holds the outer threshold at every corner and lies on the lattice
+* of the -300 to 0 mV window, so a threshold inside it is found at the same level.
+* A search that ends at a window's edge is repeated over the next wider window
+let bottom = -0.15
+let top = -0.075
+let steps = 9
+let pass = 0
+while pass lt 2
+  let low_o = bottom
+  let high_o = top
+  let step = 0
+  while step lt steps
+    let test_o = (low_o + high_o) / 2
+    alterparam th = $&test_o
+    reset
+    tran 5p 2.45n
+    meas tran qo find v(q) at=2.35n > /dev/null
+    set verdict_o = $&qo
+    destroy all
+    setplot const
+    if $verdict_o gt $&half
+      let high_o = test_o
+    else
+      let low_o = test_o
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let at_edge = (low_o lt (bottom + 0.001)) | (high_o gt (top - 0.001))
+  let pass = 2
+  if at_edge
+    if (top - bottom) lt 0.1
+      let bottom = -0.3
+      let top = 0
+      let steps = 11
+      let pass = 1
+    else
+      if (top - bottom) lt 0.5
+        let bottom = -0.6
+        let top = 0.6
+        let steps = 13
+        let pass = 1
+      end
+    end
+  end
 end
 let outer_threshold = (low_o + high_o) / 2 - 0.003
 let outer_mv = 1000 * outer_threshold
 echo "code -45 threshold_mv $&outer_mv on the second edge"
-if (low_o lt -0.299) | (high_o gt -0.001)
+if at_edge
   echo "outer threshold search ran into its window"
   quit 1
 end
@@ -156,33 +206,60 @@ while case lt 2
   end
   alterparam outer = $&case
   alterparam th = $&threshold
-  let early = -300e-12
-  let late = 300e-12
-  let step = 0
-  while step lt 8
-    let middle = (early + late) / 2
-    alterparam p1 = $&middle
-    reset
-    tran 5p 2.45n
-    meas tran q1 find v(q) at=2.35n > /dev/null
-    let level = threshold + 0.0265
-    let source_wave = v(sp) - v(sn)
-    let pin_wave = v(inp) - v(inn)
-    meas tran source_cross when source_wave=$&level rise=1 from=1.99n > /dev/null
-    meas tran pin_cross when pin_wave=$&level rise=1 from=1.99n > /dev/null
-    meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
-    set verdict1 = $&q1
-    set pin_s = $&pin_cross
-    set source_s = $&source_cross
-    set edge_s = $&edge1
-    destroy all
-    setplot const
-    if $verdict1 gt $&half
-      let early = middle
-    else
-      let late = middle
+
+  * windows nested in halves of the -300 to 300 ps window, the first holding the
+  * aperture at every corner, each repeated over the next wider one from its edge.
+  * The step at 2 ns bounds the late side
+  let first = -150e-12
+  let last = 0
+  let steps = 6
+  let pass = 0
+  while pass lt 2
+    let early = first
+    let late = last
+    let step = 0
+    while step lt steps
+      let middle = (early + late) / 2
+      alterparam p1 = $&middle
+      reset
+      tran 5p 2.45n
+      meas tran q1 find v(q) at=2.35n > /dev/null
+      let level = threshold + 0.0265
+      let source_wave = v(sp) - v(sn)
+      let pin_wave = v(inp) - v(inn)
+      meas tran source_cross when source_wave=$&level rise=1 from=1.99n > /dev/null
+      meas tran pin_cross when pin_wave=$&level rise=1 from=1.99n > /dev/null
+      meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
+      set verdict1 = $&q1
+      set pin_s = $&pin_cross
+      set source_s = $&source_cross
+      set edge_s = $&edge1
+      destroy all
+      setplot const
+      if $verdict1 gt $&half
+        let early = middle
+      else
+        let late = middle
+      end
+      let step = step + 1
     end
-    let step = step + 1
+    let too_early = middle lt (first + 10e-12)
+    let at_edge = too_early | (middle gt (last - 10e-12))
+    let pass = 2
+    if at_edge
+      if (last - first) lt 200e-12
+        let first = -300e-12
+        let last = 300e-12
+        let steps = 8
+        let pass = 1
+      else
+        if too_early & (first gt -500e-12)
+          let first = -900e-12
+          let steps = 9
+          let pass = 1
+        end
+      end
+    end
   end
 
   * source step midpoint to the pins by the delay of the large step
@@ -191,7 +268,7 @@ while case lt 2
     echo "aperture: no step delay from the source to the pins"
     quit 1
   end
-  if abs(middle) gt 290e-12
+  if at_edge
     echo "aperture search ran into its window"
     quit 1
   end

@@ -84,7 +84,10 @@ alter @vdn[pulse] = [ 0 0 0.6n 30p 30p 10n 20n ]
 
 * search: each round holds a code for 16 decisions and moves it one step up when
 * most were high (the threshold sits below the input) and down otherwise, until
-* the majority has changed sign 8 times
+* the majority has changed sign 8 times. Every round starts from the operating point,
+* so its count depends on the code alone, and a code met again reuses its count
+let counts = vector(256) * 0 - 1
+let spans = vector(256) * 0
 let code = 0
 let changes = 0
 let last_sign = 0
@@ -120,20 +123,39 @@ while changes lt 8
   let level = (rest % 2) * vddv
   alter @vd7[dc] = $&level
 
-  tran 20p 16.4n
-  let highs = 0
-  let edge = 0
-  while edge lt 16
-    let instant = 1.35e-9 + edge * 1e-9
-    meas tran decision find v(q) at=$&instant > /dev/null
-    if decision gt half
-      let highs = highs + 1
+  * nine high decisions or eight low ones settle the majority of sixteen, so a
+  * round runs its first nine decisions and goes on to sixteen only when they are mixed
+  let slot = code + 128
+  if counts[slot] lt 0
+    let decisions = 9
+    while decisions gt 0
+      let stop_time = 0.4e-9 + decisions * 1e-9
+      tran 20p $&stop_time
+      let tally = 0
+      let edge = 0
+      while edge lt decisions
+        let instant = 1.35e-9 + edge * 1e-9
+        meas tran decision find v(q) at=$&instant > /dev/null
+        if decision gt half
+          let tally = tally + 1
+        end
+        let edge = edge + 1
+      end
+      set tally_s = $&tally
+      destroy all
+      setplot const
+      let counts[slot] = $tally_s
+      let spans[slot] = decisions
+      let decisions = 0
+      if (spans[slot] lt 16) & (counts[slot] gt 1) & (counts[slot] lt 9)
+        let decisions = 16
+      end
     end
-    let edge = edge + 1
   end
+  let highs = counts[slot]
+  let decided = spans[slot]
   set highs_s = $&highs
-  destroy all
-  setplot const
+  set decided_s = $&decided
 
   let sign = -1
   if $highs_s gt 8
@@ -146,7 +168,7 @@ while changes lt 8
   end
   let last_sign = sign
   let rounds = rounds + 1
-  echo "round $&rounds code $&code highs $highs_s"
+  echo "round $&rounds code $&code highs $highs_s of $decided_s"
   if changes lt 8
     let code = code + sign
     if (code gt 127) | (code lt -128)
@@ -164,27 +186,42 @@ echo "trim_code = $&code"
 echo "trim_rounds = $&rounds"
 
 * residual offset at the trimmed code: the differential input where the decision
-* flips, bisected in 10 steps over +-20 mV, each decision after a low one
-let low = -0.02
-let high = 0.02
-let step = 0
-while step lt 10
-  let middle = (low + high) / 2
-  let plus = middle / 2
-  let minus = -middle / 2
-  alter @vdp[pulse] = [ -0.01 $&plus 0.6n 30p 30p 10n 20n ]
-  alter @vdn[pulse] = [ 0.01 $&minus 0.6n 30p 30p 10n 20n ]
-  tran 10p 2.4n
-  meas tran decision find v(q) at=2.35n > /dev/null
-  set verdict = $&decision
-  destroy all
-  setplot const
-  if $verdict gt $&half
-    let high = middle
-  else
-    let low = middle
+* flips, bisected over +-20 mV in steps of 1/1024 of the window, each decision after
+* a low one. The search starts over +-5 mV, which are the last eight steps of the wide
+* one, and is repeated over +-20 mV if it ends in an edge cell
+let window = 0.005
+let steps = 8
+let pass = 0
+while pass lt 2
+  let low = -window
+  let high = window
+  let step = 0
+  while step lt steps
+    let middle = (low + high) / 2
+    let plus = middle / 2
+    let minus = -middle / 2
+    alter @vdp[pulse] = [ -0.01 $&plus 0.6n 30p 30p 10n 20n ]
+    alter @vdn[pulse] = [ 0.01 $&minus 0.6n 30p 30p 10n 20n ]
+    tran 10p 2.4n
+    meas tran decision find v(q) at=2.35n > /dev/null
+    set verdict = $&decision
+    destroy all
+    setplot const
+    if $verdict gt $&half
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
   end
-  let step = step + 1
+  let pass = 2
+  if abs((low + high) / 2) gt (window - 0.00005)
+    if window lt 0.01
+      let window = 0.02
+      let steps = 10
+      let pass = 1
+    end
+  end
 end
 let residual = 1000 * abs((low + high) / 2)
 if residual gt 19.9
