@@ -82,8 +82,12 @@ let codes[24] = 127
 let ncodes = 25
 let thresholds = vector(25)
 
-* the two end codes first with the full window, the rest inside a window around the
-* straight line between them, widened again if the search runs into its edge
+* the two end codes first, each in its half of the full window, the rest inside a
+* window around the straight line between them, or a narrower one a step from a
+* neighbouring code already found. Each window lies on the lattice of the 20 mV window
+* around the line, so a threshold inside it is found at the same level, and a search
+* that ends in an edge cell is repeated over the next wider window
+let found_at = vector(25) * 0
 let visit = vector(25)
 let visit[0] = 0
 let visit[1] = 24
@@ -127,13 +131,43 @@ while slot < ncodes
   let rest = floor(rest / 2)
   alter @vd7[dc] = $&level
 
-  let center = 0
-  let width = 0.45
-  let iterations = 13
+  let center = -0.3375
+  if slot = 1
+    let center = 0.3375
+  end
+  let width = 0.1125
+  let iterations = 11
+  let margin = 0.0003
   if slot > 1
     let center = (thresholds[0] + (code + 128) * (thresholds[ncodes - 1] - thresholds[0]) / 255) / 1000
-    let width = 0.01
-    let iterations = 8
+    let line = center
+    let width = 0.0025
+    let iterations = 6
+    let margin = 0.0001
+    let step_estimate = (thresholds[ncodes - 1] - thresholds[0]) / 255000
+    let cell = 0.02 / 256
+    let near = 0
+    if index > 0
+      if found_at[index - 1] = 1
+        if codes[index - 1] = code - 1
+          let guess = thresholds[index - 1] / 1000 + step_estimate
+          let near = 1
+        end
+      end
+    end
+    if index < (ncodes - 1)
+      if found_at[index + 1] = 1
+        if codes[index + 1] = code + 1
+          let guess = thresholds[index + 1] / 1000 - step_estimate
+          let near = 1
+        end
+      end
+    end
+    if near = 1
+      let center = line + cell * floor((guess - line) / cell + 0.5)
+      let width = 0.000625
+      let iterations = 4
+    end
   end
   let pass = 0
   while pass < 2
@@ -161,17 +195,26 @@ while slot < ncodes
     end
     let found = (low + high) / 2
     let pass = 2
-    if abs(found - center) > width - 0.0003
-      if width < 0.4
-        let center = 0
-        let width = 0.45
-        let iterations = 13
+    if abs(found - center) > width - margin
+      if width < 0.005
+        let center = line
+        let width = 0.01
+        let iterations = 8
+        let margin = 0.0003
         let pass = 1
+      else
+        if width < 0.4
+          let center = 0
+          let width = 0.45
+          let iterations = 13
+          let pass = 1
+        end
       end
     end
   end
   let found = 1000 * found
   let thresholds[index] = found
+  let found_at[index] = 1
   echo "code $&code threshold_mv $&found"
   let slot = slot + 1
 end

@@ -324,8 +324,17 @@ alterparam mg = 1
 alterparam mc = 0
 let above = after_low + 0.001
 let below = after_high - 0.001
-alterparam l0 = 0.005
-alterparam l1 = -0.005
+
+* the 5 mV levels before the tests move with a code 0 threshold found outside them,
+* so that a broken ladder still gets a low decision before the first test
+let shift = 0
+if abs(after_low) gt 0.004
+  let shift = after_low
+end
+let first_high = shift + 0.005
+let first_low = shift - 0.005
+alterparam l0 = $&first_high
+alterparam l1 = $&first_low
 alterparam l2 = $&above
 alterparam l3 = $&above
 alterparam l4 = $&below
