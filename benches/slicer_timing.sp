@@ -346,7 +346,7 @@ alterparam l9 = 0.1
 alterparam l10 = -0.1
 alterparam l11 = -0.1
 reset
-tran 2p 12.3n
+tran 4p 12.3n
 meas tran qbefore_set find v(q) at=2.45n > /dev/null
 meas tran qset find v(q) at=3.4n > /dev/null
 meas tran qclear find v(q) at=5.4n > /dev/null

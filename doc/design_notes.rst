@@ -1247,3 +1247,84 @@ Lowest slicer at slow after the split tail
    sits about 30 mV above the 0.275 V at which the DAC bench reads the step. Reading the
    DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
    next step.
+
+Slicer benches
+--------------
+
+Broken threshold ladder in the timing bench
+   On a copy with a ladder leg of bit 6 at the length of an R leg, the timing bench
+   stopped with its code 0 search at the edge of its +-8 mV window, so the blocks bench
+   never reached the DAC bench that catches the fault. The code 0 threshold of that
+   ladder sits at -8.6 mV at typical. Each search of the timing bench now repeats from
+   its window's edge over a wider window on the same lattice of test levels. The code 0
+   search goes to +-32 mV with two more steps, the outer-code search to -600 to 600 mV,
+   and the aperture search to an early side of -900 ps. The 5 mV levels that set the
+   decision before the 1 mV tests move with a code 0 threshold found beyond 4 mV, since
+   at -8.6 mV both of them gave a high decision and the bench printed no decision time.
+   On the patched copy at typical the timing bench finishes (run
+   /work/runs/bslicer/patched2_slicer_timing_typical) and the DAC bench prints
+   ``dac_monotonic = 0`` with a 82.9 mV step at code -64 (run
+   /work/runs/bslicer/patched_slicer_dac_typical). A search that still ends at its widest
+   window's edge stops the bench with exit status 1.
+
+Cost of the slicer benches
+   Every search now starts from a narrower window that lies on the lattice of the
+   window it had before. A threshold inside the narrow window is therefore found at the
+   same level, and a search that ends in an edge cell is repeated over the old window.
+   The code 0 search runs the last five steps of the old eight, the outer-code search
+   starts in -150 to -75 mV and the aperture search in -150 to 0 ps, which are quarters
+   of the old windows. The DAC bench reads the end codes in their half of the full
+   window, and a code next to one already found in a 1.25 mV window a step away from it.
+   The trim rounds reuse the count of a code met before, since every round finds its own
+   operating point by gmin stepping, and a round stops after nine decisions once nine
+   are high or eight are low. The residual offset search starts over +-5 mV.
+
+   The last transient of the timing bench, which gives the decision time, the clock to
+   output time, the power and the kickback, runs with a 4 ps step limit in place of
+   2 ps. Over the four corners that moved the time figures by 0.2 ps, the power by
+   0.2 % and the kickback by 0.013 mV at most, and every other figure of the timing and
+   DAC benches is the same to the last digit. The runs are
+   /work/runs/bslicer/before_DECK_CORNER against after_DECK_CORNER, with after2 for
+   the DAC bench and step4 and after4 for the timing bench. The table gives the
+   transients and the CPU seconds of one run, of three samples for the trim bench. The
+   machine was shared, and its load moved the seconds of equal runs by up to a fifth.
+
+   =============  ==========  ====================  ====================  ==========
+   Bench          Corner      Transients before     Transients after      CPU s
+   =============  ==========  ====================  ====================  ==========
+   slicer_timing  typical     37 (31819 points)     28 (21889 points)     115 to 54
+   slicer_timing  slow        37 (31817 points)     28 (21887 points)     120 to 56
+   slicer_timing  slow_cold   37                    28                    98 to 57
+   slicer_timing  fast        37                    28                    83 to 54
+   slicer_dac     typical     210 (33600 points)    132 (21120 points)    108 to 53
+   slicer_dac     slow        210                   132                   100 to 43
+   slicer_dac     slow_cold   210                   164                   66 to 53
+   slicer_dac     fast        210                   132                   64 to 39
+   slicer_trim    typical     94 in 3 samples       69 in 3 samples       156 to 61
+   =============  ==========  ====================  ====================  ==========
+
+   ==========================  ==========  ==========  ==========  ==========
+   Figure                      Typical     After       Slow        After
+   ==========================  ==========  ==========  ==========  ==========
+   slicer_aperture_ps          76.6506     76.6506     96.2281     96.2281
+   slicer_aperture_outer_ps    90.6444     90.6444     107.952     107.952
+   slicer_hysteresis_mv        -0.125      -0.125      -0.125      -0.125
+   slicer_memory_mv            0.125       0.125       0.125       0.125
+   slicer_memory_pins_mv       0.00258134  0.00258134  0.113129    0.113129
+   slicer_decision_ps          271.935     271.828     382.736     382.611
+   slicer_clk_q_ps             254.984     255.063     359.144     359.180
+   slicer_power_uw             388.291     388.922     347.648     348.129
+   slicer_kickback_mv          0.387847    0.387803    0.217464    0.216774
+   slicer_kickback_cm_mv       1.92560     1.92239     5.21487     5.21265
+   dac_range_mv                369.745     369.745     361.285     361.285
+   dac_step_mv                 3.22366     3.22366     3.07229     3.07229
+   dac_offset_mv               0.0664206   0.0664206   0.674331    0.674331
+   dac_monotonic               1           1           1           1
+   dac_lsb_mv                  2.91116     2.91116     2.83792     2.83792
+   dac_zero_code               -0.0228158  -0.0228158  -0.237614   -0.237614
+   ==========================  ==========  ==========  ==========  ==========
+
+   The trim bench at typical with three samples at the default seed gave trim codes
+   -3, -2 and 2 in 12, 11 and 11 rounds, untrimmed offsets of 9.72656, 7.30469 and
+   -8.08594 mV and residual offsets of 0.722656, 0.683594 and 2.32422 mV, both before
+   and after (runs /work/runs/bslicer/before_trim_typical and after_trim_typical).
