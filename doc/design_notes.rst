@@ -1262,7 +1262,7 @@ Broken threshold ladder in the timing bench
    decision before the 1 mV tests move with a code 0 threshold found beyond 4 mV, since
    at -8.6 mV both of them gave a high decision and the bench printed no decision time.
    On the patched copy at typical the timing bench finishes (run
-   /work/runs/bslicer/patched2_slicer_timing_typical) and the DAC bench prints
+   /work/runs/bslicer/patched3_slicer_timing_typical) and the DAC bench prints
    ``dac_monotonic = 0`` with a 82.9 mV step at code -64 (run
    /work/runs/bslicer/patched_slicer_dac_typical). A search that still ends at its widest
    window's edge stops the bench with exit status 1.
