@@ -1264,7 +1264,9 @@ Broken threshold ladder in the timing bench
    On the patched copy at typical the timing bench finishes (run
    /work/runs/bslicer/patched3_slicer_timing_typical) and the DAC bench prints
    ``dac_monotonic = 0`` with a 82.9 mV step at code -64 (run
-   /work/runs/bslicer/patched_slicer_dac_typical). A search that still ends at its widest
+   /work/runs/bslicer/patched_slicer_dac_typical). The whole blocks bench on that copy
+   at typical finishes with the same figures (run
+   /work/runs/bslicer/patched_blocks_typical). A search that still ends at its widest
    window's edge stops the bench with exit status 1.
 
 Cost of the slicer benches
