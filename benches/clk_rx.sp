@@ -79,7 +79,11 @@ xwdckb dckb 0 cparasitic c=10f
 
 .control
 set num_threads=1
-tran 5p 45n 0 10p
+option klu
+save v(vref) v(rxclkp) v(rxclkn) v(cka) v(ckb) v(dcka) v(dckb) i(vrxc) i(vrx)
+
+* a 15 ps step limit moves no figure by more than a quarter of its tolerance from the 10 ps runs
+tran 5p 45n 0 15p
 
 * this lane's vref from the real clock lane through the package, once its filter has settled
 meas tran vref_lane avg v(vref) from=35n to=45n
