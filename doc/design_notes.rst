@@ -1247,3 +1247,92 @@ Lowest slicer at slow after the split tail
    sits about 30 mV above the 0.275 V at which the DAC bench reads the step. Reading the
    DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
    next step.
+
+
+Clock bench cost
+----------------
+
+The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before and
+after the changes below, under /work/runs/bclk (``before_<deck>_<corner>`` and
+``after_<deck>_<corner>``). CPU seconds are those of the whole run and move by up to
+40 % with the load on the shared machine. The typical ``before`` runs were made under
+a heavier load than the rest. Run back to back at typical, the old ``clk_rx`` took 129
+CPU s (``again_clk_rx_typical``) and the new one 97.
+
+Launch delay bench
+   The sixteen taps ran as sixteen copies of the block in one 5.8 ns transient. The
+   copies share nothing but ideal sources, so the deck now holds one copy with the same
+   50 ohm source, buffer, mux loads and wire, sets the select through four DC sources,
+   and runs one transient for each tap. A run ends 0.3 ns after the previous tap's
+   second falling edge (the first at 3.8 ns, the tap 8 run at 5 ns for its power
+   window), which leaves more than twice the largest step of any corner. A run that
+   misses an edge is repeated over the whole 5.8 ns, and the figures are printed only
+   when every tap has its edges. The step limit stays at 20 ps. The run now takes 14
+   to 37 % of the old one's CPU seconds, corner by corner.
+
+Receiver clock bench
+   The 45 ns transient is used to its end (vref and the pads are averaged over 35 to
+   45 ns), and the 4,337 equations spend most of their time in device evaluation, 117
+   of 135 s of the transient at typical (``p1_klu_typical``). The deck now uses KLU
+   instead of Sparse, which gave the same figures to the last printed digit at typical,
+   saves only the nine vectors that the figures read, and limits
+   the step to 15 ps instead of 10 ps. At typical that cut the transient from 5,150
+   time points and 18,654 Newton iterations to 3,905 and 14,945 (``p3_klu15_typical``).
+   A 20 ps limit cut another 11 % of the iterations but moved the pad common mode by
+   0.21 mV and the duty by up to 0.22 % at slow (``rx20_clk_rx_slow`` and
+   ``rx20_clk_rx_slow_noise``), two to five times the move at 15 ps, so it was not
+   taken. The operating point (1,330 iterations of gmin stepping) is unchanged. By its
+   iterations the run is about a fifth cheaper, and by CPU seconds a quarter at
+   typical, short of the half that was aimed at. The single runs' CPU seconds at the
+   other corners (57 to 90 % of the old runs') are too scattered by the machine's load
+   to say more.
+
+====================  ==============  =============  ===========  ==========
+Figure                typical before  typical after  slow before  slow after
+====================  ==============  =============  ===========  ==========
+``dly_tap0_ps``       629.217         629.218        912.884      912.884
+``dly_range_ps``      946.656         946.647        1315.86      1315.85
+``dly_step_ps``       64.13           64.134         98.161       98.163
+``dly_step_min_ps``   62.353          62.347         82.502       82.502
+``dly_duty_min_pct``  49.8206         49.82          48.5466      48.5465
+``dly_duty_max_pct``  50.4922         50.4916        51.3586      51.3591
+``dly_power_uw``      720.662         720.659        645.245      645.245
+CPU s                 173             31             253          36
+====================  ==============  =============  ===========  ==========
+
+===========================  ==============  =============  ===========  ==========
+Figure                       typical before  typical after  slow before  slow after
+===========================  ==============  =============  ===========  ==========
+``clock_vref_mv``            140.67          140.611        133.609      133.537
+``clock_pad_cm_mv``          145.568         145.504        137.971      137.889
+``clock_insertion_ps``       382.481         382.361        420.249      420.213
+``clock_ab_skew_ps``         0.67125         0.4525         -9.65813     -9.685
+``clock_jitter_pp_ps``       1.35            1.37           2.86         2.88
+``clock_duty_min_pct``       50.07           50.003         55.385       55.389
+``clock_duty_max_pct``       54.722          54.742         63.682       63.642
+``demux_clock_offset_a_ps``  -25.6837        -25.7456       -20.7338     -20.6944
+``demux_clock_offset_b_ps``  -60.9319        -60.905        -57.3581     -57.37
+``clock_startup_cycles``     1               1              2            2
+``clock_power_mw``           7.16051         7.1606         6.55274      6.55282
+``clock_lane_power_mw``      1.9629          1.96306        1.71598      1.71605
+``clock_share_mw``           2.41044         2.4106         2.12552      2.1256
+CPU s                        190             97             163          92
+===========================  ==============  =============  ===========  ==========
+
+At slow with 60 mVpp on the receiver supplies, ``clock_jitter_pp_ps`` was 12.04 before
+and 12.02 after (``*_clk_rx_slow_noise``). There and at slow_cold and fast every
+other ``clk_rx`` figure moved by at most 0.18 ps, 0.14 mV or 0.08 % of duty, and the
+powers by less than 0.01 %. The ``clk_delay``
+figures at slow_cold and fast moved by up to 1.4 ps (``dly_step_ps`` at fast, 50.77
+before and 49.37 after), and single taps by up to 2.7 ps, because the old and new runs
+do not take the same time steps where the 20 ps limit does not set them. At typical
+and slow both runs step at the limit and agree within 0.01 ps.
+
+Step limit of the launch delay bench
+   The 20 ps step limit itself is too coarse for the delay figures. At fast the new
+   deck with a 5 ps limit (``fine_clk_delay_fast``) gave delays 3.7 ps shorter at tap 0
+   and 29.5 ps shorter at tap 15, a range of 669.7 ps against 695.4 ps and a largest
+   step of 48.2 ps against 49.4 ps. The error grows along the line, so the range and
+   the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
+   about 1.6 times the 20 ps run of the new deck, still well under the old deck's cost,
+   and is the next change to make, with the figures it moves recorded.
