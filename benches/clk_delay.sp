@@ -34,7 +34,7 @@ let dly = vector(16)
 let duty = vector(16)
 let missing = vector(16) * 0
 let iline = vector(16) * 0 + 1
-let tend = 3.8n
+let tend = 4n
 
 * one run a tap, each ending a little after the tap's second falling edge
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -53,21 +53,25 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   tran 5p $&tend 0 20p
   let tin = -1
   let tout = -1
-  let tfall = -1
   meas tran tin when v(in)=$&half rise=2 > /dev/null
   meas tran tout when v(out)=$&half rise=2 > /dev/null
-  meas tran tfall when v(out)=$&half fall=2 > /dev/null
 
-  * an end guessed too early runs the tap again for the whole 5.8 ns
-  if tin lt 0 or tout lt 0 or tfall lt tout
+  * an end guessed too early runs the tap again for the whole 5.8 ns, found from the
+  * lowest output after the rise, since a failed measure fails the deck
+  let tlast = time[length(time) - 1]
+  let vlow = 2 * vsup
+  if tout gt 0
+    meas tran vlow min v(out) from=$&tout to=$&tlast > /dev/null
+  end
+  if vlow gt half
     tran 5p 5.8n 0 20p
     let tin = -1
     let tout = -1
-    let tfall = -1
     meas tran tin when v(in)=$&half rise=2 > /dev/null
     meas tran tout when v(out)=$&half rise=2 > /dev/null
-    meas tran tfall when v(out)=$&half fall=2 > /dev/null
   end
+  let tfall = -1
+  meas tran tfall when v(out)=$&half fall=2 > /dev/null
   if tin lt 0 or tout lt 0 or tfall lt tout
     let missing[$k] = 1
   end

@@ -1253,8 +1253,8 @@ Clock bench cost
 ----------------
 
 The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before and
-after the changes below, under /work/runs/bclk (``before_<deck>_<corner>`` and
-``after_<deck>_<corner>``). CPU seconds are those of the whole run and move by up to
+after the changes below, under /work/runs/bclk (``before_<deck>_<corner>``, then
+``final_clk_delay_<corner>`` and ``after_clk_rx_<corner>``). CPU seconds are those of the whole run and move by up to
 40 % with the load on the shared machine. The typical ``before`` runs were made under
 a heavier load than the rest. Run back to back at typical, the old ``clk_rx`` took 129
 CPU s (``again_clk_rx_typical``) and the new one 97.
@@ -1264,11 +1264,14 @@ Launch delay bench
    copies share nothing but ideal sources, so the deck now holds one copy with the same
    50 ohm source, buffer, mux loads and wire, sets the select through four DC sources,
    and runs one transient for each tap. A run ends 0.3 ns after the previous tap's
-   second falling edge (the first at 3.8 ns, the tap 8 run at 5 ns for its power
-   window), which leaves more than twice the largest step of any corner. A run that
-   misses an edge is repeated over the whole 5.8 ns, and the figures are printed only
-   when every tap has its edges. The step limit stays at 20 ps. The run now takes 14
-   to 37 % of the old one's CPU seconds, corner by corner.
+   second falling edge (the first at 4 ns, the tap 8 run at 5 ns for its power
+   window), which leaves more than twice the largest step of any corner. A run whose
+   output has not fallen again by its end is repeated over the whole 5.8 ns. The deck
+   looks at the lowest output after the rise rather than letting the fall's measure
+   fail, because a failed measure fails the deck. With the ends forced early every tap
+   was repeated and the figures held (``retry2_clk_delay_typical``). The figures are
+   printed only when every tap has its edges. The step limit stays at 20 ps. The run
+   now takes 14 to 32 % of the old one's CPU seconds, corner by corner.
 
 Receiver clock bench
    The 45 ns transient is used to its end (vref and the pads are averaged over 35 to
@@ -1297,7 +1300,7 @@ Figure                typical before  typical after  slow before  slow after
 ``dly_duty_min_pct``  49.8206         49.82          48.5466      48.5465
 ``dly_duty_max_pct``  50.4922         50.4916        51.3586      51.3591
 ``dly_power_uw``      720.662         720.659        645.245      645.245
-CPU s                 173             31             253          36
+CPU s                 173             33             253          35
 ====================  ==============  =============  ===========  ==========
 
 ===========================  ==============  =============  ===========  ==========
