@@ -1248,14 +1248,13 @@ Lowest slicer at slow after the split tail
    DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
    next step.
 
-
 Clock bench cost
 ----------------
 
 The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before and
 after the changes below, under /work/runs/bclk (``before_<deck>_<corner>``, then
-``final_clk_delay_<corner>`` and ``after_clk_rx_<corner>``). CPU seconds are those of the whole run and move by up to
-40 % with the load on the shared machine. The typical ``before`` runs were made under
+``final_clk_delay_<corner>`` and ``after_clk_rx_<corner>``). CPU seconds are those of
+the whole run and move by up to 40 % with the load on the shared machine. The typical ``before`` runs were made under
 a heavier load than the rest. Run back to back at typical, the old ``clk_rx`` took 129
 CPU s (``again_clk_rx_typical``) and the new one 97.
 
@@ -1278,8 +1277,8 @@ Receiver clock bench
    45 ns), and the 4,337 equations spend most of their time in device evaluation, 117
    of 135 s of the transient at typical (``p1_klu_typical``). The deck now uses KLU
    instead of Sparse, which gave the same figures to the last printed digit at typical,
-   saves only the nine vectors that the figures read, and limits
-   the step to 15 ps instead of 10 ps. At typical that cut the transient from 5,150
+   saves only the nine vectors that the figures read, and limits the step to 15 ps
+   instead of 10 ps. At typical that cut the transient from 5,150
    time points and 18,654 Newton iterations to 3,905 and 14,945 (``p3_klu15_typical``).
    A 20 ps limit cut another 11 % of the iterations but moved the pad common mode by
    0.21 mV and the duty by up to 0.22 % at slow (``rx20_clk_rx_slow`` and
@@ -1289,6 +1288,8 @@ Receiver clock bench
    typical, short of the half that was aimed at. The single runs' CPU seconds at the
    other corners (57 to 90 % of the old runs') are too scattered by the machine's load
    to say more.
+
+The two tables give each deck's figures before and after at typical and slow.
 
 ====================  ==============  =============  ===========  ==========
 Figure                typical before  typical after  slow before  slow after
