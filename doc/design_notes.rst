@@ -1641,3 +1641,29 @@ Step limit of the launch delay bench
    the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
    about 1.6 times the 20 ps run of the new deck, still well under the old deck's cost,
    and is the next change to make, with the figures it moves recorded.
+
+Sign-off run time
+-----------------
+
+Where the time went
+   The sign-off run of commit 8b41f68 in a fresh clone took 4285 s on 8 cores, with
+   every core busy for most of it. The six lane benches (about 2,500 CPU s each, of
+   which 860 s are their own block runs), four blocks benches (1,060 CPU s each), the
+   80 slicer trim samples (about 50 CPU s each) and the logic bench filled the spec
+   group, and the planted faults reran the blocks bench at each corner of their rows.
+
+What was cut
+   The block decks now take 440 CPU s a blocks bench at typical against 1,094 (run
+   /work/runs/lead/G_blocks_typical, 420 s at slow in G_blocks_slow), after the changes
+   in the three sections above. Every block and model figure of those two runs is
+   within 0.3 % of the sign-off run's, the largest moves being 0.22 ps of the clock
+   phases' skew and 0.5 ps of the model's sampling offset. The DAC rows come from a
+   deck bench of the DAC deck alone, so the ladder fault reruns that deck at four
+   corners instead of the whole blocks bench. The logic bench builds the model's four
+   tables side by side and runs six of its cases at once.
+
+Step limit kept in the launch delay bench
+   The launch delay bench keeps its 20 ps step limit, although a 5 ps limit reads the
+   taps up to 4 % shorter at fast. The lane transient runs the same line with the same
+   limit, so the tap table that training reads matches the lane it trains. Both would
+   have to move together.
