@@ -104,10 +104,10 @@ Block figures
 -------------
 
 Every figure below is printed by the block runs of the lane bench at each corner, in the
-hand runs of the lane results below (2026-12-20), on transistor schematics with estimated
+sign-off run of commit b17d752 (2026-12-20), on transistor schematics with estimated
 wire loads. The CTLE is not drawn yet. The reference's move when the calibration switch
-closes is measured by the blocks bench alone (``vref_cal``), 0.65 mV at slow in the sign-off
-run of commit 875792c, whose circuits in that path are unchanged.
+closes is measured by the blocks bench alone (``vref_cal``), 0.65 to 0.72 mV over the four
+corners in the same sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +158,10 @@ run of commit 875792c, whose circuits in that path are unchanged.
      - 22.0
      - 25.8
    * - vref, clock receiver bench (mV)
-     - 140.7
-     - 133.6
-     - 149.1
-     - 145.8
+     - 140.6
+     - 133.5
+     - 149.0
+     - 145.7
    * - Driver level 1 into 50 ohm (mV)
      - 97.3
      - 85.8
@@ -225,7 +225,7 @@ run of commit 875792c, whose circuits in that path are unchanged.
    * - Clock insertion delay, pads to slicer clock (ps)
      - 382
      - 420
-     - 440
+     - 439
      - 352
    * - Clock start-up from a dead clock (cycles)
      - 1
@@ -240,8 +240,8 @@ run of commit 875792c, whose circuits in that path are unchanged.
    * - Launch delay step, largest (ps)
      - 64.1
      - 98.2
-     - 68.6
-     - 50.8
+     - 68.4
+     - 49.4
    * - Launch delay range (ps)
      - 947
      - 1316
@@ -285,8 +285,8 @@ on the victim's edges. The runs are those of the Block figures.
      - 4.02
    * - fast
      - 0
-     - 60.3
-     - -38.4
+     - 59.1
+     - -38.2
      - 5.09
 
 The energy counts all supply energy of the lane, driver to decoded word, with a sixteenth

@@ -174,9 +174,11 @@ covers it. Where that test is not built yet, the case stands on the pending list
        the model (the eye scan is the ``eye-scan`` make target). demux4 fell from
        170 to 88 MOS and the slicer from 119 to 104 devices.
      - ``lane`` prints ``lane_cpu_s``, ``block_cpu_s``, ``bench_cpu_s`` and
-       ``bits_simulated``; the README gives them. The 15-minute aim is not met: the
-       lane bench took 2326 CPU seconds at typical, 1457 of them in the lane
-       transient and its training (pending ``lane_cpu_budget``).
+       ``bits_simulated``; the README gives them. The 15-minute aim is not met: in
+       the sign-off run of commit b17d752 a lane bench took 2049 to 2440 CPU seconds,
+       1529 to 1885 of them in the lane transient and its training, after the block
+       decks were cut from about 860 to 500 CPU seconds a lane bench (pending
+       ``lane_cpu_budget``). That whole sign-off run took 52.7 minutes on 8 cores.
    * - V7
      - At slow_cold the lane's slicer clocks did not start, because the clock
        receiver's rest state hung on a ratioed pull-up.

@@ -2,6 +2,7 @@
 """Eyes at the slicer inputs from a lane run, the transistor lane beside the model of its blocks:
 python3 scripts/plot_eye.py RUN_FOLDER OUTPUT.png --aperture-ps 77 --tap 3 [--vdd 1.2] [--title TEXT]"""
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -29,11 +30,23 @@ def transistor_traces(wave, vdd, aperture_ps, offsets):
     return traces
 
 
+def run_settings(run):
+    """vddtx of a lane run, from its blocks' model headers or, under signoff, the run's own header."""
+    try:
+        return header_settings(run)
+    except ModelError:
+        header = run / "header.spice"
+        match = re.search(r"^\.param\s+vddtx\s*=\s*([-+0-9.eE]+)", header.read_text(), re.MULTILINE) if header.is_file() else None
+        if not match:
+            raise
+        return {"vddtx": float(match.group(1))}
+
+
 def model_traces(blocks, tap, offsets):
     """The model's periodic slicer input about each phase's sampling instants at the lane's tap."""
     folder = data.block_folder(blocks)
     figures = data.logged_figures(folder)
-    model_lane = link.Lane(receiver.from_blocks(folder, figures, {"rxnoise": 0.0, **header_settings(folder)}))
+    model_lane = link.Lane(receiver.from_blocks(folder, figures, {"rxnoise": 0.0, **run_settings(blocks.parent)}))
     traces = []
     for phase in "ab":
         offset, _ = model_lane.launch_offset(tap, phase)

@@ -19,16 +19,14 @@ model of a package trace, and no compliance with any standard is claimed.
 
 ## Results
 
-The rows below are the specification's. Their figures come from hand runs of the lane bench
-at the four corners and at both slow corners with 60 mVpp on the receiver supply
-(`python3 scripts/bench.py lane --corner CORNER`, one run each, 2026-12-20), on the circuits
-and lane code of the commit that added this table. The sign-off run of that commit in a
-fresh clone (`.ci/run`) repeats them, and the 20-sample slicer trim of every corner is
-measured only there. Every figure comes from transistor netlists simulated as schematics,
-with the kit's junction areas and estimated wire loads, except the model and AMI rows, which
-are model estimates, and the logic rows, which are RTL in Icarus. No layout is extracted
-yet, so the CTLE's figures are the schematic's too. The project's own rows on the design
-review's budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
+The rows below are the specification's. Their figures come from the sign-off run of commit
+b17d752 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-20, 52.7 minutes on 8 cores,
+ending SIGNOFF OPEN). The commits after it change only documents and plots. Every figure comes
+from transistor netlists simulated as schematics, with the kit's junction areas and estimated
+wire loads, except the model and AMI rows, which are model estimates, and the logic rows, which
+are RTL in Icarus. No layout is extracted yet, so the CTLE's figures are the schematic's too.
+The project's own rows on the design review's budgets are in `signoff/elam.toml`, and those it
+misses are on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -40,13 +38,13 @@ review's budgets are in `signoff/elam.toml`, and those it misses are on the pend
 | smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 52.4 | mV | slow (73.3 at slow_cold) | met on the schematic |
 | CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.34 | dB | slow | met on the schematic |
 | worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
-| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 |  | mV |  | measured by the sign-off run only (5.41 mV at worst in the run of commit 875792c, before the slicer's split tail) |
+| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 5.18 | mV | fast, sample 1 of 20 | met on the schematic |
 | driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.34 | pJ/bit | typical | met on the schematic |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
 | far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
-| model inner eye against the transistor inner eye at the same corner | at most 20 | 12.8 | % | slow_cold | met (model) |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 12.8 | % | slow_cold | met (model) |
-| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 |  | mV |  | missed (model estimate, stretch); figures in the sign-off run's table |
+| model inner eye against the transistor inner eye at the same corner | at most 20 | 13.1 | % | fast | met (model) |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 13.1 | % | fast | met (model) |
+| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -0.95 | mV | slow_cold | missed (model estimate, stretch) |
 | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
 | bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
@@ -54,22 +52,23 @@ review's budgets are in `signoff/elam.toml`, and those it misses are on the pend
 
 Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 412 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
-neighbours switch with the victim's edges, as the lanes of a slice do. The runs are
-/work/runs/lead/A_typical, F_slow, A_slow_cold and E_fast on the design machine.
+neighbours switch with the victim's edges, as the lanes of a slice do. The runs are the lane
+benches of the sign-off run named above.
 
 | Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane and training CPU (s) | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 58.5 | 56.2 | 3.8 | -7.3 | 3 | -47 -3 41 / -47 -3 41 | 4.34 | 1457 | 2326 |
-| slow | 1 | 50.0 | 53.6 | 7.2 | -40.3 | 5 | -44 -4 35 / -43 -5 34 | 3.69 | 1535 | 2552 |
-| slow_cold | 0 | 70.8 | 61.8 | 12.8 | -28.7 | 1 | -51 -4 41 / -50 -4 41 | 4.02 | 1447 | 2318 |
-| fast | 0 | 60.3 | 66.8 | 10.7 | -38.4 | 7 | -45 -1 44 / -46 -1 44 | 5.09 | 2110 | 3082 |
+| typical | 0 | 58.5 | 56.2 | 3.8 | -7.3 | 3 | -47 -3 41 / -47 -3 41 | 4.34 | 1732 | 2278 |
+| slow | 1 | 50.0 | 53.6 | 7.2 | -40.3 | 5 | -44 -5 35 / -43 -5 35 | 3.69 | 1529 | 2049 |
+| slow_cold | 0 | 70.8 | 61.8 | 12.8 | -28.7 | 1 | -51 -4 41 / -50 -4 41 | 4.02 | 1711 | 2264 |
+| fast | 0 | 59.1 | 66.8 | 13.1 | -38.2 | 7 | -46 -1 45 / -46 0 45 | 5.09 | 1885 | 2440 |
 
-The lane and training CPU time counts the training in Icarus (115 to 125 s) and the transistor
-run, and the bench CPU time adds the block runs before them. At slow the one error is slicer
-a0's own decision (a level-0 symbol read as 1), whose decisions fit a threshold 38 mV below the
-one placed. At fast the lane's operating point converged on the second attempt (the node
-shunt with a gmin of 1e-10 S). The energy is all supply energy of the lane with a sixteenth of
-the forwarded clock path, over the bits compared.
+The lane CPU time counts the training in Icarus (135 to 141 s) and the transistor run, and
+the bench CPU time adds the block runs before them (483 to 517 s), all measured while the
+sign-off run kept the 8 cores busy. At slow the one error is slicer a0's own decision (a
+level-0 symbol read as 1). With 60 mVpp on the receiver supply the lane at slow lost 4 symbols
+(slicers a0, b0 and b2, eye 52.4 mV) and at slow_cold none (eye 73.3 mV). Every lane run's
+operating point converged on its first attempt, with the node shunt. The energy is all supply
+energy of the lane with a sixteenth of the forwarded clock path, over the bits compared.
 
 ![eye at the slicer inputs, slow](doc/img/eye_slow.png)
 
@@ -77,12 +76,12 @@ The eyes above are the slow corner's, on the CTLE outputs about each slicer's cl
 plus its aperture delay: the transistor lane on the left, and on the right the model fitted
 to the same run's block benches, sampled at the same tap. `doc/img/eye_typical.png`,
 `eye_slow_cold.png` and `eye_fast.png` are the other corners, all from the lane runs of the
-table above. The model's sampling offset differs from the lane's by 15 to 37 ps at the four
+table above. The model's sampling offset differs from the lane's by 16 to 38 ps at the four
 corners (`model_sampling_offset_ps` against `sampling_offset_ps` of the same runs). `doc/img/bathtub.png` is the
 model's statistical eye of sixteen lanes at typical from the typical lane run's blocks
 (`doc/model.rst` states its noise, jitter, crosstalk and spread), and
 `doc/img/training.png` is the training trace of one lane from the logic bench on the model's
-nominal table (run /work/runs/lead/logic_new). The channel's loss and crosstalk (`doc/img/channel.png`) are from the
+nominal table (the logic bench of the same sign-off run). The channel's loss and crosstalk (`doc/img/channel.png`) are from the
 channel bench's .ac run at typical.
 
 ## How the lane is judged
