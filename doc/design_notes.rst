@@ -1667,3 +1667,19 @@ Step limit kept in the launch delay bench
    taps up to 4 % shorter at fast. The lane transient runs the same line with the same
    limit, so the tap table that training reads matches the lane it trains. Both would
    have to move together.
+
+Crossed corners, every block
+----------------------------
+
+The blocks bench ran once at each crossed corner on the circuits of commit 18385e8
+(runs /work/runs/lead/X_blocks_fast_hot_low, X_blocks_slow_passives_fast and
+X_blocks_fast_passives_slow). Beside the budgets that the locked corners already miss
+(the launch delay's step, the clock path's insertion delay and power share), three
+figures fail only there. The CTLE's DC gain is 1.129 and its peaking 4.87 dB at
+fast_hot_low, and its DC gain is 1.538 at fast_passives_slow. At slow_passives_fast the
+clock path needs 4 cycles to start, the row's limit, and the slicer clocks are high for
+up to 72.4 % of the period. Every other block holds its figures at all three: the
+slicers decide 1 mV within 379 ps with at most 0.31 mV of memory, the DAC is monotonic
+with steps of at most 3.23 mV, the serializer and demultiplexers make no error, the
+return loss is at least 21.9 dB, and the model's eye over +/-40 ps is at least 51.1 mV.
+None of these is mended yet, and no lane has run at a crossed corner.

@@ -21,7 +21,8 @@ model of a package trace, and no compliance with any standard is claimed.
 
 The rows below are the specification's. Their figures come from the sign-off run of commit
 b17d752 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-20, 52.7 minutes on 8 cores,
-ending SIGNOFF OPEN). The commits after it change only documents and plots. Every figure comes
+ending SIGNOFF OPEN). The sign-off run of commit 18385e8, which changed only documents, plots
+and the eye plot script, gave the same figures in 53.3 minutes. Every figure comes
 from transistor netlists simulated as schematics, with the kit's junction areas and estimated
 wire loads, except the model and AMI rows, which are model estimates, and the logic rows, which
 are RTL in Icarus. No layout is extracted yet, so the CTLE's figures are the schematic's too.
