@@ -1,9 +1,10 @@
 import os
 import re
+import resource
 import shutil
+import signal
 import subprocess
 import tempfile
-import threading
 import tomllib
 from pathlib import Path
 
@@ -15,6 +16,17 @@ OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|no such vector|simulation\(s\) aborted|timestep too small|doAnalyses", re.IGNORECASE)
+
+# cpu seconds allowed to one ngspice run, by deck name. The lane deck took up to 1,745 s
+# at fast in a sign-off run with every core busy and a block deck up to about 440 s, so
+# each limit leaves several times a normal run before a hung one is stopped.
+CPU_LIMITS = {
+    "lane": 8000,
+    "vref_lanes": 8000,
+    "two_lane_reset": 3600,
+    "slicer_trim": 3600,
+}
+DEFAULT_CPU_LIMIT = 1800
 
 
 class SimulationError(RuntimeError):
@@ -147,12 +159,18 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600, usage=None):
+def cpu_limit_of(deck):
+    return CPU_LIMITS.get(Path(deck).stem, DEFAULT_CPU_LIMIT)
+
+
+def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage=None):
     """Run one deck in run_dir and return the figures that it echoes.
 
     Under signoff the header and the cell netlist are the ones it hands over.
     By hand they are written here from the corner table and circuits/.
     The run's CPU seconds are added to usage["cpu_s"] when usage is given.
+    A run that reaches cpu_limit CPU seconds (by default the deck's own from
+    CPU_LIMITS) is stopped and fails.
     """
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -182,12 +200,13 @@ def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600, usage=N
     env.setdefault("PDK_ROOT", str(PDK_ROOT))
     target = assemble(deck, run_dir, header, netlist, extra)
     log = run_dir / (target.stem + ".log")
-    returncode, stdout, stderr, cpu = _ngspice(target.name, run_dir, env, timeout)
+    limit = int(cpu_limit or cpu_limit_of(deck))
+    returncode, stdout, stderr, cpu = _ngspice(target.name, run_dir, env, limit)
     if usage is not None:
         usage["cpu_s"] = usage.get("cpu_s", 0.0) + cpu
     log.write_text(stdout + "\n" + stderr)
     if returncode is None:
-        raise SimulationError(f"{target.name}: timed out after {timeout} s")
+        raise SimulationError(f"{target.name}: stopped at its CPU limit of {limit} s after {cpu:.0f} CPU s, see {log}")
     if returncode != 0:
         raise SimulationError(f"{target.name}: ngspice exited {returncode}, see {log}")
     for line in (stdout + stderr).splitlines():
@@ -196,26 +215,38 @@ def run(deck, run_dir, corner=None, params=None, extra="", timeout=3600, usage=N
     return parse_figures(stdout)
 
 
-def _ngspice(name, run_dir, env, timeout):
-    """Exit code (None on timeout), output and CPU seconds of one batch run.
+def _ngspice(name, run_dir, env, cpu_limit):
+    """Exit code (None when stopped at cpu_limit), output and CPU seconds of one batch run.
 
     The child is reaped with wait4 so that its own CPU time is read, since decks
     run side by side in threads and the process-wide child times mix them.
     """
     with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
         process = subprocess.Popen(["ngspice", "-b", name], cwd=run_dir, env=env, stdout=out, stderr=err, text=True)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            expired = not timer.is_alive()
-            timer.cancel()
+        _limit_cpu(process.pid, cpu_limit)
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         out.seek(0)
         err.seek(0)
-        returncode = None if expired and process.returncode < 0 else process.returncode
-        return returncode, out.read(), err.read(), usage.ru_utime + usage.ru_stime
+        cpu = usage.ru_utime + usage.ru_stime
+        stopped = process.returncode == -signal.SIGXCPU or (process.returncode == -signal.SIGKILL and cpu >= cpu_limit)
+        returncode = None if stopped else process.returncode
+        return returncode, out.read(), err.read(), cpu
+
+
+def _limit_cpu(pid, seconds):
+    """SIGXCPU at the limit, SIGKILL 30 s later, and no core file.
+
+    The limit is set on the running child, not in a preexec_fn, which can deadlock
+    while other threads start decks. It counts the CPU time used before it was set.
+    """
+    _, ceiling = resource.getrlimit(resource.RLIMIT_CPU)
+    hard = seconds + 30 if ceiling == resource.RLIM_INFINITY else min(seconds + 30, ceiling)
+    try:
+        resource.prlimit(pid, resource.RLIMIT_CORE, (0, 0))
+        resource.prlimit(pid, resource.RLIMIT_CPU, (min(seconds, hard), hard))
+    except ProcessLookupError:
+        pass
 
 
 def require(figures, names, deck):

@@ -17,7 +17,7 @@ echo "divider_lower_v = $&lower"
 .end
 """
 
-SLOW = """a run far longer than its timeout
+SLOW = """a run far longer than its cpu limit
 v1 a 0 pulse(0 1 0 1p 1p 1p 2p)
 r1 a b 1k
 c1 b 0 1f
@@ -52,9 +52,24 @@ def test_run_fails_on_a_broken_deck(tmp_path):
         spice.run(deck, tmp_path / "broken")
 
 
-def test_run_fails_on_timeout_and_still_counts_cpu(tmp_path):
+def test_run_stops_at_its_cpu_limit_and_still_counts_cpu(tmp_path):
     deck = write(tmp_path, "slow.sp", SLOW)
     usage = {}
-    with pytest.raises(spice.SimulationError, match="timed out"):
-        spice.run(deck, tmp_path / "slow", timeout=3, usage=usage)
-    assert usage["cpu_s"] > 1
+    with pytest.raises(spice.SimulationError, match="CPU limit of 2 s"):
+        spice.run(deck, tmp_path / "slow", cpu_limit=2, usage=usage)
+    assert 1.5 < usage["cpu_s"] < 40
+    assert not list((tmp_path / "slow").glob("core*"))
+
+
+def test_short_run_passes_under_a_tight_cpu_limit(tmp_path):
+    deck = write(tmp_path, "divider.sp", DIVIDER)
+    figures = spice.run(deck, tmp_path / "tight", cpu_limit=5)
+    assert figures["divider_upper_v"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_cpu_limit_follows_the_deck():
+    assert spice.cpu_limit_of("benches/lane.sp") >= 4 * 1745
+    assert spice.cpu_limit_of("benches/clk_rx.sp") == spice.DEFAULT_CPU_LIMIT
+    assert spice.cpu_limit_of("benches/clk_rx.sp") >= 4 * 440
+    assert spice.cpu_limit_of("benches/clk_rx.sp") < spice.cpu_limit_of("benches/lane.sp")
+
