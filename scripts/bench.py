@@ -32,6 +32,18 @@ def corner_settings(args, corner=None):
     return settings, overrides
 
 
+def default_jobs(environment=None):
+    """Decks at once: the cores that signoff grants the bench through OMP_NUM_THREADS, else the machine's."""
+    environment = os.environ if environment is None else environment
+    granted = environment.get("OMP_NUM_THREADS", "").strip()
+    if not granted:
+        return os.cpu_count() or 1
+    first = granted.split(",")[0].strip()
+    if not first.isdigit() or int(first) < 1:
+        raise ValueError(f"OMP_NUM_THREADS={granted!r} is not a thread count")
+    return int(first)
+
+
 def run_blocks(decks, settings, folder, jobs, overrides):
     """Block decks at this corner, side by side, one thread each."""
 
@@ -95,12 +107,20 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--param", action="append", default=[])
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ELAM_JOBS", "3")))
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="decks run at once, by default OMP_NUM_THREADS or else the machine's cores")
     parser.add_argument("--settings", choices=["trained", "scan"], default="trained",
                         help="tap and codes from training on the model, or from an eye scan of the lane itself")
     parser.add_argument("--trained-at", default=None,
                         help="train on the model of this corner and run the transistor lane at --corner")
     args = parser.parse_args()
+    if args.jobs is None:
+        try:
+            args.jobs = default_jobs()
+        except ValueError as error:
+            parser.error(str(error))
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     settings, overrides = corner_settings(args)
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "runs" / args.bench / settings["corner"])

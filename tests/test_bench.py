@@ -43,3 +43,24 @@ def test_parameters_override_both_corners(monkeypatch):
 def test_unknown_training_corner_fails():
     with pytest.raises(KeyError):
         bench.corner_settings(arguments(), "nocorner")
+
+
+def test_jobs_follow_the_cores_that_signoff_grants(monkeypatch):
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: 8)
+    assert bench.default_jobs({"OMP_NUM_THREADS": "1"}) == 1
+    assert bench.default_jobs({"OMP_NUM_THREADS": "4"}) == 4
+    assert bench.default_jobs({"OMP_NUM_THREADS": "2,1"}) == 2
+
+
+def test_jobs_without_a_grant_are_the_machine_cores(monkeypatch):
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: 6)
+    assert bench.default_jobs({}) == 6
+    assert bench.default_jobs({"OMP_NUM_THREADS": ""}) == 6
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: None)
+    assert bench.default_jobs({}) == 1
+
+
+@pytest.mark.parametrize("granted", ["0", "many", "-2", "1.5"])
+def test_garbled_thread_count_fails(granted):
+    with pytest.raises(ValueError):
+        bench.default_jobs({"OMP_NUM_THREADS": granted})
