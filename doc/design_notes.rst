@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while the lane was built, with its cause and the fix.
-The runs named are bench decks under ``benches/`` at the corner given.
+The runs named are bench decks under ``benches/`` at the corner given. A run is named by its
+bench, corner and commit. A run on a variant of a commit had an uncommitted change on top of
+it, and a run before a commit was made on the work that the commit then held, ahead of the
+fix that it describes.
 
 Transmitter
 -----------
@@ -207,19 +210,20 @@ DC sweep after a transient
 CTLE rework
 -----------
 
-The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal`` in
-the run folder ``/work/runs/ctle``.
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal``. The
+first CTLE is that of commit a6b1d5f and the rework is commit e1013cc.
 
 Gain peak at half the Nyquist frequency
-   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``base_ctle_slow``),
+   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``ctle_ac`` at slow on commit a6b1d5f),
    because its 0.6 mW left a 1.25 kohm load and a 0.8 pF degeneration with the zero
    and first pole far below 1 GHz. The pair now carries about 0.4 mA a side into a
    720 ohm load, with 700 ohm and 0.92 pF of degeneration at the lane setting, and peaks
-   at 1.00 GHz at typical (``final/ctle_ac_typical``).
+   at 1.00 GHz at typical (``ctle_ac`` at typical on commit e1013cc).
 
 Peaking drifting with the bias
    A resistor reference gave the pair 4.2 mS at slow against 5.4 mS at slow_cold, so
-   the peaking at slow fell 0.7 dB below slow_cold (``s1``). A constant-gm reference
+   the peaking at slow fell 0.7 dB below slow_cold (``ctle_ac`` at slow and slow_cold before
+   commit e1013cc). A constant-gm reference
    makes gm follow 1/R, and the peaking now stays within 0.2 dB over the locked
    corners. Its current rises with temperature, so the output common mode spans
    0.20 V (slow_cold) to 0.32 V (slow), and 0.38 V at fast_hot_low.
@@ -229,13 +233,14 @@ Peak frequency window
    about 20 %, and ss at 125 C takes 3 % more, while the window of 0.8 to 1.25 GHz
    allows 22 %. The peak reads 0.805 GHz at slow and 1.232 GHz at fast. A blend of the
    constant-gm and resistor references steadied the common mode but raised the fast
-   peak to 1.3 GHz (``h2``), so it was not kept. The bench now finds the peak on a
+   peak to 1.3 GHz (``ctle_ac`` at fast on a variant of commit e1013cc), so it was not kept. The bench now finds the peak on a
    grid of 200 points a decade, where 40 a decade gave steps of 6 %.
 
 DC gain held below 1.2 by the output load
    At least 5 dB of peaking at 1 GHz at slow costs DC gain: the 85 fF of slicer load
    and about 45 fF of drain and overlap capacitance of the pair leave 1.07 at slow.
-   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``x/noload_slow``).
+   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``ctle_ac`` at slow on a variant of
+   commit e1013cc).
    A wider pair adds as much load as it adds gm, and the 100 fF input budget stops it
    at 68 um (94 fF at typical).
 
@@ -268,11 +273,118 @@ Termination away from 50 ohm
    commit a6b1d5f). The received wave is now scaled by 2 Rt/(Rt + 50), with Rt from
    the return-loss run. vref needs no such factor, because its own bench terminates
    the clock pair in the same resistors.
+
+Model on the first lane
+   The first model was read on the blocks benches of commit a6b1d5f at typical (the
+   project's blocks bench) and at slow, fast and slow_cold (``scripts/bench.py blocks``
+   with one job). None of them has ``slicer_aperture_ps``, so each was read with
+   ``python3 -m model.bench FOLDER --aperture-ps 0``, at the clock crossing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+        - Slow_cold
+      * - channel fit, worst pulse difference against the FFT of S21 (mV, 300 mV pulse)
+        - 0.21
+        - 0.19
+        - 0.24
+        - 0.22
+      * - channel fit against the deck's transient pulse (mV)
+        - 0.02
+        - 0.02
+        - 0.02
+        - 0.02
+      * - CTLE fit: DC gain, zero, first and second pole (GHz)
+        - 1.03, 0.080, 0.218, 1.32
+        - 0.98, 0.065, 0.166, 1.03
+        - 1.05, 0.099, 0.282, 1.68
+        - 1.07, 0.067, 0.193, 1.10
+      * - CTLE fit error up to 4 GHz (dB)
+        - 0.012
+        - 0.070
+        - 0.014
+        - 0.075
+      * - predicted tap (taps passing)
+        - 10 (5)
+        - 2 (5)
+        - 8 (4)
+        - 4 (3)
+      * - smallest inner eye at the predicted tap (mV)
+        - 19.2
+        - -30.2
+        - 12.1
+        - -4.0
+      * - smallest windowed eye at the predicted tap (mV)
+        - 13.0
+        - 2.8
+        - 10.2
+        - 4.6
+      * - smallest eye at 1e-12 over 16 lanes (mV)
+        - -67.5
+        - -134.9
+        - -64.2
+        - -126.8
+
+   The lane comparison used the lane bench's own neighbour timing then. Its neighbours'
+   drivers started 9.29 ns after the victim's first symbol left the serializer at
+   typical, so their edges fell 0.57 unit intervals after the victim's. The transistor
+   eyes are those of the lane bench at typical on commit 49b4f59 and of the lane benches
+   at slow and fast in the sign-off run of commit 258a9f1, at the tap that each ran with.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical, tap 10
+        - Slow, tap 3
+        - Fast, tap 9
+      * - transistor inner eyes (mV)
+        - 19, 33, 27
+        - 4.1 (smallest)
+        - 8.5 (smallest)
+      * - model inner eyes (mV)
+        - 27.4, 36.9, 33.0
+        - 7.8, 26.3, 20.7
+        - 16.4, -0.1, 13.3
+      * - AMI inner eyes (mV)
+        - 27.4, 36.9, 33.0
+        - 7.8, 26.3, 20.7
+        - 16.4, -0.1, 13.3
+      * - model and AMI error of the smallest eye (%)
+        - 43, 43
+        - 89, 89
+        - 101, 101
+      * - transistor and model sampling offset (ps)
+        - -27.6, -8.5
+        - 12.6, -15.0
+        - 42.7, 61.0
+      * - model's smallest eye at the transistor's sampling offset (mV)
+        - 18.4
+        - 15.9
+        - 12.5
+
+   At typical the model sampled 19 ps later in the eye than the transistor lane did. At
+   the lane's own sampling offset its eyes were 18.4, 31.9 and 29.6 mV against the
+   transistors' 19, 33 and 27 mV, so the gap lay in the timing chain rather than in the
+   levels. A hand run of the channel deck that also wrote the clock pair's differential
+   S21 put the clock's crossings 9.4 ps earlier than the data line's fit does (397.4
+   against 406.8 ps), which is half of the gap. The neighbours' timing mattered as much.
+   With edges aligned, as in a slice, the model gave 21.2, 21.5 and 19.2 mV at typical,
+   and over all alignments of the neighbours its smallest eye ranged from -23 to 34 mV.
+   The slow and fast lane runs used older threshold rules and made 63 and 9 symbol
+   errors, so they were weak references. The AMI model agreed with the Python model
+   within 0.01 mV at every corner. With the nominal table (the CTLE of zero 410 MHz,
+   poles 1 and 2 GHz, DC gain 1.3) on the typical channel, the model gave 69 mV over the
+   window and 30.7 mV at 1e-12 over 16 lanes.
 Logic
 -----
 
 Trim driven by frozen decisions
-   In the logic bench (fault-free table, run folder logic/try) the first middle slicer's
+   In the logic bench (fault-free table, hand run before commit 4f23b08) the first middle slicer's
    code ran towards full scale during offset trim. The checkers had been given a clock
    enable so that only the selected lane's runs during trim and adaptation, but the trim
    count reads its decisions from that checker's registered word, which then stood still.
@@ -297,41 +409,42 @@ Simulation time in Icarus
 Bench reference on the model's table
    The logic bench's own reference tap, taken from the table with the middle slicers at
    the CTLE offset, found no window on the model's table while the logic trained to tap
-   23 without an error (good case, run folder logic/model). The model's samples at a tap
+   23 without an error (good case, hand run before commit d36a4d0). The model's samples at a tap
    that moves the sampling point by a unit interval belong to the neighbouring symbol, and
    the reference compared each entry with its own symbol. It now accepts a shift of up to
    two symbols, as the self-synchronising checkers do.
 
 Unknown lane status in the dead-clock case
-   Fifteen lanes read back as unknown in the dead-clock case (stand-in table, run folder
-   logic/bench2). Icarus left a task's output unassigned when it was an element of an
+   Fifteen lanes read back as unknown in the dead-clock case (stand-in table, hand run
+   before commit f99a461). Icarus left a task's output unassigned when it was an element of an
    unpacked array; the logic had flagged every lane. The bench reads into a variable first.
 
 CTLE gain, second attempt
 -------------------------
 
-The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal`` in the
-run folder ``/work/runs/ctle2``. Each candidate was also judged by a linear eye estimate,
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal``. The rework
+is that of commit 42c0525, E is commit 6b96615 and F commit 3299550, and A to D are
+variants of commit 42c0525 that were not committed. Each candidate was also judged by a linear eye estimate,
 the product of the channel's .ac data and the CTLE's, with PRBS7 on the victim and both
 neighbours, read as the smallest inner eye over +/-40 ps about the centre. The slow
 channel serves slow and slow_cold, the typical channel the other corners. On this
-estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow (``base``).
+estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow.
 
 The table gives the DC gain at typical, slow, slow_cold and fast, the peaking at 1 GHz
 and the peak frequency at slow, the smallest saturation margin and the eye estimate at
 typical and slow. Candidate A ran at typical and slow only.
 
 =========  ===================  ==========================  ========  =========  ======  ===========
-Candidate  Run                  DC gain                     Peaking   Peak       Margin  Eye
+Candidate  Commit               DC gain                     Peaking   Peak       Margin  Eye
                                                             (dB)      (GHz)      (mV)    (mV)
 =========  ===================  ==========================  ========  =========  ======  ===========
-rework     ``base``             1.089, 1.071, 1.095, 1.102  5.21      0.805      25      51.4, 47.5
-A          ``cand_a``           1.165, 1.121                4.47      0.717      -15     59.7, 50.7
-B          ``cand_b``           1.523, 1.487, 1.494, 1.571  4.49      0.701      -50     74.9, 64.3
-C          ``c1``               1.363, 1.317, 1.324, 1.418  5.67      0.824      54      58.7, 50.8
-D          ``cand_d``           1.294, 1.227, 1.283, 1.348  5.58      0.824      84      56.2, 48.5
-E          ``final``            1.375, 1.273, 1.353, 1.443  5.21      0.824      85      63.7, 57.2
-F          ``final2``           1.383, 1.280, 1.362, 1.452  5.34      0.824      95      62.3, 55.3
+rework     42c0525              1.089, 1.071, 1.095, 1.102  5.21      0.805      25      51.4, 47.5
+A          variant of 42c0525   1.165, 1.121                4.47      0.717      -15     59.7, 50.7
+B          variant of 42c0525   1.523, 1.487, 1.494, 1.571  4.49      0.701      -50     74.9, 64.3
+C          variant of 42c0525   1.363, 1.317, 1.324, 1.418  5.67      0.824      54      58.7, 50.8
+D          variant of 42c0525   1.294, 1.227, 1.283, 1.348  5.58      0.824      84      56.2, 48.5
+E          6b96615              1.375, 1.273, 1.353, 1.443  5.21      0.824      85      63.7, 57.2
+F          3299550              1.383, 1.280, 1.362, 1.452  5.34      0.824      95      62.3, 55.3
 =========  ===================  ==========================  ========  =========  ======  ===========
 
 A, single stage with common-mode sinks
@@ -374,8 +487,8 @@ F, tails at a lower overdrive
    The tails at slow_passives_fast gain 13 mV of margin, and the peaking at slow rises
    to 5.34 dB for 2 mV less eye. Kept.
 
-The kept design at every corner it ran (``final2``, ``return_loss`` and ``vref_cal`` in
-the same folder):
+The kept design at every corner it ran (``ctle_ac``, ``return_loss`` and ``vref_cal`` on
+commit 3299550):
 
 ==================  =======  =====  =========  =====  ============  ==================  ==================
 Figure              typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
@@ -399,13 +512,13 @@ because the feedback takes current off the pairs there, and the margin of 50.8 m
 close to its limit. At fast_passives_slow the gain of 1.54 passes the budget's top. Each
 peaking step of pk0 or pk1 takes 0.7 to 0.8 dB off at typical, and pk1 low raises the
 DC gain to 1.50 there. The output settles from a supply ramp at every corner run
-(``final2/startup_*``), at slow only after the calibration switch has closed, about
+(start-up runs of ``ctle_ac`` on commit 3299550), at slow only after the calibration switch has closed, about
 300 ns.
 
 Common-mode feedback of the wrong sign
    The first feedback drew its current out of the tail diode's node, which raises the
    diode's current and with it every tail. At fast_hot_low the output common mode rose to
-   462 mV (``cand_wrongsign``). The sensing NMOS now drives a PMOS mirror that feeds
+   462 mV (``ctle_ac`` at fast_hot_low before commit 6b96615). The sensing NMOS now drives a PMOS mirror that feeds
    current into that node instead.
 Receiver clock path
 -------------------
@@ -423,34 +536,36 @@ AC coupling at the receiver input
    cycle, toggled the spine at random while the clock was dead, and removed the transmit
    clock's duty distortion (43.5 % high at the pads at slow). Phase A then followed the
    rising pad crossing 67 ps later than phase B followed the falling one, against one
-   launch tap for both phases (``clk_rx``, slow, /work/runs/clock/v9_s). The input is DC
+   launch tap for both phases (``clk_rx`` at slow before commit d733636). The input is DC
    coupled through PMOS followers, which lift the pads' 150 mV common mode to the NMOS
    gates.
 
 Inverter delay at the slow corners
    A chain of fanout-3 inverters takes 65 to 75 ps a stage at slow and slow_cold and about
-   50 ps at typical (a five-stage chain at each corner, /work/runs/clock/dc). A comparator
+   50 ps at typical (a hand deck of a five-stage chain at each corner, with main at commit
+   a6b1d5f). A comparator
    followed by two inverters gave 510 to 555 ps at slow against 400 ps with one inverter
-   (``clk_rx``, /work/runs/clock/v12_s and v13_s), so each clk_buf drives the slicer clocks
+   (``clk_rx`` at slow before and on commit 72a4a99), so each clk_buf drives the slicer clocks
    with one stage.
 
 Slicer clock pin
    One slicer's clock pin takes 25 fC per edge at slow, about 22 fF, so a phase's three
-   slicers and their wire are about 80 fF rather than 45 fF (/work/runs/clock/dc, slc.sp).
+   slicers and their wire are about 80 fF rather than 45 fF (a hand deck of one slicer at slow,
+   with main at commit a6b1d5f).
 
 Spine load of the lane comparators
    The spine was first loaded with 6 fF for each comparator input. A transient of one
    clk_buf at slow drew 3.9 fC from the input whose drain swings and 1.9 fC from the other
    for a 0.25 V step (6.3 and 3.2 fC with 8 um input devices), so each lane loads each
    spine line with 23 fF and a line carries about 500 fF with its metal
-   (/work/runs/clock/cin). The comparator's input devices were cut to 4 um and the spine
+   (a hand deck of one clk_buf at slow before commit 42249a6). The comparator's input devices were cut to 4 um and the spine
    resistors to 150 ohm.
 
 Slow settling of the received clock
    After a dead start the received clock settles over tens of nanoseconds, because the
    channel's skin-effect branches have time constants near 20 ns: at slow the pads' high
    time went from 423 ps in the second cycle to 472 ps in the 26th. The receiver's delay
-   followed it by up to 2.5 ps for each ps (``clk_rx``, slow, /work/runs/clock/full2_slow),
+   followed it by up to 2.5 ps for each ps (``clk_rx`` at slow before commit 42249a6),
    so the bench measures delay, duty and supply sensitivity over cycles 25 to 40.
 
 Receiver clock insertion still over budget
@@ -458,15 +573,15 @@ Receiver clock insertion still over budget
    its 0.4 V swing meets an overdrive near 0.2 V, so the chain stays linear and its stages
    add about 45 ps each. The pad to spine delay is about 220 ps at slow, the comparator
    about 80 ps and the slicer clock driver about 130 ps, and the path misses its 150 ps
-   budget by about a factor of three (``clk_rx``, /work/runs/clock/r2_*). Phase B, which
+   budget by about a factor of three (``clk_rx`` at the locked corners before commit 42249a6). Phase B, which
    switches on the smaller half of the asymmetric pad signal, is the marginal one at the
    slow corners.
 
 Supply sensitivity of the clock path
    With 60 mVpp at 125 MHz on the receiver supplies the delay moves 24.9 ps peak to peak
    at slow_cold and 22.7 ps at slow, against 20 ps. With the noise on the clock receiver's
-   supply alone it moves 15.3 ps, and on the lane's supplies alone 10.3 ps (slow_cold,
-   /work/runs/clock/split_rxc and split_rx). The bias currents are set by rppd from the
+   supply alone it moves 15.3 ps, and on the lane's supplies alone 10.3 ps (``clk_rx``
+   at slow_cold on commit 1b8b192). The bias currents are set by rppd from the
    supply, so they move by about 5 % with the noise, and a supply-independent reference
    for clk_rx is the next step.
 Slicer, second pass
@@ -486,11 +601,10 @@ Decision memory from incomplete reset
    (the threshold after a high decision below the one after a low decision). The reset
    devices leave a few mV between out1 and out2 and between y1 and y2 after half a
    period. Each pair is now also shorted while ck is low, and x1 and x2 by an NMOS,
-   which brought the memory to 0.13 mV at slow, typical and fast (``slicer_timing``,
-   runs f_timing_slow, f_timing_typical, f_timing_fast). At slow_cold 0.81 mV remains
-   (f_timing_slow_cold). Wider shorting devices and much larger threshold-gate
+   which brought the memory to 0.13 mV at slow, typical and fast (``slicer_timing`` on
+   commit ff96dee). At slow_cold 0.81 mV remains (the same bench and commit). Wider shorting devices and much larger threshold-gate
    capacitors did not change it. It grows to 2.06 mV when the latch-input inverters'
-   PMOS is cut from 1 to 0.3 um (run exp/sk_sc), so it comes through those inverters,
+   PMOS is cut from 1 to 0.3 um (``slicer_timing`` at slow_cold on a variant of commit ff96dee), so it comes through those inverters,
    whose load depends on the output latch's state while the comparator is still near
    its metastable level. It is still open.
 
@@ -506,13 +620,13 @@ Slow regeneration at the slow corners
    overdrive. Doubling the latch devices and moving the trip point of the latch-input
    inverters below the metastable level brought it to 46 ps. A 1 mV input now reaches
    the output latch 382 ps after the clock at slow and 478 ps at slow_cold, against
-   400 ps (``slicer_timing``, f_timing_slow and f_timing_slow_cold), and q follows
+   400 ps (``slicer_timing`` at slow and slow_cold on commit ff96dee), and q follows
    about 145 ps later, still before the comparator's reset clears the latch input.
 
 Late input steps reverse a slow decision
    At slow_cold a decision on -1.5 mV was reversed by a 100 mV step that reached the
    pins about 200 ps after the clock edge, while the comparator was still resolving
-   (``slicer_timing`` sequence, run exp/dsc).
+   (a ``slicer_timing`` sequence at slow_cold before commit ff96dee).
    The timing bench holds each 1 mV input for a second cycle. In the lane the next
    symbol's transition can arrive within that time, so a decision with little overdrive
    can follow the next symbol.
@@ -534,18 +648,18 @@ Timing bench cost
 
 Untrimmed offset from channel-length mismatch
    Twenty fixed-seed samples at typical gave an untrimmed offset sigma of 12 mV against
-   8 mV (``slicer_trim``, run f_trim20_typical). The kit draws each device's length with
+   8 mV (``slicer_trim`` at typical on commit 2769e9d). The kit draws each device's length with
    a sigma of 2 nm whatever its area, which at 0.13 um is 1.5 % of the current per
    device and about 5 mV of offset for each of the input and threshold pairs. Gate
    offsets of 10 mV moved the threshold by 5.6 mV on the strongarm input device, 4.1 mV
-   on a latch NMOS and 0.8 mV on a latch PMOS (runs exp/o_m1, o_ln1, o_lp1, typical), so
+   on a latch NMOS and 0.8 mV on a latch PMOS (``slicer_timing`` at typical on three variants of commit ff96dee), so
    the second stage adds about 4.7 mV through the first stage's gain of 1.8. Longer
    input and threshold pairs are the fix, at the cost of input capacitance or of
    integration speed, and are not made yet. The trim still leaves at most 3.0 mV.
 
 Threshold DAC read at slow_cold
-   At slow_cold code 127 read 3.3 mV below code 126 (``slicer_dac``, run
-   dac_slow_cold), because a decision near the threshold that the comparator had not
+   At slow_cold code 127 read 3.3 mV below code 126 (``slicer_dac`` at
+   slow_cold before commit feb7323), because a decision near the threshold that the comparator had not
    handed to the output latch before its reset left q at the operating point, and the
    bisection read its sign at random. Each run now starts with q low, so such a
    decision reads low.
@@ -566,14 +680,14 @@ Demultiplexer device count
    shift chain's masters while a gated clock is open, in the low half of one cycle in
    four. The masters hold while ck is high, so the gated clock may close a few gates
    after the rising edge without a race, and the chain needs three flops and one
-   extra master. A demux4 holds 88 MOS (``demux4``, typical,
-   /work/runs/backend/margins/typical).
+   extra master. A demux4 holds 88 MOS (``demux4`` at typical on
+   commit 8846ea6).
 
 Load enable decoded ahead of its retiming latch
    With ck2 and ck4 decoded by an inverter and a NAND before a single retiming
    latch, phase a's enable reached the latch 17 ps before the falling edge that
    closes it at slow, so phase a loaded one cycle late and phase b's word came first
-   (``demux4``, slow, /work/runs/backend/chk/dbg_slow). ck2 and ck4 are retimed by
+   (``demux4`` at slow before commit 4c4ae02). ck2 and ck4 are retimed by
    their own latches again and decoded behind them, which leaves phase a the time
    from ck2's arrival to the falling edge less one latch.
 
@@ -583,7 +697,7 @@ Transmit clock lines for sixteen lanes
    buffer and by the dividers' own outputs, ck1 arrived 77 ps and ck2 220 ps later
    than in the lane-local dividers at typical, which would have moved the forwarded
    clock against the data and left the last serializer stage little set-up at slow
-   (``tx_serializer``, typical, slow and fast, /work/runs/backend/txnew). The ck0
+   (``tx_serializer`` at typical, slow and fast before commit 8846ea6). The ck0
    input buffer and the ck1 line driver are three and six buffers in parallel, the
    ck2 and ck4 lines have four each, and the dividers take ck0 straight. ck1 now
    arrives within 3 ps of the old delay at every corner. ck2 and ck4 are 80 to
@@ -663,8 +777,14 @@ Model agreement
 ---------------
 
 The row asks that the model's and the AMI model's smallest inner eye at the lane's tap
-lie within 20 % of the transistor lane's at every corner. The sign-off run gave 16.0 %
-at typical, 24.0 % at slow, 21.8 % at slow_cold and 10.5 % at fast. This attempt
+lie within 20 % of the transistor lane's at every corner. The lane benches of commit
+875792c gave 16.0 % at typical, 24.0 % at slow, 21.8 % at slow_cold and 10.5 % at fast,
+with model eyes of 36.1, 36.3, 51.4 and 71.5 mV against the transistors' 31.1, 47.7, 42.2
+and 64.7 mV. The model's smallest eye at 1e-12 over 16 lanes was 3.1, -4.5, -1.4 and
+8.1 mV on the same blocks, in the same order. At typical the transistors' level 3 sat
+about 19 mV below the model's at the slicer inputs while the model's static curve was
+nearly straight there, which first looked like compression in the CTLE's large-signal
+steps that the linear filter does not follow. This attempt
 split the difference with the saved waveforms of those four lane runs, used only to
 diagnose, and refitted the CTLE from a new block deck on a branch. The row is still
 missed, and the refit is not in the model.
@@ -682,8 +802,7 @@ Where the model and the transistors part
    eye, the lane sampled 29.2, 2.0, 65.6 and 54.6 ps before its eye centre and the
    model, at the lane's tap, 4.0 and 19.0 ps after it at typical and slow and 41.0 and
    24.5 ps before it at slow_cold and fast, so the model read its eye 21 to 33 ps later
-   than the lane did. The waves are those of the sign-off run's four lane benches,
-   copied to the run folder model2/ref.
+   than the lane did. The waves are those of the four lane benches of commit 875792c.
 
 How much of it is the CTLE
    The lane's CTLE output is reproduced well by the model's form. A static curve, the
@@ -711,11 +830,10 @@ CTLE delay from the largest step
    same DC gain (1.383) as at 150 mV, so the reference's level does not explain the
    lane's lower gain. The lane saves the receive pad and not the pad core, so part of
    the gain and delay differences may lie in the pad (hand runs of ``ctle_pattern`` at
-   the four corners in the run folders model2/ctle_pattern_CORNER, and of the CTLE
-   bench in model2/diag).
+   the four corners, and of ``ctle_ac`` at typical, on the circuits of commit 875792c).
 
 Result of the attempt
-   A script on the branch formed the lane figures again from the saved folders with
+   A script on the branch formed the lane figures again from the saved lane runs with
    the new deck's output at each corner. The pattern fit makes the model's CTLE
    earlier by 10 to 21 ps, and with the sampling instants unchanged the model now reads
    its eye 41 to 58 ps later than the lane did, so the errors grew at three corners.
@@ -742,7 +860,8 @@ Result of the attempt
    down by about 1.5 ps a cycle because its 30 ns did not let vref settle. The block
    figures sum to 234 ps there, and the lane gives 191 ps once its tap's 189 ps is
    taken off. The lane's own clock tree is therefore the likeliest place of the
-   difference, and the run is too short to say more (run folder model2/diag). A bench
+   difference, and the run is too short to say more (a hand deck at typical on the
+   circuits of commit 875792c). A bench
    that carries the forwarded clock from the launch delay at a tap through the clock
    channel and the clock receiver to the slicer clocks, against the data eye at the
    transmit pad, would give the model that sum in one figure. The ``ctle_pattern``
