@@ -874,13 +874,13 @@ Slicer, third pass
 ------------------
 
 Lowest slicers at slow, replayed
-   The lane's saved slicer inputs and phase A clock at slow, replayed into one slicer
-   at code -43, gave the lane's own decisions at all 78 phase A instants from 30 to
-   108 ns, including its five errors in that span (run slicer3/replay/a0_ideal). Before
+   The saved slicer inputs and phase A clock of the lane bench at slow on commit 875792c,
+   replayed into one slicer of that commit at code -43, gave the lane's own decisions at
+   all 78 phase A instants from 30 to 108 ns, including its five errors in that span. Before
    each clock edge the threshold gates held their difference within 0.5 mV of
    -118.9 mV, and the last decision moved it by 0.17 mV, so neither DAC settling nor
    kickback on the gates explains the errors. The aperture at code -45 was 100 ps
-   against 94 ps at code 0 (``slicer_timing``, run slicer3/timing_slow_old), too
+   against 94 ps at code 0 (``slicer_timing`` at slow on the slicer of commit 875792c), too
    little to take in a neighbouring symbol.
 
 Threshold gain set by the input common mode
@@ -891,31 +891,31 @@ Threshold gain set by the input common mode
    threshold pair, so the threshold grows with the input common mode, most while the
    tail is still rising at the start of the integration. At code -43 the threshold
    was -101, -116, -135 and -157 mV at 0.214, 0.26, 0.307 and 0.347 V of input common
-   mode at slow, and -97 to -171 mV at slow_cold (runs slicer3/cm/base_slow and
-   base_slow_cold). At code 0 the effect vanishes, so the timing bench and the middle
+   mode at slow, and -97 to -171 mV at slow_cold (``slicer_dac`` at slow and slow_cold
+   with the common mode moved, on the slicer of commit 875792c). At code 0 the effect vanishes, so the timing bench and the middle
    slicers never showed it.
 
 Split tail
    Each pair now has its own half of the tail switch, 5 um each for the same total
    width, and each pair's current is held by its own switch drop. At code -43 the
-   threshold reads -109, -117, -127 and -137 mV over the same common modes (run
-   slicer3/cm/eq_slow), half the former slope. Replayed on the lane's 127 symbols at
+   threshold reads -109, -117, -127 and -137 mV over the same common modes (the same runs
+   at slow on commit ba7d86e), half the former slope. Replayed on the lane's 127 symbols at
    slow, slicers a0 and b0 made no error in their 63 and 64 decisions, where each made
-   4 in the lane (``slicer_replay``, runs slicer3/final/replay_a0 and replay_b0). At
+   4 in the lane (``slicer_replay`` of a0 and b0 at slow on commit 66aa69a). At
    the four locked corners the decision time and the clock to output moved by less than
    1 %, the memory not at all, the aperture at code 0 by at most 2.4 ps and the power
-   by 1 %, and the kickback stayed below 0.5 mV (``slicer_timing``, runs
-   slicer3/final/timing_*). The DAC's mean step at slow fell from 2.90 to 2.84 mV,
+   by 1 %, and the kickback stayed below 0.5 mV (``slicer_timing`` at the
+   four locked corners on commit 66aa69a). The DAC's mean step at slow fell from 2.90 to 2.84 mV,
    because the shared tail had raised its gain at the bench's common mode
-   (``slicer_dac``, runs slicer3/final/dac_*).
+   (``slicer_dac`` at the four locked corners on commit 66aa69a).
 
 Floating tails at the operating point
    With the two tails apart, the DAC bench read code 16 at fast 1.2 mV high and
-   printed a step of 4.26 mV (run slicer3/dac_fast). While ck is low the threshold
+   printed a step of 4.26 mV (``slicer_dac`` at fast on commit ba7d86e). While ck is low the threshold
    pair's tail floats at a voltage set by leakage, and its operating point moved by
    2 mV from one bisection run to the next, enough to flip a decision 1.2 mV from the
-   threshold (run slicer3/dacdbg/full4_fast). An NMOS now joins the two tails while ck
-   is low, and the step is 3.32 mV (run slicer3/final/dac_fast).
+   threshold (repeated ``slicer_dac`` runs at fast on commit ba7d86e). An NMOS now joins the two tails while ck
+   is low, and the step is 3.32 mV (``slicer_dac`` at fast on commit 66aa69a).
 
 Aperture at the outer code
    The timing bench also finds the threshold and the aperture at code -45, on the
@@ -931,8 +931,8 @@ Common mode still open
    The threshold still moves by about 0.2 mV for each mV of input common mode at slow
    and 0.3 mV at slow_cold at code -43. The CTLE's output common mode is 0.30 to
    0.31 V at typical, slow and fast, but 0.21 V at slow_cold, where the threshold at
-   code -43 sits about 13 mV closer to zero than at the DAC bench's 0.275 V (run
-   slicer3/cm/split_slow_cold, before the tails were joined).
+   code -43 sits about 13 mV closer to zero than at the DAC bench's 0.275 V (the
+   common-mode runs at slow_cold on commit ba7d86e, before the tails were joined).
    Tracking the input common mode on the threshold gates would need a resistive sense
    on the CTLE output, which loads it with six slicers, so it is not made.
 
@@ -940,9 +940,9 @@ Decision memory at slow_cold, third attempt
    The memory stayed at 0.81 mV whatever was changed on the output side at slow_cold:
    a q pull-down of 4 um instead of 2 um, and the pull-down driven through two more
    inverters, both left it at 0.81 mV, and a pull-down of 0.5 um raised it to 1.19 mV
-   (``slicer_timing`` memory and decision runs, slicer3/t3/v2_slow_cold,
-   v3_slow_cold and v1_slow_cold). Joining the two tails with a PMOS on ck instead of
-   the NMOS on the inverted clock also left it at 0.81 mV (v7_slow_cold). At slow_cold
+   (``slicer_timing`` memory and decision runs at slow_cold on three variants of
+   commit 66aa69a). Joining the two tails with a PMOS on ck instead of
+   the NMOS on the inverted clock also left it at 0.81 mV (a fourth variant). At slow_cold
    the tails sit near 0.77 V while ck is low, so the NMOS joins them only at the other
    corners. None of these is kept.
 
@@ -951,12 +951,14 @@ Source settling in the memory figure
    CTLE output impedance the pins still carry part of the previous level at the edge.
    With the slicer's clock stopped the pins differ by 0.36 mV at slow_cold and 0.38 mV
    at slow between the test after a low decision and the test after a high one, 30 ps
-   before the edge (runs slicer3/t3/pnc_sc and pnc_s). This lowers the threshold read
+   before the edge (``slicer_timing`` at slow_cold and slow with the clock stopped, on
+   commit 66aa69a). This lowers the threshold read
    after a high decision, the same sign as the printed memory. The bench now reads that
    residue at the sampling instant in a run with the clock stopped and prints the
    memory without it as ``slicer_memory_pins_mv``: 0.57 mV at slow_cold, 0.11 mV at
    slow, 0.003 mV at typical and 0.07 mV at fast, against 0.81, 0.125, 0.125 and 0.125
-   mV for ``slicer_memory_mv`` (runs slicer3/final3/timing_*). Both carry the 0.06 mV
+   mV for ``slicer_memory_mv`` (``slicer_timing`` at the four locked corners on commit
+   0f63124). Both carry the 0.06 mV
    resolution of the threshold search. ``slicer_memory_mv`` is unchanged, and the
    memory at slow_cold stays above 0.5 mV either way.
 
@@ -987,7 +989,8 @@ Where the time goes
 Operating point
    Without the node shunt, dynamic gmin stepping, true gmin stepping and source
    stepping all fail at typical, and the transient operating point ran for more than
-   10 minutes before it was stopped (``/work/runs/speed/exp/opfail``). The lane deck
+   10 minutes before it was stopped (lane deck at typical without the shunt, on commit
+   875792c). The lane deck
    now carries ``.options rshunt=1e12`` from the start instead of repeating a failed
    run with it, so the result is the one the retry gave and the failed attempt, about
    6 CPU minutes at typical, is saved. With the shunt the operating point takes 2,320
@@ -996,8 +999,8 @@ Operating point
    since every run now carries the shunt.
 
 Settings tried
-   Each setting was tried alone over 20 ns at typical, in run folders under
-   ``/work/runs/speed/exp``.
+   Each setting was tried alone over 20 ns at typical, on the lane deck of commit
+   e98a5b0.
 
    ======================================  ==========  ========  ========  ======  ====
    Setting                                 Iterations  Accepted  Rejected  CPU s   Kept
@@ -1016,7 +1019,7 @@ Settings tried
    time anyway. A larger maximum step and gear integration take more time points. The
    looser absolute tolerances save 2 % of the iterations. A doubled trtol saved 12 %
    of the iterations, and over the whole lane 1,167 CPU s against 1,413 s
-   (``/work/runs/speed/exp/trtol14_full``), with no slicer decision changed, but it
+   (whole lane at typical with trtol 14 on commit e98a5b0), with no slicer decision changed, but it
    moved the inner eye by 0.9 mV and the sampling instants by up to 4.7 ps, more than
    the half millivolt that the lane may move, so it is not kept. The deck saves 36
    vectors and writes them once at the end, which is not a measurable part of the run.
@@ -1054,11 +1057,12 @@ Block runs of the lane bench
 
 Whole lane runs
    The lane deck with the shunt from the start took 1,413 CPU s at typical for 10,765
-   time points and 46,905 transient iterations (``/work/runs/speed/exp/base_full``),
-   against 1,787 s of ngspice in the sign-off run (its lane_cpu_s less its training),
-   where a failed run came first. Its waveforms and figures are the sign-off run's to
-   the last digit. At slow, with the tap and codes that training found on the model of
-   that corner, the lane took 1,418 CPU s (``/work/runs/speed/lane_slow_hand``) and
+   time points and 46,905 transient iterations (lane deck at typical on commit e98a5b0),
+   against 1,787 s of ngspice in the sign-off run of commit 875792c (its lane_cpu_s less
+   its training), where a failed run came first. Its waveforms and figures are the
+   sign-off run's to the last digit. At slow, with the tap and codes that training found
+   on the model of that corner, the lane took 1,418 CPU s (lane bench at slow on commit
+   e98a5b0) and
    gave the sign-off result again, an inner eye of 47.7 mV and 8 symbol errors, all
    from slicers a0 and b0.
 
@@ -1081,31 +1085,32 @@ Whole lane runs
 Receiver clock path, third attempt
 ----------------------------------
 
-The runs named here are hand runs of ``clk_rx`` under /work/runs/clock3, at slow unless
-another corner is given, with 60 mVpp at 125 MHz on the receiver supplies where the
-supply move is quoted. The ``ex`` runs are the same deck with the crossing of each stage
-printed for cycles 25 to 40.
+The runs named here are hand runs of ``clk_rx``, at slow unless another corner is given,
+with 60 mVpp at 125 MHz on the receiver supplies where the supply move is quoted. The
+second attempt as committed is that of commit 875792c, the beta multiplier bias is commit
+581f102 and the kept design commit acda8a8. Each step was also run with the crossing of
+each stage printed for cycles 25 to 40.
 
 The table gives the insertion delay and its peak-to-peak move at slow for each step.
 
-=============================================  ================  =========  ====
-Step                                           Run               Insertion  Move
-                                                                 (ps)       (ps)
-=============================================  ================  =========  ====
-second attempt as committed                    ``ex_base_slow``  465.8      22.8
-beta multiplier bias                           ``exB1_slow``     436.4      20.2
-beta multiplier, 14 um mirror load             ``exB2_slow``     477.2      27.0
-beta multiplier, 8 um comparator inputs        ``exB3_slow``     406.6      11.9
-the same with their spine load, 100 ohm spine  ``exB4_slow``     420.0      12.1
-=============================================  ================  =========  ====
+=============================================  ==================  =========  ====
+Step                                           Commit              Insertion  Move
+                                                                   (ps)       (ps)
+=============================================  ==================  =========  ====
+second attempt as committed                    875792c             465.8      22.8
+beta multiplier bias                           581f102             436.4      20.2
+beta multiplier, 14 um mirror load             variant of 581f102  477.2      27.0
+beta multiplier, 8 um comparator inputs        variant of 581f102  406.6      11.9
+the same with their spine load, 100 ohm spine  acda8a8             420.0      12.1
+=============================================  ==================  =========  ====
 
 Where the supply move came from
-   Split by stage at slow (``ex_base_slow``), the pads to the spine moved 3.3 ps peak to
+   Split by stage at slow on commit 875792c, the pads to the spine moved 3.3 ps peak to
    peak and the lane's comparator and slicer clock driver the rest of 22.8 ps.
    With the noise on the clock receiver's supply alone the comparator's output moved
-   13.4 ps (``ex_base_slow_rxc``), with the noise on the lane's supply alone 8.0 ps at
-   the slicer clock (``ex_base_slow_rx``). The comparator's tail device sits at 0.13 to
-   0.16 V (``exB2_slow``), in triode under input devices with about 0.9 V of gate
+   13.4 ps, with the noise on the lane's supply alone 8.0 ps at
+   the slicer clock. The comparator's tail device sits at 0.13 to
+   0.16 V (the 14 um mirror variant), in triode under input devices with about 0.9 V of gate
    voltage, so its current follows the spine's common mode, which the load resistors tie
    to the clock receiver's supply.
 
@@ -1114,22 +1119,21 @@ Bias from the supply
    peak with the noise, 60 mV against about 0.55 V across the resistor. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
    the source of the wide device, long PMOS mirrors) and a start-up device that an
    inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
-   from 1.08 to 1.32 V (DC sweep, /work/runs/clock3/bias). The current rises from
+   from 1.08 to 1.32 V (a DC sweep of the bias core on commit 581f102). The current rises from
    slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
    sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
    at zero the core starts at slow_cold, fast, slow_passives_fast and fast_passives_slow
-   (/work/runs/clock3/bias/ramp_*). Without its start-up device it also started at
+   (supply ramps of the bias core on commit acda8a8). Without its start-up device it also started at
    slow_cold, from leakage alone, so the device stays for the dead state that leakage
    does not leave. This took the move from 22.8 to 20.2 ps and the insertion from 466
-   to 436 ps at slow (``exB1_slow``), partly because the comparator's tail now carries
+   to 436 ps at slow (commit 581f102), partly because the comparator's tail now carries
    25 ua reference devices at slow instead of about 17. The clock
    receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
-   the comparator, and the lane's supply alone 6.7 ps (``exB1_slow_rxc``,
-   ``exB1_slow_rx``).
+   the comparator, and the lane's supply alone 6.7 ps.
 
 Wider mirror load
    A 14 um PMOS mirror in the comparator, for more headroom above the input devices,
-   slowed the comparator by 35 ps and raised the move to 27.0 ps (``exB2_slow``).
+   slowed the comparator by 35 ps and raised the move to 27.0 ps.
 
 Wider comparator inputs
    8 um input devices lift the tail from 0.13 to 0.16 V on average, and cut the
@@ -1138,7 +1142,7 @@ Wider comparator inputs
    the second attempt), so the other lanes' loads in rx_clock went up to match. The
    spine load resistors went from 150 to 100 ohm with 1.5 times the spine current,
    which the 16 lanes share. With both, the move is 12.1 ps at slow and 18.3 ps at
-   slow_cold (``exB4_slow``, ``exB4_slow_cold``), under the 20 ps budget.
+   slow_cold (commit acda8a8), under the 20 ps budget.
 
 Remaining supply move
    What remains appears at the slicer clock driver, which rises about 10 ps earlier at
@@ -1156,7 +1160,7 @@ Insertion still over budget
    second attempt found. Dropping one of the three gain stages, about 40 ps at slow,
    was not tried in this attempt.
 
-The kept design at every corner it ran (``final_`` runs), with 60 mVpp on the receiver
+The kept design at every corner it ran (commit acda8a8), with 60 mVpp on the receiver
 supplies at slow and slow_cold and none at the other corners:
 
 =================  =======  =====  =========  =====  ============  ==================  ==================
@@ -1175,13 +1179,13 @@ Share (mW)         2.41     2.12   1.79       2.67   2.77          2.38         
 The delay moves 19 ps between slow and slow_cold, against 50 ps before, because the
 constant-gm bias gives more current hot than cold. For the same reason the path is
 422 ps at fast_passives_slow, where cold devices meet high-value resistors, against
-338 ps in an earlier state of the second attempt (/work/runs/clock/r2_*). At slow_passives_fast the slicer clocks are high for up to
+338 ps in an earlier state of the second attempt (``clk_rx`` before commit 42249a6). At slow_passives_fast the slicer clocks are high for up to
 72.5 % of the period, the clock starts in 4 cycles, and the delay has not settled over
 cycles 25 to 40 (7.6 ps without supply noise), where that earlier state gave 64.3 %,
 2 cycles and 3.9 ps. This is not mended yet.
 
-At slow without supply noise the path is 420.5 ps (``final_slow_quiet``). At typical it
-is 382.5 ps against 366.3 ps for the second attempt as committed (``base_typical``), and
+At slow without supply noise the path is 420.5 ps. At typical it is 382.5 ps against
+366.3 ps for the second attempt as committed (commit 875792c), and
 the clock path's share of a lane's power is 2.41 mW against 2.08 mW and the 0.8 mW
 budget. The lane's own part rose from 1.68 to 1.96 mW and the shared part from 6.51 to
 7.16 mW.
@@ -1216,31 +1220,31 @@ Select flops clocked by the tree output
 Tree of two gate levels between inverters
    A first tree had an inverter after every second gate level and 0.5 um tap
    buffers in front. The pulses at the tree output shrank to 250 ps at typical
-   (run folder ``/work/runs/delay3/tune/dbg``), because the gate pairs behind the
+   (``clk_delay`` at typical before commit f2925e9), because the gate pairs behind the
    weak buffers gave slow, uneven edges. Each level now has a gate pair and an
    inverter, and the first level reads the line nodes directly.
 
 Tree load on the line nodes
    Without tap buffers a line node carries its first-level gate and, while selected,
    that gate's output node. Which half of the nodes is loaded follows the lowest
-   tree bit, so the coarse steps alternated between 84 and 105 ps at slow (run folder
-   ``/work/runs/delay3/tune/slow2``). With first-level gates of 0.15 and 0.3 um, a
+   tree bit, so the coarse steps alternated between 84 and 105 ps at slow (``clk_delay``
+   at slow before commit f2925e9). With first-level gates of 0.15 and 0.3 um, a
    small first-level inverter and line inverters 1.5 times as wide, the steps are 72
-   to 94 ps, and the carries stay under 27 ps (``/work/runs/delay3/dly3_slow``).
+   to 94 ps, and the carries stay under 27 ps (``clk_delay`` at slow on commit a13375c).
 
 Slow select flops
    With the slaves clocked through two inverters from sel and strong output
    inverters on the tree selects, the flops took 400 to 550 ps from sel to their
    outputs at slow. In the sweep, tap 8 read 82 ps short, because the select had
-   not yet moved under the edge that was read (run folder
-   ``/work/runs/delay3/dbg_sweep``). The slaves are now clocked by sel directly and
+   not yet moved under the edge that was read (``clk_delay``
+   at slow before commit f2925e9). The slaves are now clocked by sel directly and
    the select drivers are sized to their levels.
 
 Edges in flight during a switch
    A switch of the lowest tree level also moves the load on half of the line nodes
    under the edges already in the line, so the first edges after such a switch came
    up to 10 ps early, and the sweep read steps of 12 and 30 ps around them (slot of
-   2.5 ns, run folder ``/work/runs/delay3/dly_slow``). The bench now reads each tap
+   2.5 ns, ``clk_delay`` at slow before commit f2925e9). The bench now reads each tap
    from the first clock edge that enters the line after the switch, with a slot of
    4.5 ns. The lane holds its tap, so only the bench meets this.
 
@@ -1250,8 +1254,8 @@ Select change lands one edge apart
    than half a period after the edge at its inputs. The fine change then reaches the
    output one edge before the coarse change, so tap 11 to 12 shortens every low
    pulse by about three fine steps and tap 32 back to 31 shortens a high pulse by
-   about 120 ps (``clk_delay_select`` bench at slow, run folder
-   ``/work/runs/delay3/dbg_sel``). It is not mended. The switch of every level must
+   about 120 ps (``clk_delay_select`` bench at slow on commit
+   7d5af86). It is not mended. The switch of every level must
    land within half a period of the edge at its inputs at slow, which needs the
    flop clock from a point ahead of the tree output or a clock-to-output delay under
    about 100 ps at slow.
@@ -1261,7 +1265,7 @@ Pulse count of the wrap
    change from tap 63 to tap 0 stretches one pulse to about 1.2 ns and the return
    stretches one to 0.8 ns, because the delay moves by 1.31 ns at slow, so the wrap
    line carried 162 pulses where the others carried 202, and the bench printed no
-   figures (run folder ``/work/runs/delay3/sel_slow``). Each line must now carry at
+   figures (``clk_delay_select`` at slow before commit a13375c). Each line must now carry at
    least 1.5 pulses a nanosecond.
 
 Benches
@@ -1278,9 +1282,8 @@ Benches
    seconds at one corner.
 
 Results
-   The tables give the figures at the four locked corners. The sweep ran in
-   ``/work/runs/delay3/dly3_slow`` at slow and ``/work/runs/delay3/dly_CORNER`` at
-   the others, and the select bench in ``/work/runs/delay3/sel2_CORNER``.
+   The tables give the figures at the four locked corners, from the ``clk_delay`` and
+   ``clk_delay_select`` benches on commit a13375c.
 
    ========================  ========  ========  =========  ========
    Figure                    Typical   Slow      Slow_cold  Fast
