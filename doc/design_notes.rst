@@ -1319,15 +1319,15 @@ Results
 Static select in the transmit clock lane
    The sweep bench steps the select as a counter. Tied to a static code in the
    transmit clock lane, as in the lane, the line gave the bench's delay at taps 1, 4
-   and 8 but not at taps 16 and 32 (``tx_skew`` at slow with the select tied,
-   runs /work/runs/lead/skew16/slow_CODE: the clock at tap 16 sat 259 ps from where
-   the bench's taps put it). The flop of Gray bit 3 never loaded. Its master node
+   and 8 but not at taps 16 and 32 (``tx_skew`` at slow with the select tied to
+   each code, on commit 18f190f: the clock at tap 16 sat 259 ps from where the bench's
+   taps put it). The flop of Gray bit 3 never loaded. Its master node
    stayed at 0.2 V at slow and 0.55 V at typical against 1.14 V on its pass-gate XOR
-   output (run /work/runs/lead/skew16/q_slow), because the XOR's pass devices and
+   output (the same deck at slow with the flop's nodes saved), because the XOR's pass devices and
    the master's own pass gates could not overwrite the keeper that the operating
    point had set. The lane trained on tap 16 at slow from the bench's taps and
-   sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (run
-   /work/runs/lead/B_slow). The line is left out of the lane until the select path
+   sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (lane
+   bench at slow on commit d4e7b02). The line is left out of the lane until the select path
    writes its flops from any starting state, and the sixteen-tap line stays.
 
 Lane integration, third pass
@@ -1339,21 +1339,22 @@ Neighbours launched with the victim
    now switch with the victim's first serializer edge, as the sixteen lanes of a slice
    do, and the model times them the same way. With the slicer and clock path changes
    of the same runs the smallest inner eye at typical went from 31.1 to 58.5 mV and
-   the model's error from 16.0 to 3.8 % (lane bench at typical, run
-   /work/runs/lead/A_typical), because the far-end crosstalk, which follows the
+   the model's error from 16.0 to 3.8 % (lane bench at typical on commit
+   16c5ed8), because the far-end crosstalk, which follows the
    aggressors' edges, now falls on the victim's own transitions.
 
 Operating point after the clock bias change
    With the beta-multiplier bias in the clock path and the node shunt on every node,
    the lane's operating point failed at fast and at typical, stalling at the transmit
-   clock pad's ESD diode (runs /work/runs/lead/A_fast and B_typical_failed). A gmin of
-   1e-10 S with the shunt converged at typical (run /work/runs/lead/op_gmin), so the
+   clock pad's ESD diode (lane benches at fast on commit 16c5ed8 and at typical on
+   commit cca949d). A gmin of 1e-10 S with the shunt converged at typical (lane deck at
+   typical before commit d4e7b02), so the
    lane tries the shunt alone, then the shunt with that gmin, then neither, and prints
    which attempt ran as ``operating_point_attempt``.
 
 Expected tap in the logic bench at slow
-   Training at slow stopped on the logic bench's own check of the tap (run
-   /work/runs/lead/A_slow). The search kept tap 5, the centre of taps 4 to 6, the
+   Training at slow stopped on the logic bench's own check of the tap (lane
+   bench at slow on commit 16c5ed8). The search kept tap 5, the centre of taps 4 to 6, the
    earliest run of three taps that every lane read without error. The check's
    reference asked for two DAC steps of margin at every tap of the run, found only
    taps 5 and 6 there, and expected tap 11 a unit interval later. The reference now
@@ -1364,7 +1365,7 @@ Lowest slicer at slow after the split tail
    With the input and threshold pairs on separate tail halves, the lane at slow lost one
    symbol of 127 where it had lost eight, again at slicer a0: a level-0 symbol read as 1,
    its decisions fitting a threshold 38 mV below the one placed, with an eye of 50.0 mV
-   (lane bench at slow, run /work/runs/lead/F_slow). The threshold at a large code still
+   (lane bench at slow on commit afc8920). The threshold at a large code still
    moves about 0.2 mV for each mV of the input's common mode, and the lane's CTLE output
    sits about 30 mV above the 0.275 V at which the DAC bench reads the step. Reading the
    DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
@@ -1378,10 +1379,10 @@ Skew read a word after the settled pads
    data inputs static the pads settle within two nanoseconds of the reset release at
    2.2 ns. In one typical run the skew read at every rising edge from 4.1 ns to 14.1 ns
    alternated between two values 0.23 ps apart, and edges 2 ns apart agreed within
-   0.004 ps (run /work/runs/btx/diag_tx_skew_typical). The deck now reads the third
+   0.004 ps (``tx_skew`` at typical on commit 8b41f68). The deck now reads the third
    edge after 6 ns, one word earlier and through the same muxes, stops at 10 ns and
    saves only the three pad vectors. A step limit of 20 ps in place of 10 ps moved the
-   skew by 0.46 ps at slow (run /work/runs/btx/exp_skew_a20_slow), so the limit stays.
+   skew by 0.46 ps at slow (``tx_skew`` at slow on a variant of commit e4932c4), so the limit stays.
 
 Last serializer sample beyond the run
    The last of the 32 samples in ``tx_serializer`` falls at 22.19 ns at typical and
@@ -1390,11 +1391,10 @@ Last serializer sample beyond the run
    bit could not have been seen. The run now lasts 23 ns and stops with an error when a
    sample lies beyond its end, and the corrected reading finds no error at any of the
    four corners. A step limit of 20 ps moved ``serializer_first_edge_ns`` by 2.9 ps and
-   the latency by 2.1 ps at typical (run /work/runs/btx/exp_ser_m20_typical), so the
+   the latency by 2.1 ps at typical (``tx_serializer`` at typical on a variant of commit e4932c4), so the
    10 ps limit stays, and the deck saves only the two vectors that it reads. The
    longer run costs about 7 % more, 40.6 against 37.8 CPU seconds at typical in
-   back-to-back runs (runs /work/runs/btx/rep_after_tx_serializer_typical and
-   rep_before_tx_serializer_typical).
+   back-to-back runs at typical on commits e4932c4 and 8b41f68.
 
 Reference deck steps
    ``vref_cal`` stepped at most 10 ps through its 900 ns, about 100 800 points, and wrote
@@ -1408,10 +1408,9 @@ Reference deck steps
 
 Figures and CPU seconds
    The tables give each printed figure and the deck's CPU seconds before and after, one
-   run each with one thread (runs /work/runs/btx/before_DECK_CORNER and
-   /work/runs/btx/after_DECK_CORNER). CPU seconds on this shared machine vary by up to a
-   third with its load, so the decks were also run back to back at typical (runs
-   /work/runs/btx/rep_before_DECK_typical and rep_after_DECK_typical). There
+   run each with one thread, before on commit 8b41f68 and after on commit e4932c4. CPU
+   seconds on this shared machine vary by up to a third with its load, so the decks of
+   both commits were also run back to back at typical. There
    ``tx_skew`` took 37.4 against 58.4 s and ``vref_cal`` 19.0 against 64.1 s.
 
    .. list-table::
@@ -1602,12 +1601,9 @@ Broken threshold ladder in the timing bench
    and the aperture search to an early side of -900 ps. The 5 mV levels that set the
    decision before the 1 mV tests move with a code 0 threshold found beyond 4 mV, since
    at -8.6 mV both of them gave a high decision and the bench printed no decision time.
-   On the patched copy at typical the timing bench finishes (run
-   /work/runs/bslicer/patched3_slicer_timing_typical) and the DAC bench prints
-   ``dac_monotonic = 0`` with a 82.9 mV step at code -64 (run
-   /work/runs/bslicer/patched_slicer_dac_typical). The whole blocks bench on that copy
-   at typical finishes with the same figures (run
-   /work/runs/bslicer/patched_blocks_typical). A search that still ends at its widest
+   On the patched copy of commit 486006e at typical the timing bench finishes and the
+   DAC bench prints ``dac_monotonic = 0`` with a 82.9 mV step at code -64. The whole
+   blocks bench on that copy at typical finishes with the same figures. A search that still ends at its widest
    window's edge stops the bench with exit status 1.
 
 Cost of the slicer benches
@@ -1627,8 +1623,8 @@ Cost of the slicer benches
    2 ps. Over the four corners that moved the time figures by 0.2 ps, the power by
    0.2 % and the kickback by 0.013 mV at most, and every other figure of the timing and
    DAC benches is the same to the last digit. The runs are
-   /work/runs/bslicer/before_DECK_CORNER against after_DECK_CORNER, with after2 for
-   the DAC bench and step4 and after4 for the timing bench. The table gives the
+   hand runs of each deck on commit 8b41f68 against commit d968fb0 for the DAC bench,
+   486006e for the timing bench and 1b3a578 for the trim bench. The table gives the
    transients and the CPU seconds of one run, of three samples for the trim bench. The
    machine was shared, and its load moved the seconds of equal runs by up to a fifth.
 
@@ -1670,16 +1666,16 @@ Cost of the slicer benches
    The trim bench at typical with three samples at the default seed gave trim codes
    -3, -2 and 2 in 12, 11 and 11 rounds, untrimmed offsets of 9.72656, 7.30469 and
    -8.08594 mV and residual offsets of 0.722656, 0.683594 and 2.32422 mV, both before
-   and after (runs /work/runs/bslicer/before_trim_typical and after_trim_typical).
+   and after (``slicer_trim`` at typical on commits 8b41f68 and 1b3a578).
 Clock bench cost
 ----------------
 
-The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before and
-after the changes below, under /work/runs/bclk (``before_<deck>_<corner>``, then
-``final_clk_delay_<corner>`` and ``after_clk_rx_<corner>``). CPU seconds are those of
+The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before the
+changes below on commit 8b41f68 and after them on commit 7b26442 (``clk_delay``) and
+commit 8dae08d (``clk_rx``). CPU seconds are those of
 the whole run and move by up to 40 % with the load on the shared machine. The typical ``before`` runs were made under
 a heavier load than the rest. Run back to back at typical, the old ``clk_rx`` took 129
-CPU s (``again_clk_rx_typical``) and the new one 97.
+CPU s and the new one 97.
 
 Launch delay bench
    The sixteen taps ran as sixteen copies of the block in one 5.8 ns transient. The
@@ -1691,21 +1687,22 @@ Launch delay bench
    output has not fallen again by its end is repeated over the whole 5.8 ns. The deck
    looks at the lowest output after the rise rather than letting the fall's measure
    fail, because a failed measure fails the deck. With the ends forced early every tap
-   was repeated and the figures held (``retry2_clk_delay_typical``). The figures are
+   was repeated and the figures held (``clk_delay`` at typical on a variant of commit
+   7b26442). The figures are
    printed only when every tap has its edges. The step limit stays at 20 ps. The run
    now takes 14 to 32 % of the old one's CPU seconds, corner by corner.
 
 Receiver clock bench
    The 45 ns transient is used to its end (vref and the pads are averaged over 35 to
    45 ns), and the 4,337 equations spend most of their time in device evaluation, 117
-   of 135 s of the transient at typical (``p1_klu_typical``). The deck now uses KLU
+   of 135 s of the transient at typical (a KLU variant of commit 8b41f68). The deck now uses KLU
    instead of Sparse, which gave the same figures to the last printed digit at typical,
    saves only the nine vectors that the figures read, and limits the step to 15 ps
    instead of 10 ps. At typical that cut the transient from 5,150
-   time points and 18,654 Newton iterations to 3,905 and 14,945 (``p3_klu15_typical``).
+   time points and 18,654 Newton iterations to 3,905 and 14,945 (commit 8dae08d).
    A 20 ps limit cut another 11 % of the iterations but moved the pad common mode by
-   0.21 mV and the duty by up to 0.22 % at slow (``rx20_clk_rx_slow`` and
-   ``rx20_clk_rx_slow_noise``), two to five times the move at 15 ps, so it was not
+   0.21 mV and the duty by up to 0.22 % at slow (a variant of commit 8dae08d, with and
+   without the supply noise), two to five times the move at 15 ps, so it was not
    taken. The operating point (1,330 iterations of gmin stepping) is unchanged. By its
    iterations the run is about a fifth cheaper, and by CPU seconds a quarter at
    typical, short of the half that was aimed at. The single runs' CPU seconds at the
@@ -1747,7 +1744,7 @@ CPU s                        190             97             163          92
 ===========================  ==============  =============  ===========  ==========
 
 At slow with 60 mVpp on the receiver supplies, ``clock_jitter_pp_ps`` was 12.04 before
-and 12.02 after (``*_clk_rx_slow_noise``). There and at slow_cold and fast every
+and 12.02 after. There and at slow_cold and fast every
 other ``clk_rx`` figure moved by at most 0.18 ps, 0.14 mV or 0.08 % of duty, and the
 powers by less than 0.01 %. The ``clk_delay``
 figures at slow_cold and fast moved by up to 1.4 ps (``dly_step_ps`` at fast, 50.77
@@ -1757,7 +1754,7 @@ and slow both runs step at the limit and agree within 0.01 ps.
 
 Step limit of the launch delay bench
    The 20 ps step limit itself is too coarse for the delay figures. At fast the new
-   deck with a 5 ps limit (``fine_clk_delay_fast``) gave delays 3.7 ps shorter at tap 0
+   deck with a 5 ps limit (a variant of commit 7b26442 at fast) gave delays 3.7 ps shorter at tap 0
    and 29.5 ps shorter at tap 15, a range of 669.7 ps against 695.4 ps and a largest
    step of 48.2 ps against 49.4 ps. The error grows along the line, so the range and
    the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
@@ -1775,8 +1772,8 @@ Where the time went
    group, and the planted faults reran the blocks bench at each corner of their rows.
 
 What was cut
-   The block decks now take 440 CPU s a blocks bench at typical against 1,094 (run
-   /work/runs/lead/G_blocks_typical, 420 s at slow in G_blocks_slow), after the changes
+   The block decks now take 440 CPU s a blocks bench at typical against 1,094 (blocks
+   bench at typical on commit ccbfe9a, and 420 s at slow), after the changes
    in the three sections above. Every block and model figure of those two runs is
    within 0.3 % of the sign-off run's, the largest moves being 0.22 ps of the clock
    phases' skew and 0.5 ps of the model's sampling offset. The DAC rows come from a
@@ -1793,9 +1790,8 @@ Step limit kept in the launch delay bench
 Crossed corners, every block
 ----------------------------
 
-The blocks bench ran once at each crossed corner on the circuits of commit 18385e8
-(runs /work/runs/lead/X_blocks_fast_hot_low, X_blocks_slow_passives_fast and
-X_blocks_fast_passives_slow). Beside the budgets that the locked corners already miss
+The blocks bench ran once at each crossed corner (fast_hot_low, slow_passives_fast and
+fast_passives_slow) on commit 18385e8. Beside the budgets that the locked corners already miss
 (the launch delay's step, the clock path's insertion delay and power share), three
 figures fail only there. The CTLE's DC gain is 1.129 and its peaking 4.87 dB at
 fast_hot_low, and its DC gain is 1.538 at fast_passives_slow. At slow_passives_fast the
