@@ -299,8 +299,8 @@ Drift after training
 The launch delay is CMOS delay on the transmit die that nothing on the data side matches, so
 the sampling point moves with temperature and vddtx after training. ``make
 train-cold-run-hot`` trains on the model at ss, 1.14 V on both dies and -40 C, runs the
-transistor lane at 125 C with that tap and those codes, and does the reverse (runs
-/work/runs/lead/v9/cold_to_hot and hot_to_cold, 2026-12-20).
+transistor lane at 125 C with that tap and those codes, and does the reverse (both runs on
+commit 0ca9e20).
 
 .. list-table::
    :header-rows: 1

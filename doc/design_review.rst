@@ -93,8 +93,7 @@ covers it. Where that test is not built yet, the case stands on the pending list
        sixteen receivers on one clock pair and steps fifteen of them from level 0
        to level 3 together: the quiet lane's vref moved 0.13 mV and its CTLE
        output 0.73 mV at typical (0.15 and 0.60 mV at slow), while each switching
-       lane's own vref moved 4.1 mV (3.6 mV at slow), runs
-       /work/runs/lead/s2/typical and /work/runs/lead/s2/slow.
+       lane's own vref moved 4.1 mV (3.6 mV at slow), on commit 30576de.
    * - S3
      - D sits on the transmit die and tracks its process, while it must match
        delays on the receive die. A slow transmitter with a fast receiver samples
@@ -205,8 +204,7 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - The phase search keeps the earliest window. The datasheet gives the drift
        (about 0.18 ps per degree at ss, 13 ps per 10 mV of vddtx) and the
        retraining rule.
-     - ``make train-cold-run-hot`` (runs /work/runs/lead/v9/cold_to_hot and
-       hot_to_cold): trained at -40 C and run at 125 C, 2 of 127 symbols wrong at
+     - ``make train-cold-run-hot`` (both runs on commit 0ca9e20): trained at -40 C and run at 125 C, 2 of 127 symbols wrong at
        the marginal lowest slicers; trained at 125 C and run at -40 C, none.
    * - V10
      - A tap change at an arbitrary instant put a runt on the forwarded clock.
@@ -226,4 +224,4 @@ covers it. Where that test is not built yet, the case stands on the pending list
        ``ami_error_pct``. The planted fault ``ctle_degeneration_cap_shorted``
        shorts the first stage's degeneration capacitor and fails the model's row
        ``model_window_eye``: 29.5 mV against 35 at slow, with the peaking at
-       1.9 dB (``blocks`` on a patched copy, run /work/runs/lead/f1/blocks_slow).
+       1.9 dB (``blocks`` at slow on a patched copy of commit 5332b52).

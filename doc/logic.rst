@@ -607,7 +607,7 @@ case passed, and on a second set of tables from raised-cosine pulses with wider 
      - 104,800
 
 The seven cases and the four tables took 15.7 CPU minutes and 7.1 minutes of wall time in a
-hand run with four jobs (run /work/runs/lead/logic_par), most of it the five full trainings.
+hand run with four jobs on commit b17d752, most of it the five full trainings.
 The bench builds the tables side by side, runs the good case first for the tap that the
 other cases must keep, and then the other six at once, as many as ``--jobs`` allows.
 
