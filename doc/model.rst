@@ -161,9 +161,8 @@ offset, with the thresholds at the eye centres. ``scripts/plot_bathtub.py`` draw
 
 .. image:: img/bathtub.png
 
-The bathtub above is from the blocks of the typical lane run in the README, on the same
-code as the sign-off run of commit 875792c. Its smallest eye at 1e-12 over 16 lanes is
-3.1 mV at typical (the stretch row asks for 15 mV).
+The bathtub above is from the blocks of the typical lane bench in the sign-off run of
+commit b17d752.
 
 AMI model
 ---------
@@ -262,152 +261,44 @@ without it such a run fails.
 Results
 -------
 
-Against the trained lane
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The transistor lane runs of the README's table, one a corner on the same code as the
-sign-off run of commit 875792c, give these agreements of the smallest inner eye.
+The lane benches of the sign-off run of commit b17d752, one a corner, give these
+agreements of the smallest inner eye. The model reads its eye at the tap that training
+found on the model of the same corner, which is the tap the transistor lane ran with.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Tap
      - Transistor eye (mV)
      - Model eye (mV)
-     - Model and AMI error (%)
-     - Smallest eye at 1e-12 over 16 lanes (mV)
+     - Model error (%)
    * - typical
-     - 31.1
-     - 36.1
-     - 16.0
-     - 3.1
+     - 3
+     - 58.5
+     - 56.2
+     - 3.8
    * - slow
-     - 47.7
-     - 36.3
-     - 24.0
-     - -4.5
+     - 5
+     - 50.0
+     - 53.6
+     - 7.2
    * - slow_cold
-     - 42.2
-     - 51.4
-     - 21.8
-     - -1.4
+     - 1
+     - 70.8
+     - 61.8
+     - 12.8
    * - fast
-     - 64.7
-     - 71.5
-     - 10.5
-     - 8.1
+     - 7
+     - 59.1
+     - 66.8
+     - 13.1
 
-At typical the transistors' level 3 sits about 19 mV below the model's at the slicer
-inputs, while the model's static curve is nearly straight there, so the compression comes
-from the CTLE's large-signal steps, which the linear filter does not follow.
+Every corner is within the specification's 20 %, the worst being 13.1 % at fast. The AMI model's
+eye follows the model's within 0.01 mV, so its error is the model's at every corner. The
+model's sampling offset differs from the lane's by 16 to 38 ps over the four corners
+(``model_sampling_offset_ps`` against ``sampling_offset_ps``). The smallest eye at 1e-12
+over 16 lanes, from the blocks benches of the same run, is -0.95 mV at its worst corner,
+slow_cold, against the 15 mV of the stretch row.
 
-On the first lane
-~~~~~~~~~~~~~~~~~
-
-The runs below are blocks benches of commit a6b1d5f, at typical (the project's blocks
-bench) and at slow, fast and slow_cold (``ELAM_JOBS=1 python3 scripts/bench.py blocks
---corner CORNER``). None of them has ``slicer_aperture_ps``, so each was read with
-``python3 -m model.bench FOLDER --aperture-ps 0``, at the clock crossing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-     - Slow_cold
-   * - channel fit, worst pulse difference against the FFT of S21 (mV, 300 mV pulse)
-     - 0.21
-     - 0.19
-     - 0.24
-     - 0.22
-   * - channel fit against the deck's transient pulse (mV)
-     - 0.02
-     - 0.02
-     - 0.02
-     - 0.02
-   * - CTLE fit: DC gain, zero, first and second pole (GHz)
-     - 1.03, 0.080, 0.218, 1.32
-     - 0.98, 0.065, 0.166, 1.03
-     - 1.05, 0.099, 0.282, 1.68
-     - 1.07, 0.067, 0.193, 1.10
-   * - CTLE fit error up to 4 GHz (dB)
-     - 0.012
-     - 0.070
-     - 0.014
-     - 0.075
-   * - predicted tap (taps passing)
-     - 10 (5)
-     - 2 (5)
-     - 8 (4)
-     - 4 (3)
-   * - smallest inner eye at the predicted tap (mV)
-     - 19.2
-     - -30.2
-     - 12.1
-     - -4.0
-   * - smallest windowed eye at the predicted tap (mV)
-     - 13.0
-     - 2.8
-     - 10.2
-     - 4.6
-   * - smallest eye at 1e-12 over 16 lanes (mV)
-     - -67.5
-     - -134.9
-     - -64.2
-     - -126.8
-
-The lane comparison uses the lane bench's own neighbour timing. Its neighbours' drivers
-start 9.29 ns after the victim's first symbol leaves the serializer at typical, so their
-edges fall 0.57 unit intervals after the victim's. The transistor eyes are the lane runs
-in the README (typical on commit 49b4f59, slow and fast in the sign-off run of 258a9f1),
-at the tap that each ran with.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical, tap 10
-     - Slow, tap 3
-     - Fast, tap 9
-   * - transistor inner eyes (mV)
-     - 19, 33, 27
-     - 4.1 (smallest)
-     - 8.5 (smallest)
-   * - model inner eyes (mV)
-     - 27.4, 36.9, 33.0
-     - 7.8, 26.3, 20.7
-     - 16.4, -0.1, 13.3
-   * - AMI inner eyes (mV)
-     - 27.4, 36.9, 33.0
-     - 7.8, 26.3, 20.7
-     - 16.4, -0.1, 13.3
-   * - model and AMI error of the smallest eye (%)
-     - 43, 43
-     - 89, 89
-     - 101, 101
-   * - transistor and model sampling offset (ps)
-     - -27.6, -8.5
-     - 12.6, -15.0
-     - 42.7, 61.0
-   * - model's smallest eye at the transistor's sampling offset (mV)
-     - 18.4
-     - 15.9
-     - 12.5
-
-At typical the model samples 19 ps later in the eye than the transistor lane does. At
-the lane's own sampling offset its eyes are 18.4, 31.9 and 29.6 mV against the
-transistors' 19, 33 and 27 mV, so the gap lies in the timing chain rather than in the
-levels. The clock pair is its own ladder. A hand run of the channel deck that also
-wrote the pair's differential S21 put the clock's crossings 9.4 ps earlier than the data
-line's fit does (397.4 against 406.8 ps), which is half of the gap. The neighbours' timing
-matters as much. With edges aligned, as in a slice, the model gives 21.2, 21.5 and
-19.2 mV at typical, and over all alignments of the neighbours its smallest eye ranges
-from -23 to 34 mV. The slow and fast lane runs used older threshold rules and made 63
-and 9 symbol errors, so they are weak references. The AMI model agrees with the Python
-model within 0.01 mV at every corner.
-
-With the nominal table (the CTLE of zero 410 MHz, poles 1 and 2 GHz, DC gain 1.3) on
-the typical channel, the model gives 69 mV over the window and 30.7 mV at 1e-12 over 16
-lanes.
+Comparisons on earlier lanes are kept in the design notes (Model, and Model agreement).
