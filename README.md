@@ -80,7 +80,7 @@ to the same run's block benches, sampled at the same tap. `doc/img/eye_typical.p
 table above. The model's sampling offset differs from the lane's by 16 to 38 ps at the four
 corners (`model_sampling_offset_ps` against `sampling_offset_ps` of the same runs). `doc/img/bathtub.png` is the
 model's statistical eye of sixteen lanes at typical from the typical lane run's blocks
-(`doc/model.rst` states its noise, jitter, crosstalk and spread), and
+(the model reference states its noise, jitter, crosstalk and spread), and
 `doc/img/training.png` is the training trace of one lane from the logic bench on the model's
 nominal table (the logic bench of the same sign-off run). The channel's loss and crosstalk (`doc/img/channel.png`) are from the
 channel bench's .ac run at typical.
@@ -96,9 +96,9 @@ the other fifteen lanes. Every resistor and capacitor in the blocks is the kit's
 cap_cmim or cparasitic, and every bench source drives through a resistor with 40 ps edges.
 
 Each lane run first repeats the block benches that it needs at its corner and fits the model
-to them (`model/`, see `doc/model.rst`). The model then writes the table of sixteen lanes'
+to them (`model/`, see the model reference). The model then writes the table of sixteen lanes'
 slicer inputs at every launch-delay tap, lane 0 as the simulated lane and fifteen spread
-around it by fixed seeds, and the training logic (`rtl/`, see `doc/logic.rst`) trains on that
+around it by fixed seeds, and the training logic (`rtl/`, see the logic reference) trains on that
 table in Icarus: offset trim, phase search, PRBS lock and sign-sign threshold adaptation. The
 tap it keeps and lane 0's six codes go to the transistor lane, which runs once. 127 PAM4
 symbols (two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those
