@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand and reported only faults they could show.
 A second set of cases came later from reading the plan against the specification
-(S1 to S3), and a third from the first transistor lane (V1 to V11).
+(S1 to S3), a third from the first transistor lane (V1 to V11), and a fourth from the
+lane trained on the model (W1 to W18). For the fourth, the block benches were rerun at
+slow with the input common mode moved and with estimated layout loads, a slow lane bench was
+repeated and one slicer replayed on its saved inputs, and the logic ran in Icarus with
+added cases.
 The table gives each failing case, its severity, the fix, and the test or run that
 covers it. Where that test is not built yet, the case stands on the pending list
 (``signoff/pending``).
@@ -225,3 +229,220 @@ covers it. Where that test is not built yet, the case stands on the pending list
        shorts the first stage's degeneration capacitor and fails the model's row
        ``model_window_eye``: 29.5 mV against 35 at slow, with the peaking at
        1.9 dB (``blocks`` at slow on a patched copy of commit 5332b52).
+   * - W1
+     - At slow one of 127 symbols was wrong. Slicer a0 at code -44 read a level-0 symbol
+       as 1 while its input sat 24 to 26 mV below the threshold placed at -124 mV, in a
+       50 mV inner eye. One slicer replayed on the lane's saved inputs and clock made the
+       same error, and made none with the common mode held constant at 0.25, 0.275,
+       0.3035 or 0.33 V and the differential as recorded. The CTLE's output common mode
+       moves about 15 mV with the data around each sample and rises about 50 mV during
+       each integration from the kickback of a phase's three slicers, while the DAC and
+       timing benches drove one slicer at a fixed 0.275 V.
+     - blocks prbs_corners and prbs_supply_noise at slow
+     - The threshold must not move with the input common mode, neither with its level nor
+       with its movement from data and kickback. The slicer benches drive the three
+       slicers of one phase from the CTLE of their corner, so the model's threshold map
+       is the lane's.
+     - ``make slicer-replay`` replays slicers a0 and b0 of a lane run with the common mode
+       as recorded and held constant. ``slicer_dac`` runs behind the CTLE. Rows
+       ``prbs_corners`` and ``prbs_supply_noise`` at slow.
+   * - W2
+     - ``slicer_dac`` and ``slicer_timing`` held the slicer inputs at 0.275 V at every
+       corner, while the CTLE's output common mode is 0.305 V at slow, 0.216 V at
+       slow_cold and 0.318 V at slow_passives_fast. The threshold's gain moved 7.5 % for
+       +30 mV (6.9 mV at code -45, nothing at code 0), because the threshold gates sit at
+       a fixed 0.23 vdd. A lane trained cold and run hot sees about 89 mV of common-mode
+       drift, about 20 mV of threshold at code -44.
+     - costs prbs_corners and the retraining interval
+     - As W1. A reference that follows a replica of the CTLE's output leg would track the
+       level but not the movement, and the DACs' ladders would draw DC current from it
+       (W16).
+     - Project row ``threshold_common_mode`` (``dac.dac_cm_move_mv``, the outer
+       threshold's move with the common mode 30 mV either side of the corner's CTLE
+       common mode, at most 2 mV at every corner). ``make train-cold-run-hot``.
+   * - W3
+     - With exactly one wrong decision, the lane's threshold fit returned the midpoint of
+       the interval with no disagreement and reported it from the eye centre, so the
+       38 mV by which a0's decisions sat below its threshold was not a measurement.
+     - misleads diagnosis
+     - The lane prints the bracket that the decisions allow (the highest sample read low
+       and the lowest read high) against the placed threshold, and says when the
+       decisions do not bound it.
+     - Tests of the lane's threshold bracket in ``tests/test_lane.py`` with one, two and
+       no wrong decisions, in both orders.
+   * - W4
+     - The CTLE peaked 5.34 dB at slow with 5 fF of wire on every node. With loads
+       estimated from its device sizes (40 and 35 fF on the sources, 15 fF on each
+       first-stage output and output) it gave 4.99 dB and a peak at 0.76 GHz. At
+       fast_hot_low its DC gain was 1.09 to 1.13 and its saturation margin 50.8 mV
+       against 50 mV, because the common-mode feedback takes current from every pair.
+     - blocks ctle_peaking on the extracted netlist
+     - Wire loads from the block's floorplan before it is drawn, sizes for at least 5 dB
+       with them at the slow corners, and common-mode feedback on the first stage's tails
+       alone.
+     - ``ctle_ac`` at slow and slow_cold on the extracted CTLE. The CTLE's own row
+       ``ctle_extracted_peaking`` in ``signoff/ctle.toml``. The crossed corners.
+   * - W5
+     - The 64-tap launch delay stepped 26 ps at slow in its bench but failed in the lane.
+       A select flop is written through three 0.3 um PMOS in series against an always-on
+       keeper, so its master reached only 0.63 V at typical, and codes whose Gray bit
+       passes as a complement (16 and 32) never loaded. The bench counted upward, so no
+       flop had to change that bit, and it loaded the line with 25 fF where the lane has
+       8 fF, about 6 ps of tap error.
+     - blocks launch_delay_step and launch_delay_glitch
+     - A tap changes only behind a glitch-free gate that stops the forwarded clock, so the
+       select is static and needs no flops. The bench loads the line as the lane does.
+     - Not built yet. Pending rows ``launch_delay_step`` and ``launch_delay_glitch``, and
+       the new row ``launch_delay_gate`` for the gated tap change (W17).
+   * - W6
+     - The 150 ps budget of the receiver clock path was set before the path was built. A
+       stage count of the built path at slow gives 420 ps (5 ps of pad, 24 ps of
+       followers, 122 ps in three current-mode stages, 95 ps of spine and its driver,
+       39 ps of converter and 139 ps of slicer clock driver), and about 250 to 300 ps is
+       the floor of this topology. What holds the sampling point is the drift, the move
+       with supply, the ckA to ckB skew (-9.5 ps at slow, -17.2 ps at
+       slow_passives_fast) and the duty (55 to 64 % at slow, 72.5 % at
+       slow_passives_fast), and none of them was held. Each phase has its own biased
+       converter although ckB is the inverse of ckA.
+     - costs margin and clock_path_share
+     - The insertion row stays unmet, with this analysis as its reason. Drift,
+       static-supply sensitivity, skew and duty get budgets, and one differential
+       converter per lane drives both phases.
+     - Not built yet. Pending rows ``clock_insertion`` and ``clock_path_share``, and the
+       new row ``clock_path_rows`` for the drift, skew and duty from ``clk_rx`` at every
+       corner.
+   * - W7
+     - The training engine waited in SEARCH_BEGIN for a pending host read of the transmit
+       registers and reloaded its timer every cycle. With a read that was never
+       answered, training was still busy after 200,000 register cycles, where a whole
+       training takes 93,400.
+     - blocks training with no time-out
+     - Every wait is bounded. The timer is loaded once on entry, and a host remote read
+       has its own time-out that clears the pending flag and returns an error value.
+     - ``logic`` bench case with a transmit register read left unanswered, which must end
+       in DONE or a flagged time-out within the step's limit.
+   * - W8
+     - The logic bench checked the received words only by the PRBS7 recurrence, which all
+       zeros satisfy. A copy of the RTL whose gearbox drives zeros passed every check.
+     - the logic bench cannot fail on the 2:1 stage
+     - The bench compares rx_data with the sent sequence and refuses the all-zero state
+       and runs of more than 7 equal MSBs.
+     - ``make gearbox-zero-fault`` applies a deliberate test-bug patch that zeroes the
+       gearbox output to a copy, and the logic bench must fail on it.
+   * - W9
+     - The gearbox captured the 250 MHz word on the 125 MHz clock at the edge on which the
+       word changes, and the two clocks come from different divider outputs. It worked
+       in the bench only because half_clock rose one delta cycle after word_clock.
+     - corrupts words on silicon
+     - The 125 MHz load is an enable in the 250 MHz word-clock domain, from a toggle that
+       the divider reset clears.
+     - ``logic`` bench with half_clock 200 ps early and 200 ps late. The flow's hold rows
+       (pending with the flow).
+   * - W10
+     - The AMI row was computed on the Python model's own line waveform, sampling
+       instants and thresholds, so it differed from the model row by 0.007 mV and could
+       not disagree with it.
+     - ami_agreement cannot fail
+     - AMI_Init takes the channel impulse from the measured S21 by inverse FFT with the
+       two neighbours' rows, AMI_GetWave runs on a waveform built outside the Python
+       model, and the AMI model's own decisions are compared with the lane's saved
+       slicer decisions as well as its eye.
+     - Not built yet. ``ami_agreement`` from its own path at every corner, with tests of
+       the shared object on a known channel (pending).
+   * - W11
+     - The simulator settings study rejected settings for moves of 0.5 to 1 mV that lie
+       inside the lane's own numerical noise (the same equations with merged parallel
+       copies moved the CTLE output by 0.22 mV at sampled instants and 0.95 mV on
+       edges), while trtol 14 cut the transient by 17 %. The transient ran 24 symbols
+       past the pattern for a latency of 10 to 12. The bench script started three
+       ngspice runs under the one core that signoff gives a bench, and the logic bench
+       six vvp runs, so the CPU figures were taken oversubscribed, and a deck was stopped
+       after 3,600 s of wall time while the lane took 1,745 CPU s at fast.
+     - lane_cpu_budget, CI time and a time-out hazard
+     - Settings are judged against a reference lane run with a 5 ps step limit and tight
+       tolerances. The tail follows the measured latency with a margin. Decks run as
+       many at once as the cores that signoff gives, and a deck is limited by CPU time.
+     - The deck runner limits each ngspice run to a CPU time sized for its deck (8,000 s
+       for the lane, 1,800 s for a block deck) and fails with the limit named, with no
+       wall-clock timer (``tests/test_spice.py``). The bench script runs as many decks at
+       once as ``OMP_NUM_THREADS``, which signoff sets to the bench's cores, or else the
+       machine's cores (``tests/test_bench.py``). The reference lane, the latency tail
+       and the logic bench's jobs are pending with ``lane_cpu_budget``.
+   * - W12
+     - The stretch row read -0.95 mV at 1e-12 over 16 lanes at slow_cold. Split by
+       assumption, random-data ISI and crosstalk give 3.55 mV, noise takes 2.6 mV, and
+       lane spread and half a tap step the rest. Without the crosstalk it is 36.2 mV. The
+       peak distortion from both neighbours is 44 mV after the CTLE's peaking, against
+       97.5 mV of ISI, so no cut in noise or jitter reaches 15 mV.
+     - stretch row
+     - A model study of what brings the crosstalk down at the sampling instant (CTLE
+       bandwidth above Nyquist, transmit edge rate, neighbour timing), with the chosen
+       design carried into the circuits.
+     - Not built yet. The stretch row ``eye_1e12_16_lanes`` with its split printed.
+   * - W13
+     - The design notes, this review, the datasheet and the logic reference cited run
+       folders under a machine path in about 59 places, some named after a role, which
+       no clone has. The model reference's results contradicted the README (a slow model
+       error of 24.0 % against 7.2 %).
+     - quality
+     - Runs are named by bench, corner and commit. The model reference's results come
+       from the README's sign-off run.
+     - A reading of the documents. Every run is named by its bench, corner and commit, or
+       as a variant of a commit or a run before it where the change was not committed.
+       The model reference's results are those of the sign-off run of commit b17d752,
+       and its older figures are in the design notes.
+   * - W14
+     - One tap serves both phases, so the spacing of phase A's and phase B's sampling
+       instants is the clock's high time at the receive pads plus the ckA to ckB skew,
+       and no row held either. After a dead start at slow the high time grows from
+       423 ps (cycle 2) to 472 ps (cycle 26) as the channel's skin branch settles
+       (about 20 ns). The search centres the two phases' common window, so each phase
+       sits half the spacing error off its own centre, about 19 ps at slow. A tap change
+       that stops the clock restarts this transient.
+     - costs margin on every eye row
+     - The spacing is held within 10 ps of the data's even and odd spacing, settled, and
+       is a term of the sampling budget. Each count starts at least 100 ns after a
+       restart. The lane prints the sampling offset of each phase.
+     - Not built yet. The settled spacing from ``clk_rx`` at every corner in the new row
+       ``clock_path_rows``, and ``sampling_offset_ps`` of each phase from the lane.
+   * - W15
+     - The clock path moves 0.20 to 0.30 ps per mV of vdd (12.1 and 18.3 ps for 60 mVpp
+       at slow and slow_cold), mostly in the slicer clock driver, at DC as at 125 MHz.
+       Trained at 1.14 V and run at 1.26 V, the sampling point moves 24 to 37 ps, and the
+       retraining rule named temperature and vddtx but not vdd.
+     - costs margin after training
+     - The move over the static vdd range is printed and vdd joins the retraining rule. A
+       filtered local rail for the slicer clock drivers is the way to shrink it.
+     - Not built yet. ``clk_rx`` at 1.14 and 1.26 V at slow in the new row
+       ``clock_path_rows``, and the datasheet's retraining rule.
+   * - W16
+     - A threshold reference taken from a replica with a few kilohms of output resistance
+       would carry the DC current of twelve DAC ladders, -21 to +52 uA across 0.2 to
+       0.35 V of common mode and +/-5 % vdd, which is -63 to +155 mV on 3 kohm. A bench
+       that fed the reference from an ideal source would never show it.
+     - would move the outer thresholds by up to 30 mV
+     - A DAC that draws DC current from a shared reference must not move it, and the
+       slicer benches take everything from the CTLE instance, not from sources.
+     - ``slicer_dac`` behind the CTLE at every corner, with all six codes at both ends.
+   * - W17
+     - With the tap changed behind a clock gate, a host write of the tap after DONE stops
+       the forwarded clock for four or more cycles. Every lane loses eight or more
+       symbols, the word boundary moves where the gap is not a multiple of 8 cycles, and
+       the status still reads DONE.
+     - silent data loss in mission mode
+     - The tap register takes writes only during the search. A tap change outside
+       training clears DONE and is followed by a divider reset and relock, the gate's
+       closed time is a whole multiple of 8 ck90 cycles, and the logic waits for the
+       gate's stopped acknowledgement before it changes the select.
+     - Not built yet. The new row ``launch_delay_gate``, with a ``logic`` bench case that
+       writes the tap after DONE (DONE cleared, retrained, no word slip).
+   * - W18
+     - The model needs each slicer's aperture and threshold at the code it holds during
+       training, but that code is what training searches for, and the aperture moves
+       -5 to +14 ps between code 0 and code -45 over the four corners.
+     - costs up to 7 mV at the outer slicers
+     - The slicer bench measures threshold and aperture on a grid of codes at the corner's
+       CTLE common mode, the model interpolates at its current code, and the lane prints
+       the aperture at each trained code.
+     - ``slicer_timing`` prints its grid of codes, and the lane prints
+       ``slicer_aperture_*`` at the trained codes.
