@@ -2,13 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They
-worked concrete cases through it by hand and reported only faults they could show.
-A second set of cases came later from reading the plan against the specification
-(S1 to S3), a third from the first transistor lane (V1 to V11), and a fourth from the
-lane trained on the model (W1 to W18). For the fourth, the block benches were rerun at
-slow with the input common mode moved and with estimated layout loads, a slow lane bench was
-repeated and one slicer replayed on its saved inputs, and the logic ran in Icarus with
-added cases.
+worked concrete cases through it by hand and reported only faults they could show
+(R1 to R7). A second set of cases came later from reading the plan against the
+specification (S1 to S3). The second review followed the first transistor lane (V1 to
+V11), and the third the lane trained on the model (W1 to W18). For the third, the block
+benches were rerun at slow with the input common mode moved and with estimated layout
+loads, a slow lane bench was repeated, one slicer was replayed on its saved inputs, and
+the logic ran in Icarus with added cases.
 The table gives each failing case, its severity, the fix, and the test or run that
 covers it. Where that test is not built yet, the case stands on the pending list
 (``signoff/pending``).
