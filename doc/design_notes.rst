@@ -214,11 +214,11 @@ The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal
 first CTLE is that of commit a6b1d5f and the rework is commit e1013cc.
 
 Gain peak at half the Nyquist frequency
-   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``ctle_ac`` at slow on commit a6b1d5f),
-   because its 0.6 mW left a 1.25 kohm load and a 0.8 pF degeneration with the zero
-   and first pole far below 1 GHz. The pair now carries about 0.4 mA a side into a
-   720 ohm load, with 700 ohm and 0.92 pF of degeneration at the lane setting, and peaks
-   at 1.00 GHz at typical (``ctle_ac`` at typical on commit e1013cc).
+   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``ctle_ac`` at slow
+   on commit a6b1d5f), because its 0.6 mW left a 1.25 kohm load and a 0.8 pF degeneration
+   with the zero and first pole far below 1 GHz. The pair now carries about 0.4 mA a side
+   into a 720 ohm load, with 700 ohm and 0.92 pF of degeneration at the lane setting, and
+   peaks at 1.00 GHz at typical (``ctle_ac`` at typical on commit e1013cc).
 
 Peaking drifting with the bias
    A resistor reference gave the pair 4.2 mS at slow against 5.4 mS at slow_cold, so
@@ -233,16 +233,16 @@ Peak frequency window
    about 20 %, and ss at 125 C takes 3 % more, while the window of 0.8 to 1.25 GHz
    allows 22 %. The peak reads 0.805 GHz at slow and 1.232 GHz at fast. A blend of the
    constant-gm and resistor references steadied the common mode but raised the fast
-   peak to 1.3 GHz (``ctle_ac`` at fast on a variant of commit e1013cc), so it was not kept. The bench now finds the peak on a
-   grid of 200 points a decade, where 40 a decade gave steps of 6 %.
+   peak to 1.3 GHz (``ctle_ac`` at fast on a variant of commit e1013cc), so it was not
+   kept. The bench now finds the peak on a grid of 200 points a decade, where 40 a decade
+   gave steps of 6 %.
 
 DC gain held below 1.2 by the output load
    At least 5 dB of peaking at 1 GHz at slow costs DC gain: the 85 fF of slicer load
    and about 45 fF of drain and overlap capacitance of the pair leave 1.07 at slow.
-   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``ctle_ac`` at slow on a variant of
-   commit e1013cc).
-   A wider pair adds as much load as it adds gm, and the 100 fF input budget stops it
-   at 68 um (94 fF at typical).
+   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``ctle_ac`` at
+   slow on a variant of commit e1013cc). A wider pair adds as much load as it adds gm, and
+   the 100 fF input budget stops it at 68 um (94 fF at typical).
 
 Step response behind the ac response
    A 162 mV step at slow_cold reaches the output up to 56 mV later than the linear
@@ -384,11 +384,11 @@ Logic
 -----
 
 Trim driven by frozen decisions
-   In the logic bench (fault-free table, hand run before commit 4f23b08) the first middle slicer's
-   code ran towards full scale during offset trim. The checkers had been given a clock
-   enable so that only the selected lane's runs during trim and adaptation, but the trim
-   count reads its decisions from that checker's registered word, which then stood still.
-   The selected lane's checker now runs in trim as well.
+   In the logic bench (fault-free table, hand run before commit 4f23b08) the first middle
+   slicer's code ran towards full scale during offset trim. The checkers had been given a
+   clock enable so that only the selected lane's runs during trim and adaptation, but the
+   trim count reads its decisions from that checker's registered word, which then stood
+   still. The selected lane's checker now runs in trim as well.
 
 Outer slicer read through a stuck neighbour
    The outer slicers are read through the LSB, the exclusive OR of all three decisions of
@@ -409,26 +409,27 @@ Simulation time in Icarus
 Bench reference on the model's table
    The logic bench's own reference tap, taken from the table with the middle slicers at
    the CTLE offset, found no window on the model's table while the logic trained to tap
-   23 without an error (good case, hand run before commit d36a4d0). The model's samples at a tap
-   that moves the sampling point by a unit interval belong to the neighbouring symbol, and
-   the reference compared each entry with its own symbol. It now accepts a shift of up to
-   two symbols, as the self-synchronising checkers do.
+   23 without an error (good case, hand run before commit d36a4d0). The model's samples at
+   a tap that moves the sampling point by a unit interval belong to the neighbouring
+   symbol, and the reference compared each entry with its own symbol. It now accepts a
+   shift of up to two symbols, as the self-synchronising checkers do.
 
 Unknown lane status in the dead-clock case
    Fifteen lanes read back as unknown in the dead-clock case (stand-in table, hand run
-   before commit f99a461). Icarus left a task's output unassigned when it was an element of an
-   unpacked array; the logic had flagged every lane. The bench reads into a variable first.
+   before commit f99a461). Icarus left a task's output unassigned when it was an element
+   of an unpacked array; the logic had flagged every lane. The bench reads into a variable
+   first.
 
 CTLE gain, second attempt
 -------------------------
 
-The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal``. The rework
-is that of commit 42c0525, E is commit 6b96615 and F commit 3299550, and A to D are
-variants of commit 42c0525 that were not committed. Each candidate was also judged by a linear eye estimate,
-the product of the channel's .ac data and the CTLE's, with PRBS7 on the victim and both
-neighbours, read as the smallest inner eye over +/-40 ps about the centre. The slow
-channel serves slow and slow_cold, the typical channel the other corners. On this
-estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow.
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal``. The
+rework is that of commit 42c0525, E is commit 6b96615 and F commit 3299550, and A to D are
+variants of commit 42c0525 that were not committed. Each candidate was also judged by a
+linear eye estimate, the product of the channel's .ac data and the CTLE's, with PRBS7 on
+the victim and both neighbours, read as the smallest inner eye over +/-40 ps about the
+centre. The slow channel serves slow and slow_cold, the typical channel the other corners.
+On this estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow.
 
 The table gives the DC gain at typical, slow, slow_cold and fast, the peaking at 1 GHz
 and the peak frequency at slow, the smallest saturation margin and the eye estimate at
@@ -512,14 +513,14 @@ because the feedback takes current off the pairs there, and the margin of 50.8 m
 close to its limit. At fast_passives_slow the gain of 1.54 passes the budget's top. Each
 peaking step of pk0 or pk1 takes 0.7 to 0.8 dB off at typical, and pk1 low raises the
 DC gain to 1.50 there. The output settles from a supply ramp at every corner run
-(start-up runs of ``ctle_ac`` on commit 3299550), at slow only after the calibration switch has closed, about
-300 ns.
+(start-up runs of ``ctle_ac`` on commit 3299550), at slow only after the calibration
+switch has closed, about 300 ns.
 
 Common-mode feedback of the wrong sign
    The first feedback drew its current out of the tail diode's node, which raises the
    diode's current and with it every tail. At fast_hot_low the output common mode rose to
-   462 mV (``ctle_ac`` at fast_hot_low before commit 6b96615). The sensing NMOS now drives a PMOS mirror that feeds
-   current into that node instead.
+   462 mV (``ctle_ac`` at fast_hot_low before commit 6b96615). The sensing NMOS now drives
+   a PMOS mirror that feeds current into that node instead.
 Receiver clock path
 -------------------
 
@@ -545,21 +546,21 @@ Inverter delay at the slow corners
    50 ps at typical (a hand deck of a five-stage chain at each corner, with main at commit
    a6b1d5f). A comparator
    followed by two inverters gave 510 to 555 ps at slow against 400 ps with one inverter
-   (``clk_rx`` at slow before and on commit 72a4a99), so each clk_buf drives the slicer clocks
-   with one stage.
+   (``clk_rx`` at slow before and on commit 72a4a99), so each clk_buf drives the slicer
+   clocks with one stage.
 
 Slicer clock pin
    One slicer's clock pin takes 25 fC per edge at slow, about 22 fF, so a phase's three
-   slicers and their wire are about 80 fF rather than 45 fF (a hand deck of one slicer at slow,
-   with main at commit a6b1d5f).
+   slicers and their wire are about 80 fF rather than 45 fF (a hand deck of one slicer at
+   slow, with main at commit a6b1d5f).
 
 Spine load of the lane comparators
    The spine was first loaded with 6 fF for each comparator input. A transient of one
    clk_buf at slow drew 3.9 fC from the input whose drain swings and 1.9 fC from the other
    for a 0.25 V step (6.3 and 3.2 fC with 8 um input devices), so each lane loads each
    spine line with 23 fF and a line carries about 500 fF with its metal
-   (a hand deck of one clk_buf at slow before commit 42249a6). The comparator's input devices were cut to 4 um and the spine
-   resistors to 150 ohm.
+   (a hand deck of one clk_buf at slow before commit 42249a6). The comparator's input
+   devices were cut to 4 um and the spine resistors to 150 ohm.
 
 Slow settling of the received clock
    After a dead start the received clock settles over tens of nanoseconds, because the
@@ -573,9 +574,9 @@ Receiver clock insertion still over budget
    its 0.4 V swing meets an overdrive near 0.2 V, so the chain stays linear and its stages
    add about 45 ps each. The pad to spine delay is about 220 ps at slow, the comparator
    about 80 ps and the slicer clock driver about 130 ps, and the path misses its 150 ps
-   budget by about a factor of three (``clk_rx`` at the locked corners before commit 42249a6). Phase B, which
-   switches on the smaller half of the asymmetric pad signal, is the marginal one at the
-   slow corners.
+   budget by about a factor of three (``clk_rx`` at the locked corners before commit
+   42249a6). Phase B, which switches on the smaller half of the asymmetric pad signal, is
+   the marginal one at the slow corners.
 
 Supply sensitivity of the clock path
    With 60 mVpp at 125 MHz on the receiver supplies the delay moves 24.9 ps peak to peak
@@ -602,11 +603,12 @@ Decision memory from incomplete reset
    devices leave a few mV between out1 and out2 and between y1 and y2 after half a
    period. Each pair is now also shorted while ck is low, and x1 and x2 by an NMOS,
    which brought the memory to 0.13 mV at slow, typical and fast (``slicer_timing`` on
-   commit ff96dee). At slow_cold 0.81 mV remains (the same bench and commit). Wider shorting devices and much larger threshold-gate
-   capacitors did not change it. It grows to 2.06 mV when the latch-input inverters'
-   PMOS is cut from 1 to 0.3 um (``slicer_timing`` at slow_cold on a variant of commit ff96dee), so it comes through those inverters,
-   whose load depends on the output latch's state while the comparator is still near
-   its metastable level. It is still open.
+   commit ff96dee). At slow_cold 0.81 mV remains (the same bench and commit). Wider
+   shorting devices and much larger threshold-gate capacitors did not change it. It grows
+   to 2.06 mV when the latch-input inverters' PMOS is cut from 1 to 0.3 um
+   (``slicer_timing`` at slow_cold on a variant of commit ff96dee), so it comes through
+   those inverters, whose load depends on the output latch's state while the comparator is
+   still near its metastable level. It is still open.
 
 Output latch on the comparator outputs
    The output stage's pull-ups took their gates from out1 and out2, so the charge they
@@ -648,21 +650,21 @@ Timing bench cost
 
 Untrimmed offset from channel-length mismatch
    Twenty fixed-seed samples at typical gave an untrimmed offset sigma of 12 mV against
-   8 mV (``slicer_trim`` at typical on commit 2769e9d). The kit draws each device's length with
-   a sigma of 2 nm whatever its area, which at 0.13 um is 1.5 % of the current per
-   device and about 5 mV of offset for each of the input and threshold pairs. Gate
-   offsets of 10 mV moved the threshold by 5.6 mV on the strongarm input device, 4.1 mV
-   on a latch NMOS and 0.8 mV on a latch PMOS (``slicer_timing`` at typical on three variants of commit ff96dee), so
-   the second stage adds about 4.7 mV through the first stage's gain of 1.8. Longer
-   input and threshold pairs are the fix, at the cost of input capacitance or of
-   integration speed, and are not made yet. The trim still leaves at most 3.0 mV.
+   8 mV (``slicer_trim`` at typical on commit 2769e9d). The kit draws each device's length
+   with a sigma of 2 nm whatever its area, which at 0.13 um is 1.5 % of the current per
+   device and about 5 mV of offset for each of the input and threshold pairs. Gate offsets
+   of 10 mV moved the threshold by 5.6 mV on the strongarm input device, 4.1 mV on a latch
+   NMOS and 0.8 mV on a latch PMOS (``slicer_timing`` at typical on three variants of
+   commit ff96dee), so the second stage adds about 4.7 mV through the first stage's gain
+   of 1.8. Longer input and threshold pairs are the fix, at the cost of input capacitance
+   or of integration speed, and are not made yet. The trim still leaves at most 3.0 mV.
 
 Threshold DAC read at slow_cold
    At slow_cold code 127 read 3.3 mV below code 126 (``slicer_dac`` at
-   slow_cold before commit feb7323), because a decision near the threshold that the comparator had not
-   handed to the output latch before its reset left q at the operating point, and the
-   bisection read its sign at random. Each run now starts with q low, so such a
-   decision reads low.
+   slow_cold before commit feb7323), because a decision near the threshold that the
+   comparator had not handed to the output latch before its reset left q at the operating
+   point, and the bisection read its sign at random. Each run now starts with q low, so
+   such a decision reads low.
 
 Trim search cost
    The search holds each code for 16 decisions at 1 GHz, and a sample takes 9 to 18
@@ -892,8 +894,8 @@ Threshold gain set by the input common mode
    tail is still rising at the start of the integration. At code -43 the threshold
    was -101, -116, -135 and -157 mV at 0.214, 0.26, 0.307 and 0.347 V of input common
    mode at slow, and -97 to -171 mV at slow_cold (``slicer_dac`` at slow and slow_cold
-   with the common mode moved, on the slicer of commit 875792c). At code 0 the effect vanishes, so the timing bench and the middle
-   slicers never showed it.
+   with the common mode moved, on the slicer of commit 875792c). At code 0 the effect
+   vanishes, so the timing bench and the middle slicers never showed it.
 
 Split tail
    Each pair now has its own half of the tail switch, 5 um each for the same total
@@ -905,17 +907,18 @@ Split tail
    the four locked corners the decision time and the clock to output moved by less than
    1 %, the memory not at all, the aperture at code 0 by at most 2.4 ps and the power
    by 1 %, and the kickback stayed below 0.5 mV (``slicer_timing`` at the
-   four locked corners on commit 66aa69a). The DAC's mean step at slow fell from 2.90 to 2.84 mV,
-   because the shared tail had raised its gain at the bench's common mode
+   four locked corners on commit 66aa69a). The DAC's mean step at slow fell from 2.90 to
+   2.84 mV, because the shared tail had raised its gain at the bench's common mode
    (``slicer_dac`` at the four locked corners on commit 66aa69a).
 
 Floating tails at the operating point
    With the two tails apart, the DAC bench read code 16 at fast 1.2 mV high and
-   printed a step of 4.26 mV (``slicer_dac`` at fast on commit ba7d86e). While ck is low the threshold
-   pair's tail floats at a voltage set by leakage, and its operating point moved by
-   2 mV from one bisection run to the next, enough to flip a decision 1.2 mV from the
-   threshold (repeated ``slicer_dac`` runs at fast on commit ba7d86e). An NMOS now joins the two tails while ck
-   is low, and the step is 3.32 mV (``slicer_dac`` at fast on commit 66aa69a).
+   printed a step of 4.26 mV (``slicer_dac`` at fast on commit ba7d86e). While ck is low
+   the threshold pair's tail floats at a voltage set by leakage, and its operating point
+   moved by 2 mV from one bisection run to the next, enough to flip a decision 1.2 mV from
+   the threshold (repeated ``slicer_dac`` runs at fast on commit ba7d86e). An NMOS now
+   joins the two tails while ck is low, and the step is 3.32 mV (``slicer_dac`` at fast on
+   commit 66aa69a).
 
 Aperture at the outer code
    The timing bench also finds the threshold and the aperture at code -45, on the
@@ -1019,10 +1022,11 @@ Settings tried
    time anyway. A larger maximum step and gear integration take more time points. The
    looser absolute tolerances save 2 % of the iterations. A doubled trtol saved 12 %
    of the iterations, and over the whole lane 1,167 CPU s against 1,413 s
-   (whole lane at typical with trtol 14 on commit e98a5b0), with no slicer decision changed, but it
-   moved the inner eye by 0.9 mV and the sampling instants by up to 4.7 ps, more than
-   the half millivolt that the lane may move, so it is not kept. The deck saves 36
-   vectors and writes them once at the end, which is not a measurable part of the run.
+   (whole lane at typical with trtol 14 on commit e98a5b0), with no slicer decision
+   changed, but it moved the inner eye by 0.9 mV and the sampling instants by up to 4.7
+   ps, more than the half millivolt that the lane may move, so it is not kept. The deck
+   saves 36 vectors and writes them once at the end, which is not a measurable part of the
+   run.
 
 Block runs of the lane bench
    The lane bench repeats eleven block decks at its corner, because benches share no
@@ -1119,17 +1123,17 @@ Bias from the supply
    peak with the noise, 60 mV against about 0.55 V across the resistor. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
    the source of the wide device, long PMOS mirrors) and a start-up device that an
    inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
-   from 1.08 to 1.32 V (a DC sweep of the bias core on commit 581f102). The current rises from
-   slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
-   sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
+   from 1.08 to 1.32 V (a DC sweep of the bias core on commit 581f102). The current rises
+   from slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs
+   are sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
    at zero the core starts at slow_cold, fast, slow_passives_fast and fast_passives_slow
-   (supply ramps of the bias core on commit acda8a8). Without its start-up device it also started at
-   slow_cold, from leakage alone, so the device stays for the dead state that leakage
-   does not leave. This took the move from 22.8 to 20.2 ps and the insertion from 466
-   to 436 ps at slow (commit 581f102), partly because the comparator's tail now carries
-   25 ua reference devices at slow instead of about 17. The clock
-   receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
-   the comparator, and the lane's supply alone 6.7 ps.
+   (supply ramps of the bias core on commit acda8a8). Without its start-up device it also
+   started at slow_cold, from leakage alone, so the device stays for the dead state that
+   leakage does not leave. This took the move from 22.8 to 20.2 ps and the insertion from
+   466 to 436 ps at slow (commit 581f102), partly because the comparator's tail now
+   carries 25 ua reference devices at slow instead of about 17. The clock receiver's
+   supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in the
+   comparator, and the lane's supply alone 6.7 ps.
 
 Wider mirror load
    A 14 um PMOS mirror in the comparator, for more headroom above the input devices,
@@ -1179,10 +1183,11 @@ Share (mW)         2.41     2.12   1.79       2.67   2.77          2.38         
 The delay moves 19 ps between slow and slow_cold, against 50 ps before, because the
 constant-gm bias gives more current hot than cold. For the same reason the path is
 422 ps at fast_passives_slow, where cold devices meet high-value resistors, against
-338 ps in an earlier state of the second attempt (``clk_rx`` before commit 42249a6). At slow_passives_fast the slicer clocks are high for up to
-72.5 % of the period, the clock starts in 4 cycles, and the delay has not settled over
-cycles 25 to 40 (7.6 ps without supply noise), where that earlier state gave 64.3 %,
-2 cycles and 3.9 ps. This is not mended yet.
+338 ps in an earlier state of the second attempt (``clk_rx`` before commit 42249a6). At
+slow_passives_fast the slicer clocks are high for up to 72.5 % of the period, the clock
+starts in 4 cycles, and the delay has not settled over cycles 25 to 40 (7.6 ps without
+supply noise), where that earlier state gave 64.3 %, 2 cycles and 3.9 ps. This is not
+mended yet.
 
 At slow without supply noise the path is 420.5 ps. At typical it is 382.5 ps against
 366.3 ps for the second attempt as committed (commit 875792c), and
@@ -1323,9 +1328,9 @@ Static select in the transmit clock lane
    each code, on commit 18f190f: the clock at tap 16 sat 259 ps from where the bench's
    taps put it). The flop of Gray bit 3 never loaded. Its master node
    stayed at 0.2 V at slow and 0.55 V at typical against 1.14 V on its pass-gate XOR
-   output (the same deck at slow with the flop's nodes saved), because the XOR's pass devices and
-   the master's own pass gates could not overwrite the keeper that the operating
-   point had set. The lane trained on tap 16 at slow from the bench's taps and
+   output (the same deck at slow with the flop's nodes saved), because the XOR's pass
+   devices and the master's own pass gates could not overwrite the keeper that the
+   operating point had set. The lane trained on tap 16 at slow from the bench's taps and
    sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (lane
    bench at slow on commit d4e7b02). The line is left out of the lane until the select path
    writes its flops from any starting state, and the sixteen-tap line stays.
@@ -1382,7 +1387,8 @@ Skew read a word after the settled pads
    0.004 ps (``tx_skew`` at typical on commit 8b41f68). The deck now reads the third
    edge after 6 ns, one word earlier and through the same muxes, stops at 10 ns and
    saves only the three pad vectors. A step limit of 20 ps in place of 10 ps moved the
-   skew by 0.46 ps at slow (``tx_skew`` at slow on a variant of commit e4932c4), so the limit stays.
+   skew by 0.46 ps at slow (``tx_skew`` at slow on a variant of commit e4932c4), so the
+   limit stays.
 
 Last serializer sample beyond the run
    The last of the 32 samples in ``tx_serializer`` falls at 22.19 ns at typical and
@@ -1391,9 +1397,9 @@ Last serializer sample beyond the run
    bit could not have been seen. The run now lasts 23 ns and stops with an error when a
    sample lies beyond its end, and the corrected reading finds no error at any of the
    four corners. A step limit of 20 ps moved ``serializer_first_edge_ns`` by 2.9 ps and
-   the latency by 2.1 ps at typical (``tx_serializer`` at typical on a variant of commit e4932c4), so the
-   10 ps limit stays, and the deck saves only the two vectors that it reads. The
-   longer run costs about 7 % more, 40.6 against 37.8 CPU seconds at typical in
+   the latency by 2.1 ps at typical (``tx_serializer`` at typical on a variant of commit
+   e4932c4), so the 10 ps limit stays, and the deck saves only the two vectors that it
+   reads. The longer run costs about 7 % more, 40.6 against 37.8 CPU seconds at typical in
    back-to-back runs at typical on commits e4932c4 and 8b41f68.
 
 Reference deck steps
@@ -1603,8 +1609,8 @@ Broken threshold ladder in the timing bench
    at -8.6 mV both of them gave a high decision and the bench printed no decision time.
    On the patched copy of commit 486006e at typical the timing bench finishes and the
    DAC bench prints ``dac_monotonic = 0`` with a 82.9 mV step at code -64. The whole
-   blocks bench on that copy at typical finishes with the same figures. A search that still ends at its widest
-   window's edge stops the bench with exit status 1.
+   blocks bench on that copy at typical finishes with the same figures. A search that
+   still ends at its widest window's edge stops the bench with exit status 1.
 
 Cost of the slicer benches
    Every search now starts from a narrower window that lies on the lattice of the
@@ -1695,19 +1701,18 @@ Launch delay bench
 Receiver clock bench
    The 45 ns transient is used to its end (vref and the pads are averaged over 35 to
    45 ns), and the 4,337 equations spend most of their time in device evaluation, 117
-   of 135 s of the transient at typical (a KLU variant of commit 8b41f68). The deck now uses KLU
-   instead of Sparse, which gave the same figures to the last printed digit at typical,
-   saves only the nine vectors that the figures read, and limits the step to 15 ps
-   instead of 10 ps. At typical that cut the transient from 5,150
-   time points and 18,654 Newton iterations to 3,905 and 14,945 (commit 8dae08d).
-   A 20 ps limit cut another 11 % of the iterations but moved the pad common mode by
-   0.21 mV and the duty by up to 0.22 % at slow (a variant of commit 8dae08d, with and
-   without the supply noise), two to five times the move at 15 ps, so it was not
-   taken. The operating point (1,330 iterations of gmin stepping) is unchanged. By its
-   iterations the run is about a fifth cheaper, and by CPU seconds a quarter at
-   typical, short of the half that was aimed at. The single runs' CPU seconds at the
-   other corners (57 to 90 % of the old runs') are too scattered by the machine's load
-   to say more.
+   of 135 s of the transient at typical (a KLU variant of commit 8b41f68). The deck now
+   uses KLU instead of Sparse, which gave the same figures to the last printed digit at
+   typical, saves only the nine vectors that the figures read, and limits the step to 15
+   ps instead of 10 ps. At typical that cut the transient from 5,150 time points and
+   18,654 Newton iterations to 3,905 and 14,945 (commit 8dae08d). A 20 ps limit cut
+   another 11 % of the iterations but moved the pad common mode by 0.21 mV and the duty by
+   up to 0.22 % at slow (a variant of commit 8dae08d, with and without the supply noise),
+   two to five times the move at 15 ps, so it was not taken. The operating point (1,330
+   iterations of gmin stepping) is unchanged. By its iterations the run is about a fifth
+   cheaper, and by CPU seconds a quarter at typical, short of the half that was aimed at.
+   The single runs' CPU seconds at the other corners (57 to 90 % of the old runs') are too
+   scattered by the machine's load to say more.
 
 The two tables give each deck's figures before and after at typical and slow.
 
@@ -1754,10 +1759,10 @@ and slow both runs step at the limit and agree within 0.01 ps.
 
 Step limit of the launch delay bench
    The 20 ps step limit itself is too coarse for the delay figures. At fast the new
-   deck with a 5 ps limit (a variant of commit 7b26442 at fast) gave delays 3.7 ps shorter at tap 0
-   and 29.5 ps shorter at tap 15, a range of 669.7 ps against 695.4 ps and a largest
-   step of 48.2 ps against 49.4 ps. The error grows along the line, so the range and
-   the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
+   deck with a 5 ps limit (a variant of commit 7b26442 at fast) gave delays 3.7 ps shorter
+   at tap 0 and 29.5 ps shorter at tap 15, a range of 669.7 ps against 695.4 ps and a
+   largest step of 48.2 ps against 49.4 ps. The error grows along the line, so the range
+   and the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
    about 1.6 times the 20 ps run of the new deck, still well under the old deck's cost,
    and is the next change to make, with the figures it moves recorded.
 

@@ -208,8 +208,9 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - The phase search keeps the earliest window. The datasheet gives the drift
        (about 0.18 ps per degree at ss, 13 ps per 10 mV of vddtx) and the
        retraining rule.
-     - ``make train-cold-run-hot`` (both runs on commit 0ca9e20): trained at -40 C and run at 125 C, 2 of 127 symbols wrong at
-       the marginal lowest slicers; trained at 125 C and run at -40 C, none.
+     - ``make train-cold-run-hot`` (both runs on commit 0ca9e20): trained at -40 C
+       and run at 125 C, 2 of 127 symbols wrong at the marginal lowest slicers;
+       trained at 125 C and run at -40 C, none.
    * - V10
      - A tap change at an arbitrary instant put a runt on the forwarded clock.
      - blocks training on silicon

@@ -294,11 +294,11 @@ found on the model of the same corner, which is the tap the transistor lane ran 
      - 66.8
      - 13.1
 
-Every corner is within the specification's 20 %, the worst being 13.1 % at fast. The AMI model's
-eye follows the model's within 0.01 mV, so its error is the model's at every corner. The
-model's sampling offset differs from the lane's by 16 to 38 ps over the four corners
-(``model_sampling_offset_ps`` against ``sampling_offset_ps``). The smallest eye at 1e-12
-over 16 lanes, from the blocks benches of the same run, is -0.95 mV at its worst corner,
-slow_cold, against the 15 mV of the stretch row.
+Every corner is within the specification's 20 %, the worst being 13.1 % at fast. The AMI
+model's eye follows the model's within 0.01 mV, so its error is the model's at every
+corner. The model's sampling offset differs from the lane's by 16 to 38 ps over the four
+corners (``model_sampling_offset_ps`` against ``sampling_offset_ps``). The smallest eye at
+1e-12 over 16 lanes, from the blocks benches of the same run, is -0.95 mV at its worst
+corner, slow_cold, against the 15 mV of the stretch row.
 
 Comparisons on earlier lanes are kept in the design notes (Model, and Model agreement).
