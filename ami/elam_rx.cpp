@@ -108,13 +108,14 @@ struct Receiver {
     double first_sample = 0, phase_b_offset = 0;
     double thresholds_mv[6] = {0, 0, 0, 0, 0, 0};
     double slicer_offsets_mv[6] = {0, 0, 0, 0, 0, 0};
+    double apertures[6] = {0, 0, 0, 0, 0, 0};
     long long index = 0;
     long long next_symbol = 0;
     std::vector<double> history;
     std::string out;
     std::string message;
 
-    // instant of symbol j on the filter's own output, before the waveform's delay
+    // clock crossing of symbol j on the filter's own output, before the waveform's delay
     double instant(long long j) const
     {
         return first_sample + j * ui + ((j % 2) ? phase_b_offset : 0.0) - delay;
@@ -136,7 +137,7 @@ struct Receiver {
 
 bool read_parameters(Receiver &rx, const std::string &text)
 {
-    std::vector<double> curve, thresholds, offsets;
+    std::vector<double> curve, thresholds, offsets, apertures;
     double zero_hz, pole1_hz, pole2_hz, delay_ps, first_ps, phase_b_ps;
     if (!find_value(text, "ctle_zero_hz", zero_hz) || !find_value(text, "ctle_pole1_hz", pole1_hz)
         || !find_value(text, "ctle_pole2_hz", pole2_hz) || !find_value(text, "ctle_delay_ps", delay_ps)
@@ -151,8 +152,9 @@ bool read_parameters(Receiver &rx, const std::string &text)
         return false;
     }
     if (!find_values(text, "thresholds_mv", thresholds) || thresholds.size() != 6
-        || !find_values(text, "slicer_offsets_mv", offsets) || offsets.size() != 6) {
-        rx.message = "thresholds_mv and slicer_offsets_mv need six values each";
+        || !find_values(text, "slicer_offsets_mv", offsets) || offsets.size() != 6
+        || !find_values(text, "slicer_apertures_ps", apertures) || apertures.size() != 6) {
+        rx.message = "thresholds_mv, slicer_offsets_mv and slicer_apertures_ps need six values each";
         return false;
     }
     if (!(zero_hz > 0 && pole1_hz > 0 && pole2_hz > 0)) {
@@ -170,6 +172,7 @@ bool read_parameters(Receiver &rx, const std::string &text)
     for (int k = 0; k < 6; ++k) {
         rx.thresholds_mv[k] = thresholds[k];
         rx.slicer_offsets_mv[k] = offsets[k];
+        rx.apertures[k] = apertures[k] * 1e-12;
     }
     rx.filter.design(zero_hz, pole1_hz, pole2_hz, rx.dt);
     rx.delay = delay_ps * 1e-12;
@@ -250,19 +253,25 @@ DLL_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times, c
         rx->history[rx->index % ring] = rx->filter.step(static_mv);
         ++rx->index;
 
-        // slicers: each instant whose filter output is now known is decided
+        // slicers: a symbol is decided once the filter output at its latest slicer's aperture is known
         while (true) {
             double instant = rx->instant(rx->next_symbol);
-            if (instant / rx->dt + 1 >= rx->index)
-                break;
-            double value = rx->at(instant);
             int phase = (rx->next_symbol % 2) ? 3 : 0;
+            double latest = std::max(rx->apertures[phase], std::max(rx->apertures[phase + 1], rx->apertures[phase + 2]));
+            if ((instant + latest) / rx->dt + 1 >= rx->index)
+                break;
             // an instant before the first sample is reported as level -1, so the count stays aligned
-            int level = std::isnan(value) ? -1 : 0;
-            for (int k = 0; k < 3 && level >= 0; ++k)
+            int level = 0;
+            for (int k = 0; k < 3; ++k) {
+                double value = rx->at(instant + rx->apertures[phase + k]);
+                if (std::isnan(value)) {
+                    level = -1;
+                    break;
+                }
                 level += (value + rx->slicer_offsets_mv[phase + k] > rx->thresholds_mv[phase + k]) ? 1 : 0;
+            }
             decisions << " " << level;
-            // the caller reads the delayed waveform, so the instant moves with the delay
+            // the caller reads the delayed waveform, so the clock moves with the delay
             clock_times[clocks++] = instant + std::max(rx->delay, 0.0) - rx->ui / 2;
             ++rx->next_symbol;
         }

@@ -11,9 +11,10 @@ from pyibisami.ami.parser import parse_ami_file_contents
 from pyibisami.ibis.parser import parse_ibis_file
 
 from elam import measure
+from model import slicer
 from model.ctle import linear_curve
 from model.data import ModelError
-from model.link import DT, UI
+from model.link import DT, SLICERS, UI
 from model.receiver import NOMINAL
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,16 +34,18 @@ def build():
     return LIBRARY
 
 
-def parameters(lane, tap):
-    """AMI input parameters for one lane at one tap, as the .ami file declares them."""
+def parameters(lane, tap, codes=None):
+    """AMI input parameters for one lane at one tap and six codes, the model's own where none are given."""
     r = lane.receiver
     line_mv = np.arange(CURVE_RANGE_MV[0], CURVE_RANGE_MV[1] + CURVE_STEP_MV / 2, CURVE_STEP_MV)
     # the curve is carried at the receiver's own vref, so the AMI model needs no shift
     output_mv = r.curve(line_mv / 1e3, lane.vref_rx_mv / 1e3) * 1e3
-    first, _ = lane.launch_offset(tap, "a")
-    second, _ = lane.launch_offset(tap, "b")
-    centres, codes, placed = lane.thresholds(tap)
-    names = [f"{phase}{k}" for phase in "ab" for k in range(3)]
+    # the clock crossings themselves, each slicer adding its own aperture
+    zero = r.aperture_map(0) * 1e-12
+    first = lane.launch_offset(tap, "a", 0)[0] - zero
+    second = lane.launch_offset(tap, "b", 0)[0] - zero
+    if codes is None:
+        codes = lane.thresholds(tap)[1]
     return {
         "root_name": ROOT_NAME,
         "ctle_zero_hz": float(r.ctle.zero_hz),
@@ -55,15 +58,19 @@ def parameters(lane, tap):
         "ctle_curve": [float(value) for pair in zip(line_mv, output_mv) for value in pair],
         "first_sample_ps": float(first * 1e12),
         "phase_b_offset_ps": float((second - first) * 1e12),
-        "thresholds_mv": [float(placed[name]) for name in names],
+        "thresholds_mv": [r.threshold_map(codes[name]) for name in SLICERS],
         "slicer_offsets_mv": [float(value) for value in r.slicer_offsets_mv],
+        "slicer_apertures_ps": [r.aperture_map(codes[name]) for name in SLICERS],
     }
 
 
-def run(lane, tap, library=None):
-    """The pattern's pad waveform through the AMI model's GetWave: its eyes and its slicers' decisions."""
+def run(lane, tap, library=None, codes=None):
+    """The pattern's pad waveform through the AMI model's GetWave: its eyes and its slicers' decisions.
+
+    Eye k is read at slicers a_k and b_k's own apertures after each clock time.
+    """
     library = Path(library or build())
-    values = parameters(lane, tap)
+    values = parameters(lane, tap, codes)
     per_symbol = int(round(UI / DT))
     impulse = np.zeros(64 * per_symbol)
     impulse[0] = 1 / DT
@@ -86,12 +93,16 @@ def run(lane, tap, library=None):
     if len(decisions) < PASSES * symbols - 3:
         raise ModelError(f"ami: {len(decisions)} decisions for {PASSES * symbols} symbols")
 
-    instants = np.asarray(clocks[: len(decisions)]) + UI / 2
+    crossings = np.asarray(clocks[: len(decisions)]) + UI / 2
     time = np.arange(len(output)) * DT
     keep = np.arange(symbols, min(len(decisions), 3 * symbols))
-    samples = np.interp(instants[keep], time, output) * 1e3
     levels = lane.symbols[keep % symbols]
-    eyes = measure.inner_eyes(samples, levels)
+    apertures = np.reshape(values["slicer_apertures_ps"], (2, 3)) * 1e-12
+    eyes = []
+    for k in range(3):
+        instants = crossings[keep] + apertures[keep % 2, k]
+        samples = np.interp(instants, time, output) * 1e3
+        eyes.append(measure.inner_eyes(samples, levels)[k])
     errors = int(np.count_nonzero(np.asarray(decisions)[keep] != levels))
     impulse_out = np.array(model.initOut) * DT
     return {"eyes": eyes, "errors": errors, "compared": len(keep), "impulse": impulse_out}
@@ -126,7 +137,7 @@ AMI_TEXT = """({root}
         (ctle_gain (Usage In) (Type Float) (Value 1.0) (Description "lane gain over the static curve"))
         (ctle_offset_mv (Usage In) (Type Float) (Value 0.0) (Description "offset added to the static curve"))
         (vref_mv (Usage In) (Type Float) (Value {vref:.6g}) (Description "reference at the receiver, for the small-signal gain of Init"))
-        (first_sample_ps (Usage In) (Type Float) (Value {first:.6g}) (Description "first phase A decision instant after the start of the waveform"))
+        (first_sample_ps (Usage In) (Type Float) (Value {first:.6g}) (Description "first phase A clock crossing at the slicers after the start of the waveform"))
         (phase_b_offset_ps (Usage In) (Type Float) (Value 0.0) (Description "phase B instant after phase A less one unit interval"))
         (ctle_curve (Usage In) (Type Float) (Format Table (Labels "line_mv" "output_mv")
 {curve}
@@ -137,6 +148,9 @@ AMI_TEXT = """({root}
         (slicer_offsets_mv (Usage In) (Type Float) (Format Table (Labels "a0" "a1" "a2" "b0" "b1" "b2")
             (0 0 0 0 0 0)
             ) (Description "input-referred slicer offsets"))
+        (slicer_apertures_ps (Usage In) (Type Float) (Format Table (Labels "a0" "a1" "a2" "b0" "b1" "b2")
+            ({apertures})
+            ) (Description "each slicer's decision instant after its clock crossing, at its code"))
     )
 )
 """
@@ -184,8 +198,9 @@ def write_files(folder=FOLDER):
         CURVE_RANGE_MV[0] / 1e3, CURVE_RANGE_MV[1] / 1e3, 50.0 / 1e3
     )
     rows = "\n".join(f"            ({line * 1e3:.6g} {output * 1e3:.6g})" for line, output in zip(curve.line, curve.output))
-    step = NOMINAL["dac_lsb_mv"]
-    middle = [round(value / step) * step for value in (-130.0, 0.0, 130.0)]
+    thresholds = slicer.threshold_map(NOMINAL)
+    apertures = slicer.aperture_map(NOMINAL)
+    codes = [thresholds.code_for(value) for value in (-130.0, 0.0, 130.0)]
     text = AMI_TEXT.format(
         root=ROOT_NAME,
         zero=NOMINAL["ctle_zero_hz"],
@@ -195,7 +210,8 @@ def write_files(folder=FOLDER):
         vref=NOMINAL["vref_mv"],
         first=UI * 1e12,
         curve=rows,
-        thresholds=" ".join(f"{value:.6g}" for value in middle * 2),
+        thresholds=" ".join(f"{thresholds(code):.6g}" for code in codes * 2),
+        apertures=" ".join(f"{apertures(code):.6g}" for code in codes * 2),
     )
     folder = Path(folder)
     (folder / "elam_rx.ami").write_text(text)

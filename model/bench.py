@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from elam import lane as lane_bench
-from model import ami, data, link, receiver, stateye
+from elam.spice import parse_figures
+from model import ami, data, link, receiver, slicer, stateye
 from model import channel as channel_fit
 from model.channel import EDGE, UI
 from model.data import ModelError
@@ -16,9 +17,9 @@ DECK_PULSE_V = 0.3
 DECK_PULSE_START = 100e-12
 
 
-def _setup(blocks_folder, figures, settings, aperture_ps=None):
+def _setup(blocks_folder, figures, settings):
     folder = data.block_folder(blocks_folder)
-    rx = receiver.from_blocks(folder, figures, settings, aperture_ps=aperture_ps)
+    rx = receiver.from_blocks(folder, figures, settings)
     return folder, rx, link.Lane(rx)
 
 
@@ -61,21 +62,33 @@ def ctle_figures(rx, lane):
 
 def eye_figures(lane, tap, passes):
     result = {"model_tap": float(tap), "model_tap_window_taps": float(sum(passes)), "model_taps": float(len(passes))}
-    eyes = lane.eyes(tap)
+    _, codes, placed = lane.thresholds(tap)
+    eyes = lane.eyes(tap, codes)
     result["model_inner_eye_mv"] = float(min(eyes))
     for k, eye in enumerate(eyes):
         result[f"model_inner_eye_{k}_mv"] = float(eye)
-    windows, _ = lane.window_eyes(tap)
+    windows, _ = lane.window_eyes(tap, codes)
     result["model_window_eye_mv"] = float(min(windows))
     for k, eye in enumerate(windows):
         result[f"model_window_eye_{k}_mv"] = float(eye)
-    shifts, sweep = lane.eye_sweep(tap)
+    shifts, sweep = lane.eye_sweep(tap, codes)
     result["model_sampling_offset_ps"] = -link.eye_centre(shifts, sweep.min(axis=1)) * 1e12
-    _, codes, placed = lane.thresholds(tap)
     for name in placed:
         result[f"model_threshold_{name}_mv"] = float(placed[name])
         result[f"model_code_{name}"] = float(codes[name])
+        result[f"model_aperture_{name}_ps"] = lane.receiver.aperture_map(codes[name])
     return result
+
+
+def lane_codes(figures):
+    """The six codes that the lane ran with, or None where the figures hold none of them."""
+    names = [f"code_{name}" for name in link.SLICERS]
+    present = [name for name in names if name in figures]
+    if not present:
+        return None
+    if len(present) != len(names):
+        raise ModelError(f"the lane figures hold {', '.join(present)} but not all six codes")
+    return {name: int(figures[f"code_{name}"]) for name in link.SLICERS}
 
 
 def block_figures(blocks_folder, figures, settings):
@@ -135,8 +148,9 @@ def lane_neighbour_shift_ps(figures):
 def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
     """Model and AMI eyes of the lane's pattern, and their errors against the transistor eye.
 
-    The eyes are taken at the tap that the lane ran with when figures hold
-    clock_tap, and at the model's own tap otherwise. The neighbours are timed
+    The eyes are taken at the tap and codes that the lane ran with when
+    figures hold clock_tap and code_a0 to code_b2, and at the model's own
+    otherwise, each slicer at its aperture for its code. The neighbours are timed
     as the lane bench times them, from neighbour_shift_ps when figures hold it
     and from the serializer bench's first edge otherwise.
     """
@@ -153,8 +167,10 @@ def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
         tap = int(figures["clock_tap"])
     else:
         tap, _ = link.predict(lane)
-    model_eye = float(min(lane.eyes(tap)))
-    found = ami.run(lane, tap)
+    codes = lane_codes(figures) or lane.thresholds(tap)[1]
+    eyes = lane.eyes(tap, codes)
+    model_eye = float(min(eyes))
+    found = ami.run(lane, tap, codes=codes)
     ami_eye = float(min(found["eyes"]))
     result = {
         "model_lane_tap": float(tap),
@@ -168,14 +184,27 @@ def lane_figures(blocks_folder, figures, settings, transistor_inner_eye_mv):
     }
     if "sampling_offset_ps" in figures:
         # the model's eye where the lane itself sampled, which sets the timing chain aside
-        shifts, sweep = lane.eye_sweep(tap)
+        shifts, sweep = lane.eye_sweep(tap, codes)
         own_offset = -link.eye_centre(shifts, sweep.min(axis=1))
-        at_lane = lane.eyes(tap, shift=float(figures["sampling_offset_ps"]) * 1e-12 - own_offset)
+        at_lane = lane.eyes(tap, codes, shift=float(figures["sampling_offset_ps"]) * 1e-12 - own_offset)
         result["model_eye_at_lane_offset_mv"] = float(min(at_lane))
-    for k, (model_k, ami_k) in enumerate(zip(lane.eyes(tap), found["eyes"])):
+    for k, (model_k, ami_k) in enumerate(zip(eyes, found["eyes"])):
         result[f"model_lane_inner_eye_{k}_mv"] = float(model_k)
         result[f"ami_inner_eye_{k}_mv"] = float(ami_k)
     return result
+
+
+def grid_figures(path, figures):
+    """The threshold and aperture grid from a file, refused where the run prints any of it itself."""
+    found = parse_figures(Path(path).read_text())
+    names = slicer.threshold_names() + slicer.aperture_names()
+    unknown = sorted(set(found) - set(names))
+    if unknown:
+        raise ModelError(f"{path}: {', '.join(unknown)} are no slicer grid figures")
+    printed = [name for name in found if name in figures]
+    if printed:
+        raise ModelError(f"{path}: the run prints {', '.join(printed)} itself")
+    return found
 
 
 def main(argv=None):
@@ -183,7 +212,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="model figures of a blocks run, by hand")
     parser.add_argument("blocks")
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--aperture-ps", type=float, help="stands in for slicer_aperture_ps in a run that lacks it")
+    parser.add_argument("--grid", help="file of name = value lines with the slicer grid figures, for a run that lacks them")
     parser.add_argument("--model-dir")
     parser.add_argument("--lane-eye-mv", type=float, help="the transistor lane's smallest inner eye, for the lane figures")
     parser.add_argument("--clock-tap", type=int)
@@ -192,8 +221,8 @@ def main(argv=None):
     try:
         folder = data.block_folder(args.blocks)
         figures = data.logged_figures(folder)
-        if args.aperture_ps is not None:
-            figures["slicer_aperture_ps"] = args.aperture_ps
+        if args.grid:
+            figures.update(grid_figures(args.grid, figures))
         settings = {"corner": args.corner, "rxnoise": 0.0, **header_settings(folder)}
         if args.model_dir:
             settings["model_dir"] = args.model_dir

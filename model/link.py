@@ -5,8 +5,10 @@ import numpy as np
 from elam import measure, prbs
 from model.ctle import step_delay
 from model.data import ModelError
+from model.slicer import settle_code
 
 UI = 0.5e-9
+SLICERS = ("a0", "a1", "a2", "b0", "b1", "b2")
 DT = 1e-12
 SYMBOLS = 127
 NEIGHBOUR_SEEDS = (0x35, 0x5A)
@@ -33,9 +35,8 @@ class Receiver:
     tx_clock_skew_ps: float
     clock_insertion_ps: float
     ckb_offset_ps: float
-    aperture_ps: float
-    dac_lsb_mv: float
-    dac_offset_mv: float
+    threshold_map: object
+    aperture_map: object
     slicer_offsets_mv: tuple = (0.0,) * 6
     gain: float = 1.0
     timing_ps: float = 0.0
@@ -155,64 +156,72 @@ class Lane:
         peak = float(self.time[int(np.argmax(out))])
         return peak - self.period if peak > self.period / 2 else peak
 
-    def launch_offset(self, tap, phase):
+    def launch_offset(self, tap, phase, code):
         """Sampling instant after the launch of the symbol it samples, and that symbol's index offset.
 
         The forwarded clock leaves the pads tx_clock_skew_ps after the data eye
         centre at tap 0, crosses the same channel as the data, and reaches the
         slicer clocks clock_insertion_ps after the receiver pads. The slicer
-        decides aperture_ps after its clock edge. Phase B's edges sit
-        ckb_offset_ps away from half a clock period after phase A's.
+        decides its aperture at its DAC code after its clock edge. Phase B's
+        edges sit ckb_offset_ps away from half a clock period after phase A's.
         """
         r = self.receiver
         taps = np.asarray(r.taps_ps, dtype=float)
         if not 0 <= tap < len(taps):
             raise ModelError(f"tap {tap} outside the {len(taps)} taps")
         delay = (
-            r.tx_clock_skew_ps + taps[tap] - taps[0] + r.clock_insertion_ps + r.aperture_ps + r.timing_ps
+            r.tx_clock_skew_ps + taps[tap] - taps[0] + r.clock_insertion_ps + r.aperture_map(code) + r.timing_ps
             + (r.ckb_offset_ps if phase == "b" else 0.0)
         ) * 1e-12 + self.clock_delay
         shift = int(np.round((delay - self.peak) / UI))
         return delay - shift * UI, shift
 
+    def sample_pass(self, offset, shift=0.0):
+        """One phase's slicer input at every symbol of the pattern.
+
+        With supply noise the instants move by a 125 MHz sine of
+        clock_jitter_pp_ps, in phase with the pattern's first symbol.
+        """
+        instants = np.arange(len(self.symbols)) * UI + offset + shift
+        if self.receiver.clock_jitter_pp_ps:
+            instants = instants + self.receiver.clock_jitter_pp_ps / 2 * 1e-12 * np.sin(2 * np.pi * SUPPLY_NOISE_HZ * instants)
+        return self.at(instants)
+
     def samples(self, phase_a, phase_b, shift=0.0):
         """Slicer inputs of every symbol of the pattern at each phase, as (values, levels, phases).
 
         Each phase samples every symbol once over two passes of the odd-length
-        pattern. With supply noise the instants move by a 125 MHz sine of
-        clock_jitter_pp_ps, in phase with the pattern's first symbol.
+        pattern.
         """
-        n = np.arange(len(self.symbols))
-        values, phases = [], []
-        for phase, offset in (("a", phase_a), ("b", phase_b)):
-            instants = n * UI + offset + shift
-            if self.receiver.clock_jitter_pp_ps:
-                instants = instants + self.receiver.clock_jitter_pp_ps / 2 * 1e-12 * np.sin(2 * np.pi * SUPPLY_NOISE_HZ * instants)
-            values.append(self.at(instants))
-            phases += [phase] * len(n)
-        return np.concatenate(values), np.concatenate((self.symbols, self.symbols)), np.array(phases)
+        values = np.concatenate((self.sample_pass(phase_a, shift), self.sample_pass(phase_b, shift)))
+        phases = np.array(["a"] * len(self.symbols) + ["b"] * len(self.symbols))
+        return values, np.concatenate((self.symbols, self.symbols)), phases
 
     def at(self, instants):
         wrapped = np.mod(instants, self.period)
         return np.interp(wrapped, np.append(self.time, self.period), np.append(self.output_mv, self.output_mv[0]))
 
-    def phases_at_tap(self, tap):
-        return self.launch_offset(tap, "a")[0], self.launch_offset(tap, "b")[0]
+    def slicer_samples(self, tap, codes, k, shift=0.0):
+        """Samples of inner eye k, each phase's taken at its slicer k's own aperture."""
+        return self.samples(self.launch_offset(tap, "a", codes[f"a{k}"])[0], self.launch_offset(tap, "b", codes[f"b{k}"])[0], shift)
 
-    def eyes(self, tap, shift=0.0):
-        values, levels, _ = self.samples(*self.phases_at_tap(tap), shift)
-        return measure.inner_eyes(values, levels)
+    def eyes(self, tap, codes=None, shift=0.0):
+        """The three inner eyes, each read where its own two slicers sample; the model's own codes when none are given."""
+        if codes is None:
+            codes = self.thresholds(tap)[1]
+        return [measure.inner_eyes(*self.slicer_samples(tap, codes, k, shift)[:2])[k] for k in range(3)]
 
-    def eye_sweep(self, tap, span=UI, step=1e-12):
+    def eye_sweep(self, tap, codes=None, span=UI, step=1e-12):
         """Each inner eye against a shift of the sampling instants."""
+        if codes is None:
+            codes = self.thresholds(tap)[1]
         shifts = np.arange(-span / 2, span / 2 + step / 2, step)
-        phase_a, phase_b = self.phases_at_tap(tap)
-        eyes = np.array([measure.inner_eyes(*self.samples(phase_a, phase_b, s)[:2]) for s in shifts])
+        eyes = np.array([self.eyes(tap, codes, s) for s in shifts])
         return shifts, eyes
 
-    def window_eyes(self, tap, window=WINDOW):
+    def window_eyes(self, tap, codes=None, window=WINDOW):
         """Each eye's smallest opening over +/- window about its own centre, and those centres."""
-        shifts, eyes = self.eye_sweep(tap, span=UI + 2 * window)
+        shifts, eyes = self.eye_sweep(tap, codes, span=UI + 2 * window)
         inside = np.abs(shifts) <= UI / 2
         opening, centres = [], []
         for k in range(3):
@@ -222,29 +231,37 @@ class Lane:
             opening.append(float(np.min(eyes[near, k])))
         return opening, centres
 
+    def middle_code(self, phase):
+        """Code of a middle slicer trimmed to the CTLE's own offset, as the phase search holds it."""
+        offset = self.receiver.slicer_offsets_mv[SLICERS.index(f"{phase}1")]
+        return self.receiver.threshold_map.code_for(self.offset_mv + offset)
+
     def middle_passes(self, tap):
         """No MSB error from the middle slicers at their trimmed zero, the CTLE's own offset."""
-        values, levels, _ = self.samples(*self.phases_at_tap(tap))
+        codes = {f"{phase}1": self.middle_code(phase) for phase in "ab"}
+        values, levels, _ = self.slicer_samples(tap, codes, 1)
         upper = values[levels >= 2]
         lower = values[levels <= 1]
         return bool(np.min(upper) > self.offset_mv and np.max(lower) < self.offset_mv)
 
+    def centre_at(self, tap, name, code, shift=0.0):
+        """Centre of slicer name's eye with the slicer sampling at its aperture for code."""
+        values = self.sample_pass(self.launch_offset(tap, name[0], code)[0], shift)
+        return measure.eye_centres(values, self.symbols)[int(name[1])]
+
     def thresholds(self, tap):
-        """Each slicer's threshold at its eye centre, with its offset, and the DAC codes that place it."""
+        """Each slicer's eye centre at its own aperture, the DAC code that places its threshold there with its offset, and that threshold.
+
+        The code and the aperture depend on each other, so the code is
+        settled by slicer.settle_code.
+        """
         r = self.receiver
-        values, levels, phases = self.samples(*self.phases_at_tap(tap))
-        names = [f"{phase}{k}" for phase in "ab" for k in range(3)]
-        centres = {}
-        for phase in "ab":
-            chosen = phases == phase
-            for k, centre in enumerate(measure.eye_centres(values[chosen], levels[chosen])):
-                centres[f"{phase}{k}"] = centre
-        codes, placed = {}, {}
-        for name, offset in zip(names, r.slicer_offsets_mv):
-            wanted = centres[name] + offset
-            code = int(np.clip(np.round((wanted - r.dac_offset_mv) / r.dac_lsb_mv), -128, 127))
+        centres, codes, placed = {}, {}, {}
+        for name, offset in zip(SLICERS, r.slicer_offsets_mv):
+            code = settle_code(lambda value: self.centre_at(tap, name, value), r.threshold_map, offset)
             codes[name] = code
-            placed[name] = r.dac_offset_mv + code * r.dac_lsb_mv
+            centres[name] = self.centre_at(tap, name, code)
+            placed[name] = r.threshold_map(code)
         return centres, codes, placed
 
 

@@ -44,15 +44,17 @@ def lane_samples(lane):
 
     The instants are absolute, so once a tap moves the sampling point by a unit
     interval the same entry holds the next symbol, taken by the other phase.
+    The table holds one sample a symbol for all three slicers of a phase, so
+    every slicer samples at the aperture of code 0.
     """
     taps = searched_taps(lane.receiver)
-    _, first_shift = lane.launch_offset(0, "a")
+    _, first_shift = lane.launch_offset(0, "a", 0)
     count = len(lane.symbols)
     table = np.zeros((taps, count))
     for tap in range(taps):
         for k in range(count):
             phase = "a" if k % 2 == 0 else "b"
-            offset, shift = lane.launch_offset(tap, phase)
+            offset, shift = lane.launch_offset(tap, phase, 0)
             table[tap, k] = lane.at(np.array([k * link.UI + offset + (shift - first_shift) * link.UI]))[0]
     return table
 
@@ -85,7 +87,9 @@ def build(base, calibration_fault=None, stuck=None, nominal_lane=None):
         if stuck is not None and stuck[0] == number:
             table[:] = stateye.Pulses(lane).levels_mv[stuck[1]]
         samples.append(table)
-    header = [LANES, searched_taps(base), len(samples[0][0]), base.dac_lsb_mv * 1e3, base.dac_offset_mv * 1e3]
+    # the bench's DAC is a straight line, the one through the thresholds at codes -48 and 48
+    dac_offset, dac_lsb = base.threshold_map.line()
+    header = [LANES, searched_taps(base), len(samples[0][0]), dac_lsb * 1e3, dac_offset * 1e3]
     return header, offsets, np.array(ctle_offsets), np.array(samples)
 
 

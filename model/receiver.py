@@ -3,11 +3,11 @@ import numpy as np
 from model import channel as channel_fit
 from model import ctle as ctle_fit
 from model import data
+from model import slicer
 from model.link import Receiver
 
 TIMING = ["tx_clock_skew_ps", "clock_insertion_ps", "clock_ab_skew_ps", "ctle_delay_ps"]
 LEVELS = ["level0_mv", "level1_mv", "level2_mv", "level3_mv"]
-DAC = ["dac_lsb_mv", "dac_offset_mv"]
 
 # block parameters for a run without block benches, where only the channel deck is
 # simulated. The timing puts the eye centre inside the tap range.
@@ -22,12 +22,11 @@ NOMINAL = {
     "ctle_pole1_hz": 1.0e9,
     "ctle_pole2_hz": 2.0e9,
     "ctle_delay_ps": 40.0,
-    "dac_lsb_mv": 2.4,
-    "dac_offset_mv": 0.0,
+    **{name: 2.4 * code for name, code in zip(slicer.threshold_names(), slicer.GRID)},
     "taps": 48,
     "tap_step_ps": 15.0,
     "tap0_ps": 300.0,
-    "slicer_aperture_ps": 40.0,
+    **{name: 40.0 for name in slicer.aperture_names()},
     "tx_clock_skew_ps": 0.0,
     "clock_insertion_ps": 150.0,
     "clock_ab_skew_ps": 0.0,
@@ -38,12 +37,8 @@ def fit_channel(folder):
     return channel_fit.build(*data.channel_data(folder))
 
 
-def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel=None):
-    """Receiver at the corner of a blocks run, from its data files and its block figures.
-
-    aperture_ps stands in for slicer_aperture_ps only where it is given; a
-    blocks run without that figure otherwise fails.
-    """
+def from_blocks(folder, figures, settings=None, fitted_channel=None):
+    """Receiver at the corner of a blocks run, from its data files and its block figures."""
     settings = settings or {}
     levels = data.require(figures, LEVELS)
     channel = fitted_channel or fit_channel(folder)
@@ -53,15 +48,14 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
     clock_vref, = data.require(figures, ["clock_vref_mv"])
     vref = clock_vref / channel.dc_gain
     skew, insertion, ckb_offset, ctle_delay = data.require(figures, TIMING)
-    lsb, dac_offset = data.require(figures, DAC)
-    if aperture_ps is None:
-        aperture_ps, = data.require(figures, ["slicer_aperture_ps"])
+    threshold_map = slicer.threshold_map(figures)
+    aperture_map = slicer.aperture_map(figures)
     jitter = 0.0
     if float(settings.get("rxnoise", 0.0)) > 0:
         jitter, = data.require(figures, ["clock_jitter_pp_ps"])
 
-    # the blocks run has no mismatch, so each slicer's offset is the DAC's own
-    # dac_offset_mv and nothing more. Mismatch enters through the lanes' spread.
+    # the blocks run has no mismatch, so each slicer's offset is what the DAC's
+    # threshold at code 0 holds and nothing more. Mismatch enters through the lanes' spread.
     freq, gain = data.ctle_gain(folder)
     line, output, curve_vref = data.ctle_levels(folder)
     curve = ctle_fit.StaticCurve(line, output, float(np.mean(curve_vref)))
@@ -77,9 +71,8 @@ def from_blocks(folder, figures, settings=None, aperture_ps=None, fitted_channel
         tx_clock_skew_ps=skew,
         clock_insertion_ps=insertion,
         ckb_offset_ps=ckb_offset,
-        aperture_ps=float(aperture_ps),
-        dac_lsb_mv=lsb,
-        dac_offset_mv=dac_offset,
+        threshold_map=threshold_map,
+        aperture_map=aperture_map,
         clock_jitter_pp_ps=jitter,
         termination_ohms=data.termination_ohms(folder),
     )
@@ -111,7 +104,6 @@ def nominal(fitted_channel, table=NOMINAL):
         tx_clock_skew_ps=table["tx_clock_skew_ps"],
         clock_insertion_ps=table["clock_insertion_ps"],
         ckb_offset_ps=table["clock_ab_skew_ps"],
-        aperture_ps=table["slicer_aperture_ps"],
-        dac_lsb_mv=table["dac_lsb_mv"],
-        dac_offset_mv=table["dac_offset_mv"],
+        threshold_map=slicer.threshold_map(table),
+        aperture_map=slicer.aperture_map(table),
     )

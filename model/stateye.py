@@ -179,17 +179,42 @@ def lane_spread(assumptions, tap_step_ps, lsb_mv):
     return skew, gain, offset
 
 
+def eye_instants(lane, tap):
+    """Phase A's instant for each inner eye, with its slicer at its own aperture for its code at the tap."""
+    _, codes, _ = lane.thresholds(tap)
+    return [lane.launch_offset(tap, "a", codes[f"a{k}"])[0] for k in range(3)]
+
+
+def eye_tails(pulses, instants, assumptions, gain=1.0):
+    """level_tails at each eye's own instant, once for each distinct instant."""
+    found = {}
+    for instant in instants:
+        if instant not in found:
+            found[instant] = level_tails(pulses, instant, assumptions, gain)
+    return [found[instant] for instant in instants]
+
+
+def own_eyes(tails, target=TARGET):
+    """Height and bounds of each inner eye k from the tails at its own instant."""
+    heights, bounds = [], []
+    for k, (axis, below, above) in enumerate(tails):
+        found, limits = eye_at(axis, below, above, target)
+        heights.append(found[k])
+        bounds.append(limits[k])
+    return heights, bounds
+
+
 def statistical_eye(lane, tap, assumptions):
     """Smallest inner eye at TARGET over the lanes, each lane's eyes and threshold margins, and the worst lane."""
     r = lane.receiver
     pulses = Pulses(lane)
-    instant, _ = lane.launch_offset(tap, "a")
+    instants = eye_instants(lane, tap)
     step = float(np.max(np.diff(r.taps_ps)))
-    skews, gains, offsets = lane_spread(assumptions, step, r.dac_lsb_mv)
+    skews, gains, offsets = lane_spread(assumptions, step, r.threshold_map.line()[1])
     lanes = []
     for skew, gain, offset in zip(skews, gains, offsets):
-        axis, below, above = level_tails(pulses, instant + skew * 1e-12, assumptions, gain)
-        heights, bounds = eye_at(axis, below, above)
+        tails = eye_tails(pulses, [instant + skew * 1e-12 for instant in instants], assumptions, gain)
+        heights, bounds = own_eyes(tails)
         thresholds = [(low + high) / 2 + error for (low, high), error in zip(bounds, offset)]
         margins = [min(high - threshold, threshold - low) for (low, high), threshold in zip(bounds, thresholds)]
         lanes.append({"skew_ps": skew, "gain": gain, "heights": heights, "margins": margins})
@@ -200,15 +225,13 @@ def statistical_eye(lane, tap, assumptions):
 def bathtub(lane, tap, assumptions, skew_ps=0.0, gain=1.0, span=UI, step=10e-12):
     """Error rate of each inner eye against the sampling offset, with thresholds at the centres found at the tap."""
     pulses = Pulses(lane)
-    instant, _ = lane.launch_offset(tap, "a")
-    instant += skew_ps * 1e-12
-    axis, below, above = level_tails(pulses, instant, assumptions, gain)
-    _, bounds = eye_at(axis, below, above, 1e-6)
+    instants = [instant + skew_ps * 1e-12 for instant in eye_instants(lane, tap)]
+    _, bounds = own_eyes(eye_tails(pulses, instants, assumptions, gain), 1e-6)
     thresholds = [(low + high) / 2 for low, high in bounds]
     offsets = np.arange(-span / 2, span / 2 + step / 2, step)
     rates = np.zeros((len(offsets), 3))
     for i, offset in enumerate(offsets):
-        axis, below, above = level_tails(pulses, instant + offset, assumptions, gain)
-        for k, threshold in enumerate(thresholds):
+        tails = eye_tails(pulses, [instant + offset for instant in instants], assumptions, gain)
+        for k, ((axis, below, above), threshold) in enumerate(zip(tails, thresholds)):
             rates[i, k] = 0.5 * (np.interp(threshold, axis, above[k]) + np.interp(threshold, axis, below[k + 1]))
     return offsets, rates

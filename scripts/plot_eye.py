@@ -49,7 +49,7 @@ def model_traces(blocks, tap, offsets):
     model_lane = link.Lane(receiver.from_blocks(folder, figures, {"rxnoise": 0.0, **run_settings(blocks.parent)}))
     traces = []
     for phase in "ab":
-        offset, _ = model_lane.launch_offset(tap, phase)
+        offset, _ = model_lane.launch_offset(tap, phase, 0)
         for n in range(len(model_lane.symbols)):
             traces.append(model_lane.at(n * lane.UI + offset + offsets))
     return traces

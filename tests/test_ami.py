@@ -44,8 +44,8 @@ def test_ami_init_returns_the_small_signal_gain(library):
 def test_ami_init_refuses_a_missing_parameter(library, monkeypatch):
     original = ami.parameters
 
-    def without_curve(lane, tap):
-        values = original(lane, tap)
+    def without_curve(lane, tap, codes=None):
+        values = original(lane, tap, codes)
         del values["ctle_curve"]
         return values
 

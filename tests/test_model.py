@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from elam.measure import MeasurementError
-from model import bench, channel, ctle, data, link, logic_table, receiver, stateye
+from model import bench, channel, ctle, data, link, logic_table, receiver, slicer, stateye
 from model.data import ModelError
 
 UI = link.UI
@@ -38,6 +38,14 @@ class Channel:
 FLAT = ctle.Degenerated(dc_gain=1.0, zero_hz=1e9, degeneration=1.0, pole2_hz=1e14)
 
 
+def straight_dac(step=2.0, offset=0.0):
+    return slicer.CodeMap("threshold", slicer.GRID, [offset + step * code for code in slicer.GRID], rising=True)
+
+
+def fixed_aperture(aperture=0.0):
+    return slicer.CodeMap("aperture", slicer.GRID, [aperture] * len(slicer.GRID))
+
+
 def flat_receiver(weights=(1.0,), gain=1.0, delay=0.0, taps=None, aperture=0.0, **changes):
     values = dict(
         channel=Channel(list(weights), delay),
@@ -50,9 +58,8 @@ def flat_receiver(weights=(1.0,), gain=1.0, delay=0.0, taps=None, aperture=0.0, 
         tx_clock_skew_ps=0.0,
         clock_insertion_ps=0.0,
         ckb_offset_ps=0.0,
-        aperture_ps=aperture,
-        dac_lsb_mv=2.0,
-        dac_offset_mv=0.0,
+        threshold_map=straight_dac(),
+        aperture_map=fixed_aperture(aperture),
     )
     values.update(changes)
     return link.Receiver(**values)
@@ -195,13 +202,13 @@ def test_post_cursor_closes_the_eye_by_its_share():
 def test_sampling_instant_adds_the_timing_figures():
     lane = flat_lane(delay=300e-12, tx_clock_skew_ps=-20.0, clock_insertion_ps=100.0, aperture=40.0, ckb_offset_ps=7.0)
     assert lane.clock_delay * 1e12 == pytest.approx(300.0, abs=1.0)
-    offset_a, shift_a = lane.launch_offset(3, "a")
-    offset_b, shift_b = lane.launch_offset(3, "b")
+    offset_a, shift_a = lane.launch_offset(3, "a", 0)
+    offset_b, shift_b = lane.launch_offset(3, "b", 0)
     total = (-20.0 + 3 * 62.5 + 100.0 + 40.0) * 1e-12 + lane.clock_delay
     assert offset_a + shift_a * UI == pytest.approx(total, abs=1e-13)
     assert offset_b + shift_b * UI - (offset_a + shift_a * UI) == pytest.approx(7e-12, abs=1e-14)
     with pytest.raises(ModelError):
-        lane.launch_offset(8, "a")
+        lane.launch_offset(8, "a", 0)
 
 
 def test_pick_tap_takes_the_widest_margin_in_either_order():
@@ -235,7 +242,7 @@ def test_statistical_eye_of_a_flat_channel_is_the_step_less_the_noise_tails():
     lane = flat_lane()
     assumptions = stateye.Assumptions(noise_mv=1.0, jitter_ps=0.0, lane_skew_ps=0.0, lane_gain=0.0)
     pulses = stateye.Pulses(lane)
-    instant, _ = lane.launch_offset(2, "a")
+    instant, _ = lane.launch_offset(2, "a", 0)
     axis, below, above = stateye.level_tails(pulses, instant, assumptions)
     heights, _ = stateye.eye_at(axis, below, above)
     # 1e-12 is 7.03 sigma of a normal tail on each side
@@ -248,7 +255,7 @@ def test_statistical_eye_of_a_flat_channel_is_the_step_less_the_noise_tails():
 def test_isi_distribution_of_a_post_cursor_spreads_each_level():
     lane = flat_lane(weights=(0.8, 0.2))
     pulses = stateye.Pulses(lane)
-    instant, _ = lane.launch_offset(2, "a")
+    instant, _ = lane.launch_offset(2, "a", 0)
     grid, probability, main = stateye.isi_distribution(pulses, instant)
     assert probability.sum() == pytest.approx(1.0)
     assert main == pytest.approx(0.8, abs=0.01)
@@ -290,17 +297,24 @@ def write_blocks(folder, taps=(600.0, 660.0, 725.0)):
 FIGURES = {
     "level0_mv": 0.0, "level1_mv": 100.0, "level2_mv": 200.0, "level3_mv": 300.0, "vref_mv": 150.0,
     "tx_clock_skew_ps": 0.0, "clock_insertion_ps": 150.0, "clock_ab_skew_ps": 0.0, "ctle_delay_ps": 60.0,
-    "dac_lsb_mv": 2.4, "dac_offset_mv": 0.0, "clock_vref_mv": 135.0,
+    "clock_vref_mv": 135.0,
+    "dac_threshold_m96_mv": -290.0, "dac_threshold_m48_mv": -140.0, "dac_threshold_0_mv": 2.0,
+    "dac_threshold_p48_mv": 138.0, "dac_threshold_p96_mv": 280.0,
+}
+APERTURES = {
+    "slicer_aperture_m96_ps": 70.0, "slicer_aperture_m48_ps": 52.0, "slicer_aperture_0_ps": 40.0,
+    "slicer_aperture_p48_ps": 44.0, "slicer_aperture_p96_ps": 50.0,
 }
 
 
 def test_receiver_from_blocks_reads_every_file(tmp_path):
     folder = write_blocks(tmp_path / "blocks")
-    rx = receiver.from_blocks(tmp_path, {**FIGURES, "slicer_aperture_ps": 40.0}, {"vddtx": 1.2})
+    rx = receiver.from_blocks(tmp_path, {**FIGURES, **APERTURES}, {"vddtx": 1.2})
     assert rx.ctle.zero_hz == pytest.approx(410e6, rel=0.01)
     assert rx.curve(0.25) == pytest.approx(0.13, abs=1e-6)
     assert list(rx.taps_ps) == [600.0, 660.0, 725.0]
-    assert rx.aperture_ps == 40.0
+    assert rx.aperture_map(-48) == 52.0 and rx.aperture_map(-24) == pytest.approx(46.0)
+    assert rx.threshold_map(24) == pytest.approx(70.0)
     assert data.block_folder(tmp_path) == folder
     assert rx.termination_ohms == pytest.approx(55.0)
     assert rx.load_gain == pytest.approx(110 / 105)
@@ -315,13 +329,21 @@ def test_termination_scales_the_eyes():
 
 def test_missing_aperture_or_figure_fails(tmp_path):
     write_blocks(tmp_path / "blocks")
-    with pytest.raises(ModelError, match="slicer_aperture_ps"):
+    with pytest.raises(ModelError, match="slicer_aperture_m96_ps"):
         receiver.from_blocks(tmp_path, FIGURES, {"vddtx": 1.2})
-    figures = {**FIGURES, "slicer_aperture_ps": 40.0}
+    figures = {**FIGURES, **APERTURES}
+    del figures["slicer_aperture_p48_ps"]
+    with pytest.raises(ModelError, match="slicer_aperture_p48_ps"):
+        receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
+    figures = {**FIGURES, **APERTURES, "slicer_aperture_ps": 40.0}
+    del figures["dac_threshold_0_mv"]
+    with pytest.raises(ModelError, match="dac_threshold_0_mv"):
+        receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
+    figures = {**FIGURES, **APERTURES}
     del figures["ctle_delay_ps"]
     with pytest.raises(ModelError, match="ctle_delay_ps"):
         receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
-    figures = {**FIGURES, "slicer_aperture_ps": 40.0}
+    figures = {**FIGURES, **APERTURES}
     del figures["clock_vref_mv"]
     with pytest.raises(ModelError, match="clock_vref_mv"):
         receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
