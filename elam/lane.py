@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from elam import measure, prbs, spice
+from model import slicer
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "lane.sp"
@@ -86,15 +87,15 @@ def neighbour_stimulus(count, vddtx, first_edge):
     return lines
 
 
-def threshold_codes(thresholds, offset_mv, step_mv):
+def threshold_codes(thresholds, threshold_map):
     """DAC codes for each phase's three thresholds, and the thresholds that those codes give."""
     codes = {}
     placed = {}
     for phase, values in thresholds.items():
         for k, threshold in enumerate(values):
-            code = int(max(-128, min(127, round((threshold - offset_mv) / step_mv))))
+            code = threshold_map.code_for(threshold)
             codes[f"{phase}{k}"] = code
-            placed[f"{phase}{k}"] = offset_mv + code * step_mv
+            placed[f"{phase}{k}"] = threshold_map(code)
     return codes, placed
 
 
@@ -170,15 +171,24 @@ def read_wave(path, slicers=None):
     return wave
 
 
-def sampling_instants(wave, vdd, aperture_ps):
-    """Each phase's effective sampling instants, its clock's rising crossings at the
-    slicer pins plus the slicers' aperture delay, merged in time order."""
+def clock_edges(wave, vdd):
+    """Rising crossings of both phases' clocks at the slicer pins, with their phases, in time order."""
     edges = []
     for phase in "ab":
         for instant in measure.crossings(wave["time"], wave[f"ck{phase}"], vdd / 2, rising=True):
-            edges.append((instant + aperture_ps * 1e-12, phase))
+            edges.append((instant, phase))
     edges.sort()
     return edges
+
+
+def sampling_instants(wave, vdd, aperture_ps):
+    """Each phase's clock crossings plus one aperture delay for every slicer, merged in time order."""
+    return [(instant + aperture_ps * 1e-12, phase) for instant, phase in clock_edges(wave, vdd)]
+
+
+def slicer_instants(crossings, phases, apertures_ps, k):
+    """Instants at which slicers a_k and b_k decide, each at its own aperture after its phase's crossing."""
+    return np.array([crossing + apertures_ps[f"{phase}{k}"] * 1e-12 for crossing, phase in zip(crossings, phases)])
 
 
 def align_levels(samples, symbols):
@@ -280,33 +290,41 @@ def landing_thresholds(added_ps, centre_ps, thresholds_at):
     return found
 
 
-def sampling_phase(folder, settings, overrides, symbols, aperture_ps, first_edge):
+def sampling_phase(folder, settings, overrides, symbols, threshold_map, aperture_map, first_edge):
     """Eye centre against the sampling instants, from a short run without the receiver back end.
 
     This stands in for the phase search of training: the back end is replaced by
     its input loads, the clock delay sits at tap 0, and the eye is scanned over
-    one unit interval either side of the slicers' effective sampling instants.
+    one unit interval either side of the clock crossings plus the aperture at
+    code 0. The thresholds found at a shift are those of each slicer at its own
+    aperture for the code that places it.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
     wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
-    edges = [edge for edge in sampling_instants(wave, settings["vdd"], aperture_ps) if edge[0] >= START_UP]
+    edges = [edge for edge in clock_edges(wave, settings["vdd"]) if edge[0] >= START_UP]
     edges = edges[:PHASE_SYMBOLS - 2]
-    instants = np.array([instant for instant, _ in edges])
+    crossings = np.array([instant for instant, _ in edges])
     phases = np.array([phase for _, phase in edges])
+    middle = crossings + aperture_map(0) * 1e-12
     opening = []
     for shift in SWEEP_PS:
-        samples = measure.sample(time, differential, instants + shift * 1e-12)
+        samples = measure.sample(time, differential, middle + shift * 1e-12)
         levels, _ = align_levels(samples, symbols)
         opening.append(min(measure.inner_eyes(samples, levels)))
     centre = eye_centre_ps(SWEEP_PS, opening)
 
     def thresholds_at(shift_ps):
-        samples = measure.sample(time, differential, instants + shift_ps * 1e-12)
-        levels = np.array(align_levels(samples, symbols)[0])
+        levels = np.array(align_levels(measure.sample(time, differential, middle + shift_ps * 1e-12), symbols)[0])
+
+        def centre(phase, k, code):
+            chosen = phases == phase
+            instants = crossings[chosen] + (aperture_map(code) + shift_ps) * 1e-12
+            return measure.eye_centres(measure.sample(time, differential, instants), levels[chosen])[k]
+
         return {
-            phase: [float(value) for value in measure.eye_centres(samples[phases == phase], levels[phases == phase])]
+            phase: [threshold_map(slicer.settle_code(lambda code: centre(phase, k, code), threshold_map)) for k in range(3)]
             for phase in "ab"
         }
 
@@ -315,9 +333,9 @@ def sampling_phase(folder, settings, overrides, symbols, aperture_ps, first_edge
 
 def scan_settings(folder, settings, overrides, symbols, figures):
     """Tap and thresholds from the eye scan of the phase run, the stand-in for training."""
-    aperture = figures["slicer_aperture_ps"]
-    centre, best_eye, thresholds_at, cpu = sampling_phase(folder, settings, overrides, symbols, aperture,
-                                                           figures["serializer_first_edge_ns"] * 1e-9)
+    centre, best_eye, thresholds_at, cpu = sampling_phase(
+        folder, settings, overrides, symbols, slicer.threshold_map(figures), slicer.aperture_map(figures),
+        figures["serializer_first_edge_ns"] * 1e-9)
     taps = figures["clock_taps_ps"]
     tap, needed = clock_tap(taps, centre)
     thresholds = landing_thresholds(taps[tap] - taps[0], centre, thresholds_at)
@@ -328,9 +346,8 @@ def scan_settings(folder, settings, overrides, symbols, figures):
 def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     """One transistor lane run with the tap and codes that choose() gives."""
     figures = {**figures, **block_data(folder)}
-    if "slicer_aperture_ps" not in figures:
-        raise spice.SimulationError("lane: no slicer_aperture_ps from the slicer bench, so no sampling instant")
-    aperture = figures["slicer_aperture_ps"]
+    threshold_map = slicer.threshold_map(figures)
+    aperture_map = slicer.aperture_map(figures)
     vdd, vddtx = settings["vdd"], settings["vddtx"]
     stop = START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
     words = int(np.ceil((stop - FIRST_WORD_EDGE) / WORD)) + 1
@@ -339,14 +356,16 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     tap = chosen["tap"]
     if "codes" in chosen:
         codes = dict(chosen["codes"])
-        thresholds = {name: figures["dac_offset_mv"] + code * figures["dac_lsb_mv"] for name, code in codes.items()}
+        thresholds = {name: threshold_map(code) for name, code in codes.items()}
     else:
-        codes, thresholds = threshold_codes(chosen["thresholds"], figures["dac_offset_mv"], figures["dac_lsb_mv"])
+        codes, thresholds = threshold_codes(chosen["thresholds"], threshold_map)
+    apertures = {name: aperture_map(code) for name, code in codes.items()}
 
     wave, cpu, attempt = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
                          figures["serializer_first_edge_ns"] * 1e-9)
-    result = analyse(wave, symbols, thresholds, vdd, vddtx, aperture)
+    result = analyse(wave, symbols, thresholds, vdd, vddtx, apertures)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
+    result.update({f"slicer_aperture_{name}_ps": apertures[name] for name in SLICERS})
     result.update(chosen.get("figures", {}))
     result["clock_tap"] = float(tap)
     result["operating_point_attempt"] = attempt
@@ -367,59 +386,79 @@ def slicer_decisions(wave, instants, phases, name):
     return chosen, (reading > wave["vdd_rx"].mean() / 2).astype(int)
 
 
-def analyse(wave, symbols, thresholds, vdd, vddtx, aperture_ps):
+def decision_figures(name, samples, levels, decided, threshold):
+    """One slicer's saved decisions against the level sent and against its placed threshold.
+
+    The bracket is the highest input read low and the lowest read high, less
+    the placed threshold. Its ends are printed where they exist, and
+    threshold_bracket_bounded is 1 only when a threshold between them would
+    agree with every decision.
+    """
+    k = int(name[1])
+    samples, levels, decided = (np.asarray(values) for values in (samples, levels, decided))
+    expected = (levels > k).astype(int)
+    placed = (samples > threshold).astype(int)
+    result = {
+        f"slicer_errors_{name}": float(np.count_nonzero(decided != expected)),
+        f"slicer_disagreements_{name}": float(np.count_nonzero(decided != placed)),
+    }
+    low, high = measure.decision_bracket(samples, decided)
+    if low is not None:
+        result[f"threshold_bracket_low_{name}_mv"] = low - threshold
+    if high is not None:
+        result[f"threshold_bracket_high_{name}_mv"] = high - threshold
+    result[f"threshold_bracket_bounded_{name}"] = float(low is not None and high is not None and low < high)
+    return result
+
+
+def analyse(wave, symbols, thresholds, vdd, vddtx, apertures_ps):
+    """Eyes, thresholds and decisions of a lane run, each slicer read at its clock crossing plus its own aperture."""
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
-    edges = [(instant, phase) for instant, phase in sampling_instants(wave, vdd, aperture_ps) if instant >= START_UP]
+    edges = [(instant, phase) for instant, phase in clock_edges(wave, vdd) if instant >= START_UP]
     if len(edges) < SYMBOLS:
         raise spice.SimulationError(f"lane: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
     edges = edges[:SYMBOLS]
-    instants = np.array([instant for instant, _ in edges])
+    crossings = np.array([instant for instant, _ in edges])
     phases = [phase for _, phase in edges]
     if any(phases[k] == phases[k + 1] for k in range(len(phases) - 1)):
         raise spice.SimulationError("lane: the phase A and B clock edges do not alternate")
 
-    samples = measure.sample(time, differential, instants)
-    levels, offset = align_levels(samples, symbols)
-    eyes = measure.inner_eyes(samples, levels)
+    # eye k is read at slicers a_k and b_k, and the middle ones align the levels
+    instants = [slicer_instants(crossings, phases, apertures_ps, k) for k in range(3)]
+    samples = [measure.sample(time, differential, values) for values in instants]
+    levels, offset = align_levels(samples[1], symbols)
+    eyes = [measure.inner_eyes(samples[k], levels)[k] for k in range(3)]
     result = {"inner_eye_mv": float(min(eyes))}
     for k, eye in enumerate(eyes):
         result[f"inner_eye_{k}_mv"] = float(eye)
 
     opening = []
     for shift in SWEEP_PS:
-        shifted = measure.sample(time, differential, instants + shift * 1e-12)
-        opening.append(min(measure.inner_eyes(shifted, levels)))
+        shifted = [measure.sample(time, differential, values + shift * 1e-12) for values in instants]
+        opening.append(min(measure.inner_eyes(shifted[k], levels)[k] for k in range(3)))
     result["sampling_offset_ps"] = -eye_centre_ps(SWEEP_PS, opening)
 
-    # each slicer against the level sent, and its threshold from its own decisions
     levels = np.array(levels)
     for phase in "ab":
-        chosen = [k for k, value in enumerate(phases) if value == phase]
-        centres = measure.eye_centres(samples[chosen], levels[chosen])
-        for k, centre in enumerate(centres):
+        chosen = [index for index, value in enumerate(phases) if value == phase]
+        for k in range(3):
             name = f"{phase}{k}"
+            centre = measure.eye_centres(samples[k][chosen], levels[chosen])[k]
             result[f"threshold_error_{name}_mv"] = thresholds[name] - float(centre)
             if f"q{name}" not in wave:
                 continue
-            chosen, decided = slicer_decisions(wave, instants, phases, name)
-            expected = (levels[chosen] > k).astype(int)
-            result[f"slicer_errors_{name}"] = float(np.count_nonzero(decided != expected))
-            # decisions against the slicer's own dac threshold show whether it acts there
-            placed = (samples[chosen] > thresholds[name]).astype(int)
-            result[f"slicer_disagreements_{name}"] = float(np.count_nonzero(decided != placed))
-            if np.any(decided != expected) and decided.min() != decided.max():
-                found, _ = measure.decision_threshold(samples[chosen], decided)
-                result[f"decided_threshold_error_{name}_mv"] = found - float(centre)
+            _, decided = slicer_decisions(wave, instants[k], phases, name)
+            result.update(decision_figures(name, samples[k][chosen], levels[chosen], decided, thresholds[name]))
 
     # the line at the receive pad and vref at the same instants, less the ctle's delay
-    result["vref_lane_mv"] = float(np.mean(measure.sample(time, wave["vref"], instants))) * 1e3
+    result["vref_lane_mv"] = float(np.mean(measure.sample(time, wave["vref"], instants[1]))) * 1e3
     received, stamps = received_symbols(wave, vdd)
     first = int(np.searchsorted(stamps, START_UP))
     latency, errors, compared = measure.compare_symbols(levels, received[8 * first:], MAX_LATENCY)
     result.update({"symbol_errors": float(errors), "symbols_compared": float(compared), "latency_symbols": float(latency)})
 
-    start, stop = instants[0], instants[0] + SYMBOLS * UI
+    start, stop = instants[1][0], instants[1][0] + SYMBOLS * UI
     supplies = [
         (vddtx, -wave["i_vtxd"]),
         (wave["vdd_rx"], -wave["i_vrxd"]),

@@ -87,34 +87,22 @@ def eye_centres(samples, levels):
     return [float((lowest[k + 1] + highest[k]) / 2) for k in range(3)]
 
 
-def decision_threshold(samples, decisions):
-    """Threshold that a slicer's own decisions put on its input samples.
+def decision_bracket(samples, decisions):
+    """Highest sample decided 0 and lowest sample decided 1, as (low, high).
 
-    It is the midpoint of the widest interval of thresholds that disagrees with
-    the fewest decisions (1 above, 0 below), as (threshold, disagreements).
-    Every decision must be 0 or 1, and both must occur.
+    Every threshold that agrees with all the decisions lies between the two,
+    so the decisions bound a threshold only when low < high. A side that no
+    decision reaches is None. Every decision must be 0 or 1.
     """
-    samples = _finite("decision_threshold", "samples", samples)
+    samples = _finite("decision_bracket", "samples", samples)
     decisions = np.asarray(decisions)
     if decisions.shape != samples.shape:
-        raise MeasurementError(f"decision_threshold: {len(samples)} samples against {decisions.size} decisions")
+        raise MeasurementError(f"decision_bracket: {len(samples)} samples against {decisions.size} decisions")
     if not np.all((decisions == 0) | (decisions == 1)):
-        raise MeasurementError("decision_threshold: decisions must be 0 or 1")
-    if decisions.min() == decisions.max():
-        raise MeasurementError("decision_threshold: every decision is the same, so no threshold shows")
-
-    order = np.argsort(samples, kind="stable")
-    ordered, said = samples[order], decisions[order]
-    # a threshold below ordered[k] and above ordered[k-1] calls the first k samples 0
-    ones_below = np.concatenate(([0], np.cumsum(said)))
-    zeros_above = np.concatenate(([0], np.cumsum((1 - said)[::-1])))[::-1]
-    wrong = ones_below + zeros_above
-    best = int(wrong.min())
-    edges = np.concatenate(([ordered[0]], ordered, [ordered[-1]]))
-    candidates = np.nonzero(wrong == best)[0]
-    widths = [edges[k + 1] - edges[k] for k in candidates]
-    k = candidates[int(np.argmax(widths))]
-    return float((edges[k] + edges[k + 1]) / 2), best
+        raise MeasurementError("decision_bracket: decisions must be 0 or 1")
+    low = float(samples[decisions == 0].max()) if np.any(decisions == 0) else None
+    high = float(samples[decisions == 1].min()) if np.any(decisions == 1) else None
+    return low, high
 
 
 def compare_symbols(sent, received, max_latency):

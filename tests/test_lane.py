@@ -3,23 +3,104 @@ import pytest
 
 from elam import lane, prbs, training
 from elam.spice import SimulationError
+from model import slicer
+
+
+def straight(step, offset=0.0):
+    return slicer.CodeMap("threshold", slicer.GRID, [offset + step * code for code in slicer.GRID], rising=True)
+
+
+BENT = slicer.CodeMap("threshold", slicer.GRID, [-300.0, -140.0, 0.0, 150.0, 320.0], rising=True)
 
 
 def test_threshold_codes_take_out_offset_and_step():
-    codes, placed = lane.threshold_codes({"a": [-100.0, 0.0, 100.0], "b": [-90.0, 10.0, 110.0]}, 0.0, 2.0)
+    codes, placed = lane.threshold_codes({"a": [-100.0, 0.0, 100.0], "b": [-90.0, 10.0, 110.0]}, straight(2.0))
     assert [codes[f"a{k}"] for k in range(3)] == [-50, 0, 50]
     assert [codes[f"b{k}"] for k in range(3)] == [-45, 5, 55]
     assert placed["b2"] == pytest.approx(110.0)
-    shifted, _ = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, 10.0, 2.0)
+    shifted, _ = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, straight(2.0, 10.0))
     assert [shifted[f"a{k}"] for k in range(3)] == [-55, -5, 45]
-    coarse, _ = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, 0.0, 4.0)
+    coarse, _ = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, straight(4.0))
     assert coarse["a2"] == 25
 
 
+def test_threshold_codes_invert_a_bent_map():
+    # -100 mV lies on the segment of 140 mV over 48 codes, 100 mV on that of 150 mV
+    codes, placed = lane.threshold_codes({"a": [-100.0, 0.0, 100.0]}, BENT)
+    assert [codes[f"a{k}"] for k in range(3)] == [-34, 0, 32]
+    assert placed["a0"] == pytest.approx(-34 * 140 / 48)
+    assert placed["a2"] == pytest.approx(100.0)
+
+
 def test_threshold_codes_clip_at_full_scale():
-    codes, placed = lane.threshold_codes({"a": [-400.0, 0.0, 400.0]}, 0.0, 2.0)
+    codes, placed = lane.threshold_codes({"a": [-400.0, 0.0, 400.0]}, straight(2.0))
     assert codes["a0"] == -128 and codes["a2"] == 127
     assert placed["a2"] == pytest.approx(254.0)
+
+
+def test_slicer_instants_add_each_slicers_own_aperture():
+    apertures = {"a0": 90.0, "a1": 77.0, "a2": 70.0, "b0": 95.0, "b1": 76.0, "b2": 72.0}
+    crossings = np.array([1.0e-9, 1.5e-9, 2.0e-9])
+    found = lane.slicer_instants(crossings, ["a", "b", "a"], apertures, 0)
+    assert found == pytest.approx([1.090e-9, 1.595e-9, 2.090e-9], abs=1e-15)
+    found = lane.slicer_instants(crossings, ["b", "a", "b"], apertures, 2)
+    assert found == pytest.approx([1.072e-9, 1.570e-9, 2.072e-9], abs=1e-15)
+
+
+LEVELS = [0, 1, 1, 2, 0, 3, 1, 2]
+INPUTS = [-60.0, 2.0, 8.0, 40.0, -25.0, 90.0, 5.0, 55.0]
+
+
+def test_decision_figures_with_no_wrong_decision():
+    decided = [0, 1, 1, 1, 0, 1, 1, 1]
+    found = lane.decision_figures("a0", INPUTS, LEVELS, decided, -10.0)
+    assert found["slicer_errors_a0"] == 0 and found["slicer_disagreements_a0"] == 0
+    assert found["threshold_bracket_low_a0_mv"] == pytest.approx(-15.0)
+    assert found["threshold_bracket_high_a0_mv"] == pytest.approx(12.0)
+    assert found["threshold_bracket_bounded_a0"] == 1.0
+
+
+def test_decision_figures_with_one_wrong_decision_in_either_order():
+    # the level-1 input at 8 mV read low: the decisions no longer bound the threshold
+    decided = [0, 1, 0, 1, 0, 1, 1, 1]
+    found = lane.decision_figures("a0", INPUTS, LEVELS, decided, -10.0)
+    assert found["slicer_errors_a0"] == 1 and found["slicer_disagreements_a0"] == 1
+    assert found["threshold_bracket_low_a0_mv"] == pytest.approx(18.0)
+    assert found["threshold_bracket_high_a0_mv"] == pytest.approx(12.0)
+    assert found["threshold_bracket_bounded_a0"] == 0.0
+    again = lane.decision_figures("a0", INPUTS[::-1], LEVELS[::-1], decided[::-1], -10.0)
+    assert again == found
+    # a level-0 input read high moves the other end
+    decided = [0, 1, 1, 1, 1, 1, 1, 1]
+    found = lane.decision_figures("a0", INPUTS, LEVELS, decided, -10.0)
+    assert found["threshold_bracket_low_a0_mv"] == pytest.approx(-50.0)
+    assert found["threshold_bracket_high_a0_mv"] == pytest.approx(-15.0)
+    assert found["threshold_bracket_bounded_a0"] == 1.0
+    assert found["slicer_errors_a0"] == 1 and found["slicer_disagreements_a0"] == 1
+
+
+def test_decision_figures_with_two_wrong_decisions():
+    decided = [1, 1, 0, 1, 0, 1, 1, 1]
+    found = lane.decision_figures("a0", INPUTS, LEVELS, decided, -10.0)
+    assert found["slicer_errors_a0"] == 2
+    assert found["threshold_bracket_low_a0_mv"] == pytest.approx(18.0)
+    assert found["threshold_bracket_high_a0_mv"] == pytest.approx(-50.0)
+    assert found["threshold_bracket_bounded_a0"] == 0.0
+    again = lane.decision_figures("a0", INPUTS[::-1], LEVELS[::-1], decided[::-1], -10.0)
+    assert again == found
+
+
+def test_decision_figures_of_a_middle_slicer_and_of_a_stuck_one():
+    decided = [0, 0, 0, 1, 0, 1, 0, 1]
+    found = lane.decision_figures("b1", INPUTS, LEVELS, decided, 20.0)
+    assert found["slicer_errors_b1"] == 0
+    assert found["threshold_bracket_low_b1_mv"] == pytest.approx(-12.0)
+    assert found["threshold_bracket_high_b1_mv"] == pytest.approx(20.0)
+    stuck = lane.decision_figures("b1", INPUTS, LEVELS, [1] * 8, 20.0)
+    assert "threshold_bracket_low_b1_mv" not in stuck
+    assert stuck["threshold_bracket_high_b1_mv"] == pytest.approx(-80.0)
+    assert stuck["threshold_bracket_bounded_b1"] == 0.0
+    assert stuck["slicer_errors_b1"] == 5
 
 
 def test_code_bits_are_twos_complement_lsb_first():

@@ -436,45 +436,44 @@ def test_eye_open_everywhere_fails():
         measure.sampling_offset_ps(time, np.full_like(time, 0.05), 300e-12)
 
 
-def test_decision_threshold_known_answer():
+def test_decision_bracket_with_no_wrong_decision_bounds_the_threshold():
     samples = [-30.0, -10.0, 5.0, 20.0, 40.0]
-    threshold, wrong = measure.decision_threshold(samples, [0, 0, 0, 1, 1])
-    assert threshold == pytest.approx(12.5)
-    assert wrong == 0
+    assert measure.decision_bracket(samples, [0, 0, 0, 1, 1]) == (5.0, 20.0)
+    assert measure.decision_bracket(samples[::-1], [1, 1, 0, 0, 0]) == (5.0, 20.0)
 
 
-def test_decision_threshold_inverted_decisions_move_it():
-    # swapping which side decides 1 must not give the same answer
-    samples = [-30.0, -10.0, 5.0, 20.0, 40.0]
-    threshold, wrong = measure.decision_threshold(samples, [1, 1, 0, 0, 0])
-    assert wrong == 2
-    assert threshold != pytest.approx(12.5)
-
-
-def test_decision_threshold_counts_disagreements_in_both_orders():
+def test_decision_bracket_with_one_wrong_decision_in_either_order():
     samples = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
-    threshold, wrong = measure.decision_threshold(samples, [0, 0, 1, 0, 1, 1])
-    assert wrong == 1
-    assert threshold in (pytest.approx(15.0), pytest.approx(35.0))
-    reordered = samples[::-1]
-    again, wrong_again = measure.decision_threshold(reordered, [1, 1, 0, 1, 0, 0])
-    assert wrong_again == 1 and again == pytest.approx(threshold)
+    # 20 read high and 30 read low, so no threshold fits every decision
+    assert measure.decision_bracket(samples, [0, 0, 1, 0, 1, 1]) == (30.0, 20.0)
+    assert measure.decision_bracket(samples[::-1], [1, 1, 0, 1, 0, 0]) == (30.0, 20.0)
+    # one sample read high far below the rest
+    assert measure.decision_bracket(samples, [0, 1, 0, 0, 1, 1]) == (30.0, 10.0)
+    assert measure.decision_bracket(samples, [0, 0, 0, 1, 0, 1]) == (40.0, 30.0)
 
 
-def test_decision_threshold_scales_with_input():
-    samples = np.array([-4.0, -2.0, 2.0, 4.0]) + 100.0
-    threshold, _ = measure.decision_threshold(samples, [0, 0, 1, 1])
-    doubled, _ = measure.decision_threshold(2 * samples, [0, 0, 1, 1])
-    assert threshold == pytest.approx(100.0)
-    assert doubled == pytest.approx(200.0)
+def test_decision_bracket_with_two_wrong_decisions():
+    samples = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
+    assert measure.decision_bracket(samples, [1, 0, 0, 1, 1, 0]) == (50.0, 0.0)
+    assert measure.decision_bracket(samples[::-1], [0, 1, 1, 0, 0, 1]) == (50.0, 0.0)
 
 
-def test_decision_threshold_rejects_bad_input():
+def test_decision_bracket_inverted_decisions_swap_it():
+    samples = [-30.0, -10.0, 5.0, 20.0, 40.0]
+    assert measure.decision_bracket(samples, [1, 1, 0, 0, 0]) == (40.0, -30.0)
+
+
+def test_decision_bracket_leaves_an_unreached_side_open():
+    assert measure.decision_bracket([1.0, 2.0], [0, 0]) == (2.0, None)
+    assert measure.decision_bracket([1.0, 2.0], [1, 1]) == (None, 1.0)
+
+
+def test_decision_bracket_rejects_bad_input():
     with pytest.raises(measure.MeasurementError):
-        measure.decision_threshold([1.0, 2.0], [0, 0])
+        measure.decision_bracket([1.0, 2.0], [0, 2])
     with pytest.raises(measure.MeasurementError):
-        measure.decision_threshold([1.0, 2.0], [0, 2])
+        measure.decision_bracket([1.0, 2.0, 3.0], [0, 1])
     with pytest.raises(measure.MeasurementError):
-        measure.decision_threshold([1.0, 2.0, 3.0], [0, 1])
+        measure.decision_bracket([1.0, float("nan")], [0, 1])
     with pytest.raises(measure.MeasurementError):
-        measure.decision_threshold([1.0, float("nan")], [0, 1])
+        measure.decision_bracket([], [])
