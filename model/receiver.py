@@ -41,18 +41,19 @@ def from_blocks(folder, figures, settings=None, fitted_channel=None):
     """Receiver at the corner of a blocks run, from its data files and its block figures."""
     settings = settings or {}
     levels = data.require(figures, LEVELS)
-    channel = fitted_channel or fit_channel(folder)
-    # vref as the clock receiver bench finds it, with the transmit clock lane's own
-    # SST units and the package in front of it. The lane carries it through the
-    # channel model as it does the levels, so it is referred back to the pads here.
     clock_vref, = data.require(figures, ["clock_vref_mv"])
-    vref = clock_vref / channel.dc_gain
     skew, insertion, ckb_offset, ctle_delay = data.require(figures, TIMING)
     threshold_map = slicer.threshold_map(figures)
     aperture_map = slicer.aperture_map(figures)
     jitter = 0.0
     if float(settings.get("rxnoise", 0.0)) > 0:
         jitter, = data.require(figures, ["clock_jitter_pp_ps"])
+
+    # vref as the clock receiver bench finds it, with the transmit clock lane's own
+    # SST units and the package in front of it. The lane carries it through the
+    # channel model as it does the levels, so it is referred back to the pads here.
+    channel = fitted_channel or fit_channel(folder)
+    vref = clock_vref / channel.dc_gain
 
     # the blocks run has no mismatch, so each slicer's offset is what the DAC's
     # threshold at code 0 holds and nothing more. Mismatch enters through the lanes' spread.

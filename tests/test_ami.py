@@ -2,7 +2,7 @@ import shutil
 
 import numpy as np
 import pytest
-from test_model import flat_lane, known_ctle
+from test_model import LATE_HIGH, LATE_LOW, flat_lane, known_ctle
 
 from model import ami, ctle, link
 from model.data import ModelError
@@ -33,6 +33,16 @@ def test_ami_follows_the_python_ctle(library):
     assert found["eyes"] == pytest.approx(lane.eyes(tap), abs=0.3)
     doubled = flat_lane(weights=(0.7, 0.2, 0.1), ctle=pair, curve=ctle.linear_curve(2.0, 0.15), ctle_delay_ps=70.0)
     assert min(ami.run(doubled, tap, library)["eyes"]) == pytest.approx(2 * min(found["eyes"]), rel=0.02)
+
+
+def test_ami_reads_each_eye_at_its_own_slicers_aperture(library):
+    codes = {"a0": -50, "a1": 0, "a2": 50, "b0": -50, "b1": 0, "b2": 50}
+    for aperture_map, closed in ((LATE_LOW, 0), (LATE_HIGH, 2)):
+        lane = flat_lane(weights=(0.8, 0.2), aperture_map=aperture_map)
+        found = ami.run(lane, 1, library, codes=codes)
+        assert found["eyes"] == pytest.approx(lane.eyes(1, codes), abs=0.5)
+        assert found["eyes"][closed] < -50
+        assert found["errors"] > 0
 
 
 def test_ami_init_returns_the_small_signal_gain(library):

@@ -70,6 +70,98 @@ def flat_lane(**kwargs):
     return lane
 
 
+# slicer threshold and aperture against the code
+
+def bent_thresholds():
+    return slicer.CodeMap("threshold", slicer.GRID, [-300.0, -140.0, 0.0, 150.0, 320.0], rising=True)
+
+
+def test_code_map_interpolates_between_grid_codes():
+    thresholds = bent_thresholds()
+    assert thresholds(24) == pytest.approx(75.0)
+    assert thresholds(-72) == pytest.approx(-220.0)
+    assert thresholds(-20) == pytest.approx(-20 * 140 / 48)
+    assert thresholds(48) == 150.0
+
+
+def test_code_map_carries_the_end_slopes_beyond_the_grid():
+    thresholds = bent_thresholds()
+    assert thresholds(110) == pytest.approx(320.0 + 14 * 170 / 48)
+    assert thresholds(-120) == pytest.approx(-380.0)
+    apertures = slicer.CodeMap("aperture", slicer.GRID, [95.0, 86.0, 77.0, 74.0, 73.0])
+    assert apertures(-128) == pytest.approx(95.0 + 32 * 9 / 48)
+    assert apertures(127) == pytest.approx(73.0 - 31 / 48)
+
+
+def test_code_map_inverse_finds_the_code():
+    thresholds = bent_thresholds()
+    assert thresholds.inverse(75.0) == pytest.approx(24.0)
+    assert thresholds.inverse(-220.0) == pytest.approx(-72.0)
+    assert thresholds.inverse(-380.0) == pytest.approx(-120.0)
+    assert thresholds.code_for(100.0) == 32
+    assert thresholds.code_for(-100.0) == -34
+    assert thresholds.code_for(1000.0) == 127
+    assert thresholds.code_for(-1000.0) == -128
+
+
+def test_code_map_line_through_codes_48():
+    offset, step = bent_thresholds().line()
+    assert offset == pytest.approx(5.0)
+    assert step == pytest.approx(290.0 / 96)
+
+
+def test_grid_figures_build_the_maps():
+    figures = {**FIGURES, **APERTURES}
+    thresholds = slicer.threshold_map(figures)
+    apertures = slicer.aperture_map(figures)
+    assert thresholds(-24) == pytest.approx(-69.0)
+    assert thresholds(72) == pytest.approx(209.0)
+    assert apertures(-72) == pytest.approx(61.0)
+    assert apertures(24) == pytest.approx(42.0)
+
+
+def test_missing_or_garbled_grid_figures_fail():
+    for name in slicer.threshold_names() + slicer.aperture_names():
+        figures = {**FIGURES, **APERTURES}
+        del figures[name]
+        with pytest.raises(ModelError, match=name):
+            slicer.threshold_map(figures) if name.startswith("dac") else slicer.aperture_map(figures)
+    for value in (float("nan"), "12 mV", None):
+        with pytest.raises(ModelError):
+            slicer.threshold_map({**FIGURES, "dac_threshold_p48_mv": value})
+        with pytest.raises(ModelError):
+            slicer.aperture_map({**APERTURES, "slicer_aperture_m48_ps": value})
+
+
+def test_threshold_that_does_not_rise_with_the_code_fails():
+    with pytest.raises(ModelError, match="rise"):
+        slicer.threshold_map({**FIGURES, "dac_threshold_p48_mv": 1.0})
+    with pytest.raises(ModelError, match="rise"):
+        slicer.threshold_map({**FIGURES, "dac_threshold_p96_mv": 138.0})
+    swapped = {**FIGURES, "dac_threshold_m96_mv": 280.0, "dac_threshold_p96_mv": -290.0}
+    with pytest.raises(ModelError, match="rise"):
+        slicer.threshold_map(swapped)
+    # the aperture may turn over with the code
+    assert slicer.aperture_map({**APERTURES, "slicer_aperture_0_ps": 90.0})(0) == 90.0
+
+
+def test_settle_code_finds_the_code_that_agrees_with_its_aperture():
+    # a centre that drops 0.5 mV a code settles at c = (100 - 0.5 c) / 2
+    assert slicer.settle_code(lambda code: 100.0 - 0.5 * code, straight_dac()) == 40
+    assert slicer.settle_code(lambda code: -100.0 - 0.5 * code, straight_dac()) == -40
+    assert slicer.settle_code(lambda code: 100.0, straight_dac(), offset_mv=-4.0) == 48
+
+
+def test_settle_code_in_a_loop_keeps_the_nearer_code_in_either_order():
+    assert slicer.settle_code(lambda code: 100.8 if code <= 49 else 97.6, straight_dac()) == 50
+    assert slicer.settle_code(lambda code: 100.4 if code <= 49 else 97.2, straight_dac()) == 49
+
+
+def test_settle_code_that_keeps_moving_fails():
+    with pytest.raises(ModelError, match="settled"):
+        slicer.settle_code(lambda code: 2.0 * code + 10.0, straight_dac())
+
+
 # pulse response of the fit
 
 def test_single_pole_step_has_its_time_constant_and_delay():
@@ -187,6 +279,39 @@ def test_flat_channel_eyes_are_the_level_steps():
     _, codes, placed = lane.thresholds(tap)
     assert [placed[name] for name in ("a0", "a1", "a2")] == pytest.approx([-100.0, 0.0, 100.0], abs=1.0)
     assert codes["a2"] == 50
+
+
+def test_thresholds_are_placed_by_inverting_the_threshold_map():
+    lane = flat_lane(threshold_map=bent_thresholds())
+    tap, _ = link.predict(lane)
+    centres, codes, placed = lane.thresholds(tap)
+    assert centres["a0"] == pytest.approx(-100.0, abs=0.5)
+    assert [codes[f"{phase}{k}"] for phase in "ab" for k in range(3)] == [-34, 0, 32] * 2
+    assert placed["a0"] == pytest.approx(-34 * 140 / 48)
+    assert placed["b2"] == pytest.approx(100.0)
+
+
+SIX_CODES = {"a0": -50, "a1": 0, "a2": 50, "b0": -50, "b1": 0, "b2": 50}
+LATE_LOW = slicer.CodeMap("aperture", slicer.GRID, [250.0, 250.0, 0.0, 0.0, 0.0])
+LATE_HIGH = slicer.CodeMap("aperture", slicer.GRID, [0.0, 0.0, 0.0, 250.0, 250.0])
+
+
+def test_each_eye_is_read_at_its_own_slicers_aperture_in_either_order():
+    # half a unit interval late, a slicer reads the next symbol, so its eye closes and the others stay
+    low = flat_lane(aperture_map=LATE_LOW)
+    tap, _ = link.predict(low)
+    eyes = low.eyes(tap, SIX_CODES)
+    assert eyes[0] < -100 and eyes[1:] == pytest.approx([100.0, 100.0], abs=0.5)
+    eyes = flat_lane(aperture_map=LATE_HIGH).eyes(tap, SIX_CODES)
+    assert eyes[2] < -100 and eyes[:2] == pytest.approx([100.0, 100.0], abs=0.5)
+
+
+def test_sampling_instant_moves_with_the_aperture_at_the_code():
+    lane = flat_lane(aperture_map=slicer.CodeMap("aperture", slicer.GRID, [95.0, 86.0, 77.0, 74.0, 73.0]))
+    base, shift = lane.launch_offset(2, "a", 0)
+    for code, aperture in ((-24, 81.5), (-96, 95.0), (72, 73.5)):
+        offset, moved = lane.launch_offset(2, "a", code)
+        assert offset + moved * UI - (base + shift * UI) == pytest.approx((aperture - 77.0) * 1e-12, abs=1e-15)
 
 
 def test_post_cursor_closes_the_eye_by_its_share():
@@ -403,6 +528,26 @@ def test_lane_figures_refuse_a_closed_transistor_eye(tmp_path):
         bench.lane_figures(tmp_path, FIGURES, {"vddtx": 1.2}, 0.0)
 
 
+def test_lane_codes_take_all_six_or_none():
+    figures = {f"code_{name}": float(code) for name, code in SIX_CODES.items()}
+    assert bench.lane_codes(figures) == SIX_CODES
+    assert bench.lane_codes({}) is None
+    del figures["code_b1"]
+    with pytest.raises(ModelError, match="six codes"):
+        bench.lane_codes(figures)
+
+
+def test_grid_file_stands_in_only_for_grid_figures(tmp_path):
+    path = tmp_path / "grid.txt"
+    path.write_text("dac_threshold_0_mv = 2.5\nslicer_aperture_m96_ps = 90\n")
+    assert bench.grid_figures(path, {}) == {"dac_threshold_0_mv": 2.5, "slicer_aperture_m96_ps": 90.0}
+    with pytest.raises(ModelError, match="itself"):
+        bench.grid_figures(path, {"dac_threshold_0_mv": 1.0})
+    path.write_text("dac_lsb_mv = 2.9\n")
+    with pytest.raises(ModelError, match="no slicer grid"):
+        bench.grid_figures(path, {})
+
+
 def test_lane_neighbour_shift_follows_the_lane_stimulus():
     assert bench.lane_neighbour_shift_ps({"serializer_first_edge_ns": 6.43}) == pytest.approx(0.0, abs=0.01)
     assert bench.lane_neighbour_shift_ps({"serializer_first_edge_ns": 7.43}) == pytest.approx(0.0, abs=0.01)
@@ -442,6 +587,21 @@ def test_logic_table_round_trip_and_faults(tmp_path):
     path.write_text("16 8 127 2000 0\n1 2 3\n")
     with pytest.raises(ModelError):
         logic_table.read(path)
+
+
+def test_logic_table_header_holds_the_line_through_codes_48():
+    base = flat_receiver(threshold_map=bent_thresholds())
+    header, _, _, _ = logic_table.build(base)
+    assert header[3] == pytest.approx(290.0 / 96 * 1e3)
+    assert header[4] == pytest.approx(5000.0)
+
+
+def test_logic_table_samples_at_the_aperture_of_code_0():
+    lane = link.Lane(flat_receiver(aperture_map=LATE_LOW), neighbours=False)
+    early = link.Lane(flat_receiver(), neighbours=False)
+    assert np.allclose(logic_table.lane_samples(lane), logic_table.lane_samples(early))
+    late = link.Lane(flat_receiver(aperture_map=fixed_aperture(250.0)), neighbours=False)
+    assert not np.allclose(logic_table.lane_samples(late), logic_table.lane_samples(early))
 
 
 def test_logic_table_samples_follow_the_sent_levels():
