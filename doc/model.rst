@@ -73,10 +73,30 @@ the package clock channel, so the model takes
 The vref bench, which drives the clock pair from an ideal source, put it 10 mV lower at
 typical, and thresholds trained on that sat 13 to 37 mV off in the lane.
 
-The CTLE's own offset is the static curve at :math:`v_{ref,rx}`. Slicer thresholds are
-``dac_offset_mv`` plus the code times ``dac_lsb_mv``. The blocks runs simulate no
-mismatch, so a slicer has no offset beyond ``dac_offset_mv`` at a corner, and mismatch
-enters through the lanes' spread of the statistical eye and the logic bench table.
+The CTLE's own offset is the static curve at :math:`v_{ref,rx}`. The blocks runs simulate
+no mismatch, so a slicer has no offset beyond its threshold at code 0 at a corner, and
+mismatch enters through the lanes' spread of the statistical eye and the logic bench table.
+
+Slicer threshold and aperture
+-----------------------------
+
+The DAC bench prints the threshold, in mV of differential input, at codes -96, -48, 0,
+48 and 96 (``dac_threshold_m96_mv`` to ``dac_threshold_p96_mv``), and the timing bench
+prints the aperture delay after the clock crossing at the same codes
+(``slicer_aperture_m96_ps`` to ``slicer_aperture_p96_ps``). Both benches drive the
+slicers from the CTLE, so the grid is taken at the corner's CTLE common mode. The
+threshold map :math:`T(c)` and the aperture map :math:`a(c)` are straight lines between
+neighbouring grid codes, and beyond codes -96 and 96 the end segments continue with their
+own slopes:
+
+.. math::
+
+   f(c) = f(c_i) + (c - c_i)\,\frac{f(c_{i+1}) - f(c_i)}{c_{i+1} - c_i}
+
+The threshold must rise with the code at every grid point. A grid figure that is missing,
+not a number, or a threshold that does not rise stops the model with an error. A
+threshold is placed by inverting :math:`T` and rounding to the nearest code within -128
+to 127. The aperture may turn over with the code. ``model/slicer.py`` holds both maps.
 
 Sampling instant
 ----------------
@@ -87,11 +107,12 @@ phase A at tap :math:`k` is
 .. math::
 
    t_A = \mathtt{tx\_clock\_skew\_ps} + (d_k - d_0) + \tau_{clk}
-         + \mathtt{clock\_insertion\_ps} + \mathtt{slicer\_aperture\_ps}
+         + \mathtt{clock\_insertion\_ps} + a(c)
 
 where :math:`d_k` are the launch-delay taps (``clk_delay_taps.txt``, as many as the
-bench wrote) and :math:`\tau_{clk}` is the delay of a 1 GHz clock's crossings through the
-fitted channel, since the clock pair is the same line. Phase B samples
+bench wrote), :math:`\tau_{clk}` is the delay of a 1 GHz clock's crossings through the
+fitted channel, since the clock pair is the same line, and :math:`a(c)` is the aperture
+of the slicer at its code :math:`c`, so the six slicers sample at six instants. Phase B samples
 ``ckb_rise_offset_ps`` after half a clock period. The data reach the slicers through
 the fitted channel and the CTLE with its delay, so ``ctle_delay_ps`` enters on the data
 side. With supply noise (``rxnoise`` above zero) the instants move by a 125 MHz sine of
@@ -103,16 +124,24 @@ Pattern, eyes and tap
 The victim sends PAM4 from PRBS7 (seed 0x7F, two bits a symbol, MSB first) and the
 neighbours the same with seeds 0x35 and 0x5A, edge-aligned with the victim. The model
 takes the periodic steady state of the 127 symbols by FFT on a 1 ps grid. Each phase
-samples every symbol once over two passes. The inner eyes are the lowest sample of the
-upper level less the highest of the lower one. The windowed eye of each eye is its
-smallest opening over +/-40 ps about its own centre.
+samples every symbol once over two passes. Inner eye :math:`k` is read where slicers
+a\ :math:`k` and b\ :math:`k` sample, at their own apertures, and is the lowest sample of
+the upper level less the highest of the lower one. The windowed eye of each eye is its
+smallest opening over +/-40 ps about its own centre, with the codes held.
 
 The predicted tap follows the phase search. A tap passes when the middle slicers, at the
-CTLE's own offset, make no MSB error. The tap farthest from the edges of its window is
-kept, the earliest on a tie, and the first and last taps count as window edges. Where
-no tap passes, the tap with the widest smallest eye is reported and
-``model_tap_window_taps`` is 0. The thresholds are the eye centres of each phase plus
-the slicer's offset, placed on the DAC's codes.
+code that places the CTLE's own offset, make no MSB error. The tap farthest from the edges
+of its window is kept, the earliest on a tie, and the first and last taps count as window
+edges. Where no tap passes, the tap with the widest smallest eye is reported and
+``model_tap_window_taps`` is 0.
+
+Each threshold is the centre of its slicer's eye plus the slicer's offset, placed by
+inverting :math:`T`. The centre depends on the aperture and so on the code, so the code
+is settled in rounds. The first takes the centre at the aperture of code 0, and each
+round places the code for the centre seen at the last code. The search stops when a code
+comes back. Where two or more codes take turns, the one whose threshold lies nearest its
+own centre is kept, and a search that finds no settled code in eight rounds stops the
+model with an error.
 
 Statistical eye
 ---------------
@@ -120,9 +149,10 @@ Statistical eye
 The statistical eye uses the pulse responses of the same chain. The static curve acts
 symbol by symbol, each symbol worth its settled output level, and the crosstalk uses the
 curve's slope at vref. The distribution of all other cursors is built by convolution on
-a 0.05 mV grid, mixed over the jitter, and spread by the noise. The eye height at 1e-12
-is the upper level's low tail less the lower level's high tail at that probability. The
-assumptions are printed with the figures.
+a 0.05 mV grid, mixed over the jitter, and spread by the noise. Each inner eye is built at
+the instant of its phase A slicer, with the aperture for the code that the model places.
+The eye height at 1e-12 is the upper level's low tail less the lower level's high tail at
+that probability. The assumptions are printed with the figures.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +202,11 @@ AMI model
 ``elam_rx.so``. ``AMI_Init`` multiplies the impulse response by the static curve's slope
 at vref, filters it with :math:`H(s)/A_0` by the bilinear transform and delays it.
 ``AMI_GetWave`` applies the static curve to every sample, then the filter and the delay,
-and decides each symbol with the three thresholds of its phase at the sampling instant.
-It returns the clock times and the decisions (``(decisions ...)`` in its output
-parameters). ``python3 -m model.ami`` writes ``elam_rx.ami`` and ``elam_rx.ibs`` with the
+and decides each symbol with the three slicers of its phase, each at its own aperture
+after the clock crossing. It returns the clock times, which are the crossings, and the
+decisions (``(decisions ...)`` in its output parameters). The bench reads inner eye
+:math:`k` at each clock time plus the aperture of slicer a\ :math:`k` or b\ :math:`k`.
+``python3 -m model.ami`` writes ``elam_rx.ami`` and ``elam_rx.ibs`` with the
 nominal table's values as defaults and checks both with pyibis-ami's parsers. The bench
 passes the corner's values.
 
@@ -194,9 +226,10 @@ passes the corner's values.
    * - ``ctle_curve``
      - table of line and output in mV, every 10 mV from -100 to 500 mV
    * - ``first_sample_ps``, ``phase_b_offset_ps``
-     - first phase A instant, and phase B's offset from half a period
-   * - ``thresholds_mv``, ``slicer_offsets_mv``
-     - a0 a1 a2 b0 b1 b2
+     - first phase A clock crossing at the slicers, and phase B's offset from half a
+       period
+   * - ``thresholds_mv``, ``slicer_offsets_mv``, ``slicer_apertures_ps``
+     - a0 a1 a2 b0 b1 b2, the thresholds and apertures at the slicers' codes
 
 Logic bench table
 -----------------
@@ -209,6 +242,16 @@ slicer a1 an offset of 400 mV, and ``--stuck-level LANE:LEVEL`` holds every samp
 that lane at the level's settled value. The samples are taken at absolute instants, so
 when a tap moves the sampling point by a unit interval the same entry holds the next
 symbol, taken by the other phase.
+
+The table's format is fixed by the logic bench, which holds one sample a symbol for all
+three slicers of a phase and turns a code into a threshold with a straight line. The
+table's DAC is the line through the thresholds at codes -48 and 48, its step
+:math:`(T(48) - T(-48))/96` and its offset :math:`(T(48) + T(-48))/2`, and every sample
+is taken at the aperture of code 0. Training on the table therefore leaves out the bend
+of the threshold map away from codes -48 and 48 and each slicer's own aperture at its
+code. An
+outer slicer near code -45 samples up to 14 ps away from the instant that the table
+shows, and the codes that training finds carry that error into the lane.
 
 .. list-table::
    :header-rows: 1
@@ -228,11 +271,13 @@ Running the model
 -----------------
 
 The blocks and lane benches call ``model.bench.block_figures`` and
-``model.bench.lane_figures`` with the corner's block figures. By hand,
-``python3 -m model.bench FOLDER`` prints the model figures of a blocks run folder, and
-``--lane-eye-mv``, ``--clock-tap`` and ``--sampling-offset-ps`` add the lane comparison.
-``--aperture-ps`` stands in for ``slicer_aperture_ps`` in a run that lacks it, and
-without it such a run fails.
+``model.bench.lane_figures`` with the corner's block figures. The lane comparison uses
+the tap and the six codes that the lane ran with, so each slicer samples at the aperture
+of its trained code. By hand, ``python3 -m model.bench FOLDER`` prints the model figures
+of a blocks run folder, and ``--lane-eye-mv``, ``--clock-tap`` and
+``--sampling-offset-ps`` add the lane comparison. ``--grid FILE`` reads the threshold
+and aperture grid from ``name = value`` lines for a run whose benches do not print it,
+and is refused for any figure that the run prints itself. Without the grid a run fails.
 
 .. list-table::
    :header-rows: 1
@@ -240,13 +285,14 @@ without it such a run fails.
    * - Figure
      - Meaning
    * - ``model_inner_eye_mv``, ``model_inner_eye_0_mv`` to ``_2_mv``
-     - inner eyes at the aperture at the predicted tap
+     - inner eyes at the predicted tap, each at its slicers' apertures
    * - ``model_window_eye_mv``
      - smallest of the three eyes' smallest openings over +/-40 ps about their centres
    * - ``model_tap``, ``model_tap_window_taps``
      - predicted tap, and the taps that pass the phase search
    * - ``model_threshold_a0_mv`` to ``model_threshold_b2_mv``
-     - thresholds on the DAC's codes, with ``model_code_a0`` to ``model_code_b2``
+     - thresholds on the DAC's codes, with ``model_code_a0`` to ``model_code_b2`` and the
+       apertures at those codes, ``model_aperture_a0_ps`` to ``model_aperture_b2_ps``
    * - ``model_ctle_level0_mv`` to ``model_ctle_level3_mv``
      - settled CTLE output at each driver level after the channel
    * - ``model_channel_pulse_error_mv``

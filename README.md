@@ -103,9 +103,12 @@ table in Icarus: offset trim, phase search, PRBS lock and sign-sign threshold ad
 tap it keeps and lane 0's six codes go to the transistor lane, which runs once. 127 PAM4
 symbols (two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those
 sent, after 30 ns of start-up. The eye, the sampling offset and each threshold's placement are
-read on the CTLE outputs at each slicer's own clock crossing plus the slicer's aperture delay
-from the slicer bench at the same corner, and each slicer's saved decisions are compared with
-the level sent (`slicer_errors_*`). A lane run simulates 412 bits.
+read on the CTLE outputs at each slicer's own clock crossing plus its aperture delay at its
+code (`slicer_aperture_a0_ps` to `_b2_ps`), from the slicer benches' grid at the same corner.
+Each slicer's saved decisions are compared with the level sent (`slicer_errors_*`), and the
+highest input read low and the lowest read high bracket its threshold against the one placed
+(`threshold_bracket_low_*` and `threshold_bracket_high_*`, with `threshold_bracket_bounded_*`
+0 where no single threshold fits them). A lane run simulates 412 bits.
 
 ## Using it
 
