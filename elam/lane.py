@@ -290,6 +290,21 @@ def landing_thresholds(added_ps, centre_ps, thresholds_at):
     return found
 
 
+def placed_thresholds(time, differential, crossings, phases, levels, threshold_map, aperture_map):
+    """Each phase's three thresholds, each on the code that places it at the eye centre seen at that code's aperture."""
+    phases = np.asarray(phases)
+
+    def centre(phase, k, code):
+        chosen = phases == phase
+        instants = crossings[chosen] + aperture_map(code) * 1e-12
+        return measure.eye_centres(measure.sample(time, differential, instants), levels[chosen])[k]
+
+    return {
+        phase: [threshold_map(slicer.settle_code(lambda code: centre(phase, k, code), threshold_map)) for k in range(3)]
+        for phase in "ab"
+    }
+
+
 def sampling_phase(folder, settings, overrides, symbols, threshold_map, aperture_map, first_edge):
     """Eye centre against the sampling instants, from a short run without the receiver back end.
 
@@ -317,16 +332,7 @@ def sampling_phase(folder, settings, overrides, symbols, threshold_map, aperture
 
     def thresholds_at(shift_ps):
         levels = np.array(align_levels(measure.sample(time, differential, middle + shift_ps * 1e-12), symbols)[0])
-
-        def centre(phase, k, code):
-            chosen = phases == phase
-            instants = crossings[chosen] + (aperture_map(code) + shift_ps) * 1e-12
-            return measure.eye_centres(measure.sample(time, differential, instants), levels[chosen])[k]
-
-        return {
-            phase: [threshold_map(slicer.settle_code(lambda code: centre(phase, k, code), threshold_map)) for k in range(3)]
-            for phase in "ab"
-        }
+        return placed_thresholds(time, differential, crossings + shift_ps * 1e-12, phases, levels, threshold_map, aperture_map)
 
     return centre, max(opening), thresholds_at, cpu
 

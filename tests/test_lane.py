@@ -47,6 +47,34 @@ def test_slicer_instants_add_each_slicers_own_aperture():
     assert found == pytest.approx([1.072e-9, 1.570e-9, 2.072e-9], abs=1e-15)
 
 
+def staircase(levels, ramp=0.0, step=1e-12):
+    """CTLE output at -150, -50, 50 or 150 mV for each level in the middle of its unit interval,
+    rising ramp mV/ps through it, one symbol a unit interval from time 0."""
+    time = np.arange(0, len(levels) * lane.UI, step)
+    index = (time // lane.UI).astype(int)
+    into = (time - index * lane.UI) * 1e12 - 250.0
+    return time, -150.0 + 100.0 * np.asarray(levels)[index] + ramp * into
+
+
+def test_placed_thresholds_invert_the_map_at_each_slicers_aperture():
+    levels = np.array(prbs.pam4_symbols(prbs.prbs7(2 * 60))[:60])
+    crossings = (np.arange(2, 58) + 0.5) * lane.UI - 80e-12
+    phases = ["a", "b"] * 28
+    time, wave = staircase(levels)
+    flat = slicer.CodeMap("aperture", slicer.GRID, [80.0] * 5)
+    found = lane.placed_thresholds(time, wave, crossings, phases, levels[2:58], BENT, flat)
+    assert found["a"] == [pytest.approx(-34 * 140 / 48), 0.0, pytest.approx(100.0)]
+    assert found["b"] == found["a"]
+    # the input rises 0.2 mV/ps, and slicer 0 samples 52 to 58 ps early near code -56
+    time, wave = staircase(levels, ramp=0.2)
+    early = slicer.CodeMap("aperture", slicer.GRID, [-20.0, 30.0, 80.0, 80.0, 80.0])
+    moved = lane.placed_thresholds(time, wave, crossings, phases, levels[2:58], straight(2.0), early)
+    assert moved["a"] == [pytest.approx(-112.0), pytest.approx(0.0), pytest.approx(100.0)]
+    late = slicer.CodeMap("aperture", slicer.GRID, [80.0, 80.0, 80.0, 130.0, 180.0])
+    moved = lane.placed_thresholds(time, wave, crossings, phases, levels[2:58], straight(2.0), late)
+    assert moved["b"] == [pytest.approx(-100.0), pytest.approx(0.0), pytest.approx(112.0)]
+
+
 LEVELS = [0, 1, 1, 2, 0, 3, 1, 2]
 INPUTS = [-60.0, 2.0, 8.0, 40.0, -25.0, 90.0, 5.0, 55.0]
 
