@@ -140,7 +140,7 @@ inverting :math:`T`. The centre depends on the aperture and so on the code, so t
 is settled in rounds. The first takes the centre at the aperture of code 0, and each
 round places the code for the centre seen at the last code. The search stops when a code
 comes back. Where two or more codes take turns, the one whose threshold lies nearest its
-own centre is kept, and a search that finds no settled code in eight rounds stops the
+own centre is kept, and a search that finds no settled code in 16 rounds stops the
 model with an error.
 
 Statistical eye

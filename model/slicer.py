@@ -8,7 +8,7 @@ HIGHEST_CODE = 127
 # codes whose thresholds set the straight line of the logic bench's table
 LINE_CODES = (-48, 48)
 # rounds of the search for a code that agrees with its own aperture
-SETTLE_ROUNDS = 8
+SETTLE_ROUNDS = 16
 
 
 def grid_label(code):
