@@ -347,6 +347,38 @@ At typical the transistors' level 3 sits about 19 mV below the model's at the sl
 inputs, while the model's static curve is nearly straight there, so the compression comes
 from the CTLE's large-signal steps, which the linear filter does not follow.
 
+With a threshold and aperture grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer benches of commit ef19f0e print no grid, so the model was run by hand on the
+blocks of the lane bench at slow on that commit with grids built from the same run's
+figures. Thresholds on the line of ``dac_offset_mv`` and ``dac_lsb_mv`` with every
+aperture at ``slicer_aperture_ps`` (96.2 ps) gave exactly the figures of the model of
+ef19f0e. With the aperture at code -45 (``slicer_aperture_outer_ps``, 108.0 ps) taken on
+the line from code 0 and continued to code -96, and the positive codes left at code 0's
+aperture, slicers a0 and b0 settle at code -44 and sample 11.5 ps later than before. The
+table below holds the figures that moved. The AMI model's eyes agree with the Python
+model's within 0.01 mV at tap 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One aperture
+     - Aperture grid
+   * - ``model_inner_eye_0_mv``
+     - 54.6
+     - 53.8
+   * - ``model_window_eye_mv``
+     - 47.27
+     - 47.21
+   * - ``model_sampling_offset_ps``
+     - -19.5
+     - -14.0
+   * - ``model_eye_1e12_mv``
+     - 0.6
+     - 0.0
+
 On the first lane
 ~~~~~~~~~~~~~~~~~
 
