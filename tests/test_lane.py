@@ -312,3 +312,67 @@ def test_neighbours_switch_with_the_victims_first_edge(first_edge):
 def test_neighbours_follow_a_later_victim_edge():
     early, late = neighbour_crossings(6.43e-9), neighbour_crossings(6.68e-9)
     assert late[0] - early[0] == pytest.approx(0.25e-9, abs=1e-12)
+
+
+APERTURES = {"a0": 50.0, "a1": 70.0, "a2": 90.0, "b0": 50.0, "b1": 70.0, "b2": 90.0}
+
+
+def lane_wave(symbols, apertures, thresholds, vdd=1.2):
+    """A lane run's columns: a staircase rising 0.2 mV/ps through each unit interval, clocks
+    crossing 70 ps before each symbol's middle, and slicers deciding at their own apertures."""
+    wave = synthetic_wave(symbols, vdd)
+    time = wave["time"]
+    index = np.minimum((time // lane.UI).astype(int), len(symbols) - 1)
+    into = (time - (index + 0.5) * lane.UI) * 1e12
+    differential = -150.0 + 100.0 * np.asarray(symbols)[index] + 0.2 * into
+    wave["ctlep"] = 0.6 + differential / 2e3
+    wave["ctlen"] = 0.6 - differential / 2e3
+    crossings = (np.arange(len(symbols)) + 0.5) * lane.UI - 70e-12
+    for phase, first in (("a", 0), ("b", 1)):
+        clock = np.zeros_like(time)
+        for crossing in crossings[first::2]:
+            clock += np.clip((time - crossing) / 10e-12 + 0.5, 0, 1) - np.clip((time - crossing - 0.5e-9) / 10e-12 + 0.5, 0, 1)
+        wave[f"ck{phase}"] = vdd * clock
+        for k in range(3):
+            name = f"{phase}{k}"
+            output = np.zeros_like(time)
+            for crossing in crossings[first::2]:
+                instant = crossing + apertures[name] * 1e-12
+                decided = np.interp(instant, time, differential) > thresholds[name]
+                output[time >= instant + 100e-12] = vdd * decided
+            wave[f"q{name}"] = output
+    for name in ("vdd_rx", "vdd_rxclk"):
+        wave[name] = np.full_like(time, vdd)
+    for name in ("i_vtxd", "i_vtxc", "i_vrxd", "i_vrxc"):
+        wave[name] = np.full_like(time, -1e-3)
+    wave["vref"] = np.full_like(time, 0.15)
+    return wave
+
+
+def test_analyse_reads_each_slicer_at_its_own_aperture():
+    symbols = lane.transmit_symbols(240)
+    thresholds = {"a0": -104.0, "a1": 0.0, "a2": 104.0, "b0": -104.0, "b1": 0.0, "b2": 104.0}
+    wave = lane_wave(symbols, APERTURES, thresholds)
+    found = lane.analyse(wave, symbols, thresholds, 1.2, 1.2, APERTURES)
+    assert [found[f"inner_eye_{k}_mv"] for k in range(3)] == pytest.approx([100.0] * 3, abs=0.01)
+    assert found["symbol_errors"] == 0 and found["symbols_compared"] == 127
+    for name in lane.SLICERS:
+        # slicer 0 samples 20 ps early and slicer 2 20 ps late on the ramp, 4 mV off the middle
+        assert found[f"threshold_error_{name}_mv"] == pytest.approx(0.0, abs=0.01)
+        assert found[f"slicer_errors_{name}"] == 0
+        assert found[f"threshold_bracket_low_{name}_mv"] == pytest.approx(-50.0, abs=0.01)
+        assert found[f"threshold_bracket_high_{name}_mv"] == pytest.approx(50.0, abs=0.01)
+        assert found[f"threshold_bracket_bounded_{name}"] == 1.0
+    assert found["sampling_offset_ps"] == pytest.approx(0.0, abs=5.0)
+
+
+def test_analyse_with_the_apertures_swapped_moves_the_outer_thresholds():
+    symbols = lane.transmit_symbols(240)
+    thresholds = {"a0": -104.0, "a1": 0.0, "a2": 104.0, "b0": -104.0, "b1": 0.0, "b2": 104.0}
+    swapped = {"a0": 90.0, "a1": 70.0, "a2": 50.0, "b0": 90.0, "b1": 70.0, "b2": 50.0}
+    found = lane.analyse(lane_wave(symbols, swapped, thresholds), symbols, thresholds, 1.2, 1.2, swapped)
+    assert found["threshold_error_a0_mv"] == pytest.approx(-8.0, abs=0.01)
+    assert found["threshold_error_b2_mv"] == pytest.approx(8.0, abs=0.01)
+    assert found["threshold_error_a1_mv"] == pytest.approx(0.0, abs=0.01)
+    assert found["threshold_bracket_low_a0_mv"] == pytest.approx(-42.0, abs=0.01)
+    assert found["threshold_bracket_high_b2_mv"] == pytest.approx(42.0, abs=0.01)
