@@ -112,8 +112,8 @@ phase A at tap :math:`k` is
 where :math:`d_k` are the launch-delay taps (``clk_delay_taps.txt``, as many as the
 bench wrote), :math:`\tau_{clk}` is the delay of a 1 GHz clock's crossings through the
 fitted channel, since the clock pair is the same line, and :math:`a(c)` is the aperture
-of the slicer at its code :math:`c`, so the six slicers sample at six instants. Phase B samples
-``ckb_rise_offset_ps`` after half a clock period. The data reach the slicers through
+of the slicer at its code :math:`c`, so the six slicers sample at six instants. Phase B
+samples ``ckb_rise_offset_ps`` after half a clock period. The data reach the slicers through
 the fitted channel and the CTLE with its delay, so ``ctle_delay_ps`` enters on the data
 side. With supply noise (``rxnoise`` above zero) the instants move by a 125 MHz sine of
 ``clock_jitter_ps`` peak to peak.
@@ -237,7 +237,8 @@ Logic bench table
 ``python3 -m model.logic_table OUT [--blocks FOLDER]`` writes the table of the logic
 bench. With ``--blocks`` the receiver is the one of that blocks run. Without it, only the
 channel deck runs, at typical in a temporary folder, and the nominal table of
-``model/receiver.py`` sets the blocks. ``--calibration-fault LANE`` gives that lane's
+``model/receiver.py`` sets the blocks, with a straight DAC of 2.4 mV a code and an
+aperture of 40 ps at every code. ``--calibration-fault LANE`` gives that lane's
 slicer a1 an offset of 400 mV, and ``--stuck-level LANE:LEVEL`` holds every sample of
 that lane at the level's settled value. The samples are taken at absolute instants, so
 when a tap moves the sampling point by a unit interval the same entry holds the next
@@ -249,9 +250,8 @@ table's DAC is the line through the thresholds at codes -48 and 48, its step
 :math:`(T(48) - T(-48))/96` and its offset :math:`(T(48) + T(-48))/2`, and every sample
 is taken at the aperture of code 0. Training on the table therefore leaves out the bend
 of the threshold map away from codes -48 and 48 and each slicer's own aperture at its
-code. An
-outer slicer near code -45 samples up to 14 ps away from the instant that the table
-shows, and the codes that training finds carry that error into the lane.
+code. An outer slicer near code -45 samples up to 14 ps away from the instant that the
+table shows, and the codes that training finds carry that error into the lane.
 
 .. list-table::
    :header-rows: 1
