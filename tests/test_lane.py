@@ -4,6 +4,7 @@ import pytest
 from elam import lane, prbs, training
 from elam.spice import SimulationError
 from model import slicer
+from model.data import ModelError
 
 
 def straight(step, offset=0.0):
@@ -376,3 +377,35 @@ def test_analyse_with_the_apertures_swapped_moves_the_outer_thresholds():
     assert found["threshold_error_a1_mv"] == pytest.approx(0.0, abs=0.01)
     assert found["threshold_bracket_low_a0_mv"] == pytest.approx(-42.0, abs=0.01)
     assert found["threshold_bracket_high_b2_mv"] == pytest.approx(42.0, abs=0.01)
+
+
+GRID_FIGURES = {
+    "dac_threshold_m96_mv": -300.0, "dac_threshold_m48_mv": -140.0, "dac_threshold_0_mv": 0.0,
+    "dac_threshold_p48_mv": 150.0, "dac_threshold_p96_mv": 320.0,
+    "slicer_aperture_m96_ps": 30.0, "slicer_aperture_m48_ps": 50.0, "slicer_aperture_0_ps": 70.0,
+    "slicer_aperture_p48_ps": 90.0, "slicer_aperture_p96_ps": 110.0,
+    "serializer_first_edge_ns": 6.43,
+}
+
+
+def test_run_lane_prints_each_slicers_aperture_at_its_trained_code(monkeypatch, tmp_path):
+    codes = {"a0": -36, "a1": 0, "a2": 32, "b0": -36, "b1": 0, "b2": 32}
+    apertures = {"a0": 55.0, "a1": 70.0, "a2": 70.0 + 32 * 20 / 48, "b0": 55.0, "b1": 70.0, "b2": 70.0 + 32 * 20 / 48}
+
+    def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge):
+        return lane_wave(symbols, apertures, {name: BENT(code) for name, code in codes.items()}), 1.0, 0.0
+
+    monkeypatch.setattr(lane, "simulate", simulate)
+    monkeypatch.setattr(lane, "block_data", lambda folder: {"clock_taps_ps": TAPS})
+    found = lane.run_lane({"vdd": 1.2, "vddtx": 1.2}, GRID_FIGURES, tmp_path, {},
+                          choose=lambda *args: {"tap": 3, "codes": codes})
+    for name in lane.SLICERS:
+        assert found[f"slicer_aperture_{name}_ps"] == pytest.approx(apertures[name])
+        assert found[f"code_{name}"] == codes[name]
+    # -105 mV at code -36 against the centre -103 mV seen 15 ps early on the ramp
+    assert found["threshold_error_a0_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert found["threshold_error_b2_mv"] == pytest.approx(100.0 - (100.0 + 0.2 * 32 * 20 / 48), abs=0.01)
+    assert found["symbol_errors"] == 0
+    missing = {name: value for name, value in GRID_FIGURES.items() if name != "slicer_aperture_p48_ps"}
+    with pytest.raises(ModelError, match="slicer_aperture_p48_ps"):
+        lane.run_lane({"vdd": 1.2, "vddtx": 1.2}, missing, tmp_path, {}, choose=lambda *args: {"tap": 3, "codes": codes})
