@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from elam.measure import MeasurementError
-from model import bench, channel, ctle, data, link, logic_table, receiver, stateye
+from model import bench, channel, ctle, data, link, logic_table, receiver, slicer, stateye
 from model.data import ModelError
 
 UI = link.UI
@@ -38,6 +38,14 @@ class Channel:
 FLAT = ctle.Degenerated(dc_gain=1.0, zero_hz=1e9, degeneration=1.0, pole2_hz=1e14)
 
 
+def straight_dac(step=2.0, offset=0.0):
+    return slicer.CodeMap("threshold", slicer.GRID, [offset + step * code for code in slicer.GRID], rising=True)
+
+
+def fixed_aperture(aperture=0.0):
+    return slicer.CodeMap("aperture", slicer.GRID, [aperture] * len(slicer.GRID))
+
+
 def flat_receiver(weights=(1.0,), gain=1.0, delay=0.0, taps=None, aperture=0.0, **changes):
     values = dict(
         channel=Channel(list(weights), delay),
@@ -50,9 +58,8 @@ def flat_receiver(weights=(1.0,), gain=1.0, delay=0.0, taps=None, aperture=0.0, 
         tx_clock_skew_ps=0.0,
         clock_insertion_ps=0.0,
         ckb_offset_ps=0.0,
-        aperture_ps=aperture,
-        dac_lsb_mv=2.0,
-        dac_offset_mv=0.0,
+        threshold_map=straight_dac(),
+        aperture_map=fixed_aperture(aperture),
     )
     values.update(changes)
     return link.Receiver(**values)
@@ -61,6 +68,98 @@ def flat_receiver(weights=(1.0,), gain=1.0, delay=0.0, taps=None, aperture=0.0, 
 def flat_lane(**kwargs):
     lane = link.Lane(flat_receiver(**kwargs), neighbours=False)
     return lane
+
+
+# slicer threshold and aperture against the code
+
+def bent_thresholds():
+    return slicer.CodeMap("threshold", slicer.GRID, [-300.0, -140.0, 0.0, 150.0, 320.0], rising=True)
+
+
+def test_code_map_interpolates_between_grid_codes():
+    thresholds = bent_thresholds()
+    assert thresholds(24) == pytest.approx(75.0)
+    assert thresholds(-72) == pytest.approx(-220.0)
+    assert thresholds(-20) == pytest.approx(-20 * 140 / 48)
+    assert thresholds(48) == 150.0
+
+
+def test_code_map_carries_the_end_slopes_beyond_the_grid():
+    thresholds = bent_thresholds()
+    assert thresholds(110) == pytest.approx(320.0 + 14 * 170 / 48)
+    assert thresholds(-120) == pytest.approx(-380.0)
+    apertures = slicer.CodeMap("aperture", slicer.GRID, [95.0, 86.0, 77.0, 74.0, 73.0])
+    assert apertures(-128) == pytest.approx(95.0 + 32 * 9 / 48)
+    assert apertures(127) == pytest.approx(73.0 - 31 / 48)
+
+
+def test_code_map_inverse_finds_the_code():
+    thresholds = bent_thresholds()
+    assert thresholds.inverse(75.0) == pytest.approx(24.0)
+    assert thresholds.inverse(-220.0) == pytest.approx(-72.0)
+    assert thresholds.inverse(-380.0) == pytest.approx(-120.0)
+    assert thresholds.code_for(100.0) == 32
+    assert thresholds.code_for(-100.0) == -34
+    assert thresholds.code_for(1000.0) == 127
+    assert thresholds.code_for(-1000.0) == -128
+
+
+def test_code_map_line_through_codes_48():
+    offset, step = bent_thresholds().line()
+    assert offset == pytest.approx(5.0)
+    assert step == pytest.approx(290.0 / 96)
+
+
+def test_grid_figures_build_the_maps():
+    figures = {**FIGURES, **APERTURES}
+    thresholds = slicer.threshold_map(figures)
+    apertures = slicer.aperture_map(figures)
+    assert thresholds(-24) == pytest.approx(-69.0)
+    assert thresholds(72) == pytest.approx(209.0)
+    assert apertures(-72) == pytest.approx(61.0)
+    assert apertures(24) == pytest.approx(42.0)
+
+
+def test_missing_or_garbled_grid_figures_fail():
+    for name in slicer.threshold_names() + slicer.aperture_names():
+        figures = {**FIGURES, **APERTURES}
+        del figures[name]
+        with pytest.raises(ModelError, match=name):
+            slicer.threshold_map(figures) if name.startswith("dac") else slicer.aperture_map(figures)
+    for value in (float("nan"), "12 mV", None):
+        with pytest.raises(ModelError):
+            slicer.threshold_map({**FIGURES, "dac_threshold_p48_mv": value})
+        with pytest.raises(ModelError):
+            slicer.aperture_map({**APERTURES, "slicer_aperture_m48_ps": value})
+
+
+def test_threshold_that_does_not_rise_with_the_code_fails():
+    with pytest.raises(ModelError, match="rise"):
+        slicer.threshold_map({**FIGURES, "dac_threshold_p48_mv": 1.0})
+    with pytest.raises(ModelError, match="rise"):
+        slicer.threshold_map({**FIGURES, "dac_threshold_p96_mv": 138.0})
+    swapped = {**FIGURES, "dac_threshold_m96_mv": 280.0, "dac_threshold_p96_mv": -290.0}
+    with pytest.raises(ModelError, match="rise"):
+        slicer.threshold_map(swapped)
+    # the aperture may turn over with the code
+    assert slicer.aperture_map({**APERTURES, "slicer_aperture_0_ps": 90.0})(0) == 90.0
+
+
+def test_settle_code_finds_the_code_that_agrees_with_its_aperture():
+    # a centre that drops 0.5 mV a code settles at c = (100 - 0.5 c) / 2
+    assert slicer.settle_code(lambda code: 100.0 - 0.5 * code, straight_dac()) == 40
+    assert slicer.settle_code(lambda code: -100.0 - 0.5 * code, straight_dac()) == -40
+    assert slicer.settle_code(lambda code: 100.0, straight_dac(), offset_mv=-4.0) == 48
+
+
+def test_settle_code_in_a_loop_keeps_the_nearer_code_in_either_order():
+    assert slicer.settle_code(lambda code: 100.8 if code <= 49 else 97.6, straight_dac()) == 50
+    assert slicer.settle_code(lambda code: 100.4 if code <= 49 else 97.2, straight_dac()) == 49
+
+
+def test_settle_code_that_keeps_moving_fails():
+    with pytest.raises(ModelError, match="settled"):
+        slicer.settle_code(lambda code: 2.0 * code + 10.0, straight_dac())
 
 
 # pulse response of the fit
@@ -182,6 +281,39 @@ def test_flat_channel_eyes_are_the_level_steps():
     assert codes["a2"] == 50
 
 
+def test_thresholds_are_placed_by_inverting_the_threshold_map():
+    lane = flat_lane(threshold_map=bent_thresholds())
+    tap, _ = link.predict(lane)
+    centres, codes, placed = lane.thresholds(tap)
+    assert centres["a0"] == pytest.approx(-100.0, abs=0.5)
+    assert [codes[f"{phase}{k}"] for phase in "ab" for k in range(3)] == [-34, 0, 32] * 2
+    assert placed["a0"] == pytest.approx(-34 * 140 / 48)
+    assert placed["b2"] == pytest.approx(100.0)
+
+
+SIX_CODES = {"a0": -50, "a1": 0, "a2": 50, "b0": -50, "b1": 0, "b2": 50}
+LATE_LOW = slicer.CodeMap("aperture", slicer.GRID, [250.0, 250.0, 0.0, 0.0, 0.0])
+LATE_HIGH = slicer.CodeMap("aperture", slicer.GRID, [0.0, 0.0, 0.0, 250.0, 250.0])
+
+
+def test_each_eye_is_read_at_its_own_slicers_aperture_in_either_order():
+    # half a unit interval late, a slicer reads the next symbol, so its eye closes and the others stay
+    low = flat_lane(aperture_map=LATE_LOW)
+    tap, _ = link.predict(low)
+    eyes = low.eyes(tap, SIX_CODES)
+    assert eyes[0] < -100 and eyes[1:] == pytest.approx([100.0, 100.0], abs=0.5)
+    eyes = flat_lane(aperture_map=LATE_HIGH).eyes(tap, SIX_CODES)
+    assert eyes[2] < -100 and eyes[:2] == pytest.approx([100.0, 100.0], abs=0.5)
+
+
+def test_sampling_instant_moves_with_the_aperture_at_the_code():
+    lane = flat_lane(aperture_map=slicer.CodeMap("aperture", slicer.GRID, [95.0, 86.0, 77.0, 74.0, 73.0]))
+    base, shift = lane.launch_offset(2, "a", 0)
+    for code, aperture in ((-24, 81.5), (-96, 95.0), (72, 73.5)):
+        offset, moved = lane.launch_offset(2, "a", code)
+        assert offset + moved * UI - (base + shift * UI) == pytest.approx((aperture - 77.0) * 1e-12, abs=1e-15)
+
+
 def test_post_cursor_closes_the_eye_by_its_share():
     lane = flat_lane(weights=(0.8, 0.2))
     tap, passes = link.predict(lane)
@@ -195,13 +327,13 @@ def test_post_cursor_closes_the_eye_by_its_share():
 def test_sampling_instant_adds_the_timing_figures():
     lane = flat_lane(delay=300e-12, tx_clock_skew_ps=-20.0, clock_insertion_ps=100.0, aperture=40.0, ckb_offset_ps=7.0)
     assert lane.clock_delay * 1e12 == pytest.approx(300.0, abs=1.0)
-    offset_a, shift_a = lane.launch_offset(3, "a")
-    offset_b, shift_b = lane.launch_offset(3, "b")
+    offset_a, shift_a = lane.launch_offset(3, "a", 0)
+    offset_b, shift_b = lane.launch_offset(3, "b", 0)
     total = (-20.0 + 3 * 62.5 + 100.0 + 40.0) * 1e-12 + lane.clock_delay
     assert offset_a + shift_a * UI == pytest.approx(total, abs=1e-13)
     assert offset_b + shift_b * UI - (offset_a + shift_a * UI) == pytest.approx(7e-12, abs=1e-14)
     with pytest.raises(ModelError):
-        lane.launch_offset(8, "a")
+        lane.launch_offset(8, "a", 0)
 
 
 def test_pick_tap_takes_the_widest_margin_in_either_order():
@@ -235,7 +367,7 @@ def test_statistical_eye_of_a_flat_channel_is_the_step_less_the_noise_tails():
     lane = flat_lane()
     assumptions = stateye.Assumptions(noise_mv=1.0, jitter_ps=0.0, lane_skew_ps=0.0, lane_gain=0.0)
     pulses = stateye.Pulses(lane)
-    instant, _ = lane.launch_offset(2, "a")
+    instant, _ = lane.launch_offset(2, "a", 0)
     axis, below, above = stateye.level_tails(pulses, instant, assumptions)
     heights, _ = stateye.eye_at(axis, below, above)
     # 1e-12 is 7.03 sigma of a normal tail on each side
@@ -248,7 +380,7 @@ def test_statistical_eye_of_a_flat_channel_is_the_step_less_the_noise_tails():
 def test_isi_distribution_of_a_post_cursor_spreads_each_level():
     lane = flat_lane(weights=(0.8, 0.2))
     pulses = stateye.Pulses(lane)
-    instant, _ = lane.launch_offset(2, "a")
+    instant, _ = lane.launch_offset(2, "a", 0)
     grid, probability, main = stateye.isi_distribution(pulses, instant)
     assert probability.sum() == pytest.approx(1.0)
     assert main == pytest.approx(0.8, abs=0.01)
@@ -290,17 +422,24 @@ def write_blocks(folder, taps=(600.0, 660.0, 725.0)):
 FIGURES = {
     "level0_mv": 0.0, "level1_mv": 100.0, "level2_mv": 200.0, "level3_mv": 300.0, "vref_mv": 150.0,
     "tx_clock_skew_ps": 0.0, "clock_insertion_ps": 150.0, "clock_ab_skew_ps": 0.0, "ctle_delay_ps": 60.0,
-    "dac_lsb_mv": 2.4, "dac_offset_mv": 0.0, "clock_vref_mv": 135.0,
+    "clock_vref_mv": 135.0,
+    "dac_threshold_m96_mv": -290.0, "dac_threshold_m48_mv": -140.0, "dac_threshold_0_mv": 2.0,
+    "dac_threshold_p48_mv": 138.0, "dac_threshold_p96_mv": 280.0,
+}
+APERTURES = {
+    "slicer_aperture_m96_ps": 70.0, "slicer_aperture_m48_ps": 52.0, "slicer_aperture_0_ps": 40.0,
+    "slicer_aperture_p48_ps": 44.0, "slicer_aperture_p96_ps": 50.0,
 }
 
 
 def test_receiver_from_blocks_reads_every_file(tmp_path):
     folder = write_blocks(tmp_path / "blocks")
-    rx = receiver.from_blocks(tmp_path, {**FIGURES, "slicer_aperture_ps": 40.0}, {"vddtx": 1.2})
+    rx = receiver.from_blocks(tmp_path, {**FIGURES, **APERTURES}, {"vddtx": 1.2})
     assert rx.ctle.zero_hz == pytest.approx(410e6, rel=0.01)
     assert rx.curve(0.25) == pytest.approx(0.13, abs=1e-6)
     assert list(rx.taps_ps) == [600.0, 660.0, 725.0]
-    assert rx.aperture_ps == 40.0
+    assert rx.aperture_map(-48) == 52.0 and rx.aperture_map(-24) == pytest.approx(46.0)
+    assert rx.threshold_map(24) == pytest.approx(70.0)
     assert data.block_folder(tmp_path) == folder
     assert rx.termination_ohms == pytest.approx(55.0)
     assert rx.load_gain == pytest.approx(110 / 105)
@@ -315,13 +454,21 @@ def test_termination_scales_the_eyes():
 
 def test_missing_aperture_or_figure_fails(tmp_path):
     write_blocks(tmp_path / "blocks")
-    with pytest.raises(ModelError, match="slicer_aperture_ps"):
+    with pytest.raises(ModelError, match="slicer_aperture_m96_ps"):
         receiver.from_blocks(tmp_path, FIGURES, {"vddtx": 1.2})
-    figures = {**FIGURES, "slicer_aperture_ps": 40.0}
+    figures = {**FIGURES, **APERTURES}
+    del figures["slicer_aperture_p48_ps"]
+    with pytest.raises(ModelError, match="slicer_aperture_p48_ps"):
+        receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
+    figures = {**FIGURES, **APERTURES, "slicer_aperture_ps": 40.0}
+    del figures["dac_threshold_0_mv"]
+    with pytest.raises(ModelError, match="dac_threshold_0_mv"):
+        receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
+    figures = {**FIGURES, **APERTURES}
     del figures["ctle_delay_ps"]
     with pytest.raises(ModelError, match="ctle_delay_ps"):
         receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
-    figures = {**FIGURES, "slicer_aperture_ps": 40.0}
+    figures = {**FIGURES, **APERTURES}
     del figures["clock_vref_mv"]
     with pytest.raises(ModelError, match="clock_vref_mv"):
         receiver.from_blocks(tmp_path, figures, {"vddtx": 1.2})
@@ -381,6 +528,26 @@ def test_lane_figures_refuse_a_closed_transistor_eye(tmp_path):
         bench.lane_figures(tmp_path, FIGURES, {"vddtx": 1.2}, 0.0)
 
 
+def test_lane_codes_take_all_six_or_none():
+    figures = {f"code_{name}": float(code) for name, code in SIX_CODES.items()}
+    assert bench.lane_codes(figures) == SIX_CODES
+    assert bench.lane_codes({}) is None
+    del figures["code_b1"]
+    with pytest.raises(ModelError, match="six codes"):
+        bench.lane_codes(figures)
+
+
+def test_grid_file_stands_in_only_for_grid_figures(tmp_path):
+    path = tmp_path / "grid.txt"
+    path.write_text("dac_threshold_0_mv = 2.5\nslicer_aperture_m96_ps = 90\n")
+    assert bench.grid_figures(path, {}) == {"dac_threshold_0_mv": 2.5, "slicer_aperture_m96_ps": 90.0}
+    with pytest.raises(ModelError, match="itself"):
+        bench.grid_figures(path, {"dac_threshold_0_mv": 1.0})
+    path.write_text("dac_lsb_mv = 2.9\n")
+    with pytest.raises(ModelError, match="no slicer grid"):
+        bench.grid_figures(path, {})
+
+
 def test_lane_neighbour_shift_follows_the_lane_stimulus():
     assert bench.lane_neighbour_shift_ps({"serializer_first_edge_ns": 6.43}) == pytest.approx(0.0, abs=0.01)
     assert bench.lane_neighbour_shift_ps({"serializer_first_edge_ns": 7.43}) == pytest.approx(0.0, abs=0.01)
@@ -420,6 +587,21 @@ def test_logic_table_round_trip_and_faults(tmp_path):
     path.write_text("16 8 127 2000 0\n1 2 3\n")
     with pytest.raises(ModelError):
         logic_table.read(path)
+
+
+def test_logic_table_header_holds_the_line_through_codes_48():
+    base = flat_receiver(threshold_map=bent_thresholds())
+    header, _, _, _ = logic_table.build(base)
+    assert header[3] == pytest.approx(290.0 / 96 * 1e3)
+    assert header[4] == pytest.approx(5000.0)
+
+
+def test_logic_table_samples_at_the_aperture_of_code_0():
+    lane = link.Lane(flat_receiver(aperture_map=LATE_LOW), neighbours=False)
+    early = link.Lane(flat_receiver(), neighbours=False)
+    assert np.allclose(logic_table.lane_samples(lane), logic_table.lane_samples(early))
+    late = link.Lane(flat_receiver(aperture_map=fixed_aperture(250.0)), neighbours=False)
+    assert not np.allclose(logic_table.lane_samples(late), logic_table.lane_samples(early))
 
 
 def test_logic_table_samples_follow_the_sent_levels():
