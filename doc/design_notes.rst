@@ -1683,3 +1683,61 @@ slicers decide 1 mV within 379 ps with at most 0.31 mV of memory, the DAC is mon
 with steps of at most 3.23 mV, the serializer and demultiplexers make no error, the
 return loss is at least 21.9 dB, and the model's eye over +/-40 ps is at least 51.1 mV.
 None of these is mended yet, and no lane has run at a crossed corner.
+
+CTLE floorplan
+--------------
+
+The CTLE is placed in a block of about 120 by 80 um, with the line entering from the pad
+at the left and the outputs leaving at the right edge towards the slicers. Every PMOS
+sits in one n-well on vdd, so the pairs and their tails share it without well spacing.
+The wire loads in ``circuits/ctle.sp`` are taken from the routes of this plan before the
+block is drawn, and the extracted netlist replaces them once it is.
+
+===================  ==============================================  ==================
+Region               Devices                                         Place (x, y in um)
+===================  ==============================================  ==================
+Calibration          xseries, xshunt, xrshunt, xinvpc, xinvnc,       0 to 15, 0 to 80
+                     xcslow
+First pair           xpinn and xpinp interdigitated, common          20 to 45, 15 to 28
+                     centroid
+First tails          xptn, xptp side by side above the pair          20 to 45, 30 to 45
+First loads          xrln, xrlp, xrcmp, xrcmn, xncm below the pair    20 to 45, 0 to 13
+Degeneration         xrs, xrparn, xrparp, xtgn, xtgp, xs0, xh0n,     45 to 50, 15 to 45
+                     xh0p beside the pair
+MIM column           xcs, xc0n, xc0p stacked                         50 to 72, 10 to 70
+Second stage         xp2n, xp2p below xpt2n, xpt2p, with xrs2,       75 to 120, 15 to 45
+                     xcs2 at the right
+Second loads         xrl2n, xrl2p                                    75 to 120, 0 to 13
+Bias                 constant-gm core, start-up, xnmir2, xpref2,     15 to 120, 47 to 80
+                     xpsubd, xpinj
+===================  ==============================================  ==================
+
+The loads are estimated at 0.12 fF/um for a Metal2 or Metal3 route with neighbours and
+0.08 fF/um for a Metal1 strip over a finger. A MIM's Metal5 bottom plate adds about 5 fF
+to its minus node (7 aF/um2 and 28 aF/um of fringe from the kit's extraction rules), and
+its top plate little. The kit's rppd model carries its own body capacitance and the MOS
+models their junctions, so neither is counted again.
+
+===================  ========  =========================================================
+Node                 Load      Source of the estimate
+===================  ========  =========================================================
+gate                 4 fF      25 um from the series switch and the gate strap
+srcn                 26 fF     12 fF of tail drain strips over 30 fingers of 10 um, 3 fF of
+                               pair source strips, 30 um to the degeneration and the MIMs
+srcp                 30 fF     as srcn, with the bottom plate of xcs
+midn, midp           13 fF     4 fF of drain strips and bus, 45 um of crossed route to the
+                               second pair's gates
+src2n                19 fF     12 fF of tail drain strips, pair sources, route to xrs2
+src2p                21 fF     as src2n, with the bottom plate of xcs2
+outn, outp           8 fF      drain strips, load route and 15 um to the block edge, the
+                               coupling between the two outputs counted twice
+step0n, step0p       5 fF      bottom plate of xc0n or xc0p and the route to xs0
+parn, parp           2 fF      xrparn or xrparp to the transmission gate
+tailbias             10 fF     gate straps of the four tails and 60 um between them
+bias, cmsense        5, 2 fF   short routes in the bias block
+===================  ========  =========================================================
+
+The slicer inputs and the wire from the block edge to them stay in the benches' 85 fF
+on each output. With these loads the sizes of commit 3299550 give 5.25 dB of peaking at
+a peak of 0.805 GHz at slow and 5.38 dB at 0.833 GHz at slow_cold (``ctle_ac`` on commit
+418092d), against 5.34 dB with 5 fF on every node.
