@@ -9,10 +9,13 @@ xnref nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xnmir bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * tail bias
-* The tails copy the reference current from a diode three times as wide as the core's, so they
+* The tails copy the reference current from diodes three times as wide as the core's, so they
 * run at a lower overdrive and stay saturated with the second stage's sources near 0.83 V at slow.
+* Each stage has its own diode, so the common-mode feedback reaches the first stage alone.
 xnmir2 tailbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 $ one tenth of a tail
+xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 $ one tenth of a first-stage tail
+xnmir1 tail1bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xpref1 tail1bias tail1bias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3
 
 * start-up
 * With no bias current nbias sits at vss, start rises and pulls bias low. Once running,
@@ -22,8 +25,8 @@ xnsu start nbias vss vss sg13_lv_nmos w=2u l=0.5u
 xnkick bias start vss vss sg13_lv_nmos w=1u l=0.5u
 
 * first-stage tails
-xptn srcn tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30 $ about 0.4 ma
-xptp srcp tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
+xptn srcn tail1bias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30 $ about 0.4 ma
+xptp srcp tail1bias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
 
 * first-stage input pair
 * The wells sit on vdd, not on the sources. The body effect raises the threshold,
@@ -32,8 +35,8 @@ xpinn midn gate srcn vdd sg13_lv_pmos w=68u l=0.13u ng=20 $ widest within 100 ff
 xpinp midp vref srcp vdd sg13_lv_pmos w=68u l=0.13u ng=20
 
 * first-stage degeneration
-xrs srcn srcp vss rppd w=3u l=7.8u b=0 $ 700 ohm with pk1 high
-xcs srcn srcp cap_cmim w=20u l=20u $ 0.6 pf, with the pk0 step a zero near 280 mhz
+xrs srcn srcp vss rppd w=3u l=8.7u b=0 $ 780 ohm with pk1 high, for 5.5 db at 1 ghz at slow
+xcs srcn srcp cap_cmim w=18.6u l=18.6u $ 0.52 pf, with the pk0 step a zero near 290 mhz
 
 * resistance step, parallel path closed by pk1 low
 * The lane runs with pk0 and pk1 high, the most peaking. Each low step takes 0.7 to 0.8 dB off.
@@ -55,19 +58,19 @@ xs0 step0n pk0 step0p vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 30 ohm, far below th
 * first-stage loads
 * The second stage's gates, not the slicers, load the first stage, so its bandwidth leaves
 * room for a lower load and drains low enough to keep the line-side device saturated.
-xrln midn vss vss rppd w=3u l=5.5u b=0 $ 500 ohm
-xrlp midp vss vss rppd w=3u l=5.5u b=0
+xrln midn vss vss rppd w=3u l=5.6u b=0 $ 510 ohm
+xrlp midp vss vss rppd w=3u l=5.6u b=0
 
 * second stage
 * Crossed gates keep the output's sign. It carries the 85 fF of slicer load per output.
-xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
-xpt2p src2p tailbias vdd vdd sg13_lv_pmos w=300u l=0.3u ng=30
-xp2n outn midp src2n vdd sg13_lv_pmos w=32u l=0.13u ng=10 $ about 3.6 ms at 0.4 ma, narrow to keep the first-stage pole high
-xp2p outp midn src2p vdd sg13_lv_pmos w=32u l=0.13u ng=10
-xrs2 src2n src2p vss rppd w=3u l=1.45u b=0 $ about 150 ohm
-xcs2 src2n src2p cap_cmim w=11.5u l=11.5u $ 0.2 pf, lifts the response against the two output poles
-xrl2n outn vss vss rppd w=3u l=8.4u b=0 $ 750 ohm, output common mode near 0.3 v
-xrl2p outp vss vss rppd w=3u l=8.4u b=0
+xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=340u l=0.3u ng=34 $ about 0.45 ma
+xpt2p src2p tailbias vdd vdd sg13_lv_pmos w=340u l=0.3u ng=34
+xp2n outn midp src2n vdd sg13_lv_pmos w=40u l=0.13u ng=12 $ low enough vsg for the tails' margin at ss, 125 c and bcs resistors
+xp2p outp midn src2p vdd sg13_lv_pmos w=40u l=0.13u ng=12
+xrs2 src2n src2p vss rppd w=3u l=1.25u b=0 $ about 130 ohm
+xcs2 src2n src2p cap_cmim w=13.1u l=13.1u $ 0.26 pf, lifts the response against the two output poles
+xrl2n outn vss vss rppd w=3u l=7.15u b=0 $ 640 ohm, the output pole with 85 ff of slicers and the wire
+xrl2p outp vss vss rppd w=3u l=7.15u b=0
 
 * calibration switches
 * The shunt reaches vref through 500 kohm, so the gate charge arrives slower than the
@@ -82,17 +85,22 @@ xseries in calb gate vss sg13_lv_nmos w=4u l=0.13u $ about 150 ohm, pole far abo
 xshunt gate cal shunt vss sg13_lv_nmos w=0.15u l=0.13u
 xrshunt shunt vref vss rppd w=0.5u l=106u b=8 $ nine legs
 
-* common-mode feedback on the tail bias
+* common-mode feedback on the first stage's tails
 * The constant-gm current rises with temperature. Once the first stage's common mode passes
 * the threshold of xncm, which falls at hot and fast corners, xpinj feeds current into the
-* tail diode and all four tails carry less. This holds the first stage's drains within the
-* line-side device's saturation and the output below 0.35 V at ff, 125 C and 1.14 V.
-* Cold, xncm stays off.
+* first stage's tail diode and its tails carry less. This holds the first stage's drains within
+* the line-side device's saturation at ff, 125 C and 1.14 V. The second pair keeps its current,
+* and the same sensed current drives sinks on the outputs that take the rise off the loads,
+* which holds the output near 0.3 V there. Cold, xncm stays off.
 xrcmp midp cmsense vss rppd w=0.5u l=40u b=0 $ 20 kohm, 2 % of the first-stage load
 xrcmn midn cmsense vss rppd w=0.5u l=40u b=0
 xncm subd cmsense vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xpsubd subd subd vdd vdd sg13_lv_pmos w=2u l=0.3u
-xpinj tailbias subd vdd vdd sg13_lv_pmos w=2u l=0.3u
+xpinj tail1bias subd vdd vdd sg13_lv_pmos w=3u l=0.3u
+xpsnk sinkbias subd vdd vdd sg13_lv_pmos w=4u l=0.3u
+xnsnk sinkbias sinkbias vss vss sg13_lv_nmos w=1u l=0.5u
+xnsinkn outn sinkbias vss vss sg13_lv_nmos w=6u l=0.5u $ about 60 ua each at ff, 125 c and 1.14 v
+xnsinkp outp sinkbias vss vss sg13_lv_nmos w=6u l=0.5u
 
 * wire loads from the floorplan in the design notes
 * Metal2 and Metal3 routes are taken at 0.12 ff/um and the metal1 strips over a
@@ -102,8 +110,8 @@ xwsn srcn vss cparasitic c=26f $ tail drain strips 12 ff, pair sources 3 ff, 30 
 xwsp srcp vss cparasitic c=30f $ as srcn, with the bottom plate of xcs
 xwmn midn vss cparasitic c=13f $ drain strips and bus 4 ff, 45 um crossed route to the second pair
 xwmp midp vss cparasitic c=13f
-xws2n src2n vss cparasitic c=19f $ tail drain strips 12 ff, pair sources and the route to xrs2
-xws2p src2p vss cparasitic c=21f $ as src2n, with the bottom plate of xcs2
+xws2n src2n vss cparasitic c=20f $ tail drain strips 14 ff, pair sources and the route to xrs2
+xws2p src2p vss cparasitic c=22f $ as src2n, with the bottom plate of xcs2
 xwon outn vss cparasitic c=8f $ drain strips, load route and 15 um to the block edge, twice the coupling
 xwop outp vss cparasitic c=8f
 xw0n step0n vss cparasitic c=5f $ bottom plate of xc0n and the route to xs0
@@ -112,5 +120,7 @@ xwpn parn vss cparasitic c=2f $ xrparn to the transmission gate
 xwpp parp vss cparasitic c=2f
 xwcm cmsense vss cparasitic c=2f
 xwb bias vss cparasitic c=5f
-xwtb tailbias vss cparasitic c=10f $ gate straps of the four tails and 60 um between them
+xwtb tailbias vss cparasitic c=6f $ gate straps of the second stage's tails and 30 um to xpref2
+xwt1 tail1bias vss cparasitic c=6f $ gate straps of the first stage's tails and 30 um to xpref1
+xwsk sinkbias vss cparasitic c=7f $ 60 um from the bias block to the sinks beside the second loads
 .ends
