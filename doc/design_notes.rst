@@ -1707,9 +1707,9 @@ Degeneration         xrs, xrparn, xrparp, xtgn, xtgp, xs0, xh0n,     45 to 50, 1
 MIM column           xcs, xc0n, xc0p stacked                         50 to 72, 10 to 70
 Second stage         xp2n, xp2p below xpt2n, xpt2p, with xrs2,       75 to 120, 15 to 45
                      xcs2 at the right
-Second loads         xrl2n, xrl2p                                    75 to 120, 0 to 13
-Bias                 constant-gm core, start-up, xnmir2, xpref2,     15 to 120, 47 to 80
-                     xpsubd, xpinj
+Second loads         xrl2n, xrl2p, output sinks xnsinkn, xnsinkp     75 to 120, 0 to 13
+Bias                 constant-gm core, start-up, xnmir1, xpref1,     15 to 120, 47 to 80
+                     xnmir2, xpref2, xpsubd, xpinj, xpsnk, xnsnk
 ===================  ==============================================  ==================
 
 The loads are estimated at 0.12 fF/um for a Metal2 or Metal3 route with neighbours and
@@ -1727,17 +1727,74 @@ srcn                 26 fF     12 fF of tail drain strips over 30 fingers of 10 
 srcp                 30 fF     as srcn, with the bottom plate of xcs
 midn, midp           13 fF     4 fF of drain strips and bus, 45 um of crossed route to the
                                second pair's gates
-src2n                19 fF     12 fF of tail drain strips, pair sources, route to xrs2
-src2p                21 fF     as src2n, with the bottom plate of xcs2
+src2n                20 fF     14 fF of tail drain strips over 34 fingers, pair sources,
+                               route to xrs2
+src2p                22 fF     as src2n, with the bottom plate of xcs2
 outn, outp           8 fF      drain strips, load route and 15 um to the block edge, the
                                coupling between the two outputs counted twice
 step0n, step0p       5 fF      bottom plate of xc0n or xc0p and the route to xs0
 parn, parp           2 fF      xrparn or xrparp to the transmission gate
-tailbias             10 fF     gate straps of the four tails and 60 um between them
+tail1bias, tailbias  6 fF      gate straps of one stage's tails and 30 um to its diode
+sinkbias             7 fF      60 um from the bias block to the output sinks
 bias, cmsense        5, 2 fF   short routes in the bias block
 ===================  ========  =========================================================
 
 The slicer inputs and the wire from the block edge to them stay in the benches' 85 fF
-on each output. With these loads the sizes of commit 3299550 give 5.25 dB of peaking at
+on each output. With these loads the sizes of commit 3299550 gave 5.25 dB of peaking at
 a peak of 0.805 GHz at slow and 5.38 dB at 0.833 GHz at slow_cold (``ctle_ac`` on commit
 418092d), against 5.34 dB with 5 fF on every node.
+
+CTLE sized for its floorplan
+----------------------------
+
+Peaking margin at slow
+   With the floorplan's loads the CTLE kept 0.25 dB of peaking margin at slow and peaked
+   at 0.805 GHz, at the window's lower edge. The peak frequency moves by about 1.49 from
+   slow to fast, which is the spread of rppd and cap_cmim together, so the window of 0.8
+   to 1.25 GHz leaves only a few percent and the peak must sit near 1 GHz at typical. The
+   first stage's degeneration rose to 780 ohm with 0.52 pF, which raises gm Rs and keeps
+   the zero in place. The second stage's load fell to 640 ohm, which lifts the output pole
+   that sets most of the peak frequency, and its degeneration became 130 ohm with 0.26 pF.
+   The second pair grew to 40 um and its tails to 340 um, which recovers the DC gain.
+
+Feedback that starved every pair
+   The common-mode feedback fed current into the one tail diode of all four tails, so at
+   fast_hot_low both pairs lost current. The first stage now has its own tail diode
+   (xpref1, xnmir1), and the feedback reaches only it. The second pair then kept its
+   current and its output rose to 405 mV at fast_hot_low, with -38 mV of margin in the
+   second pair. The current that the feedback senses now also drives NMOS sinks on the
+   two outputs (xnsinkn, xnsinkp), which take the rise off the loads without taking it
+   from the pair. At slow_passives_fast the second stage's tails then kept only 23 mV,
+   because the second pair's source rides on the first stage's common mode. The wider
+   second pair lowers its source-gate voltage and gives them 51 mV.
+
+DC gain at fast_hot_low
+   The DC gain at fast_hot_low is 1.10, below the budget's 1.2. The feedback cuts the
+   first stage's current by about 12 % there, which costs about 4 % of gain. The rest is
+   the pairs' own gm R, which the constant-gm core does not hold: the first pair's gm at
+   fast_hot_low, scaled to the current it would carry without the feedback, is about a
+   quarter below its gm at fast, with the resistors at the same corner. A core of 0.13 um
+   devices like the pairs widened the spread of the gain over the corners and was not
+   kept. A larger gain at hot, with the same gain at ff and -40 C, needs a bias whose gm R
+   rises with temperature. Not fixed.
+
+The ``ctle_ac`` and ``return_loss`` decks on commit e618737 give, at the locked and the
+crossed corners:
+
+==================  =======  =====  =========  =====  ============  ==================  ==================
+Figure              typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
+==================  =======  =====  =========  =====  ============  ==================  ==================
+DC gain             1.321    1.238  1.302      1.383  1.095         1.172               1.461
+Peaking (dB)        5.79     5.59   5.75       5.61   5.05          5.26                6.19
+Peak (GHz)          1.002    0.824  0.853      1.204  1.086         1.098               0.903
+Output cm (mV)      283      287    209        287    294           300                 276
+Margin (mV)         189.4    94.4   116.2      188.3  58.2          50.9                180.9
+Level ratio         0.965    0.957  0.948      0.967  0.953         0.966               0.957
+Power (mW)          2.32     2.09   1.43       2.71   2.77          2.67                2.13
+Delay (ps)          77       95     99         64     76            76                  81
+Return loss (dB)    25.8     21.3   22.0       25.7   26.1          26.2                21.9
+Input cap (fF)      93.4     90.4   93.0       95.0   89.4          86.8                100.3
+==================  =======  =====  =========  =====  ============  ==================  ==================
+
+At fast_passives_slow the CTLE's input, with the series switch and the 4 fF of gate
+route, is 0.3 fF above the budget's 100 fF.
