@@ -1798,3 +1798,31 @@ Input cap (fF)      93.4     90.4   93.0       95.0   89.4          86.8        
 
 At fast_passives_slow the CTLE's input, with the series switch and the 4 fF of gate
 route, is 0.3 fF above the budget's 100 fF.
+
+At slow the blocks bench on commit e618737 gives a model window eye of 42.5 mV (the row's
+limit is 35 mV) and a CTLE fit error of 1.44 dB, since the two stages' response is
+fitted with one zero and two poles. A linear eye estimate from the channel's and the
+CTLE's .ac data, with both neighbours, gives 48.1 mV against 52.8 mV for the sizes of
+commit 3299550 under the same loads. Across the candidates the estimate fell as the
+peaking at slow rose, from 54.4 mV at 5.11 dB to 48.8 mV at 5.55 dB and 41.9 mV at
+5.85 dB, and it fell by as much with the neighbours left out. The channel at slow is
+already fully equalised near 5 dB, so the margin kept above the row costs eye.
+
+Lane training with a marginal first window
+   The lane bench at slow on commit e618737 stopped in training. The logic trained to tap
+   11, while the logic bench's reference took tap 5 and failed the check
+   ``good_tap_reference``. On the model's table the middle slicers of every lane read the
+   pattern's MSB at taps 4 to 6 with 2.0, 14.9 and 16.1 mV of margin in the worst lane,
+   and at taps 10 to 12 with 9.2, 15.6 and 13.5 mV. The reference counts any margin
+   above 1 uV, so tap 4 opens its first run, and the search passes over a tap with less
+   than a DAC step (2.84 mV) of margin. Tap 11 lies about one unit interval after tap 5
+   on the 98 ps steps. The reference and the search must agree on such a tap, which is
+   the logic bench's to settle.
+
+Planted driver fault
+   ``tests/faults/driver_lsb_two_units.patch`` ties the input of one idle driver unit to
+   the LSB net, so the LSB weighs two units. On a patched copy of commit 6bb98ec the
+   driver bench at slow gives levels of 0, 172.4, 172.4 and 346.9 mV, and the blocks
+   bench gives a model window eye of -74.5 mV, against 42.5 mV without the patch. A
+   first version that moved the dummy unit onto the line left its spare net with no DC
+   path, and the transmit clock skew deck then found no operating point.
