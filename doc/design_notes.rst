@@ -1805,8 +1805,8 @@ fitted with one zero and two poles. A linear eye estimate from the channel's and
 CTLE's .ac data, with both neighbours, gives 48.1 mV against 52.8 mV for the sizes of
 commit 3299550 under the same loads. Across the candidates the estimate fell as the
 peaking at slow rose, from 54.4 mV at 5.11 dB to 48.8 mV at 5.55 dB and 41.9 mV at
-5.85 dB, and it fell by as much with the neighbours left out. The channel at slow is
-already fully equalised near 5 dB, so the margin kept above the row costs eye.
+5.85 dB, and it fell by as much with the neighbours left out. At slow, peaking beyond
+what the row asks for therefore costs eye.
 
 Lane training with a marginal first window
    The lane bench at slow on commit e618737 stopped in training. The logic trained to tap
