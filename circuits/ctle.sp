@@ -13,9 +13,9 @@ xnmir bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
 * run at a lower overdrive and stay saturated with the second stage's sources near 0.83 V at slow.
 * Each stage has its own diode, so the common-mode feedback reaches the first stage alone.
 xnmir2 tailbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 $ one tenth of a first-stage tail
-xnmir1 tail1bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xpref1 tail1bias tail1bias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3
+xpref2 tailbias tailbias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 $ 30 um against the second stage's 340 um tails
+xnmir1 tail1bias nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ as xnmir2
+xpref1 tail1bias tail1bias vdd vdd sg13_lv_pmos w=30u l=0.3u ng=3 $ one tenth of a first-stage tail
 
 * start-up
 * With no bias current nbias sits at vss, start rises and pulls bias low. Once running,
@@ -63,7 +63,7 @@ xrlp midp vss vss rppd w=3u l=5.6u b=0
 
 * second stage
 * Crossed gates keep the output's sign. It carries the 85 fF of slicer load per output.
-xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=340u l=0.3u ng=34 $ about 0.45 ma
+xpt2n src2n tailbias vdd vdd sg13_lv_pmos w=340u l=0.3u ng=34 $ about 0.47 ma, more gm for the lower load
 xpt2p src2p tailbias vdd vdd sg13_lv_pmos w=340u l=0.3u ng=34
 xp2n outn midp src2n vdd sg13_lv_pmos w=40u l=0.13u ng=12 $ low enough vsg for the tails' margin at ss, 125 c and bcs resistors
 xp2p outp midn src2p vdd sg13_lv_pmos w=40u l=0.13u ng=12
@@ -96,10 +96,10 @@ xrcmp midp cmsense vss rppd w=0.5u l=40u b=0 $ 20 kohm, 2 % of the first-stage l
 xrcmn midn cmsense vss rppd w=0.5u l=40u b=0
 xncm subd cmsense vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xpsubd subd subd vdd vdd sg13_lv_pmos w=2u l=0.3u
-xpinj tail1bias subd vdd vdd sg13_lv_pmos w=3u l=0.3u
-xpsnk sinkbias subd vdd vdd sg13_lv_pmos w=4u l=0.3u
-xnsnk sinkbias sinkbias vss vss sg13_lv_nmos w=1u l=0.5u
-xnsinkn outn sinkbias vss vss sg13_lv_nmos w=6u l=0.5u $ about 60 ua each at ff, 125 c and 1.14 v
+xpinj tail1bias subd vdd vdd sg13_lv_pmos w=3u l=0.3u $ 1.5 times the sensed current, 58 mv of margin at ff, 125 c and 1.14 v
+xpsnk sinkbias subd vdd vdd sg13_lv_pmos w=4u l=0.3u $ twice the sensed current into the sinks' diode
+xnsnk sinkbias sinkbias vss vss sg13_lv_nmos w=1u l=0.5u $ one sixth of a sink
+xnsinkn outn sinkbias vss vss sg13_lv_nmos w=6u l=0.5u $ 30 ua at typical, 170 ua at ff, 125 c and 1.14 v
 xnsinkp outp sinkbias vss vss sg13_lv_nmos w=6u l=0.5u
 
 * wire loads from the floorplan in the design notes
