@@ -4,7 +4,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners plots clean
 
 all: test
 
@@ -51,6 +51,14 @@ demux-margins:
 	mkdir -p runs/demux-margins
 	sed 's/^set runs = 1$$/set runs = 11/' benches/demux4.sp > runs/demux-margins/demux4_search.sp
 	$(PYTHON) scripts/deck.py runs/demux-margins/demux4_search.sp --corner $(CORNER) --dir $(CURDIR)/runs/demux-margins/$(CORNER)
+
+# the CTLE's ac and return-loss decks at the locked and the crossed corners
+CTLE_CORNERS = typical slow slow_cold fast fast_hot_low slow_passives_fast fast_passives_slow
+ctle-corners: venv
+	for corner in $(CTLE_CORNERS); do \
+	  $(RUN) python3 scripts/deck.py benches/ctle_ac.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/ctle_ac_$$corner || exit 1; \
+	  $(RUN) python3 scripts/deck.py benches/return_loss.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/return_loss_$$corner || exit 1; \
+	done
 
 # plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
 # with APERTURE its slicer_aperture_ps and TAP its clock_tap
