@@ -1826,3 +1826,10 @@ Planted driver fault
    bench gives a model window eye of -74.5 mV, against 42.5 mV without the patch. A
    first version that moved the dummy unit onto the line left its spare net with no DC
    path, and the transmit clock skew deck then found no operating point.
+
+Planted CTLE fault on the resized CTLE
+   With the degeneration capacitor shorted on a patched copy of commit d96331a, the
+   blocks bench gives 2.43 dB of peaking and a model window eye of 36.4 mV at slow, and
+   2.39 dB and 42.1 mV at slow_cold. The model window eye row no longer catches this
+   fault, though the peaking row does. The model's CTLE fit error is 1.44 dB with and
+   without the patch, so the model's eye follows the peaking loosely on this CTLE.
