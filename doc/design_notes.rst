@@ -1833,3 +1833,12 @@ Planted CTLE fault on the resized CTLE
    2.39 dB and 42.1 mV at slow_cold. The model window eye row no longer catches this
    fault, though the peaking row does. The model's CTLE fit error is 1.44 dB with and
    without the patch, so the model's eye follows the peaking loosely on this CTLE.
+
+Lane at slow on the resized CTLE
+   The lane bench at slow on commit 6bb98ec, run with the tap and codes that training
+   found (tap 11, codes -42 -4 35 / -43 -4 35) because the training check above stopped
+   the bench, read 1 of 127 symbols wrong. The error is slicer b0's own decision, whose
+   decisions place its threshold 34.9 mV below the one set, as slicer a0's did at slow
+   before. The smallest inner eye is 53.0 mV, the sampling offset -20.4 ps and the model
+   error 11.9 %, against 50.0 mV, -40.3 ps and 7.2 % with the CTLE of commit 3299550 at
+   tap 5. The energy is 3.75 pJ/bit.
