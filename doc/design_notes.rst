@@ -1749,8 +1749,8 @@ CTLE sized for its floorplan
 
 Peaking margin at slow
    With the floorplan's loads the CTLE kept 0.25 dB of peaking margin at slow and peaked
-   at 0.805 GHz, at the window's lower edge. The peak frequency moves by about 1.49 from
-   slow to fast, which is the spread of rppd and cap_cmim together, so the window of 0.8
+   at 0.805 GHz, at the window's lower edge. The peak frequency moves by a factor of about
+   1.5 from slow to fast, which is the spread of rppd and cap_cmim together, so the window of 0.8
    to 1.25 GHz leaves only a few percent and the peak must sit near 1 GHz at typical. The
    first stage's degeneration rose to 780 ohm with 0.52 pF, which raises gm Rs and keeps
    the zero in place. The second stage's load fell to 640 ohm, which lifts the output pole
@@ -1815,8 +1815,8 @@ Lane training with a marginal first window
    pattern's MSB at taps 4 to 6 with 2.0, 14.9 and 16.1 mV of margin in the worst lane,
    and at taps 10 to 12 with 9.2, 15.6 and 13.5 mV. The reference counts any margin
    above 1 uV, so tap 4 opens its first run, and the search passes over a tap with less
-   than a DAC step (2.84 mV) of margin. Tap 11 lies about one unit interval after tap 5
-   on the 98 ps steps. The reference and the search must agree on such a tap, which is
+   than a DAC step (2.84 mV) of margin. Tap 11 lies 589 ps after tap 5 on the 98 ps
+   steps, a little over one unit interval. The reference and the search must agree on such a tap, which is
    the logic bench's to settle.
 
 Planted driver fault
