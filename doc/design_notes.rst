@@ -1823,7 +1823,8 @@ Planted driver fault
    ``tests/faults/driver_lsb_two_units.patch`` ties the input of one idle driver unit to
    the LSB net, so the LSB weighs two units. On a patched copy of commit 6bb98ec the
    driver bench at slow gives levels of 0, 172.4, 172.4 and 346.9 mV, and the blocks
-   bench gives a model window eye of -74.5 mV, against 42.5 mV without the patch. A
+   bench gives a model window eye of -74.5 mV at slow and -86.1 mV at slow_cold, against
+   42.5 mV and 48.3 mV without the patch (blocks bench on commits e618737 and 9efd841). A
    first version that moved the dummy unit onto the line left its spare net with no DC
    path, and the transmit clock skew deck then found no operating point.
 
