@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CORNER ?= typical
+REPLAY_DIR ?= $(CURDIR)/runs/slicer-replay/$(CORNER)
 CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins slicer-replay plots clean
 
 all: test
 
@@ -51,6 +52,12 @@ demux-margins:
 	mkdir -p runs/demux-margins
 	sed 's/^set runs = 1$$/set runs = 11/' benches/demux4.sp > runs/demux-margins/demux4_search.sp
 	$(PYTHON) scripts/deck.py runs/demux-margins/demux4_search.sp --corner $(CORNER) --dir $(CURDIR)/runs/demux-margins/$(CORNER)
+
+# slicers a0 and b0 of a lane bench run (LANE, its --dir) replayed on its saved inputs,
+# with the common mode as recorded and held at its mean
+slicer-replay: venv
+	test -n "$(LANE)"
+	$(RUN) python3 scripts/slicer_replay.py $(LANE) a0 b0 --corner $(CORNER) --dir $(REPLAY_DIR)
 
 # plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
 # with APERTURE its slicer_aperture_ps and TAP its clock_tap

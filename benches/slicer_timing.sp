@@ -1,15 +1,29 @@
-slicer timing, aperture, decision memory, kickback and power on a ctle output
+slicer timing, aperture, decision memory, kickback and power, three slicers of one phase on the ctle
+.include circuits/rx_front.sp
+.include circuits/vref_gen.sp
 .include circuits/slicer.sp
+.include circuits/therm_dec.sp
 
-.param cm=0.275
-.param mg=1 mc=0
+.param mg=1 mc=0 sc=1 level0=0.57 sd=1
 .param l0=0.005 l1=-0.005 l2=0 l3=0.005 l4=0 l5=0 l6=0 l7=0 l8=0 l9=0 l10=0 l11=0
 .param th=0 p1=0 clocked=1
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
+.param o0=1 o1=0 o2=1 o3=1 o4=0 o5=1 o6=0 o7=0
 .csparam vddv={vdd}
 .csparam half={vdd/2}
 
 vsup vdd 0 {vdd}
+vss vss 0 0
 vdut vddut 0 {vdd}
+
+* forwarded clock held with ckp high, so vref is its common mode
+vckp ckpsrc 0 {vddtx/2}
+rckp ckpsrc ckp 50
+xtermp ckp vss rx_term
+vckn cknsrc 0 0
+rckn cknsrc ckn 50
+xtermn ckn vss rx_term
+xvref ckp ckn vref vss vref_gen
 
 * half-rate clocks from a buffer-like source, mid-rail at 0.5 ns plus whole periods,
 * phase b samples on the falling edge of phase a
@@ -17,44 +31,69 @@ vcka cka_src 0 pulse(0 {vdd*clocked} 0.485n 30p 30p 470p 1n)
 vckb ckb_src 0 pulse({vdd} 0 0.485n 30p 30p 470p 1n)
 xrcka cka_src cka 0 rppd w=1u l=1.5u
 xrckb ckb_src ckb 0 rppd w=1u l=1.5u
+xwcka cka vss cparasitic c=15f
 
-* differential input as the sum of two sources on the common mode. The level source
+* data line from a 50 ohm source, the sum of a base level, a level source and a step
+* source, each in volts of differential at the slicer pins times sc. The level source
 * changes 100 ps after each phase a edge. The step source holds the aperture step
 * after a low decision, then a large step that times the line
-vcmp cmp 0 {cm}
-vcmn cmn 0 {cm}
-vlp lp cmp pwl(0 {mg*l0/2} 0.6n {mg*l0/2} 0.63n {mg*l1/2} 1.6n {mg*l1/2} 1.63n {mg*l2/2}
-+ 2.6n {mg*l2/2} 2.63n {mg*l3/2} 3.6n {mg*l3/2} 3.63n {mg*l4/2} 4.6n {mg*l4/2} 4.63n {mg*l5/2}
-+ 5.6n {mg*l5/2} 5.63n {mg*l6/2} 6.6n {mg*l6/2} 6.63n {mg*l7/2} 7.6n {mg*l7/2} 7.63n {mg*l8/2}
-+ 8.6n {mg*l8/2} 8.63n {mg*l9/2} 9.6n {mg*l9/2} 9.63n {mg*l10/2} 10.6n {mg*l10/2} 10.63n {mg*l11/2})
-vln ln cmn pwl(0 {-mg*l0/2} 0.6n {-mg*l0/2} 0.63n {-mg*l1/2} 1.6n {-mg*l1/2} 1.63n {-mg*l2/2}
-+ 2.6n {-mg*l2/2} 2.63n {-mg*l3/2} 3.6n {-mg*l3/2} 3.63n {-mg*l4/2} 4.6n {-mg*l4/2} 4.63n {-mg*l5/2}
-+ 5.6n {-mg*l5/2} 5.63n {-mg*l6/2} 6.6n {-mg*l6/2} 6.63n {-mg*l7/2} 7.6n {-mg*l7/2} 7.63n {-mg*l8/2}
-+ 8.6n {-mg*l8/2} 8.63n {-mg*l9/2} 9.6n {-mg*l9/2} 9.63n {-mg*l10/2} 10.6n {-mg*l10/2} 10.63n {-mg*l11/2})
-vsp sp lp pwl(0 {mc*(th-0.003)/2} {1.5e-9+p1} {mc*(th-0.003)/2} {1.53e-9+p1} {mc*(th+0.003)/2}
-+ 2n {mc*(th+0.003)/2} 2.03n {mc*(th+0.05)/2})
-vsn sn ln pwl(0 {-mc*(th-0.003)/2} {1.5e-9+p1} {-mc*(th-0.003)/2} {1.53e-9+p1} {-mc*(th+0.003)/2}
-+ 2n {-mc*(th+0.003)/2} 2.03n {-mc*(th+0.05)/2})
+vbase base 0 {level0}
+vlev lev base pwl(0 {mg*l0*sc} 0.6n {mg*l0*sc} 0.63n {mg*l1*sc} 1.6n {mg*l1*sc} 1.63n {mg*l2*sc}
++ 2.6n {mg*l2*sc} 2.63n {mg*l3*sc} 3.6n {mg*l3*sc} 3.63n {mg*l4*sc} 4.6n {mg*l4*sc} 4.63n {mg*l5*sc}
++ 5.6n {mg*l5*sc} 5.63n {mg*l6*sc} 6.6n {mg*l6*sc} 6.63n {mg*l7*sc} 7.6n {mg*l7*sc} 7.63n {mg*l8*sc}
++ 8.6n {mg*l8*sc} 8.63n {mg*l9*sc} 9.6n {mg*l9*sc} 9.63n {mg*l10*sc} 10.6n {mg*l10*sc} 10.63n {mg*l11*sc})
+vstep datasrc lev pwl(0 {mc*(th-0.003)*sc} {1.5e-9+p1} {mc*(th-0.003)*sc} {1.53e-9+p1} {mc*(th+0.003)*sc}
++ 2n {mc*(th+0.003)*sc} 2.03n {mc*(th+0.003+sd*0.047)*sc})
+rdata datasrc line 50
+xfront line vref inp inn pk0 pk1 cal core vdd vss rx_front
+vpk pksrc 0 {vdd}
+rpk0 pksrc pk0 1k
+rpk1 pksrc pk1 1k
+vcal calsrc 0 0
+rcal calsrc cal 1k
 
-* ctle output impedance
-xrp sp inp 0 rppd w=0.5u l=2.8u
-xrn sn inn 0 rppd w=0.5u l=2.8u
-xcp inp 0 cap_cmim w=7.5u l=7.5u
-xcn inn 0 cap_cmim w=7.5u l=7.5u
+* slicer routing, and the other phase's three slicers as their input capacitance
+xwinp inp vss cparasitic c=45f
+xwinn inn vss cparasitic c=45f
 
-* code zero for the slicer under test, or the lane's outer code -45 while outer is set,
-* with the other five slicers on this output as the capacitance of their input pairs
-.param outer=0
+* code of the slicer under test from the logic, and the phase's other two slicers at
+* code 0 and at the outer code on the other side of zero
+vd0 s0 0 {b0*vdd}
+vd1 s1 0 {b1*vdd}
+vd2 s2 0 {b2*vdd}
+vd3 s3 0 {b3*vdd}
+vd4 s4 0 {b4*vdd}
+vd5 s5 0 {b5*vdd}
+vd6 s6 0 {b6*vdd}
+vd7 s7 0 {b7*vdd}
+xr0 s0 c0 0 rppd w=0.5u l=4u
+xr1 s1 c1 0 rppd w=0.5u l=4u
+xr2 s2 c2 0 rppd w=0.5u l=4u
+xr3 s3 c3 0 rppd w=0.5u l=4u
+xr4 s4 c4 0 rppd w=0.5u l=4u
+xr5 s5 c5 0 rppd w=0.5u l=4u
+xr6 s6 c6 0 rppd w=0.5u l=4u
+xr7 s7 c7 0 rppd w=0.5u l=4u
 vlow lo 0 0
-vouter hi 0 {outer*vdd}
-xdut inp inn cka hi hi lo lo hi lo hi hi q qb vddut 0 slicer
-xslicersp inp 0 cparasitic c=50f
-xslicersn inn 0 cparasitic c=50f
+vo0 u0 0 {o0*vdd}
+vo1 u1 0 {o1*vdd}
+vo2 u2 0 {o2*vdd}
+vo3 u3 0 {o3*vdd}
+vo4 u4 0 {o4*vdd}
+vo5 u5 0 {o5*vdd}
+vo6 u6 0 {o6*vdd}
+vo7 u7 0 {o7*vdd}
 
-* the middle input of a thermometer decoder, the heaviest of the three, and wire
-xdec lo q lo msb lsb vdd 0 therm_dec
+xdut inp inn cka c0 c1 c2 c3 c4 c5 c6 c7 q qb vddut vss slicer
+xmiddle inp inn cka lo lo lo lo lo lo lo lo qm qmb vdd vss slicer
+xouter inp inn cka u0 u1 u2 u3 u4 u5 u6 u7 qo qob vdd vss slicer
+
+* the thermometer decoder of the phase, and wire
+xdec qo q qm msb lsb vdd 0 therm_dec
 xlq q 0 cparasitic c=3f
 xlqb qb 0 cparasitic c=3f
+xlqm qm 0 cparasitic c=3f
+xlqo qo 0 cparasitic c=3f
 xlmsb msb 0 cparasitic c=6f
 xllsb lsb 0 cparasitic c=6f
 
@@ -62,6 +101,43 @@ xllsb lsb 0 cparasitic c=6f
 set num_threads=1
 set noaskquit
 setplot const
+
+* the line level that puts the ctle outputs at zero differential, and the line
+* source's volts per volt of differential at the pins
+alterparam mg = 0
+reset
+op
+let level = 2 * v(vref)
+set level_s = $&level
+destroy all
+setplot const
+alterparam level0 = $level_s
+reset
+op
+let pin_zero = v(inp) - v(inn)
+set pin_zero_s = $&pin_zero
+destroy all
+setplot const
+let probe = $level_s + 0.02
+alterparam level0 = $&probe
+reset
+op
+let pin_probe = v(inp) - v(inn)
+set pin_probe_s = $&pin_probe
+destroy all
+setplot const
+let gain = ($pin_probe_s - $pin_zero_s) / 0.02
+if gain < 0.2
+  echo "ctle outputs do not follow the line source"
+  quit 1
+end
+let scale = 1 / gain
+let level = $level_s - $pin_zero_s / gain
+alterparam level0 = $&level
+alterparam sc = $&scale
+alterparam mg = 1
+reset
+echo "line source $&gain volts at the pins per volt"
 
 * thresholds at code 0 after a low and after a high decision, both searched in
 * each run: edge 1.5 ns decides low, 2.5 ns the first test, 3.5 ns high, 4.5 ns the second.
@@ -83,7 +159,7 @@ while pass lt 2
     alterparam l2 = $&test_a
     alterparam l4 = $&test_b
     reset
-    tran 5p 5.4n
+    tran 10p 5.4n
     meas tran qa find v(q) at=3.35n > /dev/null
     meas tran qb find v(q) at=5.35n > /dev/null
     set verdict_a = $&qa
@@ -132,161 +208,265 @@ if (abs(after_low) gt edge) | (abs(after_high) gt edge)
   quit 1
 end
 
-* threshold at the outer code, read on the second edge with the step of the aperture
-* runs held until after it. The threshold gates settle for several periods after the
-* operating point, so a threshold read on a later edge would not hold for the aperture
+* thresholds at the lane's outer code -45 and on the grid of codes, each read on the
+* second edge with the step of the aperture runs held until after it. The threshold
+* gates settle for several periods after the operating point, so a threshold read on
+* a later edge would not hold for the aperture
 alterparam mg = 0
 alterparam mc = 1
-alterparam outer = 1
 alterparam p1 = 0.4e-9
+let codes = vector(6)
+let codes[0] = 0
+let codes[1] = -45
+let codes[2] = -96
+let codes[3] = -48
+let codes[4] = 48
+let codes[5] = 96
+let ncodes = 6
+let placed = vector(6)
+let placed[0] = after_low
+let lsb_estimate = 0.0028
 
-* the first window holds the outer threshold at every corner and lies on the lattice
-* of the -300 to 0 mV window, so a threshold inside it is found at the same level.
-* A search that ends at a window's edge is repeated over the next wider window
-let bottom = -0.15
-let top = -0.075
-let steps = 9
-let pass = 0
-while pass lt 2
-  let low_o = bottom
-  let high_o = top
-  let step = 0
-  while step lt steps
-    let test_o = (low_o + high_o) / 2
-    alterparam th = $&test_o
-    reset
-    tran 5p 2.45n
-    meas tran qo find v(q) at=2.35n > /dev/null
-    set verdict_o = $&qo
-    destroy all
-    setplot const
-    if $verdict_o gt $&half
-      let high_o = test_o
-    else
-      let low_o = test_o
-    end
-    let step = step + 1
+let job = 0
+while job lt (2 * ncodes)
+  let index = job % ncodes
+  let code = codes[index]
+
+  * code bits in offset binary, and the outer companion at -45 above zero or at
+  * its complement +44 at or below it
+  let unsigned = code
+  if code lt 0
+    let unsigned = code + 256
   end
-  let at_edge = (low_o lt (bottom + 0.001)) | (high_o gt (top - 0.001))
-  let pass = 2
-  if at_edge
-    if (top - bottom) lt 0.1
-      let bottom = -0.3
-      let top = 0
-      let steps = 11
-      let pass = 1
-    else
-      if (top - bottom) lt 0.5
-        let bottom = -0.6
-        let top = 0.6
-        let steps = 13
-        let pass = 1
+  let rest = unsigned
+  let bit = rest % 2
+  alterparam b0 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b1 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b2 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b3 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b4 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b5 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b6 = $&bit
+  let rest = floor(rest / 2)
+  let bit = rest % 2
+  alterparam b7 = $&bit
+  let one = 1
+  let zero = 0
+  if code le 0
+    let one = 0
+    let zero = 1
+  end
+  alterparam o0 = $&one
+  alterparam o1 = $&one
+  alterparam o2 = $&zero
+  alterparam o3 = $&zero
+  alterparam o4 = $&one
+  alterparam o5 = $&zero
+  alterparam o6 = $&one
+  alterparam o7 = $&one
+
+  if (job lt ncodes) & (index gt 0)
+    * threshold search. The outer code's window holds its threshold at every corner,
+    * and the other codes search 12 mV either side of the outer code's step times the
+    * code. A search that ends at a window's edge is repeated over wider windows
+    alterparam sd = 1
+    let estimate = code * lsb_estimate
+    let bottom = estimate - 0.012
+    let top = estimate + 0.012
+    let steps = 6
+    if code = -45
+      let bottom = -0.15
+      let top = -0.075
+      let steps = 9
+    end
+    let pass = 0
+    while pass lt 2
+      let low_o = bottom
+      let high_o = top
+      let step = 0
+      while step lt steps
+        let test_o = (low_o + high_o) / 2
+        alterparam th = $&test_o
+        reset
+        tran 10p 2.45n
+        meas tran qo find v(q) at=2.35n > /dev/null
+        set verdict_o = $&qo
+        destroy all
+        setplot const
+        if $verdict_o gt $&half
+          let high_o = test_o
+        else
+          let low_o = test_o
+        end
+        let step = step + 1
       end
-    end
-  end
-end
-let outer_threshold = (low_o + high_o) / 2 - 0.003
-let outer_mv = 1000 * outer_threshold
-echo "code -45 threshold_mv $&outer_mv on the second edge"
-if at_edge
-  echo "outer threshold search ran into its window"
-  quit 1
-end
-
-* aperture at code 0 and at the outer code, a step from 3 mV below to 3 mV above the
-* threshold, bisected in time: the decision flips where half of the comparator's
-* sensitivity lies before the step's midpoint at the pins
-alterparam mg = 0
-alterparam mc = 1
-let case = 0
-while case lt 2
-  let threshold = after_low
-  if case = 1
-    let threshold = outer_threshold
-  end
-  alterparam outer = $&case
-  alterparam th = $&threshold
-
-  * windows nested in halves of the -300 to 300 ps window, the first holding the
-  * aperture at every corner, each repeated over the next wider one from its edge.
-  * The step at 2 ns bounds the late side
-  let first = -150e-12
-  let last = 0
-  let steps = 6
-  let pass = 0
-  while pass lt 2
-    let early = first
-    let late = last
-    let step = 0
-    while step lt steps
-      let middle = (early + late) / 2
-      alterparam p1 = $&middle
-      reset
-      tran 5p 2.45n
-      meas tran q1 find v(q) at=2.35n > /dev/null
-      let level = threshold + 0.0265
-      let source_wave = v(sp) - v(sn)
-      let pin_wave = v(inp) - v(inn)
-      meas tran source_cross when source_wave=$&level rise=1 from=1.99n > /dev/null
-      meas tran pin_cross when pin_wave=$&level rise=1 from=1.99n > /dev/null
-      meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
-      set verdict1 = $&q1
-      set pin_s = $&pin_cross
-      set source_s = $&source_cross
-      set edge_s = $&edge1
-      destroy all
-      setplot const
-      if $verdict1 gt $&half
-        let early = middle
-      else
-        let late = middle
-      end
-      let step = step + 1
-    end
-    let too_early = middle lt (first + 10e-12)
-    let at_edge = too_early | (middle gt (last - 10e-12))
-    let pass = 2
-    if at_edge
-      if (last - first) lt 200e-12
-        let first = -300e-12
-        let last = 300e-12
-        let steps = 8
-        let pass = 1
-      else
-        if too_early & (first gt -500e-12)
-          let first = -900e-12
-          let steps = 9
+      let at_edge = (low_o lt (bottom + 0.0005)) | (high_o gt (top - 0.0005))
+      let pass = 2
+      if at_edge
+        if (top - bottom) lt 0.1
+          let bottom = estimate - 0.15
+          let top = estimate + 0.15
+          let steps = 11
           let pass = 1
+        else
+          if (top - bottom) lt 0.5
+            let bottom = -0.6
+            let top = 0.6
+            let steps = 13
+            let pass = 1
+          end
         end
       end
     end
+    let found = (low_o + high_o) / 2 - 0.003
+    let placed[index] = found
+    if code = -45
+      let lsb_estimate = found / -45
+    end
+    let found_mv = 1000 * found
+    echo "code $&code threshold_mv $&found_mv on the second edge"
+    if at_edge
+      echo "threshold search ran into its window"
+      quit 1
+    end
   end
 
-  * source step midpoint to the pins by the delay of the large step
-  let delay = $pin_s - $source_s
-  if delay le 0
-    echo "aperture: no step delay from the source to the pins"
-    quit 1
+  if job ge ncodes
+    * aperture, a step from 3 mV below to 3 mV above the threshold, bisected in time:
+    * the decision flips where half of the comparator's sensitivity lies before the
+    * step's midpoint at the pins. The large step after it goes toward zero from an
+    * upper threshold, so that it stays inside the ctle's swing
+    let threshold = placed[index]
+    alterparam th = $&threshold
+    let direction = 1
+    if threshold gt 0.1
+      let direction = -1
+    end
+    alterparam sd = $&direction
+
+    * windows nested in halves of the -300 to 300 ps window, the first holding the
+    * aperture at every corner, each repeated over the next wider one from its edge.
+    * The step at 2 ns bounds the late side
+    let first = -150e-12
+    let last = 0
+    let steps = 6
+    let pass = 0
+    while pass lt 2
+      let early = first
+      let late = last
+      let step = 0
+      while step lt steps
+        let middle = (early + late) / 2
+        alterparam p1 = $&middle
+        reset
+        tran 10p 2.45n
+        meas tran q1 find v(q) at=2.35n > /dev/null
+        let level = threshold + 0.003 + direction * 0.0235
+        let source_wave = (v(datasrc) - v(base)) * gain
+        let pin_wave = v(inp) - v(inn)
+        meas tran source_cross when source_wave=$&level cross=1 from=1.99n > /dev/null
+        meas tran pin_cross when pin_wave=$&level cross=1 from=1.99n > /dev/null
+        meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
+        set verdict1 = $&q1
+        set pin_s = $&pin_cross
+        set source_s = $&source_cross
+        set edge_s = $&edge1
+        destroy all
+        setplot const
+        if $verdict1 gt $&half
+          let early = middle
+        else
+          let late = middle
+        end
+        let step = step + 1
+      end
+      let too_early = middle lt (first + 10e-12)
+      let at_edge = too_early | (middle gt (last - 10e-12))
+      let pass = 2
+      if at_edge
+        if (last - first) lt 200e-12
+          let first = -300e-12
+          let last = 300e-12
+          let steps = 8
+          let pass = 1
+        else
+          if too_early & (first gt -500e-12)
+            let first = -900e-12
+            let steps = 9
+            let pass = 1
+          end
+        end
+      end
+    end
+
+    * source step midpoint to the pins by the delay of the large step
+    let delay = $pin_s - $source_s
+    if delay le 0
+      echo "aperture: no step delay from the source to the pins"
+      quit 1
+    end
+    if at_edge
+      echo "aperture search ran into its window"
+      quit 1
+    end
+    let found = 1e12 * ((early + late) / 2 + 15e-12 + delay - ($edge_s - 1.5e-9))
+    let edge_ps = 1e12 * delay
+    echo "code $&code input step delay to the pins $&edge_ps ps"
+    if code = 0
+      let aperture = found
+      echo "slicer_aperture_ps = $&aperture"
+      echo "slicer_aperture_0_ps = $&aperture"
+    end
+    if code = -45
+      echo "slicer_aperture_outer_ps = $&found"
+    end
+    if code = -96
+      echo "slicer_aperture_m96_ps = $&found"
+    end
+    if code = -48
+      echo "slicer_aperture_m48_ps = $&found"
+    end
+    if code = 48
+      echo "slicer_aperture_p48_ps = $&found"
+    end
+    if code = 96
+      echo "slicer_aperture_p96_ps = $&found"
+    end
   end
-  if at_edge
-    echo "aperture search ran into its window"
-    quit 1
-  end
-  let found = 1e12 * ((early + late) / 2 + 15e-12 + delay - ($edge_s - 1.5e-9))
-  let edge_ps = 1e12 * delay
-  echo "input step delay to the pins $&edge_ps ps"
-  if case = 0
-    let aperture = found
-    echo "slicer_aperture_ps = $&aperture"
-  else
-    echo "slicer_aperture_outer_ps = $&found"
-  end
-  let case = case + 1
+  let job = job + 1
 end
-alterparam outer = 0
+alterparam sd = 1
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam b5 = 0
+alterparam b6 = 0
+alterparam b7 = 0
+alterparam o0 = 0
+alterparam o1 = 0
+alterparam o2 = 1
+alterparam o3 = 1
+alterparam o4 = 0
+alterparam o5 = 1
+alterparam o6 = 0
+alterparam o7 = 0
 
 * the memory sequence once more at the two thresholds found, with the clock stopped, to
-* read at the sampling instants how much of the previous level the source has not yet
+* read at the sampling instants how much of the previous level the line has not yet
 * settled at the pins. slicer_memory_mv keeps that residue, so the memory without it is
 * printed beside it
 alterparam mg = 1
@@ -299,7 +479,7 @@ alterparam l3 = 0.005
 alterparam l4 = $&after_high
 reset
 tran 5p 5.4n
-let residue = v(inp) - v(inn) - v(sp) + v(sn)
+let residue = v(inp) - v(inn) - (v(datasrc) - v(base)) * gain
 let at_low = 2.5e-9 + aperture * 1e-12
 let at_high = 4.5e-9 + aperture * 1e-12
 meas tran residue_low find residue at=$&at_low > /dev/null
@@ -319,7 +499,8 @@ echo "slicer_memory_pins_mv = $pins_value"
 
 * decision at 1 mV either side, each held for a second cycle so that no later input
 * step reaches the comparator while it resolves; a step that arrives while it is
-* still resolving can reverse it. Then full swing and power
+* still resolving can reverse it. Then full swing, power, and the kickback against
+* the same run with the clock stopped
 alterparam mg = 1
 alterparam mc = 0
 let above = after_low + 0.001
@@ -345,6 +526,20 @@ alterparam l8 = -0.1
 alterparam l9 = 0.1
 alterparam l10 = -0.1
 alterparam l11 = -0.1
+alterparam clocked = 0
+reset
+tran 4p 12.3n
+meas tran tb_still when v(ckb)=$&half rise=12 > /dev/null
+let instant = tb_still + aperture * 1e-12
+let still_diff_wave = v(inp) - v(inn)
+let still_cm_wave = (v(inp) + v(inn)) / 2
+meas tran still_diff find still_diff_wave at=$&instant > /dev/null
+meas tran still_cm find still_cm_wave at=$&instant > /dev/null
+set still_diff_s = $&still_diff
+set still_cm_s = $&still_cm
+destroy all
+setplot const
+alterparam clocked = 1
 reset
 tran 4p 12.3n
 meas tran qbefore_set find v(q) at=2.45n > /dev/null
@@ -393,17 +588,16 @@ meas tran supply avg i(vdut) from=7.5n to=11.5n > /dev/null
 let power = -supply * vddv * 1e6
 echo "slicer_power_uw = $&power"
 
-* kickback, differential and common mode, at phase b's sampling instant once the
-* input has settled; the three slicers of a phase kick together, so the slicer under
-* test counts three times
+* kickback of the three slicers, differential and common mode, at phase b's sampling
+* instant once the input has settled, against the run with the clock stopped
 meas tran tb when v(ckb)=$&half rise=12 > /dev/null
 let instant = tb + aperture * 1e-12
-let kick_diff_wave = v(inp) - v(inn) - v(sp) + v(sn)
-let kick_cm_wave = (v(inp) + v(inn) - v(sp) - v(sn)) / 2
+let kick_diff_wave = v(inp) - v(inn)
+let kick_cm_wave = (v(inp) + v(inn)) / 2
 meas tran kick_diff find kick_diff_wave at=$&instant > /dev/null
 meas tran kick_cm find kick_cm_wave at=$&instant > /dev/null
-let kick = 3000 * abs(kick_diff)
-let kick_cm = 3000 * abs(kick_cm)
+let kick = 1000 * abs(kick_diff - $still_diff_s)
+let kick_cm = 1000 * abs(kick_cm - $still_cm_s)
 echo "slicer_kickback_mv = $&kick"
 echo "slicer_kickback_cm_mv = $&kick_cm"
 .endc

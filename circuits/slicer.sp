@@ -1,28 +1,41 @@
 .subckt slicer inp inn ck d0 d1 d2 d3 d4 d5 d6 d7 q qb vdd vss
 
-* clock inversion, the pmos tail conducts while ck is high
+* clock inversion for the integrator reset, sized as before so the clock sees the same load
 xckp ckb ck vdd vdd sg13_lv_pmos w=8u l=0.13u
 xckn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u
 xwck ckb vss cparasitic c=3f
 
-* integrating input stage, pmos for the low common mode
-xtail tail ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
-xin1 x1 inp tail vdd sg13_lv_pmos w=4u l=0.13u $ offset sigma inside the trim range, 10 ff of input
-xin2 x2 inn tail vdd sg13_lv_pmos w=4u l=0.13u
+* tail bias, one diode per slicer
+xbd bias bias vdd vdd sg13_lv_pmos w=2u l=0.5u $ one eighth of a tail source
+xrb bias vss vss rppd w=0.5u l=75u $ about 40 kohm, 10 ua
+xcb bias vdd cap_cmim w=6u l=6u $ holds the sources' gate against the drain steps
+xwb bias vss cparasitic c=2f
 
-* threshold pair, a copy of the input pair so the threshold follows the dac voltage one to one.
-* it has its own half of the tail switch, whose drop holds each pair's current when the
-* input common mode moves away from the dac's, so the threshold's gain stays near one
-xtailg tailg ckb vdd vdd sg13_lv_pmos w=5u l=0.13u
-* the two tails float while ck is low, each at a voltage set by leakage, so they are
-* joined then to start every decision from one tail voltage. At slow_cold they sit near
-* 0.77 v, where this nmos stays off
-xeqt tail ckb tailg vss sg13_lv_nmos w=0.5u l=0.13u
-xdac1 x1 g1 tailg vdd sg13_lv_pmos w=4u l=0.13u
-xdac2 x2 g2 tailg vdd sg13_lv_pmos w=4u l=0.13u
+* integrating input stage and threshold pair, pmos for the low common mode. Each device
+* has its own current source, on in both clock phases, and a resistor between the two
+* sources of a pair. A pair's current then does not depend on its gates' common mode, so
+* the threshold pair's gain against the input pair's stays the same when the ctle's
+* output common mode moves, in level, with the data or from the kickback. The resistor
+* keeps the pairs from steering fully below the dac's full scale
+xt1 s1 bias vdd vdd sg13_lv_pmos w=16u l=0.5u $ about 80 ua, 0.17 v above the input pair at slow
+xt2 s2 bias vdd vdd sg13_lv_pmos w=16u l=0.5u
+xrs s1 s2 vss rppd w=1u l=8u $ about 2 kohm, full scale near 360 mv
+xin1 x1 inp s1 vdd sg13_lv_pmos w=4u l=0.13u $ offset sigma inside the trim range, 10 ff of input
+xin2 x2 inn s2 vdd sg13_lv_pmos w=4u l=0.13u
 
-xrx1 x1 ckb vss vss sg13_lv_nmos w=1u l=0.13u
-xrx2 x2 ckb vss vss sg13_lv_nmos w=1u l=0.13u
+xtg1 sg1 bias vdd vdd sg13_lv_pmos w=16u l=0.5u $ a copy of the input pair and its sources
+xtg2 sg2 bias vdd vdd sg13_lv_pmos w=16u l=0.5u
+xrsg sg1 sg2 vss rppd w=1u l=8u
+xdac1 x1 g1 sg1 vdd sg13_lv_pmos w=4u l=0.13u
+xdac2 x2 g2 sg2 vdd sg13_lv_pmos w=4u l=0.13u
+xws1 s1 vss cparasitic c=1f
+xws2 s2 vss cparasitic c=1f
+xwsg1 sg1 vss cparasitic c=1f
+xwsg2 sg2 vss cparasitic c=1f
+
+* the reset devices carry the four sources' current while ck is low
+xrx1 x1 ckb vss vss sg13_lv_nmos w=2u l=0.13u
+xrx2 x2 ckb vss vss sg13_lv_nmos w=2u l=0.13u
 xex x1 ckb x2 vss sg13_lv_nmos w=1u l=0.13u
 xwx1 x1 vss cparasitic c=1f
 xwx2 x2 vss cparasitic c=1f

@@ -40,10 +40,16 @@ REQUIRED = {
     ],
     "benches/return_loss.sp": ["return_loss_db"],
     "benches/vref_cal.sp": ["vref_mv", "vref_disturbance_mv"],
-    "benches/slicer_dac.sp": ["dac_range_mv", "dac_step_mv", "dac_offset_mv", "dac_lsb_mv", "dac_monotonic"],
+    "benches/slicer_dac.sp": [
+        "dac_range_mv", "dac_step_mv", "dac_offset_mv", "dac_lsb_mv", "dac_monotonic",
+        "dac_threshold_m96_mv", "dac_threshold_m48_mv", "dac_threshold_0_mv", "dac_threshold_p48_mv",
+        "dac_threshold_p96_mv", "dac_cm_move_mv", "dac_cm_move_96_mv",
+    ],
     "benches/slicer_timing.sp": [
         "slicer_aperture_ps", "slicer_aperture_outer_ps", "slicer_hysteresis_mv", "slicer_memory_mv",
         "slicer_memory_pins_mv", "slicer_decision_ps", "slicer_clk_q_ps", "slicer_kickback_mv", "slicer_power_uw",
+        "slicer_aperture_m96_ps", "slicer_aperture_m48_ps", "slicer_aperture_0_ps", "slicer_aperture_p48_ps",
+        "slicer_aperture_p96_ps",
     ],
     "benches/tx_driver.sp": ["level0_mv", "level1_mv", "level2_mv", "level3_mv", "msb_lsb_skew_ps"],
     "benches/tx_serializer.sp": ["serializer_errors", "serializer_first_edge_ns"],

@@ -1,24 +1,33 @@
 import numpy as np
 
 from elam import lane, measure
-from elam.spice import SimulationError
+from elam.spice import SimulationError, parse_figures
 
 SOURCES = (("rp", "ctlep"), ("rn", "ctlen"))
 
 
-def write_source(wave, phase, start, path):
-    """PWL sources of the slicer pins and one phase's clock, from start on and shifted to zero."""
+def write_source(wave, phase, start, path, held_cm=None):
+    """PWL sources of the slicer pins and one phase's clock, from start on and shifted to zero.
+
+    With held_cm the pins keep the recorded differential about that constant common mode.
+    """
     if phase not in ("a", "b"):
         raise SimulationError(f"replay: no clock phase {phase!r}")
     keep = wave["time"] >= start
     if keep.sum() < 2:
         raise SimulationError(f"replay: the wave ends before {start:.6g} s")
     time = wave["time"][keep] - start
+    columns = {name: np.asarray(wave[column][keep], dtype=float) for name, column in SOURCES}
+    if held_cm is not None:
+        if not np.isfinite(held_cm):
+            raise SimulationError(f"replay: held common mode {held_cm!r}")
+        half = (columns["rp"] - columns["rn"]) / 2
+        columns = {"rp": held_cm + half, "rn": held_cm - half}
+    columns["rck"] = np.asarray(wave[f"ck{phase}"][keep], dtype=float)
     lines = []
-    for name, column in (*SOURCES, ("rck", f"ck{phase}")):
-        values = np.asarray(wave[column][keep], dtype=float)
+    for name, values in columns.items():
         if not np.all(np.isfinite(values)):
-            raise SimulationError(f"replay: {column} holds NaN or infinite values")
+            raise SimulationError(f"replay: the source {name} holds NaN or infinite values")
         lines.append(f"v{name} {name} 0 pwl(")
         lines += [f"+ {t:.6e} {v:.6e}" for t, v in zip(time, values)]
         lines.append("+ )")
@@ -64,3 +73,51 @@ def compare(name, levels, replayed, recorded):
         "replay_lane_wrong": int((recorded != expected).sum()),
         "replay_lane_differences": int((replayed != recorded).sum()),
     }
+
+
+def lane_codes(deck_text):
+    """Each slicer's code from the receiver instance of a lane deck, eight bits a slicer, LSB first."""
+    instance = None
+    for line in deck_text.splitlines():
+        if instance is not None and line.startswith("+"):
+            instance += line[1:].split()
+            continue
+        if instance is not None:
+            break
+        if line.startswith("xlane "):
+            instance = line.split()[1:]
+    if instance is None:
+        raise SimulationError("replay: the lane deck holds no xlane instance")
+    bits = instance[8:8 + 8 * len(lane.SLICERS)]
+    if len(bits) < 8 * len(lane.SLICERS) or instance[-1] != "rx_lane":
+        raise SimulationError("replay: the xlane instance is cut short")
+    codes = {}
+    for number, name in enumerate(lane.SLICERS):
+        word = bits[8 * number:8 * number + 8]
+        unknown = [port for port in word if port not in ("0", "vdd_rx")]
+        if unknown:
+            raise SimulationError(f"replay: slicer {name} code port {unknown[0]} is neither 0 nor vdd_rx")
+        value = sum(1 << bit for bit, port in enumerate(word) if port == "vdd_rx")
+        codes[name] = value - 256 if value > 127 else value
+    return codes
+
+
+def figure_from_log(text, name):
+    """One figure that a deck printed in its log."""
+    figures = parse_figures(text)
+    if name not in figures:
+        raise SimulationError(f"replay: no figure {name} in the log")
+    return figures[name]
+
+
+def held_level(wave, start, stop):
+    """The recorded common mode of the slicer pins, averaged in time over the replayed span."""
+    keep = (wave["time"] >= start) & (wave["time"] <= stop)
+    if keep.sum() < 2:
+        raise SimulationError("replay: no recorded points in the replayed span")
+    time = wave["time"][keep]
+    common = (wave["ctlep"][keep] + wave["ctlen"][keep]) / 2
+    level = float(np.trapezoid(common, time) / (time[-1] - time[0]))
+    if not np.isfinite(level):
+        raise SimulationError("replay: the recorded common mode is not finite")
+    return level

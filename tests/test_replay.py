@@ -128,3 +128,60 @@ def test_sent_levels_fails_on_a_short_run():
     symbols = lane.transmit_symbols(40)
     with pytest.raises(SimulationError):
         replay.sent_levels(phase_wave(symbols), 1.2, 100)
+
+
+def test_write_source_holds_the_common_mode_and_keeps_the_differential(tmp_path):
+    path = tmp_path / "replay.spice"
+    wave = small_wave()
+    replay.write_source(wave, "a", wave["time"][6], path, held_cm=0.25)
+    text = path.read_text()
+    positive = text.split("vrn rn 0 pwl(")[0]
+    negative = text.split("vrn rn 0 pwl(")[1].split("vrck")[0]
+    assert "+ 0.000000e+00 3.100000e-01" in positive
+    assert "+ 3.000000e-09 3.400000e-01" in positive
+    assert "+ 0.000000e+00 1.900000e-01" in negative
+    assert "+ 3.000000e-09 1.600000e-01" in negative
+
+
+def test_write_source_refuses_a_garbled_held_level(tmp_path):
+    with pytest.raises(SimulationError):
+        replay.write_source(small_wave(), "a", 0, tmp_path / "replay.spice", held_cm=float("nan"))
+
+
+CODES = {"a0": -44, "a1": -5, "a2": 35, "b0": -43, "b1": 0, "b2": 127}
+
+
+def test_lane_codes_read_back_the_receiver_instance():
+    text = "\n".join(["* lane", "xfront a b c", *lane.lane_instance(CODES), "xclock d e"])
+    assert replay.lane_codes(text) == CODES
+    swapped = dict(CODES, a0=-43, b0=-44)
+    assert replay.lane_codes("\n".join(lane.lane_instance(swapped))) == swapped
+
+
+def test_lane_codes_fail_on_a_missing_cut_or_garbled_instance():
+    lines = lane.lane_instance(CODES)
+    with pytest.raises(SimulationError):
+        replay.lane_codes("xfront a b c\n")
+    with pytest.raises(SimulationError):
+        replay.lane_codes("\n".join(lines[:2]))
+    with pytest.raises(SimulationError):
+        replay.lane_codes("\n".join(lines).replace("vdd_rx", "vdd", 1))
+
+
+def test_figure_from_log_reads_one_figure_and_fails_without_it():
+    text = "input step delay 187 ps\nslicer_aperture_ps = 96.25\nslicer_aperture_outer_ps = 108\n"
+    assert replay.figure_from_log(text, "slicer_aperture_ps") == pytest.approx(96.25)
+    with pytest.raises(SimulationError):
+        replay.figure_from_log(text.replace("96.25", "nan ps"), "slicer_aperture_ps")
+    with pytest.raises(SimulationError):
+        replay.figure_from_log("", "slicer_aperture_ps")
+
+
+def test_held_level_is_a_time_average_over_the_span():
+    time = np.concatenate([np.linspace(0, 1e-9, 101), [1.0001e-9, 2e-9]])
+    common = np.where(time <= 1e-9, 0.2, 0.4)
+    wave = {"time": time, "ctlep": common + 0.05, "ctlen": common - 0.05}
+    assert replay.held_level(wave, 0, 2e-9) == pytest.approx(0.3, abs=0.002)
+    assert replay.held_level(wave, 1.00005e-9, 2e-9) == pytest.approx(0.4)
+    with pytest.raises(SimulationError):
+        replay.held_level(wave, 2.5e-9, 3e-9)
