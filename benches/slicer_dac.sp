@@ -310,8 +310,8 @@ while slot < (ncodes + njobs)
     let iterations = 9
     if shifts[job] ne 0
       let center = grid_found[home[job]] / 1000
-      let width = 0.008
-      let iterations = 8
+      let width = 0.006
+      let iterations = 7
     end
   else
     let center = -0.3375

@@ -279,13 +279,13 @@ while job lt (2 * ncodes)
 
   if (job lt ncodes) & (index gt 0)
     * threshold search. The outer code's window holds its threshold at every corner,
-    * and the other codes search 12 mV either side of the outer code's step times the
+    * and the other codes search 8 mV either side of the outer code's step times the
     * code. A search that ends at a window's edge is repeated over wider windows
     alterparam sd = 1
     let estimate = code * lsb_estimate
-    let bottom = estimate - 0.012
-    let top = estimate + 0.012
-    let steps = 6
+    let bottom = estimate - 0.008
+    let top = estimate + 0.008
+    let steps = 5
     if code = -45
       let bottom = -0.15
       let top = -0.075
@@ -356,12 +356,47 @@ while job lt (2 * ncodes)
     end
     alterparam sd = $&direction
 
+    * the pins' static levels either side of the large step, read at the operating
+    * point, so that the pins are timed at the midpoint of their own step where the
+    * ctle compresses toward full scale
+    alterparam mc = 0
+    alterparam mg = 0
+    let side = 0
+    while side lt 2
+      let target = threshold + 0.003 + side * direction * 0.047
+      let shifted = level + target * scale
+      alterparam level0 = $&shifted
+      reset
+      op
+      let pins_static = v(inp) - v(inn)
+      set pins_static_s = $&pins_static
+      destroy all
+      setplot const
+      if side = 0
+        let pins_before = $pins_static_s
+      else
+        let pins_after = $pins_static_s
+      end
+      let side = side + 1
+    end
+    alterparam level0 = $&level
+    alterparam mc = 1
+    let pins_level = (pins_before + pins_after) / 2
+
     * windows nested in halves of the -300 to 300 ps window, the first holding the
     * aperture at every corner, each repeated over the next wider one from its edge.
-    * The step at 2 ns bounds the late side
+    * The other codes start 24 ps either side of code 0's step time. The step at 2 ns
+    * bounds the late side
     let first = -150e-12
     let last = 0
     let steps = 6
+    let edge_margin = 10e-12
+    if code ne 0
+      let first = step_zero - 24e-12
+      let last = step_zero + 24e-12
+      let steps = 4
+      let edge_margin = 4e-12
+    end
     let pass = 0
     while pass lt 2
       let early = first
@@ -373,11 +408,11 @@ while job lt (2 * ncodes)
         reset
         tran 10p 2.45n
         meas tran q1 find v(q) at=2.35n > /dev/null
-        let level = threshold + 0.003 + direction * 0.0235
+        let source_level = threshold + 0.003 + direction * 0.0235
         let source_wave = (v(datasrc) - v(base)) * gain
         let pin_wave = v(inp) - v(inn)
-        meas tran source_cross when source_wave=$&level cross=1 from=1.99n > /dev/null
-        meas tran pin_cross when pin_wave=$&level cross=1 from=1.99n > /dev/null
+        meas tran source_cross when source_wave=$&source_level cross=1 from=1.99n > /dev/null
+        meas tran pin_cross when pin_wave=$&pins_level cross=1 from=1.99n > /dev/null
         meas tran edge1 when v(cka)=$&half rise=2 > /dev/null
         set verdict1 = $&q1
         set pin_s = $&pin_cross
@@ -392,14 +427,15 @@ while job lt (2 * ncodes)
         end
         let step = step + 1
       end
-      let too_early = middle lt (first + 10e-12)
-      let at_edge = too_early | (middle gt (last - 10e-12))
+      let too_early = middle lt (first + edge_margin)
+      let at_edge = too_early | (middle gt (last - edge_margin))
       let pass = 2
       if at_edge
         if (last - first) lt 200e-12
           let first = -300e-12
           let last = 300e-12
           let steps = 8
+          let edge_margin = 10e-12
           let pass = 1
         else
           if too_early & (first gt -500e-12)
@@ -425,6 +461,7 @@ while job lt (2 * ncodes)
     let edge_ps = 1e12 * delay
     echo "code $&code input step delay to the pins $&edge_ps ps"
     if code = 0
+      let step_zero = (early + late) / 2
       let aperture = found
       echo "slicer_aperture_ps = $&aperture"
       echo "slicer_aperture_0_ps = $&aperture"
@@ -565,6 +602,14 @@ if resolved
   let output_set = 1e12 * (q_set - edge_set)
   let output_clear = 1e12 * (q_clear - edge_clear)
   echo "q at 1 mV $&output_set ps rising, $&output_clear ps falling"
+  let sample_set = edge_set + aperture * 1e-12
+  let sample_clear = edge_clear + aperture * 1e-12
+  let pins_wave = v(inp) - v(inn)
+  meas tran pins_set find pins_wave at=$&sample_set > /dev/null
+  meas tran pins_clear find pins_wave at=$&sample_clear > /dev/null
+  let over_set = 1000 * (pins_set - after_low)
+  let over_clear = 1000 * (after_high - pins_clear)
+  echo "input at the pins $&over_set mV above and $&over_clear mV below the thresholds"
   echo "slicer_decision_ps = $&decision"
 else
   echo "slicer decision at 1 mV not resolved within the cycle"
