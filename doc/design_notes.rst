@@ -1683,3 +1683,64 @@ slicers decide 1 mV within 379 ps with at most 0.31 mV of memory, the DAC is mon
 with steps of at most 3.23 mV, the serializer and demultiplexers make no error, the
 return loss is at least 21.9 dB, and the model's eye over +/-40 ps is at least 51.1 mV.
 None of these is mended yet, and no lane has run at a crossed corner.
+
+Slicer thresholds and the input common mode
+-------------------------------------------
+
+Outer threshold riding on the CTLE's common mode
+   MECHANISM
+
+Current sources under both pairs
+   Each device of the slicer's input pair and of its threshold pair now sits on its own
+   PMOS current source, and a 2 kohm rppd joins the two sources of a pair. The sources
+   are on in both clock phases. While ck is low the integrator's reset devices carry
+   their current to vss, so the sources' drains stay put from one decision to the next.
+   They copy a diode fed by a 40 kohm rppd inside each slicer, so no bias or reference
+   is shared between slicers and no DAC current flows into one. The threshold gates,
+   their ladders, the StrongARM and the output latch are unchanged.
+
+   Before, each pair hung from a clock switch in triode. A pair's current, and with it
+   its gain, followed its gates' common mode, so the threshold pair at 0.23 vdd and the
+   input pair at the CTLE's output common mode divided the DAC voltage by a ratio that
+   moved with the input. With current sources the ratio of the two pairs' gains holds
+   whatever either common mode does. A bare pair on a current source would steer fully
+   at about 200 mV, and the resistor between the sources keeps the DAC's full scale
+   above 360 mV. One slicer alone at slow, from sources through the CTLE's output
+   impedance at 0.245, 0.275 and 0.305 V, placed code -48 at -128.0, -134.4 and
+   -141.6 mV before, and at -131.3, -130.6 and -130.8 mV with the current sources.
+
+CURRENT_FIGURES
+
+Slicer benches on the CTLE
+   The DAC and timing benches drive three slicers of one phase from the CTLE of their
+   corner, which a 50 ohm line source feeds through the pad and the termination. The
+   forwarded clock pair is held static through its terminations into the vref filter,
+   as in the CTLE bench. The other two slicers hold code 0 and the lane's outer code
+   on the other side of zero (-45 above zero, +44 at or below it), and the other
+   phase's three slicers are 15 fF on each output beside 30 fF of routing.
+
+   The CTLE cannot swing its outputs to the DAC's full scale, so the DAC bench's
+   full-scale search (``dac_range_mv``, ``dac_step_mv``, ``dac_monotonic``,
+   ``dac_offset_mv``, ``dac_lsb_mv``) adds its differential through 10 kohm rppd from
+   each CTLE output to a source of its own, with the line at vref and the outer slicer
+   at +44 throughout. The grid of thresholds at codes -96, -48, 0, 48 and 96 and the
+   common-mode figures step the line source alone. Each threshold is the pins'
+   differential at the operating point before the decision, the mean of the last high
+   and the last low test, so the CTLE's compression toward full scale does not enter
+   it. The common mode of the outputs is moved 30 mV either side of its own through the
+   same 10 kohm resistors, all four at one source. ``dac_cm_move_mv`` is the largest
+   move at codes -48 and +48 and ``dac_cm_move_96_mv`` at -96 and +96.
+
+   The timing bench keeps its searches and level sequence, with each level in mV at
+   the pins divided by the line source's gain at zero. The thresholds at the grid codes
+   are searched on the second edge like the outer code's, and each aperture run times
+   the pins at the midpoint of their own step, read at the operating points either side
+   of it, because the CTLE compresses toward full scale. The aperture at a code other
+   than 0 is searched first within 24 ps of code 0's step time. The kickback is read
+   against the same run with the slicers' clock stopped, and counts the three slicers
+   once since all three are simulated.
+
+BENCH_FIGURES
+
+Cost of the slicer benches on the CTLE
+   COST

@@ -76,7 +76,7 @@ def compare(name, levels, replayed, recorded):
 
 
 def lane_codes(deck_text):
-    """Each slicer's code from the receiver instance of a lane deck, eight bits a slicer, LSB first."""
+    """Each slicer's code from the receiver instance of a lane run's stimulus, eight bits a slicer, LSB first."""
     instance = None
     for line in deck_text.splitlines():
         if instance is not None and line.startswith("+"):
@@ -87,7 +87,7 @@ def lane_codes(deck_text):
         if line.startswith("xlane "):
             instance = line.split()[1:]
     if instance is None:
-        raise SimulationError("replay: the lane deck holds no xlane instance")
+        raise SimulationError("replay: the lane stimulus holds no xlane instance")
     bits = instance[8:8 + 8 * len(lane.SLICERS)]
     if len(bits) < 8 * len(lane.SLICERS) or instance[-1] != "rx_lane":
         raise SimulationError("replay: the xlane instance is cut short")

@@ -49,7 +49,7 @@ def main():
     run_root = Path(args.dir).resolve()
     try:
         wave = lane.read_wave(folder / "lane" / "lane_wave.txt", folder / "lane" / "lane_slicers.txt")
-        codes = replay.lane_codes((folder / "lane" / "lane.sp").read_text())
+        codes = replay.lane_codes((folder / "lane" / "lane_stimulus.spice").read_text())
         timing_log = folder / "blocks" / "slicer_timing" / "slicer_timing.log"
         aperture_ps = replay.figure_from_log(timing_log.read_text(), "slicer_aperture_ps")
         vdd = float(wave["vdd_rx"].mean())
