@@ -565,7 +565,7 @@ alterparam l10 = -0.1
 alterparam l11 = -0.1
 alterparam clocked = 0
 reset
-tran 4p 12.3n
+tran 10p 12.3n
 meas tran tb_still when v(ckb)=$&half rise=12 > /dev/null
 let instant = tb_still + aperture * 1e-12
 let still_diff_wave = v(inp) - v(inn)

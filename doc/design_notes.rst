@@ -1688,7 +1688,36 @@ Slicer thresholds and the input common mode
 -------------------------------------------
 
 Outer threshold riding on the CTLE's common mode
-   MECHANISM
+   The lane bench at slow on commit ef19f0e lost one symbol of 127 at slicer a0 (code
+   -44), symbol 25, a level-0 symbol sampled at -148.6 mV and read as 1, with an inner
+   eye of 50.0 mV. Slicer a0 of that commit, replayed on the run's saved pin voltages
+   and clock with its threshold gates, tails and integrating nodes saved, makes the same
+   error and no other, and decides every symbol as the lane did. With the common mode
+   held at its recorded mean of 304.3 mV and the differential as recorded, it makes no
+   error. Slicer b0 (code -43) makes none either way.
+
+   The integrating nodes rise from about 110 to 200 ps after the clock's mid-rail
+   crossing at the pins, and the decision forms there. Over that window the recorded
+   input common mode climbs from 303 to 356 mV, because the tails of the three phase a
+   slicers step from about 0.6 to 1.03 V and kick the CTLE outputs through the input
+   devices' gate capacitance. The threshold gates, held by their 96 fF capacitors, rise
+   only from 248 to 260 mV. The input pair's tail then sits 38 mV above the threshold
+   pair's, against 20 mV with the common mode held, so the input pair carries less
+   current than the threshold pair. The 121 mV across the threshold gates then places
+   the threshold below -135 mV, where the DAC bench, with one slicer at 0.275 V, placed
+   code -44 at -124 mV. The input was -141 to -135 mV while it was integrated, on its
+   way to the next symbol, and the integrating nodes parted by -6 mV where the held
+   replay parted them by +9 mV. Symbol 31, at -160.5 mV, was read right with the same
+   kick. Slicer b0 came close at symbol 88 (-133.9 mV): its integrating nodes first
+   parted by -3.9 mV and turned only as the input fell to -149 mV, while with the
+   common mode held they parted by +7 to +12 mV from the start.
+
+   The threshold therefore moves with the gap between the input's common mode and the
+   threshold gates' during the integration. Its static part is the CTLE's output
+   common mode against the gates' 0.23 vdd, and its dynamic part is the phase's own
+   kickback, which the input sees through the CTLE's output impedance and the gates
+   through their capacitors. Neither reaches a DAC bench that drives one slicer from a
+   fixed 0.275 V.
 
 Current sources under both pairs
    Each device of the slicer's input pair and of its threshold pair now sits on its own
@@ -1709,7 +1738,16 @@ Current sources under both pairs
    impedance at 0.245, 0.275 and 0.305 V, placed code -48 at -128.0, -134.4 and
    -141.6 mV before, and at -131.3, -130.6 and -130.8 mV with the current sources.
 
-CURRENT_FIGURES
+Price of the current sources
+   The sources draw their current in both clock phases, so one slicer takes 451 uW at
+   slow and 570 uW at typical, against 348 and 388 uW before (``slicer_power_uw``). The
+   common-mode kick that a phase's three slicers leave on the CTLE outputs at the other
+   phase's sampling instant is 2.0 mV at slow, and the tails no longer step at each
+   edge. The decision time at slow is 417 ps, above the 400 ps of its row, which was
+   pending before at 383 ps. Part of that is the bench's. Behind the CTLE the input at
+   the pins is 2.6 mV above the threshold at the high test but 0.2 mV on the wrong side
+   at the low one, because the CTLE's slow settling carries the earlier levels into
+   both, so the figure no longer times a clean 1 mV.
 
 Slicer benches on the CTLE
    The DAC and timing benches drive three slicers of one phase from the CTLE of their
@@ -1740,7 +1778,65 @@ Slicer benches on the CTLE
    against the same run with the slicers' clock stopped, and counts the three slicers
    once since all three are simulated.
 
-BENCH_FIGURES
+   The table gives the slicer figures of the block runs of two lane benches, at slow
+   on commit ef19f0e (before) and on commit 7095073 (after), and at typical on commit
+   108e61e, whose slicer and decks are those of 7095073. The memory figure now carries
+   the CTLE's settling between the levels of its test, which ``slicer_memory_pins_mv``
+   takes out as before.
+
+   ==========================  ===========  ==========  ==========
+   Figure                      Slow before  Slow after  Typical
+   ==========================  ===========  ==========  ==========
+   dac_range_mv                361.285      361.835     373.81
+   dac_step_mv                 3.07229      3.07833     3.26502
+   dac_offset_mv               0.674331     1.37071     -0.88702
+   dac_lsb_mv                  2.83792      2.84395     2.95252
+   dac_threshold_m96_mv                     -269.594    -283.921
+   dac_threshold_m48_mv                     -133.487    -141.848
+   dac_threshold_0_mv                       1.3476      -0.880179
+   dac_threshold_p48_mv                     138.077     141.716
+   dac_threshold_p96_mv                     275.312     283.805
+   dac_cm_move_mv                           1.493       1.218
+   dac_cm_move_96_mv                        3.9895      1.8595
+   slicer_aperture_ps          96.2281      89.5631     77.9431
+   slicer_aperture_outer_ps    107.952      101.703     80.0031
+   slicer_aperture_m96_ps                   102.083     81.6231
+   slicer_aperture_m48_ps                   103.853     79.8931
+   slicer_aperture_p48_ps                   102.223     80.2331
+   slicer_aperture_p96_ps                   100.393     85.0131
+   slicer_memory_mv            0.125        1.0625      0.4375
+   slicer_memory_pins_mv       0.113129     0.27024     0.0085308
+   slicer_decision_ps          382.611      416.728     302.951
+   slicer_clk_q_ps             359.18       371.376     274.791
+   slicer_power_uw             348.129      450.804     569.526
+   slicer_kickback_mv          0.216774     0.14546     0.18145
+   slicer_kickback_cm_mv       5.21265      2.0406      3.1924
+   ==========================  ===========  ==========  ==========
+
+   The CTLE's output common mode in the DAC bench is 305.0 mV at slow and 298.5 mV at
+   typical. Every figure of the DAC's full scale holds its row. The outer thresholds
+   move by at most 1.49 mV at slow for 30 mV of common mode either side, where one
+   slicer of the earlier design moved about 7 mV at codes -48 and +48 for 30 mV.
 
 Cost of the slicer benches on the CTLE
-   COST
+   With the CTLE, the pad and three slicers in each transient the slicer decks cost
+   several times what they did. Each search transient starts from an operating point
+   that needs gmin stepping (about 1 s of the 4 to 7 s that a 2.45 ns run takes), and
+   the two companion slicers add about a third to every step. The searches run with a
+   10 ps step limit instead of 5 ps, which moved no DAC threshold at slow by more than
+   0.06 mV, the grid codes' threshold searches start 8 mV either side of an estimate
+   from the outer code's threshold, and their aperture searches start within 24 ps of
+   code 0's. The table gives the CPU seconds of the decks in the block runs of the lane
+   benches named above, each on a machine shared with other runs.
+
+   =============  ===========  ==========  ==========
+   Deck           Slow before  Slow after  Typical
+   =============  ===========  ==========  ==========
+   slicer_dac     56.8         265.0       281.7
+   slicer_timing  76.5         706.8       648.3
+   all blocks     499.0        1324.8      1271.5
+   =============  ===========  ==========  ==========
+
+   The lane bench's block runs therefore grow by about 800 CPU s at each corner. The
+   timing bench's transient with the clock stopped, which only reads the pins for the
+   kickback, now runs with a 10 ps step limit, after those two lane benches.
