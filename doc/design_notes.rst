@@ -1840,3 +1840,32 @@ Cost of the slicer benches on the CTLE
    The lane bench's block runs therefore grow by about 800 CPU s at each corner. The
    timing bench's transient with the clock stopped, which only reads the pins for the
    kickback, now runs with a 10 ps step limit, after those two lane benches.
+
+Lane at slow with current-source tails
+   The lane bench at slow on commit 7095073 made no error in 127 symbols, and every
+   slicer's own decisions agree with the level sent (``slicer_errors_*`` all 0, against
+   1 at a0 on commit ef19f0e). The training kept tap 5 and the codes -44, -5, 35 and
+   -43, -5, 34. The inner eye is 48.6 mV against 50.0, the model's eye 53.7 mV, 10.5 %
+   above it against 7.2 % before, and the lane takes 3.83 pJ/bit against 3.69. The
+   lane bench took 2721 CPU s against 1883, most of the difference in the slicer decks.
+
+Replays of slicers a0 and b0
+   ``make slicer-replay LANE=folder CORNER=slow`` replays slicers a0 and b0 of a lane
+   bench run on its saved pin voltages and clock, at the codes of its stimulus, once
+   with the common mode as recorded and once held at its recorded mean, and prints the
+   wrong decisions of each. On the lane bench at slow on commit ef19f0e the slicer of
+   commit 7095073 makes no wrong decision, neither as recorded nor held, at a0 or b0.
+   It differs from that lane only at a0's symbol 25, the error of the old slicer. On
+   its own lane bench at slow on commit 7095073 it makes none either, and decides every
+   symbol as the lane did.
+
+Lane operating point at typical
+   The first lane bench at typical with the current-source tails, on commit 108e61e,
+   stopped when all three operating point attempts failed, the last at the transmit
+   clock pad's ESD diode. With ck high in the operating point the sources push the
+   integrating nodes into nodes whose only DC path is the node shunt. With 0.5 Mohm
+   rppd from each integrating node to vss the operating point of that run's deck with
+   the shunt and a gmin of 1e-10 S converged by dynamic gmin stepping, where the same
+   deck without them, and with the slicer of commit ef19f0e, went on to true gmin and
+   source stepping. The resistors carry about 1 uA during an integration, the same on
+   both sides. The lane bench at slow ran before they were added.
