@@ -39,11 +39,6 @@ xrx2 x2 ckb vss vss sg13_lv_nmos w=2u l=0.13u
 xex x1 ckb x2 vss sg13_lv_nmos w=1u l=0.13u
 xwx1 x1 vss cparasitic c=1f
 xwx2 x2 vss cparasitic c=1f
-* the lane's operating point can find ck high, where the sources would push the
-* integrating nodes into nodes with no dc path, so each has 0.5 mohm to vss. It
-* carries about 1 ua during an integration, the same on both sides
-xlk1 x1 vss vss rppd w=0.5u l=1000u
-xlk2 x2 vss vss rppd w=0.5u l=1000u
 
 * nmos strongarm on the rising integrator outputs, reset high while ck is low
 xm1 y1 x1 vss vss sg13_lv_nmos w=6u l=0.13u
