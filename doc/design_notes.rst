@@ -1867,23 +1867,18 @@ Lane operating point at typical
    rppd from each integrating node to vss the operating point of that run's deck with
    the shunt and a gmin of 1e-10 S converged by dynamic gmin stepping. The same deck
    without them failed dynamic and true gmin stepping and went on to source stepping,
-   and with the slicer of commit ef19f0e it also went on to true gmin stepping. The resistors carry about 1 uA during an integration, the same on
-   both sides. The lane bench at slow ran before they were added.
+   and with the slicer of commit ef19f0e it also went on to true gmin stepping.
 
-Slicer too slow at slow_cold
-   The DAC bench at slow_cold on commit 30d0fc8 placed code -128 at +238.6 mV and code
-   127 at the edge of its window, because the slicer under test did not hand its
-   decision to the output latch before the bench read it, 585 ps after the clock edge,
-   so nearly every test read low. One slicer alone at slow_cold, from sources at
-   0.216 V with 5 mV at code 0, shows why. The current sources give each integrating
-   node about 140 uA where the clock switch of commit ef19f0e gave several hundred at
-   the edge, and the 2 kohm between the sources cuts the pair's gain to the integrating
-   nodes. The StrongARM fires about 100 ps later than with the switched tail and starts
-   its regeneration from a smaller imbalance, so q rose after 758 ps where the slicer
-   of commit ef19f0e raised it at 622 ps. A bias resistor of 45 um (1.7 times the
-   current) left q low at 758 ps, the StrongARM's input devices at 3 um instead of 6 um
-   did not help, and a 25 um bias resistor with 24 um sources (about 3 times the
-   current) raised q only at 708 to 758 ps. The slicer needs a faster first stage at
-   slow_cold, for example a larger share of its current at the start of the
-   integration, before the DAC bench, the trim bench and a lane at slow_cold can pass.
-   The lane benches at slow and typical ran with this slicer.
+Leak resistors on the integrating nodes
+   The 0.5 Mohm rppd (commit 30d0fc8) are 1000 um long, and the kit gives an rppd
+   90 aF/um2 of body capacitance, about 45 fF per resistor, against about 16 fF on an
+   integrating node without them. The lane bench at typical on that commit stopped in
+   its timing bench, with 7.6 mV between the code 0 thresholds after a high and after a
+   low decision and the code 0 aperture search at the edge of its widest window. The
+   DAC bench at slow_cold on it placed code -128 at +238.6 mV, since the slicer under
+   test had not handed most decisions to its output latch when the bench read them,
+   585 ps after the clock edge. One slicer alone at slow_cold with 5 mV at code 0 set
+   q only after 708 to 758 ps with them, and at 622 to 658 ps without them, as the
+   slicer of commit ef19f0e does. The resistors were taken out again (commit 3a30969),
+   so the lane's operating point at typical is still open with this slicer, and no
+   lane bench at typical has reached its transient with it.
