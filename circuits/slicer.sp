@@ -39,6 +39,11 @@ xrx2 x2 ckb vss vss sg13_lv_nmos w=2u l=0.13u
 xex x1 ckb x2 vss sg13_lv_nmos w=1u l=0.13u
 xwx1 x1 vss cparasitic c=1f
 xwx2 x2 vss cparasitic c=1f
+* the lane's operating point can find ck high, where the sources push the integrating
+* nodes into nodes with no dc path, so each has a long nmos diode to vss. It conducts
+* only above an nmos threshold, late in an integration, and adds about 5 ff of gate
+xlk1 x1 x1 vss vss sg13_lv_nmos w=0.15u l=4u
+xlk2 x2 x2 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * nmos strongarm on the rising integrator outputs, reset high while ck is low
 xm1 y1 x1 vss vss sg13_lv_nmos w=6u l=0.13u

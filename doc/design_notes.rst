@@ -1882,3 +1882,13 @@ Leak resistors on the integrating nodes
    slicer of commit ef19f0e does. The resistors were taken out again (commit 3a30969),
    so the lane's operating point at typical is still open with this slicer, and no
    lane bench at typical has reached its transient with it.
+
+Diode leaks on the integrating nodes
+   A long NMOS diode (0.15 um by 4 um) from each integrating node to vss gives those
+   nodes a DC path with about 5 fF of gate instead of 45 fF. The operating point of
+   the typical lane deck of commit 108e61e with these diodes, the node shunt and a gmin
+   of 1e-10 S converged by dynamic gmin stepping. At typical the timing bench with them
+   read 0.5 mV between the code 0 thresholds after a high and after a low decision
+   (0.4375 without them) and the DAC bench moved the thresholds at code -48 by 0.4 mV
+   at most. No lane bench has run with them yet, and the lane bench at slow ran
+   without them.
