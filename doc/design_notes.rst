@@ -1813,8 +1813,12 @@ Slicer benches on the CTLE
    slicer_kickback_cm_mv       5.21265      2.0406      3.1924
    ==========================  ===========  ==========  ==========
 
-   The CTLE's output common mode in the DAC bench is 305.0 mV at slow and 298.5 mV at
-   typical. Every figure of the DAC's full scale holds its row. The outer thresholds
+   The CTLE's output common mode in the DAC bench is 305.0 mV at slow, 298.5 mV at
+   typical and 215.5 mV at slow_cold. Every figure of the DAC's full scale holds its
+   row at these corners. At slow_cold on commit 3a30969 the DAC bench gave a range of
+   346.8 mV, steps of at most 3.12 mV, 7.82 mV at code 0, and moves of 1.57 mV at codes
+   -48 and +48 and 2.37 mV at -96 and +96. At fast it gave 1.11 and 1.66 mV, with the
+   leak resistors described below in the slicer. The outer thresholds
    move by at most 1.49 mV at slow for 30 mV of common mode either side, where one
    slicer of the earlier design moved about 7 mV at codes -48 and +48 for 30 mV.
 
@@ -1871,8 +1875,7 @@ Lane operating point at typical
 
 Leak resistors on the integrating nodes
    The 0.5 Mohm rppd (commit 30d0fc8) are 1000 um long, and the kit gives an rppd
-   90 aF/um2 of body capacitance, about 45 fF per resistor, against about 16 fF on an
-   integrating node without them. The lane bench at typical on that commit stopped in
+   90 aF/um2 of body capacitance, about 45 fF per resistor. The lane bench at typical on that commit stopped in
    its timing bench, with 7.6 mV between the code 0 thresholds after a high and after a
    low decision and the code 0 aperture search at the edge of its widest window. The
    DAC bench at slow_cold on it placed code -128 at +238.6 mV, since the slicer under
