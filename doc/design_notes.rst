@@ -1892,6 +1892,7 @@ Diode leaks on the integrating nodes
    the typical lane deck of commit 108e61e with these diodes, the node shunt and a gmin
    of 1e-10 S converged by dynamic gmin stepping. At typical the timing bench with them
    read 0.5 mV between the code 0 thresholds after a high and after a low decision
-   (0.4375 without them) and the DAC bench moved the thresholds at code -48 by 0.4 mV
-   at most. No lane bench has run with them yet, and the lane bench at slow ran
+   (0.4375 without them), its apertures at codes 0 and -45 were 82.8 and 87.5 ps
+   against 77.9 and 80.0 ps, and the DAC bench moved the thresholds at code -48 by
+   0.4 mV at most. No lane bench has run with them yet, and the lane bench at slow ran
    without them.
