@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CORNER ?= typical
+REPLAY_DIR ?= $(CURDIR)/runs/slicer-replay/$(CORNER)
 CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay plots clean
 
 all: test
 
@@ -59,6 +60,11 @@ ctle-corners: venv
 	  $(RUN) python3 scripts/deck.py benches/ctle_ac.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/ctle_ac_$$corner || exit 1; \
 	  $(RUN) python3 scripts/deck.py benches/return_loss.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/return_loss_$$corner || exit 1; \
 	done
+# slicers a0 and b0 of a lane bench run (LANE, its --dir) replayed on its saved inputs,
+# with the common mode as recorded and held at its mean
+slicer-replay: venv
+	test -n "$(LANE)"
+	$(RUN) python3 scripts/slicer_replay.py $(LANE) a0 b0 --corner $(CORNER) --dir $(REPLAY_DIR)
 
 # plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
 # with APERTURE its slicer_aperture_ps and TAP its clock_tap

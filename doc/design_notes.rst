@@ -1966,3 +1966,217 @@ Lane at slow on the resized CTLE
    before. The smallest inner eye is 53.0 mV, the sampling offset -20.4 ps and the model
    error 11.9 %, against 50.0 mV, -40.3 ps and 7.2 % with the CTLE of commit 3299550 at
    tap 5. The energy is 3.75 pJ/bit.
+
+
+Slicer thresholds and the input common mode
+-------------------------------------------
+
+Outer threshold riding on the CTLE's common mode
+   The lane bench at slow on commit ef19f0e lost one symbol of 127 at slicer a0 (code
+   -44), symbol 25, a level-0 symbol sampled at -148.6 mV and read as 1, with an inner
+   eye of 50.0 mV. Slicer a0 of that commit, replayed on the run's saved pin voltages
+   and clock with its threshold gates, tails and integrating nodes saved, makes the same
+   error and no other, and decides every symbol as the lane did. With the common mode
+   held at its recorded mean of 304.3 mV and the differential as recorded, it makes no
+   error. Slicer b0 (code -43) makes none either way.
+
+   The integrating nodes rise from about 110 to 200 ps after the clock's mid-rail
+   crossing at the pins, and the decision forms there. Over that window the recorded
+   input common mode climbs from 303 to 356 mV, because the tails of the three phase a
+   slicers step from about 0.6 to 1.03 V and kick the CTLE outputs through the input
+   devices' gate capacitance. The threshold gates, held by their 96 fF capacitors, rise
+   only from 248 to 260 mV. The input pair's tail then sits 38 mV above the threshold
+   pair's, against 20 mV with the common mode held, so the input pair carries less
+   current than the threshold pair. The 121 mV across the threshold gates then places
+   the threshold below -135 mV, where the DAC bench, with one slicer at 0.275 V, placed
+   code -44 at -124 mV. The input was -141 to -135 mV while it was integrated, on its
+   way to the next symbol, and the integrating nodes parted by -6 mV where the held
+   replay parted them by +9 mV. Symbol 31, at -160.5 mV, was read right with the same
+   kick. Slicer b0 came close at symbol 88 (-133.9 mV): its integrating nodes first
+   parted by -3.9 mV and turned only as the input fell to -149 mV, while with the
+   common mode held they parted by +7 to +12 mV from the start.
+
+   The threshold therefore moves with the gap between the input's common mode and the
+   threshold gates' during the integration. Its static part is the CTLE's output
+   common mode against the gates' 0.23 vdd, and its dynamic part is the phase's own
+   kickback, which the input sees through the CTLE's output impedance and the gates
+   through their capacitors. Neither reaches a DAC bench that drives one slicer from a
+   fixed 0.275 V.
+
+Current sources under both pairs
+   Each device of the slicer's input pair and of its threshold pair now sits on its own
+   PMOS current source, and a 2 kohm rppd joins the two sources of a pair. The sources
+   are on in both clock phases. While ck is low the integrator's reset devices carry
+   their current to vss, so the sources' drains stay put from one decision to the next.
+   They copy a diode fed by a 40 kohm rppd inside each slicer, so no bias or reference
+   is shared between slicers and no DAC current flows into one. The threshold gates,
+   their ladders, the StrongARM and the output latch are unchanged.
+
+   Before, each pair hung from a clock switch in triode. A pair's current, and with it
+   its gain, followed its gates' common mode, so the threshold pair at 0.23 vdd and the
+   input pair at the CTLE's output common mode divided the DAC voltage by a ratio that
+   moved with the input. With current sources the ratio of the two pairs' gains holds
+   whatever either common mode does. A bare pair on a current source would steer fully
+   at about 200 mV, and the resistor between the sources keeps the DAC's full scale
+   above 360 mV. One slicer alone at slow, from sources through the CTLE's output
+   impedance at 0.245, 0.275 and 0.305 V, placed code -48 at -128.0, -134.4 and
+   -141.6 mV before, and at -131.3, -130.6 and -130.8 mV with the current sources.
+
+Price of the current sources
+   The sources draw their current in both clock phases, so one slicer takes 451 uW at
+   slow and 570 uW at typical, against 348 and 388 uW before (``slicer_power_uw``). The
+   common-mode kick that a phase's three slicers leave on the CTLE outputs at the other
+   phase's sampling instant is 2.0 mV at slow, and the tails no longer step at each
+   edge. The decision time at slow is 417 ps, above the 400 ps of its row, which was
+   pending before at 383 ps. Part of that is the bench's. Behind the CTLE the input at
+   the pins is 2.6 mV above the threshold at the high test but 0.2 mV on the wrong side
+   at the low one, because the CTLE's slow settling carries the earlier levels into
+   both, so the figure no longer times a clean 1 mV.
+
+Slicer benches on the CTLE
+   The DAC and timing benches drive three slicers of one phase from the CTLE of their
+   corner, which a 50 ohm line source feeds through the pad and the termination. The
+   forwarded clock pair is held static through its terminations into the vref filter,
+   as in the CTLE bench. The other two slicers hold code 0 and the lane's outer code
+   on the other side of zero (-45 above zero, +44 at or below it), and the other
+   phase's three slicers are 15 fF on each output beside 30 fF of routing.
+
+   The CTLE cannot swing its outputs to the DAC's full scale, so the DAC bench's
+   full-scale search (``dac_range_mv``, ``dac_step_mv``, ``dac_monotonic``,
+   ``dac_offset_mv``, ``dac_lsb_mv``) adds its differential through 10 kohm rppd from
+   each CTLE output to a source of its own, with the line at vref and the outer slicer
+   at +44 throughout. The grid of thresholds at codes -96, -48, 0, 48 and 96 and the
+   common-mode figures step the line source alone. Each threshold is the pins'
+   differential at the operating point before the decision, the mean of the last high
+   and the last low test, so the CTLE's compression toward full scale does not enter
+   it. The common mode of the outputs is moved 30 mV either side of its own through the
+   same 10 kohm resistors, all four at one source. ``dac_cm_move_mv`` is the largest
+   move at codes -48 and +48 and ``dac_cm_move_96_mv`` at -96 and +96.
+
+   The timing bench keeps its searches and level sequence, with each level in mV at
+   the pins divided by the line source's gain at zero. The thresholds at the grid codes
+   are searched on the second edge like the outer code's, and each aperture run times
+   the pins at the midpoint of their own step, read at the operating points either side
+   of it, because the CTLE compresses toward full scale. The aperture at a code other
+   than 0 is searched first within 24 ps of code 0's step time. The kickback is read
+   against the same run with the slicers' clock stopped, and counts the three slicers
+   once since all three are simulated.
+
+   The table gives the slicer figures of the block runs of two lane benches, at slow
+   on commit ef19f0e (before) and on commit 7095073 (after), and at typical on commit
+   108e61e, whose slicer and decks are those of 7095073. The memory figure now carries
+   the CTLE's settling between the levels of its test, which ``slicer_memory_pins_mv``
+   takes out as before.
+
+   ==========================  ===========  ==========  ==========
+   Figure                      Slow before  Slow after  Typical
+   ==========================  ===========  ==========  ==========
+   dac_range_mv                361.285      361.835     373.81
+   dac_step_mv                 3.07229      3.07833     3.26502
+   dac_offset_mv               0.674331     1.37071     -0.88702
+   dac_lsb_mv                  2.83792      2.84395     2.95252
+   dac_threshold_m96_mv                     -269.594    -283.921
+   dac_threshold_m48_mv                     -133.487    -141.848
+   dac_threshold_0_mv                       1.3476      -0.880179
+   dac_threshold_p48_mv                     138.077     141.716
+   dac_threshold_p96_mv                     275.312     283.805
+   dac_cm_move_mv                           1.493       1.218
+   dac_cm_move_96_mv                        3.9895      1.8595
+   slicer_aperture_ps          96.2281      89.5631     77.9431
+   slicer_aperture_outer_ps    107.952      101.703     80.0031
+   slicer_aperture_m96_ps                   102.083     81.6231
+   slicer_aperture_m48_ps                   103.853     79.8931
+   slicer_aperture_p48_ps                   102.223     80.2331
+   slicer_aperture_p96_ps                   100.393     85.0131
+   slicer_memory_mv            0.125        1.0625      0.4375
+   slicer_memory_pins_mv       0.113129     0.27024     0.0085308
+   slicer_decision_ps          382.611      416.728     302.951
+   slicer_clk_q_ps             359.18       371.376     274.791
+   slicer_power_uw             348.129      450.804     569.526
+   slicer_kickback_mv          0.216774     0.14546     0.18145
+   slicer_kickback_cm_mv       5.21265      2.0406      3.1924
+   ==========================  ===========  ==========  ==========
+
+   The CTLE's output common mode in the DAC bench is 305.0 mV at slow, 298.5 mV at
+   typical and 215.5 mV at slow_cold. Every figure of the DAC's full scale holds its
+   row at these corners. At slow_cold on commit 3a30969 the DAC bench gave a range of
+   346.8 mV, steps of at most 3.12 mV, 7.82 mV at code 0, and moves of 1.57 mV at codes
+   -48 and +48 and 2.37 mV at -96 and +96. At fast it gave 1.11 and 1.66 mV, with the
+   leak resistors described below in the slicer. The outer thresholds
+   move by at most 1.49 mV at slow for 30 mV of common mode either side, where one
+   slicer of the earlier design moved about 7 mV at codes -48 and +48 for 30 mV.
+
+Cost of the slicer benches on the CTLE
+   With the CTLE, the pad and three slicers in each transient the slicer decks cost
+   several times what they did. Each search transient starts from an operating point
+   that needs gmin stepping (about 1 s of the 4 to 7 s that a 2.45 ns run takes), and
+   the two companion slicers add about a third to every step. The searches run with a
+   10 ps step limit instead of 5 ps, which moved no DAC threshold at slow by more than
+   0.06 mV, the grid codes' threshold searches start 8 mV either side of an estimate
+   from the outer code's threshold, and their aperture searches start within 24 ps of
+   code 0's. The table gives the CPU seconds of the decks in the block runs of the lane
+   benches named above, each on a machine shared with other runs.
+
+   =============  ===========  ==========  ==========
+   Deck           Slow before  Slow after  Typical
+   =============  ===========  ==========  ==========
+   slicer_dac     56.8         265.0       281.7
+   slicer_timing  76.5         706.8       648.3
+   all blocks     499.0        1324.8      1271.5
+   =============  ===========  ==========  ==========
+
+   The lane bench's block runs therefore grow by about 800 CPU s at each corner. The
+   timing bench's transient with the clock stopped, which only reads the pins for the
+   kickback, now runs with a 10 ps step limit, after those two lane benches.
+
+Lane at slow with current-source tails
+   The lane bench at slow on commit 7095073 made no error in 127 symbols, and every
+   slicer's own decisions agree with the level sent (``slicer_errors_*`` all 0, against
+   1 at a0 on commit ef19f0e). The training kept tap 5 and the codes -44, -5, 35 and
+   -43, -5, 34. The inner eye is 48.6 mV against 50.0, the model's eye 53.7 mV, 10.5 %
+   above it against 7.2 % before, and the lane takes 3.83 pJ/bit against 3.69. The
+   lane bench took 2721 CPU s against 1883, most of the difference in the slicer decks.
+
+Replays of slicers a0 and b0
+   ``make slicer-replay LANE=folder CORNER=slow`` replays slicers a0 and b0 of a lane
+   bench run on its saved pin voltages and clock, at the codes of its stimulus, once
+   with the common mode as recorded and once held at its recorded mean, and prints the
+   wrong decisions of each. On the lane bench at slow on commit ef19f0e the slicer of
+   commit 7095073 makes no wrong decision, neither as recorded nor held, at a0 or b0.
+   It differs from that lane only at a0's symbol 25, the error of the old slicer. On
+   its own lane bench at slow on commit 7095073 it makes none either, and decides every
+   symbol as the lane did.
+
+Lane operating point at typical
+   The first lane bench at typical with the current-source tails, on commit 108e61e,
+   stopped when all three operating point attempts failed, the last at the transmit
+   clock pad's ESD diode. With ck high in the operating point the sources push the
+   integrating nodes into nodes whose only DC path is the node shunt. With 0.5 Mohm
+   rppd from each integrating node to vss the operating point of that run's deck with
+   the shunt and a gmin of 1e-10 S converged by dynamic gmin stepping. The same deck
+   without them failed dynamic and true gmin stepping and went on to source stepping,
+   and with the slicer of commit ef19f0e it also went on to true gmin stepping.
+
+Leak resistors on the integrating nodes
+   The 0.5 Mohm rppd (commit 30d0fc8) are 1000 um long, and the kit gives an rppd
+   90 aF/um2 of body capacitance, about 45 fF per resistor. The lane bench at typical on that commit stopped in
+   its timing bench, with 7.6 mV between the code 0 thresholds after a high and after a
+   low decision and the code 0 aperture search at the edge of its widest window. The
+   DAC bench at slow_cold on it placed code -128 at +238.6 mV, since the slicer under
+   test had not handed most decisions to its output latch when the bench read them,
+   585 ps after the clock edge. One slicer alone at slow_cold with 5 mV at code 0 set
+   q only after 708 to 758 ps with them, and at 622 to 658 ps without them, as the
+   slicer of commit ef19f0e does. The resistors were taken out again (commit 3a30969),
+   so the lane's operating point at typical is still open with this slicer, and no
+   lane bench at typical has reached its transient with it.
+
+Diode leaks on the integrating nodes
+   A long NMOS diode (0.15 um by 4 um) from each integrating node to vss gives those
+   nodes a DC path with about 5 fF of gate instead of 45 fF. The operating point of
+   the typical lane deck of commit 108e61e with these diodes, the node shunt and a gmin
+   of 1e-10 S converged by dynamic gmin stepping. At typical the timing bench with them
+   read 0.5 mV between the code 0 thresholds after a high and after a low decision
+   (0.4375 without them), its apertures at codes 0 and -45 were 82.8 and 87.5 ps
+   against 77.9 and 80.0 ps, and the DAC bench moved the thresholds at code -48 by
+   0.4 mV at most. No lane bench has run with them yet, and the lane bench at slow ran
+   without them.
