@@ -69,11 +69,14 @@ module elam_rx_train #(
   localparam int DIVIDER_RESET_CYCLES = 16;
   localparam int DIVIDER_WAIT = 64;
   localparam int SIGN_CHANGES = 8;
+  localparam int REMOTE_READ_CYCLES = 32;
+  localparam int ABORT_CYCLES = 4;
+  localparam logic [15:0] REMOTE_READ_ERROR = 16'hDEAD;
 
   typedef enum logic [5:0] {
     IDLE, TX_STOP, TX_LANES_ON, TX_RUN, RESET_WAIT,
     TRIM_BEGIN, TRIM_PARK, TRIM_SLICER, TRIM_REFERENCE, TRIM_MEASURE, TRIM_STEP, TRIM_RESTORE, TRIM_NEXT,
-    SEARCH_BEGIN, SEARCH_READ, SEARCH_DOWN, SEARCH_MEASURE, SEARCH_RESULT,
+    SEARCH_BEGIN, SEARCH_BUS, SEARCH_READ, SEARCH_DOWN, SEARCH_MEASURE, SEARCH_RESULT,
     SEARCH_DROP, SEARCH_CHOSEN, SEARCH_MOVE, DIVIDER_RESET, DIVIDER_WAIT_STATE,
     LOCK_BEGIN, LOCK_RESULT,
     ADAPT_BEGIN, ADAPT_MEASURE, ADAPT_STEP, ADAPT_NEXT,
@@ -83,7 +86,7 @@ module elam_rx_train #(
   } state_t;
 
   // registers
-  logic        busy, done, slice_failed, timeout_seen;
+  logic        busy, done, slice_failed, timeout_seen, remote_read_failed;
   logic [2:0]  step;
   logic [LANES-1:0] lane_good, lane_timeout;
   logic [2:0]  lane_step [LANES];
@@ -111,8 +114,10 @@ module elam_rx_train #(
 
   // engine
   state_t state, return_state;
+  logic engine_bus;
   logic [19:0] timer;
   logic [15:0] pause;
+  logic [5:0]  remote_timer;
   logic        second_sweep, timed_out, found, upper, last_up, direction_known, host_read_pending, engine_read_pending;
   logic [3:0]  changes;
   logic [2:0]  slicer_position, current_slicer;
@@ -217,6 +222,10 @@ module elam_rx_train #(
     state <= PAUSE;
   endtask
 
+  // the states that may drive the transmit bus on their next edge; SEARCH_BUS gives way to the host
+  assign engine_bus = state == TX_STOP || state == TX_LANES_ON || state == TX_RUN || state == SEARCH_DOWN ||
+                      state == SEARCH_RESULT || state == SEARCH_MOVE;
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       state <= IDLE;
@@ -225,6 +234,7 @@ module elam_rx_train #(
       done <= 1'b0;
       slice_failed <= 1'b0;
       timeout_seen <= 1'b0;
+      remote_read_failed <= 1'b0;
       step <= STEP_NONE;
       lane_good <= '0;
       lane_timeout <= '0;
@@ -275,6 +285,7 @@ module elam_rx_train #(
       read_valid <= 1'b0;
       host_read_pending <= 1'b0;
       engine_read_pending <= 1'b0;
+      remote_timer <= '0;
       ctle_cal <= '0;
       divider_reset_n <= 1'b1;
       timer <= '0;
@@ -350,16 +361,28 @@ module elam_rx_train #(
         remote_address <= address[7:0];
         remote_write_data <= write_data;
       end
-      if (host_remote_read) begin
+      // a host read that meets the engine's own use of the bus is refused
+      if (host_remote_read && (engine_bus || engine_read_pending)) begin
+        remote_read_failed <= 1'b1;
+        read_data <= REMOTE_READ_ERROR;
+        read_valid <= 1'b1;
+      end else if (host_remote_read) begin
         remote_read <= 1'b1;
         remote_address <= address[7:0];
         host_read_pending <= 1'b1;
-      end
-      if (remote_read_valid && host_read_pending) begin
+        remote_read_failed <= 1'b0;
+        remote_timer <= 6'(REMOTE_READ_CYCLES);
+      end else if (host_read_pending && remote_read_valid) begin
         host_read_pending <= 1'b0;
         read_data <= remote_read_data;
         read_valid <= 1'b1;
+      end else if (host_read_pending && remote_timer == '0) begin
+        host_read_pending <= 1'b0;
+        remote_read_failed <= 1'b1;
+        read_data <= REMOTE_READ_ERROR;
+        read_valid <= 1'b1;
       end
+      if (remote_timer != '0) remote_timer <= remote_timer - 1'b1;
 
       // host reads of local registers
       if (read && address[9:8] != 2'd1) begin
@@ -368,7 +391,7 @@ module elam_rx_train #(
         if (address[9:8] == 2'd0)
           case (address[7:0])
             8'h00: read_data <= {12'd0, host_pattern, 2'd0};
-            8'h01: read_data <= {4'd0, lane, 1'b0, step, timeout_seen, slice_failed, done, busy};
+            8'h01: read_data <= {3'd0, remote_read_failed, lane, 1'b0, step, timeout_seen, slice_failed, done, busy};
             8'h02: read_data <= 16'(lane_good);
             8'h03: read_data <= 16'(chosen_tap);
             8'h04: read_data <= 16'(tap_count);
@@ -406,16 +429,19 @@ module elam_rx_train #(
           if (timer == '0) begin
             timed_out <= 1'b1;
             request <= 1'b0;
-            state <= return_state;
+            pause <= 16'(ABORT_CYCLES);
+            state <= PAUSE;
           end else if (!acknowledge_synced) begin
             request <= 1'b1;
             state <= MEASURE_ACK;
           end
+        // a time-out drops the request for long enough that the word domain sees it and abandons the count
         MEASURE_ACK:
           if (timer == '0) begin
             timed_out <= 1'b1;
             request <= 1'b0;
-            state <= return_state;
+            pause <= 16'(ABORT_CYCLES);
+            state <= PAUSE;
           end else if (acknowledge_synced) begin
             timed_out <= 1'b0;
             result_passed <= passed;
@@ -545,13 +571,20 @@ module elam_rx_train #(
           if (lane_good == '0) begin
             slice_failed <= 1'b1;
             state <= FINISH;
+          end else state <= SEARCH_BUS;
+        end
+        // a pending host read ends by its own time-out, well inside the search's
+        SEARCH_BUS:
+          if (timer == '0) begin
+            fail_remaining('0, STEP_SEARCH, 1'b1);
+            slice_failed <= 1'b1;
+            state <= FINISH;
           end else if (!read && !host_read_pending) begin
             remote_read <= 1'b1;
             remote_address <= TX_TAP;
             engine_read_pending <= 1'b1;
             state <= SEARCH_READ;
           end
-        end
         SEARCH_READ:
           if (remote_read_valid && engine_read_pending) begin
             engine_read_pending <= 1'b0;
@@ -660,7 +693,10 @@ module elam_rx_train #(
           end
         // the free-running checker locks on each lane's stream before its first slicer
         ADAPT_MEASURE:
-          if (!read) begin
+          if (timer == '0) begin
+            fail_lane(lane, STEP_ADAPT, current_slicer, 1'b1);
+            state <= ADAPT_NEXT;
+          end else if (!read) begin
             work_code <= signed'(code_read);
             target <= slicer + 2'd1;
             if (slicer_position == '0) start_measure(MODE_ADAPT, 16'd32, adapt_words, 1'b1, ADAPT_STEP);

@@ -142,38 +142,49 @@ module elam_rx_word #(
       expected_history <= {expected_history[54:0], expected};
       if (!filled[3]) filled <= filled + 4'd1;
 
-      case (state)
-        IDLE:
-          if (request_synced && !acknowledge) begin
-            counter <= settle_words;
-            filled <= '0;
-            state <= SETTLE;
+      // a request that falls before the answer is a time-out of the engine, which abandons the count
+      if (!request_synced && state != IDLE && !acknowledge) begin
+        state <= IDLE;
+        counter <= '0;
+        error_seen <= '0;
+        loss_seen <= '0;
+        passed <= '0;
+        ones <= '0;
+        total <= '0;
+      end else begin
+        case (state)
+          IDLE:
+            if (request_synced && !acknowledge) begin
+              counter <= settle_words;
+              filled <= '0;
+              state <= SETTLE;
+            end
+          SETTLE:
+            if (counter == '0) begin
+              counter <= count_words;
+              error_seen <= '0;
+              loss_seen <= '0;
+              ones <= '0;
+              total <= '0;
+              state <= COUNT;
+            end else counter <= counter - 16'd1;
+          COUNT: begin
+            error_seen <= error_seen | word_error;
+            loss_seen <= loss_seen | loss;
+            ones <= (ones > 16'hFFFF - 16'(word_ones)) ? 16'hFFFF : ones + 16'(word_ones);
+            total <= (total > 16'hFFFF - 16'(word_total)) ? 16'hFFFF : total + 16'(word_total);
+            if (counter <= 16'd1) state <= HOLD;
+            else counter <= counter - 16'd1;
           end
-        SETTLE:
-          if (counter == '0) begin
-            counter <= count_words;
-            error_seen <= '0;
-            loss_seen <= '0;
-            ones <= '0;
-            total <= '0;
-            state <= COUNT;
-          end else counter <= counter - 16'd1;
-        COUNT: begin
-          error_seen <= error_seen | word_error;
-          loss_seen <= loss_seen | loss;
-          ones <= (ones > 16'hFFFF - 16'(word_ones)) ? 16'hFFFF : ones + 16'(word_ones);
-          total <= (total > 16'hFFFF - 16'(word_total)) ? 16'hFFFF : total + 16'(word_total);
-          if (counter <= 16'd1) state <= HOLD;
-          else counter <= counter - 16'd1;
-        end
-        HOLD:
-          if (!acknowledge) begin
-            passed <= ~error_seen & ~loss_seen & ((mode == MODE_SEARCH) ? {LANES{1'b1}} : locked);
-            acknowledge <= 1'b1;
-          end else if (!request_synced) begin
-            acknowledge <= 1'b0;
-            state <= IDLE;
-          end
-      endcase
+          HOLD:
+            if (!acknowledge) begin
+              passed <= ~error_seen & ~loss_seen & ((mode == MODE_SEARCH) ? {LANES{1'b1}} : locked);
+              acknowledge <= 1'b1;
+            end else if (!request_synced) begin
+              acknowledge <= 1'b0;
+              state <= IDLE;
+            end
+        endcase
+      end
     end
 endmodule
