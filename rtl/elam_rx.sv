@@ -20,7 +20,6 @@ module elam_rx #(
   input  logic                  remote_read_valid,
 
   input  logic                  word_clock,
-  input  logic                  half_clock,
   input  logic [LANES*4-1:0]    rx_msb_a,
   input  logic [LANES*4-1:0]    rx_lsb_a,
   input  logic [LANES*4-1:0]    rx_msb_b,
@@ -33,7 +32,7 @@ module elam_rx #(
   output logic                  training_done,
   output logic [LANES-1:0]      good_lanes
 );
-  logic register_reset_n, word_reset_n, half_reset_n;
+  logic register_reset_n, word_reset_n;
   logic [2:0] mode;
   logic [3:0] lane;
   logic phase, relock, request, acknowledge;
@@ -44,7 +43,6 @@ module elam_rx #(
 
   elam_reset_sync register_reset (.clock(register_clock), .reset_n, .domain_reset_n(register_reset_n));
   elam_reset_sync word_reset (.clock(word_clock), .reset_n, .domain_reset_n(word_reset_n));
-  elam_reset_sync half_reset (.clock(half_clock), .reset_n, .domain_reset_n(half_reset_n));
 
   elam_rx_train #(.LANES(LANES), .TAP_BITS(TAP_BITS), .TAPS(TAPS)) train (
     .clock(register_clock), .reset_n(register_reset_n),
@@ -61,5 +59,5 @@ module elam_rx #(
     .request, .acknowledge, .passed, .ones, .total);
 
   elam_gearbox #(.LANES(LANES)) gearbox (
-    .word_clock, .half_clock, .half_reset_n, .word_reset_n, .word, .data(rx_data));
+    .word_clock, .word_reset_n, .divider_reset_n, .word, .data(rx_data));
 endmodule

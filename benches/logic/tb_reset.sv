@@ -5,13 +5,11 @@ module tb_reset;
 
   logic register_clock = 1'b0;
   logic word_clock = 1'b0;
-  logic half_clock = 1'b0;
   logic tx_word_clock = 1'b0;
   logic reset_n = 1'b0;
 
   always #5 register_clock = ~register_clock;
   always #2 word_clock = ~word_clock;
-  always @(posedge word_clock) half_clock <= ~half_clock;
   always #2.1 tx_word_clock = ~tx_word_clock;
 
   // every input driven, the buses idle
@@ -48,7 +46,7 @@ module tb_reset;
     .register_clock, .reset_n,
     .address, .write_data, .write, .read, .read_data, .read_valid,
     .remote_address, .remote_write_data, .remote_write, .remote_read, .remote_read_data, .remote_read_valid,
-    .word_clock, .half_clock, .rx_msb_a, .rx_lsb_a, .rx_msb_b, .rx_lsb_b, .rx_data,
+    .word_clock, .rx_msb_a, .rx_lsb_a, .rx_msb_b, .rx_lsb_b, .rx_data,
     .slicer_code, .ctle_cal, .divider_reset_n, .training_done, .good_lanes);
 
   elam_tx #(.LANES(LANES)) tx (
