@@ -19,6 +19,7 @@ TOPS = {"elam_rx": "elam_rx.sv", "elam_tx": "elam_tx.sv"}
 
 CALIBRATION_LANE = 5
 STUCK_LANE = 9
+HALF_SKEW_PS = 200
 
 # register cycles for training, and a simulated-time ceiling that ends any hang
 TRAINING_CYCLES = 400000
@@ -81,6 +82,20 @@ def top_outputs(source):
     return re.findall(r"\boutput\s+logic\s*(?:\[[^\]]*\]\s*)?(\w+)", header)
 
 
+def default_jobs(environment):
+    """Simulations to run at once: OMP_NUM_THREADS when it is set (its first level), else every core."""
+    setting = environment.get("OMP_NUM_THREADS")
+    if setting is None or setting.strip() == "":
+        return os.cpu_count() or 1
+    try:
+        jobs = int(setting.split(",")[0])
+    except ValueError:
+        raise BenchError(f"OMP_NUM_THREADS={setting!r} is not a thread count") from None
+    if jobs < 1:
+        raise BenchError(f"OMP_NUM_THREADS={setting!r} is not a thread count")
+    return jobs
+
+
 def run(command, log, cwd):
     with open(log, "w") as output:
         result = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
@@ -93,8 +108,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--table-command", default=f"{shlex.quote(sys.executable)} -m model.logic_table")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("ELAM_JOBS", "1")))
+    parser.add_argument("--jobs", type=int, help="simulations at once (default: OMP_NUM_THREADS, else the core count)")
     args = parser.parse_args()
+    try:
+        jobs = args.jobs if args.jobs is not None else default_jobs(os.environ)
+    except BenchError as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        return 1
+    if jobs < 1:
+        print(f"logic_bench: --jobs {jobs} is not a job count", file=sys.stderr)
+        return 1
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -119,7 +142,7 @@ def main():
             if result.returncode != 0 or not (folder / f"table_{name}.txt").is_file():
                 raise BenchError(f"table {name}: {' '.join(command)} failed: {result.stderr.strip()[-400:]}")
 
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             list(pool.map(table, tables.items()))
 
         # build
@@ -147,8 +170,12 @@ def main():
             ("dead_clock", "good", []),
             ("reset", "good", [tap]),
             ("slip", "good", [tap]),
+            ("half_early", "good", [tap, f"+half_skew_ps={-HALF_SKEW_PS}"]),
+            ("half_late", "good", [tap, f"+half_skew_ps={HALF_SKEW_PS}"]),
+            ("unanswered_read", "good", [tap]),
+            ("silent_transmit", "good", []),
         ]
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             outcomes = list(pool.map(lambda case: simulate(*case), cases))
 
         reset_log = run(["vvp", "-n", str(folder / "tb_reset.vvp")], folder / "reset.log", folder)

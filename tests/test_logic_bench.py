@@ -46,6 +46,24 @@ def test_case_log_without_checks_fails():
         logic_bench.parse_case_log("result failures = 0\n")
 
 
+def test_jobs_follow_omp_num_threads():
+    assert logic_bench.default_jobs({"OMP_NUM_THREADS": "1"}) == 1
+    assert logic_bench.default_jobs({"OMP_NUM_THREADS": "3"}) == 3
+    assert logic_bench.default_jobs({"OMP_NUM_THREADS": "4,2"}) == 4
+
+
+def test_jobs_without_omp_num_threads_take_every_core(monkeypatch):
+    monkeypatch.setattr(logic_bench.os, "cpu_count", lambda: 5)
+    assert logic_bench.default_jobs({}) == 5
+    assert logic_bench.default_jobs({"OMP_NUM_THREADS": ""}) == 5
+
+
+@pytest.mark.parametrize("setting", ["two", "0", "-1", "1.5"])
+def test_jobs_garbled_omp_num_threads_fails(setting):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.default_jobs({"OMP_NUM_THREADS": setting})
+
+
 def test_reset_log_known_answer():
     text = "unknown output elam_rx.rx_data\noutputs_checked = 17\nunknown_outputs = 1\n"
     assert logic_bench.parse_reset_log(text, 17) == 1

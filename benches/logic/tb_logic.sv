@@ -22,10 +22,9 @@ module tb_logic;
   logic register_clock = 1'b0;
   logic tx_word_clock = 1'b0;
   logic rx_source_clock = 1'b0;
-  logic half_toggle = 1'b0;
   logic forwarded_alive = 1'b1;
   logic reset_n = 1'b0;
-  logic rx_word_clock, rx_half_clock;
+  logic rx_word_clock = 1'b0, rx_half_clock = 1'b0;
 
   always #5 register_clock = ~register_clock;
   always #2 tx_word_clock = ~tx_word_clock;
@@ -44,7 +43,8 @@ module tb_logic;
   // parts
   logic [7:0] remote_address;
   logic [15:0] remote_write_data, remote_read_data;
-  logic remote_write, remote_read, remote_read_valid;
+  logic remote_write, remote_read, remote_read_valid, tx_read_valid;
+  logic answer_reads = 1'b1;
   logic [LANES*16-1:0] data_in = '0;
   logic [LANES*8-1:0] tx_msb, tx_lsb;
   logic [5:0] launch_tap;
@@ -54,22 +54,42 @@ module tb_logic;
   logic [LANES-1:0] ctle_cal, good_lanes;
   logic divider_reset_n, training_done;
 
-  // the receive dividers stop while they are reset
-  assign rx_word_clock = rx_source_clock & forwarded_alive & divider_reset_n;
-  always @(posedge rx_word_clock) half_toggle <= ~half_toggle;
-  assign rx_half_clock = half_toggle;
+  // receive dividers: both outputs stop while reset, restart with a whole source cycle and
+  // rise together on its first edge; each output has its own delay, and half_skew_ps moves
+  // the half clock against the word clock
+  real half_skew_ps, half_delay_ns;
+  logic divider_running = 1'b1, rx_divided, half_divided = 1'b0;
+
+  always @(negedge rx_source_clock or negedge divider_reset_n)
+    if (!divider_reset_n) divider_running <= 1'b0;
+    else divider_running <= 1'b1;
+  assign rx_divided = rx_source_clock & forwarded_alive & divider_running;
+
+  always @(posedge rx_divided or negedge divider_reset_n)
+    if (!divider_reset_n) half_divided <= 1'b0;
+    else half_divided <= ~half_divided;
+
+  initial begin
+    if (!$value$plusargs("half_skew_ps=%f", half_skew_ps)) half_skew_ps = 0.0;
+    half_delay_ns = 0.5 + half_skew_ps / 1000.0;
+  end
+  always @(rx_divided) rx_word_clock <= #0.5 rx_divided;
+  always @(half_divided) rx_half_clock <= #(half_delay_ns) half_divided;
+
+  // the transmit part answers reads only while the case lets it
+  assign remote_read_valid = tx_read_valid & answer_reads;
 
   elam_tx #(.LANES(LANES)) tx (
     .register_clock, .reset_n,
     .address(remote_address), .write_data(remote_write_data), .write(remote_write), .read(remote_read),
-    .read_data(remote_read_data), .read_valid(remote_read_valid),
+    .read_data(remote_read_data), .read_valid(tx_read_valid),
     .word_clock(tx_word_clock), .data_in, .tx_msb, .tx_lsb, .launch_tap);
 
   elam_rx #(.LANES(LANES), .TAPS(40)) rx (
     .register_clock, .reset_n,
     .address, .write_data, .write, .read, .read_data, .read_valid,
     .remote_address, .remote_write_data, .remote_write, .remote_read, .remote_read_data, .remote_read_valid,
-    .word_clock(rx_word_clock), .half_clock(rx_half_clock),
+    .word_clock(rx_word_clock),
     .rx_msb_a, .rx_lsb_a, .rx_msb_b, .rx_lsb_b, .rx_data,
     .slicer_code, .ctle_cal, .divider_reset_n, .training_done, .good_lanes);
 
@@ -220,21 +240,41 @@ module tb_logic;
   end
 
   int line_start;
+  logic [LANES*4-1:0] next_msb_a, next_lsb_a, next_msb_b, next_lsb_b;
+
+  // the words handed to the receive part at each word-clock edge, for the gearbox check
+  localparam int HISTORY = 8;
+  logic [LANES*16-1:0] delivered [HISTORY];
+  int word_edges = 0;
+  realtime last_word_edge = 0.0;
 
   always @(posedge rx_word_clock) if (table_ready) begin
     line_start = sent_start[LATENCY-1];
     if (line_start < 0) begin
-      rx_msb_a <= (idle_msb_a & ~cal_mask) | (cal_msb_a & cal_mask);
-      rx_lsb_a <= (idle_lsb_a & ~cal_mask) | (cal_lsb_a & cal_mask);
-      rx_msb_b <= (idle_msb_b & ~cal_mask) | (cal_msb_b & cal_mask);
-      rx_lsb_b <= (idle_lsb_b & ~cal_mask) | (cal_lsb_b & cal_mask);
+      next_msb_a = (idle_msb_a & ~cal_mask) | (cal_msb_a & cal_mask);
+      next_lsb_a = (idle_lsb_a & ~cal_mask) | (cal_lsb_a & cal_mask);
+      next_msb_b = (idle_msb_b & ~cal_mask) | (cal_msb_b & cal_mask);
+      next_lsb_b = (idle_lsb_b & ~cal_mask) | (cal_lsb_b & cal_mask);
     end else begin
       line_start = (line_start + slip) % PERIOD;
-      rx_msb_a <= (cached_msb_a[line_start] & ~cal_mask) | (cal_msb_a & cal_mask);
-      rx_lsb_a <= (cached_lsb_a[line_start] & ~cal_mask) | (cal_lsb_a & cal_mask);
-      rx_msb_b <= (cached_msb_b[line_start] & ~cal_mask) | (cal_msb_b & cal_mask);
-      rx_lsb_b <= (cached_lsb_b[line_start] & ~cal_mask) | (cal_lsb_b & cal_mask);
+      next_msb_a = (cached_msb_a[line_start] & ~cal_mask) | (cal_msb_a & cal_mask);
+      next_lsb_a = (cached_lsb_a[line_start] & ~cal_mask) | (cal_lsb_a & cal_mask);
+      next_msb_b = (cached_msb_b[line_start] & ~cal_mask) | (cal_msb_b & cal_mask);
+      next_lsb_b = (cached_lsb_b[line_start] & ~cal_mask) | (cal_lsb_b & cal_mask);
     end
+    rx_msb_a <= next_msb_a;
+    rx_lsb_a <= next_lsb_a;
+    rx_msb_b <= next_msb_b;
+    rx_lsb_b <= next_lsb_b;
+
+    // symbol k of a lane's word at bits 2k+1 (MSB) and 2k, in the order A0 B0 A1 B1 ...
+    for (int l = 0; l < LANES; l++)
+      for (int i = 0; i < 4; i++) begin
+        delivered[word_edges % HISTORY][l*16 + 4*i +: 2] = {next_msb_a[l*4+i], next_lsb_a[l*4+i]};
+        delivered[word_edges % HISTORY][l*16 + 4*i + 2 +: 2] = {next_msb_b[l*4+i], next_lsb_b[l*4+i]};
+      end
+    word_edges++;
+    last_word_edge = $realtime;
   end
 
   // a runt on the forwarded clock at a tap change moves the word boundary by two symbols
@@ -271,6 +311,9 @@ module tb_logic;
     write = 1'b0;
   endtask
 
+  // a transmit register takes three cycles, and one that is not answered ends in its time-out
+  int read_cycles;
+
   task automatic register_read(input logic [9:0] where, output logic [15:0] value);
     @(negedge register_clock);
     address = where;
@@ -278,7 +321,7 @@ module tb_logic;
     @(negedge register_clock);
     read = 1'b0;
     value = 16'hxxxx;
-    for (int c = 0; c < 8; c++) begin
+    for (read_cycles = 1; read_cycles <= 64; read_cycles++) begin
       if (read_valid) begin
         value = read_data;
         break;
@@ -301,6 +344,33 @@ module tb_logic;
   task automatic train(output logic [15:0] status);
     register_write(10'h004, 16'(table_taps));
     register_write(10'h000, 16'h0001);
+    wait_done(status);
+  endtask
+
+  task automatic wait_step(input logic [2:0] wanted);
+    for (int c = 0; c < cycle_limit && rx.train.step != wanted; c++) @(negedge register_clock);
+  endtask
+
+  // a read of the transmit part's tap that meets the engine's own read at the start of the
+  // phase search, with the transmit part's answers stopped
+  task automatic unanswered_tap_read(output logic [15:0] value);
+    wait_step(3'd3);
+    answer_reads = 1'b0;
+    address = 10'h101;
+    read = 1'b1;
+    @(negedge register_clock);
+    read = 1'b0;
+    value = 16'hxxxx;
+    for (read_cycles = 1; read_cycles <= 64; read_cycles++) begin
+      if (read_valid) begin
+        value = read_data;
+        break;
+      end
+      @(negedge register_clock);
+    end
+  endtask
+
+  task automatic wait_done(output logic [15:0] status);
     cycles_used = 0;
     status = 16'h0000;
     while (cycles_used < cycle_limit) begin
@@ -324,25 +394,69 @@ module tb_logic;
     end
   endtask
 
-  // receive data after training, checked on the 32-bit words against PRBS7 of the whole bit stream
-  task automatic count_errors(input logic [15:0] mask, input int words, output int errors);
-    logic history [LANES][7];
-    int seen [LANES];
-    logic value;
-    errors = 0;
-    for (int l = 0; l < LANES; l++) seen[l] = 0;
+  // position in the pattern of a lane's 32-bit word, or -1 when it is found nowhere
+  function int word_position(input logic [31:0] value);
+    for (int start = 0; start < PERIOD; start++) begin
+      matched = 1'b1;
+      for (int k = 0; k < 16 && matched; k++)
+        if (pattern_level[(start + k) % PERIOD] !== value[2*k +: 2]) matched = 1'b0;
+      if (matched) return start;
+    end
+    return -1;
+  endfunction
+
+  // received words after training, as a register on the half clock takes them. Each lane's
+  // words must continue the sent sequence from where its first word lies in it, none may be
+  // all zeros, and no more than 7 equal MSBs may follow each other. Each word must also be
+  // the pair that the receive inputs carried two and three word-clock edges before the
+  // nearest one.
+  int data_errors, zero_words, long_runs, gearbox_errors, unaligned_words;
+
+  task automatic count_errors(input logic [15:0] mask, input int words);
+    int position [LANES];
+    int run [LANES];
+    logic last_msb [LANES];
+    logic [31:0] value, expected;
+    int nearest;
+    data_errors = 0;
+    zero_words = 0;
+    long_runs = 0;
+    gearbox_errors = 0;
+    unaligned_words = 0;
+    for (int l = 0; l < LANES; l++) begin
+      position[l] = -1;
+      run[l] = 0;
+      last_msb[l] = 1'bx;
+    end
     repeat (words) begin
       @(posedge rx_half_clock);
-      #1;
-      for (int l = 0; l < LANES; l++) if (mask[l])
-        for (int k = 0; k < 16; k++)
-          for (int b = 1; b >= 0; b--) begin
-            value = rx_data[l*32 + 2*k + b];
-            if (seen[l] >= 7 && value !== (history[l][6] ^ history[l][5])) errors++;
-            for (int h = 6; h > 0; h--) history[l][h] = history[l][h-1];
-            history[l][0] = value;
-            seen[l]++;
+      nearest = ($realtime - last_word_edge > 2.0) ? word_edges : word_edges - 1;
+      for (int l = 0; l < LANES; l++) if (mask[l]) begin
+        value = rx_data[l*32 +: 32];
+
+        expected = {delivered[(nearest - 2) % HISTORY][l*16 +: 16], delivered[(nearest - 3) % HISTORY][l*16 +: 16]};
+        if (value !== expected) gearbox_errors++;
+
+        if (value == '0) zero_words++;
+        for (int k = 0; k < 16; k++) begin
+          if (value[2*k+1] === last_msb[l]) run[l]++;
+          else run[l] = 1;
+          last_msb[l] = value[2*k+1];
+          if (run[l] > 7) long_runs++;
+        end
+
+        if (position[l] < 0) begin
+          position[l] = word_position(value);
+          if (position[l] < 0) begin
+            unaligned_words++;
+            data_errors += 32;
           end
+        end else
+          for (int k = 0; k < 16; k++)
+            for (int b = 0; b < 2; b++)
+              if (value[2*k + b] !== pattern_level[(position[l] + k) % PERIOD][b]) data_errors++;
+        if (position[l] >= 0) position[l] = (position[l] + 16) % PERIOD;
+      end
     end
   endtask
 
@@ -396,7 +510,7 @@ module tb_logic;
   // the lanes that the table lets through, and the stuck lanes that it does not
   task automatic check_trained(input logic [15:0] expected_mask, input string label);
     logic [15:0] status, mask, tap, value;
-    int errors, reference;
+    int reference;
     register_read(10'h001, status);
     read_lanes(mask, tap);
     check(status[1] && !status[0], {label, "_done"}, $sformatf("status 0x%04h", status));
@@ -418,8 +532,14 @@ module tb_logic;
                  $signed(slicer_code[(l*6+2)*8 +: 8]), $signed(slicer_code[(l*6+3)*8 +: 8]),
                  $signed(slicer_code[(l*6+4)*8 +: 8]), $signed(slicer_code[(l*6+5)*8 +: 8]));
       end
-    count_errors(mask, 2000, errors);
-    check(errors == 0, {label, "_data_errors"}, $sformatf("%0d bit errors in 2000 words of every good lane", errors));
+    count_errors(mask, 2000);
+    check(data_errors == 0, {label, "_data_errors"},
+          $sformatf("%0d bit errors against the sent sequence in 2000 words of every good lane, %0d words found nowhere in it",
+                    data_errors, unaligned_words));
+    check(zero_words == 0, {label, "_data_nonzero"}, $sformatf("%0d all-zero words", zero_words));
+    check(long_runs == 0, {label, "_data_runs"}, $sformatf("%0d MSBs that extend a run of 7 equal ones or zeros", long_runs));
+    check(gearbox_errors == 0, {label, "_gearbox"},
+          $sformatf("%0d words that are not the pair of words delivered before the half clock's edge", gearbox_errors));
     register_read(10'h013, value);
     check((value & expected_mask) == expected_mask, {label, "_check_pass"}, $sformatf("0x%04h", value));
     register_read(10'h011, value);
@@ -471,6 +591,8 @@ module tb_logic;
   end
 
   // cases
+  int search_cycles;
+
   initial begin
     logic [15:0] status, mask, value;
     failures = 0;
@@ -496,9 +618,42 @@ module tb_logic;
     reset_n = 1'b1;
     repeat (10) @(posedge register_clock);
 
-    if (case_name == "good") begin
+    if (case_name == "good" || case_name == "half_early" || case_name == "half_late") begin
+      $display("bench: half clock %0.0f ps from the word clock", half_skew_ps);
       train(status);
-      check_trained(16'hFFFF, "good");
+      check_trained(16'hFFFF, case_name);
+    end else if (case_name == "unanswered_read") begin
+      register_write(10'h004, 16'(table_taps));
+      register_write(10'h000, 16'h0001);
+      unanswered_tap_read(value);
+      check(value === 16'hDEAD && read_cycles <= 34, "unanswered_read_error_value",
+            $sformatf("0x%04h after %0d cycles", value, read_cycles));
+      answer_reads = 1'b1;
+      register_read(10'h001, status);
+      check(status[12] && status[0], "unanswered_read_flagged", $sformatf("status 0x%04h", status));
+      wait_done(status);
+      check_trained(16'hFFFF, "unanswered_read");
+    end else if (case_name == "silent_transmit") begin
+      // the answers stay stopped, so the search cannot read the tap either
+      register_write(10'h004, 16'(table_taps));
+      register_write(10'h000, 16'h0001);
+      unanswered_tap_read(value);
+      check(value === 16'hDEAD && read_cycles <= 34, "silent_transmit_error_value",
+            $sformatf("0x%04h after %0d cycles", value, read_cycles));
+      search_cycles = read_cycles;
+      while (!training_done && search_cycles < cycle_limit) begin
+        @(posedge register_clock);
+        search_cycles++;
+      end
+      wait_done(status);
+      check(status[1] && status[2] && status[3], "silent_transmit_timeout", $sformatf("status 0x%04h", status));
+      check(search_cycles <= 16 * 4096 + 16, "silent_transmit_within_limit",
+            $sformatf("%0d register cycles in the phase search against %0d", search_cycles, 16 * 4096));
+      read_lanes(mask, value);
+      check(mask == 16'h0000, "silent_transmit_mask", $sformatf("0x%04h", mask));
+      for (int l = 0; l < LANES; l++)
+        check(lane_status[l][1] && lane_status[l][4:2] == 3'd3, $sformatf("silent_transmit_lane%0d", l),
+              $sformatf("0x%02h", lane_status[l]));
     end else if (case_name == "calibration") begin
       train(status);
       check_trained(16'hFFFF & ~(16'd1 << fault_lane), "calibration");
