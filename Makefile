@@ -4,7 +4,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins gearbox-zero-fault plots clean
 
 all: test
 
@@ -51,6 +51,16 @@ demux-margins:
 	mkdir -p runs/demux-margins
 	sed 's/^set runs = 1$$/set runs = 11/' benches/demux4.sp > runs/demux-margins/demux4_search.sp
 	$(PYTHON) scripts/deck.py runs/demux-margins/demux4_search.sp --corner $(CORNER) --dir $(CURDIR)/runs/demux-margins/$(CORNER)
+
+# the logic bench on a scratch copy of the tracked files with the gearbox's output held at zero,
+# which it must fail
+gearbox-zero-fault: venv
+	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$$scratch" && \
+	patch -d "$$scratch" -p1 -s < tests/faults/gearbox_zero.patch && \
+	$(RUN) python3 "$$scratch/scripts/logic_bench.py" --dir "$$scratch/build/logic" | tee "$$scratch/figures.txt" && \
+	if grep -qE '^failures = [1-9]' "$$scratch/figures.txt"; then echo "gearbox-zero-fault: caught"; \
+	else echo "gearbox-zero-fault: the logic bench gave no failure count above 0"; exit 1; fi
 
 # plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
 # with APERTURE its slicer_aperture_ps and TAP its clock_tap

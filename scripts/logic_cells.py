@@ -43,6 +43,8 @@ def main():
         script = folder / f"{top}.ys"
         script.write_text(f"read_slang {sources} --top {top}\n"
                           f"synth -flatten -top {top}\n"
+                          "check -assert\n"
+                          "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*\n"
                           f"dfflibmap -liberty {liberty}\n"
                           f"abc -liberty {liberty}\n"
                           "opt_clean\n"
