@@ -1683,3 +1683,39 @@ slicers decide 1 mV within 379 ps with at most 0.31 mV of memory, the DAC is mon
 with steps of at most 3.23 mV, the serializer and demultiplexers make no error, the
 return loss is at least 21.9 dB, and the model's eye over +/-40 ps is at least 51.1 mV.
 None of these is mended yet, and no lane has run at a crossed corner.
+
+Logic, third review
+-------------------
+
+Search waiting on an unanswered read
+   A host read of the transmit part that was never answered left its pending flag set,
+   and SEARCH_BEGIN waited for that flag while it reloaded the search's timer every
+   cycle, so training never ended (design review W7). The search now loads its timer
+   once and waits for the bus in its own state, and a host read of the transmit part
+   returns 0xDEAD after 32 register cycles without an answer. On a measurement time-out
+   the engine holds its request low for 4 cycles, and the word-clock domain drops a
+   count whose request falls before the answer, so a late answer is never taken for the
+   next measurement. A host read of a slicer code held the adaptation without a bound
+   in the same way and is now bounded by the slicer's time-out.
+
+Received words checked by the recurrence alone
+   The bench checked ``rx_data`` only by the PRBS7 recurrence, which a stream of zeros
+   satisfies, so a gearbox that drove zeros passed (design review W8). Each lane's words
+   are now compared with the sequence sent, all-zero words and runs of more than 7
+   equal MSBs are refused, and each word must be the pair that the symbol inputs
+   carried two and three word-clock edges before the half clock's edge. The test bug
+   ``tests/faults/gearbox_zero.patch`` holds the gearbox's output at zero, and
+   ``make gearbox-zero-fault`` runs the logic bench on a scratch copy with it applied.
+   GEARBOX_ZERO_RESULT
+
+Gearbox captured on the changing edge
+   The gearbox took the 250 MHz word on the 125 MHz clock at the edge on which the word
+   changed, and the bench passed only because its half clock rose one delta cycle after
+   the word clock (design review W9). A skew of either sign between the two divider
+   outputs moves the capture by a whole word. With the bench's half clock 200 ps early,
+   the gearbox of commit ef19f0e put out a contiguous stream one word earlier, so the
+   sequence check passed, and the pairing check failed on all 32,000 words (16 lanes of
+   2,000, half_early case of the logic bench on the old gearbox). The gearbox now loads
+   ``rx_data`` on the word clock when a toggle, cleared by the divider reset, marks the
+   edge on which the half clock falls. Every case, half_early and half_late among them,
+   passes (logic bench on commit 993b65b).

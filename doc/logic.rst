@@ -11,9 +11,9 @@ chooses travels the same way.
 
 One training engine in the receive part visits the lanes in turn. Each lane has its own
 self-synchronising PRBS7 checker, and one free-running checker serves the lane that the
-engine has selected. The synthesised parts take 12,900 (receive) and 1,140 (transmit)
-cells of the kit's typical 1.2 V standard-cell library, 14,040 together, as mapped by yosys
-in ``scripts/logic_cells.py``.
+engine has selected. The synthesised parts take 13,385 (receive) and 1,140 (transmit)
+cells of the kit's typical 1.2 V standard-cell library, 14,525 together, as mapped by yosys
+in ``scripts/logic_cells.py``, with no latch, logic loop or net of several drivers.
 
 Clocks and reset
 ----------------
@@ -36,16 +36,11 @@ Clocks and reset
    * - ``word_clock`` of ``elam_rx``
      - 250 MHz
      - receive divider (forwarded clock)
-     - checkers, measurement, first stage of the gearbox
-   * - ``half_clock`` of ``elam_rx``
-     - 125 MHz
-     - receive divider
-     - 32-bit output words
+     - checkers, measurement, gearbox
 
-``half_clock`` must rise with every second rising edge of the receive ``word_clock``,
-as it does when both come from the same divider. ``reset_n`` is asserted asynchronously
-and each clock domain releases it through its own two-stage synchroniser, so a domain
-without a clock stays in reset and cannot hang the others.
+``reset_n`` is asserted asynchronously and each clock domain releases it through its own
+two-stage synchroniser, so a domain without a clock stays in reset and cannot hang the
+others.
 
 Settings cross from the register clock into a word-clock domain as static values. The
 engine changes them only while no measurement runs, and then raises a request that
@@ -58,9 +53,28 @@ is counted on the register clock, so a dead forwarded clock ends in a time-out.
 The static settings (``mode``, ``lane``, ``settle_words`` and the others between
 ``elam_rx_train`` and ``elam_rx_word``) and the static results (``passed``, ``ones``,
 ``total``) need no single-cycle timing between the register and word clocks, and neither
-do the paths into the first stage of each synchroniser. ``half_clock`` is a related clock
-of the receive ``word_clock``, and the gearbox's path from the 250 MHz register to the
-125 MHz register is timed as a single-cycle path of the faster clock.
+do the paths into the first stage of each synchroniser.
+
+Gearbox
+-------
+
+The gearbox joins two 16-bit words of each lane into one 32-bit word and runs on the
+receive ``word_clock`` alone. The 125 MHz half clock of the receiving logic is a second
+divider output, and its divider stage rises on the first word-clock edge after the divider
+reset. A toggle in the gearbox copies that stage: it is cleared while ``divider_reset_n``
+is low and inverts on every word-clock edge. ``rx_data`` is loaded on the edges where the
+toggle is set, which are the edges on which the half clock falls, so ``rx_data`` holds for
+one word-clock period (4 ns) on either side of each rising edge of the half clock. Every
+register of the gearbox is clocked by ``word_clock``, so no data crosses between the two
+divider outputs inside ``elam_rx``. The receiving logic takes ``rx_data`` on the half
+clock's rising edge, a path with 4 ns of set-up and 4 ns of hold against the word clock,
+which also covers the skew between the two divider outputs.
+
+The dividers stop while they are reset, so the toggle's reset is released while
+``word_clock`` stands still and needs no synchroniser. The pairing of words in ``rx_data``
+is therefore fixed only after training has reset the dividers. A word loaded at a
+word-clock edge holds the word that the symbol inputs carried after the previous edge in
+bits 16 to 31 and the one before it in bits 0 to 15.
 
 Word format
 -----------
@@ -180,8 +194,9 @@ Receive part ports
      - out
      - 16, 1
      - register
-     - read data and its strobe, one cycle after ``read`` for a local register and
-       three cycles for a transmit register
+     - read data and its strobe, one cycle after ``read`` for a local register,
+       three cycles for a transmit register and at most 33 when the transmit part does
+       not answer
    * - ``remote_address``, ``remote_write_data``, ``remote_write``, ``remote_read``
      - out
      - 8, 16, 1, 1
@@ -192,11 +207,11 @@ Receive part ports
      - 16, 1
      - register
      - read data from the transmit part
-   * - ``word_clock``, ``half_clock``
+   * - ``word_clock``
      - in
-     - 1, 1
+     - 1
      -
-     - receive word clock and its half
+     - receive word clock
    * - ``rx_msb_a``, ``rx_lsb_a``, ``rx_msb_b``, ``rx_lsb_b``
      - in
      - 16 x 4 each
@@ -205,8 +220,9 @@ Receive part ports
    * - ``rx_data``
      - out
      - 16 x 32
-     - half
-     - received words, bits 32l upwards for lane l
+     - word
+     - received words, bits 32l upwards for lane l, loaded on every second edge and
+       taken on the half clock (see Gearbox)
    * - ``slicer_code``
      - out
      - 16 x 6 x 8
@@ -221,7 +237,8 @@ Receive part ports
      - out
      - 1
      - register
-     - reset of the receive dividers, pulsed after the phase search
+     - reset of the receive dividers, pulsed after the phase search; it also clears
+       the gearbox's toggle
    * - ``training_done``
      - out
      - 1
@@ -242,8 +259,11 @@ Receive part registers
 
 Addresses 0x000 to 0x0FF are local. Addresses 0x100 to 0x1FF reach the transmit part's
 register at the low eight bits. Writes to the transmit part are ignored while training
-runs, because the engine owns that bus then. Reset values are given in hexadecimal where
-they are bit fields.
+runs, because the engine owns that bus then. A read of the transmit part returns 0xDEAD
+and sets STATUS bit 12 when the transmit part does not answer within 32 register cycles,
+or at once when the engine drives that bus on the same cycle or waits for its own read.
+The next read of the transmit part clears bit 12. Reset values are given in hexadecimal
+where they are bit fields.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +284,8 @@ they are bit fields.
      - R
      - 0
      - bit 0 busy, bit 1 done, bit 2 slice failed, bit 3 a time-out occurred,
-       bits 6:4 current step, bits 11:8 current lane
+       bits 6:4 current step, bits 11:8 current lane, bit 12 the last read of the
+       transmit part returned 0xDEAD
    * - 0x002
      - GOOD_LANES
      - R
@@ -319,7 +340,8 @@ they are bit fields.
      - TIMEOUT_SEARCH
      - RW
      - 4096
-     - time-out of the whole phase search, same unit
+     - time-out of the whole phase search, the engine's read of the tap included,
+       same unit
    * - 0x00D
      - TIMEOUT_LOCK
      - RW
@@ -428,7 +450,7 @@ STATUS showing done, and the slice-failed bit is set when no lane is left.
    * - 3 phase search
      - all lanes together, every tap
      - TIMEOUT_SEARCH for the step
-     - no tap is error-free for it
+     - no tap is error-free for it, or a time-out
    * - 4 PRBS lock
      - all lanes together
      - TIMEOUT_LOCK
@@ -441,6 +463,21 @@ STATUS showing done, and the slice-failed bit is set when no lane is left.
      - all lanes together
      - TIMEOUT_CHECK
      - its checker is not locked or counts an error
+
+Every wait of the engine is bounded. A step's timer is loaded once when the step (or, in
+trim and adaptation, the slicer) begins and is never reloaded while the engine waits. In
+the phase search it bounds the wait for a pending host read of the transmit part, the
+engine's own read of the tap and every measurement. A host read of the transmit part ends
+by its own time-out of 32 register cycles, well inside the search's, so a read that is
+never answered costs the search 32 cycles. A host read of a slicer code holds the
+adaptation of a slicer only until that slicer's time-out. A time-out in a step fails the
+lanes that remain in that step with the time-out bit set in LANE_STATUS.
+
+The engine measures through a request that it raises and the word-clock domain answers.
+On a time-out the engine drops its request and holds it low for at least 4 register cycles.
+When the request falls before the answer, the word-clock domain abandons the count and
+clears its counters and results, so a count that a slow or restarted word clock finishes
+late is never taken for the next measurement.
 
 In the logic bench on the model's table, with the reset values, a slicer's trim took about
 140 register cycles on average, and one that runs to full scale takes about 1,700, against
@@ -466,8 +503,8 @@ written back when the lane is finished.
 Phase search
 ~~~~~~~~~~~~
 
-With the middle slicers at their trimmed zero, the engine reads the transmit part's tap
-and steps it to 0. It then sweeps the tap up to TAP_COUNT - 1 and back down to 0, one step
+With the middle slicers at their trimmed zero, the engine waits for any pending host read
+of the transmit part to end, reads the transmit part's tap and steps it to 0. It then sweeps the tap up to TAP_COUNT - 1 and back down to 0, one step
 at a time. At each tap every lane's checker counts MSB errors over SEARCH_WORDS words after
 SETTLE_WORDS words of settling. The checkers are self-synchronising, so a word slip during
 a tap change only costs errors inside the settling time. A lane passes a tap when it counts
@@ -537,8 +574,19 @@ the loops around a behavioural receiver of 16 lanes. The receiver reads the mode
 ``launch_tap`` selects, follows the pattern that the transmit part sends, adds each
 slicer's offset, compares with DAC_OFFSET_UV + code x STEP_UV and decodes the thermometer
 code into the symbol inputs. While a lane's ``ctle_cal`` is asserted its slicers see the
-table's CTLE offset instead. Every case is bounded by register-clock cycles and by a
-ceiling of simulated time.
+table's CTLE offset instead. The bench's receive dividers stop while ``divider_reset_n``
+is low and restart with a whole cycle of their source, and both the word clock and the
+half clock rise on its first edge. Each leaves 0.5 ns after its source edge, and the half
+clock can be moved against the word clock (``+half_skew_ps``). Every case is bounded by
+register-clock cycles and by a ceiling of simulated time.
+
+After training the bench takes 2,000 words of ``rx_data`` on the half clock's rising
+edge, as the receiving logic does, and checks every good lane in three ways. Each lane's
+first word must lie somewhere in the PAM4 PRBS7 pattern, and each later word must continue
+it, every bit compared with the sequence sent. No word may be all zeros and no more than 7
+equal MSBs may follow each other. Each word must equal the two words that the symbol
+inputs carried after the second and third word-clock edges before the half clock's edge
+(see Gearbox), which ties the pairing and the latency of the gearbox to the divider reset.
 
 .. list-table::
    :header-rows: 1
@@ -550,8 +598,8 @@ ceiling of simulated time.
      - fault-free
      - training ends in DONE with all 16 lanes, the tap is within one tap of the one the
        table gives for the trimmed middle slicers, the transmit part holds it, the receive
-       dividers were reset after the last tap change, and 2,000 output words of every lane
-       and the logic's own check are error-free
+       dividers were reset after the last tap change, the received words pass the three
+       checks above and the logic's own check is error-free
    * - calibration
      - one slicer of lane 5 offset beyond the DAC range
      - as good with lane 5 out of the mask, and lane 5 flagged in offset trim by full scale
@@ -572,6 +620,20 @@ ceiling of simulated time.
      - fault-free
      - the word moves by two symbols at the 12th tap change and training still passes as
        good with the same tap
+   * - half_early, half_late
+     - fault-free
+     - the half clock rises 200 ps before (after) the word clock, and training passes as
+       good with the same tap
+   * - unanswered_read
+     - fault-free
+     - a host read of TX_TAP issued as the phase search begins is not answered; it returns
+       0xDEAD within 34 cycles with STATUS bit 12 set, and training, with the answers
+       back, passes as good with the same tap
+   * - silent_transmit
+     - fault-free
+     - as unanswered_read with the answers stopped for good; training ends in DONE within
+       16 cycles of TIMEOUT_SEARCH x 16 after the search began, with an empty mask, the
+       slice failed and every lane flagged for a time-out in the phase search
 
 The bench prints ``failures`` (failed checks over all cases) and
 ``calibration_failures_flagged`` (calibration cases whose lane was flagged within its

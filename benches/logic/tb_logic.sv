@@ -242,9 +242,11 @@ module tb_logic;
   int line_start;
   logic [LANES*4-1:0] next_msb_a, next_lsb_a, next_msb_b, next_lsb_b;
 
-  // the words handed to the receive part at each word-clock edge, for the gearbox check
+  // the words handed to the receive part at each word-clock edge, kept only while the
+  // gearbox is checked because the copy is slow in Icarus
   localparam int HISTORY = 8;
   logic [LANES*16-1:0] delivered [HISTORY];
+  logic recording = 1'b0;
   int word_edges = 0;
   realtime last_word_edge = 0.0;
 
@@ -268,13 +270,15 @@ module tb_logic;
     rx_lsb_b <= next_lsb_b;
 
     // symbol k of a lane's word at bits 2k+1 (MSB) and 2k, in the order A0 B0 A1 B1 ...
-    for (int l = 0; l < LANES; l++)
-      for (int i = 0; i < 4; i++) begin
-        delivered[word_edges % HISTORY][l*16 + 4*i +: 2] = {next_msb_a[l*4+i], next_lsb_a[l*4+i]};
-        delivered[word_edges % HISTORY][l*16 + 4*i + 2 +: 2] = {next_msb_b[l*4+i], next_lsb_b[l*4+i]};
-      end
-    word_edges++;
-    last_word_edge = $realtime;
+    if (recording) begin
+      for (int l = 0; l < LANES; l++)
+        for (int i = 0; i < 4; i++) begin
+          delivered[word_edges % HISTORY][l*16 + 4*i +: 2] = {next_msb_a[l*4+i], next_lsb_a[l*4+i]};
+          delivered[word_edges % HISTORY][l*16 + 4*i + 2 +: 2] = {next_msb_b[l*4+i], next_lsb_b[l*4+i]};
+        end
+      word_edges++;
+      last_word_edge = $realtime;
+    end
   end
 
   // a runt on the forwarded clock at a tap change moves the word boundary by two symbols
@@ -428,6 +432,8 @@ module tb_logic;
       run[l] = 0;
       last_msb[l] = 1'bx;
     end
+    recording = 1'b1;
+    repeat (2) @(posedge rx_half_clock);
     repeat (words) begin
       @(posedge rx_half_clock);
       nearest = ($realtime - last_word_edge > 2.0) ? word_edges : word_edges - 1;
@@ -458,6 +464,7 @@ module tb_logic;
         if (position[l] >= 0) position[l] = (position[l] + 16) % PERIOD;
       end
     end
+    recording = 1'b0;
   endtask
 
   // whether a lane's middle slicer, at its trimmed zero (the CTLE offset), reads the pattern's
