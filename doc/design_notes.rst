@@ -1706,16 +1706,19 @@ Received words checked by the recurrence alone
    carried two and three word-clock edges before the half clock's edge. The test bug
    ``tests/faults/gearbox_zero.patch`` holds the gearbox's output at zero, and
    ``make gearbox-zero-fault`` runs the logic bench on a scratch copy with it applied.
-   GEARBOX_ZERO_RESULT
+   The bench fails it in every case that trains to the end, as ELAM logic records under
+   Verification.
 
 Gearbox captured on the changing edge
    The gearbox took the 250 MHz word on the 125 MHz clock at the edge on which the word
    changed, and the bench passed only because its half clock rose one delta cycle after
-   the word clock (design review W9). A skew of either sign between the two divider
-   outputs moves the capture by a whole word. With the bench's half clock 200 ps early,
+   the word clock (design review W9). The sign of the skew between the two divider
+   outputs decided whether the new word or the old one was taken. With the bench's half
+   clock 200 ps early,
    the gearbox of commit ef19f0e put out a contiguous stream one word earlier, so the
    sequence check passed, and the pairing check failed on all 32,000 words (16 lanes of
-   2,000, half_early case of the logic bench on the old gearbox). The gearbox now loads
-   ``rx_data`` on the word clock when a toggle, cleared by the divider reset, marks the
-   edge on which the half clock falls. Every case, half_early and half_late among them,
-   passes (logic bench on commit 993b65b).
+   2,000, half_early case of the logic bench of commit 993b65b run on the gearbox and
+   half_clock port of commit ef19f0e). The gearbox now loads ``rx_data`` on the word
+   clock when a toggle, cleared by the divider reset, marks the edge on which the half
+   clock falls. Every case, half_early and half_late among them, passes (logic bench on
+   commit db870b8).

@@ -482,8 +482,8 @@ late is never taken for the next measurement.
 In the logic bench on the model's table, with the reset values, a slicer's trim took about
 140 register cycles on average, and one that runs to full scale takes about 1,700, against
 a time-out of 4,096. The search over 48 taps took about 8,900 cycles against 65,536, the
-adaptation of one slicer about 730 cycles against 16,384, and the whole training 93,400
-cycles (0.93 ms).
+adaptation of one slicer about 730 cycles against 16,384, and the whole training 93,600
+cycles (0.94 ms).
 
 Offset trim
 ~~~~~~~~~~~
@@ -640,38 +640,62 @@ The bench prints ``failures`` (failed checks over all cases) and
 time-out). ``benches/logic/tb_reset.sv`` drives every input of both parts, holds reset for
 four register cycles and checks every output for unknown bits four cycles after release,
 and the bench prints ``unknown_outputs``. ``scripts/logic_cells.py`` maps both parts to the
-kit's standard cells with yosys and prints the cell count.
+kit's standard cells with yosys, fails on a latch, a logic loop or a net with several
+drivers, and prints the cell count.
 
 On the model's tables for its nominal receiver (48 taps, no blocks run behind them) every
-case passed, and on a second set of tables from raised-cosine pulses with wider offsets
-(48 taps of 18 ps) as well.
+case passed (logic bench on commit db870b8).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Model's tables
-     - Raised-cosine tables
    * - failures
-     - 0
      - 0
    * - calibration_failures_flagged
      - 1
-     - 1
    * - unknown_outputs
-     - 0
      - 0
    * - tap kept in the good case
      - 23
-     - 13
-   * - register cycles of the good training
-     - 93,400
-     - 104,800
+   * - register cycles of the phase search in silent_transmit, against 65,536
+     - 65,539
 
-The seven cases and the four tables took 15.7 CPU minutes and 7.1 minutes of wall time in a
-hand run with four jobs (run /work/runs/lead/logic_par), most of it the five full trainings.
-The bench builds the tables side by side, runs the good case first for the tap that the
-other cases must keep, and then the other six at once, as many as ``--jobs`` allows.
+A second set of tables from raised-cosine pulses with wider offsets (48 taps of 18 ps)
+passed every case of the logic before its time-outs and gearbox enable, with tap 13 kept
+after 104,800 register cycles, and has not been run on this version.
+
+The eleven cases and the four tables took 20.5 CPU minutes and 11.1 minutes of wall time
+with two jobs, most of it the nine full trainings. The bench builds the tables side by
+side, runs the good case first for the tap that the other cases must keep, and then the
+other ten, as many at once as ``--jobs`` allows. Without ``--jobs`` it runs as many as
+OMP_NUM_THREADS gives, or one a core when that is not set, so under the sign-off run, which
+gives each command bench one core, it runs one simulation at a time.
+
+Test bugs
+~~~~~~~~~
+
+Two patches under ``tests/faults/`` each break the logic on a copy of the tree, and the
+logic bench must fail both. ``make gearbox-zero-fault`` applies the first to a scratch
+copy of the tracked files and runs the bench there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - failures
+     - Failed checks
+   * - ``gearbox_zero.patch``
+     - the gearbox loads zeros
+     - 36
+     - the four checks of the received words in each of the nine cases that train to the
+       end
+   * - ``tap_at_window_edge.patch``
+     - the search keeps the lower edge of the common window
+     - TW_FAILURES
+     - TW_CHECKS
 
 .. figure:: img/training.png
 
