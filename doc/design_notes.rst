@@ -1714,11 +1714,10 @@ Gearbox captured on the changing edge
    changed, and the bench passed only because its half clock rose one delta cycle after
    the word clock (design review W9). The sign of the skew between the two divider
    outputs decided whether the new word or the old one was taken. With the bench's half
-   clock 200 ps early,
-   the gearbox of commit ef19f0e put out a contiguous stream one word earlier, so the
-   sequence check passed, and the pairing check failed on all 32,000 words (16 lanes of
-   2,000, half_early case of the logic bench of commit 993b65b run on the gearbox and
-   half_clock port of commit ef19f0e). The gearbox now loads ``rx_data`` on the word
-   clock when a toggle, cleared by the divider reset, marks the edge on which the half
-   clock falls. Every case, half_early and half_late among them, passes (logic bench on
-   commit db870b8).
+   clock 200 ps early, the gearbox of commit ef19f0e put out a contiguous stream one word
+   earlier, so the sequence check passed, and the pairing check failed on all 32,000
+   words (16 lanes of 2,000, half_early case of the logic bench of commit 993b65b run on
+   the gearbox and half_clock port of commit ef19f0e). The gearbox now loads ``rx_data``
+   on the word clock when a toggle, cleared by the divider reset, marks the edge on which
+   the half clock falls. Every case, half_early and half_late among them, passes (logic
+   bench on commit db870b8).

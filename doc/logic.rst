@@ -67,14 +67,14 @@ toggle is set, which are the edges on which the half clock falls, so ``rx_data``
 one word-clock period (4 ns) on either side of each rising edge of the half clock. Every
 register of the gearbox is clocked by ``word_clock``, so no data crosses between the two
 divider outputs inside ``elam_rx``. The receiving logic takes ``rx_data`` on the half
-clock's rising edge, a path with 4 ns of set-up and 4 ns of hold against the word clock,
-which also covers the skew between the two divider outputs.
+clock's rising edge, which leaves 4 ns of set-up and 4 ns of hold, less the skew between
+the two divider outputs and the clock-to-output time of the gearbox.
 
 The dividers stop while they are reset, so the toggle's reset is released while
-``word_clock`` stands still and needs no synchroniser. The pairing of words in ``rx_data``
-is therefore fixed only after training has reset the dividers. A word loaded at a
-word-clock edge holds the word that the symbol inputs carried after the previous edge in
-bits 16 to 31 and the one before it in bits 0 to 15.
+``word_clock`` stands still and needs no synchroniser. The toggle and the half clock agree
+once training has reset the dividers, and the pairing of words in ``rx_data`` holds from
+then on. A word loaded at a word-clock edge holds the word that the symbol inputs carried
+after the previous edge in bits 16 to 31 and the one before it in bits 0 to 15.
 
 Word format
 -----------
