@@ -678,7 +678,8 @@ Test bugs
 
 Two patches under ``tests/faults/`` each break the logic on a copy of the tree, and the
 logic bench must fail both. ``make gearbox-zero-fault`` applies the first to a scratch
-copy of the tracked files and runs the bench there.
+copy of the tracked files and runs the bench there, and the second is the planted logic
+fault of the sign-off configuration. Both were run on commit db870b8 with two jobs.
 
 .. list-table::
    :header-rows: 1
@@ -694,8 +695,9 @@ copy of the tracked files and runs the bench there.
        end
    * - ``tap_at_window_edge.patch``
      - the search keeps the lower edge of the common window
-     - TW_FAILURES
-     - TW_CHECKS
+     - 45
+     - the mask, the tap against the reference and its margin, CHECK_PASS and
+       BIT_ERRORS in each of the nine cases that train to the end (tap 12 kept)
 
 .. figure:: img/training.png
 
