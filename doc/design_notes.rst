@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while the lane was built, with its cause and the fix.
-The runs named are bench decks under ``benches/`` at the corner given.
+The runs named are bench decks under ``benches/`` at the corner given. A run is named by its
+bench, corner and commit. A run on a variant of a commit had an uncommitted change on top of
+it, and a run before a commit was made on the work that the commit then held, ahead of the
+fix that it describes.
 
 Transmitter
 -----------
@@ -207,19 +210,20 @@ DC sweep after a transient
 CTLE rework
 -----------
 
-The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal`` in
-the run folder ``/work/runs/ctle``.
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal``. The
+first CTLE is that of commit a6b1d5f and the rework is commit e1013cc.
 
 Gain peak at half the Nyquist frequency
-   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``base_ctle_slow``),
-   because its 0.6 mW left a 1.25 kohm load and a 0.8 pF degeneration with the zero
-   and first pole far below 1 GHz. The pair now carries about 0.4 mA a side into a
-   720 ohm load, with 700 ohm and 0.92 pF of degeneration at the lane setting, and peaks
-   at 1.00 GHz at typical (``final/ctle_ac_typical``).
+   The first CTLE peaked at 0.40 GHz at slow with a DC gain of 0.98 (``ctle_ac`` at slow
+   on commit a6b1d5f), because its 0.6 mW left a 1.25 kohm load and a 0.8 pF degeneration
+   with the zero and first pole far below 1 GHz. The pair now carries about 0.4 mA a side
+   into a 720 ohm load, with 700 ohm and 0.92 pF of degeneration at the lane setting, and
+   peaks at 1.00 GHz at typical (``ctle_ac`` at typical on commit e1013cc).
 
 Peaking drifting with the bias
    A resistor reference gave the pair 4.2 mS at slow against 5.4 mS at slow_cold, so
-   the peaking at slow fell 0.7 dB below slow_cold (``s1``). A constant-gm reference
+   the peaking at slow fell 0.7 dB below slow_cold (``ctle_ac`` at slow and slow_cold before
+   commit e1013cc). A constant-gm reference
    makes gm follow 1/R, and the peaking now stays within 0.2 dB over the locked
    corners. Its current rises with temperature, so the output common mode spans
    0.20 V (slow_cold) to 0.32 V (slow), and 0.38 V at fast_hot_low.
@@ -229,15 +233,16 @@ Peak frequency window
    about 20 %, and ss at 125 C takes 3 % more, while the window of 0.8 to 1.25 GHz
    allows 22 %. The peak reads 0.805 GHz at slow and 1.232 GHz at fast. A blend of the
    constant-gm and resistor references steadied the common mode but raised the fast
-   peak to 1.3 GHz (``h2``), so it was not kept. The bench now finds the peak on a
-   grid of 200 points a decade, where 40 a decade gave steps of 6 %.
+   peak to 1.3 GHz (``ctle_ac`` at fast on a variant of commit e1013cc), so it was not
+   kept. The bench now finds the peak on a grid of 200 points a decade, where 40 a decade
+   gave steps of 6 %.
 
 DC gain held below 1.2 by the output load
    At least 5 dB of peaking at 1 GHz at slow costs DC gain: the 85 fF of slicer load
    and about 45 fF of drain and overlap capacitance of the pair leave 1.07 at slow.
-   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``x/noload_slow``).
-   A wider pair adds as much load as it adds gm, and the 100 fF input budget stops it
-   at 68 um (94 fF at typical).
+   Without the 85 fF load the same sizes give 5.6 dB at a gain of 1.17 (``ctle_ac`` at
+   slow on a variant of commit e1013cc). A wider pair adds as much load as it adds gm, and
+   the 100 fF input budget stops it at 68 um (94 fF at typical).
 
 Step response behind the ac response
    A 162 mV step at slow_cold reaches the output up to 56 mV later than the linear
@@ -268,15 +273,122 @@ Termination away from 50 ohm
    commit a6b1d5f). The received wave is now scaled by 2 Rt/(Rt + 50), with Rt from
    the return-loss run. vref needs no such factor, because its own bench terminates
    the clock pair in the same resistors.
+
+Model on the first lane
+   The first model was read on the blocks benches of commit a6b1d5f at typical (the
+   project's blocks bench) and at slow, fast and slow_cold (``scripts/bench.py blocks``
+   with one job). None of them has ``slicer_aperture_ps``, so each was read with
+   ``python3 -m model.bench FOLDER --aperture-ps 0``, at the clock crossing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical
+        - Slow
+        - Fast
+        - Slow_cold
+      * - channel fit, worst pulse difference against the FFT of S21 (mV, 300 mV pulse)
+        - 0.21
+        - 0.19
+        - 0.24
+        - 0.22
+      * - channel fit against the deck's transient pulse (mV)
+        - 0.02
+        - 0.02
+        - 0.02
+        - 0.02
+      * - CTLE fit: DC gain, zero, first and second pole (GHz)
+        - 1.03, 0.080, 0.218, 1.32
+        - 0.98, 0.065, 0.166, 1.03
+        - 1.05, 0.099, 0.282, 1.68
+        - 1.07, 0.067, 0.193, 1.10
+      * - CTLE fit error up to 4 GHz (dB)
+        - 0.012
+        - 0.070
+        - 0.014
+        - 0.075
+      * - predicted tap (taps passing)
+        - 10 (5)
+        - 2 (5)
+        - 8 (4)
+        - 4 (3)
+      * - smallest inner eye at the predicted tap (mV)
+        - 19.2
+        - -30.2
+        - 12.1
+        - -4.0
+      * - smallest windowed eye at the predicted tap (mV)
+        - 13.0
+        - 2.8
+        - 10.2
+        - 4.6
+      * - smallest eye at 1e-12 over 16 lanes (mV)
+        - -67.5
+        - -134.9
+        - -64.2
+        - -126.8
+
+   The lane comparison used the lane bench's own neighbour timing then. Its neighbours'
+   drivers started 9.29 ns after the victim's first symbol left the serializer at
+   typical, so their edges fell 0.57 unit intervals after the victim's. The transistor
+   eyes are those of the lane bench at typical on commit 49b4f59 and of the lane benches
+   at slow and fast in the sign-off run of commit 258a9f1, at the tap that each ran with.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Typical, tap 10
+        - Slow, tap 3
+        - Fast, tap 9
+      * - transistor inner eyes (mV)
+        - 19, 33, 27
+        - 4.1 (smallest)
+        - 8.5 (smallest)
+      * - model inner eyes (mV)
+        - 27.4, 36.9, 33.0
+        - 7.8, 26.3, 20.7
+        - 16.4, -0.1, 13.3
+      * - AMI inner eyes (mV)
+        - 27.4, 36.9, 33.0
+        - 7.8, 26.3, 20.7
+        - 16.4, -0.1, 13.3
+      * - model and AMI error of the smallest eye (%)
+        - 43, 43
+        - 89, 89
+        - 101, 101
+      * - transistor and model sampling offset (ps)
+        - -27.6, -8.5
+        - 12.6, -15.0
+        - 42.7, 61.0
+      * - model's smallest eye at the transistor's sampling offset (mV)
+        - 18.4
+        - 15.9
+        - 12.5
+
+   At typical the model sampled 19 ps later in the eye than the transistor lane did. At
+   the lane's own sampling offset its eyes were 18.4, 31.9 and 29.6 mV against the
+   transistors' 19, 33 and 27 mV, so the gap lay in the timing chain rather than in the
+   levels. A hand run of the channel deck that also wrote the clock pair's differential
+   S21 put the clock's crossings 9.4 ps earlier than the data line's fit does (397.4
+   against 406.8 ps), which is half of the gap. The neighbours' timing mattered as much.
+   With edges aligned, as in a slice, the model gave 21.2, 21.5 and 19.2 mV at typical,
+   and over all alignments of the neighbours its smallest eye ranged from -23 to 34 mV.
+   The slow and fast lane runs used older threshold rules and made 63 and 9 symbol
+   errors, so they were weak references. The AMI model agreed with the Python model
+   within 0.01 mV at every corner. With the nominal table (the CTLE of zero 410 MHz,
+   poles 1 and 2 GHz, DC gain 1.3) on the typical channel, the model gave 69 mV over the
+   window and 30.7 mV at 1e-12 over 16 lanes.
 Logic
 -----
 
 Trim driven by frozen decisions
-   In the logic bench (fault-free table, run folder logic/try) the first middle slicer's
-   code ran towards full scale during offset trim. The checkers had been given a clock
-   enable so that only the selected lane's runs during trim and adaptation, but the trim
-   count reads its decisions from that checker's registered word, which then stood still.
-   The selected lane's checker now runs in trim as well.
+   In the logic bench (fault-free table, hand run before commit 4f23b08) the first middle
+   slicer's code ran towards full scale during offset trim. The checkers had been given a
+   clock enable so that only the selected lane's runs during trim and adaptation, but the
+   trim count reads its decisions from that checker's registered word, which then stood
+   still. The selected lane's checker now runs in trim as well.
 
 Outer slicer read through a stuck neighbour
    The outer slicers are read through the LSB, the exclusive OR of all three decisions of
@@ -297,41 +409,43 @@ Simulation time in Icarus
 Bench reference on the model's table
    The logic bench's own reference tap, taken from the table with the middle slicers at
    the CTLE offset, found no window on the model's table while the logic trained to tap
-   23 without an error (good case, run folder logic/model). The model's samples at a tap
-   that moves the sampling point by a unit interval belong to the neighbouring symbol, and
-   the reference compared each entry with its own symbol. It now accepts a shift of up to
-   two symbols, as the self-synchronising checkers do.
+   23 without an error (good case, hand run before commit d36a4d0). The model's samples at
+   a tap that moves the sampling point by a unit interval belong to the neighbouring
+   symbol, and the reference compared each entry with its own symbol. It now accepts a
+   shift of up to two symbols, as the self-synchronising checkers do.
 
 Unknown lane status in the dead-clock case
-   Fifteen lanes read back as unknown in the dead-clock case (stand-in table, run folder
-   logic/bench2). Icarus left a task's output unassigned when it was an element of an
-   unpacked array; the logic had flagged every lane. The bench reads into a variable first.
+   Fifteen lanes read back as unknown in the dead-clock case (stand-in table, hand run
+   before commit f99a461). Icarus left a task's output unassigned when it was an element
+   of an unpacked array; the logic had flagged every lane. The bench reads into a variable
+   first.
 
 CTLE gain, second attempt
 -------------------------
 
-The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal`` in the
-run folder ``/work/runs/ctle2``. Each candidate was also judged by a linear eye estimate,
-the product of the channel's .ac data and the CTLE's, with PRBS7 on the victim and both
-neighbours, read as the smallest inner eye over +/-40 ps about the centre. The slow
-channel serves slow and slow_cold, the typical channel the other corners. On this
-estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow (``base``).
+The runs named here are hand runs of ``ctle_ac``, ``return_loss`` and ``vref_cal``. The
+rework is that of commit 42c0525, E is commit 6b96615 and F commit 3299550, and A to D are
+variants of commit 42c0525 that were not committed. Each candidate was also judged by a
+linear eye estimate, the product of the channel's .ac data and the CTLE's, with PRBS7 on
+the victim and both neighbours, read as the smallest inner eye over +/-40 ps about the
+centre. The slow channel serves slow and slow_cold, the typical channel the other corners.
+On this estimate the first rework gives 51.4 mV at typical and 47.5 mV at slow.
 
 The table gives the DC gain at typical, slow, slow_cold and fast, the peaking at 1 GHz
 and the peak frequency at slow, the smallest saturation margin and the eye estimate at
 typical and slow. Candidate A ran at typical and slow only.
 
 =========  ===================  ==========================  ========  =========  ======  ===========
-Candidate  Run                  DC gain                     Peaking   Peak       Margin  Eye
+Candidate  Commit               DC gain                     Peaking   Peak       Margin  Eye
                                                             (dB)      (GHz)      (mV)    (mV)
 =========  ===================  ==========================  ========  =========  ======  ===========
-rework     ``base``             1.089, 1.071, 1.095, 1.102  5.21      0.805      25      51.4, 47.5
-A          ``cand_a``           1.165, 1.121                4.47      0.717      -15     59.7, 50.7
-B          ``cand_b``           1.523, 1.487, 1.494, 1.571  4.49      0.701      -50     74.9, 64.3
-C          ``c1``               1.363, 1.317, 1.324, 1.418  5.67      0.824      54      58.7, 50.8
-D          ``cand_d``           1.294, 1.227, 1.283, 1.348  5.58      0.824      84      56.2, 48.5
-E          ``final``            1.375, 1.273, 1.353, 1.443  5.21      0.824      85      63.7, 57.2
-F          ``final2``           1.383, 1.280, 1.362, 1.452  5.34      0.824      95      62.3, 55.3
+rework     42c0525              1.089, 1.071, 1.095, 1.102  5.21      0.805      25      51.4, 47.5
+A          variant of 42c0525   1.165, 1.121                4.47      0.717      -15     59.7, 50.7
+B          variant of 42c0525   1.523, 1.487, 1.494, 1.571  4.49      0.701      -50     74.9, 64.3
+C          variant of 42c0525   1.363, 1.317, 1.324, 1.418  5.67      0.824      54      58.7, 50.8
+D          variant of 42c0525   1.294, 1.227, 1.283, 1.348  5.58      0.824      84      56.2, 48.5
+E          6b96615              1.375, 1.273, 1.353, 1.443  5.21      0.824      85      63.7, 57.2
+F          3299550              1.383, 1.280, 1.362, 1.452  5.34      0.824      95      62.3, 55.3
 =========  ===================  ==========================  ========  =========  ======  ===========
 
 A, single stage with common-mode sinks
@@ -374,8 +488,8 @@ F, tails at a lower overdrive
    The tails at slow_passives_fast gain 13 mV of margin, and the peaking at slow rises
    to 5.34 dB for 2 mV less eye. Kept.
 
-The kept design at every corner it ran (``final2``, ``return_loss`` and ``vref_cal`` in
-the same folder):
+The kept design at every corner it ran (``ctle_ac``, ``return_loss`` and ``vref_cal`` on
+commit 3299550):
 
 ==================  =======  =====  =========  =====  ============  ==================  ==================
 Figure              typical  slow   slow_cold  fast   fast_hot_low  slow_passives_fast  fast_passives_slow
@@ -399,14 +513,14 @@ because the feedback takes current off the pairs there, and the margin of 50.8 m
 close to its limit. At fast_passives_slow the gain of 1.54 passes the budget's top. Each
 peaking step of pk0 or pk1 takes 0.7 to 0.8 dB off at typical, and pk1 low raises the
 DC gain to 1.50 there. The output settles from a supply ramp at every corner run
-(``final2/startup_*``), at slow only after the calibration switch has closed, about
-300 ns.
+(start-up runs of ``ctle_ac`` on commit 3299550), at slow only after the calibration
+switch has closed, about 300 ns.
 
 Common-mode feedback of the wrong sign
    The first feedback drew its current out of the tail diode's node, which raises the
    diode's current and with it every tail. At fast_hot_low the output common mode rose to
-   462 mV (``cand_wrongsign``). The sensing NMOS now drives a PMOS mirror that feeds
-   current into that node instead.
+   462 mV (``ctle_ac`` at fast_hot_low before commit 6b96615). The sensing NMOS now drives
+   a PMOS mirror that feeds current into that node instead.
 Receiver clock path
 -------------------
 
@@ -423,34 +537,36 @@ AC coupling at the receiver input
    cycle, toggled the spine at random while the clock was dead, and removed the transmit
    clock's duty distortion (43.5 % high at the pads at slow). Phase A then followed the
    rising pad crossing 67 ps later than phase B followed the falling one, against one
-   launch tap for both phases (``clk_rx``, slow, /work/runs/clock/v9_s). The input is DC
+   launch tap for both phases (``clk_rx`` at slow before commit d733636). The input is DC
    coupled through PMOS followers, which lift the pads' 150 mV common mode to the NMOS
    gates.
 
 Inverter delay at the slow corners
    A chain of fanout-3 inverters takes 65 to 75 ps a stage at slow and slow_cold and about
-   50 ps at typical (a five-stage chain at each corner, /work/runs/clock/dc). A comparator
+   50 ps at typical (a hand deck of a five-stage chain at each corner, with main at commit
+   a6b1d5f). A comparator
    followed by two inverters gave 510 to 555 ps at slow against 400 ps with one inverter
-   (``clk_rx``, /work/runs/clock/v12_s and v13_s), so each clk_buf drives the slicer clocks
-   with one stage.
+   (``clk_rx`` at slow before and on commit 72a4a99), so each clk_buf drives the slicer
+   clocks with one stage.
 
 Slicer clock pin
    One slicer's clock pin takes 25 fC per edge at slow, about 22 fF, so a phase's three
-   slicers and their wire are about 80 fF rather than 45 fF (/work/runs/clock/dc, slc.sp).
+   slicers and their wire are about 80 fF rather than 45 fF (a hand deck of one slicer at
+   slow, with main at commit a6b1d5f).
 
 Spine load of the lane comparators
    The spine was first loaded with 6 fF for each comparator input. A transient of one
    clk_buf at slow drew 3.9 fC from the input whose drain swings and 1.9 fC from the other
    for a 0.25 V step (6.3 and 3.2 fC with 8 um input devices), so each lane loads each
    spine line with 23 fF and a line carries about 500 fF with its metal
-   (/work/runs/clock/cin). The comparator's input devices were cut to 4 um and the spine
-   resistors to 150 ohm.
+   (a hand deck of one clk_buf at slow before commit 42249a6). The comparator's input
+   devices were cut to 4 um and the spine resistors to 150 ohm.
 
 Slow settling of the received clock
    After a dead start the received clock settles over tens of nanoseconds, because the
    channel's skin-effect branches have time constants near 20 ns: at slow the pads' high
    time went from 423 ps in the second cycle to 472 ps in the 26th. The receiver's delay
-   followed it by up to 2.5 ps for each ps (``clk_rx``, slow, /work/runs/clock/full2_slow),
+   followed it by up to 2.5 ps for each ps (``clk_rx`` at slow before commit 42249a6),
    so the bench measures delay, duty and supply sensitivity over cycles 25 to 40.
 
 Receiver clock insertion still over budget
@@ -458,15 +574,15 @@ Receiver clock insertion still over budget
    its 0.4 V swing meets an overdrive near 0.2 V, so the chain stays linear and its stages
    add about 45 ps each. The pad to spine delay is about 220 ps at slow, the comparator
    about 80 ps and the slicer clock driver about 130 ps, and the path misses its 150 ps
-   budget by about a factor of three (``clk_rx``, /work/runs/clock/r2_*). Phase B, which
-   switches on the smaller half of the asymmetric pad signal, is the marginal one at the
-   slow corners.
+   budget by about a factor of three (``clk_rx`` at the locked corners before commit
+   42249a6). Phase B, which switches on the smaller half of the asymmetric pad signal, is
+   the marginal one at the slow corners.
 
 Supply sensitivity of the clock path
    With 60 mVpp at 125 MHz on the receiver supplies the delay moves 24.9 ps peak to peak
    at slow_cold and 22.7 ps at slow, against 20 ps. With the noise on the clock receiver's
-   supply alone it moves 15.3 ps, and on the lane's supplies alone 10.3 ps (slow_cold,
-   /work/runs/clock/split_rxc and split_rx). The bias currents are set by rppd from the
+   supply alone it moves 15.3 ps, and on the lane's supplies alone 10.3 ps (``clk_rx``
+   at slow_cold on commit 1b8b192). The bias currents are set by rppd from the
    supply, so they move by about 5 % with the noise, and a supply-independent reference
    for clk_rx is the next step.
 Slicer, second pass
@@ -486,13 +602,13 @@ Decision memory from incomplete reset
    (the threshold after a high decision below the one after a low decision). The reset
    devices leave a few mV between out1 and out2 and between y1 and y2 after half a
    period. Each pair is now also shorted while ck is low, and x1 and x2 by an NMOS,
-   which brought the memory to 0.13 mV at slow, typical and fast (``slicer_timing``,
-   runs f_timing_slow, f_timing_typical, f_timing_fast). At slow_cold 0.81 mV remains
-   (f_timing_slow_cold). Wider shorting devices and much larger threshold-gate
-   capacitors did not change it. It grows to 2.06 mV when the latch-input inverters'
-   PMOS is cut from 1 to 0.3 um (run exp/sk_sc), so it comes through those inverters,
-   whose load depends on the output latch's state while the comparator is still near
-   its metastable level. It is still open.
+   which brought the memory to 0.13 mV at slow, typical and fast (``slicer_timing`` on
+   commit ff96dee). At slow_cold 0.81 mV remains (the same bench and commit). Wider
+   shorting devices and much larger threshold-gate capacitors did not change it. It grows
+   to 2.06 mV when the latch-input inverters' PMOS is cut from 1 to 0.3 um
+   (``slicer_timing`` at slow_cold on a variant of commit ff96dee), so it comes through
+   those inverters, whose load depends on the output latch's state while the comparator is
+   still near its metastable level. It is still open.
 
 Output latch on the comparator outputs
    The output stage's pull-ups took their gates from out1 and out2, so the charge they
@@ -506,13 +622,13 @@ Slow regeneration at the slow corners
    overdrive. Doubling the latch devices and moving the trip point of the latch-input
    inverters below the metastable level brought it to 46 ps. A 1 mV input now reaches
    the output latch 382 ps after the clock at slow and 478 ps at slow_cold, against
-   400 ps (``slicer_timing``, f_timing_slow and f_timing_slow_cold), and q follows
+   400 ps (``slicer_timing`` at slow and slow_cold on commit ff96dee), and q follows
    about 145 ps later, still before the comparator's reset clears the latch input.
 
 Late input steps reverse a slow decision
    At slow_cold a decision on -1.5 mV was reversed by a 100 mV step that reached the
    pins about 200 ps after the clock edge, while the comparator was still resolving
-   (``slicer_timing`` sequence, run exp/dsc).
+   (a ``slicer_timing`` sequence at slow_cold before commit ff96dee).
    The timing bench holds each 1 mV input for a second cycle. In the lane the next
    symbol's transition can arrive within that time, so a decision with little overdrive
    can follow the next symbol.
@@ -534,21 +650,21 @@ Timing bench cost
 
 Untrimmed offset from channel-length mismatch
    Twenty fixed-seed samples at typical gave an untrimmed offset sigma of 12 mV against
-   8 mV (``slicer_trim``, run f_trim20_typical). The kit draws each device's length with
-   a sigma of 2 nm whatever its area, which at 0.13 um is 1.5 % of the current per
-   device and about 5 mV of offset for each of the input and threshold pairs. Gate
-   offsets of 10 mV moved the threshold by 5.6 mV on the strongarm input device, 4.1 mV
-   on a latch NMOS and 0.8 mV on a latch PMOS (runs exp/o_m1, o_ln1, o_lp1, typical), so
-   the second stage adds about 4.7 mV through the first stage's gain of 1.8. Longer
-   input and threshold pairs are the fix, at the cost of input capacitance or of
-   integration speed, and are not made yet. The trim still leaves at most 3.0 mV.
+   8 mV (``slicer_trim`` at typical on commit 2769e9d). The kit draws each device's length
+   with a sigma of 2 nm whatever its area, which at 0.13 um is 1.5 % of the current per
+   device and about 5 mV of offset for each of the input and threshold pairs. Gate offsets
+   of 10 mV moved the threshold by 5.6 mV on the strongarm input device, 4.1 mV on a latch
+   NMOS and 0.8 mV on a latch PMOS (``slicer_timing`` at typical on three variants of
+   commit ff96dee), so the second stage adds about 4.7 mV through the first stage's gain
+   of 1.8. Longer input and threshold pairs are the fix, at the cost of input capacitance
+   or of integration speed, and are not made yet. The trim still leaves at most 3.0 mV.
 
 Threshold DAC read at slow_cold
-   At slow_cold code 127 read 3.3 mV below code 126 (``slicer_dac``, run
-   dac_slow_cold), because a decision near the threshold that the comparator had not
-   handed to the output latch before its reset left q at the operating point, and the
-   bisection read its sign at random. Each run now starts with q low, so such a
-   decision reads low.
+   At slow_cold code 127 read 3.3 mV below code 126 (``slicer_dac`` at
+   slow_cold before commit feb7323), because a decision near the threshold that the
+   comparator had not handed to the output latch before its reset left q at the operating
+   point, and the bisection read its sign at random. Each run now starts with q low, so
+   such a decision reads low.
 
 Trim search cost
    The search holds each code for 16 decisions at 1 GHz, and a sample takes 9 to 18
@@ -566,14 +682,14 @@ Demultiplexer device count
    shift chain's masters while a gated clock is open, in the low half of one cycle in
    four. The masters hold while ck is high, so the gated clock may close a few gates
    after the rising edge without a race, and the chain needs three flops and one
-   extra master. A demux4 holds 88 MOS (``demux4``, typical,
-   /work/runs/backend/margins/typical).
+   extra master. A demux4 holds 88 MOS (``demux4`` at typical on
+   commit 8846ea6).
 
 Load enable decoded ahead of its retiming latch
    With ck2 and ck4 decoded by an inverter and a NAND before a single retiming
    latch, phase a's enable reached the latch 17 ps before the falling edge that
    closes it at slow, so phase a loaded one cycle late and phase b's word came first
-   (``demux4``, slow, /work/runs/backend/chk/dbg_slow). ck2 and ck4 are retimed by
+   (``demux4`` at slow before commit 4c4ae02). ck2 and ck4 are retimed by
    their own latches again and decoded behind them, which leaves phase a the time
    from ck2's arrival to the falling edge less one latch.
 
@@ -583,7 +699,7 @@ Transmit clock lines for sixteen lanes
    buffer and by the dividers' own outputs, ck1 arrived 77 ps and ck2 220 ps later
    than in the lane-local dividers at typical, which would have moved the forwarded
    clock against the data and left the last serializer stage little set-up at slow
-   (``tx_serializer``, typical, slow and fast, /work/runs/backend/txnew). The ck0
+   (``tx_serializer`` at typical, slow and fast before commit 8846ea6). The ck0
    input buffer and the ck1 line driver are three and six buffers in parallel, the
    ck2 and ck4 lines have four each, and the dividers take ck0 straight. ck1 now
    arrives within 3 ps of the old delay at every corner. ck2 and ck4 are 80 to
@@ -663,8 +779,14 @@ Model agreement
 ---------------
 
 The row asks that the model's and the AMI model's smallest inner eye at the lane's tap
-lie within 20 % of the transistor lane's at every corner. The sign-off run gave 16.0 %
-at typical, 24.0 % at slow, 21.8 % at slow_cold and 10.5 % at fast. This attempt
+lie within 20 % of the transistor lane's at every corner. The lane benches of commit
+875792c gave 16.0 % at typical, 24.0 % at slow, 21.8 % at slow_cold and 10.5 % at fast,
+with model eyes of 36.1, 36.3, 51.4 and 71.5 mV against the transistors' 31.1, 47.7, 42.2
+and 64.7 mV. The model's smallest eye at 1e-12 over 16 lanes was 3.1, -4.5, -1.4 and
+8.1 mV on the same blocks, in the same order. At typical the transistors' level 3 sat
+about 19 mV below the model's at the slicer inputs while the model's static curve was
+nearly straight there, which first looked like compression in the CTLE's large-signal
+steps that the linear filter does not follow. This attempt
 split the difference with the saved waveforms of those four lane runs, used only to
 diagnose, and refitted the CTLE from a new block deck on a branch. The row is still
 missed, and the refit is not in the model.
@@ -682,8 +804,7 @@ Where the model and the transistors part
    eye, the lane sampled 29.2, 2.0, 65.6 and 54.6 ps before its eye centre and the
    model, at the lane's tap, 4.0 and 19.0 ps after it at typical and slow and 41.0 and
    24.5 ps before it at slow_cold and fast, so the model read its eye 21 to 33 ps later
-   than the lane did. The waves are those of the sign-off run's four lane benches,
-   copied to the run folder model2/ref.
+   than the lane did. The waves are those of the four lane benches of commit 875792c.
 
 How much of it is the CTLE
    The lane's CTLE output is reproduced well by the model's form. A static curve, the
@@ -711,11 +832,10 @@ CTLE delay from the largest step
    same DC gain (1.383) as at 150 mV, so the reference's level does not explain the
    lane's lower gain. The lane saves the receive pad and not the pad core, so part of
    the gain and delay differences may lie in the pad (hand runs of ``ctle_pattern`` at
-   the four corners in the run folders model2/ctle_pattern_CORNER, and of the CTLE
-   bench in model2/diag).
+   the four corners, and of ``ctle_ac`` at typical, on the circuits of commit 875792c).
 
 Result of the attempt
-   A script on the branch formed the lane figures again from the saved folders with
+   A script on the branch formed the lane figures again from the saved lane runs with
    the new deck's output at each corner. The pattern fit makes the model's CTLE
    earlier by 10 to 21 ps, and with the sampling instants unchanged the model now reads
    its eye 41 to 58 ps later than the lane did, so the errors grew at three corners.
@@ -742,7 +862,8 @@ Result of the attempt
    down by about 1.5 ps a cycle because its 30 ns did not let vref settle. The block
    figures sum to 234 ps there, and the lane gives 191 ps once its tap's 189 ps is
    taken off. The lane's own clock tree is therefore the likeliest place of the
-   difference, and the run is too short to say more (run folder model2/diag). A bench
+   difference, and the run is too short to say more (a hand deck at typical on the
+   circuits of commit 875792c). A bench
    that carries the forwarded clock from the launch delay at a tap through the clock
    channel and the clock receiver to the slicer clocks, against the data eye at the
    transmit pad, would give the model that sum in one figure. The ``ctle_pattern``
@@ -755,13 +876,13 @@ Slicer, third pass
 ------------------
 
 Lowest slicers at slow, replayed
-   The lane's saved slicer inputs and phase A clock at slow, replayed into one slicer
-   at code -43, gave the lane's own decisions at all 78 phase A instants from 30 to
-   108 ns, including its five errors in that span (run slicer3/replay/a0_ideal). Before
+   The saved slicer inputs and phase A clock of the lane bench at slow on commit 875792c,
+   replayed into one slicer of that commit at code -43, gave the lane's own decisions at
+   all 78 phase A instants from 30 to 108 ns, including its five errors in that span. Before
    each clock edge the threshold gates held their difference within 0.5 mV of
    -118.9 mV, and the last decision moved it by 0.17 mV, so neither DAC settling nor
    kickback on the gates explains the errors. The aperture at code -45 was 100 ps
-   against 94 ps at code 0 (``slicer_timing``, run slicer3/timing_slow_old), too
+   against 94 ps at code 0 (``slicer_timing`` at slow on the slicer of commit 875792c), too
    little to take in a neighbouring symbol.
 
 Threshold gain set by the input common mode
@@ -772,31 +893,32 @@ Threshold gain set by the input common mode
    threshold pair, so the threshold grows with the input common mode, most while the
    tail is still rising at the start of the integration. At code -43 the threshold
    was -101, -116, -135 and -157 mV at 0.214, 0.26, 0.307 and 0.347 V of input common
-   mode at slow, and -97 to -171 mV at slow_cold (runs slicer3/cm/base_slow and
-   base_slow_cold). At code 0 the effect vanishes, so the timing bench and the middle
-   slicers never showed it.
+   mode at slow, and -97 to -171 mV at slow_cold (``slicer_dac`` at slow and slow_cold
+   with the common mode moved, on the slicer of commit 875792c). At code 0 the effect
+   vanishes, so the timing bench and the middle slicers never showed it.
 
 Split tail
    Each pair now has its own half of the tail switch, 5 um each for the same total
    width, and each pair's current is held by its own switch drop. At code -43 the
-   threshold reads -109, -117, -127 and -137 mV over the same common modes (run
-   slicer3/cm/eq_slow), half the former slope. Replayed on the lane's 127 symbols at
+   threshold reads -109, -117, -127 and -137 mV over the same common modes (the same runs
+   at slow on commit ba7d86e), half the former slope. Replayed on the lane's 127 symbols at
    slow, slicers a0 and b0 made no error in their 63 and 64 decisions, where each made
-   4 in the lane (``slicer_replay``, runs slicer3/final/replay_a0 and replay_b0). At
+   4 in the lane (``slicer_replay`` of a0 and b0 at slow on commit 66aa69a). At
    the four locked corners the decision time and the clock to output moved by less than
    1 %, the memory not at all, the aperture at code 0 by at most 2.4 ps and the power
-   by 1 %, and the kickback stayed below 0.5 mV (``slicer_timing``, runs
-   slicer3/final/timing_*). The DAC's mean step at slow fell from 2.90 to 2.84 mV,
-   because the shared tail had raised its gain at the bench's common mode
-   (``slicer_dac``, runs slicer3/final/dac_*).
+   by 1 %, and the kickback stayed below 0.5 mV (``slicer_timing`` at the
+   four locked corners on commit 66aa69a). The DAC's mean step at slow fell from 2.90 to
+   2.84 mV, because the shared tail had raised its gain at the bench's common mode
+   (``slicer_dac`` at the four locked corners on commit 66aa69a).
 
 Floating tails at the operating point
    With the two tails apart, the DAC bench read code 16 at fast 1.2 mV high and
-   printed a step of 4.26 mV (run slicer3/dac_fast). While ck is low the threshold
-   pair's tail floats at a voltage set by leakage, and its operating point moved by
-   2 mV from one bisection run to the next, enough to flip a decision 1.2 mV from the
-   threshold (run slicer3/dacdbg/full4_fast). An NMOS now joins the two tails while ck
-   is low, and the step is 3.32 mV (run slicer3/final/dac_fast).
+   printed a step of 4.26 mV (``slicer_dac`` at fast on commit ba7d86e). While ck is low
+   the threshold pair's tail floats at a voltage set by leakage, and its operating point
+   moved by 2 mV from one bisection run to the next, enough to flip a decision 1.2 mV from
+   the threshold (repeated ``slicer_dac`` runs at fast on commit ba7d86e). An NMOS now
+   joins the two tails while ck is low, and the step is 3.32 mV (``slicer_dac`` at fast on
+   commit 66aa69a).
 
 Aperture at the outer code
    The timing bench also finds the threshold and the aperture at code -45, on the
@@ -812,8 +934,8 @@ Common mode still open
    The threshold still moves by about 0.2 mV for each mV of input common mode at slow
    and 0.3 mV at slow_cold at code -43. The CTLE's output common mode is 0.30 to
    0.31 V at typical, slow and fast, but 0.21 V at slow_cold, where the threshold at
-   code -43 sits about 13 mV closer to zero than at the DAC bench's 0.275 V (run
-   slicer3/cm/split_slow_cold, before the tails were joined).
+   code -43 sits about 13 mV closer to zero than at the DAC bench's 0.275 V (the
+   common-mode runs at slow_cold on commit ba7d86e, before the tails were joined).
    Tracking the input common mode on the threshold gates would need a resistive sense
    on the CTLE output, which loads it with six slicers, so it is not made.
 
@@ -821,9 +943,9 @@ Decision memory at slow_cold, third attempt
    The memory stayed at 0.81 mV whatever was changed on the output side at slow_cold:
    a q pull-down of 4 um instead of 2 um, and the pull-down driven through two more
    inverters, both left it at 0.81 mV, and a pull-down of 0.5 um raised it to 1.19 mV
-   (``slicer_timing`` memory and decision runs, slicer3/t3/v2_slow_cold,
-   v3_slow_cold and v1_slow_cold). Joining the two tails with a PMOS on ck instead of
-   the NMOS on the inverted clock also left it at 0.81 mV (v7_slow_cold). At slow_cold
+   (``slicer_timing`` memory and decision runs at slow_cold on three variants of
+   commit 66aa69a). Joining the two tails with a PMOS on ck instead of
+   the NMOS on the inverted clock also left it at 0.81 mV (a fourth variant). At slow_cold
    the tails sit near 0.77 V while ck is low, so the NMOS joins them only at the other
    corners. None of these is kept.
 
@@ -832,12 +954,14 @@ Source settling in the memory figure
    CTLE output impedance the pins still carry part of the previous level at the edge.
    With the slicer's clock stopped the pins differ by 0.36 mV at slow_cold and 0.38 mV
    at slow between the test after a low decision and the test after a high one, 30 ps
-   before the edge (runs slicer3/t3/pnc_sc and pnc_s). This lowers the threshold read
+   before the edge (``slicer_timing`` at slow_cold and slow with the clock stopped, on
+   commit 66aa69a). This lowers the threshold read
    after a high decision, the same sign as the printed memory. The bench now reads that
    residue at the sampling instant in a run with the clock stopped and prints the
    memory without it as ``slicer_memory_pins_mv``: 0.57 mV at slow_cold, 0.11 mV at
    slow, 0.003 mV at typical and 0.07 mV at fast, against 0.81, 0.125, 0.125 and 0.125
-   mV for ``slicer_memory_mv`` (runs slicer3/final3/timing_*). Both carry the 0.06 mV
+   mV for ``slicer_memory_mv`` (``slicer_timing`` at the four locked corners on commit
+   0f63124). Both carry the 0.06 mV
    resolution of the threshold search. ``slicer_memory_mv`` is unchanged, and the
    memory at slow_cold stays above 0.5 mV either way.
 
@@ -868,7 +992,8 @@ Where the time goes
 Operating point
    Without the node shunt, dynamic gmin stepping, true gmin stepping and source
    stepping all fail at typical, and the transient operating point ran for more than
-   10 minutes before it was stopped (``/work/runs/speed/exp/opfail``). The lane deck
+   10 minutes before it was stopped (lane deck at typical without the shunt, on commit
+   875792c). The lane deck
    now carries ``.options rshunt=1e12`` from the start instead of repeating a failed
    run with it, so the result is the one the retry gave and the failed attempt, about
    6 CPU minutes at typical, is saved. With the shunt the operating point takes 2,320
@@ -877,8 +1002,8 @@ Operating point
    since every run now carries the shunt.
 
 Settings tried
-   Each setting was tried alone over 20 ns at typical, in run folders under
-   ``/work/runs/speed/exp``.
+   Each setting was tried alone over 20 ns at typical, on the lane deck of commit
+   e98a5b0.
 
    ======================================  ==========  ========  ========  ======  ====
    Setting                                 Iterations  Accepted  Rejected  CPU s   Kept
@@ -897,10 +1022,11 @@ Settings tried
    time anyway. A larger maximum step and gear integration take more time points. The
    looser absolute tolerances save 2 % of the iterations. A doubled trtol saved 12 %
    of the iterations, and over the whole lane 1,167 CPU s against 1,413 s
-   (``/work/runs/speed/exp/trtol14_full``), with no slicer decision changed, but it
-   moved the inner eye by 0.9 mV and the sampling instants by up to 4.7 ps, more than
-   the half millivolt that the lane may move, so it is not kept. The deck saves 36
-   vectors and writes them once at the end, which is not a measurable part of the run.
+   (whole lane at typical with trtol 14 on commit e98a5b0), with no slicer decision
+   changed, but it moved the inner eye by 0.9 mV and the sampling instants by up to 4.7
+   ps, more than the half millivolt that the lane may move, so it is not kept. The deck
+   saves 36 vectors and writes them once at the end, which is not a measurable part of the
+   run.
 
 Block runs of the lane bench
    The lane bench repeats eleven block decks at its corner, because benches share no
@@ -935,11 +1061,12 @@ Block runs of the lane bench
 
 Whole lane runs
    The lane deck with the shunt from the start took 1,413 CPU s at typical for 10,765
-   time points and 46,905 transient iterations (``/work/runs/speed/exp/base_full``),
-   against 1,787 s of ngspice in the sign-off run (its lane_cpu_s less its training),
-   where a failed run came first. Its waveforms and figures are the sign-off run's to
-   the last digit. At slow, with the tap and codes that training found on the model of
-   that corner, the lane took 1,418 CPU s (``/work/runs/speed/lane_slow_hand``) and
+   time points and 46,905 transient iterations (lane deck at typical on commit e98a5b0),
+   against 1,787 s of ngspice in the sign-off run of commit 875792c (its lane_cpu_s less
+   its training), where a failed run came first. Its waveforms and figures are the
+   sign-off run's to the last digit. At slow, with the tap and codes that training found
+   on the model of that corner, the lane took 1,418 CPU s (lane bench at slow on commit
+   e98a5b0) and
    gave the sign-off result again, an inner eye of 47.7 mV and 8 symbol errors, all
    from slicers a0 and b0.
 
@@ -962,31 +1089,32 @@ Whole lane runs
 Receiver clock path, third attempt
 ----------------------------------
 
-The runs named here are hand runs of ``clk_rx`` under /work/runs/clock3, at slow unless
-another corner is given, with 60 mVpp at 125 MHz on the receiver supplies where the
-supply move is quoted. The ``ex`` runs are the same deck with the crossing of each stage
-printed for cycles 25 to 40.
+The runs named here are hand runs of ``clk_rx``, at slow unless another corner is given,
+with 60 mVpp at 125 MHz on the receiver supplies where the supply move is quoted. The
+second attempt as committed is that of commit 875792c, the beta multiplier bias is commit
+581f102 and the kept design commit acda8a8. Each step was also run with the crossing of
+each stage printed for cycles 25 to 40.
 
 The table gives the insertion delay and its peak-to-peak move at slow for each step.
 
-=============================================  ================  =========  ====
-Step                                           Run               Insertion  Move
-                                                                 (ps)       (ps)
-=============================================  ================  =========  ====
-second attempt as committed                    ``ex_base_slow``  465.8      22.8
-beta multiplier bias                           ``exB1_slow``     436.4      20.2
-beta multiplier, 14 um mirror load             ``exB2_slow``     477.2      27.0
-beta multiplier, 8 um comparator inputs        ``exB3_slow``     406.6      11.9
-the same with their spine load, 100 ohm spine  ``exB4_slow``     420.0      12.1
-=============================================  ================  =========  ====
+=============================================  ==================  =========  ====
+Step                                           Commit              Insertion  Move
+                                                                   (ps)       (ps)
+=============================================  ==================  =========  ====
+second attempt as committed                    875792c             465.8      22.8
+beta multiplier bias                           581f102             436.4      20.2
+beta multiplier, 14 um mirror load             variant of 581f102  477.2      27.0
+beta multiplier, 8 um comparator inputs        variant of 581f102  406.6      11.9
+the same with their spine load, 100 ohm spine  acda8a8             420.0      12.1
+=============================================  ==================  =========  ====
 
 Where the supply move came from
-   Split by stage at slow (``ex_base_slow``), the pads to the spine moved 3.3 ps peak to
+   Split by stage at slow on commit 875792c, the pads to the spine moved 3.3 ps peak to
    peak and the lane's comparator and slicer clock driver the rest of 22.8 ps.
    With the noise on the clock receiver's supply alone the comparator's output moved
-   13.4 ps (``ex_base_slow_rxc``), with the noise on the lane's supply alone 8.0 ps at
-   the slicer clock (``ex_base_slow_rx``). The comparator's tail device sits at 0.13 to
-   0.16 V (``exB2_slow``), in triode under input devices with about 0.9 V of gate
+   13.4 ps, with the noise on the lane's supply alone 8.0 ps at
+   the slicer clock. The comparator's tail device sits at 0.13 to
+   0.16 V (the 14 um mirror variant), in triode under input devices with about 0.9 V of gate
    voltage, so its current follows the spine's common mode, which the load resistors tie
    to the clock receiver's supply.
 
@@ -995,22 +1123,21 @@ Bias from the supply
    peak with the noise, 60 mV against about 0.55 V across the resistor. Each now has a beta multiplier (a 4:1 NMOS pair with rppd in
    the source of the wide device, long PMOS mirrors) and a start-up device that an
    inverter on the diode's gate turns off once the core runs. Its output moves 2.8 %
-   from 1.08 to 1.32 V (DC sweep, /work/runs/clock3/bias). The current rises from
-   slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs are
-   sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
+   from 1.08 to 1.32 V (a DC sweep of the bias core on commit 581f102). The current rises
+   from slow_cold to slow by 1.6 times, as a constant-gm reference does, so the outputs
+   are sized for the old currents at slow_cold. From a 100 ns supply ramp with every node
    at zero the core starts at slow_cold, fast, slow_passives_fast and fast_passives_slow
-   (/work/runs/clock3/bias/ramp_*). Without its start-up device it also started at
-   slow_cold, from leakage alone, so the device stays for the dead state that leakage
-   does not leave. This took the move from 22.8 to 20.2 ps and the insertion from 466
-   to 436 ps at slow (``exB1_slow``), partly because the comparator's tail now carries
-   25 ua reference devices at slow instead of about 17. The clock
-   receiver's supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in
-   the comparator, and the lane's supply alone 6.7 ps (``exB1_slow_rxc``,
-   ``exB1_slow_rx``).
+   (supply ramps of the bias core on commit acda8a8). Without its start-up device it also
+   started at slow_cold, from leakage alone, so the device stays for the dead state that
+   leakage does not leave. This took the move from 22.8 to 20.2 ps and the insertion from
+   466 to 436 ps at slow (commit 581f102), partly because the comparator's tail now
+   carries 25 ua reference devices at slow instead of about 17. The clock receiver's
+   supply alone then still moved the slicer clock 15.6 ps, 10.5 ps of it in the
+   comparator, and the lane's supply alone 6.7 ps.
 
 Wider mirror load
    A 14 um PMOS mirror in the comparator, for more headroom above the input devices,
-   slowed the comparator by 35 ps and raised the move to 27.0 ps (``exB2_slow``).
+   slowed the comparator by 35 ps and raised the move to 27.0 ps.
 
 Wider comparator inputs
    8 um input devices lift the tail from 0.13 to 0.16 V on average, and cut the
@@ -1019,7 +1146,7 @@ Wider comparator inputs
    the second attempt), so the other lanes' loads in rx_clock went up to match. The
    spine load resistors went from 150 to 100 ohm with 1.5 times the spine current,
    which the 16 lanes share. With both, the move is 12.1 ps at slow and 18.3 ps at
-   slow_cold (``exB4_slow``, ``exB4_slow_cold``), under the 20 ps budget.
+   slow_cold (commit acda8a8), under the 20 ps budget.
 
 Remaining supply move
    What remains appears at the slicer clock driver, which rises about 10 ps earlier at
@@ -1037,7 +1164,7 @@ Insertion still over budget
    second attempt found. Dropping one of the three gain stages, about 40 ps at slow,
    was not tried in this attempt.
 
-The kept design at every corner it ran (``final_`` runs), with 60 mVpp on the receiver
+The kept design at every corner it ran (commit acda8a8), with 60 mVpp on the receiver
 supplies at slow and slow_cold and none at the other corners:
 
 =================  =======  =====  =========  =====  ============  ==================  ==================
@@ -1056,13 +1183,14 @@ Share (mW)         2.41     2.12   1.79       2.67   2.77          2.38         
 The delay moves 19 ps between slow and slow_cold, against 50 ps before, because the
 constant-gm bias gives more current hot than cold. For the same reason the path is
 422 ps at fast_passives_slow, where cold devices meet high-value resistors, against
-338 ps in an earlier state of the second attempt (/work/runs/clock/r2_*). At slow_passives_fast the slicer clocks are high for up to
-72.5 % of the period, the clock starts in 4 cycles, and the delay has not settled over
-cycles 25 to 40 (7.6 ps without supply noise), where that earlier state gave 64.3 %,
-2 cycles and 3.9 ps. This is not mended yet.
+338 ps in an earlier state of the second attempt (``clk_rx`` before commit 42249a6). At
+slow_passives_fast the slicer clocks are high for up to 72.5 % of the period, the clock
+starts in 4 cycles, and the delay has not settled over cycles 25 to 40 (7.6 ps without
+supply noise), where that earlier state gave 64.3 %, 2 cycles and 3.9 ps. This is not
+mended yet.
 
-At slow without supply noise the path is 420.5 ps (``final_slow_quiet``). At typical it
-is 382.5 ps against 366.3 ps for the second attempt as committed (``base_typical``), and
+At slow without supply noise the path is 420.5 ps. At typical it is 382.5 ps against
+366.3 ps for the second attempt as committed (commit 875792c), and
 the clock path's share of a lane's power is 2.41 mW against 2.08 mW and the 0.8 mW
 budget. The lane's own part rose from 1.68 to 1.96 mW and the shared part from 6.51 to
 7.16 mW.
@@ -1097,31 +1225,31 @@ Select flops clocked by the tree output
 Tree of two gate levels between inverters
    A first tree had an inverter after every second gate level and 0.5 um tap
    buffers in front. The pulses at the tree output shrank to 250 ps at typical
-   (run folder ``/work/runs/delay3/tune/dbg``), because the gate pairs behind the
+   (``clk_delay`` at typical before commit f2925e9), because the gate pairs behind the
    weak buffers gave slow, uneven edges. Each level now has a gate pair and an
    inverter, and the first level reads the line nodes directly.
 
 Tree load on the line nodes
    Without tap buffers a line node carries its first-level gate and, while selected,
    that gate's output node. Which half of the nodes is loaded follows the lowest
-   tree bit, so the coarse steps alternated between 84 and 105 ps at slow (run folder
-   ``/work/runs/delay3/tune/slow2``). With first-level gates of 0.15 and 0.3 um, a
+   tree bit, so the coarse steps alternated between 84 and 105 ps at slow (``clk_delay``
+   at slow before commit f2925e9). With first-level gates of 0.15 and 0.3 um, a
    small first-level inverter and line inverters 1.5 times as wide, the steps are 72
-   to 94 ps, and the carries stay under 27 ps (``/work/runs/delay3/dly3_slow``).
+   to 94 ps, and the carries stay under 27 ps (``clk_delay`` at slow on commit a13375c).
 
 Slow select flops
    With the slaves clocked through two inverters from sel and strong output
    inverters on the tree selects, the flops took 400 to 550 ps from sel to their
    outputs at slow. In the sweep, tap 8 read 82 ps short, because the select had
-   not yet moved under the edge that was read (run folder
-   ``/work/runs/delay3/dbg_sweep``). The slaves are now clocked by sel directly and
+   not yet moved under the edge that was read (``clk_delay``
+   at slow before commit f2925e9). The slaves are now clocked by sel directly and
    the select drivers are sized to their levels.
 
 Edges in flight during a switch
    A switch of the lowest tree level also moves the load on half of the line nodes
    under the edges already in the line, so the first edges after such a switch came
    up to 10 ps early, and the sweep read steps of 12 and 30 ps around them (slot of
-   2.5 ns, run folder ``/work/runs/delay3/dly_slow``). The bench now reads each tap
+   2.5 ns, ``clk_delay`` at slow before commit f2925e9). The bench now reads each tap
    from the first clock edge that enters the line after the switch, with a slot of
    4.5 ns. The lane holds its tap, so only the bench meets this.
 
@@ -1131,8 +1259,8 @@ Select change lands one edge apart
    than half a period after the edge at its inputs. The fine change then reaches the
    output one edge before the coarse change, so tap 11 to 12 shortens every low
    pulse by about three fine steps and tap 32 back to 31 shortens a high pulse by
-   about 120 ps (``clk_delay_select`` bench at slow, run folder
-   ``/work/runs/delay3/dbg_sel``). It is not mended. The switch of every level must
+   about 120 ps (``clk_delay_select`` bench at slow on commit
+   7d5af86). It is not mended. The switch of every level must
    land within half a period of the edge at its inputs at slow, which needs the
    flop clock from a point ahead of the tree output or a clock-to-output delay under
    about 100 ps at slow.
@@ -1142,7 +1270,7 @@ Pulse count of the wrap
    change from tap 63 to tap 0 stretches one pulse to about 1.2 ns and the return
    stretches one to 0.8 ns, because the delay moves by 1.31 ns at slow, so the wrap
    line carried 162 pulses where the others carried 202, and the bench printed no
-   figures (run folder ``/work/runs/delay3/sel_slow``). Each line must now carry at
+   figures (``clk_delay_select`` at slow before commit a13375c). Each line must now carry at
    least 1.5 pulses a nanosecond.
 
 Benches
@@ -1159,9 +1287,8 @@ Benches
    seconds at one corner.
 
 Results
-   The tables give the figures at the four locked corners. The sweep ran in
-   ``/work/runs/delay3/dly3_slow`` at slow and ``/work/runs/delay3/dly_CORNER`` at
-   the others, and the select bench in ``/work/runs/delay3/sel2_CORNER``.
+   The tables give the figures at the four locked corners, from the ``clk_delay`` and
+   ``clk_delay_select`` benches on commit a13375c.
 
    ========================  ========  ========  =========  ========
    Figure                    Typical   Slow      Slow_cold  Fast
@@ -1197,15 +1324,15 @@ Results
 Static select in the transmit clock lane
    The sweep bench steps the select as a counter. Tied to a static code in the
    transmit clock lane, as in the lane, the line gave the bench's delay at taps 1, 4
-   and 8 but not at taps 16 and 32 (``tx_skew`` at slow with the select tied,
-   runs /work/runs/lead/skew16/slow_CODE: the clock at tap 16 sat 259 ps from where
-   the bench's taps put it). The flop of Gray bit 3 never loaded. Its master node
+   and 8 but not at taps 16 and 32 (``tx_skew`` at slow with the select tied to
+   each code, on commit 18f190f: the clock at tap 16 sat 259 ps from where the bench's
+   taps put it). The flop of Gray bit 3 never loaded. Its master node
    stayed at 0.2 V at slow and 0.55 V at typical against 1.14 V on its pass-gate XOR
-   output (run /work/runs/lead/skew16/q_slow), because the XOR's pass devices and
-   the master's own pass gates could not overwrite the keeper that the operating
-   point had set. The lane trained on tap 16 at slow from the bench's taps and
-   sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (run
-   /work/runs/lead/B_slow). The line is left out of the lane until the select path
+   output (the same deck at slow with the flop's nodes saved), because the XOR's pass
+   devices and the master's own pass gates could not overwrite the keeper that the
+   operating point had set. The lane trained on tap 16 at slow from the bench's taps and
+   sampled 221 ps from the eye centre, with 62 of 127 symbols wrong (lane
+   bench at slow on commit d4e7b02). The line is left out of the lane until the select path
    writes its flops from any starting state, and the sixteen-tap line stays.
 
 Lane integration, third pass
@@ -1217,21 +1344,22 @@ Neighbours launched with the victim
    now switch with the victim's first serializer edge, as the sixteen lanes of a slice
    do, and the model times them the same way. With the slicer and clock path changes
    of the same runs the smallest inner eye at typical went from 31.1 to 58.5 mV and
-   the model's error from 16.0 to 3.8 % (lane bench at typical, run
-   /work/runs/lead/A_typical), because the far-end crosstalk, which follows the
+   the model's error from 16.0 to 3.8 % (lane bench at typical on commit
+   16c5ed8), because the far-end crosstalk, which follows the
    aggressors' edges, now falls on the victim's own transitions.
 
 Operating point after the clock bias change
    With the beta-multiplier bias in the clock path and the node shunt on every node,
    the lane's operating point failed at fast and at typical, stalling at the transmit
-   clock pad's ESD diode (runs /work/runs/lead/A_fast and B_typical_failed). A gmin of
-   1e-10 S with the shunt converged at typical (run /work/runs/lead/op_gmin), so the
+   clock pad's ESD diode (lane benches at fast on commit 16c5ed8 and at typical on
+   commit cca949d). A gmin of 1e-10 S with the shunt converged at typical (lane deck at
+   typical before commit d4e7b02), so the
    lane tries the shunt alone, then the shunt with that gmin, then neither, and prints
    which attempt ran as ``operating_point_attempt``.
 
 Expected tap in the logic bench at slow
-   Training at slow stopped on the logic bench's own check of the tap (run
-   /work/runs/lead/A_slow). The search kept tap 5, the centre of taps 4 to 6, the
+   Training at slow stopped on the logic bench's own check of the tap (lane
+   bench at slow on commit 16c5ed8). The search kept tap 5, the centre of taps 4 to 6, the
    earliest run of three taps that every lane read without error. The check's
    reference asked for two DAC steps of margin at every tap of the run, found only
    taps 5 and 6 there, and expected tap 11 a unit interval later. The reference now
@@ -1242,7 +1370,7 @@ Lowest slicer at slow after the split tail
    With the input and threshold pairs on separate tail halves, the lane at slow lost one
    symbol of 127 where it had lost eight, again at slicer a0: a level-0 symbol read as 1,
    its decisions fitting a threshold 38 mV below the one placed, with an eye of 50.0 mV
-   (lane bench at slow, run /work/runs/lead/F_slow). The threshold at a large code still
+   (lane bench at slow on commit afc8920). The threshold at a large code still
    moves about 0.2 mV for each mV of the input's common mode, and the lane's CTLE output
    sits about 30 mV above the 0.275 V at which the DAC bench reads the step. Reading the
    DAC at the CTLE's own output common mode, or holding the threshold gates at it, is the
@@ -1256,10 +1384,11 @@ Skew read a word after the settled pads
    data inputs static the pads settle within two nanoseconds of the reset release at
    2.2 ns. In one typical run the skew read at every rising edge from 4.1 ns to 14.1 ns
    alternated between two values 0.23 ps apart, and edges 2 ns apart agreed within
-   0.004 ps (run /work/runs/btx/diag_tx_skew_typical). The deck now reads the third
+   0.004 ps (``tx_skew`` at typical on commit 8b41f68). The deck now reads the third
    edge after 6 ns, one word earlier and through the same muxes, stops at 10 ns and
    saves only the three pad vectors. A step limit of 20 ps in place of 10 ps moved the
-   skew by 0.46 ps at slow (run /work/runs/btx/exp_skew_a20_slow), so the limit stays.
+   skew by 0.46 ps at slow (``tx_skew`` at slow on a variant of commit e4932c4), so the
+   limit stays.
 
 Last serializer sample beyond the run
    The last of the 32 samples in ``tx_serializer`` falls at 22.19 ns at typical and
@@ -1268,11 +1397,10 @@ Last serializer sample beyond the run
    bit could not have been seen. The run now lasts 23 ns and stops with an error when a
    sample lies beyond its end, and the corrected reading finds no error at any of the
    four corners. A step limit of 20 ps moved ``serializer_first_edge_ns`` by 2.9 ps and
-   the latency by 2.1 ps at typical (run /work/runs/btx/exp_ser_m20_typical), so the
-   10 ps limit stays, and the deck saves only the two vectors that it reads. The
-   longer run costs about 7 % more, 40.6 against 37.8 CPU seconds at typical in
-   back-to-back runs (runs /work/runs/btx/rep_after_tx_serializer_typical and
-   rep_before_tx_serializer_typical).
+   the latency by 2.1 ps at typical (``tx_serializer`` at typical on a variant of commit
+   e4932c4), so the 10 ps limit stays, and the deck saves only the two vectors that it
+   reads. The longer run costs about 7 % more, 40.6 against 37.8 CPU seconds at typical in
+   back-to-back runs at typical on commits e4932c4 and 8b41f68.
 
 Reference deck steps
    ``vref_cal`` stepped at most 10 ps through its 900 ns, about 100 800 points, and wrote
@@ -1286,10 +1414,9 @@ Reference deck steps
 
 Figures and CPU seconds
    The tables give each printed figure and the deck's CPU seconds before and after, one
-   run each with one thread (runs /work/runs/btx/before_DECK_CORNER and
-   /work/runs/btx/after_DECK_CORNER). CPU seconds on this shared machine vary by up to a
-   third with its load, so the decks were also run back to back at typical (runs
-   /work/runs/btx/rep_before_DECK_typical and rep_after_DECK_typical). There
+   run each with one thread, before on commit 8b41f68 and after on commit e4932c4. CPU
+   seconds on this shared machine vary by up to a third with its load, so the decks of
+   both commits were also run back to back at typical. There
    ``tx_skew`` took 37.4 against 58.4 s and ``vref_cal`` 19.0 against 64.1 s.
 
    .. list-table::
@@ -1480,13 +1607,10 @@ Broken threshold ladder in the timing bench
    and the aperture search to an early side of -900 ps. The 5 mV levels that set the
    decision before the 1 mV tests move with a code 0 threshold found beyond 4 mV, since
    at -8.6 mV both of them gave a high decision and the bench printed no decision time.
-   On the patched copy at typical the timing bench finishes (run
-   /work/runs/bslicer/patched3_slicer_timing_typical) and the DAC bench prints
-   ``dac_monotonic = 0`` with a 82.9 mV step at code -64 (run
-   /work/runs/bslicer/patched_slicer_dac_typical). The whole blocks bench on that copy
-   at typical finishes with the same figures (run
-   /work/runs/bslicer/patched_blocks_typical). A search that still ends at its widest
-   window's edge stops the bench with exit status 1.
+   On the patched copy of commit 486006e at typical the timing bench finishes and the
+   DAC bench prints ``dac_monotonic = 0`` with a 82.9 mV step at code -64. The whole
+   blocks bench on that copy at typical finishes with the same figures. A search that
+   still ends at its widest window's edge stops the bench with exit status 1.
 
 Cost of the slicer benches
    Every search now starts from a narrower window that lies on the lattice of the
@@ -1505,8 +1629,8 @@ Cost of the slicer benches
    2 ps. Over the four corners that moved the time figures by 0.2 ps, the power by
    0.2 % and the kickback by 0.013 mV at most, and every other figure of the timing and
    DAC benches is the same to the last digit. The runs are
-   /work/runs/bslicer/before_DECK_CORNER against after_DECK_CORNER, with after2 for
-   the DAC bench and step4 and after4 for the timing bench. The table gives the
+   hand runs of each deck on commit 8b41f68 against commit d968fb0 for the DAC bench,
+   486006e for the timing bench and 1b3a578 for the trim bench. The table gives the
    transients and the CPU seconds of one run, of three samples for the trim bench. The
    machine was shared, and its load moved the seconds of equal runs by up to a fifth.
 
@@ -1548,16 +1672,16 @@ Cost of the slicer benches
    The trim bench at typical with three samples at the default seed gave trim codes
    -3, -2 and 2 in 12, 11 and 11 rounds, untrimmed offsets of 9.72656, 7.30469 and
    -8.08594 mV and residual offsets of 0.722656, 0.683594 and 2.32422 mV, both before
-   and after (runs /work/runs/bslicer/before_trim_typical and after_trim_typical).
+   and after (``slicer_trim`` at typical on commits 8b41f68 and 1b3a578).
 Clock bench cost
 ----------------
 
-The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before and
-after the changes below, under /work/runs/bclk (``before_<deck>_<corner>``, then
-``final_clk_delay_<corner>`` and ``after_clk_rx_<corner>``). CPU seconds are those of
+The ``clk_delay`` and ``clk_rx`` decks were run by hand, one thread each, before the
+changes below on commit 8b41f68 and after them on commit 7b26442 (``clk_delay``) and
+commit 8dae08d (``clk_rx``). CPU seconds are those of
 the whole run and move by up to 40 % with the load on the shared machine. The typical ``before`` runs were made under
 a heavier load than the rest. Run back to back at typical, the old ``clk_rx`` took 129
-CPU s (``again_clk_rx_typical``) and the new one 97.
+CPU s and the new one 97.
 
 Launch delay bench
    The sixteen taps ran as sixteen copies of the block in one 5.8 ns transient. The
@@ -1569,26 +1693,26 @@ Launch delay bench
    output has not fallen again by its end is repeated over the whole 5.8 ns. The deck
    looks at the lowest output after the rise rather than letting the fall's measure
    fail, because a failed measure fails the deck. With the ends forced early every tap
-   was repeated and the figures held (``retry2_clk_delay_typical``). The figures are
+   was repeated and the figures held (``clk_delay`` at typical on a variant of commit
+   7b26442). The figures are
    printed only when every tap has its edges. The step limit stays at 20 ps. The run
    now takes 14 to 32 % of the old one's CPU seconds, corner by corner.
 
 Receiver clock bench
    The 45 ns transient is used to its end (vref and the pads are averaged over 35 to
    45 ns), and the 4,337 equations spend most of their time in device evaluation, 117
-   of 135 s of the transient at typical (``p1_klu_typical``). The deck now uses KLU
-   instead of Sparse, which gave the same figures to the last printed digit at typical,
-   saves only the nine vectors that the figures read, and limits the step to 15 ps
-   instead of 10 ps. At typical that cut the transient from 5,150
-   time points and 18,654 Newton iterations to 3,905 and 14,945 (``p3_klu15_typical``).
-   A 20 ps limit cut another 11 % of the iterations but moved the pad common mode by
-   0.21 mV and the duty by up to 0.22 % at slow (``rx20_clk_rx_slow`` and
-   ``rx20_clk_rx_slow_noise``), two to five times the move at 15 ps, so it was not
-   taken. The operating point (1,330 iterations of gmin stepping) is unchanged. By its
-   iterations the run is about a fifth cheaper, and by CPU seconds a quarter at
-   typical, short of the half that was aimed at. The single runs' CPU seconds at the
-   other corners (57 to 90 % of the old runs') are too scattered by the machine's load
-   to say more.
+   of 135 s of the transient at typical (a KLU variant of commit 8b41f68). The deck now
+   uses KLU instead of Sparse, which gave the same figures to the last printed digit at
+   typical, saves only the nine vectors that the figures read, and limits the step to 15
+   ps instead of 10 ps. At typical that cut the transient from 5,150 time points and
+   18,654 Newton iterations to 3,905 and 14,945 (commit 8dae08d). A 20 ps limit cut
+   another 11 % of the iterations but moved the pad common mode by 0.21 mV and the duty by
+   up to 0.22 % at slow (a variant of commit 8dae08d, with and without the supply noise),
+   two to five times the move at 15 ps, so it was not taken. The operating point (1,330
+   iterations of gmin stepping) is unchanged. By its iterations the run is about a fifth
+   cheaper, and by CPU seconds a quarter at typical, short of the half that was aimed at.
+   The single runs' CPU seconds at the other corners (57 to 90 % of the old runs') are too
+   scattered by the machine's load to say more.
 
 The two tables give each deck's figures before and after at typical and slow.
 
@@ -1625,7 +1749,7 @@ CPU s                        190             97             163          92
 ===========================  ==============  =============  ===========  ==========
 
 At slow with 60 mVpp on the receiver supplies, ``clock_jitter_pp_ps`` was 12.04 before
-and 12.02 after (``*_clk_rx_slow_noise``). There and at slow_cold and fast every
+and 12.02 after. There and at slow_cold and fast every
 other ``clk_rx`` figure moved by at most 0.18 ps, 0.14 mV or 0.08 % of duty, and the
 powers by less than 0.01 %. The ``clk_delay``
 figures at slow_cold and fast moved by up to 1.4 ps (``dly_step_ps`` at fast, 50.77
@@ -1635,10 +1759,10 @@ and slow both runs step at the limit and agree within 0.01 ps.
 
 Step limit of the launch delay bench
    The 20 ps step limit itself is too coarse for the delay figures. At fast the new
-   deck with a 5 ps limit (``fine_clk_delay_fast``) gave delays 3.7 ps shorter at tap 0
-   and 29.5 ps shorter at tap 15, a range of 669.7 ps against 695.4 ps and a largest
-   step of 48.2 ps against 49.4 ps. The error grows along the line, so the range and
-   the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
+   deck with a 5 ps limit (a variant of commit 7b26442 at fast) gave delays 3.7 ps shorter
+   at tap 0 and 29.5 ps shorter at tap 15, a range of 669.7 ps against 695.4 ps and a
+   largest step of 48.2 ps against 49.4 ps. The error grows along the line, so the range
+   and the tap table that the lane reads are both long by up to 4 %. A 5 ps limit costs
    about 1.6 times the 20 ps run of the new deck, still well under the old deck's cost,
    and is the next change to make, with the figures it moves recorded.
 
@@ -1653,8 +1777,8 @@ Where the time went
    group, and the planted faults reran the blocks bench at each corner of their rows.
 
 What was cut
-   The block decks now take 440 CPU s a blocks bench at typical against 1,094 (run
-   /work/runs/lead/G_blocks_typical, 420 s at slow in G_blocks_slow), after the changes
+   The block decks now take 440 CPU s a blocks bench at typical against 1,094 (blocks
+   bench at typical on commit ccbfe9a, and 420 s at slow), after the changes
    in the three sections above. Every block and model figure of those two runs is
    within 0.3 % of the sign-off run's, the largest moves being 0.22 ps of the clock
    phases' skew and 0.5 ps of the model's sampling offset. The DAC rows come from a
@@ -1671,9 +1795,8 @@ Step limit kept in the launch delay bench
 Crossed corners, every block
 ----------------------------
 
-The blocks bench ran once at each crossed corner on the circuits of commit 18385e8
-(runs /work/runs/lead/X_blocks_fast_hot_low, X_blocks_slow_passives_fast and
-X_blocks_fast_passives_slow). Beside the budgets that the locked corners already miss
+The blocks bench ran once at each crossed corner (fast_hot_low, slow_passives_fast and
+fast_passives_slow) on commit 18385e8. Beside the budgets that the locked corners already miss
 (the launch delay's step, the clock path's insertion delay and power share), three
 figures fail only there. The CTLE's DC gain is 1.129 and its peaking 4.87 dB at
 fast_hot_low, and its DC gain is 1.538 at fast_passives_slow. At slow_passives_fast the
