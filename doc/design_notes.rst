@@ -1818,7 +1818,10 @@ Search waiting on an unanswered read
    returns 0xDEAD after 32 register cycles without an answer. On a measurement time-out
    the engine holds its request low for 4 cycles, and the word-clock domain drops a
    count whose request falls before the answer, so a late answer is never taken for the
-   next measurement. A host read of a slicer code held the adaptation without a bound
+   next measurement. Without that, the word-clock domain of commit ef19f0e finished a
+   MEASURE that had timed out and answered the next one with its count, 621 bit errors
+   after 386 register cycles (measure_abort case of the logic bench on commit 6950094's
+   engine). A host read of a slicer code held the adaptation without a bound
    in the same way and is now bounded by the slicer's time-out.
 
 Received words checked by the recurrence alone

@@ -634,6 +634,11 @@ inputs carried after the second and third word-clock edges before the half clock
      - as unanswered_read with the answers stopped for good; training ends in DONE within
        16 cycles of TIMEOUT_SEARCH x 16 after the search began, with an empty mask, the
        slice failed and every lane flagged for a time-out in the phase search
+   * - measure_abort
+     - fault-free
+     - after training, a MEASURE in PRBS15 with TIMEOUT_CHECK at 2 times out in the middle
+       of its count with BIT_ERRORS at 0xFFFF, and a MEASURE in PRBS7 started at once
+       counts a whole fresh count (at least 400 cycles) with no error
 
 The bench prints ``failures`` (failed checks over all cases) and
 ``calibration_failures_flagged`` (calibration cases whose lane was flagged within its

@@ -174,6 +174,7 @@ def main():
             ("half_late", "good", [tap, f"+half_skew_ps={HALF_SKEW_PS}"]),
             ("unanswered_read", "good", [tap]),
             ("silent_transmit", "good", []),
+            ("measure_abort", "good", []),
         ]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             outcomes = list(pool.map(lambda case: simulate(*case), cases))

@@ -351,6 +351,18 @@ module tb_logic;
     wait_done(status);
   endtask
 
+  // a PRBS15 count of PRBS7 words errs throughout, so a late answer from it cannot pass
+  int measure_lane;
+
+  task automatic wait_idle(output logic [15:0] status);
+    cycles_used = 0;
+    status = 16'h0001;
+    while (status[0] && cycles_used < cycle_limit) begin
+      register_read(10'h001, status);
+      cycles_used += read_cycles + 1;
+    end
+  endtask
+
   task automatic wait_step(input logic [2:0] wanted);
     for (int c = 0; c < cycle_limit && rx.train.step != wanted; c++) @(negedge register_clock);
   endtask
@@ -661,6 +673,27 @@ module tb_logic;
       for (int l = 0; l < LANES; l++)
         check(lane_status[l][1] && lane_status[l][4:2] == 3'd3, $sformatf("silent_transmit_lane%0d", l),
               $sformatf("0x%02h", lane_status[l]));
+    end else if (case_name == "measure_abort") begin
+      // a MEASURE cut short by its time-out in the middle of its count, then a second one at once
+      train(status);
+      read_lanes(mask, value);
+      measure_lane = 0;
+      while (measure_lane < LANES - 1 && !mask[measure_lane]) measure_lane++;
+      register_write(10'h010, 16'(measure_lane));
+      register_write(10'h00F, 16'd2);
+      register_write(10'h000, 16'h0006);
+      wait_idle(status);
+      register_read(10'h011, value);
+      check(status[3] && value == 16'hFFFF, "measure_abort_timeout",
+            $sformatf("status 0x%04h, bit errors 0x%04h after %0d cycles", status, value, cycles_used));
+      register_write(10'h00F, 16'd512);
+      register_write(10'h000, 16'h0002);
+      wait_idle(status);
+      register_read(10'h011, value);
+      register_read(10'h013, mask);
+      check(value == 0 && mask[measure_lane] && cycles_used >= 400, "measure_abort_fresh_count",
+            $sformatf("lane %0d, %0d bit errors, pass 0x%04h, %0d cycles against at least 400 for a whole count", measure_lane, value,
+                      mask, cycles_used));
     end else if (case_name == "calibration") begin
       train(status);
       check_trained(16'hFFFF & ~(16'd1 << fault_lane), "calibration");
