@@ -1820,8 +1820,8 @@ Search waiting on an unanswered read
    count whose request falls before the answer, so a late answer is never taken for the
    next measurement. Without that, the word-clock domain of commit ef19f0e finished a
    MEASURE that had timed out and answered the next one with its count, 621 bit errors
-   after 386 register cycles (measure_abort case of the logic bench on commit 6950094's
-   engine). A host read of a slicer code held the adaptation without a bound
+   after 386 register cycles (measure_abort case of the logic bench of commit f62311e
+   run with the word-clock domain of commit ef19f0e). A host read of a slicer code held the adaptation without a bound
    in the same way and is now bounded by the slicer's time-out.
 
 Received words checked by the recurrence alone
