@@ -1846,4 +1846,4 @@ Gearbox captured on the changing edge
    the gearbox and half_clock port of commit ef19f0e). The gearbox now loads ``rx_data``
    on the word clock when a toggle, cleared by the divider reset, marks the edge on which
    the half clock falls. Every case, half_early and half_late among them, passes (logic
-   bench on commit db870b8).
+   bench on commit ffdfdc9).

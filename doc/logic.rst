@@ -649,7 +649,7 @@ kit's standard cells with yosys, fails on a latch, a logic loop or a net with se
 drivers, and prints the cell count.
 
 On the model's tables for its nominal receiver (48 taps, no blocks run behind them) every
-case passed (logic bench on commit db870b8).
+case passed (logic bench on commit ffdfdc9).
 
 .. list-table::
    :header-rows: 1
@@ -671,10 +671,10 @@ A second set of tables from raised-cosine pulses with wider offsets (48 taps of 
 passed every case of the logic before its time-outs and gearbox enable, with tap 13 kept
 after 104,800 register cycles, and has not been run on this version.
 
-The eleven cases and the four tables took 20.5 CPU minutes and 11.1 minutes of wall time
-with two jobs, most of it the nine full trainings. The bench builds the tables side by
+The twelve cases and the four tables took 25.1 CPU minutes and 14.2 minutes of wall time
+with two jobs, most of it the ten full trainings. The bench builds the tables side by
 side, runs the good case first for the tap that the other cases must keep, and then the
-other ten, as many at once as ``--jobs`` allows. Without ``--jobs`` it runs as many as
+other eleven, as many at once as ``--jobs`` allows. Without ``--jobs`` it runs as many as
 OMP_NUM_THREADS gives, or one a core when that is not set, so under the sign-off run, which
 gives each command bench one core, it runs one simulation at a time.
 
@@ -684,7 +684,7 @@ Test bugs
 Two patches under ``tests/faults/`` each break the logic on a copy of the tree, and the
 logic bench must fail both. ``make gearbox-zero-fault`` applies the first to a scratch
 copy of the tracked files and runs the bench there, and the second is the planted logic
-fault of the sign-off configuration. Both were run on commit db870b8 with two jobs.
+fault of the sign-off configuration. Both were run on commit ffdfdc9 with two jobs.
 
 .. list-table::
    :header-rows: 1
