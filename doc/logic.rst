@@ -696,8 +696,7 @@ fault of the sign-off configuration. Both were run on commit ffdfdc9 with two jo
    * - ``gearbox_zero.patch``
      - the gearbox loads zeros
      - 36
-     - the four checks of the received words in each of the nine cases that train to the
-       end
+     - the four checks of the received words in each of the nine cases that make them
    * - ``tap_at_window_edge.patch``
      - the search keeps the lower edge of the common window
      - 45
