@@ -701,7 +701,7 @@ fault of the sign-off configuration. Both were run on commit ffdfdc9 with two jo
      - the search keeps the lower edge of the common window
      - 45
      - the mask, the tap against the reference and its margin, CHECK_PASS and
-       BIT_ERRORS in each of the nine cases that train to the end (tap 12 kept)
+       BIT_ERRORS in each of the nine cases that check the trained tap (tap 12 kept)
 
 .. figure:: img/training.png
 
