@@ -5,7 +5,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay plots clean
+.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
 
 all: test
 
@@ -65,6 +65,16 @@ ctle-corners: venv
 slicer-replay: venv
 	test -n "$(LANE)"
 	$(RUN) python3 scripts/slicer_replay.py $(LANE) a0 b0 --corner $(CORNER) --dir $(REPLAY_DIR)
+
+# the logic bench on a scratch copy of the tracked files with the gearbox's output held at zero,
+# which it must fail
+gearbox-zero-fault: venv
+	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$$scratch" && \
+	patch -d "$$scratch" -p1 -s < tests/faults/gearbox_zero.patch && \
+	$(RUN) python3 "$$scratch/scripts/logic_bench.py" --dir "$$scratch/build/logic" | tee "$$scratch/figures.txt" && \
+	if grep -qE '^failures = [1-9]' "$$scratch/figures.txt"; then echo "gearbox-zero-fault: caught"; \
+	else echo "gearbox-zero-fault: the logic bench gave no failure count above 0"; exit 1; fi
 
 # plots from the last hand run of the lane bench at CORNER (python3 scripts/bench.py lane),
 # with APERTURE its slicer_aperture_ps and TAP its clock_tap

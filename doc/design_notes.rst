@@ -2180,3 +2180,45 @@ Diode leaks on the integrating nodes
    against 77.9 and 80.0 ps, and the DAC bench moved the thresholds at code -48 by
    0.4 mV at most. No lane bench has run with them yet, and the lane bench at slow ran
    without them.
+
+
+Logic, third review
+-------------------
+
+Search waiting on an unanswered read
+   A host read of the transmit part that was never answered left its pending flag set,
+   and SEARCH_BEGIN waited for that flag while it reloaded the search's timer every
+   cycle, so training never ended (design review W7). The search now loads its timer
+   once and waits for the bus in its own state, and a host read of the transmit part
+   returns 0xDEAD after 32 register cycles without an answer. On a measurement time-out
+   the engine holds its request low for 4 cycles, and the word-clock domain drops a
+   count whose request falls before the answer, so a late answer is never taken for the
+   next measurement. Without that, the word-clock domain of commit ef19f0e finished a
+   MEASURE that had timed out and answered the next one with its count, 621 bit errors
+   after 386 register cycles (measure_abort case of the logic bench of commit f62311e
+   run with the word-clock domain of commit ef19f0e). A host read of a slicer code held the adaptation without a bound
+   in the same way and is now bounded by the slicer's time-out.
+
+Received words checked by the recurrence alone
+   The bench checked ``rx_data`` only by the PRBS7 recurrence, which a stream of zeros
+   satisfies, so a gearbox that drove zeros passed (design review W8). Each lane's words
+   are now compared with the sequence sent, all-zero words and runs of more than 7
+   equal MSBs are refused, and each word must be the pair that the symbol inputs
+   carried two and three word-clock edges before the half clock's edge. The test bug
+   ``tests/faults/gearbox_zero.patch`` holds the gearbox's output at zero, and
+   ``make gearbox-zero-fault`` runs the logic bench on a scratch copy with it applied.
+   The bench fails it in every case that trains to the end, as ELAM logic records under
+   Verification.
+
+Gearbox captured on the changing edge
+   The gearbox took the 250 MHz word on the 125 MHz clock at the edge on which the word
+   changed, and the bench passed only because its half clock rose one delta cycle after
+   the word clock (design review W9). The sign of the skew between the two divider
+   outputs decided whether the new word or the old one was taken. With the bench's half
+   clock 200 ps early, the gearbox of commit ef19f0e put out a contiguous stream one word
+   earlier, so the sequence check passed, and the pairing check failed on all 32,000
+   words (16 lanes of 2,000, half_early case of the logic bench of commit 993b65b run on
+   the gearbox and half_clock port of commit ef19f0e). The gearbox now loads ``rx_data``
+   on the word clock when a toggle, cleared by the divider reset, marks the edge on which
+   the half clock falls. Every case, half_early and half_late among them, passes (logic
+   bench on commit ffdfdc9).
