@@ -60,6 +60,7 @@ ctle-corners: venv
 	  $(RUN) python3 scripts/deck.py benches/ctle_ac.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/ctle_ac_$$corner || exit 1; \
 	  $(RUN) python3 scripts/deck.py benches/return_loss.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/return_loss_$$corner || exit 1; \
 	done
+
 # slicers a0 and b0 of a lane bench run (LANE, its --dir) replayed on its saved inputs,
 # with the common mode as recorded and held at its mean
 slicer-replay: venv

@@ -498,15 +498,15 @@ module tb_logic;
   endfunction
 
   // expected tap: the centre of the earliest run of at least three taps that every lane of
-  // the mask reads without error, the search's own rule
-  function int reference_tap(input logic [15:0] mask);
+  // the mask reads without error with the given margin, the search's own rule
+  function int reference_tap(input logic [15:0] mask, input int margin_uv);
     int start, length;
     bit all;
     start = -1;
     length = 0;
     for (int t = 0; t <= table_taps; t++) begin
       all = t < table_taps;
-      for (int l = 0; l < LANES; l++) if (mask[l] && t < table_taps && !lane_reads(l, t, 1)) all = 1'b0;
+      for (int l = 0; l < LANES; l++) if (mask[l] && t < table_taps && !lane_reads(l, t, margin_uv)) all = 1'b0;
       if (all) begin
         if (length == 0) start = t;
         length++;
@@ -529,16 +529,22 @@ module tb_logic;
   // the lanes that the table lets through, and the stuck lanes that it does not
   task automatic check_trained(input logic [15:0] expected_mask, input string label);
     logic [15:0] status, mask, tap, value;
-    int reference;
+    int reference, reference_step;
     register_read(10'h001, status);
     read_lanes(mask, tap);
     check(status[1] && !status[0], {label, "_done"}, $sformatf("status 0x%04h", status));
     check(!status[2], {label, "_slice_ok"}, $sformatf("status 0x%04h", status));
     check(mask == expected_mask, {label, "_mask"}, $sformatf("mask 0x%04h expected 0x%04h", mask, expected_mask));
     $display("result tap = %0d", tap);
-    reference = reference_tap(expected_mask);
-    check(reference >= 0 && (int'(tap) - reference) <= 1 && (reference - int'(tap)) <= 1, {label, "_tap_reference"},
-          $sformatf("tap %0d reference %0d", tap, reference));
+    // The trim leaves each middle threshold within one DAC step of the calibration level, so
+    // a tap whose samples come closer than that may pass or fail in the logic. The tap must
+    // match the rule on the map of taps read with any margin or on the map read with a step.
+    reference = reference_tap(expected_mask, 1);
+    reference_step = reference_tap(expected_mask, step_uv);
+    check((reference >= 0 && (int'(tap) - reference) <= 1 && (reference - int'(tap)) <= 1) ||
+          (reference_step >= 0 && (int'(tap) - reference_step) <= 1 && (reference_step - int'(tap)) <= 1),
+          {label, "_tap_reference"},
+          $sformatf("tap %0d reference %0d, %0d with a DAC step of margin", tap, reference, reference_step));
     check(int'(tap) < table_taps && lanes_without_margin(expected_mask, int'(tap)) == 0, {label, "_tap_margin"},
           $sformatf("tap %0d, lanes without two steps of margin %0d", tap,
                     int'(tap) < table_taps ? lanes_without_margin(expected_mask, int'(tap)) : LANES));
