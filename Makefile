@@ -4,7 +4,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins plots clean
+.PHONY: all venv test layout layout-png lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins plots clean
 
 all: test
 
@@ -18,15 +18,25 @@ venv: $(VENV)/stamp
 test: venv
 	$(RUN) python3 -m pytest -q tests
 
-blocks: venv
+# the CTLE drawn on the kit's PCells, rebuilt every time because a planted fault patches its script
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/ctle_layout.py -rd netlist=circuits/ctle.sp -rd out=build/gds/ctle.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/ctle.gds -rd png=doc/img/ctle_layout.png
+
+blocks: venv layout
 	$(RUN) signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-lane: venv
+lane: venv layout
 	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
-signoff: venv
+signoff: venv layout
 	mkdir -p build
+	$(RUN) signoff run signoff/ctle.toml | tee build/signoff_ctle.log
 	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	tail -n 1 build/signoff_ctle.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 
 # the lane with its tap and codes from an eye scan of the lane itself, beside training

@@ -20,17 +20,17 @@ UM = 1000
 # rows from bottom to top: kind, role, groups (a tuple is one matched group)
 ROWS = [
     ("cap", "capacitors", ["xcs", "xcs2", "xc0n", "xc0p", "xcslow"]),
-    ("res_flat", "shunt", ["xrshunt"]),
-    ("res_flat", "sense", [("xrcmp", "xrcmn")]),
     ("res", "loads", [("xrln", "xrlp"), ("xrl2n", "xrl2p"), "xrs", "xrs2",
                       ("xrparn", "xrparp"), ("xh0n", "xh0p"), "xrb"]),
-    ("nmos", "nmos", [("xnref", "xnmir", "xnmir2"), "xnsu", "xnkick", "xncm", "xtgn",
-                      "xinvn1", "xs0", "xinvnc", "xseries", "xshunt"]),
-    ("pmos", "bias", ["xpref", "xpwide", "xpref2", "xpsu", "xpsubd", "xpinj", "xtgp",
-                      "xinvp1", "xinvpc"]),
+    ("res_flat", "sense", [("xrcmp", "xrcmn")]),
     ("pmos", "pairs", [("xpinn", "xpinp"), ("xp2n", "xp2p")]),
     ("pmos", "first tails", [("xptn", "xptp")]),
     ("pmos", "second tails", [("xpt2n", "xpt2p")]),
+    ("pmos", "bias", ["xpref", "xpwide", "xpref2", "xpsu", "xpsubd", "xpinj", "xtgp",
+                      "xinvp1", "xinvpc"]),
+    ("nmos", "nmos", [("xnref", "xnmir", "xnmir2"), "xnsu", "xnkick", "xncm", "xtgn",
+                      "xinvn1", "xs0", "xinvnc", "xseries", "xshunt"]),
+    ("res_flat", "shunt", ["xrshunt"]),
 ]
 SPARE_ROW = {"nmos": "nmos", "pmos": "bias", "res": "loads", "cap": "capacitors"}
 PORTS = ["in", "vref", "outp", "outn", "pk0", "pk1", "cal", "vdd", "vss"]
@@ -40,7 +40,8 @@ UNIT_FINGERS = 5
 
 # wiring
 WIRE = 300
-PITCH = 700
+PITCH = 1000
+SPINE_PITCH = 1500
 GAP = 1000
 RING = 400
 RING_SPACE = 1200
@@ -425,18 +426,19 @@ def main():
             top_of_row = top
             right_edge = max(right_edge, right)
         channels.append((top_of_row + 1000, terminals))
-        nets = sorted({t.net for t in terminals})
+        nets = {t.net for t in terminals}
         y = top_of_row + 1000 + len(nets) * PITCH + 1000
 
     # channels: one Metal3 track a net above each row
-    spine_nets = sorted({t.net for _, terminals in channels for t in terminals} & set(PORTS)
-                        | {net for net in {t.net for _, ts in channels for t in ts}
-                           if sum(1 for _, ts in channels if any(t.net == net for t in ts)) > 1})
-    spine_x = {net: right_edge + 2000 + index * 800 for index, net in enumerate(spine_nets)}
+    appearances = {}
+    for _, terminals in channels:
+        for net in {t.net for t in terminals}:
+            appearances[net] = appearances.get(net, 0) + 1
+    spine_nets = sorted(net for net in appearances if appearances[net] > 1 or net in PORTS)
+    spine_x = place_spines(spine_nets, channels)
     reach = {}
     for base, terminals in channels:
-        nets = sorted({t.net for t in terminals})
-        for index, net in enumerate(nets):
+        for index, net in enumerate(track_order(terminals)):
             track_y = base + index * PITCH + WIRE / 2
             xs = [t.x for t in terminals if t.net == net]
             for terminal in terminals:
@@ -447,8 +449,13 @@ def main():
                     drawing.via2(terminal.x, track_y)
                 else:
                     drawing.via3(terminal.x, track_y)
-            end = spine_x.get(net, max(xs))
-            drawing.box("Metal3", min(xs) - WIRE / 2, track_y - WIRE / 2, max(end, max(xs)) + WIRE / 2, track_y + WIRE / 2)
+            if net in spine_x:
+                xs.append(spine_x[net])
+            # a track of one pad is stretched to the layer's least area
+            reach_left, reach_right = min(xs) - WIRE / 2, max(xs) + WIRE / 2
+            if reach_right - reach_left < 600:
+                reach_right = reach_left + 600
+            drawing.box("Metal3", reach_left, track_y - WIRE / 2, reach_right, track_y + WIRE / 2)
             if net in spine_x:
                 drawing.via3(spine_x[net], track_y)
                 low, high = reach.get(net, (track_y, track_y))
@@ -466,6 +473,31 @@ def main():
     drawing.layout.write(out)
     box = drawing.top.dbbox()
     print("ctle: %.1f x %.1f um, %.0f um2, written to %s" % (box.width(), box.height(), box.area(), out))
+
+
+def track_order(terminals):
+    """Nets of a channel from the bottom track up, the n and p halves of a pair apart."""
+    nets = sorted({t.net for t in terminals})
+    return [n for n in nets if not n.endswith("p")] + [n for n in nets if n.endswith("p")]
+
+
+def place_spines(nets, channels):
+    """A Metal4 column for each net that leaves its channel, near the middle of its pads."""
+    taken = [t.x for _, terminals in channels for t in terminals if t.metal == "Metal4"]
+    columns = {}
+    for net in sorted(nets, key=lambda n: -sum(t.net == n for _, ts in channels for t in ts)):
+        xs = sorted(t.x for _, ts in channels for t in ts if t.net == net)
+        wanted = xs[len(xs) // 2]
+        for step in range(400):
+            offset = (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
+            x = wanted + offset
+            if x > 0 and all(abs(x - other) >= SPINE_PITCH for other in taken):
+                break
+        else:
+            raise RuntimeError("no column left for net %s" % net)
+        columns[net] = x
+        taken.append(x)
+    return columns
 
 
 def draw_ring(drawing, outer, well):
