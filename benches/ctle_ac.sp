@@ -31,6 +31,25 @@ rpk1 pk1src pk1 1k
 vcal calsrc 0 0
 rcal calsrc cal 1k
 
+* saturation probes
+* The drawn CTLE is simulated finger by finger under new instance names, so each pair and
+* tail device is copied by a one-finger probe biased from its own nodes, and the probe's
+* vds and vdss stand for the device's.
+.subckt vdss_probe d g s b w=1u l=0.13u
+edrain drain 0 d s 1
+egate gate 0 g s 1
+ebody body 0 b s 1
+xm drain gate 0 body sg13_lv_pmos w={w} l={l}
+.ends
+xprobe_pinn xfront.xctle.midn xfront.xctle.gate xfront.xctle.srcn vdd vdss_probe w=3.4u l=0.13u
+xprobe_pinp xfront.xctle.midp vref xfront.xctle.srcp vdd vdss_probe w=3.4u l=0.13u
+xprobe_ptn xfront.xctle.srcn xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
+xprobe_ptp xfront.xctle.srcp xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
+xprobe_p2n outn xfront.xctle.midp xfront.xctle.src2n vdd vdss_probe w=3.2u l=0.13u
+xprobe_p2p outp xfront.xctle.midn xfront.xctle.src2p vdd vdss_probe w=3.2u l=0.13u
+xprobe_pt2n xfront.xctle.src2n xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
+xprobe_pt2p xfront.xctle.src2p xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
+
 * six slicer inputs and wire on each output
 xloadp outp vss cparasitic c=85f
 xloadn outn vss cparasitic c=85f
@@ -47,8 +66,8 @@ echo "ctle_power_mw = $&power_mw"
 
 * level linearity, line swept from 0 to 0.33 V with vref at 0.15 V
 alter vckp dc = 0.6
-save all @n.xfront.xctle.xpinn.nsg13_lv_pmos[vds] @n.xfront.xctle.xpinn.nsg13_lv_pmos[vdss] @n.xfront.xctle.xpinp.nsg13_lv_pmos[vds] @n.xfront.xctle.xpinp.nsg13_lv_pmos[vdss] @n.xfront.xctle.xptn.nsg13_lv_pmos[vds] @n.xfront.xctle.xptn.nsg13_lv_pmos[vdss] @n.xfront.xctle.xptp.nsg13_lv_pmos[vds] @n.xfront.xctle.xptp.nsg13_lv_pmos[vdss]
-save @n.xfront.xctle.xp2n.nsg13_lv_pmos[vds] @n.xfront.xctle.xp2n.nsg13_lv_pmos[vdss] @n.xfront.xctle.xp2p.nsg13_lv_pmos[vds] @n.xfront.xctle.xp2p.nsg13_lv_pmos[vdss] @n.xfront.xctle.xpt2n.nsg13_lv_pmos[vds] @n.xfront.xctle.xpt2n.nsg13_lv_pmos[vdss] @n.xfront.xctle.xpt2p.nsg13_lv_pmos[vds] @n.xfront.xctle.xpt2p.nsg13_lv_pmos[vdss]
+save all @n.xprobe_pinn.xm.nsg13_lv_pmos[vds] @n.xprobe_pinn.xm.nsg13_lv_pmos[vdss] @n.xprobe_pinp.xm.nsg13_lv_pmos[vds] @n.xprobe_pinp.xm.nsg13_lv_pmos[vdss] @n.xprobe_ptn.xm.nsg13_lv_pmos[vds] @n.xprobe_ptn.xm.nsg13_lv_pmos[vdss] @n.xprobe_ptp.xm.nsg13_lv_pmos[vds] @n.xprobe_ptp.xm.nsg13_lv_pmos[vdss]
+save @n.xprobe_p2n.xm.nsg13_lv_pmos[vds] @n.xprobe_p2n.xm.nsg13_lv_pmos[vdss] @n.xprobe_p2p.xm.nsg13_lv_pmos[vds] @n.xprobe_p2p.xm.nsg13_lv_pmos[vdss] @n.xprobe_pt2n.xm.nsg13_lv_pmos[vds] @n.xprobe_pt2n.xm.nsg13_lv_pmos[vdss] @n.xprobe_pt2p.xm.nsg13_lv_pmos[vds] @n.xprobe_pt2p.xm.nsg13_lv_pmos[vdss]
 dc vdata -0.02 0.68 0.001
 alter vckp dc = $&clockhigh
 let line = v(core)
@@ -58,35 +77,35 @@ wrdata ctle_levels.txt line diff v(vref)
 * saturation margin of the pair and tails over the input range
 let in_range = (line ge 0) & (line le 0.33)
 let margin = 10
-let device_margin = vecmin(@n.xfront.xctle.xpinn.nsg13_lv_pmos[vds] - @n.xfront.xctle.xpinn.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_pinn.xm.nsg13_lv_pmos[vds] - @n.xprobe_pinn.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xpinp.nsg13_lv_pmos[vds] - @n.xfront.xctle.xpinp.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_pinp.xm.nsg13_lv_pmos[vds] - @n.xprobe_pinp.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xptn.nsg13_lv_pmos[vds] - @n.xfront.xctle.xptn.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_ptn.xm.nsg13_lv_pmos[vds] - @n.xprobe_ptn.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xptp.nsg13_lv_pmos[vds] - @n.xfront.xctle.xptp.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_ptp.xm.nsg13_lv_pmos[vds] - @n.xprobe_ptp.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xp2n.nsg13_lv_pmos[vds] - @n.xfront.xctle.xp2n.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_p2n.xm.nsg13_lv_pmos[vds] - @n.xprobe_p2n.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xp2p.nsg13_lv_pmos[vds] - @n.xfront.xctle.xp2p.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_p2p.xm.nsg13_lv_pmos[vds] - @n.xprobe_p2p.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xpt2n.nsg13_lv_pmos[vds] - @n.xfront.xctle.xpt2n.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_pt2n.xm.nsg13_lv_pmos[vds] - @n.xprobe_pt2n.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end
-let device_margin = vecmin(@n.xfront.xctle.xpt2p.nsg13_lv_pmos[vds] - @n.xfront.xctle.xpt2p.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
+let device_margin = vecmin(@n.xprobe_pt2p.xm.nsg13_lv_pmos[vds] - @n.xprobe_pt2p.xm.nsg13_lv_pmos[vdss] + 10 * (1 - in_range))
 if device_margin < margin
   let margin = device_margin
 end

@@ -94,17 +94,4 @@ xncm subd cmsense vss vss sg13_lv_nmos w=8u l=0.5u ng=1
 xpsubd subd subd vdd vdd sg13_lv_pmos w=2u l=0.3u
 xpinj tailbias subd vdd vdd sg13_lv_pmos w=2u l=0.3u
 
-* wire loads
-xwmn midn vss cparasitic c=5f
-xwmp midp vss cparasitic c=5f
-xws2n src2n vss cparasitic c=5f
-xws2p src2p vss cparasitic c=5f
-xwcm cmsense vss cparasitic c=2f
-xwon outn vss cparasitic c=5f
-xwop outp vss cparasitic c=5f
-xwsn srcn vss cparasitic c=5f
-xwsp srcp vss cparasitic c=5f
-xwg gate vss cparasitic c=2f
-xwb bias vss cparasitic c=5f
-xwtb tailbias vss cparasitic c=5f
 .ends
