@@ -36,7 +36,7 @@ SPARE_ROW = {"nmos": "nmos", "pmos": "bias", "res": "loads", "cap": "capacitors"
 PORTS = ["in", "vref", "outp", "outn", "pk0", "pk1", "cal", "vdd", "vss"]
 
 # matched units carry about this many fingers each
-UNIT_FINGERS = 5
+UNIT_FINGERS = 10
 
 # wiring
 WIRE = 300
@@ -329,6 +329,8 @@ def unit_plan(devices, group):
 def main():
     netlist = globals().get("netlist", "circuits/ctle.sp")
     out = globals().get("out", "build/gds/ctle.gds")
+    if os.path.exists(out):
+        os.remove(out)
     devices, ports = read_netlist(netlist)
     for port in PORTS:
         if port not in ports:
