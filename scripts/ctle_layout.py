@@ -17,19 +17,20 @@ import pya
 
 UM = 1000
 
-# rows from bottom to top: kind, role, groups (a tuple is one matched group)
+# rows from bottom to top: kind, role, groups (a tuple is one matched group). The output
+# sinks sit among the loads, inside their substrate ring, to keep the outputs short.
 ROWS = [
     ("cap", "capacitors", ["xcs", "xcs2", "xc0n", "xc0p", "xcslow"]),
-    ("res", "loads", [("xrln", "xrlp"), ("xrl2n", "xrl2p"), "xrs", "xrs2",
+    ("res", "loads", [("xrln", "xrlp"), ("xrl2n", "xrl2p"), ("xnsinkn", "xnsinkp"), "xrs", "xrs2",
                       ("xrparn", "xrparp"), ("xh0n", "xh0p"), "xrb"]),
     ("res_flat", "sense", [("xrcmp", "xrcmn")]),
     ("pmos", "pairs", [("xpinn", "xpinp"), ("xp2n", "xp2p")]),
     ("pmos", "first tails", [("xptn", "xptp")]),
     ("pmos", "second tails", [("xpt2n", "xpt2p")]),
-    ("pmos", "bias", ["xpref", "xpwide", "xpref2", "xpsu", "xpsubd", "xpinj", "xtgp",
-                      "xinvp1", "xinvpc"]),
-    ("nmos", "nmos", [("xnref", "xnmir", "xnmir2"), "xnsu", "xnkick", "xncm", "xtgn",
-                      "xinvn1", "xs0", "xinvnc", "xseries", "xshunt"]),
+    ("pmos", "bias", ["xpref", "xpwide", ("xpref1", "xpref2"), "xpsu", "xpsubd", "xpinj", "xpsnk",
+                      "xtgp", "xinvp1", "xinvpc"]),
+    ("nmos", "nmos", [("xnref", "xnmir", "xnmir1", "xnmir2"), "xnsu", "xnkick", "xncm", "xnsnk",
+                      "xtgn", "xinvn1", "xs0", "xinvnc", "xseries", "xshunt"]),
     ("res_flat", "shunt", ["xrshunt"]),
 ]
 SPARE_ROW = {"nmos": "nmos", "pmos": "bias", "res": "loads", "cap": "capacitors"}
@@ -381,16 +382,24 @@ def main():
         row_bottom = y + (RING_SPACE + RING + 900 if ring else 0)
         placed = []
         for group in groups:
-            if kind in ("nmos", "pmos"):
-                plan = unit_plan(devices, group) if len(group) > 1 else [(group[0], int(devices[group[0]][2].get("ng", "1")))]
+            drawn = kinds[group[0]]
+            if drawn == "pmos" and kind != "pmos" or drawn != "pmos" and kind == "pmos":
+                raise RuntimeError("%s is a %s and cannot sit in the %s row" % (group[0], drawn, role))
+            if drawn == "cap" and kind != "cap" or drawn != "cap" and kind == "cap":
+                raise RuntimeError("%s is a %s and cannot sit in the %s row" % (group[0], drawn, role))
+            if drawn in ("nmos", "pmos"):
+                if len(group) > 1:
+                    plan = unit_plan(devices, group)
+                else:
+                    plan = [(group[0], int(devices[group[0]][2].get("ng", "1")))]
                 for name, fingers in plan:
                     nodes, model, params = devices[name]
                     total = int(params.get("ng", "1"))
                     w_um = microns(params["w"]) * fingers / total
-                    unit = draw_mos(drawing, kind, w_um, microns(params["l"]), fingers, nodes[:3], x, row_bottom)
+                    unit = draw_mos(drawing, drawn, w_um, microns(params["l"]), fingers, nodes[:3], x, row_bottom)
                     placed.append(unit)
                     x = unit.right + GAP
-            elif kind in ("res", "res_flat"):
+            elif drawn == "res":
                 for name in group:
                     nodes, model, params = devices[name]
                     unit = draw_resistor(drawing, microns(params["w"]), microns(params["l"]),
