@@ -9,7 +9,7 @@ import pya
 
 gds = globals().get("gds", "build/gds/ctle.gds")
 png = globals().get("png", "doc/img/ctle_layout.png")
-width = int(globals().get("width", "900"))
+width = int(globals().get("width", "480"))
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
@@ -17,8 +17,8 @@ properties = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.ly
 if os.path.exists(properties):
     view.load_layer_props(properties)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
 height = int(width * box.height() / box.width())
+view.zoom_box(box)
 view.save_image(png, width, height)
 print("%s: %d x %d pixels" % (png, width, height))

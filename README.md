@@ -110,7 +110,7 @@ the level sent (`slicer_errors_*`). A lane run simulates 412 bits.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and g++. Only a `signoff run`
+with ngspice 45, KLayout, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and g++. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off. Anything short of that is work in progress,
 and the items still open are listed in `signoff/pending`. The Makefile builds its own Python
 environment in `.venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest,
@@ -118,10 +118,11 @@ scikit-rf and pyibis-ami).
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the CTLE on the kit's PCells into `build/gds/ctle.gds` (`make layout-png` renders `doc/img/ctle_layout.png`) |
 | `make lane` | the whole transistor lane at the typical corner, trained on the model (`signoff sim signoff/elam.toml lane --corner typical`) |
 | `make test` | the tests of the measurement code, the model and the logic bench's parser |
 | `make blocks CORNER=slow` | every block bench and the model at one corner |
-| `make signoff` | `signoff run signoff/elam.toml`, every bench at every corner |
+| `make signoff` | `signoff run signoff/ctle.toml`, the drawn CTLE, then `signoff run signoff/elam.toml`, every bench at every corner |
 | `make eye-scan CORNER=slow` | the lane with its tap and codes from an eye scan of the lane itself |
 | `make two-lane-reset CORNER=slow` | two lanes on one divider pair, reset at five instants |
 | `make train-cold-run-hot` | trains on the model at -40 C and runs the transistor lane at 125 C with that tap and those codes, and the reverse, at ss and 1.14 V on both dies |
@@ -141,7 +142,7 @@ pending list.
 | `channel/` | the package channel, coupled RLGC ladders |
 | `benches/` | ngspice decks, one for each block bench and one for the lane; the logic benches in `benches/logic/` |
 | `elam/` | the deck runner, the lane's stimulus and analysis, and the measurement code |
-| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`) and the plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`), the CTLE's layout (`ctle_layout.py`) and the plots |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the plots |
