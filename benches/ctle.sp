@@ -40,10 +40,11 @@ xloadn outn vss cparasitic c=85f
 
 .control
 set num_threads=1
-ac dec 20 1e6 1e9
-let gain = mag((v(outp) - v(outn)) / v(core))
-let dc_gain = gain[0]
-let gain_1g = gain[length(gain) - 1]
+ac lin 1 1e6 1e6
+let dc_gain = mag((v(outp) - v(outn)) / v(core))
+ac lin 1 1e9 1e9
+let gain_1g = mag((v(outp) - v(outn)) / v(core))
+let dc_gain = ac1.dc_gain
 if ( dc_gain > 0 & gain_1g > 0 )
   let peaking = 20 * log10(gain_1g / dc_gain)
   echo "ctle_dc_gain = $&dc_gain"
