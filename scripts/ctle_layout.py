@@ -105,7 +105,7 @@ class Drawing:
             "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
             "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
             "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2),
-            "Metal4.text": (50, 25), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+            "Metal4.text": (50, 25), "Metal3.text": (30, 25), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
             "TopMetal1": (126, 0),
         }
         if name not in self.layers:
@@ -121,8 +121,8 @@ class Drawing:
     def square(self, name, x, y, side):
         self.box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-    def label(self, net, x, y):
-        self.top.shapes(self.layer("Metal4.text")).insert(pya.Text(net, pya.Trans(pya.Point(int(x), int(y)))))
+    def label(self, net, metal, x, y):
+        self.top.shapes(self.layer(metal + ".text")).insert(pya.Text(net, pya.Trans(pya.Point(int(x), int(y)))))
 
     def pcell(self, kind, params):
         cell = self.layout.create_cell(kind, "SG13_dev", params)
@@ -448,6 +448,7 @@ def main():
     spine_nets = sorted(net for net in appearances if appearances[net] > 1 or net in PORTS)
     spine_x = place_spines(spine_nets, channels)
     reach = {}
+    named = set()
     for base, terminals in channels:
         for index, net in enumerate(track_order(terminals)):
             track_y = base + index * PITCH + WIRE / 2
@@ -467,6 +468,10 @@ def main():
             if reach_right - reach_left < 600:
                 reach_right = reach_left + 600
             drawing.box("Metal3", reach_left, track_y - WIRE / 2, reach_right, track_y + WIRE / 2)
+            if net not in PORTS and net not in named:
+                # inner nets keep their names in an extraction that does not match, as under a fault
+                drawing.label(net, "Metal3", reach_left + WIRE / 2, track_y)
+                named.add(net)
             if net in spine_x:
                 drawing.via3(spine_x[net], track_y)
                 low, high = reach.get(net, (track_y, track_y))
@@ -478,7 +483,7 @@ def main():
         drawing.box("Metal4", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2 + (2000 if net in PORTS else 0))
         if net in PORTS:
             drawing.box("Metal4.pin", x - WIRE / 2, high + 1000, x + WIRE / 2, high + 2000)
-            drawing.label(net, x, high + 1500)
+            drawing.label(net, "Metal4", x, high + 1500)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     drawing.layout.write(out)
