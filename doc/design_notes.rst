@@ -1683,3 +1683,58 @@ slicers decide 1 mV within 379 ps with at most 0.31 mV of memory, the DAC is mon
 with steps of at most 3.23 mV, the serializer and demultiplexers make no error, the
 return loss is at least 21.9 dB, and the model's eye over +/-40 ps is at least 51.1 mV.
 None of these is mended yet, and no lane has run at a crossed corner.
+
+CTLE layout
+-----------
+
+The CTLE is drawn by ``scripts/ctle_layout.py`` and judged by ``signoff/ctle.toml``. The
+runs named below are the ``ctle`` bench (CTLE alone, behind the pad and termination) and
+``ctle_ac`` on the extracted netlist, at slow unless stated.
+
+Gate contacts under the least Metal1 area
+   The first draw failed DRC 60 times on M1.d (0.09 um2), all on the pads that take each
+   MOS unit's gate bar from its contact to Via1. A 0.29 um square holds the via but is
+   too small on its own. The pad is now 0.36 um square.
+
+Tracks of one pad
+   Two Metal3 tracks held a single pad where a net's column stood over its only pad in a
+   channel, 0.09 um2 against M3.d's 0.144 um2. A track is now at least 0.6 um long.
+
+Wire loads refused by LVS
+   The match refused the schematic, because its twelve estimated wire loads (cparasitic)
+   are ideal elements that no layout holds. They were taken out of ``circuits/ctle.sp``.
+   The extraction gives the wiring now, and the lane configuration simulates the
+   extracted CTLE.
+
+Peaking lost to the first routing
+   The first extraction gave 2.62 dB of peaking at slow against 5.47 dB for the schematic
+   without wire loads (layout of commit 55c49c4). Every net that left its channel ran to a
+   Metal4 column beyond the right edge of all rows, and the n and p halves of each
+   differential net had neighbouring tracks and columns. Each first-stage source carried
+   about 190 fF, each first-stage output 97 fF, and srcn to srcp alone 67 fF. The columns
+   now stand near the middle of their pads, the n halves take the lower tracks of a
+   channel and the p halves the upper ones, and rows that share nets are neighbours. That
+   brought the peaking back to 5.17 dB (commit ad5bd1a), and 5.19 dB once the matched units
+   grew to ten fingers, which shortened the output tracks (commit 6fbba10).
+
+Rows sharing channels
+   Mirroring every other row, so that two rows share one channel and the upper row's pads
+   climb to Metal4 to pass the stubs from below, gave 5.08 dB. The first-stage gate's
+   column then ran beside the input pair's drains and their coupling doubled to 8.8 fF. The
+   first try of it also shorted vdd to vss where Metal2 stubs from both rows met in one
+   column. Each row keeps its own channel.
+
+Device probes in the CTLE bench
+   The extraction names the devices anew, one for each finger, so the blocks bench at slow
+   failed in ``ctle_ac``, whose saturation margin read vds and vdss of eight devices by
+   name. Each of them is now copied by a one-finger probe beside the deck, biased through
+   voltage-controlled sources from the device's own nodes, and the probe's vds and vdss
+   stand for the device's. On the schematic at slow the probes give the same 95.44 mV as
+   the devices did.
+
+Inner nets lost under a layout fault
+   With the planted degeneration fault the layout no longer matches, and Magic names the
+   nets itself, so ``vref_cal`` failed on ``xfront.xctle.gate`` (blocks bench at slow on the
+   patched copy). Every inner net is now labelled on its first Metal3 track, which keeps its
+   name in any extraction. The patched copy then ran, with 2.16 dB of peaking and a 34.6 mV
+   model eye at slow.
