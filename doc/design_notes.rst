@@ -1837,8 +1837,9 @@ Peaking lost to the first routing
    about 190 fF, each first-stage output 97 fF, and srcn to srcp alone 67 fF. The columns
    now stand near the middle of their pads, the n halves take the lower tracks of a
    channel and the p halves the upper ones, and rows that share nets are neighbours. That
-   brought the peaking back to 5.17 dB (commit ad5bd1a), and 5.19 dB once the matched units
-   grew to ten fingers, which shortened the output tracks (commit 6fbba10).
+   brought the peaking back to 5.17 dB (commit ad5bd1a), 5.19 dB once the matched units grew
+   to ten fingers, which shortened the output tracks (commit 6fbba10), and 5.21 dB with both
+   stages' tails in one row (commit 7b780a1).
 
 Rows sharing channels
    Mirroring every other row, so that two rows share one channel and the upper row's pads
@@ -1857,7 +1858,7 @@ Device probes in the CTLE bench
 
 Inner nets lost under a layout fault
    With the planted degeneration fault the layout no longer matches, and Magic names the
-   nets itself, so ``vref_cal`` failed on ``xfront.xctle.gate`` (blocks bench at slow on the
-   patched copy). Every inner net is now labelled on its first Metal3 track, which keeps its
-   name in any extraction. The patched copy then ran, with 2.16 dB of peaking and a 34.6 mV
-   model eye at slow.
+   nets itself, so ``vref_cal`` failed on ``xfront.xctle.gate`` (blocks bench at slow, commit d6a228c
+   with the fault's patch). Every inner net is now labelled on its first Metal3 track, which
+   keeps its name in any extraction. The patched copy of commit b1b6063 then ran, with
+   2.16 dB of peaking and a 34.6 mV model eye at slow.
