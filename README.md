@@ -25,7 +25,7 @@ ending SIGNOFF OPEN). The sign-off run of commit 18385e8, which changed only doc
 and the eye plot script, gave the same figures in 53.3 minutes. Every figure comes
 from transistor netlists simulated as schematics, with the kit's junction areas and estimated
 wire loads, except the model and AMI rows, which are model estimates, and the logic rows, which
-are RTL in Icarus. No layout is extracted yet, so the CTLE's figures are the schematic's too.
+are RTL in Icarus. The CTLE was not drawn yet in that run, so its figures there are the schematic's too.
 The project's own rows on the design review's budgets are in `signoff/elam.toml`, and those it
 misses are on the pending list.
 
