@@ -43,10 +43,10 @@ xm drain gate 0 body sg13_lv_pmos w={w} l={l}
 .ends
 xprobe_pinn xfront.xctle.midn xfront.xctle.gate xfront.xctle.srcn vdd vdss_probe w=3.4u l=0.13u
 xprobe_pinp xfront.xctle.midp vref xfront.xctle.srcp vdd vdss_probe w=3.4u l=0.13u
-xprobe_ptn xfront.xctle.srcn xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
-xprobe_ptp xfront.xctle.srcp xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
-xprobe_p2n outn xfront.xctle.midp xfront.xctle.src2n vdd vdss_probe w=3.2u l=0.13u
-xprobe_p2p outp xfront.xctle.midn xfront.xctle.src2p vdd vdss_probe w=3.2u l=0.13u
+xprobe_ptn xfront.xctle.srcn xfront.xctle.tail1bias vdd vdd vdss_probe w=10u l=0.3u
+xprobe_ptp xfront.xctle.srcp xfront.xctle.tail1bias vdd vdd vdss_probe w=10u l=0.3u
+xprobe_p2n outn xfront.xctle.midp xfront.xctle.src2n vdd vdss_probe w=3.33u l=0.13u
+xprobe_p2p outp xfront.xctle.midn xfront.xctle.src2p vdd vdss_probe w=3.33u l=0.13u
 xprobe_pt2n xfront.xctle.src2n xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
 xprobe_pt2p xfront.xctle.src2p xfront.xctle.tailbias vdd vdd vdss_probe w=10u l=0.3u
 
