@@ -107,17 +107,18 @@ CTLE layout
    :width: 240
 
 The CTLE is drawn on the kit's PCells by ``scripts/ctle_layout.py`` (``make layout``), which
-takes every size from ``circuits/ctle.sp`` by instance name. It occupies 26,400 um2
-(113.0 by 233.7 um). Devices stand in rows by role, each row inside its own guard
+takes every size from ``circuits/ctle.sp`` by instance name. It occupies 24,970 um2
+(114.1 by 218.9 um). Devices stand in rows by role, each row inside its own guard
 ring (a well tie on vdd around the PMOS rows, a substrate tie on vss around the others).
 Each row is wired on Metal2 up to a channel of Metal3 tracks above it, and nets that leave
-their channel climb a Metal4 column near their pads. The input pairs and all four tails are
-interleaved as ABBA units of 5 to 15 fingers, and the NMOS mirror is one line of its
-devices in mirrored order. The MIM capacitors sit in a row of their own under the resistors. The
-picture above is rendered by ``make layout-png`` from the built GDS.
+their channel climb a Metal4 column near their pads. Both pairs and all four tails are
+interleaved as ABBA units of 6 to 17 fingers, the NMOS mirror is one line of its devices
+in mirrored order, and the output sinks sit beside the second stage's loads. The MIM
+capacitors sit in a row of their own under the resistors. The picture above is rendered
+by ``make layout-png`` from the built GDS.
 
 The kit's DRC deck finds no error and the layout matches the schematic. Its C-only
-extraction (``signoff/ctle.toml``) adds 814 fF of wiring capacitance, and both the
+extraction (``signoff/ctle.toml``) adds 900 fF of wiring capacitance, and both the
 lane and the blocks benches simulate that netlist. The ``ctle`` bench drives the CTLE
 alone through the pad and termination from a 50 ohm source, with 85 fF of slicer load on
 each output.
@@ -131,15 +132,15 @@ each output.
      - slow_cold
      - fast
    * - DC gain (``ctle`` bench)
+     - 1.32
+     - 1.24
+     - 1.30
      - 1.38
-     - 1.28
-     - 1.36
-     - 1.45
    * - Peaking at 1 GHz (dB, ``ctle`` bench)
-     - 5.51
-     - 5.19
-     - 5.36
-     - 5.47
+     - 5.85
+     - 5.57
+     - 5.75
+     - 5.75
 
 Block figures
 -------------
