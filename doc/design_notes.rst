@@ -2022,3 +2022,23 @@ Inner nets lost under a layout fault
    with the fault's patch). Every inner net is now labelled on its first Metal3 track, which
    keeps its name in any extraction. The patched copy of commit b1b6063 then ran, with
    2.16 dB of peaking and a 34.6 mV model eye at slow.
+
+Resized CTLE as drawn
+   The resized CTLE was sized with wire loads from its floorplan (13 fF on each first-stage
+   output, 8 fF on each output, 26 to 30 fF on the first-stage sources). Its extraction
+   gives 30 to 33 fF, 21 to 25 fF and 78 to 82 fF there, about half of it between the
+   interleaved strips of the devices themselves. The peaking is 5.57 dB at slow and 5.75 dB
+   at slow_cold (``ctle`` bench, commit 9c2b032), against 5.80 and 5.96 dB for its schematic
+   without wire loads. The gain peaks at 0.786 GHz at slow, short of the project's 0.8 GHz,
+   and at 0.824 GHz at slow_cold (blocks bench at slow and ``ctle_ac`` at slow_cold on the
+   same commit).
+
+Cost of the extracted CTLE
+   Magic extracts every finger as a device of its own, so the CTLE's netlist holds 252
+   devices and 391 capacitors where the schematic holds 54 elements. ``vref_cal``, which is
+   mostly the CTLE, took 155 CPU s at slow on the extracted netlist against 39 s on the
+   schematic (commit d6a228c). A trial that merged the parallel fingers of the extracted
+   netlist into one device each ran it in 32 s, with its figures within 0.3 mV. It was not
+   adopted, because the benches simulate the netlist that signoff extracts, and a netlist of
+   the project's own would have to be rebuilt from that extraction, which is refused under
+   a planted layout fault.
