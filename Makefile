@@ -20,9 +20,12 @@ test: venv
 	$(RUN) python3 -m pytest -q tests
 
 # the CTLE drawn on the kit's PCells, rebuilt every time because a planted fault patches its script
+# The drawing and LVS read the schematic less its estimated wire loads, which the
+# extraction replaces.
 layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/ctle_layout.py -rd netlist=circuits/ctle.sp -rd out=build/gds/ctle.gds
+	mkdir -p build/gds build/lvs
+	grep -v ' cparasitic ' circuits/ctle.sp > build/lvs/ctle.sp
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/ctle_layout.py -rd netlist=build/lvs/ctle.sp -rd out=build/gds/ctle.gds
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/ctle.gds -rd png=doc/img/ctle_layout.png
