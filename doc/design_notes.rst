@@ -1942,6 +1942,16 @@ Lane training with a marginal first window
    steps, a little over one unit interval. The reference and the search must agree on such a tap, which is
    the logic bench's to settle.
 
+   The trim leaves each middle slicer's threshold within one DAC step of the calibration
+   level, so a tap whose worst sample lies closer than a step may pass or fail in the
+   logic. The reference now applies the search's rule twice, to the taps read with any
+   margin and to those read with a DAC step of margin, and the trained tap must lie
+   within one tap of either. Rerun on the table of that lane bench (commit 7b377ed), the
+   good case passes with tap 11 against references of 5 and 11. The logic bench on
+   commit 7b377ed gives 0 failures, 1 flagged calibration case and 0 unknown outputs,
+   and on a copy with the tap-at-window-edge fault 45 failures, as before. The check that
+   the chosen tap has two DAC steps of margin in every lane is unchanged.
+
 Planted driver fault
    ``tests/faults/driver_lsb_two_units.patch`` ties the input of one idle driver unit to
    the LSB net, so the LSB weighs two units. On a patched copy of commit 6bb98ec the
@@ -2299,3 +2309,28 @@ Cost of the extracted CTLE
    adopted, because the benches simulate the netlist that signoff extracts, and a netlist of
    the project's own would have to be rebuilt from that extraction, which is refused under
    a planted layout fault.
+
+
+CTLE in the lane configuration
+------------------------------
+
+Extracted CTLE in every bench
+   With the layout key in the lane configuration, signoff hands every bench the CTLE as
+   Magic extracts it, each finger its own device: 252 MOS and 391 capacitors against
+   54 elements in the schematic. The slicer DAC deck at slow, which drives three slicers
+   from the CTLE, took 12.0 minutes against 7.2 on the schematic on a shared machine
+   (commit da0e320), and the slicer timing deck carries the same CTLE for about 700 CPU
+   s. Each lane bench runs both decks before its transient, one deck at a time on the
+   core that signoff gives it, so with the extracted CTLE a lane bench would take about
+   70 minutes and the whole sign-off run, with its faults after the rows, close to its
+   120 minutes. The lane configuration therefore simulates the schematic with the
+   floorplan's wire loads, and the drawn CTLE is judged in its own configuration on
+   the extracted netlist. The fix is a netlist of the extraction with each device's
+   parallel fingers merged, which a trial on the reference filter deck brought from 155
+   to 32 CPU s with figures within 0.3 mV.
+
+Schematic and layout netlists
+   LVS refuses the schematic's cparasitic wire loads, which the layout has no device
+   for. ``make layout`` writes the CTLE's netlist less those lines to the build folder,
+   and both the drawing script and LVS read that copy, so the schematic keeps its
+   estimated loads for the benches that simulate it.

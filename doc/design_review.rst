@@ -281,8 +281,12 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - Wire loads from the block's floorplan before it is drawn, sizes for at least 5 dB
        with them at the slow corners, and common-mode feedback on the first stage's tails
        alone.
-     - ``ctle_ac`` at slow and slow_cold on the extracted CTLE. The CTLE's own row
-       ``ctle_extracted_peaking`` in ``signoff/ctle.toml``. The crossed corners.
+     - The CTLE's own row ``ctle_extracted_peaking`` in ``signoff/ctle.toml`` on the
+       extracted netlist at slow and slow_cold, and ``make ctle-corners`` on the
+       schematic at the crossed corners. The lane configuration still simulates the
+       schematic with the floorplan's loads (pending ``ctle_extracted_lane``), and the
+       extracted peak at slow lies at 0.786 GHz (pending ``ctle_extracted_peak_window``).
+       The DC gain at fast_hot_low stays at 1.095 (pending ``crossed_corner_lane``).
    * - W5
      - The 64-tap launch delay stepped 26 ps at slow in its bench but failed in the lane.
        A select flop is written through three 0.3 um PMOS in series against an always-on
@@ -367,8 +371,9 @@ covers it. Where that test is not built yet, the case stands on the pending list
        for the lane, 1,800 s for a block deck) and fails with the limit named, with no
        wall-clock timer (``tests/test_spice.py``). The bench script runs as many decks at
        once as ``OMP_NUM_THREADS``, which signoff sets to the bench's cores, or else the
-       machine's cores (``tests/test_bench.py``). The reference lane, the latency tail
-       and the logic bench's jobs are pending with ``lane_cpu_budget``.
+       machine's cores (``tests/test_bench.py``), and the logic bench does the same
+       (``tests/test_logic_bench.py``). The reference lane and the latency tail are
+       pending with ``lane_cpu_budget``.
    * - W12
      - The stretch row read -0.95 mV at 1e-12 over 16 lanes at slow_cold. Split by
        assumption, random-data ISI and crosstalk give 3.55 mV, noise takes 2.6 mV, and

@@ -597,7 +597,10 @@ inputs carried after the second and third word-clock edges before the half clock
    * - good
      - fault-free
      - training ends in DONE with all 16 lanes, the tap is within one tap of the one the
-       table gives for the trimmed middle slicers, the transmit part holds it, the receive
+       table gives for the trimmed middle slicers (the search's rule applied to the taps
+       read with any margin or to those read with one DAC step of margin, because the trim
+       places each middle threshold within a step of the calibration level), the chosen
+       tap leaves two DAC steps of margin in every lane, the transmit part holds it, the receive
        dividers were reset after the last tap change, the received words pass the three
        checks above and the logic's own check is error-free
    * - calibration
@@ -649,7 +652,8 @@ kit's standard cells with yosys, fails on a latch, a logic loop or a net with se
 drivers, and prints the cell count.
 
 On the model's tables for its nominal receiver (48 taps, no blocks run behind them) every
-case passed (logic bench on commit ffdfdc9).
+case passed (logic bench on commit ffdfdc9, and again on commit 7b377ed after the
+reference change).
 
 .. list-table::
    :header-rows: 1
