@@ -130,6 +130,9 @@ scikit-rf and pyibis-ami).
 | `make two-lane-reset CORNER=slow` | two lanes on one divider pair, reset at five instants |
 | `make train-cold-run-hot` | trains on the model at -40 C and runs the transistor lane at 125 C with that tap and those codes, and the reverse, at ss and 1.14 V on both dies |
 | `make vref-lanes CORNER=slow` | sixteen receivers on one forwarded-clock pair, fifteen of them stepping together beside a quiet one |
+| `make ctle-corners` | the CTLE's ac and return-loss decks on the schematic at the locked and the crossed corners |
+| `make slicer-replay LANE=folder CORNER=slow` | slicers a0 and b0 of a lane bench run replayed on its saved inputs, with the common mode as recorded and held at its mean |
+| `make gearbox-zero-fault` | the logic bench on a scratch copy whose gearbox drives zeros, which it must fail |
 
 `.ci/run` installs what it needs, runs the tests and the whole sign-off run, and prints the
 pending list.
