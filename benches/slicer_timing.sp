@@ -611,8 +611,26 @@ if resolved
   let over_clear = 1000 * (after_high - pins_clear)
   echo "input at the pins $&over_set mV above and $&over_clear mV below the thresholds"
   echo "slicer_decision_ps = $&decision"
+  echo "slicer_decision_resolved = 1"
 else
-  echo "slicer decision at 1 mV not resolved within the cycle"
+  * the comparator resets at the falling edge, so a 1 mV decision that has not reached
+  * the output latch by then takes at least the high time, which is printed in its place
+  meas tran edge_set when v(cka)=$&half rise=3 > /dev/null
+  meas tran edge_fall when v(cka)=$&half fall=1 from=$&edge_set > /dev/null
+  meas tran edge_clear when v(cka)=$&half rise=5 > /dev/null
+  let decision = 1e12 * (edge_fall - edge_set)
+  let sample_set = edge_set + aperture * 1e-12
+  let sample_clear = edge_clear + aperture * 1e-12
+  let pins_wave = v(inp) - v(inn)
+  meas tran pins_set find pins_wave at=$&sample_set > /dev/null
+  meas tran pins_clear find pins_wave at=$&sample_clear > /dev/null
+  let over_set = 1000 * (pins_set - after_low)
+  let over_clear = 1000 * (after_high - pins_clear)
+  echo "input at the pins $&over_set mV above and $&over_clear mV below the thresholds"
+  echo "q $&qbefore_set V before, $&qset V after the high test and $&qclear V after the low one"
+  echo "slicer decision at 1 mV not resolved within the high time"
+  echo "slicer_decision_ps = $&decision"
+  echo "slicer_decision_resolved = 0"
 end
 
 if (qbig gt half) & (qsmall lt half)
