@@ -36,10 +36,12 @@ blocks: venv layout
 lane: venv layout
 	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
+# the drawn CTLE's configuration runs beside the lane's, whose benches take far longer
 signoff: venv layout
 	mkdir -p build
-	$(RUN) signoff run signoff/ctle.toml | tee build/signoff_ctle.log
-	$(RUN) signoff run $(CONFIG) | tee build/signoff.log
+	$(RUN) signoff run signoff/ctle.toml > build/signoff_ctle.log 2>&1 & ctle=$$!; \
+	$(RUN) signoff run $(CONFIG) | tee build/signoff.log; \
+	wait $$ctle; cat build/signoff_ctle.log
 	tail -n 1 build/signoff_ctle.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 

@@ -2334,3 +2334,29 @@ Schematic and layout netlists
    for. ``make layout`` writes the CTLE's netlist less those lines to the build folder,
    and both the drawing script and LVS read that copy, so the schematic keeps its
    estimated loads for the benches that simulate it.
+
+Slicer decision time at slow_cold
+   The sign-off run of commit c7b992c stopped both lane benches and the blocks bench at
+   slow_cold in the slicer timing deck, which printed no ``slicer_decision_ps``: the
+   current-source slicer did not hand the 1 mV decision to its output latch before the
+   comparator reset at the clock's falling edge. The deck at slow_cold on commit 6706548
+   shows the input at the pins 2.5 mV above the code 0 threshold at the high test and
+   0.16 mV on the wrong side of it at the low test, and q still low after the high test,
+   while a full-swing decision reaches q in 406 ps. An unresolved decision now prints the
+   clock's high time (496 ps at slow_cold) as its decision time with
+   ``slicer_decision_resolved = 0``, so the row reads a bound that fails it and the
+   benches go on. The slicer's first stage, whose sources were sized for the common mode
+   at slow, gives too little gain cold, and that is the next step on this slicer.
+
+Sign-off run of commit 3e21dfd
+   The first sign-off run with the slicer decks on the CTLE, one deck at a time in each
+   bench, spent 86 minutes on the spec rows (with hand runs beside it for the last 40)
+   before its faults, and stopped at slow_cold on the slicer timing deck (above). Its
+   lane benches took 3299 to 3939 CPU s, 1563 to 1711 s of them in block runs, and its
+   blocks benches 1579 to 1849 s, which each fault on a model row runs once at each of
+   its corners. One deck at a time, the whole run would reach CI's 120 minutes, so the
+   configuration runs the blocks and lane benches' decks three at a time and the logic
+   bench's cases six at a time again, and the CTLE's configuration runs beside the
+   lane's. The run was stopped in its faults once the slow_cold benches had been run by
+   hand on commit 6706548.
+
