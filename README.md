@@ -20,32 +20,37 @@ model of a package trace, and no compliance with any standard is claimed.
 ## Results
 
 The rows below are the specification's. Their figures come from the sign-off run of commit
-b17d752 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-20, 52.7 minutes on 8 cores,
-ending SIGNOFF OPEN). The sign-off run of commit 18385e8, which changed only documents, plots
-and the eye plot script, gave the same figures in 53.3 minutes. Every figure comes
-from transistor netlists simulated as schematics, with the kit's junction areas and estimated
-wire loads, except the model and AMI rows, which are model estimates, and the logic rows, which
-are RTL in Icarus. The CTLE was not drawn yet in that run, so its figures there are the schematic's too.
-The project's own rows on the design review's budgets are in `signoff/elam.toml`, and those it
-misses are on the pending list.
+3e21dfd in a fresh clone (`.ci/run` with an empty HOME, 2026-12-21), which ran its decks one
+at a time in each bench. That run stopped at slow_cold, where the slicer timing deck printed
+no decision time, so both lane benches and the blocks bench there gave no figures, and it was
+ended during its fault runs. The slow_cold figures come from the lane bench (with and without
+60 mVpp on the receiver supply) and the blocks bench run by hand at slow_cold on commit
+6706548, whose only change to a deck is that the slicer timing deck prints an unresolved
+decision. Every figure comes from transistor netlists simulated as schematics, with the kit's
+junction areas and the estimated wire loads of each block's floorplan, except the model and
+AMI rows, which are model estimates, the logic rows, which are RTL in Icarus, and the CTLE's
+own row on its extracted layout (`signoff/ctle.toml`, SIGNOFF PASS in the same sign-off run:
+DRC clean, LVS match, 24,968 um2). The lane configuration still simulates the CTLE's
+schematic (pending `ctle_extracted_lane`). The project's own rows on the design review's
+budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 0 | symbols | typical | met on the schematic |
-| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 1 | symbols | slow | missed on the schematic, pending |
-| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 4 | symbols | slow (0 at slow_cold) | missed on the schematic, pending |
+| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 0 | symbols | every corner | met on the schematic CTLE; the lane on the extracted CTLE is pending |
+| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 1 | symbols | slow, slicer b2 (0 at slow_cold) | missed on the schematic, pending |
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
-| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 50.0 | mV | slow (70.8 at slow_cold) | met on the schematic |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 52.4 | mV | slow (73.3 at slow_cold) | met on the schematic |
-| CTLE gain at 1 GHz over its DC gain (extracted once drawn) | at least 5 | 5.34 | dB | slow | met on the schematic |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 50.5 | mV | slow (56.2 at slow_cold) | met on the schematic |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 53.6 | mV | slow (60.4 at slow_cold) | met on the schematic |
+| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.59 (5.57 extracted) | dB | slow | met on the schematic and on the CTLE's extracted layout |
 | worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
-| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 5.18 | mV | fast, sample 1 of 20 | met on the schematic |
-| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.34 | pJ/bit | typical | met on the schematic |
+| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met on the schematic |
+| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.69 | pJ/bit | typical | met on the schematic |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
 | far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
-| model inner eye against the transistor inner eye at the same corner | at most 20 | 13.1 | % | fast | met (model) |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 13.1 | % | fast | met (model) |
-| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -0.95 | mV | slow_cold | missed (model estimate, stretch) |
+| model inner eye against the transistor inner eye at the same corner | at most 20 | 11.4 | % | slow | met (model) |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 11.4 | % | slow | met (model) |
+| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -8.45 | mV | slow_cold | missed (model estimate, stretch) |
 | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
 | bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
@@ -53,37 +58,39 @@ misses are on the pending list.
 
 Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 412 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
-neighbours switch with the victim's edges, as the lanes of a slice do. The runs are the lane
-benches of the sign-off run named above.
+neighbours switch with the victim's edges, as the lanes of a slice do. Typical, slow and fast
+are the lane benches of the sign-off run of commit 3e21dfd, and slow_cold the hand run named
+above.
 
 | Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane and training CPU (s) | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 58.5 | 56.2 | 3.8 | -7.3 | 3 | -47 -3 41 / -47 -3 41 | 4.34 | 1732 | 2278 |
-| slow | 1 | 50.0 | 53.6 | 7.2 | -40.3 | 5 | -44 -5 35 / -43 -5 35 | 3.69 | 1529 | 2049 |
-| slow_cold | 0 | 70.8 | 61.8 | 12.8 | -28.7 | 1 | -51 -4 41 / -50 -4 41 | 4.02 | 1711 | 2264 |
-| fast | 0 | 59.1 | 66.8 | 13.1 | -38.2 | 7 | -46 -1 45 / -46 0 45 | 5.09 | 1885 | 2440 |
+| typical | 0 | 61.0 | 55.0 | 9.8 | -64.5 | 2 | -44 -2 39 / -44 -3 39 | 4.69 | 1559 | 3333 |
+| slow | 0 | 50.5 | 44.8 | 11.4 | -8.4 | 11 | -44 -5 35 / -44 -4 35 | 3.90 | 1486 | 3299 |
+| slow_cold | 0 | 56.2 | 51.5 | 8.3 | -4.4 | 1 | -53 -8 38 / -53 -8 39 | 4.22 | 1567 | 3579 |
+| fast | 0 | 55.6 | 59.4 | 6.8 | -31.9 | 7 | -43 -1 42 / -43 0 41 | 5.65 | 2277 | 3939 |
 
-The lane CPU time counts the training in Icarus (135 to 141 s) and the transistor run, and
-the bench CPU time adds the block runs before them (483 to 517 s), all measured while the
-sign-off run kept the 8 cores busy. At slow the one error is slicer a0's own decision (a
-level-0 symbol read as 1). With 60 mVpp on the receiver supply the lane at slow lost 4 symbols
-(slicers a0, b0 and b2, eye 52.4 mV) and at slow_cold none (eye 73.3 mV). Every lane run's
-operating point converged on its first attempt, with the node shunt. The energy is all supply
-energy of the lane with a sixteenth of the forwarded clock path, over the bits compared.
+The lane CPU time counts the training in Icarus (117 to 144 s) and the transistor run, and
+the bench CPU time adds the block runs before them (1563 to 1918 s), one deck at a time. The
+block runs grew by about 1000 CPU s a bench because the slicer decks now drive three slicers
+from the CTLE. Every slicer's own decisions agree with the level sent at all four corners. With 60 mVpp on the receiver supply the lane at slow lost 1 symbol at slicer b2 (eye
+53.6 mV, model error 15.4 %), and at slow_cold it lost none (eye 60.4 mV, model error 12.9 %), though its clock moved 21.5 ps against the 20 ps of its row (pending). Slicer b2 of that slow run, replayed on the
+run's saved inputs at a constant supply, decides every symbol right with the common mode as
+recorded and held, so its error comes from the supply noise on the slicer and its clock rather
+than from its inputs. The energy is all supply energy of the lane with a sixteenth of the
+forwarded clock path, over the bits compared.
 
 ![eye at the slicer inputs, slow](doc/img/eye_slow.png)
 
-The eyes above are the slow corner's, on the CTLE outputs about each slicer's clock crossing
-plus its aperture delay: the transistor lane on the left, and on the right the model fitted
-to the same run's block benches, sampled at the same tap. `doc/img/eye_typical.png`,
-`eye_slow_cold.png` and `eye_fast.png` are the other corners, all from the lane runs of the
-table above. The model's sampling offset differs from the lane's by 16 to 38 ps at the four
-corners (`model_sampling_offset_ps` against `sampling_offset_ps` of the same runs). `doc/img/bathtub.png` is the
-model's statistical eye of sixteen lanes at typical from the typical lane run's blocks
-(the model reference states its noise, jitter, crosstalk and spread), and
+The eyes above are the slow corner's from the sign-off run of commit b17d752, before the
+current-source slicer and the resized CTLE, on the CTLE outputs about each slicer's clock
+crossing plus its aperture delay: the transistor lane on the left, and on the right the model
+fitted to the same run's block benches, sampled at the same tap. `doc/img/eye_typical.png`,
+`eye_slow_cold.png` and `eye_fast.png` are that run's other corners, and `doc/img/bathtub.png`
+is that run's statistical eye of sixteen lanes at typical (the model reference states its
+noise, jitter, crosstalk and spread). They have not been made again from the runs above.
 `doc/img/training.png` is the training trace of one lane from the logic bench on the model's
-nominal table (the logic bench of the same sign-off run). The channel's loss and crosstalk (`doc/img/channel.png`) are from the
-channel bench's .ac run at typical.
+nominal table, `doc/img/ctle_layout.png` the drawn CTLE, and `doc/img/channel.png` the
+channel's loss and crosstalk from the channel bench's .ac run at typical.
 
 ## How the lane is judged
 
