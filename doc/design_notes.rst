@@ -2360,3 +2360,15 @@ Sign-off run of commit 3e21dfd
    lane's. The run was stopped in its faults once the slow_cold benches had been run by
    hand on commit 6706548.
 
+Lanes with the current-source slicer and the resized CTLE
+   The lane benches of the sign-off run of commit 3e21dfd at typical, slow and fast, and
+   those at slow_cold run by hand on commit 6706548, carried all 127 symbols with every
+   slicer's decisions matching the level sent. The smallest inner eyes were 61.0, 50.5,
+   56.2 and 55.6 mV and the model's errors 9.8, 11.4, 8.3 and 6.8 %. With 60 mVpp on the
+   receiver supply the lane at slow lost one symbol at slicer b2 (eye 53.6 mV) and the
+   lane at slow_cold none (eye 60.4 mV). Slicer b2 replayed on the slow run's saved
+   inputs at a constant supply decided every symbol right with the common mode as
+   recorded and held, so that error comes through the slicer's own supply and clock.
+   The clock path moved 21.5 ps at slow_cold with the noise, against 18.1 ps with the
+   earlier slicer and the 20 ps of its row, and 14.6 ps at slow against 12.0 ps.
+
