@@ -2372,3 +2372,18 @@ Lanes with the current-source slicer and the resized CTLE
    The clock path moved 21.5 ps at slow_cold with the noise, against 18.1 ps with the
    earlier slicer and the 20 ps of its row, and 14.6 ps at slow against 12.0 ps.
 
+
+Block decks shared between benches
+   At each corner the blocks bench, the lane bench, the lane bench with supply noise and
+   the DAC bench ran the same block decks again, and the stop 16 sign-off run took 103
+   minutes. Every block deck now goes through a run cache in ``build/run-cache``. A run
+   is stored under a digest of its deck with the hierarchy files inlined, the subcircuits
+   of the cell netlist that its instances reach, its header (less any corner parameter
+   that neither the deck nor those cells name, so the noise parameter reaches only the
+   decks that use it), its ``.spiceinit``, the input files it names, and the size and
+   time of the kit's libraries and the simulator. The project's own folder is written the
+   same in every copy, so a fault's copy of the project takes the runs that its patch
+   does not reach and simulates the rest. Only runs that pass are stored. A deck being
+   simulated by another bench is put back in the queue and waited for only when every
+   deck left is busy, so the benches of one corner split its decks between them with
+   one deck at a time each, and the configuration no longer runs three at a time.

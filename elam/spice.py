@@ -8,6 +8,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from elam import runcache
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -49,6 +51,14 @@ def corners(crossed=True):
             for corner in tomllib.load(handle)["corner"]:
                 table.setdefault(corner["name"], corner)
     return table
+
+
+def corner_parameters():
+    """Names that the corners set by .param: the supply and each corner's own."""
+    names = {"vdd"}
+    for corner in corners().values():
+        names.update(corner.get("params", {}))
+    return names
 
 
 def leaf_cells():
@@ -163,7 +173,7 @@ def cpu_limit_of(deck):
     return CPU_LIMITS.get(Path(deck).stem, DEFAULT_CPU_LIMIT)
 
 
-def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage=None):
+def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage=None, cache=None, wait=True):
     """Run one deck in run_dir and return the figures that it echoes.
 
     Under signoff the header and the cell netlist are the ones it hands over.
@@ -171,6 +181,12 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
     The run's CPU seconds are added to usage["cpu_s"] when usage is given.
     A run that reaches cpu_limit CPU seconds (by default the deck's own from
     CPU_LIMITS) is stopped and fails.
+
+    With a cache folder, a run whose deck, reachable cells, header, init and
+    input files equal a stored successful run's takes that run's output and
+    files instead of simulating. The CPU seconds of the stored run go to
+    usage["cached_cpu_s"]. While another process makes the same run, this one
+    waits for it, or raises runcache.Busy when wait is false.
     """
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -201,6 +217,32 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
     target = assemble(deck, run_dir, header, netlist, extra)
     log = run_dir / (target.stem + ".log")
     limit = int(cpu_limit or cpu_limit_of(deck))
+    if cache is None:
+        return _simulate(target, run_dir, env, limit, usage)
+
+    init = Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    body = target.read_text().split("\n", 3)[3]
+    key = runcache.run_key(body, Path(header).read_text(), Path(netlist).read_text(),
+                           init.read_text() if init.is_file() else "", run_dir, shutil.which("ngspice") or "",
+                           optional=corner_parameters())
+    with runcache.Entry(cache, key).claim(wait) as entry:
+        record = entry.stored()
+        if record is not None:
+            entry.restore(run_dir)
+            log.write_text(record["stdout"] + "\n" + record["stderr"])
+            if usage is not None:
+                usage["cached_cpu_s"] = usage.get("cached_cpu_s", 0.0) + record["cpu_s"]
+            return parse_figures(record["stdout"])
+        before = runcache.snapshot(run_dir)
+        outputs = {}
+        figures = _simulate(target, run_dir, env, limit, usage, outputs)
+        entry.store(run_dir, outputs, before, log=log.name)
+        return figures
+
+
+def _simulate(target, run_dir, env, limit, usage, outputs=None):
+    """One ngspice run of an assembled deck; its output and CPU seconds go to outputs."""
+    log = run_dir / (target.stem + ".log")
     returncode, stdout, stderr, cpu = _ngspice(target.name, run_dir, env, limit)
     if usage is not None:
         usage["cpu_s"] = usage.get("cpu_s", 0.0) + cpu
@@ -212,6 +254,8 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
     for line in (stdout + stderr).splitlines():
         if FATAL.search(line) and "warning" not in line.lower():
             raise SimulationError(f"{target.name}: {line.strip()} (see {log})")
+    if outputs is not None:
+        outputs.update({"stdout": stdout, "stderr": stderr, "cpu_s": cpu})
     return parse_figures(stdout)
 
 

@@ -2,13 +2,14 @@
 import argparse
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elam import spice, training  # noqa: E402
+from elam import runcache, spice, training  # noqa: E402
 from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
 from elam.lane import run_lane, scan_settings  # noqa: E402
 from model import bench as model_bench  # noqa: E402
@@ -44,23 +45,59 @@ def default_jobs(environment=None):
     return int(first)
 
 
-def run_blocks(decks, settings, folder, jobs, overrides):
-    """Block decks at this corner, side by side, one thread each."""
+def share_decks(decks, run_one, jobs):
+    """Results of run_one(deck, wait) for every deck, from jobs threads.
 
-    cpu = {}
+    A deck that another process is simulating raises runcache.Busy and is put at
+    the back of the queue; a thread waits for one only when every deck left is busy.
+    """
+    queue = list(decks)
+    lock = threading.Lock()
 
-    def one(deck):
-        run_dir = folder / "blocks" / Path(deck).stem
-        usage = {}
-        figures = spice.run(ROOT / deck, run_dir, corner=settings["corner"], params=overrides or None, usage=usage)
-        cpu[f"{Path(deck).stem}_cpu_s"] = usage["cpu_s"]
-        return deck, figures
+    def worker():
+        done, passed = {}, 0
+        while True:
+            with lock:
+                if not queue:
+                    return done
+                deck = queue.pop(0)
+                wait = passed > len(queue)
+            try:
+                done[deck] = run_one(deck, wait)
+                passed = 0
+            except runcache.Busy:
+                with lock:
+                    queue.append(deck)
+                passed += 1
 
+    results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        raw = dict(pool.map(one, decks))
-    figures = block_figures(raw, folder / "blocks")
+        for done in pool.map(lambda _: worker(), range(jobs)):
+            results.update(done)
+    return {deck: results[deck] for deck in decks}
+
+
+def run_blocks(decks, settings, folder, jobs, overrides, cache=None):
+    """Block decks at this corner, side by side, one thread each.
+
+    Other benches at the same corner run many of the same decks, and through the
+    run cache each is simulated once.
+    """
+    cache = runcache.folder() if cache is None else cache
+    cpu, shared = {}, {}
+
+    def one(deck, wait):
+        usage = {}
+        figures = spice.run(ROOT / deck, folder / "blocks" / Path(deck).stem, corner=settings["corner"],
+                            params=overrides or None, usage=usage, cache=cache, wait=wait)
+        cpu[f"{Path(deck).stem}_cpu_s"] = usage.get("cpu_s", 0.0) + usage.get("cached_cpu_s", 0.0)
+        shared[deck] = usage.get("cached_cpu_s", 0.0)
+        return figures
+
+    figures = block_figures(share_decks(decks, one, jobs), folder / "blocks")
     figures.update(cpu)
     figures["block_cpu_s"] = sum(cpu.values())
+    figures["block_cpu_shared_s"] = sum(shared.values())
     return figures
 
 

@@ -64,3 +64,43 @@ def test_jobs_without_a_grant_are_the_machine_cores(monkeypatch):
 def test_garbled_thread_count_fails(granted):
     with pytest.raises(ValueError):
         bench.default_jobs({"OMP_NUM_THREADS": granted})
+
+
+def busy_until(deck_calls):
+    """run_one that finds each deck busy for its given number of calls without waiting."""
+    calls = []
+
+    def run_one(deck, wait):
+        calls.append((deck, wait))
+        if not wait and deck_calls.get(deck, 0) > 0:
+            deck_calls[deck] -= 1
+            raise bench.runcache.Busy(deck)
+        return f"ran {deck}"
+
+    return run_one, calls
+
+
+def test_busy_decks_go_to_the_back_and_every_deck_runs_once():
+    run_one, calls = busy_until({"b": 1})
+    results = bench.share_decks(["a", "b", "c"], run_one, 1)
+    assert results == {"a": "ran a", "b": "ran b", "c": "ran c"}
+    assert list(results) == ["a", "b", "c"]
+    assert calls == [("a", False), ("b", False), ("c", False), ("b", False)]
+
+
+def test_a_thread_waits_only_when_every_deck_left_is_busy():
+    run_one, calls = busy_until({"a": 5, "b": 5})
+    results = bench.share_decks(["a", "b"], run_one, 1)
+    assert set(results) == {"a", "b"}
+    assert calls[:3] == [("a", False), ("b", False), ("a", True)]
+    assert calls[3:] == [("b", False), ("b", True)]
+
+
+def test_a_failed_deck_fails_the_bench():
+    def run_one(deck, wait):
+        if deck == "bad":
+            raise bench.spice.SimulationError("bad: ngspice exited 1")
+        return deck
+
+    with pytest.raises(bench.spice.SimulationError, match="bad"):
+        bench.share_decks(["good", "bad", "other"], run_one, 2)
