@@ -318,11 +318,7 @@ module tb_logic;
   // a transmit register takes three cycles, and one that is not answered ends in its time-out
   int read_cycles;
 
-  task automatic register_read(input logic [9:0] where, output logic [15:0] value);
-    @(negedge register_clock);
-    address = where;
-    read = 1'b1;
-    @(negedge register_clock);
+  task automatic read_answer(output logic [15:0] value);
     read = 1'b0;
     value = 16'hxxxx;
     for (read_cycles = 1; read_cycles <= 64; read_cycles++) begin
@@ -332,6 +328,14 @@ module tb_logic;
       end
       @(negedge register_clock);
     end
+  endtask
+
+  task automatic register_read(input logic [9:0] where, output logic [15:0] value);
+    @(negedge register_clock);
+    address = where;
+    read = 1'b1;
+    @(negedge register_clock);
+    read_answer(value);
   endtask
 
   task automatic check(input bit condition, input string name, input string detail);
@@ -375,15 +379,7 @@ module tb_logic;
     address = 10'h101;
     read = 1'b1;
     @(negedge register_clock);
-    read = 1'b0;
-    value = 16'hxxxx;
-    for (read_cycles = 1; read_cycles <= 64; read_cycles++) begin
-      if (read_valid) begin
-        value = read_data;
-        break;
-      end
-      @(negedge register_clock);
-    end
+    read_answer(value);
   endtask
 
   task automatic wait_done(output logic [15:0] status);
