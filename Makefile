@@ -5,7 +5,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test layout layout-png lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
+.PHONY: all venv test layout extract layout-png lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
 
 all: test
 
@@ -20,24 +20,27 @@ test: venv
 	$(RUN) python3 -m pytest -q tests
 
 # the CTLE drawn on the kit's PCells, rebuilt every time because a planted fault patches its script
-# The drawing and LVS read the schematic less its estimated wire loads, which the
-# extraction replaces.
 layout:
-	mkdir -p build/gds build/lvs
-	grep -v ' cparasitic ' circuits/ctle.sp > build/lvs/ctle.sp
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/ctle_layout.py -rd netlist=build/lvs/ctle.sp -rd out=build/gds/ctle.gds
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/ctle_layout.py -rd netlist=circuits/ctle.sp -rd out=build/gds/ctle.gds
+
+# the drawn CTLE's extraction with its parallel fingers merged, which every bench of the
+# lane's configuration simulates
+extract: layout
+	signoff extract signoff/ctle.toml ctle
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ctle.spice build/extracted/ctle_lane.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_png.py -rd gds=build/gds/ctle.gds -rd png=doc/img/ctle_layout.png
 
-blocks: venv layout
+blocks: venv extract
 	$(RUN) signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-lane: venv layout
+lane: venv extract
 	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # the drawn CTLE's configuration runs beside the lane's, whose benches take far longer
-signoff: venv layout
+signoff: venv extract
 	mkdir -p build
 	$(RUN) signoff run signoff/ctle.toml > build/signoff_ctle.log 2>&1 & ctle=$$!; \
 	$(RUN) signoff run $(CONFIG) | tee build/signoff.log; \
@@ -46,31 +49,31 @@ signoff: venv layout
 	tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 
 # the lane with its tap and codes from an eye scan of the lane itself, beside training
-eye-scan: venv
+eye-scan: venv extract
 	$(RUN) python3 scripts/bench.py lane --settings scan --corner $(CORNER) --dir $(CURDIR)/runs/eye-scan/$(CORNER)
 
 # trained on the model at -40 C and run at 125 C, and the reverse, both at ss and 1.14 V on either die
-train-cold-run-hot: venv
+train-cold-run-hot: venv extract
 	$(RUN) python3 scripts/bench.py lane --corner slow --trained-at slow_cold --param vddtx=1.14 --dir $(CURDIR)/runs/train-cold-run-hot/cold_to_hot
 	$(RUN) python3 scripts/bench.py lane --corner slow_cold --trained-at slow --param vddtx=1.14 --dir $(CURDIR)/runs/train-cold-run-hot/hot_to_cold
 
 # two lanes on one divider pair, reset released at five instants of a clock period
-two-lane-reset: venv
+two-lane-reset: venv extract
 	$(RUN) python3 scripts/deck.py benches/two_lane_reset.sp --corner $(CORNER) --dir $(CURDIR)/runs/two-lane-reset/$(CORNER)
 
 # sixteen receivers on one forwarded-clock pair, fifteen switching beside a quiet one
-vref-lanes: venv
+vref-lanes: venv extract
 	$(RUN) python3 scripts/deck.py benches/vref_lanes.sp --corner $(CORNER) --dir $(CURDIR)/runs/vref-lanes/$(CORNER)
 
 # the launch-window search of the demultiplexer, ten runs more than the blocks bench
-demux-margins:
+demux-margins: extract
 	mkdir -p runs/demux-margins
 	sed 's/^set runs = 1$$/set runs = 11/' benches/demux4.sp > runs/demux-margins/demux4_search.sp
 	$(PYTHON) scripts/deck.py runs/demux-margins/demux4_search.sp --corner $(CORNER) --dir $(CURDIR)/runs/demux-margins/$(CORNER)
 
-# the CTLE's ac and return-loss decks at the locked and the crossed corners
+# the CTLE's ac and return-loss decks on its merged extraction at the locked and the crossed corners
 CTLE_CORNERS = typical slow slow_cold fast fast_hot_low slow_passives_fast fast_passives_slow
-ctle-corners: venv
+ctle-corners: venv extract
 	for corner in $(CTLE_CORNERS); do \
 	  $(RUN) python3 scripts/deck.py benches/ctle_ac.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/ctle_ac_$$corner || exit 1; \
 	  $(RUN) python3 scripts/deck.py benches/return_loss.sp --corner $$corner --dir $(CURDIR)/runs/ctle-corners/return_loss_$$corner || exit 1; \
@@ -78,7 +81,7 @@ ctle-corners: venv
 
 # slicers a0 and b0 of a lane bench run (LANE, its --dir) replayed on its saved inputs,
 # with the common mode as recorded and held at its mean
-slicer-replay: venv
+slicer-replay: venv extract
 	test -n "$(LANE)"
 	$(RUN) python3 scripts/slicer_replay.py $(LANE) a0 b0 --corner $(CORNER) --dir $(REPLAY_DIR)
 

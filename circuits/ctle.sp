@@ -102,25 +102,4 @@ xnsnk sinkbias sinkbias vss vss sg13_lv_nmos w=1u l=0.5u $ one sixth of a sink
 xnsinkn outn sinkbias vss vss sg13_lv_nmos w=6u l=0.5u $ 30 ua at typical, 170 ua at ff, 125 c and 1.14 v
 xnsinkp outp sinkbias vss vss sg13_lv_nmos w=6u l=0.5u
 
-* wire loads from the floorplan in the design notes
-* Metal2 and Metal3 routes are taken at 0.12 ff/um and the metal1 strips over a
-* finger at 0.08 ff/um. A mim's metal5 bottom plate adds about 5 ff to its minus node.
-xwg gate vss cparasitic c=4f $ 25 um from the series switch and the gate strap
-xwsn srcn vss cparasitic c=26f $ tail drain strips 12 ff, pair sources 3 ff, 30 um to the rppd and mim
-xwsp srcp vss cparasitic c=30f $ as srcn, with the bottom plate of xcs
-xwmn midn vss cparasitic c=13f $ drain strips and bus 4 ff, 45 um crossed route to the second pair
-xwmp midp vss cparasitic c=13f
-xws2n src2n vss cparasitic c=20f $ tail drain strips 14 ff, pair sources and the route to xrs2
-xws2p src2p vss cparasitic c=22f $ as src2n, with the bottom plate of xcs2
-xwon outn vss cparasitic c=8f $ drain strips, load route and 15 um to the block edge, twice the coupling
-xwop outp vss cparasitic c=8f
-xw0n step0n vss cparasitic c=5f $ bottom plate of xc0n and the route to xs0
-xw0p step0p vss cparasitic c=5f
-xwpn parn vss cparasitic c=2f $ xrparn to the transmission gate
-xwpp parp vss cparasitic c=2f
-xwcm cmsense vss cparasitic c=2f
-xwb bias vss cparasitic c=5f
-xwtb tailbias vss cparasitic c=6f $ gate straps of the second stage's tails and 30 um to xpref2
-xwt1 tail1bias vss cparasitic c=6f $ gate straps of the first stage's tails and 30 um to xpref1
-xwsk sinkbias vss cparasitic c=7f $ 60 um from the bias block to the sinks beside the second loads
 .ends

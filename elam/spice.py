@@ -81,12 +81,21 @@ def corner_header(name, **params):
     return "\n".join(lines) + "\n"
 
 
+def extracted_cells():
+    """Cells that signoff simulates from the project's own extraction, by name."""
+    return {cell["name"]: ROOT / cell["extracted"] for cell in config().get("cell", []) if cell.get("extracted")}
+
+
 def hand_netlist():
-    parts = ["* leaf cells, read from circuits/"]
+    """The leaf cells as signoff hands them over, for runs outside signoff."""
+    extracted = extracted_cells()
+    parts = ["* leaf cells, read from circuits/ and the extracted layouts"]
     for cell in leaf_cells():
-        path = leaf_file(cell)
-        if path.exists():
-            parts.append(path.read_text())
+        path = extracted.get(cell, leaf_file(cell))
+        if not path.exists():
+            hint = " (make extract writes it)" if cell in extracted else ""
+            raise SimulationError(f"cell {cell}: no netlist {path}{hint}")
+        parts.append(path.read_text())
     return "\n".join(parts) + "\n"
 
 

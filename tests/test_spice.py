@@ -34,7 +34,13 @@ def write(tmp_path, name, text):
     return path
 
 
-def test_run_reads_figures_and_counts_cpu(tmp_path):
+@pytest.fixture
+def no_cells(tmp_path, monkeypatch):
+    """The runs below need no leaf cell, so they get an empty cell netlist."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, "cells.spice", "* no cells\n")))
+
+
+def test_run_reads_figures_and_counts_cpu(tmp_path, no_cells):
     deck = write(tmp_path, "divider.sp", DIVIDER)
     usage = {}
     figures = spice.run(deck, tmp_path / "first", usage=usage)
@@ -46,13 +52,13 @@ def test_run_reads_figures_and_counts_cpu(tmp_path):
     assert usage["cpu_s"] > first
 
 
-def test_run_fails_on_a_broken_deck(tmp_path):
+def test_run_fails_on_a_broken_deck(tmp_path, no_cells):
     deck = write(tmp_path, "broken.sp", DIVIDER.replace("r3 low 0 1k", "r3 low 0 1k\nx1 top 0 nosuchcell"))
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path / "broken")
 
 
-def test_run_stops_at_its_cpu_limit_and_still_counts_cpu(tmp_path):
+def test_run_stops_at_its_cpu_limit_and_still_counts_cpu(tmp_path, no_cells):
     deck = write(tmp_path, "slow.sp", SLOW)
     usage = {}
     with pytest.raises(spice.SimulationError, match="CPU limit of 2 s"):
@@ -61,7 +67,7 @@ def test_run_stops_at_its_cpu_limit_and_still_counts_cpu(tmp_path):
     assert not list((tmp_path / "slow").glob("core*"))
 
 
-def test_short_run_passes_under_a_tight_cpu_limit(tmp_path):
+def test_short_run_passes_under_a_tight_cpu_limit(tmp_path, no_cells):
     deck = write(tmp_path, "divider.sp", DIVIDER)
     figures = spice.run(deck, tmp_path / "tight", cpu_limit=5)
     assert figures["divider_upper_v"] == pytest.approx(0.8, abs=1e-6)
@@ -73,3 +79,32 @@ def test_cpu_limit_follows_the_deck():
     assert spice.cpu_limit_of("benches/clk_rx.sp") >= 4 * 440
     assert spice.cpu_limit_of("benches/clk_rx.sp") < spice.cpu_limit_of("benches/lane.sp")
 
+
+
+def lane_config(extracted):
+    return {"library": {"cells": ["pad", "ctle"]}, "cell": [{"name": "ctle", "extracted": str(extracted)}]}
+
+
+def test_hand_netlist_takes_the_extraction_in_place_of_the_schematic(tmp_path, monkeypatch):
+    extracted = write(tmp_path, "ctle_lane.spice", ".subckt ctle in vref outp outn pk0 pk1 cal vdd vss\n* merged fingers\n.ends ctle\n")
+    monkeypatch.setattr(spice, "config", lambda: lane_config(extracted))
+    text = spice.hand_netlist()
+    assert "* merged fingers" in text
+    assert ".subckt pad" in text
+    assert "constant-gm bias" not in text
+    assert text.count(".subckt ctle") == 1
+
+
+def test_hand_netlist_fails_without_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "config", lambda: lane_config(tmp_path / "missing.spice"))
+    with pytest.raises(spice.SimulationError, match="cell ctle: no netlist .*missing.spice.*make extract"):
+        spice.hand_netlist()
+
+
+def test_hand_run_fails_without_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(spice, "config", lambda: lane_config(tmp_path / "missing.spice"))
+    deck = write(tmp_path, "divider.sp", DIVIDER)
+    with pytest.raises(spice.SimulationError, match="no netlist"):
+        spice.run(deck, tmp_path / "run")
+    assert not (tmp_path / "run" / "divider.log").exists()
