@@ -21,9 +21,8 @@ UM = 1000
 # sinks sit among the loads, inside their substrate ring, to keep the outputs short.
 ROWS = [
     ("cap", "capacitors", ["xcs", "xcs2", "xc0n", "xc0p", "xcslow"]),
-    ("res", "loads", [("xrln", "xrlp"), ("xrl2n", "xrl2p"), ("xnsinkn", "xnsinkp"), "xrs", "xrs2",
+    ("res", "loads", [("xrcmn", "xrln", "xrlp", "xrcmp"), ("xrl2n", "xrl2p"), ("xnsinkn", "xnsinkp"), "xrs", "xrs2",
                       ("xrparn", "xrparp"), ("xh0n", "xh0p"), "xrb"]),
-    ("res_flat", "sense", [("xrcmp", "xrcmn")]),
     ("pmos", "pairs", [("xpinn", "xpinp"), ("xp2n", "xp2p")]),
     ("pmos", "tails", [("xptn", "xptp"), ("xpt2n", "xpt2p")]),
     ("pmos", "bias", ["xpref", "xpwide", ("xpref1", "xpref2"), "xpsu", "xpsubd", "xpinj", "xpsnk",
