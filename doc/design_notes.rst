@@ -2372,3 +2372,156 @@ Lanes with the current-source slicer and the resized CTLE
    The clock path moved 21.5 ps at slow_cold with the noise, against 18.1 ps with the
    earlier slicer and the 20 ps of its row, and 14.6 ps at slow against 12.0 ps.
 
+
+
+Merged extraction in the lane configuration
+-------------------------------------------
+
+Every bench of ``signoff/elam.toml`` and every hand run now simulate the drawn CTLE from
+``build/extracted/ctle_lane.spice``. ``make extract`` draws the layout, lets ``signoff
+extract`` write the flat netlist, and ``scripts/merge_fingers.py`` merges it. Fingers of
+one model and one size whose terminals are the same nets become one instance with the
+kit's multiplier ``m``, with drain and source taken in either order and the junction
+areas and perimeters averaged over the fingers, so their totals are kept. Capacitors
+between the same two nets are summed and nothing else is changed. The CTLE cell in the
+lane configuration names that file as its ``extracted`` netlist, and a hand run with no
+such file stops with a message that names it.
+
+Parallel fingers and run time
+   The merge takes the extraction from 252 MOS instances to 54 and keeps its 870 fF of
+   capacitance. The ``ctle`` bench at slow gave the same DC gain (1.23751) and peaking
+   (5.56745 dB) on the merged and on the finger-by-finger netlist of commit 7fcedce, and
+   signoff's own extraction of commit 8a9a6cd gives 5.55303 dB at slow, exactly as the
+   merged netlist does in ``ctle_ac``. Netgen matches the merged netlist to the schematic
+   in ``signoff sim`` of the lane configuration.
+
+Estimated wire loads dropped
+   With the extraction in every bench the schematic's twelve estimated wire loads had no
+   user left, so they were taken out of ``circuits/ctle.sp``. The drawing and LVS read
+   that file directly, and the Makefile no longer writes a copy without them.
+
+Tests of the run helper without the extraction
+   The tests of ``elam.spice.run`` ran their small decks through the hand netlist, which
+   now needs the CTLE's extraction, so on a fresh clone they would have stopped before
+   ``make extract``. They now hand their runs an empty cell netlist, and their own tests
+   check that a hand run without the extraction fails.
+
+Peak of the drawn CTLE below its window
+   On the extraction of commit 7fcedce the gain peaked at 0.786 GHz at slow against the
+   project's 0.8 GHz (``ctle_ac``), with 1.238 of DC gain, 5.57 dB of peaking, and a peak
+   at 1.163 GHz at fast. The peak follows the resistors and capacitors, which move 10 %
+   each between the slow and fast corners, so the whole response had to move up by about
+   4 % without costing DC gain, whose margin at slow was 3 %. Trials in ``ctle_ac`` at slow
+   and fast on that layout:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Peak at slow (GHz)
+        - DC gain at slow
+        - Peaking at slow (dB)
+        - Peak at fast (GHz)
+      * - none
+        - 0.786
+        - 1.238
+        - 5.57
+        - 1.163
+      * - first-stage outputs' and outputs' wiring halved in the netlist
+        - 0.833
+        - 1.238
+        - 5.86
+        - not run
+      * - degeneration capacitor 6 % smaller
+        - 0.805
+        - 1.238
+        - 5.48
+        - 1.177
+      * - output loads 4 % lower
+        - 0.805
+        - 1.195
+        - 5.66
+        - 1.177
+      * - second pair 10 fingers instead of 12
+        - 0.814
+        - 1.172
+        - 5.72
+        - 1.204
+      * - input pair 16 fingers instead of 20
+        - 0.786
+        - 1.205
+        - 5.42
+        - 1.163
+      * - second-stage degeneration 20 % lower
+        - 0.777
+        - 1.284
+        - 5.49
+        - 1.150
+
+   Every single change bought its peak with DC gain or peaking. Two changes were kept.
+   The common-mode sense resistors (``xrcmp``, ``xrcmn``) are folded into two legs and
+   stand beside the first-stage loads, so their row and its channel are gone. That takes
+   the first-stage outputs from 33.3 to 31.3 fF of wiring and the outputs from 24.9 to
+   20.6 fF, and moves the peak at slow to 0.796 GHz. Then each stage's loads and
+   degeneration resistors are 5 % lower and its tail current 5 % higher (reference
+   diodes of 28.5 instead of 30 um), which keeps its gain and common mode and moves its
+   poles and zero up, and the second stage's degeneration is 10 % lower again for DC
+   gain (commit 8a9a6cd, ``ctle_ac`` and ``return_loss`` one corner at a time):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Peak (GHz)
+        - DC gain
+        - Peaking (dB)
+        - Level ratio
+        - Output common mode (mV)
+        - Power (mW)
+        - Return loss (dB)
+      * - typical
+        - 1.002
+        - 1.319
+        - 5.78
+        - 0.964
+        - 284
+        - 2.42
+        - 25.7
+      * - slow
+        - 0.824
+        - 1.237
+        - 5.55
+        - 0.957
+        - 289
+        - 2.18
+        - 21.3
+      * - slow_cold
+        - 0.853
+        - 1.297
+        - 5.72
+        - 0.948
+        - 209
+        - 1.49
+        - 22.0
+      * - fast
+        - 1.218
+        - 1.382
+        - 5.64
+        - 0.967
+        - 288
+        - 2.83
+        - 25.5
+      * - fast_hot_low
+        - 1.086
+        - 1.101
+        - 5.05
+        - 0.953
+        - 298
+        - 2.88
+        - 26.0
+
+   The CTLE draws about 4 % more power. The crossed corner fast_hot_low keeps its DC
+   gain of 1.10, where the common-mode feedback takes first-stage current to hold the
+   line-side device saturated (56 mV of margin there). At slow_passives_fast the DC gain
+   is 1.17 and the peak 1.086 GHz, and at fast_passives_slow 1.46 and 0.914 GHz. The
+   layout is 23,746 um2 (114.1 by 208.2 um).

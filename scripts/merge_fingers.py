@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Merge the parallel fingers of a flat extracted netlist: merge_fingers.py IN OUT
 
-Magic gives every finger of a multi-finger device its own instance. Fingers of one
-model and one size whose terminals are the same nets become one instance with the
-kit's multiplier m, so the benches simulate a few dozen devices instead of hundreds.
-Capacitors between the same two nets are summed, and nothing else changes.
+Magic gives every finger its own instance, which the benches would simulate one by one.
 """
 import argparse
 import re
@@ -148,7 +145,7 @@ def merge(text):
                 raise NetlistError(f"line {number}: {error}") from None
             multiplier = value_of(params.get("m", "1"))
             group = groups.setdefault(key, {"name": name, "nodes": sorted_nodes, "model": model, "params": params,
-                                            "fingers": 0.0, "junction": {}, "instances": 0,
+                                            "fingers": 0.0, "junction": {}, "junction_count": {}, "instances": 0,
                                             "flip": bool(junction) and sorted_nodes != nodes})
             group["fingers"] += multiplier
             group["instances"] += 1
@@ -156,6 +153,7 @@ def merge(text):
                 if parameter in params:
                     total = group["junction"].get(parameter, 0.0)
                     group["junction"][parameter] = total + multiplier * value_of(params[parameter])
+                    group["junction_count"][parameter] = group["junction_count"].get(parameter, 0) + 1
         elif letter == "c":
             words = line.split()
             if len(words) != 4:
@@ -183,6 +181,8 @@ def merge(text):
         params = dict(group["params"])
         fingers = group["fingers"]
         for parameter, total in group["junction"].items():
+            if group["junction_count"][parameter] != group["instances"]:
+                raise NetlistError(f"{group['name']} and its parallel fingers do not all give {parameter}")
             params[parameter] = format_value(total / fingers)
         if group["instances"] > 1 or "m" in params:
             params["m"] = format_value(fingers)

@@ -92,6 +92,8 @@ def test_capacitance_is_kept_and_parallel_capacitors_summed(merged):
     ("X3 outn inn tail vss sg13_lv_nmos", "X3 outn inn tail vss sg13_lv_nmos w="),
     (".ends pair", ""),
     ("Rfloat0 net_1 0 1e15", "L1 net_1 0 1n"),
+    ("as=0.7p ps=3.5u ", ""),
+    ("ad=0.5p pd=3u as=0.8p ps=4u ", ""),
 ])
 def test_a_garbled_netlist_fails(old, new):
     text = CASE.read_text()

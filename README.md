@@ -129,6 +129,7 @@ scikit-rf and pyibis-ami).
 | Command | What it does |
 |---|---|
 | `make layout` | draws the CTLE on the kit's PCells into `build/gds/ctle.gds` (`make layout-png` renders `doc/img/ctle_layout.png`) |
+| `make extract` | extracts the drawn CTLE (`signoff extract`) and merges its parallel fingers into `build/extracted/ctle_lane.spice`, the CTLE that every bench and hand run simulates |
 | `make lane` | the whole transistor lane at the typical corner, trained on the model (`signoff sim signoff/elam.toml lane --corner typical`) |
 | `make test` | the tests of the measurement code, the model and the logic bench's parser |
 | `make blocks CORNER=slow` | every block bench and the model at one corner |
@@ -137,7 +138,7 @@ scikit-rf and pyibis-ami).
 | `make two-lane-reset CORNER=slow` | two lanes on one divider pair, reset at five instants |
 | `make train-cold-run-hot` | trains on the model at -40 C and runs the transistor lane at 125 C with that tap and those codes, and the reverse, at ss and 1.14 V on both dies |
 | `make vref-lanes CORNER=slow` | sixteen receivers on one forwarded-clock pair, fifteen of them stepping together beside a quiet one |
-| `make ctle-corners` | the CTLE's ac and return-loss decks on the schematic at the locked and the crossed corners |
+| `make ctle-corners` | the CTLE's ac and return-loss decks on its merged extraction at the locked and the crossed corners |
 | `make slicer-replay LANE=folder CORNER=slow` | slicers a0 and b0 of a lane bench run replayed on its saved inputs, with the common mode as recorded and held at its mean |
 | `make gearbox-zero-fault` | the logic bench on a scratch copy whose gearbox drives zeros, which it must fail |
 
@@ -155,7 +156,7 @@ pending list.
 | `channel/` | the package channel, coupled RLGC ladders |
 | `benches/` | ngspice decks, one for each block bench and one for the lane; the logic benches in `benches/logic/` |
 | `elam/` | the deck runner, the lane's stimulus and analysis, and the measurement code |
-| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`), the CTLE's layout (`ctle_layout.py`) and the plots |
+| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`), the CTLE's layout (`ctle_layout.py`) and the merge of its extracted fingers (`merge_fingers.py`), and the plots |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the plots |
