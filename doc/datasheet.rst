@@ -107,21 +107,24 @@ CTLE layout
    :width: 240
 
 The CTLE is drawn on the kit's PCells by ``scripts/ctle_layout.py`` (``make layout``), which
-takes every size from ``circuits/ctle.sp`` by instance name. It occupies 24,970 um2
-(114.1 by 218.9 um). Devices stand in rows by role, each row inside its own guard
+takes every size from ``circuits/ctle.sp`` by instance name. It occupies 23,750 um2
+(114.1 by 208.2 um). Devices stand in rows by role, each row inside its own guard
 ring (a well tie on vdd around the PMOS rows, a substrate tie on vss around the others).
 Each row is wired on Metal2 up to a channel of Metal3 tracks above it, and nets that leave
 their channel climb a Metal4 column near their pads. Both pairs and all four tails are
 interleaved as ABBA units of 6 to 17 fingers, the NMOS mirror is one line of its devices
-in mirrored order, and the output sinks sit beside the second stage's loads. The MIM
+in mirrored order, the common-mode sense resistors stand beside the first stage's loads,
+and the output sinks sit beside the second stage's loads. The MIM
 capacitors sit in a row of their own under the resistors. The picture above is rendered
 by ``make layout-png`` from the built GDS.
 
 The kit's DRC deck finds no error and the layout matches the schematic. Its C-only
-extraction (``signoff/ctle.toml``) adds 900 fF of wiring capacitance, and both the
-lane and the blocks benches simulate that netlist. The ``ctle`` bench drives the CTLE
-alone through the pad and termination from a 50 ohm source, with 85 fF of slicer load on
-each output.
+extraction (``signoff/ctle.toml``) adds 870 fF of wiring capacitance. Every bench of the
+lane configuration and every hand run simulate that extraction with its parallel fingers
+merged (``make extract``), which gives the same figures as the finger-by-finger netlist.
+The ``ctle_ac`` deck drives the CTLE through the pad and termination from a 50 ohm source,
+with 85 fF of slicer load on each output. The figures below are its runs on commit 8a9a6cd,
+one corner at a time, with the return loss from the ``return_loss`` deck.
 
 .. list-table::
    :header-rows: 1
@@ -131,16 +134,41 @@ each output.
      - slow
      - slow_cold
      - fast
-   * - DC gain (``ctle`` bench)
+   * - DC gain
      - 1.32
      - 1.24
      - 1.30
      - 1.38
-   * - Peaking at 1 GHz (dB, ``ctle`` bench)
-     - 5.85
-     - 5.57
-     - 5.75
-     - 5.75
+   * - Peaking at 1 GHz (dB)
+     - 5.78
+     - 5.55
+     - 5.72
+     - 5.64
+   * - Gain peak (GHz)
+     - 1.00
+     - 0.82
+     - 0.85
+     - 1.22
+   * - Level ratio
+     - 0.964
+     - 0.957
+     - 0.948
+     - 0.967
+   * - Output common mode (mV)
+     - 284
+     - 289
+     - 209
+     - 288
+   * - Power (mW)
+     - 2.42
+     - 2.18
+     - 1.49
+     - 2.83
+   * - Return loss, 10 MHz to 1 GHz (dB)
+     - 25.7
+     - 21.3
+     - 22.0
+     - 25.5
 
 Block figures
 -------------
