@@ -2395,6 +2395,13 @@ Parallel fingers and run time
    merged netlist does in ``ctle_ac``. Netgen matches the merged netlist to the schematic
    in ``signoff sim`` of the lane configuration.
 
+   The slicer DAC deck at slow, run by hand three at a time on commit 5cc9c8e, took 394
+   CPU s on the merged extraction and 681 CPU s on the finger-by-finger one, with the same
+   figures (range 360.19 mV, largest step 3.115 mV, common-mode move 0.998 mV). The same
+   deck on the schematic with its estimated wire loads (commit 68d2825), run beside them,
+   took 397 CPU s and gave 360.85 mV, 3.120 mV and 1.040 mV. In the blocks bench at slow
+   on commit 03ecd8c it took 299 CPU s, and the whole bench 1528 CPU s.
+
 Estimated wire loads dropped
    With the extraction in every bench the schematic's twelve estimated wire loads had no
    user left, so they were taken out of ``circuits/ctle.sp``. The drawing and LVS read
@@ -2520,7 +2527,10 @@ Peak of the drawn CTLE below its window
         - 2.88
         - 26.0
 
-   The CTLE draws about 4 % more power. The crossed corner fast_hot_low keeps its DC
+   The blocks bench at slow on commit 03ecd8c gives the same CTLE figures, 43.9 mV of
+   model windowed eye, 1.25 mV of slicer memory and a 435 ps decision time, the last two
+   still over their rows as before (1.19 mV and 432 ps on the schematic CTLE). The CTLE
+   draws about 4 % more power. The crossed corner fast_hot_low keeps its DC
    gain of 1.10, where the common-mode feedback takes first-stage current to hold the
    line-side device saturated (56 mV of margin there). At slow_passives_fast the DC gain
    is 1.17 and the peak 1.086 GHz, and at fast_passives_slow 1.46 and 0.914 GHz. The

@@ -30,9 +30,12 @@ decision. Every figure comes from transistor netlists simulated as schematics, w
 junction areas and the estimated wire loads of each block's floorplan, except the model and
 AMI rows, which are model estimates, the logic rows, which are RTL in Icarus, and the CTLE's
 own row on its extracted layout (`signoff/ctle.toml`, SIGNOFF PASS in the same sign-off run:
-DRC clean, LVS match, 24,968 um2). The lane configuration still simulates the CTLE's
-schematic (pending `ctle_extracted_lane`). The project's own rows on the design review's
-budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
+DRC clean, LVS match, 24,968 um2). Since commit 7fcedce every bench of the lane
+configuration simulates the drawn CTLE's extraction with its parallel fingers merged, and
+the CTLE and return-loss rows come from the blocks bench run by hand at slow on commit
+03ecd8c with the CTLE resized for its extracted wiring. The project's own rows on the
+design review's budgets are in `signoff/elam.toml`, and those it misses are on the pending
+list.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -42,8 +45,8 @@ budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
 | smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 50.5 | mV | slow (56.2 at slow_cold) | met on the schematic |
 | smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 53.6 | mV | slow (60.4 at slow_cold) | met on the schematic |
-| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.59 (5.57 extracted) | dB | slow | met on the schematic and on the CTLE's extracted layout |
-| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
+| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.55 | dB | slow | met on the extracted CTLE |
+| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the extracted CTLE |
 | residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met on the schematic |
 | driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.69 | pJ/bit | typical | met on the schematic |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
