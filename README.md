@@ -30,9 +30,12 @@ decision. Every figure comes from transistor netlists simulated as schematics, w
 junction areas and the estimated wire loads of each block's floorplan, except the model and
 AMI rows, which are model estimates, the logic rows, which are RTL in Icarus, and the CTLE's
 own row on its extracted layout (`signoff/ctle.toml`, SIGNOFF PASS in the same sign-off run:
-DRC clean, LVS match, 24,968 um2). The lane configuration still simulates the CTLE's
-schematic (pending `ctle_extracted_lane`). The project's own rows on the design review's
-budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
+DRC clean, LVS match, 24,968 um2). Since commit 7fcedce every bench of the lane
+configuration simulates the drawn CTLE's extraction with its parallel fingers merged, and
+the CTLE and return-loss rows come from the blocks bench run by hand at slow on commit
+03ecd8c with the CTLE resized for its extracted wiring. The project's own rows on the
+design review's budgets are in `signoff/elam.toml`, and those it misses are on the pending
+list.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -42,8 +45,8 @@ budgets are in `signoff/elam.toml`, and those it misses are on the pending list.
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
 | smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 50.5 | mV | slow (56.2 at slow_cold) | met on the schematic |
 | smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 53.6 | mV | slow (60.4 at slow_cold) | met on the schematic |
-| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.59 (5.57 extracted) | dB | slow | met on the schematic and on the CTLE's extracted layout |
-| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the schematic |
+| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.55 | dB | slow | met on the extracted CTLE |
+| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the extracted CTLE |
 | residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met on the schematic |
 | driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.69 | pJ/bit | typical | met on the schematic |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
@@ -129,6 +132,7 @@ scikit-rf and pyibis-ami).
 | Command | What it does |
 |---|---|
 | `make layout` | draws the CTLE on the kit's PCells into `build/gds/ctle.gds` (`make layout-png` renders `doc/img/ctle_layout.png`) |
+| `make extract` | extracts the drawn CTLE (`signoff extract`) and merges its parallel fingers into `build/extracted/ctle_lane.spice`, the CTLE that every bench and hand run simulates |
 | `make lane` | the whole transistor lane at the typical corner, trained on the model (`signoff sim signoff/elam.toml lane --corner typical`) |
 | `make test` | the tests of the measurement code, the model and the logic bench's parser |
 | `make blocks CORNER=slow` | every block bench and the model at one corner |
@@ -137,7 +141,7 @@ scikit-rf and pyibis-ami).
 | `make two-lane-reset CORNER=slow` | two lanes on one divider pair, reset at five instants |
 | `make train-cold-run-hot` | trains on the model at -40 C and runs the transistor lane at 125 C with that tap and those codes, and the reverse, at ss and 1.14 V on both dies |
 | `make vref-lanes CORNER=slow` | sixteen receivers on one forwarded-clock pair, fifteen of them stepping together beside a quiet one |
-| `make ctle-corners` | the CTLE's ac and return-loss decks on the schematic at the locked and the crossed corners |
+| `make ctle-corners` | the CTLE's ac and return-loss decks on its merged extraction at the locked and the crossed corners |
 | `make slicer-replay LANE=folder CORNER=slow` | slicers a0 and b0 of a lane bench run replayed on its saved inputs, with the common mode as recorded and held at its mean |
 | `make gearbox-zero-fault` | the logic bench on a scratch copy whose gearbox drives zeros, which it must fail |
 
@@ -155,7 +159,7 @@ pending list.
 | `channel/` | the package channel, coupled RLGC ladders |
 | `benches/` | ngspice decks, one for each block bench and one for the lane; the logic benches in `benches/logic/` |
 | `elam/` | the deck runner, the lane's stimulus and analysis, and the measurement code |
-| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`), the CTLE's layout (`ctle_layout.py`) and the plots |
+| `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`), the CTLE's layout (`ctle_layout.py`) and the merge of its extracted fingers (`merge_fingers.py`), and the plots |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the plots |
