@@ -2402,6 +2402,14 @@ Parallel fingers and run time
    took 397 CPU s and gave 360.85 mV, 3.120 mV and 1.040 mV. In the blocks bench at slow
    on commit 03ecd8c it took 299 CPU s, and the whole bench 1528 CPU s.
 
+Layout faults stay with the CTLE's configuration
+   With the degeneration fault's patch applied to a copy of commit 0df87ec, ``make
+   extract`` stops, because ``signoff extract`` refuses a layout that does not match its
+   schematic and writes no netlist. A layout fault therefore cannot be planted in the lane
+   configuration, whose CTLE is the merged extraction, and the fault stays in
+   ``signoff/ctle.toml``, where signoff extracts the faulty layout itself and the peaking
+   row catches it.
+
 Estimated wire loads dropped
    With the extraction in every bench the schematic's twelve estimated wire loads had no
    user left, so they were taken out of ``circuits/ctle.sp``. The drawing and LVS read
