@@ -2543,3 +2543,12 @@ Peak of the drawn CTLE below its window
    line-side device saturated (56 mV of margin there). At slow_passives_fast the DC gain
    is 1.17 and the peak 1.086 GHz, and at fast_passives_slow 1.46 and 0.914 GHz. The
    layout is 23,746 um2 (114.1 by 208.2 um).
+
+DC gain at fast_hot_low
+   The crossed corner fast_hot_low keeps a DC gain of 1.10 against 1.2 on commit 8a9a6cd
+   (``ctle_ac``). Trials on that commit moved it little or at the cost of the second
+   stage's headroom. With the common-mode feedback's injection device at 2, 2.5, 3.5 and
+   4.5 um instead of 3 um the gain read 1.083, 1.095, 1.102 and 1.097, and the saturation
+   margin moved from 53 to 30 mV. With the output sinks' mirror at 3 and 2 um instead of
+   4 um the gain rose to 1.132 and 1.144, but the output common mode rose to 317 and 338 mV
+   and the saturation margin fell to 37 and 17 mV. The sizes were left as they are.
