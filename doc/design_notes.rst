@@ -2549,6 +2549,6 @@ DC gain at fast_hot_low
    (``ctle_ac``). Trials on that commit moved it little or at the cost of the second
    stage's headroom. With the common-mode feedback's injection device at 2, 2.5, 3.5 and
    4.5 um instead of 3 um the gain read 1.083, 1.095, 1.102 and 1.097, and the saturation
-   margin moved from 53 to 30 mV. With the output sinks' mirror at 3 and 2 um instead of
+   margin 53, 60, 46 and 30 mV against 56 mV. With the output sinks' mirror at 3 and 2 um instead of
    4 um the gain rose to 1.132 and 1.144, but the output common mode rose to 317 and 338 mV
    and the saturation margin fell to 37 and 17 mV. The sizes were left as they are.
