@@ -2388,8 +2388,8 @@ lane configuration names that file as its ``extracted`` netlist, and a hand run 
 such file stops with a message that names it.
 
 Parallel fingers and run time
-   The merge takes the extraction from 252 device instances (233 MOS) to 54 and keeps its 870 fF of
-   capacitance. The ``ctle`` bench at slow gave the same DC gain (1.23751) and peaking
+   The merge takes the extraction from 252 device instances (233 MOS) to 54 and keeps
+   its 870 fF of capacitance. The ``ctle`` bench at slow gave the same DC gain (1.23751) and peaking
    (5.56745 dB) on the merged and on the finger-by-finger netlist of commit 7fcedce, and
    signoff's own extraction of commit 8a9a6cd gives 5.55303 dB at slow, exactly as the
    merged netlist does in ``ctle_ac``. Netgen matches the merged netlist to the schematic
