@@ -2403,8 +2403,8 @@ lane configuration names that file as its ``extracted`` netlist, and a hand run 
 such file stops with a message that names it.
 
 Parallel fingers and run time
-   The merge takes the extraction from 252 MOS instances to 54 and keeps its 870 fF of
-   capacitance. The ``ctle`` bench at slow gave the same DC gain (1.23751) and peaking
+   The merge takes the extraction from 252 device instances (233 MOS) to 54 and keeps
+   its 870 fF of capacitance. The ``ctle`` bench at slow gave the same DC gain (1.23751) and peaking
    (5.56745 dB) on the merged and on the finger-by-finger netlist of commit 7fcedce, and
    signoff's own extraction of commit 8a9a6cd gives 5.55303 dB at slow, exactly as the
    merged netlist does in ``ctle_ac``. Netgen matches the merged netlist to the schematic
@@ -2416,6 +2416,14 @@ Parallel fingers and run time
    deck on the schematic with its estimated wire loads (commit 68d2825), run beside them,
    took 397 CPU s and gave 360.85 mV, 3.120 mV and 1.040 mV. In the blocks bench at slow
    on commit 03ecd8c it took 299 CPU s, and the whole bench 1528 CPU s.
+
+Layout faults stay with the CTLE's configuration
+   With the degeneration fault's patch applied to a copy of commit 0df87ec, ``make
+   extract`` stops, because ``signoff extract`` refuses a layout that does not match its
+   schematic and writes no netlist. A layout fault therefore cannot be planted in the lane
+   configuration, whose CTLE is the merged extraction, and the fault stays in
+   ``signoff/ctle.toml``, where signoff extracts the faulty layout itself and the peaking
+   row catches it.
 
 Estimated wire loads dropped
    With the extraction in every bench the schematic's twelve estimated wire loads had no
@@ -2550,3 +2558,12 @@ Peak of the drawn CTLE below its window
    line-side device saturated (56 mV of margin there). At slow_passives_fast the DC gain
    is 1.17 and the peak 1.086 GHz, and at fast_passives_slow 1.46 and 0.914 GHz. The
    layout is 23,746 um2 (114.1 by 208.2 um).
+
+DC gain at fast_hot_low
+   The crossed corner fast_hot_low keeps a DC gain of 1.10 against 1.2 on commit 8a9a6cd
+   (``ctle_ac``). Trials on that commit moved it little or at the cost of the second
+   stage's headroom. With the common-mode feedback's injection device at 2, 2.5, 3.5 and
+   4.5 um instead of 3 um the gain read 1.083, 1.095, 1.102 and 1.097, and the saturation
+   margin 53, 60, 46 and 30 mV against 56 mV. With the output sinks' mirror at 3 and 2 um instead of
+   4 um the gain rose to 1.132 and 1.144, but the output common mode rose to 317 and 338 mV
+   and the saturation margin fell to 37 and 17 mV. The sizes were left as they are.
