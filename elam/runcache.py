@@ -133,10 +133,11 @@ def local(text, root):
     return text.replace(str(root), "<project>")
 
 
-def run_key(body, header_text, netlist_text, init_text, run_dir, simulator, optional=(), root=ROOT):
+def run_key(body, header_text, netlist_text, init_text, run_dir, simulator, optional=(), root=ROOT, deck_name=None):
     """Digest of everything a run reads: its deck, the cells it reaches, its header, init and input files.
 
     optional names the corner's own parameters, which count only where the deck or its cells name them.
+    The run deck itself (deck_name) names its run folder and is read as body.
     """
     cells = cells_used(body, netlist_text)
     words = {word.lower() for word in WORD.findall(body + "\n" + cells)}
@@ -147,7 +148,7 @@ def run_key(body, header_text, netlist_text, init_text, run_dir, simulator, opti
         digest.update(local(part, root).encode())
         digest.update(b"\0")
     for path in sorted(Path(run_dir).iterdir()):
-        if path.is_file() and path.name not in OWN_FILES and path.name in body:
+        if path.is_file() and path.name not in OWN_FILES and path.name != deck_name and path.name in body:
             digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     return digest.hexdigest()
 

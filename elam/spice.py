@@ -224,7 +224,7 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
     body = target.read_text().split("\n", 3)[3]
     key = runcache.run_key(body, Path(header).read_text(), Path(netlist).read_text(),
                            init.read_text() if init.is_file() else "", run_dir, shutil.which("ngspice") or "",
-                           optional=corner_parameters())
+                           optional=corner_parameters(), deck_name=target.name)
     with runcache.Entry(cache, key).claim(wait) as entry:
         record = entry.stored()
         if record is not None:

@@ -142,3 +142,13 @@ def test_a_run_being_made_elsewhere_is_busy(tmp_path):
         with pytest.raises(runcache.Busy):
             spice.run(deck, tmp_path / "second", cache=cache, wait=False)
     assert spice.run(deck, tmp_path / "third", cache=cache, wait=False)["divider_half_v"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_a_deck_named_after_a_cell_file_is_shared_between_run_folders(tmp_path):
+    deck = tmp_path / "inner.sp"
+    deck.write_text(DIVIDER.replace("v1 top", "* from circuits/inner.sp\nv1 top", 1))
+    cache = tmp_path / "cache"
+    usage = {}
+    spice.run(deck, tmp_path / "first", cache=cache)
+    spice.run(deck, tmp_path / "second", cache=cache, usage=usage)
+    assert "cpu_s" not in usage and usage["cached_cpu_s"] > 0
