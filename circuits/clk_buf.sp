@@ -13,7 +13,7 @@ xwrefn refn vss cparasitic c=1f
 xwrefp refp vss cparasitic c=1f
 
 * tail bias
-xmbias nbias refp vdd vdd sg13_lv_pmos w=6.5u l=1u $ about 15 ua at slow_cold and 23 ua at slow, pays for the driver's wider gates
+xmbias nbias refp vdd vdd sg13_lv_pmos w=7u l=1u $ about 16 ua at slow_cold and 25 ua at slow
 xnbias nbias nbias vss vss sg13_lv_nmos w=1u l=0.26u
 xwbias nbias vss cparasitic c=1f
 
@@ -29,6 +29,6 @@ xwmid mid vss cparasitic c=2f
 * slicer clock driver, a single stage because an inverter costs 70 ps at the slow corners.
 * mid falls from a level that follows vdd to a floor set by the tail. The pmos is wide so
 * that ck rises while mid still slews, because on mid's floor its drive follows the supply
-xp ck mid vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ three slicer clock pins of 22 ff and their wire, trip point high on mid's slew
-xn ck mid vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ narrower lengthens the high time, wider lowers the trip point onto mid's floor
+xp ck mid vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ three slicer clock pins of 22 ff and their wire, trip point up on mid's slew; wider moves the sampling instant off the launch taps at slow
+xn ck mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ narrower lengthens the high time, wider lowers the trip point onto mid's floor
 .ends
