@@ -2567,3 +2567,19 @@ DC gain at fast_hot_low
    margin 53, 60, 46 and 30 mV against 56 mV. With the output sinks' mirror at 3 and 2 um instead of
    4 um the gain rose to 1.132 and 1.144, but the output common mode rose to 317 and 338 mV
    and the saturation margin fell to 37 and 17 mV. The sizes were left as they are.
+
+Slicer clock driver and the launch taps at slow
+   With the 16/8 um slicer clock driver of the previous note and the drawn CTLE on its
+   merged extraction together, training on the model at slow found no launch tap (status
+   0x0076, mask 0), with and without the supply noise, though each change alone trained
+   at tap 11. The driver brought the slicer clocks 24 ps earlier at slow (insertion 400
+   against 424 ps), and with the drawn CTLE's own delay the eye's centre fell midway
+   between two of the line's 98 ps taps. The model's best tap sat 49.5 ps from the centre
+   with a 41.4 mV inner eye, against 14 ps and 48.9 mV with the earlier driver, and no tap
+   left every one of the sixteen model lanes open (lane bench at slow on commit 3b977ec,
+   where the bench stops after training). The driver is now 10/6 um with the 7 um bias
+   mirror. On commit 974014d the receiver clock bench gives 410 ps of insertion at slow
+   and a 19.34 ps move with 60 mVpp at slow_cold (427 ps there), and the model at slow
+   puts tap 11 within 3 ps of the centre, so training passes with and without the noise.
+   The coarse launch taps are the real fault, and the clock gate with a fine stage that
+   the launch delay still needs will take this alignment off every clock-path change.
