@@ -2578,8 +2578,9 @@ Slicer clock driver and the launch taps at slow
    with a 41.4 mV inner eye, against 14 ps and 48.9 mV with the earlier driver, and no tap
    left every one of the sixteen model lanes open (lane bench at slow on commit 3b977ec,
    where the bench stops after training). The driver is now 10/6 um with the 7 um bias
-   mirror. On commit 974014d the receiver clock bench gives 410 ps of insertion at slow
-   and a 19.34 ps move with 60 mVpp at slow_cold (427 ps there), and the model at slow
-   puts tap 11 within 3 ps of the centre, so training passes with and without the noise.
+   mirror (commit 974014d). With these sizes on commit 3b977ec the receiver clock bench
+   gives 410 ps of insertion at slow and a 19.34 ps move with 60 mVpp at slow_cold (427 ps
+   there), and the model at slow puts tap 11 within 3 ps of the centre, so training
+   passes with and without the noise.
    The coarse launch taps are the real fault, and the clock gate with a fine stage that
    the launch delay still needs will take this alignment off every clock-path change.
