@@ -189,11 +189,13 @@ let codes[24] = 127
 let ncodes = 25
 let thresholds = vector(25)
 
-* the two end codes first, each in its half of the full window, the rest inside a
-* window around the straight line between them, or a narrower one a step from a
+* the two end codes first, each in its half of the full window, the rest inside the
+* 20 mV window around the straight line between them, or a narrower one a step from a
 * neighbouring code already found. Each window lies on the lattice of the 20 mV window
 * around the line, so a threshold inside it is found at the same level, and a search
-* that ends in an edge cell is repeated over the next wider window
+* that ends in an edge cell is repeated over the next wider window. Code -128 is
+* guessed at -369 mV, code 127 at the negative of code -128, and the others in the
+* 20 mV window at the line plus the last code's distance from it
 let found_at = vector(25) * 0
 let visit = vector(25)
 let visit[0] = 0
@@ -239,10 +241,13 @@ let home[10] = 0
 let home[11] = 4
 let home[12] = 4
 let grid_found = vector(13)
+let grid_middle = vector(13)
 let njobs = 13
 
 let slot = 0
 let job = 0
+let residual = 0
+let first_middle = 1
 while slot < (ncodes + njobs)
   let on_line = slot >= ncodes
   if on_line
@@ -300,6 +305,13 @@ while slot < (ncodes + njobs)
   alter @vo6[dc] = $&one
   alter @vo7[dc] = $&one
 
+  * a search first narrows its window, without simulating, to 2^sub cells of the
+  * window's lattice around a guess. A threshold inside the narrow window is found in the
+  * same cell, and a search that ends at an inner edge of it is repeated over the whole
+  * window. A guess outside the window only tests the edge cell on its side. The
+  * common-mode searches are guessed at their home code's level
+  let sub = 0
+  let guess = 0
   if on_line
     let shift = shifts[job] * 0.03 / cm_gain
     let common = cm0 + shift
@@ -308,15 +320,43 @@ while slot < (ncodes + njobs)
     let center = (thresholds[0] + (code + 128) * (thresholds[ncodes - 1] - thresholds[0]) / 255) / 1000
     let width = 0.016
     let iterations = 9
+    let sub = 7
     if shifts[job] ne 0
       let center = grid_found[home[job]] / 1000
       let width = 0.006
       let iterations = 7
+      let sub = 6
+      let guess = grid_middle[home[job]]
+    else
+      * guess from the full-scale thresholds either side of the code, moved to the line
+      * source's scale by two operating points, since the ctle compresses toward full scale
+      let index = 0
+      while codes[index + 1] < code
+        let index = index + 1
+      end
+      let target = (thresholds[index] + (code - codes[index]) * (thresholds[index + 1] - thresholds[index]) / (codes[index + 1] - codes[index])) / 1000
+      let guess = target
+      let round = 0
+      while round < 2
+        let drive = level0 + (guess - pin0) / line_gain
+        alter @vdata[dc] = $&drive
+        op
+        let pin_guess = v(inp) - v(inn)
+        set pin_guess_s = $&pin_guess
+        destroy all
+        setplot const
+        let guess = guess + target - $pin_guess_s
+        let round = round + 1
+      end
     end
   else
     let center = -0.3375
+    let guess = -0.369
+    let sub = 8
     if slot = 1
       let center = 0.3375
+      let guess = -thresholds[0] / 1000
+      let sub = 7
     end
     let width = 0.1125
     let iterations = 11
@@ -324,9 +364,14 @@ while slot < (ncodes + njobs)
     if slot > 1
       let center = (thresholds[0] + (code + 128) * (thresholds[ncodes - 1] - thresholds[0]) / 255) / 1000
       let line = center
-      let width = 0.0025
-      let iterations = 6
-      let margin = 0.0001
+      let width = 0.01
+      let iterations = 8
+      let margin = 0.0003
+      let guess = line + residual
+      let sub = 6
+      if first_middle = 1
+        let sub = 7
+      end
       let step_estimate = (thresholds[ncodes - 1] - thresholds[0]) / 255000
       let cell = 0.02 / 256
       let near = 0
@@ -350,6 +395,9 @@ while slot < (ncodes + njobs)
         let center = line + cell * floor((guess - line) / cell + 0.5)
         let width = 0.000625
         let iterations = 4
+        let sub = 0
+      else
+        let first_middle = 0
       end
     end
   end
@@ -362,10 +410,39 @@ while slot < (ncodes + njobs)
   while pass < 2
     let low = center - width
     let high = center + width
+    let runs = iterations
+    let inner_low = 0
+    let inner_high = 0
+    if (sub > 0) & (sub < iterations)
+      let cell = 2 * width / 2^iterations
+      let count = sub
+      if (guess < low) | (guess > high)
+        let count = 1
+      end
+      let narrow = cell * 2^count
+      let start = low + cell * (floor((guess - low) / cell + 0.5) - 2^(count - 1))
+      if start < low
+        let start = low
+      end
+      if start > (high - narrow)
+        let start = high - narrow
+      end
+      if start > (low + cell / 2)
+        let low = start
+        let inner_low = 1
+      end
+      if (start + narrow) < (high - cell / 2)
+        let high = start + narrow
+        let inner_high = 1
+      end
+      let runs = count
+    end
+    let moved_low = 0
+    let moved_high = 0
     let pin_low = low
     let pin_high = high
     let step = 0
-    while step < iterations
+    while step < runs
       let middle = (low + high) / 2
       if on_line
         let drive = level0 + (middle - pin0) / line_gain
@@ -388,9 +465,11 @@ while slot < (ncodes + njobs)
       if $verdict > 0
         let high = middle
         let pin_high = $pins_s
+        let moved_high = 1
       else
         let low = middle
         let pin_low = $pins_s
+        let moved_low = 1
       end
       let step = step + 1
     end
@@ -399,28 +478,42 @@ while slot < (ncodes + njobs)
       let found = (pin_low + pin_high) / 2
     end
     let pass = 2
-    if on_line
-      if abs((low + high) / 2 - center) > width * 0.97
-        if width < 0.05
-          let width = 0.12
-          let iterations = 12
-          let pass = 1
-        end
-      end
+    let repeat = 0
+    if (inner_low = 1) & (moved_low = 0)
+      let repeat = 1
+    end
+    if (inner_high = 1) & (moved_high = 0)
+      let repeat = 1
+    end
+    if repeat = 1
+      let sub = 0
+      let pass = 1
     else
-      if abs(found - center) > width - margin
-        if width < 0.005
-          let center = line
-          let width = 0.01
-          let iterations = 8
-          let margin = 0.0003
-          let pass = 1
-        else
-          if width < 0.4
-            let center = 0
-            let width = 0.45
-            let iterations = 13
+      if on_line
+        if abs((low + high) / 2 - center) > width * 0.97
+          if width < 0.05
+            let width = 0.12
+            let iterations = 12
+            let sub = 8
             let pass = 1
+          end
+        end
+      else
+        if abs(found - center) > width - margin
+          let sub = 0
+          if width < 0.005
+            let center = line
+            let width = 0.01
+            let iterations = 8
+            let margin = 0.0003
+            let pass = 1
+          else
+            if width < 0.4
+              let center = 0
+              let width = 0.45
+              let iterations = 13
+              let pass = 1
+            end
           end
         end
       end
@@ -430,6 +523,7 @@ while slot < (ncodes + njobs)
   let found = 1000 * found
   if on_line
     let grid_found[job] = found
+    let grid_middle[job] = (low + high) / 2
     let shift_mv = 30 * shifts[job]
     echo "code $&code common mode shift $&shift_mv mV threshold_mv $&found from the line"
     if (abs((low + high) / 2 - center) > width * 0.97)
@@ -439,6 +533,9 @@ while slot < (ncodes + njobs)
   else
     let thresholds[index] = found
     let found_at[index] = 1
+    if slot > 1
+      let residual = found / 1000 - line
+    end
     echo "code $&code threshold_mv $&found"
   end
   let slot = slot + 1

@@ -141,11 +141,16 @@ echo "line source $&gain volts at the pins per volt"
 
 * thresholds at code 0 after a low and after a high decision, both searched in
 * each run: edge 1.5 ns decides low, 2.5 ns the first test, 3.5 ns high, 4.5 ns the second.
-* The +-1 mV window runs the last five steps of the +-8 mV one, so thresholds inside it
-* are found with the same pairs of tests. A search that ends at its window's edge is
-* repeated over +-8 mV, then over +-32 mV with two more steps on the same lattice
-let window = 0.001
-let steps = 5
+* The search runs the last five steps of the +-8 mV window's, from the eighth of it
+* that holds each guess, so that each run repeats one of that search's, since the
+* second test sees what the ctle keeps of the first one's level. A search that ends at
+* an inner edge of its eighth repeats the whole +-8 mV window, and one that ends at the
+* window's edge repeats over +-32 mV with two more steps on the same lattice
+let window = 0.008
+let steps = 8
+let sub = 5
+let guess_a = -0.00125
+let guess_b = -0.00045
 let pass = 0
 while pass lt 2
   let low_a = -window
@@ -153,6 +158,29 @@ while pass lt 2
   let low_b = -window
   let high_b = window
   let step = 0
+  while step lt (steps - sub)
+    let test_a = (low_a + high_a) / 2
+    let test_b = (low_b + high_b) / 2
+    if guess_a lt test_a
+      let high_a = test_a
+    else
+      let low_a = test_a
+    end
+    if guess_b lt test_b
+      let high_b = test_b
+    else
+      let low_b = test_b
+    end
+    let step = step + 1
+  end
+  let inner_low_a = low_a gt -window
+  let inner_high_a = high_a lt window
+  let inner_low_b = low_b gt -window
+  let inner_high_b = high_b lt window
+  let moved_low_a = 0
+  let moved_high_a = 0
+  let moved_low_b = 0
+  let moved_high_b = 0
   while step lt steps
     let test_a = (low_a + high_a) / 2
     let test_b = (low_b + high_b) / 2
@@ -168,21 +196,32 @@ while pass lt 2
     setplot const
     if $verdict_a gt $&half
       let high_a = test_a
+      let moved_high_a = 1
     else
       let low_a = test_a
+      let moved_low_a = 1
     end
     if $verdict_b gt $&half
       let high_b = test_b
+      let moved_high_b = 1
     else
       let low_b = test_b
+      let moved_low_b = 1
     end
     let step = step + 1
   end
+  let repeat = (inner_low_a & (moved_low_a eq 0)) | (inner_high_a & (moved_high_a eq 0))
+  let repeat = repeat | (inner_low_b & (moved_low_b eq 0)) | (inner_high_b & (moved_high_b eq 0))
   let after_low = (low_a + high_a) / 2
   let after_high = (low_b + high_b) / 2
   let edge = window - 0.0001
   let pass = 2
-  if (abs(after_low) gt edge) | (abs(after_high) gt edge)
+  if repeat
+    let sub = 0
+    let pass = 1
+  end
+  if (repeat eq 0) & ((abs(after_low) gt edge) | (abs(after_high) gt edge))
+    let sub = 0
     if window lt 0.005
       let window = 0.008
       let steps = 8
@@ -218,14 +257,28 @@ alterparam p1 = 0.4e-9
 let codes = vector(6)
 let codes[0] = 0
 let codes[1] = -45
-let codes[2] = -96
-let codes[3] = -48
+let codes[2] = -48
+let codes[3] = -96
 let codes[4] = 48
 let codes[5] = 96
 let ncodes = 6
 let placed = vector(6)
 let placed[0] = after_low
 let lsb_estimate = 0.0028
+
+* guesses of the aperture runs' step times at the other codes less code 0's, in their
+* first window and in the whole one, from the step times at slow and typical
+let step_offsets = vector(6) * 0
+let step_offsets[1] = 10e-12
+let step_offsets[2] = 10e-12
+let step_offsets[3] = 10e-12
+let step_offsets[5] = -12e-12
+let wide_offsets = vector(6) * 0
+let wide_offsets[1] = 20e-12
+let wide_offsets[2] = 20e-12
+let wide_offsets[3] = 20e-12
+let wide_offsets[4] = 3e-12
+let wide_offsets[5] = -16e-12
 
 let job = 0
 while job lt (2 * ncodes)
@@ -286,17 +339,77 @@ while job lt (2 * ncodes)
     let bottom = estimate - 0.008
     let top = estimate + 0.008
     let steps = 5
+    let sub = 3
+    let wide_sub = 6
+
+    * the outer code is guessed between its thresholds at slow and typical
     if code = -45
       let bottom = -0.15
       let top = -0.075
       let steps = 9
+      let sub = 6
+      let guess = -0.1314
     end
+
+    * guesses from the codes found before, by the ratios and sums measured at slow and
+    * typical, where they held to 1 mV
+    if code = -48
+      let guess = placed[1] * 1.0685
+      let sub = 2
+    end
+    if code = -96
+      let guess = placed[2] * 2.095
+      let wide_sub = 5
+    end
+    if code = 48
+      let guess = -placed[2] - 0.0015
+      let sub = 2
+    end
+    if code = 96
+      let guess = -placed[3] - 0.0079
+      let wide_sub = 4
+    end
+    let guess = guess + 0.003
+
+    * each window is first narrowed, without simulating, to 2^sub of its cells around
+    * the guess, or to its edge cells on the guess's side for a guess outside it. A
+    * threshold inside the narrow window is found in the same cell, and a search that
+    * ends at an inner edge of it repeats the whole window
     let pass = 0
     while pass lt 2
       let low_o = bottom
       let high_o = top
+      let runs = steps
+      let inner_low = 0
+      let inner_high = 0
+      if (sub gt 0) & (sub lt steps)
+        let cell = (top - bottom) / 2^steps
+        let count = sub
+        if (guess lt bottom) | (guess gt top)
+          let count = 1
+        end
+        let narrow = cell * 2^count
+        let start = bottom + cell * (floor((guess - bottom) / cell + 0.5) - 2^(count - 1))
+        if start lt bottom
+          let start = bottom
+        end
+        if start gt (top - narrow)
+          let start = top - narrow
+        end
+        if start gt (bottom + cell / 2)
+          let low_o = start
+          let inner_low = 1
+        end
+        if (start + narrow) lt (top - cell / 2)
+          let high_o = start + narrow
+          let inner_high = 1
+        end
+        let runs = count
+      end
+      let moved_low = 0
+      let moved_high = 0
       let step = 0
-      while step lt steps
+      while step lt runs
         let test_o = (low_o + high_o) / 2
         alterparam th = $&test_o
         reset
@@ -307,20 +420,30 @@ while job lt (2 * ncodes)
         setplot const
         if $verdict_o gt $&half
           let high_o = test_o
+          let moved_high = 1
         else
           let low_o = test_o
+          let moved_low = 1
         end
         let step = step + 1
       end
+      let repeat = (inner_low & (moved_low eq 0)) | (inner_high & (moved_high eq 0))
       let at_edge = (low_o lt (bottom + 0.0005)) | (high_o gt (top - 0.0005))
       let pass = 2
+      if repeat
+        let sub = 0
+        let at_edge = 0
+        let pass = 1
+      end
       if at_edge
         if (top - bottom) lt 0.1
           let bottom = estimate - 0.15
           let top = estimate + 0.15
           let steps = 11
+          let sub = wide_sub
           let pass = 1
         else
+          let sub = 0
           if (top - bottom) lt 0.5
             let bottom = -0.6
             let top = 0.6
@@ -337,6 +460,8 @@ while job lt (2 * ncodes)
     end
     let found_mv = 1000 * found
     echo "code $&code threshold_mv $&found_mv on the second edge"
+    let guess_mv = 1000 * (guess - 0.003)
+    echo "code $&code threshold guess $&guess_mv mV"
     if at_edge
       echo "threshold search ran into its window"
       quit 1
@@ -383,26 +508,59 @@ while job lt (2 * ncodes)
     alterparam mc = 1
     let pins_level = (pins_before + pins_after) / 2
 
-    * windows nested in halves of the -300 to 300 ps window, the first holding the
-    * aperture at every corner, each repeated over the next wider one from its edge.
-    * The other codes start 24 ps either side of code 0's step time. The step at 2 ns
+    * windows nested in halves of the -300 to 300 ps window, each repeated over the
+    * next wider one from its edge. Code 0 starts in the whole window and the other
+    * codes 24 ps either side of code 0's step time. Each search first halves its window
+    * toward a guess without simulating, so that its runs are the last ones of the whole
+    * window's search, whose last run gives the delay to the pins. The step at 2 ns
     * bounds the late side
-    let first = -150e-12
-    let last = 0
-    let steps = 6
+    let first = -300e-12
+    let last = 300e-12
+    let steps = 8
     let edge_margin = 10e-12
+    let sub = 3
+    let guess = 28e-12
     if code ne 0
       let first = step_zero - 24e-12
       let last = step_zero + 24e-12
       let steps = 4
       let edge_margin = 4e-12
+      let sub = 3
+      let guess = step_zero + step_offsets[index]
+      if code = 48
+        let sub = 0
+      end
     end
     let pass = 0
     while pass lt 2
       let early = first
       let late = last
+      let runs = steps
+      let inner_low = 0
+      let inner_high = 0
+      if (sub gt 0) & (sub lt steps)
+        let count = sub
+        if (guess lt (first + edge_margin)) | (guess gt (last - edge_margin))
+          let count = 1
+        end
+        let step = 0
+        while step lt (steps - count)
+          let middle = (early + late) / 2
+          if guess gt middle
+            let early = middle
+          else
+            let late = middle
+          end
+          let step = step + 1
+        end
+        let inner_low = early gt first
+        let inner_high = late lt last
+        let runs = count
+      end
+      let moved_low = 0
+      let moved_high = 0
       let step = 0
-      while step lt steps
+      while step lt runs
         let middle = (early + late) / 2
         alterparam p1 = $&middle
         reset
@@ -422,22 +580,33 @@ while job lt (2 * ncodes)
         setplot const
         if $verdict1 gt $&half
           let early = middle
+          let moved_low = 1
         else
           let late = middle
+          let moved_high = 1
         end
         let step = step + 1
       end
+      let repeat = (inner_low & (moved_low eq 0)) | (inner_high & (moved_high eq 0))
       let too_early = middle lt (first + edge_margin)
       let at_edge = too_early | (middle gt (last - edge_margin))
       let pass = 2
+      if repeat
+        let sub = 0
+        let at_edge = 0
+        let pass = 1
+      end
       if at_edge
         if (last - first) lt 200e-12
           let first = -300e-12
           let last = 300e-12
           let steps = 8
           let edge_margin = 10e-12
+          let sub = 3
+          let guess = step_zero + wide_offsets[index]
           let pass = 1
         else
+          let sub = 0
           if too_early & (first gt -500e-12)
             let first = -900e-12
             let steps = 9
@@ -446,6 +615,9 @@ while job lt (2 * ncodes)
         end
       end
     end
+    let step_ps = 1e12 * (early + late) / 2
+    let guess_ps = 1e12 * guess
+    echo "code $&code source step at $&step_ps ps, guess $&guess_ps ps"
 
     * source step midpoint to the pins by the delay of the large step
     let delay = $pin_s - $source_s
