@@ -2372,3 +2372,146 @@ Lanes with the current-source slicer and the resized CTLE
    The clock path moved 21.5 ps at slow_cold with the noise, against 18.1 ps with the
    earlier slicer and the 20 ps of its row, and 14.6 ps at slow against 12.0 ps.
 
+
+
+Slicer deck cost
+----------------
+
+Where the time goes
+   The slicer timing and DAC decks were run by hand at slow and typical on commit
+   68d2825, one thread each, with ngspice's statistics printed after every analysis. The
+   table gives the timing deck's analyses at slow. The CPU seconds of one analysis of
+   each kind come from a separate run of the same netlist at slow. Every search run of
+   both decks steps at its 10 ps limit except near the clock edges, and about 1.4 s of a
+   2.45 ns run is its operating point.
+
+   ==============================  =====  ===========  =====
+   Timing deck at slow             Runs   Points each  CPU s
+   ==============================  =====  ===========  =====
+   operating points                15                  1.1
+   code 0 memory search, 5.4 ns    13     643          9.9
+   threshold searches, 2.45 ns     51     299          5.3
+   aperture searches, 2.45 ns      58     299          5.3
+   memory residue, 5 ps, 5.4 ns    1      1191         15.5
+   clock stopped, 12.3 ns          1      1453         20.6
+   clocked, 4 ps, 12.3 ns          1      3289         43.4
+   ==============================  =====  ===========  =====
+
+   Most of the searches ran into the edge of their first window and ran again over the
+   next one. At slow the code 0 search took 5 and then 8 runs, the thresholds at -96 and
+   96 took 5 and then 11, the aperture at code 0 took 6 and then 8, and those at -45,
+   -48 and -96 took 4 and then 8. The DAC deck at slow made 305 runs of 0.7 ns (91
+   points, about 1.2 CPU s each, of which the operating point is 0.15 to 0.4 s). Its
+   common-mode searches at -96 and 96 took 7 and then 12 runs each, because their first
+   window is centred on the home code's threshold at the pins while the search steps
+   the line source, which the CTLE compresses by more than the 6 mV of that window.
+
+Searches from guesses
+   Each search keeps its windows, and so its lattice of test levels, but first narrows
+   its window to 2^k cells around a guess without simulating. A threshold inside the
+   narrow window is found in the same cell as before. A search whose result lies at an
+   inner edge of the narrow window, where no test moved that bound, repeats the whole
+   window, and a guess outside the window tests only the edge cells on its side before
+   the wider window is searched. A wrong guess therefore costs the narrow runs on top of
+   the old search, and never moves a figure. Two searches read more than the verdict
+   of their runs. The code 0 memory search's second test sees what the CTLE keeps of the
+   first test's level, and each aperture run's last run gives the delay to the pins, so
+   these two halve their window toward the guess, and their runs are exactly the last
+   runs of the old search.
+
+   ==========================  ==========================================  ===============
+   Search                      Guess                                       Narrowed
+   ==========================  ==========================================  ===============
+   memory, code 0              -1.25 and -0.45 mV                          5 of 8
+   threshold at -45            -131.4 mV                                   6 of 9
+   thresholds at -48 and 48    1.0685 times -45's, and -48's negated,      2 of 5
+                               less 1.5 mV
+   thresholds at -96 and 96    2.095 times -48's, and -96's negated,       3 of 5,
+                               less 7.9 mV                                 5, 4 of 11
+   aperture at code 0          source step at 28 ps                        3 of 8
+   apertures at other codes    code 0's step plus 10, 10, 10, none and     3 of 4
+                               -12 ps, in the whole window plus 20 ps
+                               (3 and -16 ps for 48 and 96)                3 of 8
+   DAC ends                    -369 mV, then code -128's negated           8, 7 of 11
+   DAC codes on the line       the line plus the last code's distance      6 of 8
+                               from it (the first of them 7)
+   DAC grid                    full-scale thresholds either side,          7 of 9,
+                               moved by two operating points               8 of 12
+   DAC common-mode moves       the home code's level on the line source    6 of 7, 8 of 12
+   ==========================  ==========================================  ===============
+
+   The guesses come from the step times and thresholds at slow and typical. At another
+   corner a search may repeat its whole window, and the deck then costs up to what it
+   did before.
+
+Figures and CPU seconds
+   Every printed figure of both decks is the same to the last digit at slow and at
+   typical, on commit 1a1ae12 against commit 68d2825. The timing deck now prints
+   ``slicer_aperture_m48_ps`` before ``slicer_aperture_m96_ps``, and the step time and
+   the guess of each aperture search. The resolutions a change would have had to hold
+   are 0.1 mV on thresholds, hysteresis, memory, kickback and every DAC figure, 1 ps on
+   apertures, decision and clock-to-output times, and 1 % on power.
+
+   ==========================  ==========  ==========  ==========  ==========
+   Figure                      Slow        After       Typical     After
+   ==========================  ==========  ==========  ==========  ==========
+   slicer_hysteresis_mv        1.1875      1.1875      0.5         0.5
+   slicer_memory_mv            1.1875      1.1875      0.5         0.5
+   slicer_aperture_ps          91.6031     91.6031     82.0569     82.0569
+   slicer_aperture_outer_ps    105.933     105.933     86.8969     86.8969
+   slicer_aperture_m96_ps      108.721     108.721     85.8269     85.8269
+   slicer_aperture_m48_ps      107.997     107.997     86.7769     86.7769
+   slicer_aperture_p48_ps      107.693     107.693     88.0269     88.0269
+   slicer_aperture_p96_ps      104.593     104.593     87.7469     87.7469
+   slicer_memory_pins_mv       0.35534     0.35534     0.0546522   0.0546522
+   slicer_decision_ps          432.065     432.065     312.072     312.072
+   slicer_clk_q_ps             382.724     382.724     284.125     284.125
+   slicer_power_uw             463.205     463.205     584.532     584.532
+   slicer_kickback_mv          0.31742     0.31742     0.07374     0.07374
+   slicer_kickback_cm_mv       1.1988      1.1988      5.4842      5.4842
+   dac_range_mv                360.846     360.846     372.931     372.931
+   dac_step_mv                 3.11954     3.11954     3.17828     3.17828
+   dac_offset_mv               2.24459     2.24459     -0.671602   -0.671602
+   dac_monotonic               1           1           1           1
+   dac_lsb_mv                  2.84611     2.84611     2.94391     2.94391
+   dac_zero_code               -0.788652   -0.788652   0.228133    0.228133
+   dac_threshold_m96_mv        -265.232    -265.232    -282.586    -282.586
+   dac_threshold_m48_mv        -131.269    -131.269    -141.381    -141.381
+   dac_threshold_0_mv          2.17349     2.17349     -0.664893   -0.664893
+   dac_threshold_p48_mv        137.209     137.209     141.208     141.208
+   dac_threshold_p96_mv        272.4       272.4       282.496     282.496
+   dac_cm_move_mv              1.0395      1.0395      1.292       1.292
+   dac_cm_move_96_mv           2.893       2.893       1.9835      1.9835
+   ==========================  ==========  ==========  ==========  ==========
+
+   The CPU seconds below are of hand runs on a machine shared with other runs, whose
+   load put one DAC run at 1.20 to 1.73 CPU s, so the transients are given beside
+   them. The runs printed ngspice's statistics after each analysis, which changes no
+   figure, and their decks differ from commit 1a1ae12 only in comments.
+
+   =============  ==========  ===================  ===================
+   Deck           Corner      Transients           CPU s
+   =============  ==========  ===================  ===================
+   slicer_timing  slow        125 to 57            844.9 to 421.8
+   slicer_timing  typical     101 to 48            820.4 to 394.4
+   slicer_dac     slow        305 to 224           365.9 to 274.2
+   slicer_dac     typical     293 to 223           507.4 to 279.6
+   =============  ==========  ===================  ===================
+
+   The timing deck's remaining time is mostly its three fixed transients (80 s at slow)
+   and its 15 operating points. Most of the DAC deck's runs were already four-run
+   searches next to a found code, so it gains less.
+
+Changes not taken
+   A 20 ps step limit on the DAC deck's runs (commit 68d2825 with the searches above, at
+   slow) took 208 CPU s against 305, but moved every threshold on the line by 0.10 to
+   0.18 mV. A 15 ps limit took 239 s and moved ``dac_range_mv`` and ``dac_offset_mv``
+   by 0.11 mV. Starting the DAC deck's clock at 20 ps instead of 100 ps, with the runs
+   ending at 0.6 ns, moved the thresholds on the line by 1.9 to 2.3 mV and the range by
+   2.7 mV, although the slicers should sit still before the clock edge. The two changes
+   were not tried apart. A first version of
+   the timing deck guessed the grid codes' thresholds on the straight line through the
+   pins' thresholds at codes 0 and -45 and missed by 3.4 and 6.5 mV at 48 and 96, whose
+   outer companion sits at -45, so the search at 96 took 24 runs. Its aperture windows
+   were centred on the guess rather than halved toward it, which moved
+   ``slicer_aperture_p48_ps`` by 0.2 ps through the delay read in a different last run.
