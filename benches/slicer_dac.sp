@@ -308,8 +308,9 @@ while slot < (ncodes + njobs)
   * a search first narrows its window, without simulating, to 2^sub cells of the
   * window's lattice around a guess. A threshold inside the narrow window is found in the
   * same cell, and a search that ends at an inner edge of it is repeated over the whole
-  * window. A guess outside the window only tests the edge cell on its side. The
-  * common-mode searches are guessed at their home code's level
+  * window. A guess outside the window only tests the edge cell on its side. Once a
+  * guess has failed, the wider windows are searched whole. The common-mode searches
+  * are guessed at their home code's level
   let sub = 0
   let guess = 0
   if on_line
@@ -406,6 +407,7 @@ while slot < (ncodes + njobs)
   * differential read at the pins before each decision, since the ctle compresses
   * toward full scale. The offset sources' network is linear, so their searches keep
   * the differential asked for
+  let trusted = 1
   let pass = 0
   while pass < 2
     let low = center - width
@@ -487,6 +489,7 @@ while slot < (ncodes + njobs)
     end
     if repeat = 1
       let sub = 0
+      let trusted = 0
       let pass = 1
     else
       if on_line
@@ -494,7 +497,7 @@ while slot < (ncodes + njobs)
           if width < 0.05
             let width = 0.12
             let iterations = 12
-            let sub = 8
+            let sub = 8 * trusted
             let pass = 1
           end
         end

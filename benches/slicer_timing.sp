@@ -374,7 +374,9 @@ while job lt (2 * ncodes)
     * each window is first narrowed, without simulating, to 2^sub of its cells around
     * the guess, or to its edge cells on the guess's side for a guess outside it. A
     * threshold inside the narrow window is found in the same cell, and a search that
-    * ends at an inner edge of it repeats the whole window
+    * ends at an inner edge of it repeats the whole window and searches the wider ones
+    * whole
+    let trusted = 1
     let pass = 0
     while pass lt 2
       let low_o = bottom
@@ -432,6 +434,7 @@ while job lt (2 * ncodes)
       let pass = 2
       if repeat
         let sub = 0
+        let trusted = 0
         let at_edge = 0
         let pass = 1
       end
@@ -440,7 +443,7 @@ while job lt (2 * ncodes)
           let bottom = estimate - 0.15
           let top = estimate + 0.15
           let steps = 11
-          let sub = wide_sub
+          let sub = wide_sub * trusted
           let pass = 1
         else
           let sub = 0
@@ -531,6 +534,7 @@ while job lt (2 * ncodes)
         let sub = 0
       end
     end
+    let trusted = 1
     let pass = 0
     while pass lt 2
       let early = first
@@ -593,6 +597,7 @@ while job lt (2 * ncodes)
       let pass = 2
       if repeat
         let sub = 0
+        let trusted = 0
         let at_edge = 0
         let pass = 1
       end
@@ -602,7 +607,7 @@ while job lt (2 * ncodes)
           let last = 300e-12
           let steps = 8
           let edge_margin = 10e-12
-          let sub = 3
+          let sub = 3 * trusted
           let guess = step_zero + wide_offsets[index]
           let pass = 1
         else
