@@ -2446,7 +2446,8 @@ Searches from guesses
 
 Figures and CPU seconds
    Every printed figure of both decks is the same to the last digit at slow and at
-   typical, on commit 1a1ae12 against commit 68d2825. The timing deck now prints
+   typical, on commit bc6b7f0 at slow and 1a1ae12 at typical against commit 68d2825.
+   The two differ only after a failed guess, which no search at typical met. The timing deck now prints
    ``slicer_aperture_m48_ps`` before ``slicer_aperture_m96_ps``, and the step time and
    the guess of each aperture search. The resolutions a change would have had to hold
    are 0.1 mV on thresholds, hysteresis, memory, kickback and every DAC figure, 1 ps on
@@ -2487,14 +2488,14 @@ Figures and CPU seconds
    The CPU seconds below are of hand runs on a machine shared with other runs, whose
    load put one DAC run at 1.20 to 1.73 CPU s, so the transients are given beside
    them. The runs printed ngspice's statistics after each analysis, which changes no
-   figure, and their decks differ from commit 1a1ae12 only in comments.
+   figure, and their decks differ from those commits only in comments.
 
    =============  ==========  ===================  ===================
    Deck           Corner      Transients           CPU s
    =============  ==========  ===================  ===================
-   slicer_timing  slow        125 to 57            844.9 to 421.8
+   slicer_timing  slow        125 to 57            844.9 to 399.5
    slicer_timing  typical     101 to 48            820.4 to 394.4
-   slicer_dac     slow        305 to 224           365.9 to 274.2
+   slicer_dac     slow        305 to 224           365.9 to 252.0
    slicer_dac     typical     293 to 223           507.4 to 279.6
    =============  ==========  ===================  ===================
 
