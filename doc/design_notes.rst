@@ -2415,7 +2415,7 @@ Searches from guesses
    the wider window is searched. A wrong guess therefore costs the narrow runs on top of
    the old search, and never moves a figure. Two searches read more than the verdict
    of their runs. The code 0 memory search's second test sees what the CTLE keeps of the
-   first test's level, and each aperture run's last run gives the delay to the pins, so
+   first test's level, and each aperture search's last run gives the delay to the pins, so
    these two halve their window toward the guess, and their runs are exactly the last
    runs of the old search.
 
@@ -2433,7 +2433,7 @@ Searches from guesses
                                -12 ps, in the whole window plus 20 ps
                                (3 and -16 ps for 48 and 96)                3 of 8
    DAC ends                    -369 mV, then code -128's negated           8, 7 of 11
-   DAC codes on the line       the line plus the last code's distance      6 of 8
+   DAC codes without a pair    the line plus the last code's distance      6 of 8
                                from it (the first of them 7)
    DAC grid                    full-scale thresholds either side,          7 of 9,
                                moved by two operating points               8 of 12
@@ -2441,15 +2441,16 @@ Searches from guesses
    ==========================  ==========================================  ===============
 
    The guesses come from the step times and thresholds at slow and typical. At another
-   corner a search may repeat its whole window, and the deck then costs up to what it
-   did before.
+   corner a search may repeat its whole window, and it then costs its narrow runs more
+   than before.
 
 Figures and CPU seconds
    Every printed figure of both decks is the same to the last digit at slow and at
    typical, on commit bc6b7f0 at slow and 1a1ae12 at typical against commit 68d2825.
-   The two differ only after a failed guess, which no search at typical met. The timing deck now prints
-   ``slicer_aperture_m48_ps`` before ``slicer_aperture_m96_ps``, and the step time and
-   the guess of each aperture search. The resolutions a change would have had to hold
+   The two commits differ only after a failed guess, which no search at typical met.
+   The timing deck now prints ``slicer_aperture_m48_ps`` before
+   ``slicer_aperture_m96_ps``, the guess of each threshold search, and the step time
+   and guess of each aperture search. The resolutions a change would have had to hold
    are 0.1 mV on thresholds, hysteresis, memory, kickback and every DAC figure, 1 ps on
    apertures, decision and clock-to-output times, and 1 % on power.
 
