@@ -158,7 +158,11 @@ while pass lt 2
   let low_b = -window
   let high_b = window
   let step = 0
-  while step lt (steps - sub)
+  let skip = 0
+  if sub gt 0
+    let skip = steps - sub
+  end
+  while step lt skip
     let test_a = (low_a + high_a) / 2
     let test_b = (low_b + high_b) / 2
     if guess_a lt test_a

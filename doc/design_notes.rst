@@ -2517,3 +2517,12 @@ Changes not taken
    outer companion sits at -45, so the search at 96 took 24 runs. Its aperture windows
    were centred on the guess rather than halved toward it, which moved
    ``slicer_aperture_p48_ps`` by 0.2 ps through the delay read in a different last run.
+
+Memory search after a failed guess
+   The timing deck of commit bc6b7f0 on a copy with the broken ladder of bit 6 (at
+   typical) never finished. Its code 0 thresholds lie near -8.6 mV, outside the eighth
+   of the +-8 mV window that the guesses pick, so the search repeated the whole window
+   with no narrowing. The code still halved that window toward the guesses all the way
+   down without a run, found no moved bound at an inner edge, and repeated without end.
+   The halving now runs only while the search narrows. At slow and typical the memory
+   search narrows and is unchanged.
