@@ -2526,3 +2526,6 @@ Memory search after a failed guess
    down without a run, found no moved bound at an inner edge, and repeated without end.
    The halving now runs only while the search narrows. At slow and typical the memory
    search narrows and is unchanged.
+   On that copy at typical the timing deck of commit 6c9d7fa printed the same 16
+   figures as the deck of commit 68d2825, in 696.6 CPU s against 778.9, and the DAC
+   deck of commit 1a1ae12 printed ``dac_monotonic = 0`` with a 77.2 mV step in 883.7 s.
