@@ -2741,3 +2741,15 @@ Memory search after a failed guess
    On that copy at typical the timing deck of commit 6c9d7fa printed the same 16
    figures as the deck of commit 68d2825, in 696.6 CPU s against 778.9, and the DAC
    deck of commit 1a1ae12 printed ``dac_monotonic = 0`` with a 77.2 mV step in 883.7 s.
+
+Slicer b2 on a noisy supply, third attempt
+   The lane bench at slow with 60 mVpp on the circuits of commit 974014d (the drawn CTLE
+   and the 10/6 um slicer clock driver) lost 1 of 127 symbols at slicer b2 again, with a
+   56.3 mV inner eye and a 13.1 ps clock move. b2's decisions fit no single threshold:
+   the lowest input it read high lies 29.7 mV above its placed threshold and the highest
+   it read low 19.5 mV above it, so the noise moved its threshold or its instant during
+   the run, as in the earlier replay at a constant supply. The lane at slow without the
+   noise carried every symbol (eye 53.4 mV). With the 16/8 um driver on the schematic CTLE
+   the same case carried every symbol, but that driver cannot stay with the drawn CTLE
+   until the launch delay has a fine stage (previous note). The row stays pending with
+   these three attempts.

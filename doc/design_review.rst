@@ -282,11 +282,12 @@ covers it. Where that test is not built yet, the case stands on the pending list
        with them at the slow corners, and common-mode feedback on the first stage's tails
        alone.
      - The CTLE's own row ``ctle_extracted_peaking`` in ``signoff/ctle.toml`` on the
-       extracted netlist at slow and slow_cold, and ``make ctle-corners`` on the
-       schematic at the crossed corners. The lane configuration still simulates the
-       schematic with the floorplan's loads (pending ``ctle_extracted_lane``), and the
-       extracted peak at slow lies at 0.786 GHz (pending ``ctle_extracted_peak_window``).
-       The DC gain at fast_hot_low stays at 1.095 (pending ``crossed_corner_lane``).
+       extracted netlist at slow and slow_cold. Every bench of the lane's configuration,
+       the lane among them, simulates the extraction with its parallel fingers merged
+       (``make extract``), and the rows ``ctle_peak_window``, ``ctle_dc_gain`` and
+       ``ctle_linearity`` read it at every corner. ``make ctle-corners`` runs it at the
+       crossed corners, where the DC gain at fast_hot_low stays at 1.10 (pending
+       ``crossed_corner_lane``).
    * - W5
      - The 64-tap launch delay stepped 26 ps at slow in its bench but failed in the lane.
        A select flop is written through three 0.3 um PMOS in series against an always-on

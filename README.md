@@ -148,6 +148,12 @@ scikit-rf and pyibis-ami).
 `.ci/run` installs what it needs, runs the tests and the whole sign-off run, and prints the
 pending list.
 
+Block decks keep their results in `build/run-cache`, stored under a digest of everything a
+run reads (the deck, the cells its instances reach, the corner's header, the simulator's
+init and input files). The blocks, lane and DAC benches of one corner therefore simulate
+each deck once between them, and a fault's copy of the project simulates only the decks
+that its patch reaches. `make clean` empties it.
+
 ## Layout of the repository
 
 | Path | Contents |
