@@ -32,6 +32,14 @@ BODY = "x1 n1 0 outer\n.tran 1p 1n\n"
 HEADER = ".temp 25\n.param vdd=1.2\n.param rxnoise=0\n"
 
 
+@pytest.fixture(autouse=True)
+def no_cells(tmp_path, monkeypatch):
+    """Decks of their own, with none of the project's cells, so no extraction is needed."""
+    cells = tmp_path / "no_cells.spice"
+    cells.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+
+
 def key(body=BODY, header=HEADER, netlist=NETLIST, run_dir=None, init=""):
     return runcache.run_key(body, header, netlist, init, run_dir, "", optional={"vdd", "rxnoise"})
 
