@@ -2381,7 +2381,10 @@ Block decks shared between benches
    of the cell netlist that its instances reach, its header (less any corner parameter
    that neither the deck nor those cells name, so the noise parameter reaches only the
    decks that use it), its ``.spiceinit``, the input files it names, and the size and
-   time of the kit's libraries and the simulator. The project's own folder is written the
+   time of the kit's libraries and the simulator, all less their comment lines. The first
+   sign-off run with the cache (commit d2ecb8e) simulated the block decks of the lane
+   benches with supply noise again, because signoff titles their header with the noise
+   parameter in a comment line. The project's own folder is written the
    same in every copy, so a fault's copy of the project takes the runs that its patch
    does not reach and simulates the rest. Only runs that pass are stored. A deck being
    simulated by another bench is put back in the queue and waited for only when every

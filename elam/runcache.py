@@ -28,6 +28,11 @@ def folder(environment=None):
     return Path(chosen) if chosen else ROOT / "build" / "run-cache"
 
 
+def significant(text):
+    """Text less its comment lines, which no run reads."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
 def logical_lines(text):
     """Lines with SPICE's '+' continuations joined."""
     lines = []
@@ -138,7 +143,10 @@ def run_key(body, header_text, netlist_text, init_text, run_dir, simulator, opti
 
     optional names the corner's own parameters, which count only where the deck or its cells name them.
     The run deck itself (deck_name) names its run folder and is read as body.
+    Comment lines count nowhere, so a header titled with its bench's parameters or a
+    cell whose comments change keeps the key.
     """
+    body, header_text, netlist_text, init_text = map(significant, (body, header_text, netlist_text, init_text))
     cells = cells_used(body, netlist_text)
     words = {word.lower() for word in WORD.findall(body + "\n" + cells)}
     header = header_used(header_text, words, optional)

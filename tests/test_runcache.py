@@ -70,6 +70,14 @@ def test_only_parameters_that_are_named_change_the_key(tmp_path):
     assert key(header=HEADER.replace(".temp 25", ".temp 125"), run_dir=tmp_path) != base
 
 
+def test_comment_lines_leave_the_key(tmp_path):
+    base = key(run_dir=tmp_path)
+    assert key(header="* slow rxnoise=0.06\n" + HEADER, run_dir=tmp_path) == base
+    assert key(netlist=NETLIST.replace("r1 a b 1k", "* the load\nr1 a b 1k"), run_dir=tmp_path) == base
+    assert key(body="* bench\n" + BODY, run_dir=tmp_path) == base
+    assert key(body=BODY.replace("1n", "2n"), run_dir=tmp_path) != base
+
+
 def test_an_input_file_the_deck_names_changes_the_key(tmp_path):
     body = BODY + "vin n2 0 pwl file=stimulus.txt\n"
     (tmp_path / "stimulus.txt").write_text("0 0\n1n 1\n")
