@@ -173,11 +173,12 @@ one corner at a time, with the return loss from the ``return_loss`` deck.
 Block figures
 -------------
 
-Every figure below is printed by the block runs of the lane bench at each corner, in the
-sign-off run of commit b17d752 (2026-12-20), on transistor schematics with estimated
-wire loads, before the CTLE was drawn. The reference's move when the calibration switch
-closes is measured by the blocks bench alone (``vref_cal``), 0.65 to 0.72 mV over the four
-corners in the same sign-off run.
+Every figure below is printed by the blocks bench at each corner in the sign-off run of
+commit 6c19be6 (2026-12-21), on the drawn CTLE's merged extraction and the other blocks'
+transistor schematics with estimated wire loads. At slow_cold the slicer does not resolve
+a 1 mV decision within its clock's high time, so its decision time reads that high time
+(``slicer_decision_resolved = 0``). The reference's move when the calibration switch closes
+(``vref_cal``) is 0.66 to 0.74 mV over the four corners in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -188,125 +189,130 @@ corners in the same sign-off run.
      - slow_cold
      - fast
    * - CTLE DC gain
+     - 1.32
+     - 1.24
+     - 1.30
      - 1.38
-     - 1.28
-     - 1.36
-     - 1.45
    * - CTLE peaking at 1 GHz (dB)
-     - 5.53
-     - 5.34
-     - 5.47
-     - 5.39
+     - 5.78
+     - 5.55
+     - 5.72
+     - 5.64
    * - CTLE gain peak (GHz)
-     - 1.01
+     - 1.00
      - 0.82
-     - 0.86
-     - 1.23
+     - 0.85
+     - 1.22
    * - CTLE output common mode (mV)
-     - 298
-     - 305
-     - 216
-     - 301
+     - 284
+     - 289
+     - 209
+     - 288
    * - CTLE headroom with the line at 0 V (mV)
-     - 174
-     - 95
-     - 119
-     - 169
+     - 187
+     - 89
+     - 113
+     - 189
    * - CTLE level ratio
-     - 0.961
-     - 0.957
-     - 0.945
      - 0.964
+     - 0.957
+     - 0.948
+     - 0.967
    * - CTLE power (mW)
-     - 2.10
-     - 1.84
-     - 1.31
-     - 2.47
+     - 2.42
+     - 2.18
+     - 1.49
+     - 2.83
    * - Return loss, 10 MHz to 1 GHz (dB)
-     - 25.9
+     - 25.7
      - 21.3
      - 22.0
-     - 25.8
+     - 25.5
    * - vref, clock receiver bench (mV)
-     - 140.6
-     - 133.5
-     - 149.0
-     - 145.7
+     - 141
+     - 134
+     - 149
+     - 146
    * - Driver level 1 into 50 ohm (mV)
-     - 97.3
-     - 85.8
-     - 97.8
-     - 110.2
+     - 97
+     - 86
+     - 98
+     - 110
    * - Driver level 3 into 50 ohm (mV)
-     - 293.2
-     - 259.5
-     - 295.3
-     - 330.3
+     - 293
+     - 259
+     - 295
+     - 330
    * - MSB to LSB skew at the pad (ps)
-     - -0.13
-     - -0.23
-     - -0.09
-     - -0.10
+     - -0.1
+     - -0.2
+     - -0.1
+     - -0.1
    * - Serializer errors
      - 0
      - 0
      - 0
      - 0
    * - Threshold DAC range (mV)
-     - 370
-     - 361
-     - 365
-     - 381
+     - 373
+     - 360
+     - 341
+     - 391
    * - Largest DAC step (mV)
-     - 3.22
-     - 3.07
-     - 3.17
-     - 3.32
+     - 3.25
+     - 3.12
+     - 3.09
+     - 3.40
    * - DAC monotonic
      - 1
      - 1
      - 1
      - 1
+   * - Outer threshold's move with the common mode (mV)
+     - 1.30
+     - 1.00
+     - 1.64
+     - 1.55
    * - Slicer aperture delay (ps)
-     - 76.7
-     - 96.2
-     - 97.5
-     - 58.6
+     - 81.3
+     - 88.8
+     - 98.1
+     - 66.1
    * - Slicer aperture delay at code -45 (ps)
-     - 90.6
-     - 108.0
-     - 92.9
-     - 62.7
+     - 85.8
+     - 107.5
+     - 125.2
+     - 69.2
    * - Slicer decision memory (mV)
-     - 0.12
-     - 0.12
-     - 0.81
+     - 0.50
+     - 1.25
+     - 0.44
      - 0.12
    * - Slicer 1 mV decision time (ps)
-     - 272
-     - 383
-     - 478
-     - 194
+     - 312
+     - 435
+     - 496
+     - 228
    * - Slicer kickback (mV)
-     - 0.39
-     - 0.22
-     - 0.11
-     - 0.47
+     - 0.24
+     - 0.24
+     - 0.30
+     - 0.35
    * - Clock insertion delay, pads to slicer clock (ps)
-     - 382
-     - 420
-     - 439
-     - 352
+     - 371
+     - 410
+     - 428
+     - 343
    * - Clock start-up from a dead clock (cycles)
      - 1
      - 2
      - 2
      - 1
    * - Clock path share a lane (mW)
-     - 2.41
-     - 2.13
-     - 1.79
-     - 2.67
+     - 2.42
+     - 2.14
+     - 1.80
+     - 2.68
    * - Launch delay step, largest (ps)
      - 64.1
      - 98.2
@@ -328,7 +334,7 @@ Lane results
 
 Each lane run carries 127 PAM4 symbols after 30 ns of start-up, 412 bits simulated, with the
 tap and codes that the logic found on the model of its corner and both neighbours switching
-on the victim's edges. The runs are those of the Block figures.
+on the victim's edges. The runs are the lane benches of the sign-off run of commit 6c19be6.
 
 .. list-table::
    :header-rows: 1
@@ -340,28 +346,38 @@ on the victim's edges. The runs are those of the Block figures.
      - Energy (pJ/bit)
    * - typical
      - 0
-     - 58.5
-     - -7.3
-     - 4.34
+     - 51.7
+     - -13.8
+     - 4.72
    * - slow
-     - 1
-     - 50.0
-     - -40.3
-     - 3.69
+     - 0
+     - 53.4
+     - -24.1
+     - 3.92
    * - slow_cold
      - 0
-     - 70.8
-     - -28.7
-     - 4.02
+     - 58.4
+     - -20.8
+     - 4.24
    * - fast
      - 0
-     - 59.1
-     - -38.2
-     - 5.09
+     - 54.2
+     - -39.3
+     - 5.68
+   * - slow, 60 mVpp
+     - 1
+     - 56.3
+     - -27.6
+     - 3.93
+   * - slow_cold, 60 mVpp
+     - 0
+     - 62.4
+     - -26.1
+     - 4.24
 
 The energy counts all supply energy of the lane, driver to decoded word, with a sixteenth
-of the forwarded clock path, over the bits compared. The error at slow is slicer a0's own
-decision on a level-0 symbol.
+of the forwarded clock path, over the bits compared. The error at slow with the supply noise
+is slicer b2's own decision.
 
 Drift after training
 --------------------

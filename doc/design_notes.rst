@@ -2756,3 +2756,16 @@ Slicer b2 on a noisy supply, third attempt
    the same case carried every symbol, but that driver cannot stay with the drawn CTLE
    until the launch delay has a fine stage (previous note). The row stays pending with
    these three attempts.
+
+Sign-off run of commit 6c19be6
+   The first sign-off run with the drawn CTLE in every bench and the block decks shared
+   through the run cache took 84 minutes in a fresh clone on 8 cores, against 103 for the
+   run before it. Its spec rows took 53 minutes and its faults 29. Signoff started the six
+   lane benches first, and each corner's benches split its block decks, so the lanes at
+   slow reached their transistor runs 12 minutes in. The lane runs themselves, 1470 to
+   1805 CPU s each with training, then set the end of the spec rows. In the faults the
+   threshold ladder's leg fault ran the DAC deck at the four corners two at a time, and
+   the faulted deck's searches miss every guess and take about 14 minutes a corner, so
+   that fault alone took the 29 minutes. The driver fault's blocks benches simulated only
+   the transmit decks that its patch reaches and took the rest from the copied cache. Both
+   the lane runs and the faulted DAC deck must shrink before the run fits 60 minutes.

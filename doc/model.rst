@@ -307,7 +307,7 @@ and is refused for any figure that the run prints itself. Without the grid a run
 Results
 -------
 
-The lane benches of the sign-off run of commit b17d752, one a corner, give these
+The lane benches of the sign-off run of commit 6c19be6, one a corner, give these
 agreements of the smallest inner eye. The model reads its eye at the tap that training
 found on the model of the same corner, which is the tap the transistor lane ran with.
 
@@ -321,30 +321,30 @@ found on the model of the same corner, which is the tap the transistor lane ran 
      - Model error (%)
    * - typical
      - 3
-     - 58.5
-     - 56.2
-     - 3.8
+     - 51.7
+     - 50.3
+     - 2.7
    * - slow
-     - 5
-     - 50.0
-     - 53.6
-     - 7.2
+     - 11
+     - 53.4
+     - 48.5
+     - 9.2
    * - slow_cold
      - 1
-     - 70.8
-     - 61.8
-     - 12.8
+     - 58.4
+     - 55.9
+     - 4.4
    * - fast
      - 7
-     - 59.1
-     - 66.8
-     - 13.1
+     - 54.2
+     - 58.9
+     - 8.7
 
-Every corner is within the specification's 20 %, the worst being 13.1 % at fast. The AMI
+Every corner is within the specification's 20 %, the worst being 9.2 % at slow. The AMI
 model's eye follows the model's within 0.01 mV, so its error is the model's at every
-corner. The model's sampling offset differs from the lane's by 16 to 38 ps over the four
+corner. The model's sampling offset differs from the lane's by 10 to 36 ps over the four
 corners (``model_sampling_offset_ps`` against ``sampling_offset_ps``). The smallest eye at
-1e-12 over 16 lanes, from the blocks benches of the same run, is -0.95 mV at its worst
+1e-12 over 16 lanes, from the blocks benches of the same run, is -5.75 mV at its worst
 corner, slow_cold, against the 15 mV of the stretch row.
 
 With a threshold and aperture grid

@@ -20,40 +20,34 @@ model of a package trace, and no compliance with any standard is claimed.
 ## Results
 
 The rows below are the specification's. Their figures come from the sign-off run of commit
-3e21dfd in a fresh clone (`.ci/run` with an empty HOME, 2026-12-21), which ran its decks one
-at a time in each bench. That run stopped at slow_cold, where the slicer timing deck printed
-no decision time, so both lane benches and the blocks bench there gave no figures, and it was
-ended during its fault runs. The slow_cold figures come from the lane bench (with and without
-60 mVpp on the receiver supply) and the blocks bench run by hand at slow_cold on commit
-6706548, whose only change to a deck is that the slicer timing deck prints an unresolved
-decision. Every figure comes from transistor netlists simulated as schematics, with the kit's
-junction areas and the estimated wire loads of each block's floorplan, except the model and
-AMI rows, which are model estimates, the logic rows, which are RTL in Icarus, and the CTLE's
-own row on its extracted layout (`signoff/ctle.toml`, SIGNOFF PASS in the same sign-off run:
-DRC clean, LVS match, 24,968 um2). Since commit 7fcedce every bench of the lane
-configuration simulates the drawn CTLE's extraction with its parallel fingers merged, and
-the CTLE and return-loss rows come from the blocks bench run by hand at slow on commit
-03ecd8c with the CTLE resized for its extracted wiring. The project's own rows on the
-design review's budgets are in `signoff/elam.toml`, and those it misses are on the pending
-list.
+6c19be6 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-21, 84 minutes on 8 cores,
+SIGNOFF OPEN with every failing item on the pending list). Every figure comes from
+transistor netlists. The CTLE is simulated from its drawn layout, extracted with its
+parallel fingers merged (`make extract`), and every other block from its schematic with the
+kit's junction areas and the estimated wire loads of its floorplan. The model and AMI rows
+are model estimates and the logic rows RTL in Icarus. The CTLE's own configuration
+(`signoff/ctle.toml`) ended SIGNOFF PASS in the same run: DRC clean, LVS match, 23,746 um2,
+5.55 dB of peaking at slow and 5.73 dB at slow_cold on Magic's finger-by-finger extraction,
+and its layout fault caught. The project's own rows on the design review's budgets are in
+`signoff/elam.toml`, and those it misses are on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 0 | symbols | typical | met on the schematic |
-| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 0 | symbols | every corner | met on the schematic CTLE; the lane on the extracted CTLE is pending |
-| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 1 | symbols | slow, slicer b2 (0 at slow_cold) | missed on the schematic, pending |
-| PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met on the schematic |
-| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 50.5 | mV | slow (56.2 at slow_cold) | met on the schematic |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 53.6 | mV | slow (60.4 at slow_cold) | met on the schematic |
-| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.55 | dB | slow | met on the extracted CTLE |
-| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met on the extracted CTLE |
-| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met on the schematic |
-| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.69 | pJ/bit | typical | met on the schematic |
+| PRBS7 symbol errors at typical, neighbours switching (transistors) | at most 0 | 0 | symbols | typical | met |
+| PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 0 | symbols | every corner | met |
+| PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 1 | symbols | slow, slicer b2 (0 at slow_cold) | missed, pending |
+| PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 53.4 | mV | slow (58.4 at slow_cold) | met |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 56.3 | mV | slow (62.4 at slow_cold) | met |
+| CTLE gain at 1 GHz over its DC gain | at least 5 | 5.55 | dB | slow (5.72 at slow_cold) | met on the merged extraction |
+| worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met |
+| residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met |
+| driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.72 | pJ/bit | typical | met |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
 | far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
-| model inner eye against the transistor inner eye at the same corner | at most 20 | 11.4 | % | slow | met (model) |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 11.4 | % | slow | met (model) |
-| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -8.45 | mV | slow_cold | missed (model estimate, stretch) |
+| model inner eye against the transistor inner eye at the same corner | at most 20 | 9.2 | % | slow | met (model) |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 9.2 | % | slow | met (model) |
+| model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -5.75 | mV | slow_cold | missed (model estimate, stretch) |
 | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
 | bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
@@ -61,31 +55,34 @@ list.
 
 Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 412 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
-neighbours switch with the victim's edges, as the lanes of a slice do. Typical, slow and fast
-are the lane benches of the sign-off run of commit 3e21dfd, and slow_cold the hand run named
-above.
+neighbours switch with the victim's edges, as the lanes of a slice do. All are the lane
+benches of the sign-off run of commit 6c19be6.
 
 | Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane and training CPU (s) | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 61.0 | 55.0 | 9.8 | -64.5 | 2 | -44 -2 39 / -44 -3 39 | 4.69 | 1559 | 3333 |
-| slow | 0 | 50.5 | 44.8 | 11.4 | -8.4 | 11 | -44 -5 35 / -44 -4 35 | 3.90 | 1486 | 3299 |
-| slow_cold | 0 | 56.2 | 51.5 | 8.3 | -4.4 | 1 | -53 -8 38 / -53 -8 39 | 4.22 | 1567 | 3579 |
-| fast | 0 | 55.6 | 59.4 | 6.8 | -31.9 | 7 | -43 -1 42 / -43 0 41 | 5.65 | 2277 | 3939 |
+| typical | 0 | 51.7 | 50.3 | 2.7 | -13.8 | 3 | -45 -3 39 / -45 -2 39 | 4.72 | 1693 | 2829 |
+| slow | 0 | 53.4 | 48.5 | 9.2 | -24.1 | 11 | -43 -5 34 / -44 -5 34 | 3.92 | 1470 | 2117 |
+| slow_cold | 0 | 58.4 | 55.9 | 4.4 | -20.8 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1667 | 2078 |
+| fast | 0 | 54.2 | 58.9 | 8.7 | -39.3 | 7 | -43 -1 42 / -43 -1 42 | 5.68 | 1805 | 3010 |
+| slow, 60 mVpp | 1 (b2) | 56.3 | 48.5 | 13.9 | -27.6 | 11 | -43 -5 35 / -44 -5 34 | 3.93 | 1484 | 1925 |
+| slow_cold, 60 mVpp | 0 | 62.4 | 55.8 | 10.6 | -26.1 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1657 | 2897 |
 
-The lane CPU time counts the training in Icarus (117 to 144 s) and the transistor run, and
-the bench CPU time adds the block runs before them (1563 to 1918 s), one deck at a time. The
-block runs grew by about 1000 CPU s a bench because the slicer decks now drive three slicers
-from the CTLE. Every slicer's own decisions agree with the level sent at all four corners. With 60 mVpp on the receiver supply the lane at slow lost 1 symbol at slicer b2 (eye
-53.6 mV, model error 15.4 %), and at slow_cold it lost none (eye 60.4 mV, model error 12.9 %), though its clock moved 21.5 ps against the 20 ps of its row (pending). Slicer b2 of that slow run, replayed on the
-run's saved inputs at a constant supply, decides every symbol right with the common mode as
-recorded and held, so its error comes from the supply noise on the slicer and its clock rather
-than from its inputs. The energy is all supply energy of the lane with a sixteenth of the
-forwarded clock path, over the bits compared.
+The lane CPU time counts the training in Icarus (127 to 151 s) and the transistor run. The
+bench CPU time adds the block decks that the bench simulated itself. The blocks, lane and
+DAC benches of one corner share each block deck through the run cache, so a bench's own
+share of its corner's 1225 to 1706 CPU s of block decks depends on which bench reached each
+deck first. Every slicer's own decisions agree with the level sent at every corner except
+slicer b2 at slow with the supply noise. Its decisions there fit no single threshold, and
+the same slicer replayed on an earlier run's saved inputs at a constant supply decided every
+symbol right, so the noise reaches it through its supply and clock (pending, with three
+attempts in the design notes). The receiver clock moved 13.1 ps at slow and 19.3 ps at
+slow_cold with the noise, within its 20 ps row. The energy is all supply energy of the lane
+with a sixteenth of the forwarded clock path, over the bits compared.
 
 ![eye at the slicer inputs, slow](doc/img/eye_slow.png)
 
 The eyes above are the slow corner's from the sign-off run of commit b17d752, before the
-current-source slicer and the resized CTLE, on the CTLE outputs about each slicer's clock
+current-source slicer and the drawn CTLE, on the CTLE outputs about each slicer's clock
 crossing plus its aperture delay: the transistor lane on the left, and on the right the model
 fitted to the same run's block benches, sampled at the same tap. `doc/img/eye_typical.png`,
 `eye_slow_cold.png` and `eye_fast.png` are that run's other corners, and `doc/img/bathtub.png`
