@@ -2765,7 +2765,7 @@ Sign-off run of commit 6c19be6
    slow reached their transistor runs 12 minutes in. The lane runs themselves, 1470 to
    1805 CPU s each with training, then set the end of the spec rows. In the faults the
    threshold ladder's leg fault ran the DAC deck at the four corners two at a time, and
-   the faulted deck's searches miss every guess and take about 14 minutes a corner, so
-   that fault alone took the 29 minutes. The driver fault's blocks benches simulated only
+   the faulted deck took about 14 minutes a corner (884 CPU s at typical by hand, against
+   280 without the fault), so that fault alone took the 29 minutes. The driver fault's blocks benches simulated only
    the transmit decks that its patch reaches and took the rest from the copied cache. Both
    the lane runs and the faulted DAC deck must shrink before the run fits 60 minutes.
