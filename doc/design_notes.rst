@@ -2372,3 +2372,92 @@ Lanes with the current-source slicer and the resized CTLE
    The clock path moved 21.5 ps at slow_cold with the noise, against 18.1 ps with the
    earlier slicer and the 20 ps of its row, and 14.6 ps at slow against 12.0 ps.
 
+
+Receiver clock on a noisy supply
+--------------------------------
+
+Mechanism
+   With 60 mVpp at 125 MHz on the receiver supplies the receiver clock bench at
+   slow_cold on commit 68d2825 moved the slicer clocks by 21.5 ps, against the 20 ps of
+   its row. A copy of that bench with the clock path's inner nodes saved, each supply's
+   noise set on its own and every crossing timed from its pad crossing (at 0.6 V instead
+   of the bench's 0.57 V), split the move as below. The shared path runs from the pads to
+   the far end of the spine. The lane buffer is the spine comparator and the slicer clock
+   driver of ``clk_buf``, on the lane's supply.
+
+   =====================  =============  =============  =============
+   Noise on               Whole path     Shared path    Lane buffer
+                          a / b (ps)     a / b (ps)     a / b (ps)
+   =====================  =============  =============  =============
+   every supply           22.2 / 15.8    4.2 / 3.7      18.0 / 12.6
+   shared receiver only   12.1 / 13.5    4.2 / 3.7      8.3 / 9.8
+   lane buffers only      13.3 / 11.1    1.0 / 1.1      12.5 / 10.8
+   slicers only           3.5 / 4.3      1.0 / 1.1      2.6 / 3.6
+   =====================  =============  =============  =============
+
+   Almost all of the move is in the lane buffer, whose slicer clock driver is its slowest
+   stage (160 ps from mid at 0.6 V to ck at 0.6 V, of 445 ps from the pads). The
+   comparator's output mid falls from a level that follows the lane supply, through the
+   tail current, to a floor of 0.15 to 0.2 V that the tail sets. With the 8 um PMOS,
+   ck had barely started when mid reached that floor, so most of its 120 ps rise ran
+   with a PMOS overdrive that moved one for one with the supply. A sine fitted to the
+   16 cycles of each run gives the move for a 30 mV rise of each supply. The lane supply
+   made ck earlier by 6.0 ps (phase a) and 3.1 ps (phase b), and the shared receiver
+   supply by 5.9 and 6.4 ps, because it lifts the spine's common mode and swing through
+   its resistor loads and speeds the comparator. The two add. The slicers act only
+   through their clock pins, whose inverter trip point and PMOS reset gates follow the
+   slicer supply, and made ck later by 1.2 and 1.7 ps, against the other two. Their supply current flows from their own source, which moves no
+   other node in this bench, so none of the move comes from it.
+
+   The probe runs agree that the move follows the inverter's trip point on mid. Of the
+   sizes tried at slow_cold, a wider PMOS or a narrower NMOS, which let ck finish
+   earlier on mid's slew, lowered the move and lengthened the slicer clock's high time.
+   A wider NMOS, a stronger mirror output or less tail current did the reverse.
+
+Mend
+   The slicer clock driver's PMOS is 16 um instead of 8 um and its NMOS 8 um instead of
+   5 um, so ck rises while mid still slews. The tail bias mirror is 6.5 um instead of
+   7 um (about 7 % less comparator current) to pay for the wider gates on mid. The
+   attempts, on the receiver clock bench with 60 mVpp, were these (PMOS, NMOS, bias
+   mirror and mirror output widths in um).
+
+   ============================  ==========  ============  ===========  ===========
+   Sizes                         Move (ps)   Insertion     Power share  High time
+                                 slow_cold   (ps)          (mW)         (%)
+   ============================  ==========  ============  ===========  ===========
+   8, 5, 7, 6 (commit 68d2825)   21.47       441.6         1.798        53.2 to 61.4
+   16, 5, 7, 6                   12.90       405.2         1.807        59.3 to 69.5
+   16, 10, 7, 6                  15.78       419.1         1.826        55.8 to 64.5
+   16, 10, 6.3, 6                17.34       428.8         1.749        54.6 to 62.9
+   16, 8, 6.5, 6 (kept)          16.72       420.0         1.765        56.1 to 64.8
+   16, 8, 6.5, 7                 21.14       434.1         1.774        52.0 to 58.8
+   8, 5, 7, 6 with a 48 um tail  21.39       447.6         1.760        52.2 to 60.4
+   at 0.5 um and its diode
+   ============================  ==========  ============  ===========  ===========
+
+   At slow the kept sizes moved the clocks by 11.27 ps against 14.59 ps. The 16 um PMOS
+   with the 5 um NMOS gave the smallest move but lengthened the high time to 69.5 % at
+   slow_cold (71.9 % at slow with the 6.5 um mirror) and cost power at slow_cold. A tail of longer devices changed nothing, so the
+   comparator's tail current is not the path.
+
+   The receiver clock bench without supply noise, before (commit 68d2825) and after
+   (commit 1adee3f), gave these figures at the four locked corners.
+
+   ===========================  ===============  ===============  ===============  ===============
+   Figure                       typical          fast             slow             slow_cold
+   ===========================  ===============  ===============  ===============  ===============
+   ``clock_insertion_ps``       382.6, 365.7     352.1, 340.5     424.3, 400.4     442.0, 420.5
+   ``clock_startup_cycles``     1, 1             1, 1             2, 2             2, 2
+   ``clock_share_mw``           2.411, 2.368     2.672, 2.635     2.133, 2.121     1.800, 1.767
+   ``clock_ab_skew_ps``         0.50, 0.06       -0.18, -0.43     -9.26, -6.76     -3.23, -3.14
+   high time (%)                50.0 to 54.7,    46.8 to 51.4,    55.0 to 63.3,    53.8 to 59.6,
+                                52.2 to 56.9     48.6 to 53.2     57.8 to 65.6     57.2 to 62.6
+   ``demux_clock_offset_a_ps``  -25.9, 15.2      -26.3, 9.8       -25.2, 24.0      -26.7, 24.1
+   ``demux_clock_offset_b_ps``  -61.1, -23.0     -56.4, -23.4     -62.2, -20.6     -68.1, -22.9
+   ===========================  ===============  ===============  ===============  ===============
+
+   With 60 mVpp the clocks moved 16.72 ps at slow_cold (21.47 before) and 11.27 ps at
+   slow (14.59 before). The slicer clocks now rise 33 to 51 ps earlier against the
+   demultiplexer clocks, whose buffer still hangs on mid, and their high time is 1.8 to
+   3.4 points longer. The high time was already outside the 45 to 55 % of the
+   architecture's budget at the slow corners before this change.
