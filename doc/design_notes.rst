@@ -2406,8 +2406,9 @@ Mechanism
    supply by 5.9 and 6.4 ps, because it lifts the spine's common mode and swing through
    its resistor loads and speeds the comparator. The two add. The slicers act only
    through their clock pins, whose inverter trip point and PMOS reset gates follow the
-   slicer supply, and made ck later by 1.2 and 1.7 ps, against the other two. Their supply current flows from their own source, which moves no
-   other node in this bench, so none of the move comes from it.
+   slicer supply, and made ck later by 1.2 and 1.7 ps, against the other two. Their
+   supply current flows from their own source, which moves no other node in this bench,
+   so none of the move comes from it.
 
    The probe runs agree that the move follows the inverter's trip point on mid. Of the
    sizes tried at slow_cold, a wider PMOS or a narrower NMOS, which let ck finish
@@ -2431,14 +2432,15 @@ Mend
    16, 10, 6.3, 6                17.34       428.8         1.749        54.6 to 62.9
    16, 8, 6.5, 6 (kept)          16.72       420.0         1.765        56.1 to 64.8
    16, 8, 6.5, 7                 21.14       434.1         1.774        52.0 to 58.8
-   8, 5, 7, 6 with a 48 um tail  21.39       447.6         1.760        52.2 to 60.4
-   at 0.5 um and its diode
+   8, 5, 7, 6, tail and its      21.39       447.6         1.760        52.2 to 60.4
+   diode at 0.5 um long
    ============================  ==========  ============  ===========  ===========
 
    At slow the kept sizes moved the clocks by 11.27 ps against 14.59 ps. The 16 um PMOS
    with the 5 um NMOS gave the smallest move but lengthened the high time to 69.5 % at
-   slow_cold (71.9 % at slow with the 6.5 um mirror) and cost power at slow_cold. A tail of longer devices changed nothing, so the
-   comparator's tail current is not the path.
+   slow_cold (71.9 % at slow with the 6.5 um mirror) and cost power at slow_cold. A
+   tail of longer devices changed nothing, so the comparator's tail current is not the
+   path from the shared supply.
 
    The receiver clock bench without supply noise, before (commit 68d2825) and after
    (commit 1adee3f), gave these figures at the four locked corners.
