@@ -2463,3 +2463,11 @@ Mend
    demultiplexer clocks, whose buffer still hangs on mid, and their high time is 1.8 to
    3.4 points longer. The high time was already outside the 45 to 55 % of the
    architecture's budget at the slow corners before this change.
+
+Lane at slow with the supply noise
+   The lane bench at slow with 60 mVpp on the receiver supply, on commit 1adee3f,
+   decided all 127 symbols right at every slicer, where the run of commit 3e21dfd lost
+   one at slicer b2. Its smallest inner eye was 54.2 mV (53.6 mV before), the model's
+   error 12.1 %, the tap 11 and the energy 3.89 pJ/bit, and its own clock block run
+   moved the slicer clocks by 11.27 ps. The bench took 3192 CPU s. Whether the earlier
+   clock edge or the smaller move cleared slicer b2 was not separated.
