@@ -2464,6 +2464,16 @@ Mend
    3.4 points longer. The high time was already outside the 45 to 55 % of the
    architecture's budget at the slow corners before this change.
 
+   The probe runs repeated at slow_cold on commit 1adee3f show where the rest comes
+   from. With every supply noisy the whole path moved 17.2 ps (phase a) and 12.2 ps
+   (phase b). The shared receiver supply alone now moves it 17.1 and 17.4 ps, 8.3 ps
+   earlier for each 30 mV, of which 1.8 ps is in the shared path and the rest in the lane
+   comparator. The lane supply alone moves it 6.0 and 12.7 ps, with almost nothing in
+   phase with the supply for phase a, phase b 4.1 ps later, and both about 2 to 3 ps
+   that lag the supply by a quarter of its period. The slicers alone move it 2.2 and
+   3.0 ps. The next step is the lane comparator's response to the spine's common mode
+   and swing, which follow the shared supply through the receiver's resistor loads.
+
 Lane at slow with the supply noise
    The lane bench at slow with 60 mVpp on the receiver supply, on commit 1adee3f,
    decided all 127 symbols right at every slicer, where the run of commit 3e21dfd lost
