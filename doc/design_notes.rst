@@ -2614,9 +2614,11 @@ Mechanism
    A wider NMOS, a stronger mirror output or less tail current did the reverse.
 
 Mend
-   The slicer clock driver's PMOS is 16 um instead of 8 um and its NMOS 8 um instead of
-   5 um, so ck rises while mid still slews. The tail bias mirror is 6.5 um instead of
-   7 um (about 7 % less comparator current) to pay for the wider gates on mid. The
+   On commit 1adee3f the slicer clock driver's PMOS became 16 um instead of 8 um and its
+   NMOS 8 um instead of 5 um, so ck rises while mid still slews, with the tail bias mirror
+   at 6.5 um instead of 7 um (about 7 % less comparator current) to pay for the wider
+   gates on mid. The driver is now 10/6 um with the 7 um mirror, for the reason given in
+   "Slicer clock driver and the launch taps at slow". The
    attempts, on the receiver clock bench with 60 mVpp, were these (PMOS, NMOS, bias
    mirror and mirror output widths in um).
 
@@ -2628,13 +2630,14 @@ Mend
    16, 5, 7, 6                   12.90       405.2         1.807        59.3 to 69.5
    16, 10, 7, 6                  15.78       419.1         1.826        55.8 to 64.5
    16, 10, 6.3, 6                17.34       428.8         1.749        54.6 to 62.9
-   16, 8, 6.5, 6 (kept)          16.72       420.0         1.765        56.1 to 64.8
+   16, 8, 6.5, 6 (1adee3f)       16.72       420.0         1.765        56.1 to 64.8
+   10, 6, 7, 6 (974014d, kept)   19.34       427.3         1.802        54.8 to 63.2
    16, 8, 6.5, 7                 21.14       434.1         1.774        52.0 to 58.8
    8, 5, 7, 6, tail and its      21.39       447.6         1.760        52.2 to 60.4
    diode at 0.5 um long
    ============================  ==========  ============  ===========  ===========
 
-   At slow the kept sizes moved the clocks by 11.27 ps against 14.59 ps. The 16 um PMOS
+   At slow these sizes moved the clocks by 11.27 ps against 14.59 ps. The 16 um PMOS
    with the 5 um NMOS gave the smallest move but lengthened the high time to 69.5 % at
    slow_cold (71.9 % at slow with the 6.5 um mirror) and cost power at slow_cold. A
    tail of longer devices changed nothing, so the comparator's tail current is not the
