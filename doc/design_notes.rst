@@ -249,6 +249,7 @@ Step response behind the ac response
    response of the same bench predicts, at 170 ps (26 mV at typical). The peaked
    output asks each side for about three quarters of its tail current when the output
    common mode is 0.2 V, and the line-side device nearly cuts off. Not fixed.
+
 Model
 -----
 
@@ -380,6 +381,7 @@ Model on the first lane
    within 0.01 mV at every corner. With the nominal table (the CTLE of zero 410 MHz,
    poles 1 and 2 GHz, DC gain 1.3) on the typical channel, the model gave 69 mV over the
    window and 30.7 mV at 1e-12 over 16 lanes.
+
 Logic
 -----
 
@@ -521,6 +523,7 @@ Common-mode feedback of the wrong sign
    diode's current and with it every tail. At fast_hot_low the output common mode rose to
    462 mV (``ctle_ac`` at fast_hot_low before commit 6b96615). The sensing NMOS now drives
    a PMOS mirror that feeds current into that node instead.
+
 Receiver clock path
 -------------------
 
@@ -585,6 +588,7 @@ Supply sensitivity of the clock path
    at slow_cold on commit 1b8b192). The bias currents are set by rppd from the
    supply, so they move by about 5 % with the noise, and a supply-independent reference
    for clk_rx is the next step.
+
 Slicer, second pass
 -------------------
 
@@ -672,6 +676,7 @@ Trim search cost
    so 20 samples at four corners cost about 66 CPU minutes. Of the 231 rounds at
    typical, 39 gave between 6 and 10 high decisions, where the code sat next to the
    threshold and the decisions alternated, and the others gave 0 or 16.
+
 Demultiplexer and shared dividers
 ---------------------------------
 
@@ -872,6 +877,7 @@ Result of the attempt
    The refit was left out of the model, which keeps the .ac fit and the step's delay,
    because it made the row worse at three corners and the deck added 400 CPU seconds to
    each blocks and lane bench. The sampling instant is the next thing to mend.
+
 Slicer, third pass
 ------------------
 
@@ -969,6 +975,7 @@ Decision time at slow_cold
    The decision at 1 mV still reaches the output latch 478 ps after the clock at
    slow_cold against 400 ps. The variants above moved it by at most 6 ps, and no other
    change was tried.
+
 Lane run time
 -------------
 
@@ -1086,6 +1093,7 @@ Whole lane runs
    Reaching the budget needs the transient cut to about a third, by fewer time points
    or fewer devices in the run, and none of the simulator's settings gives that
    without moving the result.
+
 Receiver clock path, third attempt
 ----------------------------------
 
@@ -1594,6 +1602,7 @@ Figures and CPU seconds
         - 26.8
         - 66.2
         - 19.4
+
 Slicer benches
 --------------
 
@@ -1673,6 +1682,7 @@ Cost of the slicer benches
    -3, -2 and 2 in 12, 11 and 11 rounds, untrimmed offsets of 9.72656, 7.30469 and
    -8.08594 mV and residual offsets of 0.722656, 0.683594 and 2.32422 mV, both before
    and after (``slicer_trim`` at typical on commits 8b41f68 and 1b3a578).
+
 Clock bench cost
 ----------------
 
