@@ -200,10 +200,8 @@ class Entry:
         return json.loads(meta.read_text())
 
     def restore(self, run_dir):
-        """Copy the stored outputs into run_dir and return the stored run."""
-        record = self.stored()
+        """Copy the stored outputs into run_dir."""
         shutil.copytree(self.path / "files", run_dir, dirs_exist_ok=True)
-        return record
 
     def store(self, run_dir, record, before, log=None):
         """Keep the files the run wrote or changed in run_dir, with its output and CPU seconds.

@@ -155,18 +155,18 @@ def _inline(path, leaves, seen, run_dir):
 
 
 def assemble(deck, run_dir, header, netlist, extra=""):
-    """Write the run deck: title, models, cells, then the deck's own lines."""
+    """Write the run deck: title, models, cells, then the deck's own lines.
+
+    Returns the run deck and its own lines, those after the two includes.
+    """
     deck = Path(deck).resolve()
     leaves = {leaf_file(cell).resolve() for cell in leaf_cells()}
-    body = _inline(deck, leaves, set(), Path(run_dir))
-    title, rest = body[0], body[1:]
-    lines = [title, f".include {header}", f".include {netlist}"]
-    if extra:
-        lines.append(extra.rstrip("\n"))
-    lines += rest
+    inlined = _inline(deck, leaves, set(), Path(run_dir))
+    title, rest = inlined[0], inlined[1:]
+    own = ([extra.rstrip("\n")] if extra else []) + rest
     target = Path(run_dir) / deck.name
-    target.write_text("\n".join(lines) + "\n")
-    return target
+    target.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + own) + "\n")
+    return target, "\n".join(own) + "\n"
 
 
 def parse_figures(text):
@@ -223,14 +223,13 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
         env["SPICE_USERINIT_DIR"] = str(run_dir / "spiceinit")
     env.setdefault("PDK", "ihp-sg13g2")
     env.setdefault("PDK_ROOT", str(PDK_ROOT))
-    target = assemble(deck, run_dir, header, netlist, extra)
+    target, body = assemble(deck, run_dir, header, netlist, extra)
     log = run_dir / (target.stem + ".log")
     limit = int(cpu_limit or cpu_limit_of(deck))
     if cache is None:
-        return _simulate(target, run_dir, env, limit, usage)
+        return _simulate(target, log, run_dir, env, limit, usage)
 
     init = Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    body = target.read_text().split("\n", 3)[3]
     key = runcache.run_key(body, Path(header).read_text(), Path(netlist).read_text(),
                            init.read_text() if init.is_file() else "", run_dir, shutil.which("ngspice") or "",
                            optional=corner_parameters(), deck_name=target.name)
@@ -244,14 +243,13 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
             return parse_figures(record["stdout"])
         before = runcache.snapshot(run_dir)
         outputs = {}
-        figures = _simulate(target, run_dir, env, limit, usage, outputs)
+        figures = _simulate(target, log, run_dir, env, limit, usage, outputs)
         entry.store(run_dir, outputs, before, log=log.name)
         return figures
 
 
-def _simulate(target, run_dir, env, limit, usage, outputs=None):
+def _simulate(target, log, run_dir, env, limit, usage, outputs=None):
     """One ngspice run of an assembled deck; its output and CPU seconds go to outputs."""
-    log = run_dir / (target.stem + ".log")
     returncode, stdout, stderr, cpu = _ngspice(target.name, run_dir, env, limit)
     if usage is not None:
         usage["cpu_s"] = usage.get("cpu_s", 0.0) + cpu
