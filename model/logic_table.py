@@ -52,10 +52,10 @@ def lane_samples(lane):
     count = len(lane.symbols)
     table = np.zeros((taps, count))
     for tap in range(taps):
-        for k in range(count):
-            phase = "a" if k % 2 == 0 else "b"
+        for first, phase in enumerate("ab"):
             offset, shift = lane.launch_offset(tap, phase, 0)
-            table[tap, k] = lane.at(np.array([k * link.UI + offset + (shift - first_shift) * link.UI]))[0]
+            k = np.arange(first, count, 2)
+            table[tap, first::2] = lane.at(k * link.UI + offset + (shift - first_shift) * link.UI)
     return table
 
 
