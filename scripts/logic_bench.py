@@ -2,6 +2,7 @@
 """Logic bench: the training cases around the model's table, and the Icarus reset test.
 
 python3 scripts/logic_bench.py [--dir RUN_FOLDER] [--table-command "python3 -m model.logic_table"]
+                               [--simulator verilator|icarus]
 """
 import argparse
 import os
@@ -24,6 +25,9 @@ HALF_SKEW_PS = 200
 # register cycles for training, and a simulated-time ceiling that ends any hang
 TRAINING_CYCLES = 400000
 LIMIT_NS = 20_000_000
+
+
+SIMULATORS = ("verilator", "icarus")
 
 
 class BenchError(Exception):
@@ -96,6 +100,33 @@ def default_jobs(environment):
     return jobs
 
 
+def required_tools(simulator):
+    """Programs the bench calls: the training cases' simulator, and Icarus for the reset test."""
+    if simulator not in SIMULATORS:
+        raise BenchError(f"unknown simulator {simulator!r}")
+    tools = ["iverilog", "vvp"]
+    if simulator == "verilator":
+        tools.insert(0, "verilator")
+    return tools
+
+
+def build_command(simulator, folder, sources, testbench, jobs):
+    """Command that compiles the training testbench, and the command that runs its executable."""
+    if simulator == "icarus":
+        image = folder / "tb_logic.vvp"
+        return (["iverilog", "-g2012", "-o", str(image), "-s", "tb_logic", *sources, str(testbench)],
+                ["vvp", "-n", str(image)])
+    if simulator == "verilator":
+        # loops stay rolled: unrolled, the checks of the testbench make 21 MB of C++ that took
+        # 185 s to compile, against 2.5 MB and 56 s, for no gain in the run
+        objects = folder / "verilator"
+        return (["verilator", "--binary", "--timing", "-j", str(jobs), "--unroll-count", "1",
+                 "-Wno-lint", "-Wno-style", "-Wno-TIMESCALEMOD", "--top-module", "tb_logic",
+                 "--Mdir", str(objects), "-o", "tb_logic", *sources, str(testbench)],
+                [str(objects / "tb_logic")])
+    raise BenchError(f"unknown simulator {simulator!r}")
+
+
 def run(command, log, cwd):
     with open(log, "w") as output:
         result = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
@@ -109,6 +140,7 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--table-command", default=f"{shlex.quote(sys.executable)} -m model.logic_table")
     parser.add_argument("--jobs", type=int, help="simulations at once (default: OMP_NUM_THREADS, else the core count)")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator", help="simulator of the training cases")
     args = parser.parse_args()
     try:
         jobs = args.jobs if args.jobs is not None else default_jobs(os.environ)
@@ -122,7 +154,7 @@ def main():
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        for tool in ("iverilog", "vvp"):
+        for tool in required_tools(args.simulator):
             if shutil.which(tool) is None:
                 raise BenchError(f"missing tool: {tool}")
 
@@ -147,13 +179,13 @@ def main():
 
         # build
         sources = [str(ROOT / "rtl" / name) for name in RTL]
-        run(["iverilog", "-g2012", "-o", str(folder / "tb_logic.vvp"), "-s", "tb_logic", *sources,
-             str(ROOT / "benches" / "logic" / "tb_logic.sv")], folder / "build_logic.log", folder)
+        build, simulator = build_command(args.simulator, folder, sources, ROOT / "benches" / "logic" / "tb_logic.sv", jobs)
+        run(build, folder / "build_logic.log", folder)
         run(["iverilog", "-g2012", "-o", str(folder / "tb_reset.vvp"), "-s", "tb_reset", *sources,
              str(ROOT / "benches" / "logic" / "tb_reset.sv")], folder / "build_reset.log", folder)
 
         def simulate(case, table, extra=()):
-            command = ["vvp", "-n", str(folder / "tb_logic.vvp"), f"+case={case}",
+            command = [*simulator, f"+case={case}",
                        f"+table={folder / f'table_{table}.txt'}", f"+cycles={TRAINING_CYCLES}",
                        f"+stop_ns={LIMIT_NS}", *extra]
             return parse_case_log(run(command, folder / f"case_{case}_{table}.log", folder))
