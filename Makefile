@@ -87,9 +87,11 @@ slicer-replay: venv extract
 
 # the logic bench on a scratch copy of the tracked files with the gearbox's output held at zero,
 # which it must fail
-gearbox-zero-fault: venv
+# the scratch copy takes the extracted CTLE too, because the logic table's channel deck reads it
+gearbox-zero-fault: venv extract
 	@scratch=$$(mktemp -d) && trap 'rm -rf "$$scratch"' EXIT && \
 	git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$$scratch" && \
+	mkdir -p "$$scratch/build" && cp -r build/extracted "$$scratch/build/" && \
 	patch -d "$$scratch" -p1 -s < tests/faults/gearbox_zero.patch && \
 	$(RUN) python3 "$$scratch/scripts/logic_bench.py" --dir "$$scratch/build/logic" | tee "$$scratch/figures.txt" && \
 	if grep -qE '^failures = [1-9]' "$$scratch/figures.txt"; then echo "gearbox-zero-fault: caught"; \
