@@ -46,6 +46,58 @@ def test_case_log_without_checks_fails():
         logic_bench.parse_case_log("result failures = 0\n")
 
 
+VERILATOR_LOG = CASE_LOG.replace("result failures = 1\n", """result failures = 1
+- benches/logic/tb_logic.sv:752: Verilog $finish
+- S i m u l a t i o n   R e p o r t: Verilator 5.046 2026-02-28
+- Verilator: $finish at 957us; walltime 2.466 s; speed 388.534 us/s
+- Verilator: cpu 2.464 s on 1 threads; allocated 8 MB
+""")
+
+
+def test_case_log_with_verilator_report():
+    assert logic_bench.parse_case_log(VERILATOR_LOG) == logic_bench.parse_case_log(CASE_LOG)
+
+
+def test_tools_of_each_simulator():
+    assert logic_bench.required_tools("verilator") == ["verilator", "iverilog", "vvp"]
+    assert logic_bench.required_tools("icarus") == ["iverilog", "vvp"]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.required_tools("nosim")
+
+
+def test_verilator_build_and_run_commands(tmp_path):
+    build, runner = logic_bench.build_command("verilator", tmp_path, ["a.sv", "b.sv"], Path("tb.sv"), 1)
+    assert build[:3] == ["verilator", "--binary", "--timing"]
+    assert build[build.index("-j") + 1] == "1"
+    assert build[build.index("--unroll-count") + 1] == "1"
+    assert build[build.index("--top-module") + 1] == "tb_logic"
+    assert build[-3:] == ["a.sv", "b.sv", "tb.sv"]
+    assert not any("march" in word for word in build)
+    assert runner == [str(tmp_path / "verilator" / "tb_logic")]
+    build, _ = logic_bench.build_command("verilator", tmp_path, ["a.sv"], Path("tb.sv"), 3)
+    assert build[build.index("-j") + 1] == "3"
+
+
+def test_icarus_build_and_run_commands(tmp_path):
+    build, runner = logic_bench.build_command("icarus", tmp_path, ["a.sv", "b.sv"], Path("tb.sv"), 1)
+    assert build == ["iverilog", "-g2012", "-o", str(tmp_path / "tb_logic.vvp"), "-s", "tb_logic", "a.sv", "b.sv", "tb.sv"]
+    assert runner == ["vvp", "-n", str(tmp_path / "tb_logic.vvp")]
+
+
+def test_unknown_simulator_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.build_command("nosim", tmp_path, ["a.sv"], Path("tb.sv"), 1)
+
+
+def test_missing_verilator_fails(tmp_path, monkeypatch, capsys):
+    real_which = logic_bench.shutil.which
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None if tool == "verilator" else real_which(tool))
+    monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--dir", str(tmp_path), "--jobs", "1"])
+    assert logic_bench.main() == 1
+    assert "missing tool: verilator" in capsys.readouterr().err
+    assert not list(tmp_path.glob("table_*"))
+
+
 def test_jobs_follow_omp_num_threads():
     assert logic_bench.default_jobs({"OMP_NUM_THREADS": "1"}) == 1
     assert logic_bench.default_jobs({"OMP_NUM_THREADS": "3"}) == 3

@@ -613,3 +613,21 @@ def test_logic_table_samples_follow_the_sent_levels():
     # with a flat channel each entry is its symbol's level, or the next symbol's after a unit interval of delay
     matches = [np.allclose(row, -150 + 100 * np.roll(levels, -shift), atol=1.0) for shift in (0, 1, -1)]
     assert any(matches)
+
+
+def test_logic_table_samples_each_entry_at_its_own_phase():
+    lane = link.Lane(flat_receiver(weights=(0.7, 0.3), ckb_offset_ps=90.0, taps=np.arange(8) * 41.0), neighbours=False)
+    table = logic_table.lane_samples(lane)
+    _, first_shift = lane.launch_offset(0, "a", 0)
+    expected = np.zeros_like(table)
+    for tap in range(table.shape[0]):
+        for k in range(table.shape[1]):
+            offset, shift = lane.launch_offset(tap, "ab"[k % 2], 0)
+            expected[tap, k] = lane.at(np.array([k * UI + offset + (shift - first_shift) * UI]))[0]
+    assert np.array_equal(table, expected)
+    swapped = np.zeros_like(table)
+    for tap in range(table.shape[0]):
+        for k in range(table.shape[1]):
+            offset, shift = lane.launch_offset(tap, "ba"[k % 2], 0)
+            swapped[tap, k] = lane.at(np.array([k * UI + offset + (shift - first_shift) * UI]))[0]
+    assert not np.allclose(table, swapped, atol=1.0)
