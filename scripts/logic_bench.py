@@ -7,6 +7,7 @@ python3 scripts/logic_bench.py [--dir RUN_FOLDER] [--table-command "python3 -m m
 import argparse
 import os
 import re
+import resource
 import shlex
 import shutil
 import subprocess
@@ -127,6 +128,11 @@ def build_command(simulator, folder, sources, testbench, jobs):
     raise BenchError(f"unknown simulator {simulator!r}")
 
 
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(command, log, cwd):
     with open(log, "w") as output:
         result = subprocess.run(command, cwd=cwd, stdout=output, stderr=subprocess.STDOUT)
@@ -159,6 +165,8 @@ def main():
                 raise BenchError(f"missing tool: {tool}")
 
         # tables from the model
+        spent = {}
+        mark = child_cpu_s()
         environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
         tables = {
             "good": [],
@@ -177,12 +185,17 @@ def main():
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             list(pool.map(table, tables.items()))
 
+        spent["tables"] = child_cpu_s() - mark
+
         # build
+        mark = child_cpu_s()
         sources = [str(ROOT / "rtl" / name) for name in RTL]
         build, simulator = build_command(args.simulator, folder, sources, ROOT / "benches" / "logic" / "tb_logic.sv", jobs)
         run(build, folder / "build_logic.log", folder)
         run(["iverilog", "-g2012", "-o", str(folder / "tb_reset.vvp"), "-s", "tb_reset", *sources,
              str(ROOT / "benches" / "logic" / "tb_reset.sv")], folder / "build_reset.log", folder)
+
+        spent["builds"] = child_cpu_s() - mark
 
         def simulate(case, table, extra=()):
             command = [*simulator, f"+case={case}",
@@ -191,6 +204,7 @@ def main():
             return parse_case_log(run(command, folder / f"case_{case}_{table}.log", folder))
 
         # the fault-free case sets the tap that the other cases must keep
+        mark = child_cpu_s()
         good = simulate("good", "good", [f"+trace={folder / 'training_trace.txt'}"])
         if good["tap"] is None:
             raise BenchError("the fault-free case printed no tap")
@@ -211,9 +225,12 @@ def main():
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             outcomes = list(pool.map(lambda case: simulate(*case), cases))
 
+        spent["cases"] = child_cpu_s() - mark
+        mark = child_cpu_s()
         reset_log = run(["vvp", "-n", str(folder / "tb_reset.vvp")], folder / "reset.log", folder)
         expected_outputs = sum(len(top_outputs((ROOT / "rtl" / source).read_text())) for source in TOPS.values())
         unknown = parse_reset_log(reset_log, expected_outputs)
+        spent["reset test"] = child_cpu_s() - mark
     except (BenchError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
@@ -225,6 +242,7 @@ def main():
         print(f"# case {case} on table {table}: {outcome['failures']} failed checks ({listed})")
     flagged = sum(1 for outcome in outcomes if outcome["calibration_flagged"] == 1)
     print(f"# trained tap {good['tap']}, training trace in {folder / 'training_trace.txt'}")
+    print("# CPU s of " + ", ".join(f"{step} {seconds:.1f}" for step, seconds in spent.items()) + f" ({args.simulator})")
     print(f"failures = {failures}")
     print(f"calibration_failures_flagged = {flagged}")
     print(f"unknown_outputs = {unknown}")
