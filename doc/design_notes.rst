@@ -2892,3 +2892,59 @@ Sign-off run of commit 6c19be6
    280 without the fault), so that fault alone took the 29 minutes. The driver fault's blocks benches simulated only
    the transmit decks that its patch reaches and took the rest from the copied cache. Both
    the lane runs and the faulted DAC deck must shrink before the run fits 60 minutes.
+
+Logic bench cost
+----------------
+
+Where the time goes
+   The good case alone took 125.9 CPU s in Icarus for 93,600 register cycles to DONE and
+   957 us of simulated time (logic bench on commit b1d42e2). Icarus has no profiler, so
+   copies of the testbench with one clock or process removed were run to 200 us of the
+   good case on the same table. Each copy changes the course of training, so the figures
+   split the cost only roughly.
+
+   ================================================  =====  =========================
+   Copy of the testbench                             CPU s  Reached at 200 us
+   ================================================  =====  =========================
+   as committed                                      19.1   phase search
+   receiver's cache refresh disabled                 19.2   offset trim, lane 10
+   transmit word clock stopped                       18.0   done, every lane failed
+   behavioural receiver off (``+noreceiver``)        5.1    offset trim, lane 12
+   receive part's word clock tied low                9.3    offset trim, lane 4
+   forwarded clock dead                              3.3    offset trim, lane 4
+   both word clocks stopped                          1.0    offset trim, lane 4
+   ================================================  =====  =========================
+
+   The receive part's word-clock logic (16 checkers, the measurement and the gearbox) took
+   about half of the time, the behavioural receiver and the dividers at every word edge
+   about a third, the transmit part with the tracker of the sent pattern about a tenth and
+   the register clock 5 %. The refresh of the cached decisions cost nothing measurable.
+   Fewer testbench events could therefore save at most a third, and the training cases
+   were moved to Verilator, where the good case took 1.4 CPU s with the same output.
+
+Verilator build size
+   The first Verilator build of the testbench took 185 CPU s, because Verilator unrolled
+   the loops of the checks at every call site of the inlined tasks and wrote 21 MB of C++.
+   With ``--unroll-count 1`` the model is 2.5 MB and compiles in about 50 CPU s, and the
+   good case runs in 2.2 s against 2.5 s unrolled. Lower C++ optimisation compiled faster
+   but ran slower (29 s and 18.6 s a case at -O0, 45 s and 6.2 s at -O1), so the default
+   -Os was kept.
+
+Logic table time
+   Each of the four tables took about 29 CPU s, most of it in 97,536 calls that sampled
+   the lane's waveform at one instant each. The table now samples each phase of a tap in
+   one call, writes the same four files byte for byte and takes about 10 CPU s, most of
+   it the channel deck and the imports.
+
+Gearbox fault target without the extracted CTLE
+   ``make gearbox-zero-fault`` on commit 884193e stopped at the first table, because the
+   channel deck that the table runs reads the extracted CTLE, which a copy of the tracked
+   files does not hold, and the target ended with no failure count. It now runs
+   ``make extract`` first and copies ``build/extracted`` into the scratch copy, and the
+   bench fails with ``failures = 36``.
+
+Before and after
+   The logic bench took 1,335 CPU s in Icarus one simulation at a time (commit b1d42e2)
+   and 108 CPU s with the training cases in Verilator (commit 95adf20), 127 CPU s under
+   ``signoff sim`` (commit 884193e). Every case printed the same checks, taps and codes in
+   both simulators.

@@ -568,8 +568,9 @@ Verification
 ------------
 
 The logic bench (``scripts/logic_bench.py``, the ``logic`` bench of the sign-off
-configuration) compiles both parts and ``benches/logic/tb_logic.sv`` in Icarus and closes
-the loops around a behavioural receiver of 16 lanes. The receiver reads the model's table
+configuration) compiles both parts and ``benches/logic/tb_logic.sv`` once in Verilator
+(``verilator --binary --timing``) and closes the loops around a behavioural receiver of
+16 lanes. The receiver reads the model's table
 (``python3 -m model.logic_table``), takes the samples of the tap that the transmit part's
 ``launch_tap`` selects, follows the pattern that the transmit part sends, adds each
 slicer's offset, compares with DAC_OFFSET_UV + code x STEP_UV and decodes the thermometer
@@ -647,7 +648,8 @@ The bench prints ``failures`` (failed checks over all cases) and
 ``calibration_failures_flagged`` (calibration cases whose lane was flagged within its
 time-out). ``benches/logic/tb_reset.sv`` drives every input of both parts, holds reset for
 four register cycles and checks every output for unknown bits four cycles after release,
-and the bench prints ``unknown_outputs``. ``scripts/logic_cells.py`` maps both parts to the
+and the bench prints ``unknown_outputs``. The reset test runs in Icarus, because Verilator
+has two states and cannot show an unknown output. ``scripts/logic_cells.py`` maps both parts to the
 kit's standard cells with yosys, fails on a latch, a logic loop or a net with several
 drivers, and prints the cell count.
 
@@ -675,12 +677,97 @@ A second set of tables from raised-cosine pulses with wider offsets (48 taps of 
 passed every case of the logic before its time-outs and gearbox enable, with tap 13 kept
 after 104,800 register cycles, and has not been run on this version.
 
-The twelve cases and the four tables took 25.1 CPU minutes and 14.2 minutes of wall time
-with two jobs, most of it the ten full trainings. The bench builds the tables side by
-side, runs the good case first for the tap that the other cases must keep, and then the
-other eleven, as many at once as ``--jobs`` allows. Without ``--jobs`` it runs as many as
-OMP_NUM_THREADS gives, or one a core when that is not set, so under the sign-off run, which
-gives each command bench one core, it runs one simulation at a time.
+The bench builds the four tables, compiles the testbench in Verilator and the reset test
+in Icarus, runs the good case first for the tap that the other cases must keep, and then
+the other eleven, as many at once as ``--jobs`` allows. Without ``--jobs`` it runs as many
+as OMP_NUM_THREADS gives, or one a core when that is not set, so under the sign-off run,
+which gives each command bench one core, it runs one simulation at a time. The bench
+prints the CPU seconds of its tables, builds, cases and reset test in a comment line.
+``--simulator icarus`` runs the training cases in Icarus instead.
+
+One simulation at a time, the whole bench took 108 CPU s (logic bench on commit 95adf20):
+40 s for the tables, 47 s for the builds, nearly all of it the C++ compile of the
+Verilator model, 20.5 s for the twelve cases and less than 0.1 s for the reset test.
+``signoff sim`` of the logic bench on commit 884193e took 127 CPU s. The same bench in
+Icarus took 1,335 CPU s (logic bench on commit b1d42e2), of which 126 s for the good case
+alone (93,600 register cycles, 957 us simulated). The testbench is compiled with its loops
+rolled (``--unroll-count 1``), because unrolled they make 21 MB of C++ that took 185 CPU s
+to compile.
+
+Both simulators printed the same tap, failure count and flags in every case. Every line
+of the twelve logs is the same in both, each check with its name, verdict and detail and
+each lane's codes, except that a 16-bit lane status printed as ``%02h`` has four digits in
+Icarus and two in Verilator (``0x0028`` against ``0x28``). The reset test, the tables and the training trace
+were the same too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Table
+     - Tap and failed checks, Icarus
+     - Tap and failed checks, Verilator
+     - Verilator CPU s
+   * - good
+     - good
+     - 23, 0
+     - 23, 0
+     - 1.4
+   * - calibration
+     - calibration
+     - 23, 0, flagged
+     - 23, 0, flagged
+     - 1.4
+   * - stuck, level 3
+     - stuck3
+     - 23, 0
+     - 23, 0
+     - 1.3
+   * - stuck, level 0
+     - stuck0
+     - 23, 0
+     - 23, 0
+     - 2.1
+   * - dead_clock
+     - good
+     - none, 0
+     - none, 0
+     - 0.6
+   * - reset
+     - good
+     - 23, 0
+     - 23, 0
+     - 2.4
+   * - slip
+     - good
+     - 23, 0
+     - 23, 0
+     - 2.5
+   * - half_early
+     - good
+     - 23, 0
+     - 23, 0
+     - 3.1
+   * - half_late
+     - good
+     - 23, 0
+     - 23, 0
+     - 1.9
+   * - unanswered_read
+     - good
+     - 23, 0
+     - 23, 0
+     - 1.4
+   * - silent_transmit
+     - good
+     - none, 0
+     - none, 0
+     - 1.1
+   * - measure_abort
+     - good
+     - none, 0
+     - none, 0
+     - 1.3
 
 Test bugs
 ~~~~~~~~~
@@ -688,7 +775,9 @@ Test bugs
 Two patches under ``tests/faults/`` each break the logic on a copy of the tree, and the
 logic bench must fail both. ``make gearbox-zero-fault`` applies the first to a scratch
 copy of the tracked files and runs the bench there, and the second is the planted logic
-fault of the sign-off configuration. Both were run on commit ffdfdc9 with two jobs.
+fault of the sign-off configuration. Both were run with the training cases in Verilator,
+one simulation at a time (logic bench on commit 49aea91), and gave the same counts as in
+Icarus on commit ffdfdc9.
 
 .. list-table::
    :header-rows: 1

@@ -120,7 +120,7 @@ highest input read low and the lowest read high bracket its threshold against th
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45, KLayout, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog and g++. Only a `signoff run`
+with ngspice 45, KLayout, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5 and g++. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off. Anything short of that is work in progress,
 and the items still open are listed in `signoff/pending`. The Makefile builds its own Python
 environment in `.venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest,
