@@ -776,7 +776,7 @@ Two patches under ``tests/faults/`` each break the logic on a copy of the tree, 
 logic bench must fail both. ``make gearbox-zero-fault`` applies the first to a scratch
 copy of the tracked files and runs the bench there, and the second is the planted logic
 fault of the sign-off configuration. Both were run with the training cases in Verilator,
-one simulation at a time (logic bench on commit 49aea91), and gave the same counts as in
+one simulation at a time (logic bench on commit c189950), and gave the same counts as in
 Icarus on commit ffdfdc9.
 
 .. list-table::

@@ -128,6 +128,12 @@ def build_command(simulator, folder, sources, testbench, jobs):
     raise BenchError(f"unknown simulator {simulator!r}")
 
 
+def drop_precompiled_headers(objects):
+    """Remove a Verilator build's precompiled headers, 150 MB that no later step reads."""
+    for header in Path(objects).glob("*.gch"):
+        header.unlink()
+
+
 def child_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -192,6 +198,7 @@ def main():
         sources = [str(ROOT / "rtl" / name) for name in RTL]
         build, simulator = build_command(args.simulator, folder, sources, ROOT / "benches" / "logic" / "tb_logic.sv", jobs)
         run(build, folder / "build_logic.log", folder)
+        drop_precompiled_headers(folder / "verilator")
         run(["iverilog", "-g2012", "-o", str(folder / "tb_reset.vvp"), "-s", "tb_reset", *sources,
              str(ROOT / "benches" / "logic" / "tb_reset.sv")], folder / "build_reset.log", folder)
 

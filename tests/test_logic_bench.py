@@ -98,6 +98,14 @@ def test_missing_verilator_fails(tmp_path, monkeypatch, capsys):
     assert not list(tmp_path.glob("table_*"))
 
 
+def test_precompiled_headers_dropped_and_the_model_kept(tmp_path):
+    for name in ("Vtb_logic__pch.h.fast.gch", "Vtb_logic__pch.h.slow.gch", "Vtb_logic__ALL.a", "tb_logic"):
+        (tmp_path / name).write_text("x")
+    logic_bench.drop_precompiled_headers(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["Vtb_logic__ALL.a", "tb_logic"]
+    logic_bench.drop_precompiled_headers(tmp_path / "none")
+
+
 def test_jobs_follow_omp_num_threads():
     assert logic_bench.default_jobs({"OMP_NUM_THREADS": "1"}) == 1
     assert logic_bench.default_jobs({"OMP_NUM_THREADS": "3"}) == 3
