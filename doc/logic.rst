@@ -688,7 +688,9 @@ prints the CPU seconds of its tables, builds, cases and reset test in a comment 
 One simulation at a time, the whole bench took 108 CPU s (logic bench on commit 95adf20):
 40 s for the tables, 47 s for the builds, nearly all of it the C++ compile of the
 Verilator model, 20.5 s for the twelve cases and less than 0.1 s for the reset test.
-``signoff sim`` of the logic bench on commit 884193e took 127 CPU s. The same bench in
+``signoff sim`` of the logic bench took 127 CPU s on commit 884193e and 128 CPU s on
+commit 9e0788e, and other runs of the same bench took up to 141 CPU s with the machine
+busier. The same bench in
 Icarus took 1,335 CPU s (logic bench on commit b1d42e2), of which 126 s for the good case
 alone (93,600 register cycles, 957 us simulated). The testbench is compiled with its loops
 rolled (``--unroll-count 1``), because unrolled they make 21 MB of C++ that took 185 CPU s
