@@ -373,10 +373,12 @@ covers it. Where that test is not built yet, the case stands on the pending list
        wall-clock timer (``tests/test_spice.py``). The bench script runs as many decks at
        once as ``OMP_NUM_THREADS``, which signoff sets to the bench's cores, or else the
        machine's cores (``tests/test_bench.py``), and the logic bench does the same
-       (``tests/test_logic_bench.py``). The sign-off configuration still sets 3, 3 and 6
-       at once for the blocks, lane and logic benches, because one at a time the run
-       would reach CI's time (pending ``bench_jobs``). The reference lane and the latency
-       tail are pending with ``lane_cpu_budget``.
+       (``tests/test_logic_bench.py``). The sign-off configuration sets no job count, so
+       the blocks, lane and DAC benches run one deck at a time and share each corner's
+       block decks through the run cache, and the logic bench runs one simulation at a
+       time with its training cases in Verilator (108 to 141 CPU s against 1,335 in
+       Icarus). The reference lane and the latency tail are pending with
+       ``lane_cpu_budget``.
    * - W12
      - The stretch row read -0.95 mV at 1e-12 over 16 lanes at slow_cold. Split by
        assumption, random-data ISI and crosstalk give 3.55 mV, noise takes 2.6 mV, and
