@@ -96,14 +96,15 @@ if count ne ncodes
   quit 1
 end
 
-* a step that does not rise, however small, breaks monotonicity
+* a step must rise by more than 1 uV, so that two codes at equal levels cannot pass
+* on the operating point's own error
 let monotonic = 1
 let smallest = gates[1] - gates[0]
 let largest = smallest
 let index = 1
 while index < ncodes
   let step = gates[index] - gates[index - 1]
-  if step <= 0
+  if step <= 0.001
     let monotonic = 0
   end
   if step < smallest
