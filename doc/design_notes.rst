@@ -2892,3 +2892,56 @@ Sign-off run of commit 6c19be6
    280 without the fault), so that fault alone took the 29 minutes. The driver fault's blocks benches simulated only
    the transmit decks that its patch reaches and took the rest from the copied cache. Both
    the lane runs and the faulted DAC deck must shrink before the run fits 60 minutes.
+
+
+Threshold ladder at DC
+----------------------
+
+Ladder deck
+   Whether the threshold DAC is monotonic depends on its two R-2R ladders and their
+   drivers, which are static, so the ``dac_monotonic`` row now reads the ``slicer_ladder``
+   deck (bench ``ladder``) over all 256 codes. One slicer has its inputs at 0.3 V through
+   the CTLE's output resistance, its clock held low through the clock driver's
+   resistance and its code from static sources through the logic's output resistance.
+   At each code from -128 to 127, in two's complement, an operating point gives the
+   threshold pair's gate differential g2 - g1, on which the threshold rises. The deck
+   prints ``dac_monotonic`` as 1 only when every step rises by more than 1 uV, together
+   with the smallest and largest step and the differential at both end codes. The
+   transient deck's own figure on its 25 codes across the carries, with three slicers on
+   the CTLE, is kept by the row ``dac_threshold_carries``.
+
+   ngspice's ``$&`` substitution prints six significant digits whatever ``numdgt`` is set
+   to, so the levels are written straight into a vector of the constant plot instead of
+   being passed through a string. Run with ``reltol=1e-7`` the deck gave the same 256
+   levels to the printed digits (``slicer_ladder`` at typical and slow_cold on a variant of
+   commit 9b056d2).
+
+Figures and CPU seconds
+   The runs are ``slicer_ladder`` at the four locked corners on commit 0ccbcb4, through
+   ``signoff sim``, with the CPU seconds of the whole command. The faulted copy is the
+   same commit's tracked files with the planted leg fault of bit 6 applied.
+
+   ==========  =========  ==========  ==========  ==========  ==========  =====
+   Corner      Monotonic  Least step  Most step   Code -128   Code 127    CPU
+                          (mV)        (mV)        (mV)        (mV)        (s)
+   ==========  =========  ==========  ==========  ==========  ==========  =====
+   typical     1          2.708       3.155       -369.05     366.09      13.8
+   slow        1          2.524       2.974       -350.47     347.64      11.9
+   slow_cold   1          2.563       2.997       -350.58     347.76      8.1
+   fast        1          2.878       3.346       -387.63     384.54      8.3
+   ==========  =========  ==========  ==========  ==========  ==========  =====
+
+   ==========  =========  ==========  ==========  ==========  ==========  =====
+   Faulted     Monotonic  Least step  Most step   Code -128   Code 127    CPU
+                          (mV)        (mV)        (mV)        (mV)        (s)
+   ==========  =========  ==========  ==========  ==========  ==========  =====
+   typical     0          -32.95      74.01       -371.80     388.33      15.9
+   slow        0          -31.45      70.27       -353.08     368.78      14.1
+   slow_cold   0          -31.33      70.31       -353.19     368.89      8.7
+   fast        0          -34.45      77.75       -390.52     407.89      8.4
+   ==========  =========  ==========  ==========  ==========  ==========  =====
+
+   On the faulted copy at fast the one step back is from code -1 to 0, and the two
+   largest steps, 77.75 mV each, are at the carries into bit 6 (-65 to -64 and 63 to
+   64). The fault's rerun of its row now costs 8 to 16 CPU s a corner, against about
+   884 s for the transient DAC deck on the same fault.
