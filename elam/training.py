@@ -3,7 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from elam import spice
+from elam import logicsim, spice
 from model import logic_table, receiver
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,30 +41,31 @@ def train(folder, settings, figures):
 
     The model's table is built from the blocks run at the corner, lane 0 without
     spread and the other fifteen around it, and the fault-free case of the logic
-    bench trains on it in Icarus. Its tap is the slice's, and lane 0's codes go
+    bench trains on it in Verilator. Its tap is the slice's, and lane 0's codes go
     to the transistor lane's slicers.
     """
     run_dir = Path(folder) / "training"
     run_dir.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise spice.SimulationError(f"training: missing tool {tool}")
+    if shutil.which("verilator") is None:
+        raise spice.SimulationError("training: missing tool verilator")
     base = receiver.from_blocks(Path(folder) / "blocks", figures, settings)
     table = run_dir / "table.txt"
     logic_table.write(table, *logic_table.build(base, nominal_lane=LANE))
 
-    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "benches" / "logic" / "tb_logic.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(run_dir / "tb_logic.vvp"), "-s", "tb_logic", *sources],
-                           cwd=run_dir, capture_output=True, text=True)
+    sources = [str(ROOT / "rtl" / name) for name in RTL]
+    build_command, simulator = logicsim.build_command("verilator", run_dir, sources,
+                                                      ROOT / "benches" / "logic" / "tb_logic.sv", 1)
+    build = subprocess.run(build_command, cwd=run_dir, capture_output=True, text=True)
     (run_dir / "build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
-        raise spice.SimulationError(f"training: iverilog failed, see {run_dir / 'build.log'}")
-    command = ["vvp", "-n", str(run_dir / "tb_logic.vvp"), "+case=good", f"+table={table}",
+        raise spice.SimulationError(f"training: verilator failed, see {run_dir / 'build.log'}")
+    logicsim.drop_precompiled_headers(run_dir / "verilator")
+    command = [*simulator, "+case=good", f"+table={table}",
                f"+cycles={TRAINING_CYCLES}", f"+stop_ns={LIMIT_NS}", f"+trace={run_dir / 'training_trace.txt'}"]
     result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
     log = run_dir / "training.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise spice.SimulationError(f"training: vvp exited {result.returncode}, see {log}")
+        raise spice.SimulationError(f"training: the testbench exited {result.returncode}, see {log}")
     tap, codes = parse_training(log.read_text())
     return tap, codes, base

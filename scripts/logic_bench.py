@@ -16,6 +16,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from elam.logicsim import SIMULATORS, build_command, drop_precompiled_headers, required_tools  # noqa: E402,F401
+from elam.logicsim import LogicSimError as BenchError  # noqa: E402
+
 RTL = (ROOT / "rtl" / "sources.f").read_text().split()
 TOPS = {"elam_rx": "elam_rx.sv", "elam_tx": "elam_tx.sv"}
 
@@ -26,13 +31,6 @@ HALF_SKEW_PS = 200
 # register cycles for training, and a simulated-time ceiling that ends any hang
 TRAINING_CYCLES = 400000
 LIMIT_NS = 20_000_000
-
-
-SIMULATORS = ("verilator", "icarus")
-
-
-class BenchError(Exception):
-    pass
 
 
 def parse_case_log(text):
@@ -99,39 +97,6 @@ def default_jobs(environment):
     if jobs < 1:
         raise BenchError(f"OMP_NUM_THREADS={setting!r} is not a thread count")
     return jobs
-
-
-def required_tools(simulator):
-    """Programs the bench calls: the training cases' simulator, and Icarus for the reset test."""
-    if simulator not in SIMULATORS:
-        raise BenchError(f"unknown simulator {simulator!r}")
-    tools = ["iverilog", "vvp"]
-    if simulator == "verilator":
-        tools.insert(0, "verilator")
-    return tools
-
-
-def build_command(simulator, folder, sources, testbench, jobs):
-    """Command that compiles the training testbench, and the command that runs its executable."""
-    if simulator == "icarus":
-        image = folder / "tb_logic.vvp"
-        return (["iverilog", "-g2012", "-o", str(image), "-s", "tb_logic", *sources, str(testbench)],
-                ["vvp", "-n", str(image)])
-    if simulator == "verilator":
-        # loops stay rolled: unrolled, the checks of the testbench make 21 MB of C++ that took
-        # 185 s to compile, against 2.5 MB and 56 s, for no gain in the run
-        objects = folder / "verilator"
-        return (["verilator", "--binary", "--timing", "-j", str(jobs), "--unroll-count", "1",
-                 "-Wno-lint", "-Wno-style", "-Wno-TIMESCALEMOD", "--top-module", "tb_logic",
-                 "--Mdir", str(objects), "-o", "tb_logic", *sources, str(testbench)],
-                [str(objects / "tb_logic")])
-    raise BenchError(f"unknown simulator {simulator!r}")
-
-
-def drop_precompiled_headers(objects):
-    """Remove a Verilator build's precompiled headers, 150 MB that no later step reads."""
-    for header in Path(objects).glob("*.gch"):
-        header.unlink()
 
 
 def child_cpu_s():

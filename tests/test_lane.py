@@ -293,6 +293,13 @@ def test_parse_training_refuses_a_failed_or_cut_log():
         training.parse_training(TRAINED.replace("-41 3", "-141 300"))
 
 
+def test_training_without_verilator_fails_before_building(tmp_path, monkeypatch):
+    monkeypatch.setattr(training.shutil, "which", lambda tool: None)
+    with pytest.raises(SimulationError, match="missing tool verilator"):
+        training.train(tmp_path, {}, {})
+    assert not (tmp_path / "training" / "table.txt").exists()
+
+
 def neighbour_crossings(first_edge):
     """Half-way instants of every change of the first neighbour's MSB source."""
     line = next(text for text in lane.neighbour_stimulus(40, 1.2, first_edge) if text.startswith("vnamsb "))
