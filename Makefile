@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CORNER ?= typical
 REPLAY_DIR ?= $(CURDIR)/runs/slicer-replay/$(CORNER)
+REFERENCE_DIR ?= $(CURDIR)/runs/reference-lane
 CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test layout extract layout-png lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
+.PHONY: all venv test layout extract layout-png lane reference-lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
 
 all: test
 
@@ -38,6 +39,11 @@ blocks: venv extract
 
 lane: venv extract
 	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the lane at typical with a 5 ps step limit, reltol 1e-4 and trtol 1, the reference that the
+# deck's own settings are judged against
+reference-lane: venv extract
+	$(RUN) python3 scripts/bench.py lane --reference --corner typical --jobs 1 --dir $(REFERENCE_DIR)
 
 # the drawn CTLE's configuration runs beside the lane's, whose benches take far longer
 signoff: venv extract

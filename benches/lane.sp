@@ -68,7 +68,7 @@ xwck4 ck4 0 cparasitic c=140f
 .control
 set num_threads=1
 set wr_singlescale
-tran 10p $&stop_time 0 20p
+tran 10p $&stop_time 0 $&max_step
 wrdata lane_wave.txt v(ctlep) v(ctlen) v(cka) v(ckb) v(ck4) v(vdd_rx) v(vdd_rxclk)
 + v(am0) v(am1) v(am2) v(am3) v(al0) v(al1) v(al2) v(al3)
 + v(bm0) v(bm1) v(bm2) v(bm3) v(bl0) v(bl1) v(bl2) v(bl3)

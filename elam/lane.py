@@ -232,6 +232,14 @@ PHASE_SYMBOLS = SYMBOLS + 2
 MAX_LATENCY = 24
 CLOCK_SHARE = 1 / 16
 
+# transient step limit and options of the lane deck, and of the reference run that
+# judges them: a quarter of the deck's step limit, a tenth of its relative tolerance
+# and a seventh of its default truncation-error tolerance
+DECK_STEP = 20e-12
+REFERENCE_STEP = 5e-12
+REFERENCE_OPTIONS = ("reltol=1e-4", "trtol=1")
+REFERENCE_CPU_LIMIT = 30000
+
 
 SLICER_NODES = [f"xlane.t{name}" for name in SLICERS]
 
@@ -253,9 +261,18 @@ def back_end_loads():
     return lines
 
 
-def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge):
+def transient_settings(reference=False, options=()):
+    """Step limit, .options text and CPU limit of a lane run: the deck's own, the reference's, or trial options."""
+    if reference:
+        return REFERENCE_STEP, ".options " + " ".join(REFERENCE_OPTIONS + tuple(options)), REFERENCE_CPU_LIMIT
+    return DECK_STEP, (".options " + " ".join(options)) if options else "", None
+
+
+def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge, transient=None):
     vddtx = settings["vddtx"]
-    stimulus = [f".param rx_reset_release={RESET_RELEASE * 1e9:.3f}n", f".csparam stop_time={stop:.4e}"]
+    step, solver, cpu_limit = transient or transient_settings()
+    stimulus = [f".param rx_reset_release={RESET_RELEASE * 1e9:.3f}n", f".csparam stop_time={stop:.4e}",
+                f".csparam max_step={step:.4e}"]
     stimulus += data_stimulus(symbols, vddtx)
     stimulus += neighbour_stimulus(len(symbols), vddtx, first_edge)
     stimulus += receiver
@@ -263,16 +280,21 @@ def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_e
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "lane_stimulus.spice").write_text("\n".join(stimulus) + "\n")
     usage = {}
+    printed = {}
     for attempt, options in enumerate(OPERATING_POINT_OPTIONS):
         try:
-            spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=options, usage=usage)
+            extra = "\n".join(line for line in (solver, options) if line)
+            printed = spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=extra,
+                                usage=usage, cpu_limit=cpu_limit)
             break
         except spice.SimulationError:
             failed = OPERATING_POINT_FAILED in (run_dir / "lane.log").read_text()
             if not failed or attempt == len(OPERATING_POINT_OPTIONS) - 1:
                 raise
     slicers = run_dir / "lane_slicers.txt" if any(line.startswith("xlane ") for line in receiver) else None
-    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"], float(attempt)
+    if "lane_points" not in printed:
+        raise spice.SimulationError(f"{run_dir / 'lane.log'}: no lane_points line")
+    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"], float(attempt), printed["lane_points"]
 
 
 def landing_thresholds(added_ps, centre_ps, thresholds_at):
@@ -315,7 +337,7 @@ def sampling_phase(folder, settings, overrides, symbols, threshold_map, aperture
     aperture for the code that places it.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
-    wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
+    wave, cpu, _, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
     edges = [edge for edge in clock_edges(wave, settings["vdd"]) if edge[0] >= START_UP]
@@ -349,8 +371,9 @@ def scan_settings(folder, settings, overrides, symbols, figures):
         "clock_delay_needed_ps": needed, "phase_scan_eye_mv": best_eye}}
 
 
-def run_lane(settings, figures, folder, overrides, choose=scan_settings):
-    """One transistor lane run with the tap and codes that choose() gives."""
+def run_lane(settings, figures, folder, overrides, choose=scan_settings, transient=None):
+    """One transistor lane run with the tap and codes that choose() gives, with the deck's transient settings
+    unless others are given (see transient_settings)."""
     figures = {**figures, **block_data(folder)}
     threshold_map = slicer.threshold_map(figures)
     aperture_map = slicer.aperture_map(figures)
@@ -367,8 +390,8 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
         codes, thresholds = threshold_codes(chosen["thresholds"], threshold_map)
     apertures = {name: aperture_map(code) for name, code in codes.items()}
 
-    wave, cpu, attempt = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
-                         figures["serializer_first_edge_ns"] * 1e-9)
+    wave, cpu, attempt, points = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
+                                  figures["serializer_first_edge_ns"] * 1e-9, transient)
     result = analyse(wave, symbols, thresholds, vdd, vddtx, apertures)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
     result.update({f"slicer_aperture_{name}_ps": apertures[name] for name in SLICERS})
@@ -376,6 +399,8 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     result["clock_tap"] = float(tap)
     result["operating_point_attempt"] = attempt
     result["lane_cpu_s"] = cpu + chosen.get("cpu", 0.0)
+    result["lane_transient_cpu_s"] = cpu
+    result["lane_points"] = points
     result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
     return result
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from elam import runcache, spice, training  # noqa: E402
 from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
-from elam.lane import run_lane, scan_settings  # noqa: E402
+from elam.lane import run_lane, scan_settings, transient_settings  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model.data import ModelError  # noqa: E402
 
@@ -150,6 +150,10 @@ def main():
                         help="tap and codes from training on the model, or from an eye scan of the lane itself")
     parser.add_argument("--trained-at", default=None,
                         help="train on the model of this corner and run the transistor lane at --corner")
+    parser.add_argument("--reference", action="store_true",
+                        help="the lane with the reference run's step limit and tolerances, which judge the deck's own")
+    parser.add_argument("--option", action="append", default=[],
+                        help="an ngspice option for the lane run, such as trtol=14, to try against the reference")
     args = parser.parse_args()
     if args.jobs is None:
         try:
@@ -163,29 +167,37 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "runs" / args.bench / settings["corner"])
     folder.mkdir(parents=True, exist_ok=True)
 
+    printed = []
+
+    def show(name, value):
+        printed.append(f"{name} = {value:.6g}")
+        print(printed[-1])
+
     try:
         decks = BLOCK_DECKS if args.bench == "blocks" else LANE_DECKS
         figures = run_blocks(decks, settings, folder, args.jobs, overrides)
         model_settings = {**settings, "model_dir": str(folder / "model")}
         figures.update(model_bench.block_figures(folder / "blocks", figures, model_settings))
         for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+            show(name, value)
         if args.bench == "lane":
             choose = trained_choice if args.settings == "trained" else scan_settings
             if args.trained_at:
                 choose = trained_elsewhere(args, overrides)
-            result = run_lane(settings, figures, folder, overrides, choose=choose)
+            transient = transient_settings(args.reference, tuple(args.option))
+            result = run_lane(settings, figures, folder, overrides, choose=choose, transient=transient)
             for name, value in result.items():
-                print(f"{name} = {value:.6g}")
+                show(name, value)
             merged = {**figures, **result}
             comparison = model_bench.lane_figures(folder / "blocks", merged, model_settings, result["inner_eye_mv"])
             for name, value in comparison.items():
-                print(f"{name} = {value:.6g}")
+                show(name, value)
     except (spice.SimulationError, ModelError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     used = os.times()
-    print(f"bench_cpu_s = {used.user + used.system + used.children_user + used.children_system:.6g}")
+    show("bench_cpu_s", used.user + used.system + used.children_user + used.children_system)
+    (folder / "figures.txt").write_text("\n".join(printed) + "\n")
     return 0
 
 

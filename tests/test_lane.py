@@ -392,8 +392,8 @@ def test_run_lane_prints_each_slicers_aperture_at_its_trained_code(monkeypatch, 
     codes = {"a0": -36, "a1": 0, "a2": 32, "b0": -36, "b1": 0, "b2": 32}
     apertures = {"a0": 55.0, "a1": 70.0, "a2": 70.0 + 32 * 20 / 48, "b0": 55.0, "b1": 70.0, "b2": 70.0 + 32 * 20 / 48}
 
-    def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge):
-        return lane_wave(symbols, apertures, {name: BENT(code) for name, code in codes.items()}), 1.0, 0.0
+    def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge, transient=None):
+        return lane_wave(symbols, apertures, {name: BENT(code) for name, code in codes.items()}), 1.0, 0.0, 100.0
 
     monkeypatch.setattr(lane, "simulate", simulate)
     monkeypatch.setattr(lane, "block_data", lambda folder: {"clock_taps_ps": TAPS})
