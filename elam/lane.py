@@ -501,3 +501,98 @@ def analyse(wave, symbols, thresholds, vdd, vddtx, apertures_ps):
         raise spice.SimulationError(f"lane: supply energy {energy:.3g} pJ/bit is not positive")
     result["energy_pj_per_bit"] = energy
     return result
+
+
+# figures of a lane run that a trial setting must hold against the reference run
+COMPARED_EYES = ("inner_eye_0_mv", "inner_eye_1_mv", "inner_eye_2_mv")
+CODES = tuple(f"code_{name}" for name in SLICERS)
+
+
+def read_figures(path):
+    """The name = value lines that a bench printed, where any other non-blank line fails."""
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        found = spice.parse_figures(line)
+        if not found:
+            raise spice.SimulationError(f"{path}:{number}: not a figure line: {line.strip()!r}")
+        figures.update(found)
+    return figures
+
+
+def lane_record(folder, vdd):
+    """A lane bench run as the comparison reads it: its printed figures, and each slicer's input and
+    decision at its own instants from the saved waves."""
+    folder = Path(folder)
+    figures = read_figures(folder / "figures.txt")
+    needed = ["clock_tap", *CODES, *COMPARED_EYES, "sampling_offset_ps", "energy_pj_per_bit", "symbol_errors",
+              "lane_cpu_s", "training_cpu_s", *(f"slicer_aperture_{name}_ps" for name in SLICERS)]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise spice.SimulationError(f"{folder / 'figures.txt'}: no {', '.join(missing)}")
+    points = read_figures_from_log(folder / "lane" / "lane.log", "lane_points")
+    wave = read_wave(folder / "lane" / "lane_wave.txt", folder / "lane" / "lane_slicers.txt")
+    edges = [(instant, phase) for instant, phase in clock_edges(wave, vdd) if instant >= START_UP][:SYMBOLS]
+    if len(edges) < SYMBOLS:
+        raise spice.SimulationError(f"{folder}: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
+    crossings = np.array([instant for instant, _ in edges])
+    phases = [phase for _, phase in edges]
+    differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
+    apertures = {name: figures[f"slicer_aperture_{name}_ps"] for name in SLICERS}
+    inputs, decisions = {}, {}
+    for k in range(3):
+        instants = slicer_instants(crossings, phases, apertures, k)
+        for phase in "ab":
+            name = f"{phase}{k}"
+            chosen, decided = slicer_decisions(wave, instants, phases, name)
+            inputs[name] = measure.sample(wave["time"], differential, instants[chosen])
+            decisions[name] = decided
+    return {"figures": figures, "crossings": crossings, "phases": phases, "inputs": inputs, "decisions": decisions,
+            "cpu_s": figures["lane_cpu_s"] - figures["training_cpu_s"], "points": points}
+
+
+def read_figures_from_log(path, name):
+    found = [spice.parse_figures(line) for line in Path(path).read_text().splitlines()]
+    values = [figures[name] for figures in found if name in figures]
+    if len(values) != 1:
+        raise spice.SimulationError(f"{path}: {len(values)} {name} lines, one expected")
+    return values[0]
+
+
+def reference_errors(reference, run):
+    """How far each compared figure of a run lies from the reference run, as absolute differences.
+
+    Both runs must hold the same tap and codes and the same order of phases, because
+    only then do their instants and decisions pair up one to one.
+    """
+    for name in ("clock_tap", *CODES):
+        if reference["figures"][name] != run["figures"][name]:
+            raise ValueError(f"reference comparison: {name} is {run['figures'][name]:g} against "
+                             f"{reference['figures'][name]:g} in the reference")
+    if len(reference["crossings"]) != len(run["crossings"]) or reference["phases"] != run["phases"]:
+        raise ValueError("reference comparison: the runs' sampling edges do not pair up")
+
+    def difference(name):
+        return abs(run["figures"][name] - reference["figures"][name])
+
+    errors = {"inner_eye_mv": max(difference(name) for name in COMPARED_EYES)}
+    for name in SLICERS:
+        if len(run["inputs"][name]) != len(reference["inputs"][name]):
+            raise ValueError(f"reference comparison: slicer {name} has {len(run['inputs'][name])} instants "
+                             f"against {len(reference['inputs'][name])}")
+        errors[f"slicer_input_{name}_mv"] = float(np.max(np.abs(run["inputs"][name] - reference["inputs"][name])))
+    errors["sampling_instant_ps"] = float(np.max(np.abs(run["crossings"] - reference["crossings"]))) * 1e12
+    errors["sampling_offset_ps"] = difference("sampling_offset_ps")
+    errors["energy_pj_per_bit"] = difference("energy_pj_per_bit")
+    errors["symbol_errors"] = difference("symbol_errors")
+    errors["slicer_decisions"] = float(sum(np.count_nonzero(run["decisions"][name] != reference["decisions"][name])
+                                           for name in SLICERS))
+    return errors
+
+
+def over_bar(bar, errors):
+    """Figures whose error against the reference exceeds the bar, the committed deck's own error."""
+    if set(bar) != set(errors):
+        raise ValueError(f"reference comparison: the bar has {sorted(bar)} and the run {sorted(errors)}")
+    return [name for name in bar if errors[name] > bar[name]]

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from elam import runcache, spice, training  # noqa: E402
 from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
-from elam.lane import run_lane, scan_settings, transient_settings  # noqa: E402
+from elam.lane import lane_record, over_bar, reference_errors, run_lane, scan_settings, transient_settings  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model.data import ModelError  # noqa: E402
 
@@ -138,9 +138,31 @@ def trained_elsewhere(args, overrides):
     return choose
 
 
+def compare(args, vdd):
+    """A lane run's errors against the reference run, and against the bar when a run of the deck is given."""
+    if not args.against:
+        raise ValueError("compare needs --against, the reference run's folder")
+    reference = lane_record(args.against, vdd)
+    run = lane_record(args.dir, vdd)
+    errors = reference_errors(reference, run)
+    print(f"lane_transient_cpu_s = {run['cpu_s']:.6g}")
+    print(f"lane_points = {run['points']:.6g}")
+    for name, value in errors.items():
+        print(f"error_{name} = {value:.6g}")
+    if args.bar:
+        bar = reference_errors(reference, lane_record(args.bar, vdd))
+        over = over_bar(bar, errors)
+        for name, value in bar.items():
+            print(f"bar_{name} = {value:.6g}")
+        for name in over:
+            print(f"over the bar: {name}")
+        print(f"figures_over_bar = {len(over)}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["blocks", "lane"])
+    parser.add_argument("bench", choices=["blocks", "lane", "compare"])
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--param", action="append", default=[])
     parser.add_argument("--dir", default=None)
@@ -154,7 +176,20 @@ def main():
                         help="the lane with the reference run's step limit and tolerances, which judge the deck's own")
     parser.add_argument("--option", action="append", default=[],
                         help="an ngspice option for the lane run, such as trtol=14, to try against the reference")
+    parser.add_argument("--against", default=None,
+                        help="compare: the reference lane run's folder, against which --dir is measured")
+    parser.add_argument("--bar", default=None,
+                        help="compare: a lane run of the deck's own settings, whose error against the reference is the bar")
     args = parser.parse_args()
+    if args.bench == "compare":
+        if not args.dir:
+            parser.error("compare needs --dir, the lane run's folder")
+        settings, _ = corner_settings(args)
+        try:
+            return compare(args, settings["vdd"])
+        except (spice.SimulationError, ModelError, ValueError, OSError) as error:
+            print(f"compare failed: {error}", file=sys.stderr)
+            return 1
     if args.jobs is None:
         try:
             args.jobs = default_jobs()
