@@ -229,7 +229,13 @@ SWEEP_PS = np.arange(-500, 501, 5)
 OPERATING_POINT_OPTIONS = (".options rshunt=1e12", ".options rshunt=1e12 gmin=1e-10", "")
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 PHASE_SYMBOLS = SYMBOLS + 2
-MAX_LATENCY = 24
+# The received words are searched for the pattern from latency 0 up to the largest met in
+# the lane runs of every corner (6 to 9 symbols) plus a margin of 3, and the tail after the
+# pattern is that long. A best latency on the last one searched fails the run, because the
+# true one may then lie past the tail.
+EXPECTED_LATENCY = 9
+LATENCY_MARGIN = 3
+MAX_LATENCY = EXPECTED_LATENCY + LATENCY_MARGIN
 CLOCK_SHARE = 1 / 16
 
 # transient step limit and options of the lane deck, and of the reference run that
@@ -371,6 +377,24 @@ def scan_settings(folder, settings, overrides, symbols, figures):
         "clock_delay_needed_ps": needed, "phase_scan_eye_mv": best_eye}}
 
 
+def stop_time():
+    """End of a lane run: start-up, then the words that hold the pattern and the latency searched.
+
+    The first word captured after start-up comes less than a word later, which the capture
+    margin and the rounding up to whole words cover.
+    """
+    return START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
+
+
+def symbol_latency(levels, received):
+    """Latency with the fewest symbol errors, as (latency, errors, compared), searched up to MAX_LATENCY."""
+    latency, errors, compared = measure.compare_symbols(levels, received, MAX_LATENCY)
+    if latency == MAX_LATENCY:
+        raise spice.SimulationError(f"lane: the best latency is {latency} symbols, the last one searched, "
+                                    f"so the pattern may lie past the tail")
+    return latency, errors, compared
+
+
 def run_lane(settings, figures, folder, overrides, choose=scan_settings, transient=None):
     """One transistor lane run with the tap and codes that choose() gives, with the deck's transient settings
     unless others are given (see transient_settings)."""
@@ -378,7 +402,7 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings, transie
     threshold_map = slicer.threshold_map(figures)
     aperture_map = slicer.aperture_map(figures)
     vdd, vddtx = settings["vdd"], settings["vddtx"]
-    stop = START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
+    stop = stop_time()
     words = int(np.ceil((stop - FIRST_WORD_EDGE) / WORD)) + 1
     symbols = transmit_symbols(8 * words)
     chosen = choose(folder, settings, overrides, symbols, figures)
@@ -486,7 +510,7 @@ def analyse(wave, symbols, thresholds, vdd, vddtx, apertures_ps):
     result["vref_lane_mv"] = float(np.mean(measure.sample(time, wave["vref"], instants[1]))) * 1e3
     received, stamps = received_symbols(wave, vdd)
     first = int(np.searchsorted(stamps, START_UP))
-    latency, errors, compared = measure.compare_symbols(levels, received[8 * first:], MAX_LATENCY)
+    latency, errors, compared = symbol_latency(levels, received[8 * first:])
     result.update({"symbol_errors": float(errors), "symbols_compared": float(compared), "latency_symbols": float(latency)})
 
     start, stop = instants[1][0], instants[1][0] + SYMBOLS * UI

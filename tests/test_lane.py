@@ -409,3 +409,61 @@ def test_run_lane_prints_each_slicers_aperture_at_its_trained_code(monkeypatch, 
     missing = {name: value for name, value in GRID_FIGURES.items() if name != "slicer_aperture_p48_ps"}
     with pytest.raises(ModelError, match="slicer_aperture_p48_ps"):
         lane.run_lane({"vdd": 1.2, "vddtx": 1.2}, missing, tmp_path, {}, choose=lambda *args: {"tap": 3, "codes": codes})
+
+
+def latency_stream(sent, latency, extra=0):
+    """sent behind latency symbols of filler, with extra symbols of filler after it."""
+    filler = [(3 - symbol) % 4 for symbol in sent]
+    return filler[:latency] + list(sent) + filler[:extra]
+
+
+def test_symbol_latency_known_answer():
+    sent = lane.transmit_symbols(lane.SYMBOLS)
+    received = latency_stream(sent, 8, lane.MAX_LATENCY - 8)
+    assert lane.symbol_latency(sent, received) == (8, 0, lane.SYMBOLS)
+    received[8 + 30] = (received[8 + 30] + 1) % 4
+    assert lane.symbol_latency(sent, received) == (8, 1, lane.SYMBOLS)
+
+
+def test_symbol_latency_picks_the_fewer_errors_in_either_order():
+    # a pattern of period 7 fits latencies 3 and 10 alike, until one window takes an error
+    period = [0, 1, 3, 2, 2, 0, 3]
+    sent = [period[k % 7] for k in range(lane.SYMBOLS)]
+    clean = [period[(k - 3) % 7] for k in range(lane.SYMBOLS + lane.MAX_LATENCY)]
+    assert lane.symbol_latency(sent, clean)[:2] == (3, 0)
+    early_error = list(clean)
+    early_error[4] = (early_error[4] + 1) % 4
+    assert lane.symbol_latency(sent, early_error)[:2] == (10, 0)
+    late_error = list(clean)
+    late_error[133] = (late_error[133] + 1) % 4
+    late_error[134] = (late_error[134] + 1) % 4
+    assert lane.symbol_latency(sent, late_error)[:2] == (3, 0)
+    both = list(early_error)
+    both[133] = (both[133] + 1) % 4
+    both[134] = (both[134] + 1) % 4
+    assert lane.symbol_latency(sent, both)[:2] == (3, 1)
+
+
+def test_symbol_latency_on_the_last_one_searched_fails():
+    sent = lane.transmit_symbols(lane.SYMBOLS)
+    assert lane.symbol_latency(sent, latency_stream(sent, lane.MAX_LATENCY - 1, 1))[0] == lane.MAX_LATENCY - 1
+    with pytest.raises(SimulationError, match="last one searched"):
+        lane.symbol_latency(sent, latency_stream(sent, lane.MAX_LATENCY))
+
+
+def test_symbol_latency_refuses_a_short_or_garbled_stream():
+    sent = lane.transmit_symbols(lane.SYMBOLS)
+    with pytest.raises(ValueError, match="need"):
+        lane.symbol_latency(sent, latency_stream(sent, 2))
+    garbled = latency_stream(sent, 2, lane.MAX_LATENCY - 2)
+    garbled[5] = 7
+    with pytest.raises(ValueError):
+        lane.symbol_latency(sent, garbled)
+
+
+@pytest.mark.parametrize("first_capture_ns", [0.0, 1.3, 3.99])
+def test_stop_time_holds_the_words_searched_for_any_word_clock_phase(first_capture_ns):
+    stop = lane.stop_time()
+    captures = np.arange(lane.START_UP + first_capture_ns * 1e-9, stop, lane.WORD)
+    assert 8 * len(captures) >= lane.SYMBOLS + lane.MAX_LATENCY
+    assert stop == pytest.approx(104e-9)
