@@ -2892,3 +2892,54 @@ Sign-off run of commit 6c19be6
    280 without the fault), so that fault alone took the 29 minutes. The driver fault's blocks benches simulated only
    the transmit decks that its patch reaches and took the rest from the copied cache. Both
    the lane runs and the faulted DAC deck must shrink before the run fits 60 minutes.
+
+Reference lane and the latency tail
+-----------------------------------
+
+The lane deck's transient settings are judged against a reference run of the same lane
+at typical (``make reference-lane``), which keeps the deck and changes only the simulator's
+settings. Every run here holds tap 3 and codes -45 -3 39 / -45 -2 39, which training on
+the model gave at typical in each of them, and ends at 108 ns unless stated.
+
+====================  ===========  =======  ======  ======================================
+Run                   Step limit   reltol   trtol   Commit
+====================  ===========  =======  ======  ======================================
+deck                  20 ps        1e-3     7       f747ea0, as committed in b1d42e2
+reference             5 ps         1e-4     1       f747ea0, ``make reference-lane``
+trtol 14              20 ps        1e-3     14      f747ea0, ``--option trtol=14``
+trtol 20              20 ps        1e-3     20      f747ea0, ``--option trtol=20``
+trtol 10              20 ps        1e-3     10      f747ea0, ``--option trtol=10``
+latency tail          20 ps        1e-3     7       a1bba74, ending at 104 ns
+====================  ===========  =======  ======  ======================================
+
+The comparison (``scripts/bench.py compare``) pairs the 127 sampling edges of two runs one
+to one and takes the largest difference of each figure: the three inner eyes, each
+slicer's input at its own instants, the clock crossings that set the instants, the
+sampling offset, the energy per bit, the symbol errors and the slicer decisions. It refuses
+runs on another tap or other codes. The deck's own error against the reference is the bar,
+and a setting is kept only where each of its figures lies within the bar.
+
+Latency tail
+   The lane ran 24 symbols past the 127 compared ones for its latency search, where the
+   lane runs read at typical, slow and slow_cold had found 6 to 9 symbols (no fast run was
+   read). The search now reaches 12 symbols, the largest latency met plus a margin of 3,
+   and the run ends at 104 ns instead of 108 ns. A run whose best latency is the last one
+   searched fails, because the true latency may then lie past the tail. At typical the
+   first word clock edge after start-up comes 2.25 ns after it and the first sampling edge
+   0.27 ns after it, so a symbol reaches its captured word 6.48 ns after its sampling edge
+   at the most. The margin of 3 symbols is 1.5 ns of that delay, or of the word clock
+   against the sampling edges, and a corner that moves either by more fails the bench
+   rather than losing part of the pattern. The lane bench at typical on commit a1bba74 found
+   a latency of 9 symbols and took 10,651 time points against 11,073, and every compared
+   figure of it equals that of the deck run above to the last digit. Its 1,543 CPU s
+   against 1,356 s are the shared machine's spread, so the 3.8 % fewer time points are
+   the better measure of the saving. The bench now simulates 396 bits.
+
+A deck edited under a running bench
+   The lane bench reads ``benches/lane.sp`` only when its transient starts, after the
+   block decks and training, but its Python is loaded at the start. A bench started on
+   commit b1d42e2 therefore ran the deck of the next change, whose step limit comes from
+   the stimulus, without that stimulus line. ngspice reported the missing variable, ran
+   the transient at its default step limit, and the bench would have failed on the error
+   only at the end, so the run was stopped. Runs compared with each other are now made
+   from an unchanged copy of one commit.
