@@ -2919,6 +2919,34 @@ sampling offset, the energy per bit, the symbol errors and the slicer decisions.
 runs on another tap or other codes. The deck's own error against the reference is the bar,
 and a setting is kept only where each of its figures lies within the bar.
 
+The reference run (``make reference-lane`` at typical on commit f747ea0) had not ended
+after 4,900 CPU s, against 1,356 s for the deck, so the bar is not yet known and no setting
+has been kept. Its first operating point under reltol 1e-4 failed and the retry with
+``gmin=1e-10`` went through, where every run at the deck's tolerances converged at the
+first attempt. The trials' distance from the deck run is given below, each figure as its
+largest difference over the 127 edges. The CPU seconds were taken with up to four lane runs
+side by side on the shared machine, so the time points are the better measure.
+
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
+Setting                    CPU s   Points  Eye    Slicer   Instants  Offset  Energy    Symbol  Decisions
+                                           (mV)   inputs   (ps)      (ps)    (fJ/bit)  errors  changed
+                                                  (mV)
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
+deck                       1,356   11,073  0      0        0         0       0         0       0
+trtol 14                   1,226   9,997   0.31   0.50     4.04      0.56    0.07      0       0
+trtol 20                   1,400   9,714   0.23   0.49     4.14      1.01    0.03      0       0
+trtol 10                   1,371   10,445  0.13   0.38     2.73      0.13    0.15      0       0
+abstol 1e-10, vntol 1e-5   1,411   11,068  0.10   0.35     1.59      0.01    0.03      0       0
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
+
+Every trial kept the deck's inner eye of 51.69 mV within 0.14 mV, its 0 symbol errors and
+every slicer decision, and its latency of 9 symbols. The clock crossings move by up to
+4.1 ps while the slicer inputs move by no more than 0.5 mV, because a crossing is read by
+straight-line interpolation between time points up to 20 ps apart on the clock's edges,
+which lie wherever each run's step control put them. trtol 14 takes 9.7 % fewer time points and trtol 20 12.3 %, where the looser absolute
+tolerances take none fewer. Whether any of them stays within the deck's own error waits on
+the reference.
+
 Latency tail
    The lane ran 24 symbols past the 127 compared ones for its latency search, where the
    lane runs read at typical, slow and slow_cold had found 6 to 9 symbols (no fast run was
