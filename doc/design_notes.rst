@@ -2909,6 +2909,7 @@ reference             5 ps         1e-4     1       f747ea0, ``make reference-la
 trtol 14              20 ps        1e-3     14      f747ea0, ``--option trtol=14``
 trtol 20              20 ps        1e-3     20      f747ea0, ``--option trtol=20``
 trtol 10              20 ps        1e-3     10      f747ea0, ``--option trtol=10``
+abstol, vntol         20 ps        1e-3     7       f747ea0, abstol 1e-10, vntol 1e-5
 latency tail          20 ps        1e-3     7       a1bba74, ending at 104 ns
 ====================  ===========  =======  ======  ======================================
 
@@ -2940,12 +2941,12 @@ abstol 1e-10, vntol 1e-5   1,411   11,068  0.10   0.35     1.59      0.01    0.0
 =========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
 
 Every trial kept the deck's inner eye of 51.69 mV within 0.14 mV, its 0 symbol errors and
-every slicer decision, and its latency of 9 symbols. The clock crossings move by up to
-4.1 ps while the slicer inputs move by no more than 0.5 mV, because a crossing is read by
-straight-line interpolation between time points up to 20 ps apart on the clock's edges,
-which lie wherever each run's step control put them. trtol 14 takes 9.7 % fewer time points and trtol 20 12.3 %, where the looser absolute
-tolerances take none fewer. Whether any of them stays within the deck's own error waits on
-the reference.
+every slicer decision, and its latency of 9 symbols. The eye column is the largest move of
+the three inner eyes. The clock crossings move by up to 4.1 ps while the slicer inputs move
+by no more than 0.5 mV, which points to the straight-line interpolation of each crossing
+between time points up to 20 ps apart more than to a moved clock. trtol 10, 14 and 20 take
+5.7, 9.7 and 12.3 % fewer time points, and the looser absolute tolerances 5 fewer. Whether
+any of them stays within the deck's own error waits on the reference.
 
 Latency tail
    The lane ran 24 symbols past the 127 compared ones for its latency search, where the
