@@ -2920,33 +2920,42 @@ sampling offset, the energy per bit, the symbol errors and the slicer decisions.
 runs on another tap or other codes. The deck's own error against the reference is the bar,
 and a setting is kept only where each of its figures lies within the bar.
 
-The reference run (``make reference-lane`` at typical on commit f747ea0) had not ended
-after 4,900 CPU s, against 1,356 s for the deck, so the bar is not yet known and no setting
-has been kept. Its first operating point under reltol 1e-4 failed and the retry with
-``gmin=1e-10`` went through, where every run at the deck's tolerances converged at the
-first attempt. The trials' distance from the deck run is given below, each figure as its
-largest difference over the 127 edges. The CPU seconds were taken with up to four lane runs
-side by side on the shared machine, so the time points are the better measure.
+The reference run (``make reference-lane`` at typical on commit f747ea0) took 5,203 CPU s
+for 40,954 time points, against 1,356 s and 11,073 points for the deck. It read an inner
+eye of 52.44 mV against the deck's 51.69 mV, a sampling offset of -15.86 ps against
+-13.75 ps and 4.717 pJ/bit against 4.720, with 0 symbol errors, a latency of 9 symbols and
+the same slicer decisions. Its first operating point under reltol 1e-4 failed and the retry
+with ``gmin=1e-10`` went through, where every run at the deck's tolerances converged at the
+first attempt.
 
-=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
-Setting                    CPU s   Points  Eye    Slicer   Instants  Offset  Energy    Symbol  Decisions
+The table gives each run's error against the reference, each figure as its largest
+difference over the 127 edges. The eye column is the largest error of the three inner
+eyes, and the slicer column the largest of the six slicers, which are judged one by one.
+The deck's row is the bar. The CPU seconds were taken with up to four lane runs side by
+side on the shared machine, so the time points are the better measure.
+
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========  ====
+Setting                    CPU s   Points  Eye    Slicer   Instants  Offset  Energy    Symbol  Decisions  Kept
                                            (mV)   inputs   (ps)      (ps)    (fJ/bit)  errors  changed
                                                   (mV)
-=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
-deck                       1,356   11,073  0      0        0         0       0         0       0
-trtol 14                   1,226   9,997   0.31   0.50     4.04      0.56    0.07      0       0
-trtol 20                   1,400   9,714   0.23   0.49     4.14      1.01    0.03      0       0
-trtol 10                   1,371   10,445  0.13   0.38     2.73      0.13    0.15      0       0
-abstol 1e-10, vntol 1e-5   1,411   11,068  0.10   0.35     1.59      0.01    0.03      0       0
-=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========  ====
+deck                       1,356   11,073  0.75   1.47     8.29      2.11    3.42      0       0          bar
+trtol 14                   1,226   9,997   0.81   1.95     9.12      2.67    3.35      0       0          no
+trtol 20                   1,400   9,714   0.89   1.81     10.25     3.12    3.45      0       0          no
+trtol 10                   1,371   10,445  0.62   1.66     8.91      1.99    3.57      0       0          no
+abstol 1e-10, vntol 1e-5   1,411   11,068  0.85   1.47     8.30      2.10    3.45      0       0          no
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========  ====
 
-Every trial kept the deck's inner eye of 51.69 mV within 0.14 mV, its 0 symbol errors and
-every slicer decision, and its latency of 9 symbols. The eye column is the largest move of
-the three inner eyes. The clock crossings move by up to 4.1 ps while the slicer inputs move
-by no more than 0.5 mV, which points to the straight-line interpolation of each crossing
-between time points up to 20 ps apart more than to a moved clock. trtol 10, 14 and 20 take
-5.7, 9.7 and 12.3 % fewer time points, and the looser absolute tolerances 5 fewer. Whether
-any of them stays within the deck's own error waits on the reference.
+No setting is kept. trtol 14 lies past the bar on nine figures (the eye, all six slicers,
+the instants and the offset), trtol 20 on those and the energy, trtol 10 on the six
+slicers, the instants and the energy, and the looser absolute tolerances on the eye,
+slicers b1 and b2, the instants and the energy. trtol 10, 14 and 20 take 5.7, 9.7 and
+12.3 % fewer time points, and the looser absolute tolerances 5 fewer. Measured against the
+deck run instead, every trial moved the smallest inner eye by at most 0.14 mV and the slicer
+inputs by at most 0.5 mV, so the deck's own error against the reference (0.75 mV on the
+eye, 1.5 mV on the slicer inputs, 2.1 ps on the offset) is the larger part of each trial's.
+The lane latency tail run (commit a1bba74) equals the deck run on every compared figure and
+so has the deck's error.
 
 Latency tail
    The lane ran 24 symbols past the 127 compared ones for its latency search, where the
