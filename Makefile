@@ -41,7 +41,7 @@ lane: venv extract
 	$(RUN) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # the lane at typical with a 5 ps step limit, reltol 1e-4 and trtol 1, the reference that the
-# deck's own settings are judged against
+# deck's own settings are judged against (5,203 CPU s of transient at typical against 1,356)
 reference-lane: venv extract
 	$(RUN) python3 scripts/bench.py lane --reference --corner typical --jobs 1 --dir $(REFERENCE_DIR)
 
