@@ -3001,3 +3001,92 @@ Before and after
    and 108 CPU s with the training cases in Verilator (commit 95adf20), 127 CPU s under
    ``signoff sim`` (commit 884193e). Every case printed the same checks, taps and codes in
    both simulators.
+
+Reference lane and the latency tail
+-----------------------------------
+
+The lane deck's transient settings are judged against a reference run of the same lane
+at typical (``make reference-lane``), which keeps the deck and changes only the simulator's
+settings. Every run here holds tap 3 and codes -45 -3 39 / -45 -2 39, which training on
+the model gave at typical in each of them, and ends at 108 ns unless stated.
+
+====================  ===========  =======  ======  ======================================
+Run                   Step limit   reltol   trtol   Commit
+====================  ===========  =======  ======  ======================================
+deck                  20 ps        1e-3     7       f747ea0, as committed in b1d42e2
+reference             5 ps         1e-4     1       f747ea0, ``make reference-lane``
+trtol 14              20 ps        1e-3     14      f747ea0, ``--option trtol=14``
+trtol 20              20 ps        1e-3     20      f747ea0, ``--option trtol=20``
+trtol 10              20 ps        1e-3     10      f747ea0, ``--option trtol=10``
+abstol, vntol         20 ps        1e-3     7       f747ea0, abstol 1e-10, vntol 1e-5
+latency tail          20 ps        1e-3     7       a1bba74, ending at 104 ns
+====================  ===========  =======  ======  ======================================
+
+The comparison (``scripts/bench.py compare``) pairs the 127 sampling edges of two runs one
+to one and takes the largest difference of each figure: the three inner eyes, each
+slicer's input at its own instants, the clock crossings that set the instants, the
+sampling offset, the energy per bit, the symbol errors and the slicer decisions. It refuses
+runs on another tap or other codes. The deck's own error against the reference is the bar,
+and a setting is kept only where each of its figures lies within the bar.
+
+The reference run (``make reference-lane`` at typical on commit f747ea0) took 5,203 CPU s
+for 40,954 time points, against 1,356 s and 11,073 points for the deck. It read an inner
+eye of 52.44 mV against the deck's 51.69 mV, a sampling offset of -15.86 ps against
+-13.75 ps and 4.717 pJ/bit against 4.720, with 0 symbol errors, a latency of 9 symbols and
+the same slicer decisions. Its first operating point under reltol 1e-4 failed and the retry
+with ``gmin=1e-10`` went through, where every run at the deck's tolerances converged at the
+first attempt.
+
+The table gives each run's error against the reference, each figure as its largest
+difference over the 127 edges. The eye column is the largest error of the three inner
+eyes, and the slicer column the largest of the six slicers, which are judged one by one.
+The deck's row is the bar. The CPU seconds were taken with up to four lane runs side by
+side on the shared machine, so the time points are the better measure.
+
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========  ====
+Setting                    CPU s   Points  Eye    Slicer   Instants  Offset  Energy    Symbol  Decisions  Kept
+                                           (mV)   inputs   (ps)      (ps)    (fJ/bit)  errors  changed
+                                                  (mV)
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========  ====
+deck                       1,356   11,073  0.75   1.47     8.29      2.11    3.42      0       0          bar
+trtol 14                   1,226   9,997   0.81   1.95     9.12      2.67    3.35      0       0          no
+trtol 20                   1,400   9,714   0.89   1.81     10.25     3.12    3.45      0       0          no
+trtol 10                   1,371   10,445  0.62   1.66     8.91      1.99    3.57      0       0          no
+abstol 1e-10, vntol 1e-5   1,411   11,068  0.85   1.47     8.30      2.10    3.45      0       0          no
+=========================  ======  ======  =====  =======  ========  ======  ========  ======  =========  ====
+
+No setting is kept. trtol 14 lies past the bar on nine figures (the eye, all six slicers,
+the instants and the offset), trtol 20 on those and the energy, trtol 10 on the six
+slicers, the instants and the energy, and the looser absolute tolerances on the eye,
+slicers b1 and b2, the instants and the energy. trtol 10, 14 and 20 take 5.7, 9.7 and
+12.3 % fewer time points, and the looser absolute tolerances 5 fewer. Measured against the
+deck run instead, every trial moved the smallest inner eye by at most 0.14 mV and the slicer
+inputs by at most 0.5 mV, so the deck's own error against the reference (0.75 mV on the
+eye, 1.5 mV on the slicer inputs, 2.1 ps on the offset) is the larger part of each trial's.
+The lane latency tail run (commit a1bba74) equals the deck run on every compared figure and
+so has the deck's error.
+
+Latency tail
+   The lane ran 24 symbols past the 127 compared ones for its latency search, where the
+   lane runs read at typical, slow and slow_cold had found 6 to 9 symbols (no fast run was
+   read). The search now reaches 12 symbols, the largest latency met plus a margin of 3,
+   and the run ends at 104 ns instead of 108 ns. A run whose best latency is the last one
+   searched fails, because the true latency may then lie past the tail. At typical the
+   first word clock edge after start-up comes 2.25 ns after it and the first sampling edge
+   0.27 ns after it, so a symbol reaches its captured word 6.48 ns after its sampling edge
+   at the most. The margin of 3 symbols is 1.5 ns of that delay, or of the word clock
+   against the sampling edges, and a corner that moves either by more fails the bench
+   rather than losing part of the pattern. The lane bench at typical on commit a1bba74 found
+   a latency of 9 symbols and took 10,651 time points against 11,073, and every compared
+   figure of it equals that of the deck run above to the last digit. Its 1,543 CPU s
+   against 1,356 s are the shared machine's spread, so the 3.8 % fewer time points are
+   the better measure of the saving. The bench now simulates 396 bits.
+
+A deck edited under a running bench
+   The lane bench reads ``benches/lane.sp`` only when its transient starts, after the
+   block decks and training, but its Python is loaded at the start. A bench started on
+   commit b1d42e2 therefore ran the deck of the next change, whose step limit comes from
+   the stimulus, without that stimulus line. ngspice reported the missing variable, ran
+   the transient at its default step limit, and the bench would have failed on the error
+   only at the end, so the run was stopped. Runs compared with each other are now made
+   from an unchanged copy of one commit.

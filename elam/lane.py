@@ -229,8 +229,22 @@ SWEEP_PS = np.arange(-500, 501, 5)
 OPERATING_POINT_OPTIONS = (".options rshunt=1e12", ".options rshunt=1e12 gmin=1e-10", "")
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 PHASE_SYMBOLS = SYMBOLS + 2
-MAX_LATENCY = 24
+# The received words are searched for the pattern from latency 0 up to the largest met in
+# the lane runs of every corner (6 to 9 symbols) plus a margin of 3, and the tail after the
+# pattern is that long. A best latency on the last one searched fails the run, because the
+# true one may then lie past the tail.
+EXPECTED_LATENCY = 9
+LATENCY_MARGIN = 3
+MAX_LATENCY = EXPECTED_LATENCY + LATENCY_MARGIN
 CLOCK_SHARE = 1 / 16
+
+# transient step limit and options of the lane deck, and of the reference run that
+# judges them: a quarter of the deck's step limit, a tenth of its relative tolerance
+# and a seventh of its default truncation-error tolerance
+DECK_STEP = 20e-12
+REFERENCE_STEP = 5e-12
+REFERENCE_OPTIONS = ("reltol=1e-4", "trtol=1")
+REFERENCE_CPU_LIMIT = 30000
 
 
 SLICER_NODES = [f"xlane.t{name}" for name in SLICERS]
@@ -253,9 +267,18 @@ def back_end_loads():
     return lines
 
 
-def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge):
+def transient_settings(reference=False, options=()):
+    """Step limit, .options text and CPU limit of a lane run: the deck's own, the reference's, or trial options."""
+    if reference:
+        return REFERENCE_STEP, ".options " + " ".join(REFERENCE_OPTIONS + tuple(options)), REFERENCE_CPU_LIMIT
+    return DECK_STEP, (".options " + " ".join(options)) if options else "", None
+
+
+def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_edge, transient=None):
     vddtx = settings["vddtx"]
-    stimulus = [f".param rx_reset_release={RESET_RELEASE * 1e9:.3f}n", f".csparam stop_time={stop:.4e}"]
+    step, solver, cpu_limit = transient or transient_settings()
+    stimulus = [f".param rx_reset_release={RESET_RELEASE * 1e9:.3f}n", f".csparam stop_time={stop:.4e}",
+                f".csparam max_step={step:.4e}"]
     stimulus += data_stimulus(symbols, vddtx)
     stimulus += neighbour_stimulus(len(symbols), vddtx, first_edge)
     stimulus += receiver
@@ -263,16 +286,21 @@ def simulate(run_dir, settings, overrides, symbols, stop, receiver, tap, first_e
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "lane_stimulus.spice").write_text("\n".join(stimulus) + "\n")
     usage = {}
+    printed = {}
     for attempt, options in enumerate(OPERATING_POINT_OPTIONS):
         try:
-            spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=options, usage=usage)
+            extra = "\n".join(line for line in (solver, options) if line)
+            printed = spice.run(DECK, run_dir, corner=settings["corner"], params=overrides or None, extra=extra,
+                                usage=usage, cpu_limit=cpu_limit)
             break
         except spice.SimulationError:
             failed = OPERATING_POINT_FAILED in (run_dir / "lane.log").read_text()
             if not failed or attempt == len(OPERATING_POINT_OPTIONS) - 1:
                 raise
     slicers = run_dir / "lane_slicers.txt" if any(line.startswith("xlane ") for line in receiver) else None
-    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"], float(attempt)
+    if "lane_points" not in printed:
+        raise spice.SimulationError(f"{run_dir / 'lane.log'}: no lane_points line")
+    return read_wave(run_dir / "lane_wave.txt", slicers), usage["cpu_s"], float(attempt), printed["lane_points"]
 
 
 def landing_thresholds(added_ps, centre_ps, thresholds_at):
@@ -315,7 +343,7 @@ def sampling_phase(folder, settings, overrides, symbols, threshold_map, aperture
     aperture for the code that places it.
     """
     stop = START_UP + PHASE_SYMBOLS * UI + CAPTURE_MARGIN
-    wave, cpu, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
+    wave, cpu, _, _ = simulate(folder / "phase", settings, overrides, symbols, stop, back_end_loads(), 0, first_edge)
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
     edges = [edge for edge in clock_edges(wave, settings["vdd"]) if edge[0] >= START_UP]
@@ -349,13 +377,32 @@ def scan_settings(folder, settings, overrides, symbols, figures):
         "clock_delay_needed_ps": needed, "phase_scan_eye_mv": best_eye}}
 
 
-def run_lane(settings, figures, folder, overrides, choose=scan_settings):
-    """One transistor lane run with the tap and codes that choose() gives."""
+def stop_time():
+    """End of a lane run: start-up, then the words that hold the pattern and the latency searched.
+
+    The first word captured after start-up comes less than a word later, which the capture
+    margin and the rounding up to whole words cover.
+    """
+    return START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
+
+
+def symbol_latency(levels, received):
+    """Latency with the fewest symbol errors, as (latency, errors, compared), searched up to MAX_LATENCY."""
+    latency, errors, compared = measure.compare_symbols(levels, received, MAX_LATENCY)
+    if latency == MAX_LATENCY:
+        raise spice.SimulationError(f"lane: the best latency is {latency} symbols, the last one searched, "
+                                    f"so the pattern may lie past the tail")
+    return latency, errors, compared
+
+
+def run_lane(settings, figures, folder, overrides, choose=scan_settings, transient=None):
+    """One transistor lane run with the tap and codes that choose() gives, with the deck's transient settings
+    unless others are given (see transient_settings)."""
     figures = {**figures, **block_data(folder)}
     threshold_map = slicer.threshold_map(figures)
     aperture_map = slicer.aperture_map(figures)
     vdd, vddtx = settings["vdd"], settings["vddtx"]
-    stop = START_UP + np.ceil((SYMBOLS + MAX_LATENCY) / 8) * WORD + CAPTURE_MARGIN
+    stop = stop_time()
     words = int(np.ceil((stop - FIRST_WORD_EDGE) / WORD)) + 1
     symbols = transmit_symbols(8 * words)
     chosen = choose(folder, settings, overrides, symbols, figures)
@@ -367,8 +414,8 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
         codes, thresholds = threshold_codes(chosen["thresholds"], threshold_map)
     apertures = {name: aperture_map(code) for name, code in codes.items()}
 
-    wave, cpu, attempt = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
-                         figures["serializer_first_edge_ns"] * 1e-9)
+    wave, cpu, attempt, points = simulate(folder / "lane", settings, overrides, symbols, stop, receiver_lines(codes), tap,
+                                  figures["serializer_first_edge_ns"] * 1e-9, transient)
     result = analyse(wave, symbols, thresholds, vdd, vddtx, apertures)
     result.update({f"code_{name}": float(code) for name, code in codes.items()})
     result.update({f"slicer_aperture_{name}_ps": apertures[name] for name in SLICERS})
@@ -376,6 +423,8 @@ def run_lane(settings, figures, folder, overrides, choose=scan_settings):
     result["clock_tap"] = float(tap)
     result["operating_point_attempt"] = attempt
     result["lane_cpu_s"] = cpu + chosen.get("cpu", 0.0)
+    result["lane_transient_cpu_s"] = cpu
+    result["lane_points"] = points
     result["bits_simulated"] = float(2 * int((stop - FIRST_WORD_EDGE - LAUNCH_AFTER_EDGE) / UI))
     return result
 
@@ -461,7 +510,7 @@ def analyse(wave, symbols, thresholds, vdd, vddtx, apertures_ps):
     result["vref_lane_mv"] = float(np.mean(measure.sample(time, wave["vref"], instants[1]))) * 1e3
     received, stamps = received_symbols(wave, vdd)
     first = int(np.searchsorted(stamps, START_UP))
-    latency, errors, compared = measure.compare_symbols(levels, received[8 * first:], MAX_LATENCY)
+    latency, errors, compared = symbol_latency(levels, received[8 * first:])
     result.update({"symbol_errors": float(errors), "symbols_compared": float(compared), "latency_symbols": float(latency)})
 
     start, stop = instants[1][0], instants[1][0] + SYMBOLS * UI
@@ -476,3 +525,98 @@ def analyse(wave, symbols, thresholds, vdd, vddtx, apertures_ps):
         raise spice.SimulationError(f"lane: supply energy {energy:.3g} pJ/bit is not positive")
     result["energy_pj_per_bit"] = energy
     return result
+
+
+# figures of a lane run that a trial setting must hold against the reference run
+COMPARED_EYES = ("inner_eye_0_mv", "inner_eye_1_mv", "inner_eye_2_mv")
+CODES = tuple(f"code_{name}" for name in SLICERS)
+
+
+def read_figures(path):
+    """The name = value lines that a bench printed, where any other non-blank line fails."""
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        found = spice.parse_figures(line)
+        if not found:
+            raise spice.SimulationError(f"{path}:{number}: not a figure line: {line.strip()!r}")
+        figures.update(found)
+    return figures
+
+
+def lane_record(folder, vdd):
+    """A lane bench run as the comparison reads it: its printed figures, and each slicer's input and
+    decision at its own instants from the saved waves."""
+    folder = Path(folder)
+    figures = read_figures(folder / "figures.txt")
+    needed = ["clock_tap", *CODES, *COMPARED_EYES, "sampling_offset_ps", "energy_pj_per_bit", "symbol_errors",
+              "lane_cpu_s", "training_cpu_s", *(f"slicer_aperture_{name}_ps" for name in SLICERS)]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise spice.SimulationError(f"{folder / 'figures.txt'}: no {', '.join(missing)}")
+    points = read_figures_from_log(folder / "lane" / "lane.log", "lane_points")
+    wave = read_wave(folder / "lane" / "lane_wave.txt", folder / "lane" / "lane_slicers.txt")
+    edges = [(instant, phase) for instant, phase in clock_edges(wave, vdd) if instant >= START_UP][:SYMBOLS]
+    if len(edges) < SYMBOLS:
+        raise spice.SimulationError(f"{folder}: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
+    crossings = np.array([instant for instant, _ in edges])
+    phases = [phase for _, phase in edges]
+    differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
+    apertures = {name: figures[f"slicer_aperture_{name}_ps"] for name in SLICERS}
+    inputs, decisions = {}, {}
+    for k in range(3):
+        instants = slicer_instants(crossings, phases, apertures, k)
+        for phase in "ab":
+            name = f"{phase}{k}"
+            chosen, decided = slicer_decisions(wave, instants, phases, name)
+            inputs[name] = measure.sample(wave["time"], differential, instants[chosen])
+            decisions[name] = decided
+    return {"figures": figures, "crossings": crossings, "phases": phases, "inputs": inputs, "decisions": decisions,
+            "cpu_s": figures["lane_cpu_s"] - figures["training_cpu_s"], "points": points}
+
+
+def read_figures_from_log(path, name):
+    found = [spice.parse_figures(line) for line in Path(path).read_text().splitlines()]
+    values = [figures[name] for figures in found if name in figures]
+    if len(values) != 1:
+        raise spice.SimulationError(f"{path}: {len(values)} {name} lines, one expected")
+    return values[0]
+
+
+def reference_errors(reference, run):
+    """How far each compared figure of a run lies from the reference run, as absolute differences.
+
+    Both runs must hold the same tap and codes and the same order of phases, because
+    only then do their instants and decisions pair up one to one.
+    """
+    for name in ("clock_tap", *CODES):
+        if reference["figures"][name] != run["figures"][name]:
+            raise ValueError(f"reference comparison: {name} is {run['figures'][name]:g} against "
+                             f"{reference['figures'][name]:g} in the reference")
+    if len(reference["crossings"]) != len(run["crossings"]) or reference["phases"] != run["phases"]:
+        raise ValueError("reference comparison: the runs' sampling edges do not pair up")
+
+    def difference(name):
+        return abs(run["figures"][name] - reference["figures"][name])
+
+    errors = {"inner_eye_mv": max(difference(name) for name in COMPARED_EYES)}
+    for name in SLICERS:
+        if len(run["inputs"][name]) != len(reference["inputs"][name]):
+            raise ValueError(f"reference comparison: slicer {name} has {len(run['inputs'][name])} instants "
+                             f"against {len(reference['inputs'][name])}")
+        errors[f"slicer_input_{name}_mv"] = float(np.max(np.abs(run["inputs"][name] - reference["inputs"][name])))
+    errors["sampling_instant_ps"] = float(np.max(np.abs(run["crossings"] - reference["crossings"]))) * 1e12
+    errors["sampling_offset_ps"] = difference("sampling_offset_ps")
+    errors["energy_pj_per_bit"] = difference("energy_pj_per_bit")
+    errors["symbol_errors"] = difference("symbol_errors")
+    errors["slicer_decisions"] = float(sum(np.count_nonzero(run["decisions"][name] != reference["decisions"][name])
+                                           for name in SLICERS))
+    return errors
+
+
+def over_bar(bar, errors):
+    """Figures whose error against the reference exceeds the bar, the committed deck's own error."""
+    if set(bar) != set(errors):
+        raise ValueError(f"reference comparison: the bar has {sorted(bar)} and the run {sorted(errors)}")
+    return [name for name in bar if errors[name] > bar[name]]
