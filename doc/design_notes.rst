@@ -3081,6 +3081,10 @@ Latency tail
    figure of it equals that of the deck run above to the last digit. Its 1,543 CPU s
    against 1,356 s are the shared machine's spread, so the 3.8 % fewer time points are
    the better measure of the saving. The bench now simulates 396 bits.
+   Since any search past 9 symbols needs the eighteenth word after start-up, and those
+   18 words hold the pattern and 17 symbols more, the search was then widened to 17
+   symbols with the same stop time. That covers a word clock phase a whole word later
+   than at typical, which the fast corner, not yet read, could bring.
 
 A deck edited under a running bench
    The lane bench reads ``benches/lane.sp`` only when its transient starts, after the

@@ -229,13 +229,12 @@ SWEEP_PS = np.arange(-500, 501, 5)
 OPERATING_POINT_OPTIONS = (".options rshunt=1e12", ".options rshunt=1e12 gmin=1e-10", "")
 OPERATING_POINT_FAILED = "The operating point could not be simulated successfully"
 PHASE_SYMBOLS = SYMBOLS + 2
-# The received words are searched for the pattern from latency 0 up to the largest met in
-# the lane runs of every corner (6 to 9 symbols) plus a margin of 3, and the tail after the
-# pattern is that long. A best latency on the last one searched fails the run, because the
-# true one may then lie past the tail.
-EXPECTED_LATENCY = 9
-LATENCY_MARGIN = 3
-MAX_LATENCY = EXPECTED_LATENCY + LATENCY_MARGIN
+# The lane runs met latencies of 6 to 9 symbols, which the word clock's phase against the
+# start-up can move by up to a word. Any search beyond 9 needs the 18 words after start-up,
+# and those hold the pattern and 17 symbols more, so the search runs to 17 at no cost. A best
+# latency on the last one searched fails the run, because the true one may then lie past the
+# tail.
+MAX_LATENCY = 17
 CLOCK_SHARE = 1 / 16
 
 # transient step limit and options of the lane deck, and of the reference run that
