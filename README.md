@@ -25,7 +25,7 @@ SIGNOFF OPEN with every failing item on the pending list). Every figure comes fr
 transistor netlists. The CTLE is simulated from its drawn layout, extracted with its
 parallel fingers merged (`make extract`), and every other block from its schematic with the
 kit's junction areas and the estimated wire loads of its floorplan. The model and AMI rows
-are model estimates and the logic rows RTL in Icarus. The CTLE's own configuration
+are model estimates and the logic rows RTL in Verilator, with the reset test in Icarus. The CTLE's own configuration
 (`signoff/ctle.toml`) ended SIGNOFF PASS in the same run: DRC clean, LVS match, 23,746 um2,
 5.55 dB of peaking at slow and 5.73 dB at slow_cold on Magic's finger-by-finger extraction,
 and its layout fault caught. The project's own rows on the design review's budgets are in
@@ -106,7 +106,7 @@ Each lane run first repeats the block benches that it needs at its corner and fi
 to them (`model/`, see the model reference). The model then writes the table of sixteen lanes'
 slicer inputs at every launch-delay tap, lane 0 as the simulated lane and fifteen spread
 around it by fixed seeds, and the training logic (`rtl/`, see the logic reference) trains on that
-table in Icarus: offset trim, phase search, PRBS lock and sign-sign threshold adaptation. The
+table in Verilator: offset trim, phase search, PRBS lock and sign-sign threshold adaptation. The
 tap it keeps and lane 0's six codes go to the transistor lane, which runs once. 127 PAM4
 symbols (two periods of PRBS7, two bits a symbol, MSB first) are compared in order with those
 sent, after 30 ns of start-up. The eye, the sampling offset and each threshold's placement are
