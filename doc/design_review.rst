@@ -377,7 +377,14 @@ covers it. Where that test is not built yet, the case stands on the pending list
        the blocks, lane and DAC benches run one deck at a time and share each corner's
        block decks through the run cache, and the logic bench runs one simulation at a
        time with its training cases in Verilator (108 to 141 CPU s against 1,335 in
-       Icarus). The reference lane and the latency tail are pending with
+       Icarus). ``make reference-lane`` runs the lane at typical with a 5 ps step limit,
+       reltol 1e-4 and trtol 1, and ``scripts/bench.py compare`` gives each run's error
+       against it, with the deck's own error as the bar (``tests/test_reference.py``).
+       trtol 10, 14 and 20 and looser absolute tolerances each exceeded the bar on 5 to
+       10 figures, so the deck keeps its settings (design notes, "Reference lane and the
+       latency tail"). The tail holds the pattern and 17 symbols of latency search in 18
+       words, and a best latency on the last one searched fails the run
+       (``tests/test_lane.py``). The lane's CPU time stays pending with
        ``lane_cpu_budget``.
    * - W12
      - The stretch row read -0.95 mV at 1e-12 over 16 lanes at slow_cold. Split by

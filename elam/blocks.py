@@ -3,33 +3,27 @@ import numpy as np
 from elam import measure
 from elam.spice import SimulationError
 
-BLOCK_DECKS = [
-    "benches/tx_skew.sp",
-    "benches/clk_delay.sp",
-    "benches/slicer_dac.sp",
-    "benches/vref_cal.sp",
-    "benches/demux4.sp",
+# the lane's stated rules read these, so the lane bench repeats them at its corner. The
+# longest come first (CPU seconds of the sign-off run of commit 8df967f: 360 to 650, 260 to
+# 410, about 150, then 65 and less), so that a bench alone at its corner starts on the one
+# that sets its wait, and the benches that join it later take the short ones
+LANE_DECKS = [
     "benches/slicer_timing.sp",
+    "benches/slicer_dac.sp",
     "benches/clk_rx.sp",
     "benches/tx_serializer.sp",
+    "benches/tx_skew.sp",
+    "benches/clk_delay.sp",
     "benches/tx_driver.sp",
+    "benches/channel.sp",
     "benches/ctle_ac.sp",
     "benches/return_loss.sp",
-    "benches/channel.sp",
 ]
 
-# the lane's stated rules read these, so the lane bench repeats them at its corner
-LANE_DECKS = [
-    "benches/tx_skew.sp",
-    "benches/tx_serializer.sp",
-    "benches/slicer_timing.sp",
-    "benches/clk_delay.sp",
-    "benches/slicer_dac.sp",
-    "benches/clk_rx.sp",
-    "benches/tx_driver.sp",
-    "benches/ctle_ac.sp",
-    "benches/return_loss.sp",
-    "benches/channel.sp",
+# the blocks bench helps the lane at its corner before its own decks
+BLOCK_DECKS = LANE_DECKS + [
+    "benches/vref_cal.sp",
+    "benches/demux4.sp",
 ]
 
 REQUIRED = {
