@@ -174,7 +174,7 @@ Block figures
 -------------
 
 Every figure below is printed by the blocks bench at each corner in the sign-off run of
-commit 6c19be6 (2026-12-21), on the drawn CTLE's merged extraction and the other blocks'
+commit 8df967f (2026-12-21), on the drawn CTLE's merged extraction and the other blocks'
 transistor schematics with estimated wire loads. At slow_cold the slicer does not resolve
 a 1 mV decision within its clock's high time, so its decision time reads that high time
 (``slicer_decision_resolved = 0``). The reference's move when the calibration switch closes
@@ -332,9 +332,9 @@ a 1 mV decision within its clock's high time, so its decision time reads that hi
 Lane results
 ------------
 
-Each lane run carries 127 PAM4 symbols after 30 ns of start-up, 412 bits simulated, with the
+Each lane run carries 127 PAM4 symbols after 30 ns of start-up, 396 bits simulated, with the
 tap and codes that the logic found on the model of its corner and both neighbours switching
-on the victim's edges. The runs are the lane benches of the sign-off run of commit 6c19be6.
+on the victim's edges. The runs are the lane benches of the sign-off run of commit 8df967f.
 
 .. list-table::
    :header-rows: 1

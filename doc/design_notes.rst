@@ -3094,3 +3094,26 @@ A deck edited under a running bench
    the transient at its default step limit, and the bench would have failed on the error
    only at the end, so the run was stopped. Runs compared with each other are now made
    from an unchanged copy of one commit.
+
+
+Sign-off run of commit 8df967f
+------------------------------
+
+The sign-off run of commit 8df967f in a fresh clone (``.ci/run`` with an empty HOME) took
+46 minutes on 8 cores, against 84 for commit 6c19be6. Its spec rows took 2,457 s and its
+faults 196 s, and every figure of the earlier run came out the same. Three changes made
+the difference. The ladder fault now fails the DC ladder deck, which takes seconds a
+corner where the faulted transient DAC deck took about 14 minutes. The logic bench and the
+lane's training run in Verilator, one simulation at a time, so the logic bench no longer
+puts six processes on the machine while the lanes run. The lane's tail ends at 104 ns.
+
+Signoff runs at most eight benches at once, in the order in which the rows first name
+them. The six lane benches and the blocks benches at slow and slow_cold started first, so
+the lanes at typical and fast simulated their block decks alone until the blocks benches of
+their corners started 8 and 10 minutes in. The lane at fast reached its transistor run 19
+minutes in and set the end of the spec rows. Its decks came in the list's order, with the
+slicer timing deck third and the DAC deck fifth, and the blocks bench that joined it ran
+the reference and demultiplexer decks, which the lane does not read, before the receiver
+clock deck that the lane then waited for. Commit 7ca2e84 puts the decks longest first
+(slicer timing, DAC, receiver clock), so a bench alone at its corner starts on the deck
+that sets its wait, and the blocks bench runs the lane's decks before its own.

@@ -307,7 +307,7 @@ and is refused for any figure that the run prints itself. Without the grid a run
 Results
 -------
 
-The lane benches of the sign-off run of commit 6c19be6, one a corner, give these
+The lane benches of the sign-off run of commit 8df967f, one a corner, give these
 agreements of the smallest inner eye. The model reads its eye at the tap that training
 found on the model of the same corner, which is the tap the transistor lane ran with.
 

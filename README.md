@@ -20,7 +20,7 @@ model of a package trace, and no compliance with any standard is claimed.
 ## Results
 
 The rows below are the specification's. Their figures come from the sign-off run of commit
-6c19be6 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-21, 84 minutes on 8 cores,
+8df967f in a fresh clone (`.ci/run` with an empty HOME, 2026-12-21, 46 minutes on 8 cores,
 SIGNOFF OPEN with every failing item on the pending list). Every figure comes from
 transistor netlists. The CTLE is simulated from its drawn layout, extracted with its
 parallel fingers merged (`make extract`), and every other block from its schematic with the
@@ -53,24 +53,24 @@ and its layout fault caught. The project's own rows on the design review's budge
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
 | slack and route rows of the logic's OpenROAD flow (five rows) |  |  |  |  | not measured, pending |
 
-Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 412 bits simulated a run,
+Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 396 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
 neighbours switch with the victim's edges, as the lanes of a slice do. All are the lane
-benches of the sign-off run of commit 6c19be6.
+benches of the sign-off run of commit 8df967f.
 
 | Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane and training CPU (s) | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 51.7 | 50.3 | 2.7 | -13.8 | 3 | -45 -3 39 / -45 -2 39 | 4.72 | 1693 | 2829 |
-| slow | 0 | 53.4 | 48.5 | 9.2 | -24.1 | 11 | -43 -5 34 / -44 -5 34 | 3.92 | 1470 | 2117 |
-| slow_cold | 0 | 58.4 | 55.9 | 4.4 | -20.8 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1667 | 2078 |
-| fast | 0 | 54.2 | 58.9 | 8.7 | -39.3 | 7 | -43 -1 42 / -43 -1 42 | 5.68 | 1805 | 3010 |
-| slow, 60 mVpp | 1 (b2) | 56.3 | 48.5 | 13.9 | -27.6 | 11 | -43 -5 35 / -44 -5 34 | 3.93 | 1484 | 1925 |
-| slow_cold, 60 mVpp | 0 | 62.4 | 55.8 | 10.6 | -26.1 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1657 | 2897 |
+| typical | 0 | 51.7 | 50.3 | 2.7 | -13.8 | 3 | -45 -3 39 / -45 -2 39 | 4.72 | 1279 | 2083 |
+| slow | 0 | 53.4 | 48.5 | 9.2 | -24.1 | 11 | -43 -5 34 / -44 -5 34 | 3.92 | 1184 | 1678 |
+| slow_cold | 0 | 58.4 | 55.9 | 4.4 | -20.8 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1281 | 2080 |
+| fast | 0 | 54.2 | 58.9 | 8.7 | -39.3 | 7 | -43 -1 42 / -43 -1 42 | 5.68 | 1361 | 2443 |
+| slow, 60 mVpp | 1 (b2) | 56.3 | 48.5 | 13.9 | -27.6 | 11 | -43 -5 35 / -44 -5 34 | 3.93 | 1148 | 1757 |
+| slow_cold, 60 mVpp | 0 | 62.4 | 55.8 | 10.6 | -26.1 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1268 | 1708 |
 
-The lane CPU time counts the training in Icarus (127 to 151 s) and the transistor run. The
+The lane CPU time counts the training in Verilator (51 to 57 s) and the transistor run. The
 bench CPU time adds the block decks that the bench simulated itself. The blocks, lane and
 DAC benches of one corner share each block deck through the run cache, so a bench's own
-share of its corner's 1225 to 1706 CPU s of block decks depends on which bench reached each
+share of its corner's 1051 to 1497 CPU s of block decks depends on which bench reached each
 deck first. Every slicer's own decisions agree with the level sent at every corner except
 slicer b2 at slow with the supply noise. Its decisions there fit no single threshold, and
 the same slicer replayed on an earlier run's saved inputs at a constant supply decided every
@@ -115,7 +115,7 @@ code (`slicer_aperture_a0_ps` to `_b2_ps`), from the slicer benches' grid at the
 Each slicer's saved decisions are compared with the level sent (`slicer_errors_*`), and the
 highest input read low and the lowest read high bracket its threshold against the one placed
 (`threshold_bracket_low_*` and `threshold_bracket_high_*`, with `threshold_bracket_bounded_*`
-0 where no single threshold fits them). A lane run simulates 412 bits.
+0 where no single threshold fits them). A lane run simulates 396 bits.
 
 ## Using it
 
