@@ -3117,3 +3117,10 @@ the reference and demultiplexer decks, which the lane does not read, before the 
 clock deck that the lane then waited for. Commit 7ca2e84 puts the decks longest first
 (slicer timing, DAC, receiver clock), so a bench alone at its corner starts on the deck
 that sets its wait, and the blocks bench runs the lane's decks before its own.
+
+The sign-off run of commit dbb7c7e, with that order, took 48 minutes (spec rows 2,571 s,
+faults 195 s) with every figure the same. The lane at fast reached its transistor run 17.5
+minutes in, against 19, because the blocks bench of its corner started only 12.5 minutes
+in, and the lane then waited for the model fit and the Verilator build (about 2 minutes).
+The order alone therefore gains little while signoff starts the blocks benches of typical
+and fast last.
