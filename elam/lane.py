@@ -465,16 +465,20 @@ def decision_figures(name, samples, levels, decided, threshold):
     return result
 
 
+def sampling_edges(wave, vdd, source):
+    """Instants and phases of the first SYMBOLS slicer clock edges after start-up."""
+    edges = [(instant, phase) for instant, phase in clock_edges(wave, vdd) if instant >= START_UP]
+    if len(edges) < SYMBOLS:
+        raise spice.SimulationError(f"{source}: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
+    edges = edges[:SYMBOLS]
+    return np.array([instant for instant, _ in edges]), [phase for _, phase in edges]
+
+
 def analyse(wave, symbols, thresholds, vdd, vddtx, apertures_ps):
     """Eyes, thresholds and decisions of a lane run, each slicer read at its clock crossing plus its own aperture."""
     time = wave["time"]
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
-    edges = [(instant, phase) for instant, phase in clock_edges(wave, vdd) if instant >= START_UP]
-    if len(edges) < SYMBOLS:
-        raise spice.SimulationError(f"lane: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
-    edges = edges[:SYMBOLS]
-    crossings = np.array([instant for instant, _ in edges])
-    phases = [phase for _, phase in edges]
+    crossings, phases = sampling_edges(wave, vdd, "lane")
     if any(phases[k] == phases[k + 1] for k in range(len(phases) - 1)):
         raise spice.SimulationError("lane: the phase A and B clock edges do not alternate")
 
@@ -556,11 +560,7 @@ def lane_record(folder, vdd):
         raise spice.SimulationError(f"{folder / 'figures.txt'}: no {', '.join(missing)}")
     points = read_figures_from_log(folder / "lane" / "lane.log", "lane_points")
     wave = read_wave(folder / "lane" / "lane_wave.txt", folder / "lane" / "lane_slicers.txt")
-    edges = [(instant, phase) for instant, phase in clock_edges(wave, vdd) if instant >= START_UP][:SYMBOLS]
-    if len(edges) < SYMBOLS:
-        raise spice.SimulationError(f"{folder}: {len(edges)} sampling edges after start-up, {SYMBOLS} needed")
-    crossings = np.array([instant for instant, _ in edges])
-    phases = [phase for _, phase in edges]
+    crossings, phases = sampling_edges(wave, vdd, folder)
     differential = (wave["ctlep"] - wave["ctlen"]) * 1e3
     apertures = {name: figures[f"slicer_aperture_{name}_ps"] for name in SLICERS}
     inputs, decisions = {}, {}
