@@ -8,7 +8,13 @@ specification (S1 to S3). The second review followed the first transistor lane (
 V11), and the third the lane trained on the model (W1 to W18). For the third, the block
 benches were rerun at slow with the input common mode moved and with estimated layout
 loads, a slow lane bench was repeated, one slicer was replayed on its saved inputs, and
-the logic ran in Icarus with added cases.
+the logic ran in Icarus with added cases. The fourth followed the drawn CTLE and the
+current-source slicer (X1 to X19). Its sign-off run was repeated in a fresh clone, a slow
+lane with the supply noise was repeated and slicer b2 replayed on its saved inputs with
+parts of its supply and clock held, the slicer decks were run at slow_cold and at 1.14 and
+1.26 V, the CTLE's full and merged extractions were compared, the logic ran in eleven
+further cases and through yosys, and the kit's stock OpenROAD flow was tried on the logic.
+X14 to X18 came from reading the revised plan.
 The table gives each failing case, its severity, the fix, and the test or run that
 covers it. Where that test is not built yet, the case stands on the pending list
 (``signoff/pending``).
@@ -464,3 +470,182 @@ covers it. Where that test is not built yet, the case stands on the pending list
        the aperture at each trained code.
      - ``slicer_timing`` prints its grid of codes, and the lane prints
        ``slicer_aperture_*`` at the trained codes.
+   * - X1
+     - At slow with 60 mVpp on the receiver supply the lane read slicer b2's level-3
+       symbol low with its input 29.7 mV above the placed threshold. A replay of b2 with
+       its supply and clock as recorded gave the lane's 63 decisions exactly, and with
+       the supply held at its mean it decided right. Phase B's slicer clock is high
+       647 ps of 1000 and its falling edge moves 6.5 ps per 10 mV, and the outputs, which
+       reset only after the integrating nodes, start the next decision 56 to 100 mV
+       apart. Decision memory read 0.6 mV with the bench's clean pulse and 6.4 to
+       10.8 mV with the lane's phase B clock.
+     - blocks prbs_supply_noise
+     - The integrating and output nodes reset completely within the low phase of the
+       lane's own slicer clock, the slicer clock's duty is held within 45 to 55 %, and
+       memory is measured with the lane's clock shape and under the ripple.
+     - Not built yet. ``slicer_timing`` clocked by ``clk_rx`` and ``clk_buf`` at its
+       corner, memory at slow and slow_cold with and without 60 mVpp, and the replay
+       target on an erring slicer with its supply as recorded and held
+       (``slicer_lane_clock``), then ``slicer_memory`` and ``prbs_supply_noise`` (both
+       pending with their best figures).
+   * - X2
+     - The threshold DAC's ladders and level shift hang on vdd. Over 1.14 to 1.26 V at
+       slow, codes +/-48 move 10 to 16 mV and +/-96 move 25 to 30 mV, and 60 mVpp at
+       125 MHz moves the threshold 2.4 mVpp at code 0 and 6.2 to 6.6 mVpp at +/-96.
+     - costs margin after training, and part of X1
+     - The ladders and their level shift hang on a reference that follows the received
+       swing and not vdd, both by the same supply path.
+     - Not built yet. ``slicer_dac`` at 1.14 and 1.26 V and with the ripple, held by
+       project rows of at most 3 mV static and 1 mVpp under the ripple at the grid's
+       outer codes (``slicer_threshold_supply``).
+   * - X3
+     - At slow_cold a 1 mV input reaches the set-reset stage 534 to 540 ps after the
+       clock edge, after the clock has fallen. At 0.7 mV or less the output latch keeps
+       the previous decision, and at 0.8 to 0.9 mV q sits between rails at the
+       demultiplexer's edge. The DAC and timing benches disagree by 11.3 mV at code 0.
+     - metastable input to the decoder and demultiplexer
+     - More first-stage gain, a regenerative output stage, and q judged at the
+       demultiplexer's sampling edge.
+     - Not built yet. ``slicer_timing`` prints the smallest input that gives a full-level
+       q at the demultiplexer's edge at slow_cold and both benches' code-0 thresholds
+       (``slicer_resolution``), and ``slicer_decision_time`` (pending with its best
+       figure).
+   * - X4
+     - The slicer's current sources are in triode at slow, so the input pair's current
+       falls from 75 to 53.5 uA as the common mode rises 0.2 to 0.4 V, and codes +/-96
+       move 2.94 mV for 30 mV of common mode. Six slicers draw 2.1 to 4.2 mW a lane
+       against 2 mW.
+     - common-mode independence at slow, and energy
+     - Every source saturated by 50 mV at the slow corners, the common-mode row read at
+       the grid's outer codes, and the slicer current within 2 mW a lane at typical.
+     - Not built yet (``slicer_current``).
+   * - X5
+     - With the transmitter stopped, the receive checker reported 0 bit and 0 symbol
+       errors in PRBS7, PRBS15 and PRBS31. Unlocked, it predicted zeros from zeros, and
+       its lock and loss outputs were unused.
+     - a dead lane reads clean
+     - Errors count only while locked. Unlocked, loss of signal or a stopped transmitter
+       reads as errors at full count and a status flag.
+     - ``logic`` bench cases with the transmitter stopped in each pattern.
+   * - X6
+     - A measurement aborted by its time-out while the word clock was stopped left its
+       request to be raised again once the acknowledge fell, which the stopped domain
+       never sampled. The next measurement on a clean link returned the old count
+       (1,628 bit errors).
+     - stale counts after a clock stop
+     - The word domain acknowledges the abort.
+     - ``logic`` bench case with the word clock stopped during a measurement, then a
+       clean measurement.
+   * - X7
+     - A transmit register answer carried no address. An answer 34 cycles late was taken
+       by the next read, and at 33 to 40 cycles a late answer set the launch tap to 62.
+       Any host read stalled the search and adaptation, and back-to-back status reads
+       across the start of the search failed the slice.
+     - wrong tap, and a host can fail training
+     - Answers carry their address and late answers are dropped. Only reads that need
+       the sequencer's bus wait for it.
+     - ``logic`` bench cases with a transmit answer 34 cycles late followed by a second
+       read, and with status reads back to back throughout training.
+   * - X8
+     - One word-clock pulse missed by the 125 MHz divider stage mispaired every
+       following word with no flag. Only the divider reset set the pairing.
+     - silent word corruption
+     - The gearbox checks its pairing against the half clock at every word and realigns
+       with a flag.
+     - ``logic`` bench case with one missed half-clock pulse.
+   * - X9
+     - The blocks, lane and DAC benches shared their block decks through a run cache,
+       and the lane's CPU row counted runs that another bench made.
+     - benches shared results, and the lane's cost was hidden
+     - No cache. Each bench runs the decks it reads, and the lane runs only the decks its
+       model and training need.
+     - The cache and its module are gone, and no file reads or writes a cache of
+       simulation results. ``lane_cpu_budget`` is read on the lane's own runs.
+   * - X10
+     - The sign-off run took 8,300 CPU s on one machine and about 13,700 on a slower
+       one, so a 2-core machine would not finish CI in its time once the cache is gone
+       and the flow is added.
+     - CI would not finish
+     - The sign-off run within 12,000 CPU s on the machine that runs it, printed by
+       ``.ci/run``.
+     - ``.ci/run`` prints the sign-off run's wall time and CPU seconds with its children
+       (``scripts/timed.py``, ``tests/test_timed.py``), and ``lane_cpu_budget`` keeps its
+       row while the total is above 12,000 s.
+   * - X11
+     - The layout script was a general netlist-driven placer and router whose track
+       order put every p net above every n net and the MIM bottom plates on one side
+       (outp 20.6 against outn 19.5 fF, srcp 78.6 against srcn 76.0 fF). Pairs were ABBA
+       in one orientation with no dummies.
+     - matching
+     - A script for this block alone with hand-set placement, mirrored routes, dummies,
+       and Cs and Cs2 as two cross-connected halves.
+     - Not built yet. The extracted capacitances of each differential pair of nets
+       within 2 % and a fixed-seed mismatch run of ``ctle_ac`` (``ctle_layout_script``).
+   * - X12
+     - The layout fault moved a via stack off its pad, which DRC and LVS also catch.
+       Nothing compared the merged extraction with the full one net by net, and a merge
+       that kept 51 % of every capacitor moved peaking at slow to 5.76 dB.
+     - weak fault, and an unguarded reduction
+     - A layout fault that passes DRC and LVS and moves the extracted peaking, and a
+       merge that fails when a net pair's capacitance or a net's junction totals differ
+       from the full extraction by more than 0.1 %.
+     - Not built yet (``ctle_layout_script``).
+   * - X13
+     - The README's eyes came from a run before the current slicer and the drawn CTLE,
+       and the design notes ran to 3,126 lines of history.
+     - documents
+     - Eyes from the sign-off run that the README names, and design notes as short
+       notes, one for each failure with its cause and fix.
+     - Not built yet (``documents``).
+   * - X14
+     - The only reference on this die that ignores vdd is a beta multiplier, about
+       0.27 %/K, which would move the outer thresholds 14 mV between 25 and 65 C. vref
+       follows the right quantities, but twelve ladders would move it 63 to 156 mV.
+     - costs the outer eyes after training
+     - The ladders hang on a buffered multiple of vref, with its own bench for the load
+       step and the ripple, and its current counts in the slicer budget.
+     - Not built yet. The buffer's bench, ``slicer_dac`` over supply and temperature and
+       train-cold-run-hot (``slicer_threshold_supply``).
+   * - X15
+     - The slicer clock driver rises on a tail-limited fall and falls on a mirror's rise,
+       46.8 to 53.2 % high at fast and 54.8 to 65.6 % at the slow corners. At 63.2 % high
+       at slow_cold the low phase is 368 ps, 82 ps short of a complete reset.
+     - the duty, reset and decision rows cannot all hold
+     - A slicer clock that rises on its own phase's converter and falls on the other
+       phase's, so its duty is the A-to-B spacing.
+     - Not built yet. The duty row at every corner (``clock_path_rows``) and memory with
+       the lane's clock (``slicer_lane_clock``).
+   * - X16
+     - Six lane transients took 7,521 CPU s on the slower machine, and with each lane's
+       own block runs the sign-off run would need 21,000 to 27,000 CPU s there.
+     - CI on a 2-core machine
+     - The lane transient comes down towards 1 CPU s a bit, and the block decks that
+       the lane runs are cut to what the model reads.
+     - The sign-off run's CPU total printed by ``.ci/run``, the lane's own block CPU
+       printed by the lane bench, and ``lane_cpu_budget``.
+   * - X17
+     - Format Corner holds exactly three values and cannot wrap a Table, yet the
+       thresholds, the CTLE curve, the slicer offsets and apertures are Tables and the
+       AMI row is held at four corners.
+     - the shipped model unchecked
+     - A corner parameter that lists the four sign-off corners, the AMI row on the
+       committed files, and each run's fitted values printed against them.
+     - Not built yet (``ami_own_path``).
+   * - X18
+     - The MSB streams of PRBS15 and PRBS31 hold runs of 15 and 31 equal bits, so a loss
+       rule of more than 7 failed a clean link in those patterns. During adaptation a
+       middle slicer parked on a level's median misread half that level's symbols, and
+       the checker did not relock.
+     - check mode failed in PRBS15 and PRBS31, and adaptation was biased
+     - Loss of signal by the pattern's longest run. Once locked, the checker's generator
+       runs free and adaptation takes its expected levels from it.
+     - ``logic`` bench cases in check mode and adaptation in PRBS15 and PRBS31 on a
+       clean link.
+   * - X19
+     - A trial of the stock flow missed setup at the slow Liberty corner (1.08 V, 125 C)
+       by 1.63 ns on elam_rx's 4 ns word clock, from the checker through the error
+       counters (24 cells) and through the lock logic (21 cells).
+     - flow_setup_slow
+     - A register between the checker's errors and the counters, and between the word
+       count and its saturating add, so the count arrives one word later.
+     - The five ``flow`` rows.
