@@ -4,6 +4,9 @@ slicer threshold dac, three slicers of one phase on the ctle, bisection at each 
 .include circuits/slicer.sp
 
 .csparam vddv={vdd}
+* 1 in the lane bench, which reads only the grid on the line: the full-scale search
+* then finds the two end codes alone, and the common-mode searches are left out
+.csparam lane_only=0
 
 vsup vdd 0 {vdd}
 vss vss 0 0
@@ -242,13 +245,16 @@ let home[11] = 4
 let home[12] = 4
 let grid_found = vector(13)
 let grid_middle = vector(13)
-let njobs = 13
+let njobs = 13 - 8 * lane_only
 
 let slot = 0
 let job = 0
 let residual = 0
 let first_middle = 1
 while slot < (ncodes + njobs)
+  if lane_only & (slot = 2)
+    let slot = ncodes
+  end
   let on_line = slot >= ncodes
   if on_line
     let job = slot - ncodes
@@ -330,12 +336,17 @@ while slot < (ncodes + njobs)
       let guess = grid_middle[home[job]]
     else
       * guess from the full-scale thresholds either side of the code, moved to the line
-      * source's scale by two operating points, since the ctle compresses toward full scale
-      let index = 0
-      while codes[index + 1] < code
-        let index = index + 1
+      * source's scale by two operating points, since the ctle compresses toward full scale.
+      * The lane-only form has the end codes alone and guesses on the line between them;
+      * a guess changes only which runs find the threshold, not its lattice cell
+      let target = center
+      if lane_only = 0
+        let index = 0
+        while codes[index + 1] < code
+          let index = index + 1
+        end
+        let target = (thresholds[index] + (code - codes[index]) * (thresholds[index + 1] - thresholds[index]) / (codes[index + 1] - codes[index])) / 1000
       end
-      let target = (thresholds[index] + (code - codes[index]) * (thresholds[index + 1] - thresholds[index]) / (codes[index + 1] - codes[index])) / 1000
       let guess = target
       let round = 0
       while round < 2
@@ -548,36 +559,38 @@ alter @vip[dc] = $&cm0
 alter @vin[dc] = $&cm0
 
 * full-scale figures
-let worst_step = 0
-let monotonic = 1
-let index = 1
-while index < ncodes
-  let rise = thresholds[index] - thresholds[index - 1]
-  if rise <= 0
-    let monotonic = 0
-  end
-  if codes[index] - codes[index - 1] = 1
-    if abs(rise) > worst_step
-      let worst_step = abs(rise)
+if lane_only = 0
+  let worst_step = 0
+  let monotonic = 1
+  let index = 1
+  while index < ncodes
+    let rise = thresholds[index] - thresholds[index - 1]
+    if rise <= 0
+      let monotonic = 0
     end
+    if codes[index] - codes[index - 1] = 1
+      if abs(rise) > worst_step
+        let worst_step = abs(rise)
+      end
+    end
+    let index = index + 1
   end
-  let index = index + 1
+  let top = abs(thresholds[ncodes - 1])
+  let bottom = abs(thresholds[0])
+  let range = top
+  if bottom < top
+    let range = bottom
+  end
+  let lsb = (thresholds[ncodes - 1] - thresholds[0]) / 255
+  let offset = thresholds[12]
+  let zero_code = -offset / lsb
+  echo "dac_range_mv = $&range"
+  echo "dac_step_mv = $&worst_step"
+  echo "dac_offset_mv = $&offset"
+  echo "dac_monotonic = $&monotonic"
+  echo "dac_lsb_mv = $&lsb"
+  echo "dac_zero_code = $&zero_code"
 end
-let top = abs(thresholds[ncodes - 1])
-let bottom = abs(thresholds[0])
-let range = top
-if bottom < top
-  let range = bottom
-end
-let lsb = (thresholds[ncodes - 1] - thresholds[0]) / 255
-let offset = thresholds[12]
-let zero_code = -offset / lsb
-echo "dac_range_mv = $&range"
-echo "dac_step_mv = $&worst_step"
-echo "dac_offset_mv = $&offset"
-echo "dac_monotonic = $&monotonic"
-echo "dac_lsb_mv = $&lsb"
-echo "dac_zero_code = $&zero_code"
 
 * grid on the line, and the outer thresholds' move with the common mode
 let value = grid_found[0]
@@ -590,6 +603,11 @@ let value = grid_found[3]
 echo "dac_threshold_p48_mv = $&value"
 let value = grid_found[4]
 echo "dac_threshold_p96_mv = $&value"
+
+* the lane-only form ends with the grid
+if lane_only
+  quit 0
+end
 let move_48 = 0
 let move_96 = 0
 let job = 5

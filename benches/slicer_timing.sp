@@ -11,6 +11,10 @@ slicer timing, aperture, decision memory, kickback and power, three slicers of o
 .param o0=1 o1=0 o2=1 o3=1 o4=0 o5=1 o6=0 o7=0
 .csparam vddv={vdd}
 .csparam half={vdd/2}
+* 1 in the lane bench, which reads only the threshold and aperture grid: the code 0
+* threshold is then searched after a low decision alone, and the outer code's aperture,
+* the memory at the pins, the decision time, the power and the kickback are left out
+.csparam lane_only=0
 
 vsup vdd 0 {vdd}
 vss vss 0 0
@@ -145,7 +149,12 @@ echo "line source $&gain volts at the pins per volt"
 * that holds each guess, so that each run repeats one of that search's, since the
 * second test sees what the ctle keeps of the first one's level. A search that ends at
 * an inner edge of its eighth repeats the whole +-8 mV window, and one that ends at the
-* window's edge repeats over +-32 mV with two more steps on the same lattice
+* window's edge repeats over +-32 mV with two more steps on the same lattice. The
+* lane-only form stops each run after the first test, whose waveform up to then is the
+* same point for point, and lets only that search repeat or widen, which keeps it on
+* the same lattice cell
+let both = 1 - lane_only
+let stop = 5.4e-9 - 2e-9 * lane_only
 let window = 0.008
 let steps = 8
 let sub = 5
@@ -191,11 +200,14 @@ while pass lt 2
     alterparam l2 = $&test_a
     alterparam l4 = $&test_b
     reset
-    tran 10p 5.4n
+    tran 10p $&stop
     meas tran qa find v(q) at=3.35n > /dev/null
-    meas tran qb find v(q) at=5.35n > /dev/null
     set verdict_a = $&qa
-    set verdict_b = $&qb
+    set verdict_b = $&qa
+    if both
+      meas tran qb find v(q) at=5.35n > /dev/null
+      set verdict_b = $&qb
+    end
     destroy all
     setplot const
     if $verdict_a gt $&half
@@ -214,17 +226,18 @@ while pass lt 2
     end
     let step = step + 1
   end
-  let repeat = (inner_low_a & (moved_low_a eq 0)) | (inner_high_a & (moved_high_a eq 0))
-  let repeat = repeat | (inner_low_b & (moved_low_b eq 0)) | (inner_high_b & (moved_high_b eq 0))
+  let repeat_b = (inner_low_b & (moved_low_b eq 0)) | (inner_high_b & (moved_high_b eq 0))
+  let repeat = (inner_low_a & (moved_low_a eq 0)) | (inner_high_a & (moved_high_a eq 0)) | (both & repeat_b)
   let after_low = (low_a + high_a) / 2
   let after_high = (low_b + high_b) / 2
   let edge = window - 0.0001
+  let at_edge = (abs(after_low) gt edge) | (both & (abs(after_high) gt edge))
   let pass = 2
   if repeat
     let sub = 0
     let pass = 1
   end
-  if (repeat eq 0) & ((abs(after_low) gt edge) | (abs(after_high) gt edge))
+  if (repeat eq 0) & at_edge
     let sub = 0
     if window lt 0.005
       let window = 0.008
@@ -242,11 +255,15 @@ end
 let after_low_mv = 1000 * after_low
 let after_high_mv = 1000 * after_high
 let hysteresis = after_high_mv - after_low_mv
-echo "code 0 threshold_mv $&after_low_mv after a low decision, $&after_high_mv after a high one"
-echo "slicer_hysteresis_mv = $&hysteresis"
-let memory = abs(hysteresis)
-echo "slicer_memory_mv = $&memory"
-if (abs(after_low) gt edge) | (abs(after_high) gt edge)
+if both
+  echo "code 0 threshold_mv $&after_low_mv after a low decision, $&after_high_mv after a high one"
+  echo "slicer_hysteresis_mv = $&hysteresis"
+  let memory = abs(hysteresis)
+  echo "slicer_memory_mv = $&memory"
+else
+  echo "code 0 threshold_mv $&after_low_mv after a low decision"
+end
+if at_edge
   echo "threshold search ran into its window"
   quit 1
 end
@@ -475,7 +492,7 @@ while job lt (2 * ncodes)
     end
   end
 
-  if job ge ncodes
+  if (job ge ncodes) & (both | (code ne -45))
     * aperture, a step from 3 mV below to 3 mV above the threshold, bisected in time:
     * the decision flips where half of the comparator's sensitivity lies before the
     * step's midpoint at the pins. The large step after it goes toward zero from an
@@ -664,6 +681,11 @@ while job lt (2 * ncodes)
     end
   end
   let job = job + 1
+end
+
+* the lane-only form ends with the grid
+if lane_only
+  quit 0
 end
 alterparam sd = 1
 alterparam b0 = 0

@@ -3,10 +3,9 @@ import numpy as np
 from elam import measure
 from elam.spice import SimulationError
 
-# the lane's stated rules read these, so the lane bench repeats them at its corner. The
-# longest come first (CPU seconds of the sign-off run of commit 8df967f: 360 to 650, 260 to
-# 410, about 150, then 65 and less), so that a bench alone at its corner starts on the one
-# that sets its wait, and the benches that join it later take the short ones
+# the block decks whose figures and data files the model and the training read, longest
+# first (CPU seconds of a blocks bench at typical, see the design notes), so that with
+# several jobs the longest starts first
 LANE_DECKS = [
     "benches/slicer_timing.sp",
     "benches/slicer_dac.sp",
@@ -20,11 +19,24 @@ LANE_DECKS = [
     "benches/return_loss.sp",
 ]
 
-# the blocks bench helps the lane at its corner before its own decks
 BLOCK_DECKS = LANE_DECKS + [
     "benches/vref_cal.sp",
     "benches/demux4.sp",
 ]
+
+# the lane bench runs these decks in their lane-only form, which skips the figures that
+# only the blocks bench's rows read and keeps the grid that the model reads
+LANE_ONLY = ".csparam lane_only=1"
+LANE_ONLY_FIGURES = {
+    "benches/slicer_timing.sp": [
+        "slicer_aperture_ps", "slicer_aperture_m96_ps", "slicer_aperture_m48_ps", "slicer_aperture_0_ps",
+        "slicer_aperture_p48_ps", "slicer_aperture_p96_ps",
+    ],
+    "benches/slicer_dac.sp": [
+        "dac_threshold_m96_mv", "dac_threshold_m48_mv", "dac_threshold_0_mv", "dac_threshold_p48_mv",
+        "dac_threshold_p96_mv",
+    ],
+}
 
 REQUIRED = {
     "benches/channel.sp": ["channel_loss_db", "channel_fext_a_db", "channel_fext_b_db"],
@@ -64,26 +76,46 @@ def _complex_table(path, vectors):
     return freq, [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(vectors)]
 
 
-def block_figures(raw, folder):
-    """Figures of every block deck, with the rows' figures taken from the data files.
+def required(deck, lane_only=False):
+    """Figures that a deck must print, in its lane-only form where it has one and lane_only is set."""
+    if lane_only and deck in LANE_ONLY_FIGURES:
+        return LANE_ONLY_FIGURES[deck]
+    return REQUIRED[deck]
 
-    The decks echo their own estimates too, and a gap of more than a tenth of a
-    dB between the two means that one of them reads the data wrongly.
+
+def printed_figures(raw, lane_only=False):
+    """The figures that the block decks of a bench printed, as one table.
+
+    raw holds the printed figures of each deck. The lane bench (lane_only) runs the
+    lane's decks, the lane-only form where a deck has one, and the blocks bench runs
+    every block deck in full. A deck missing or short of a figure fails, and so does
+    a figure printed by two decks.
     """
+    decks = LANE_DECKS if lane_only else BLOCK_DECKS
+    absent = [deck for deck in decks if deck not in raw]
+    if absent:
+        raise SimulationError(f"{', '.join(absent)} did not run")
     figures = {}
-    for deck, names in REQUIRED.items():
-        if deck not in raw and deck not in LANE_DECKS:
-            continue
-        if deck not in raw:
-            raise SimulationError(f"{deck} did not run")
-        missing = [name for name in names if name not in raw[deck]]
+    for deck, values in raw.items():
+        if deck not in decks:
+            raise SimulationError(f"{deck}: not a deck of this bench")
+        missing = [name for name in required(deck, lane_only) if name not in values]
         if missing:
             raise SimulationError(f"{deck}: no figure {', '.join(missing)}")
-    for deck, values in raw.items():
         for name, value in values.items():
             if name in figures:
                 raise SimulationError(f"{deck}: figure {name} is printed by two decks")
             figures[name] = value
+    return figures
+
+
+def block_figures(raw, folder, lane_only=False):
+    """Figures of a bench's block decks, with the rows' figures taken from the data files.
+
+    The decks echo their own estimates too, and a gap of more than a tenth of a
+    dB between the two means that one of them reads the data wrongly.
+    """
+    figures = printed_figures(raw, lane_only)
 
     freq, (s21, fext_a, fext_b) = _complex_table(folder / "channel" / "channel_s.txt", 3)
     loss = measure.insertion_loss_db(freq, s21)

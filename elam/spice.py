@@ -1,14 +1,11 @@
 import os
 import re
 import resource
-import shutil
 import signal
 import subprocess
 import tempfile
 import tomllib
 from pathlib import Path
-
-from elam import runcache
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -17,6 +14,7 @@ OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+END = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|no such vector|simulation\(s\) aborted|timestep too small|doAnalyses", re.IGNORECASE)
 
 # cpu seconds allowed to one ngspice run, by deck name. The lane deck took up to 1,745 s
@@ -51,14 +49,6 @@ def corners(crossed=True):
             for corner in tomllib.load(handle)["corner"]:
                 table.setdefault(corner["name"], corner)
     return table
-
-
-def corner_parameters():
-    """Names that the corners set by .param: the supply and each corner's own."""
-    names = {"vdd"}
-    for corner in corners().values():
-        names.update(corner.get("params", {}))
-    return names
 
 
 def leaf_cells():
@@ -155,18 +145,22 @@ def _inline(path, leaves, seen, run_dir):
 
 
 def assemble(deck, run_dir, header, netlist, extra=""):
-    """Write the run deck: title, models, cells, then the deck's own lines.
+    """Write the run deck: title, models, cells, the deck's own lines, then extra.
 
-    Returns the run deck and its own lines, those after the two includes.
+    extra goes in just before the deck's .end, so that a .csparam or .param in it
+    overrides the deck's own default of the same name.
     """
     deck = Path(deck).resolve()
     leaves = {leaf_file(cell).resolve() for cell in leaf_cells()}
     inlined = _inline(deck, leaves, set(), Path(run_dir))
-    title, rest = inlined[0], inlined[1:]
-    own = ([extra.rstrip("\n")] if extra else []) + rest
+    title, own = inlined[0], inlined[1:]
+    if extra:
+        ends = [k for k, line in enumerate(own) if END.match(line)]
+        at = ends[-1] if ends else len(own)
+        own = own[:at] + extra.rstrip("\n").splitlines() + own[at:]
     target = Path(run_dir) / deck.name
     target.write_text("\n".join([title, f".include {header}", f".include {netlist}"] + own) + "\n")
-    return target, "\n".join(own) + "\n"
+    return target
 
 
 def parse_figures(text):
@@ -182,7 +176,7 @@ def cpu_limit_of(deck):
     return CPU_LIMITS.get(Path(deck).stem, DEFAULT_CPU_LIMIT)
 
 
-def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage=None, cache=None, wait=True):
+def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage=None):
     """Run one deck in run_dir and return the figures that it echoes.
 
     Under signoff the header and the cell netlist are the ones it hands over.
@@ -190,12 +184,6 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
     The run's CPU seconds are added to usage["cpu_s"] when usage is given.
     A run that reaches cpu_limit CPU seconds (by default the deck's own from
     CPU_LIMITS) is stopped and fails.
-
-    With a cache folder, a run whose deck, reachable cells, header, init and
-    input files equal a stored successful run's takes that run's output and
-    files instead of simulating. The CPU seconds of the stored run go to
-    usage["cached_cpu_s"]. While another process makes the same run, this one
-    waits for it, or raises runcache.Busy when wait is false.
     """
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -223,33 +211,9 @@ def run(deck, run_dir, corner=None, params=None, extra="", cpu_limit=None, usage
         env["SPICE_USERINIT_DIR"] = str(run_dir / "spiceinit")
     env.setdefault("PDK", "ihp-sg13g2")
     env.setdefault("PDK_ROOT", str(PDK_ROOT))
-    target, body = assemble(deck, run_dir, header, netlist, extra)
+    target = assemble(deck, run_dir, header, netlist, extra)
     log = run_dir / (target.stem + ".log")
     limit = int(cpu_limit or cpu_limit_of(deck))
-    if cache is None:
-        return _simulate(target, log, run_dir, env, limit, usage)
-
-    init = Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    key = runcache.run_key(body, Path(header).read_text(), Path(netlist).read_text(),
-                           init.read_text() if init.is_file() else "", run_dir, shutil.which("ngspice") or "",
-                           optional=corner_parameters(), deck_name=target.name)
-    with runcache.Entry(cache, key).claim(wait) as entry:
-        record = entry.stored()
-        if record is not None:
-            entry.restore(run_dir)
-            log.write_text(record["stdout"] + "\n" + record["stderr"])
-            if usage is not None:
-                usage["cached_cpu_s"] = usage.get("cached_cpu_s", 0.0) + record["cpu_s"]
-            return parse_figures(record["stdout"])
-        before = runcache.snapshot(run_dir)
-        outputs = {}
-        figures = _simulate(target, log, run_dir, env, limit, usage, outputs)
-        entry.store(run_dir, outputs, before, log=log.name)
-        return figures
-
-
-def _simulate(target, log, run_dir, env, limit, usage, outputs=None):
-    """One ngspice run of an assembled deck; its output and CPU seconds go to outputs."""
     returncode, stdout, stderr, cpu = _ngspice(target.name, run_dir, env, limit)
     if usage is not None:
         usage["cpu_s"] = usage.get("cpu_s", 0.0) + cpu
@@ -261,8 +225,6 @@ def _simulate(target, log, run_dir, env, limit, usage, outputs=None):
     for line in (stdout + stderr).splitlines():
         if FATAL.search(line) and "warning" not in line.lower():
             raise SimulationError(f"{target.name}: {line.strip()} (see {log})")
-    if outputs is not None:
-        outputs.update({"stdout": stdout, "stderr": stderr, "cpu_s": cpu})
     return parse_figures(stdout)
 
 

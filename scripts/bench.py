@@ -2,15 +2,14 @@
 import argparse
 import os
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from elam import runcache, spice, training  # noqa: E402
-from elam.blocks import BLOCK_DECKS, LANE_DECKS, block_figures  # noqa: E402
+from elam import spice, training  # noqa: E402
+from elam.blocks import BLOCK_DECKS, LANE_DECKS, LANE_ONLY, LANE_ONLY_FIGURES, block_figures  # noqa: E402
 from elam.lane import lane_record, over_bar, reference_errors, run_lane, scan_settings, transient_settings  # noqa: E402
 from model import bench as model_bench  # noqa: E402
 from model.data import ModelError  # noqa: E402
@@ -45,59 +44,27 @@ def default_jobs(environment=None):
     return int(first)
 
 
-def share_decks(decks, run_one, jobs):
-    """Results of run_one(deck, wait) for every deck, from jobs threads.
+def run_blocks(decks, settings, folder, jobs, overrides, lane_only=False):
+    """Block decks at this corner, jobs at a time, each simulated by this bench.
 
-    A deck that another process is simulating raises runcache.Busy and is put at
-    the back of the queue; a thread waits for one only when every deck left is busy.
+    With lane_only the decks that have a lane-only form run in it. Each deck's CPU
+    seconds are printed under its own name, and block_cpu_s is their sum.
     """
-    queue = list(decks)
-    lock = threading.Lock()
+    cpu = {}
 
-    def worker():
-        done, passed = {}, 0
-        while True:
-            with lock:
-                if not queue:
-                    return done
-                deck = queue.pop(0)
-                wait = passed > len(queue)
-            try:
-                done[deck] = run_one(deck, wait)
-                passed = 0
-            except runcache.Busy:
-                with lock:
-                    queue.append(deck)
-                passed += 1
-
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for done in pool.map(lambda _: worker(), range(jobs)):
-            results.update(done)
-    return {deck: results[deck] for deck in decks}
-
-
-def run_blocks(decks, settings, folder, jobs, overrides, cache=None):
-    """Block decks at this corner, side by side, one thread each.
-
-    Other benches at the same corner run many of the same decks, and through the
-    run cache each is simulated once.
-    """
-    cache = runcache.folder() if cache is None else cache
-    cpu, shared = {}, {}
-
-    def one(deck, wait):
+    def one(deck):
         usage = {}
+        extra = LANE_ONLY if lane_only and deck in LANE_ONLY_FIGURES else ""
         figures = spice.run(ROOT / deck, folder / "blocks" / Path(deck).stem, corner=settings["corner"],
-                            params=overrides or None, usage=usage, cache=cache, wait=wait)
-        cpu[f"{Path(deck).stem}_cpu_s"] = usage.get("cpu_s", 0.0) + usage.get("cached_cpu_s", 0.0)
-        shared[deck] = usage.get("cached_cpu_s", 0.0)
+                            params=overrides or None, extra=extra, usage=usage)
+        cpu[deck] = usage["cpu_s"]
         return figures
 
-    figures = block_figures(share_decks(decks, one, jobs), folder / "blocks")
-    figures.update(cpu)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        raw = dict(zip(decks, pool.map(one, decks)))
+    figures = block_figures(raw, folder / "blocks", lane_only)
+    figures.update({f"{Path(deck).stem}_cpu_s": cpu[deck] for deck in decks})
     figures["block_cpu_s"] = sum(cpu.values())
-    figures["block_cpu_shared_s"] = sum(shared.values())
     return figures
 
 
@@ -120,7 +87,7 @@ def trained_elsewhere(args, overrides):
 
     def choose(folder, settings, lane_overrides, symbols, figures):
         trained_folder = folder / f"trained_at_{args.trained_at}"
-        found = run_blocks(LANE_DECKS, trained_settings, trained_folder, args.jobs, overrides)
+        found = run_blocks(LANE_DECKS, trained_settings, trained_folder, args.jobs, overrides, lane_only=True)
         found.update(model_bench.block_figures(trained_folder / "blocks", found,
                                                {**trained_settings, "model_dir": str(trained_folder / "model")}))
         chosen = trained_choice(trained_folder, trained_settings, overrides, symbols, found)
@@ -130,6 +97,7 @@ def trained_elsewhere(args, overrides):
             "trained_at_tap": float(chosen["tap"]),
             "own_corner_tap": float(own["tap"]),
             "tap_drift_ps": float(taps[own["tap"]] - taps[chosen["tap"]]),
+            "trained_at_block_cpu_s": found["block_cpu_s"],
             **{f"own_corner_code_{name}": float(code) for name, code in own["codes"].items()},
         })
         chosen["cpu"] += own["cpu"]
@@ -210,7 +178,7 @@ def main():
 
     try:
         decks = BLOCK_DECKS if args.bench == "blocks" else LANE_DECKS
-        figures = run_blocks(decks, settings, folder, args.jobs, overrides)
+        figures = run_blocks(decks, settings, folder, args.jobs, overrides, lane_only=args.bench == "lane")
         model_settings = {**settings, "model_dir": str(folder / "model")}
         figures.update(model_bench.block_figures(folder / "blocks", figures, model_settings))
         for name, value in figures.items():

@@ -52,6 +52,45 @@ def test_run_reads_figures_and_counts_cpu(tmp_path, no_cells):
     assert usage["cpu_s"] > first
 
 
+SWITCHED = """a deck with a switch that defaults to its full form
+v1 top 0 1.2
+r1 top 0 1k
+.csparam lane_only=0
+.control
+op
+echo "switch_value = $&lane_only"
+if lane_only
+  quit 0
+end
+echo "full_form_value = 1"
+.endc
+.end
+"""
+
+
+def test_extra_lines_override_the_decks_own_default(tmp_path, no_cells):
+    deck = write(tmp_path, "switched.sp", SWITCHED)
+    full = spice.run(deck, tmp_path / "full")
+    cut = spice.run(deck, tmp_path / "cut", extra=".csparam lane_only=1")
+    assert full == {"switch_value": 0.0, "full_form_value": 1.0}
+    assert cut == {"switch_value": 1.0}
+
+
+def test_extra_lines_go_in_before_the_decks_end(tmp_path, no_cells):
+    deck = write(tmp_path, "switched.sp", SWITCHED)
+    target = spice.assemble(deck, tmp_path, "header.spice", "cells.spice", ".csparam lane_only=1\n.options trtol=7\n")
+    lines = target.read_text().splitlines()
+    assert lines[:3] == ["a deck with a switch that defaults to its full form", ".include header.spice", ".include cells.spice"]
+    assert lines[-3:] == [".csparam lane_only=1", ".options trtol=7", ".end"]
+    assert lines.index(".csparam lane_only=0") < lines.index(".csparam lane_only=1")
+
+
+def test_extra_lines_close_a_deck_without_an_end(tmp_path, no_cells):
+    deck = write(tmp_path, "open.sp", SWITCHED.replace(".endc\n.end\n", ".endc\n"))
+    target = spice.assemble(deck, tmp_path, "header.spice", "cells.spice", ".csparam lane_only=1")
+    assert target.read_text().splitlines()[-2:] == [".endc", ".csparam lane_only=1"]
+
+
 def test_run_fails_on_a_broken_deck(tmp_path, no_cells):
     deck = write(tmp_path, "broken.sp", DIVIDER.replace("r3 low 0 1k", "r3 low 0 1k\nx1 top 0 nosuchcell"))
     with pytest.raises(spice.SimulationError):
