@@ -167,7 +167,8 @@ def main():
         parser.error("--jobs must be at least 1")
 
     settings, overrides = corner_settings(args)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "runs" / args.bench / settings["corner"])
+    # absolute, because the training's Verilator build runs in a folder of its own
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "runs" / args.bench / settings["corner"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     printed = []
