@@ -3124,3 +3124,79 @@ minutes in, against 19, because the blocks bench of its corner started only 12.5
 in, and the lane then waited for the model fit and the Verilator build (about 2 minutes).
 The order alone therefore gains little while signoff starts the blocks benches of typical
 and fast last.
+
+Benches without a run cache
+---------------------------
+
+The blocks, lane and DAC benches of one corner had shared their block decks through a run
+cache in ``build/run-cache``, so a bench printed CPU seconds of runs that another bench had
+made (design review X9). The cache and the DAC bench are gone. Each bench now simulates the
+decks it reads at its own corner and prints the CPU seconds of those runs only. The blocks
+bench runs all twelve block decks in full and fits the model, and the project rows on the
+DAC read its figures. The lane bench runs the ten decks whose figures and data files the
+model and the training read. It leaves out ``vref_cal``, whose figure the model takes from
+``clk_rx``, and ``demux4``.
+
+The slicer timing and DAC decks have a lane-only form, which the lane bench selects with
+``.csparam lane_only=1`` after the deck's own default of 0. It keeps the threshold and
+aperture grid at codes -96, -48, 0, 48 and 96 and leaves out what only the blocks bench's
+rows read. The timing deck searches the code 0 threshold after a low decision alone, on
+runs that stop after that test, and skips the aperture at code -45, the memory at the pins,
+the decision time, the power and the kickback. A run that stops at 3.4 ns has the same time
+points and voltages as the full run's up to its last point, and each search ends on the
+same lattice cell. The DAC deck finds codes -128 and 127 alone and guesses each grid code
+on the straight line between them, where the full deck interpolates between its neighbouring
+full-scale codes. It skips the inner full-scale codes and the common-mode searches. A guess
+only narrows the window on the same lattice, so it changes which runs find a threshold and
+not the cell that holds it.
+
+Every grid figure of the lane-only form equals the full deck's at the four sign-off corners.
+The table gives each deck's CPU seconds. Typical comes from the blocks and lane benches at
+typical on commit 522827f, and the other corners from ``scripts/deck.py`` runs on the same
+commit with and without ``--lane-only``, whose CPU seconds include the script's own start.
+
+===========  ==================  ==================  ===========  ==============
+Corner       Timing deck, full   Timing, lane-only   DAC, full    DAC, lane-only
+===========  ==================  ==================  ===========  ==============
+typical      145.8               108.1               111.9        28.2
+slow         171.8               123.8               106.1        29.2
+slow_cold    303.1               249.3               172.6        69.9
+fast         183.9               140.4               124.9        31.3
+===========  ==================  ==================  ===========  ==============
+
+At slow_cold the line between the end codes lies 5.1 to 6.7 mV from the thresholds at
+codes -96, -48 and 0, beyond the 4 mV either side of a guess that the narrow window holds,
+so the lane-only DAC deck searches those three over the whole window.
+
+The two benches at typical on commit 522827f, each run alone with ``--jobs 1``, printed the
+CPU seconds below. Every figure that both benches print is the same in both, and the lane
+read 0 of 127 symbols wrong, an inner eye of 51.69 mV, a model error of 2.67 %, tap 3,
+codes -45 -3 39 / -45 -2 39 and 4.72 pJ/bit, as in the sign-off run of commit 8df967f.
+
+=========================  ======  =====
+CPU s                      blocks  lane
+=========================  ======  =====
+slicer_timing              145.8   108.1
+slicer_dac                 111.9   28.2
+clk_rx                     54.2    54.2
+tx_serializer              23.9    22.3
+tx_skew                    23.4    21.8
+clk_delay                  19.4    19.4
+vref_cal                   16.3
+tx_driver                  15.1    15.7
+demux4                     8.1
+channel                    2.7     2.5
+ctle_ac                    2.0     1.9
+return_loss                0.2     0.2
+block decks (block_cpu_s)  423.1   274.4
+training in Verilator              25.4
+lane transient                     653.6
+bench, children included   449.4   983.6
+=========================  ======  =====
+
+The lane transient took 10,651 time points for 396 bits, 1.65 CPU s a bit on this machine,
+where the sign-off run of commit 8df967f printed 1,279 CPU s for the same transient and its
+training at typical. Two shorter runs of the same lane deck and stimulus show where it goes.
+Stopped at 20 ps, the operating point and the first 16 points took 22.0 CPU s. Stopped at
+the end of the 30 ns start-up, the run took 230.2 CPU s and 2,994 points, so the start-up
+costs about a third of the transient and the 74 ns of pattern and latency tail the rest.
