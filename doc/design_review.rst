@@ -380,8 +380,8 @@ covers it. Where that test is not built yet, the case stands on the pending list
        once as ``OMP_NUM_THREADS``, which signoff sets to the bench's cores, or else the
        machine's cores (``tests/test_bench.py``), and the logic bench does the same
        (``tests/test_logic_bench.py``). The sign-off configuration sets no job count, so
-       the blocks, lane and DAC benches run one deck at a time and share each corner's
-       block decks through the run cache, and the logic bench runs one simulation at a
+       the blocks and lane benches run one deck at a time, each simulating every deck it
+       reads, and the logic bench runs one simulation at a
        time with its training cases in Verilator (108 to 141 CPU s against 1,335 in
        Icarus). ``make reference-lane`` runs the lane at typical with a 5 ps step limit,
        reltol 1e-4 and trtol 1, and ``scripts/bench.py compare`` gives each run's error
