@@ -102,8 +102,8 @@ decoders, the demultiplexers, the receive dividers and the CML clock path with t
 the other fifteen lanes. Every resistor and capacitor in the blocks is the kit's rppd,
 cap_cmim or cparasitic, and every bench source drives through a resistor with 40 ps edges.
 
-Each lane run first repeats the block benches that it needs at its corner and fits the model
-to them (`model/`, see the model reference). The model then writes the table of sixteen lanes'
+Each lane run first runs the block decks that its model and training read at its corner and
+fits the model to them (`model/`, see the model reference). The model then writes the table of sixteen lanes'
 slicer inputs at every launch-delay tap, lane 0 as the simulated lane and fifteen spread
 around it by fixed seeds, and the training logic (`rtl/`, see the logic reference) trains on that
 table in Verilator: offset trim, phase search, PRBS lock and sign-sign threshold adaptation. The
@@ -143,13 +143,20 @@ scikit-rf and pyibis-ami).
 | `make gearbox-zero-fault` | the logic bench on a scratch copy whose gearbox drives zeros, which it must fail |
 
 `.ci/run` installs what it needs, runs the tests and the whole sign-off run, and prints the
-pending list.
+pending list and the sign-off run's wall time and CPU seconds with its children.
 
-Block decks keep their results in `build/run-cache`, stored under a digest of everything a
-run reads (the deck, the cells its instances reach, the corner's header, the simulator's
-init and input files). The blocks, lane and DAC benches of one corner therefore simulate
-each deck once between them, and a fault's copy of the project simulates only the decks
-that its patch reaches. `make clean` empties it.
+Each bench simulates the decks it reads at its own corner, and nothing it prints comes from
+another bench's run. The `blocks` bench runs all twelve block decks in full and fits the
+model, and the project rows on the threshold DAC read its figures. The `lane` bench runs the
+ten decks whose figures and data files the model and the training read, and leaves out
+`vref_cal` and `demux4`. It runs the slicer timing and DAC decks in their lane-only form
+(`.csparam lane_only=1`), which keeps the threshold and aperture grid and skips the figures
+that only the blocks bench's rows read. It then trains the logic on the model and runs the
+transistor lane once. Each bench prints the CPU seconds of each of its decks
+(`slicer_timing_cpu_s` and so on), their sum (`block_cpu_s`) and its own total with its
+children (`bench_cpu_s`). The lane bench also prints `lane_transient_cpu_s`, `training_cpu_s`
+and their sum `lane_cpu_s`. The `logic` bench builds and runs the logic's own testbench, and
+the `flow` bench takes the logic through the kit's stock OpenROAD flow.
 
 ## Layout of the repository
 
