@@ -19,6 +19,7 @@ module elam_checker (
   logic [15:0] bits;
   logic [7:0]  msb;
   logic [30:0] history;
+  logic [15:0] prediction;
   logic [6:0]  earlier_msb;
   logic [2:0]  clean_words;
 
@@ -28,9 +29,38 @@ module elam_checker (
     assign msb[p] = word[15-2*p];
   end
 
+  // the pattern's next 16 bits (8 in half mode) after a history, from chained steps of
+  // constant taps, so that each bit is one tree of exclusive ORs
+  function automatic logic [15:0] continue_pattern(input logic [30:0] earlier, input int long_tap,
+                                                   input int short_tap, input bit whole);
+    logic [46:0] line, taps_long, taps_short;
+    logic [15:0] next;
+    next = '0;
+    for (int pass = 0; pass < 3; pass++) begin
+      line = whole ? {earlier, next} : {8'd0, earlier, next[7:0]};
+      taps_long = line >> long_tap;
+      taps_short = line >> short_tap;
+      next = taps_long[15:0] ^ taps_short[15:0];
+    end
+    return whole ? next : {8'd0, next[7:0]};
+  endfunction
+
+  function automatic logic [15:0] generate_word(input logic [30:0] earlier, input logic [1:0] used_pattern,
+                                                input logic whole);
+    case ({whole, used_pattern})
+      3'b101: return continue_pattern(earlier, 15, 14, 1'b1);
+      3'b110: return continue_pattern(earlier, 31, 28, 1'b1);
+      3'b100, 3'b111: return continue_pattern(earlier, 7, 6, 1'b1);
+      3'b001: return continue_pattern(earlier, 15, 14, 1'b0);
+      3'b010: return continue_pattern(earlier, 31, 28, 1'b0);
+      default: return continue_pattern(earlier, 7, 6, 1'b0);
+    endcase
+  endfunction
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       history <= '0;
+      prediction <= '0;
       earlier_msb <= '0;
       locked <= 1'b0;
       clean_words <= '0;
@@ -39,9 +69,9 @@ module elam_checker (
       expected_msb <= '0;
       loss <= 1'b0;
     end else if (active) begin : check
-      logic [46:0] line, generated, taps_long, taps_short;
+      logic [46:0] line, taps_long, taps_short;
       logic [15:0] incoming, predicted, errors, mask;
-      logic [30:0] next_history;
+      logic [30:0] next_history, next_history_locked;
       logic [14:0] window, ones_run, zeros_run;
       logic [1:0]  used_pattern;
       logic nonzero, lost, clean;
@@ -50,28 +80,21 @@ module elam_checker (
       incoming = full ? bits : {8'd0, msb};
       mask = full ? 16'hFFFF : 16'h00FF;
 
-      // free-running prediction from the history alone, then the self-synchronising one;
-      // the MSB stream of a PRBS7 symbol stream is itself PRBS7
+      // self-synchronising prediction from the received bits; the MSB stream of a PRBS7
+      // symbol stream is itself PRBS7
       line = full ? {history, incoming} : {8'd0, history, incoming[7:0]};
-      generated = full ? {history, 16'd0} : {8'd0, history, 8'd0};
-      for (int pass = 0; pass < 3; pass++) begin
-        case (used_pattern)
-          2'd1: begin taps_long = generated >> 15; taps_short = generated >> 14; end
-          2'd2: begin taps_long = generated >> 31; taps_short = generated >> 28; end
-          default: begin taps_long = generated >> 7; taps_short = generated >> 6; end
-        endcase
-        predicted = (taps_long[15:0] ^ taps_short[15:0]) & mask;
-        if (full) generated = {history, predicted};
-        else generated = {8'd0, history, predicted[7:0]};
-      end
       case (used_pattern)
         2'd1: begin taps_long = line >> 15; taps_short = line >> 14; end
         2'd2: begin taps_long = line >> 31; taps_short = line >> 28; end
         default: begin taps_long = line >> 7; taps_short = line >> 6; end
       endcase
-      if (!locked) predicted = (taps_long[15:0] ^ taps_short[15:0]) & mask;
+
+      // once locked the generator runs free on the prediction registered a word earlier,
+      // which keeps its chained steps off the path to the lock
+      predicted = locked ? prediction & mask : (taps_long[15:0] ^ taps_short[15:0]) & mask;
       errors = (predicted ^ incoming) & mask;
-      next_history = locked ? generated[30:0] : line[30:0];
+      next_history_locked = full ? {history[14:0], prediction} : {history[22:0], prediction[7:0]};
+      next_history = locked ? next_history_locked : line[30:0];
 
       // lock refuses the all-zero state
       case (used_pattern)
@@ -91,6 +114,8 @@ module elam_checker (
       clean = ~|errors && !lost && nonzero;
 
       history <= next_history;
+      prediction <= locked ? generate_word(next_history_locked, used_pattern, full)
+                           : generate_word(line[30:0], used_pattern, full);
       earlier_msb <= msb[6:0];
       bit_errors <= errors;
       word_error <= |errors;

@@ -92,6 +92,16 @@ module elam_rx_word #(
   logic [62:0] expected_history;
   logic [3:0] filled;
 
+  // The count runs two words behind the checker: one register holds each word's qualifying
+  // bits, the next their sums, and the saturating add follows, so no path carries the
+  // qualifying logic, the sums and the add in one cycle. A measurement's words travel with
+  // their own valid bits and the answer waits for the last of them.
+  logic [15:0] ones_bits;
+  logic [7:0] total_bits;
+  logic [4:0] word_ones;
+  logic [3:0] word_total;
+  logic bits_valid, sums_valid;
+
   // measurement
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
@@ -105,10 +115,18 @@ module elam_rx_word #(
       passed <= '0;
       ones <= '0;
       total <= '0;
+      ones_bits <= '0;
+      total_bits <= '0;
+      bits_valid <= 1'b0;
+      word_ones <= '0;
+      word_total <= '0;
+      sums_valid <= 1'b0;
     end else begin : measure
-      logic [7:0] decision, phase_mask, qualifies, counted;
+      logic [7:0] decision, phase_mask, qualifies;
       logic [7:0] symbol_errors;
-      logic [4:0] word_ones, word_total;
+      logic [16:0] ones_sum, total_sum;
+      logic [4:0] ones_count;
+      logic [3:0] total_count;
 
       decision = (slicer == 2'd1) ? selected_msb : selected_lsb;
       phase_mask = phase ? 8'b0101_0101 : 8'b1010_1010;
@@ -118,26 +136,40 @@ module elam_rx_word #(
                   ~(expected_history[62:55] ^ {8{target[0]}});
 
       for (int k = 0; k < 8; k++) symbol_errors[k] = counted_errors[2*k] | counted_errors[2*k+1];
+
+      // qualifying bits
       case (mode)
         MODE_TRIM: begin
-          counted = decision & phase_mask;
-          word_total = 5'd4;
+          ones_bits <= {8'd0, decision & phase_mask};
+          total_bits <= phase_mask;
         end
         MODE_ADAPT: begin
-          counted = decision & qualifies;
-          word_total = 5'(qualifies[0]) + 5'(qualifies[1]) + 5'(qualifies[2]) + 5'(qualifies[3]) +
-                       5'(qualifies[4]) + 5'(qualifies[5]) + 5'(qualifies[6]) + 5'(qualifies[7]);
+          ones_bits <= {8'd0, decision & qualifies};
+          total_bits <= qualifies;
+        end
+        MODE_CHECK: begin
+          ones_bits <= counted_errors;
+          total_bits <= symbol_errors;
         end
         default: begin
-          counted = '0;
-          word_total = '0;
-          for (int k = 0; k < 8; k++) word_total += 5'(symbol_errors[k]);
+          ones_bits <= '0;
+          total_bits <= '0;
         end
       endcase
-      word_ones = 5'(counted[0]) + 5'(counted[1]) + 5'(counted[2]) + 5'(counted[3]) +
-                  5'(counted[4]) + 5'(counted[5]) + 5'(counted[6]) + 5'(counted[7]);
-      if (mode == MODE_CHECK)
-        for (int k = 0; k < 16; k++) word_ones += 5'(counted_errors[k]);
+      bits_valid <= state == COUNT;
+
+      // word sums
+      ones_count = '0;
+      for (int k = 0; k < 16; k++) ones_count += 5'(ones_bits[k]);
+      total_count = '0;
+      for (int k = 0; k < 8; k++) total_count += 4'(total_bits[k]);
+      word_ones <= ones_count;
+      word_total <= total_count;
+      sums_valid <= bits_valid;
+
+      // saturating add
+      ones_sum = 17'(ones) + 17'(word_ones);
+      total_sum = 17'(total) + 17'(word_total);
 
       expected_history <= {expected_history[54:0], expected};
       if (!filled[3]) filled <= filled + 4'd1;
@@ -151,7 +183,13 @@ module elam_rx_word #(
         passed <= '0;
         ones <= '0;
         total <= '0;
+        bits_valid <= 1'b0;
+        sums_valid <= 1'b0;
       end else begin
+        if (sums_valid) begin
+          ones <= ones_sum[16] ? 16'hFFFF : ones_sum[15:0];
+          total <= total_sum[16] ? 16'hFFFF : total_sum[15:0];
+        end
         case (state)
           IDLE:
             if (request_synced && !acknowledge) begin
@@ -171,16 +209,14 @@ module elam_rx_word #(
           COUNT: begin
             error_seen <= error_seen | word_error;
             loss_seen <= loss_seen | loss;
-            ones <= (ones > 16'hFFFF - 16'(word_ones)) ? 16'hFFFF : ones + 16'(word_ones);
-            total <= (total > 16'hFFFF - 16'(word_total)) ? 16'hFFFF : total + 16'(word_total);
             if (counter <= 16'd1) state <= HOLD;
             else counter <= counter - 16'd1;
           end
           HOLD:
-            if (!acknowledge) begin
+            if (!acknowledge && !bits_valid && !sums_valid) begin
               passed <= ~error_seen & ~loss_seen & ((mode == MODE_SEARCH) ? {LANES{1'b1}} : locked);
               acknowledge <= 1'b1;
-            end else if (!request_synced) begin
+            end else if (acknowledge && !request_synced) begin
               acknowledge <= 1'b0;
               state <= IDLE;
             end
