@@ -21,6 +21,7 @@ module elam_rx_train #(
   output logic                  remote_read,
   input  logic [15:0]           remote_read_data,
   input  logic                  remote_read_valid,
+  input  logic [7:0]            remote_read_address,
 
   // analog lanes
   output logic [LANES*48-1:0]   slicer_code,
@@ -40,10 +41,14 @@ module elam_rx_train #(
   output logic [15:0]           settle_words,
   output logic [15:0]           count_words,
   output logic                  request,
+  output logic                  abort,
   input  logic                  acknowledge,
   input  logic [LANES-1:0]      passed,
   input  logic [15:0]           ones,
-  input  logic [15:0]           total
+  input  logic [15:0]           total,
+  input  logic                  count_unlocked,
+  input  logic                  count_lost,
+  input  logic                  realigned
 );
   localparam logic [2:0] MODE_TRIM = 3'd0;
   localparam logic [2:0] MODE_SEARCH = 3'd1;
@@ -70,7 +75,6 @@ module elam_rx_train #(
   localparam int DIVIDER_WAIT = 64;
   localparam int SIGN_CHANGES = 8;
   localparam int REMOTE_READ_CYCLES = 32;
-  localparam int ABORT_CYCLES = 4;
   localparam logic [15:0] REMOTE_READ_ERROR = 16'hDEAD;
 
   typedef enum logic [5:0] {
@@ -86,7 +90,7 @@ module elam_rx_train #(
   } state_t;
 
   // registers
-  logic        busy, done, slice_failed, timeout_seen, remote_read_failed;
+  logic        busy, done, slice_failed, timeout_seen, remote_read_failed, check_unlocked, check_lost;
   logic [2:0]  step;
   logic [LANES-1:0] lane_good, lane_timeout;
   logic [2:0]  lane_step [LANES];
@@ -97,7 +101,7 @@ module elam_rx_train #(
   logic [15:0] search_settle, search_words, adapt_words, check_words, wait_cycles;
   logic [15:0] timeout_trim, timeout_search, timeout_lock, timeout_adapt, timeout_check;
   logic [3:0]  counter_lane;
-  logic [1:0]  host_pattern;
+  logic [1:0]  host_pattern, pattern_next;
   logic [15:0] bit_error_count, symbol_error_count;
   logic [LANES-1:0] check_passed;
   logic [7:0]  code [LANES][6];
@@ -118,16 +122,20 @@ module elam_rx_train #(
   logic [19:0] timer;
   logic [15:0] pause;
   logic [5:0]  remote_timer;
-  logic        second_sweep, timed_out, found, upper, last_up, direction_known, host_read_pending, engine_read_pending;
+  logic        second_sweep, timed_out, found, upper, last_up, direction_known;
+  logic        host_read_waiting, host_read_pending, host_answer, engine_read_pending;
+  logic [7:0]  host_remote_address;
   logic [3:0]  changes;
   logic [2:0]  slicer_position, current_slicer;
   logic signed [7:0] work_code, high_median;
   logic [LANES-1:0] any_pass;
   logic [LANES-1:0] result_passed;
   logic [15:0] result_ones, result_total;
-  logic acknowledge_synced;
+  logic result_unlocked, result_lost;
+  logic acknowledge_synced, realigned_synced;
 
   elam_sync_bit acknowledge_sync (.clock, .reset_n, .value(acknowledge), .synced(acknowledge_synced));
+  elam_sync_bit realigned_sync (.clock, .reset_n, .value(realigned), .synced(realigned_synced));
 
   // adaptation visits the middle slicers first, so the outer ones see known middle decisions
   function automatic logic [2:0] adapt_slicer(input logic [2:0] position);
@@ -146,7 +154,7 @@ module elam_rx_train #(
   logic host_code;
   assign host_index = {address[6:3], address[2:0]};
   assign host_code = address[9:7] == 3'b001 && address[2:0] < 3'd6;
-  assign code_index = read ? host_index : {lane, current_slicer};
+  assign code_index = (read && host_code) ? host_index : {lane, current_slicer};
   assign code_read = code[code_index[6:3]][code_index[2:0]];
   assign write_index = engine_write ? engine_index : host_index;
 
@@ -226,6 +234,9 @@ module elam_rx_train #(
   assign engine_bus = state == TX_STOP || state == TX_LANES_ON || state == TX_RUN || state == SEARCH_DOWN ||
                       state == SEARCH_RESULT || state == SEARCH_MOVE;
 
+  // an answer from the transmit part counts only for the read that waits for its address
+  assign host_answer = host_read_pending && remote_read_valid && remote_read_address == host_remote_address;
+
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       state <= IDLE;
@@ -235,6 +246,8 @@ module elam_rx_train #(
       slice_failed <= 1'b0;
       timeout_seen <= 1'b0;
       remote_read_failed <= 1'b0;
+      check_unlocked <= 1'b0;
+      check_lost <= 1'b0;
       step <= STEP_NONE;
       lane_good <= '0;
       lane_timeout <= '0;
@@ -264,6 +277,7 @@ module elam_rx_train #(
       timeout_check <= 16'd512;
       counter_lane <= '0;
       host_pattern <= '0;
+      pattern_next <= '0;
       bit_error_count <= '0;
       symbol_error_count <= '0;
       check_passed <= '0;
@@ -277,13 +291,16 @@ module elam_rx_train #(
       settle_words <= '0;
       count_words <= '0;
       request <= 1'b0;
+      abort <= 1'b0;
       remote_address <= '0;
       remote_write_data <= '0;
       remote_write <= 1'b0;
       remote_read <= 1'b0;
       read_data <= '0;
       read_valid <= 1'b0;
+      host_read_waiting <= 1'b0;
       host_read_pending <= 1'b0;
+      host_remote_address <= '0;
       engine_read_pending <= 1'b0;
       remote_timer <= '0;
       ctle_cal <= '0;
@@ -305,6 +322,8 @@ module elam_rx_train #(
       result_passed <= '0;
       result_ones <= '0;
       result_total <= '0;
+      result_unlocked <= 1'b0;
+      result_lost <= 1'b0;
       run_top <= '0;
       run_length <= '0;
       second_sweep <= 1'b0;
@@ -325,7 +344,11 @@ module elam_rx_train #(
               done <= 1'b0;
               slice_failed <= 1'b0;
               timeout_seen <= 1'b0;
+              check_unlocked <= 1'b0;
+              check_lost <= 1'b0;
               step <= STEP_RESET;
+              pattern_next <= 2'd0;
+              return_state <= TRIM_BEGIN;
               lane_good <= '1;
               lane_timeout <= '0;
               for (int l = 0; l < LANES; l++) begin
@@ -361,28 +384,33 @@ module elam_rx_train #(
         remote_address <= address[7:0];
         remote_write_data <= write_data;
       end
-      // a host read that meets the engine's own use of the bus is refused
-      if (host_remote_read && (engine_bus || engine_read_pending)) begin
+
+      // A host read of the transmit part waits while the engine uses that bus, and ends in
+      // 0xDEAD when no answer with its address comes within its time-out. A later answer
+      // finds no read waiting for its address and is dropped.
+      if (remote_timer != '0) remote_timer <= remote_timer - 1'b1;
+      if (host_remote_read) begin
+        host_read_waiting <= 1'b1;
+        host_read_pending <= 1'b0;
+        host_remote_address <= address[7:0];
+        remote_read_failed <= 1'b0;
+        remote_timer <= 6'(REMOTE_READ_CYCLES);
+      end else if ((host_read_waiting || host_read_pending) && remote_timer == '0) begin
+        host_read_waiting <= 1'b0;
+        host_read_pending <= 1'b0;
         remote_read_failed <= 1'b1;
         read_data <= REMOTE_READ_ERROR;
         read_valid <= 1'b1;
-      end else if (host_remote_read) begin
-        remote_read <= 1'b1;
-        remote_address <= address[7:0];
-        host_read_pending <= 1'b1;
-        remote_read_failed <= 1'b0;
-        remote_timer <= 6'(REMOTE_READ_CYCLES);
-      end else if (host_read_pending && remote_read_valid) begin
+      end else if (host_answer) begin
         host_read_pending <= 1'b0;
         read_data <= remote_read_data;
         read_valid <= 1'b1;
-      end else if (host_read_pending && remote_timer == '0) begin
-        host_read_pending <= 1'b0;
-        remote_read_failed <= 1'b1;
-        read_data <= REMOTE_READ_ERROR;
-        read_valid <= 1'b1;
+      end else if (host_read_waiting && !engine_bus && !engine_read_pending && !host_remote_write) begin
+        remote_read <= 1'b1;
+        remote_address <= host_remote_address;
+        host_read_waiting <= 1'b0;
+        host_read_pending <= 1'b1;
       end
-      if (remote_timer != '0) remote_timer <= remote_timer - 1'b1;
 
       // host reads of local registers
       if (read && address[9:8] != 2'd1) begin
@@ -391,7 +419,8 @@ module elam_rx_train #(
         if (address[9:8] == 2'd0)
           case (address[7:0])
             8'h00: read_data <= {12'd0, host_pattern, 2'd0};
-            8'h01: read_data <= {3'd0, remote_read_failed, lane, 1'b0, step, timeout_seen, slice_failed, done, busy};
+            8'h01: read_data <= {realigned_synced, check_lost, check_unlocked, remote_read_failed, lane, 1'b0, step,
+                                 timeout_seen, slice_failed, done, busy};
             8'h02: read_data <= 16'(lane_good);
             8'h03: read_data <= 16'(chosen_tap);
             8'h04: read_data <= 16'(tap_count);
@@ -424,41 +453,46 @@ module elam_rx_train #(
           if (pause <= 16'd1) state <= return_state;
           else pause <= pause - 16'd1;
 
-        // measurement handshake with the word clock domain
+        // Measurement handshake with the word clock domain. A time-out drops the request and
+        // raises abort, and the next measurement first waits for the word domain to acknowledge
+        // the abort and then to drop that acknowledge, within its own time-out.
         MEASURE_LOW:
           if (timer == '0) begin
             timed_out <= 1'b1;
-            request <= 1'b0;
-            pause <= 16'(ABORT_CYCLES);
-            state <= PAUSE;
+            abort <= 1'b1;
+            state <= return_state;
+          end else if (abort) begin
+            if (acknowledge_synced) abort <= 1'b0;
           end else if (!acknowledge_synced) begin
             request <= 1'b1;
             state <= MEASURE_ACK;
           end
-        // a time-out drops the request for long enough that the word domain sees it and abandons the count
         MEASURE_ACK:
           if (timer == '0) begin
             timed_out <= 1'b1;
             request <= 1'b0;
-            pause <= 16'(ABORT_CYCLES);
-            state <= PAUSE;
+            abort <= 1'b1;
+            state <= return_state;
           end else if (acknowledge_synced) begin
             timed_out <= 1'b0;
             result_passed <= passed;
             result_ones <= invert ? total - ones : ones;
             result_total <= total;
+            result_unlocked <= count_unlocked;
+            result_lost <= count_lost;
             request <= 1'b0;
             state <= return_state;
           end
 
         IDLE: ;
 
-        // reset
+        // transmit part: stopped, every lane enabled at reset, then run in pattern_next
         TX_STOP: begin
           remote_write <= 1'b1;
           remote_address <= TX_CONTROL;
           remote_write_data <= '0;
-          state <= TX_LANES_ON;
+          if (step == STEP_RESET) state <= TX_LANES_ON;
+          else state <= TX_RUN;
         end
         TX_LANES_ON: begin
           remote_write <= 1'b1;
@@ -469,10 +503,9 @@ module elam_rx_train #(
         TX_RUN: begin
           remote_write <= 1'b1;
           remote_address <= TX_CONTROL;
-          remote_write_data <= 16'h0001;
-          pattern <= 2'd0;
-          pause <= wait_cycles;
-          return_state <= TRIM_BEGIN;
+          remote_write_data <= {13'd0, pattern_next, 1'b1};
+          pattern <= pattern_next;
+          pause <= (step == STEP_RESET) ? wait_cycles : 16'(STEP_WAIT);
           lane <= '0;
           state <= PAUSE;
         end
@@ -573,20 +606,22 @@ module elam_rx_train #(
             state <= FINISH;
           end else state <= SEARCH_BUS;
         end
-        // a pending host read ends by its own time-out, well inside the search's
+        // a host read of the transmit part ends by its own time-out, well inside the search's
         SEARCH_BUS:
           if (timer == '0) begin
             fail_remaining('0, STEP_SEARCH, 1'b1);
             slice_failed <= 1'b1;
             state <= FINISH;
-          end else if (!read && !host_read_pending) begin
+          end else if (!host_read_waiting && !host_read_pending) begin
             remote_read <= 1'b1;
             remote_address <= TX_TAP;
             engine_read_pending <= 1'b1;
+            remote_timer <= 6'(REMOTE_READ_CYCLES);
             state <= SEARCH_READ;
           end
+        // the engine's read has the host's time-out and is made again after it
         SEARCH_READ:
-          if (remote_read_valid && engine_read_pending) begin
+          if (remote_read_valid && engine_read_pending && remote_read_address == TX_TAP) begin
             engine_read_pending <= 1'b0;
             tap_now <= remote_read_data[TAP_BITS-1:0];
             state <= SEARCH_DOWN;
@@ -595,6 +630,9 @@ module elam_rx_train #(
             fail_remaining('0, STEP_SEARCH, 1'b1);
             slice_failed <= 1'b1;
             state <= FINISH;
+          end else if (remote_timer == '0) begin
+            engine_read_pending <= 1'b0;
+            state <= SEARCH_BUS;
           end
         SEARCH_DOWN:
           if (tap_now != '0) write_tap(tap_now - 1'b1, SEARCH_DOWN);
@@ -672,6 +710,10 @@ module elam_rx_train #(
           if (timed_out || (lane_good & result_passed) == '0) begin
             slice_failed <= 1'b1;
             state <= FINISH;
+          end else if (host_pattern != 2'd0) begin
+            pattern_next <= host_pattern;
+            return_state <= ADAPT_BEGIN;
+            state <= TX_STOP;
           end else state <= ADAPT_BEGIN;
         end
 
@@ -691,12 +733,13 @@ module elam_rx_train #(
             timer <= {timeout_adapt, 4'd0};
             state <= ADAPT_MEASURE;
           end
-        // the free-running checker locks on each lane's stream before its first slicer
+        // the checker locks on each lane's stream before its first slicer and then runs free;
+        // a host read of a slicer code holds the code read for a cycle
         ADAPT_MEASURE:
           if (timer == '0) begin
             fail_lane(lane, STEP_ADAPT, current_slicer, 1'b1);
             state <= ADAPT_NEXT;
-          end else if (!read) begin
+          end else if (!(read && host_code)) begin
             work_code <= signed'(code_read);
             target <= slicer + 2'd1;
             if (slicer_position == '0) start_measure(MODE_ADAPT, 16'd32, adapt_words, 1'b1, ADAPT_STEP);
@@ -742,10 +785,16 @@ module elam_rx_train #(
             write_code(current_slicer, moved_code);
             start_measure(MODE_ADAPT, 16'd8, adapt_words, 1'b0, ADAPT_STEP);
           end
+        // the check runs in PRBS7, which the lanes' own checkers follow
         ADAPT_NEXT: begin
           slicer_position <= '0;
-          if (lane == 4'(LANES - 1)) state <= CHECK_BEGIN;
-          else begin
+          if (lane == 4'(LANES - 1)) begin
+            if (pattern != 2'd0) begin
+              pattern_next <= 2'd0;
+              return_state <= CHECK_BEGIN;
+              state <= TX_STOP;
+            end else state <= CHECK_BEGIN;
+          end else begin
             lane <= lane + 4'd1;
             state <= ADAPT_BEGIN;
           end
@@ -763,8 +812,10 @@ module elam_rx_train #(
           else fail_remaining(result_passed, STEP_CHECK, 1'b0);
           if (timed_out || (lane_good & result_passed) == '0) slice_failed <= 1'b1;
           check_passed <= timed_out ? '0 : result_passed;
-          bit_error_count <= result_ones;
-          symbol_error_count <= result_total;
+          bit_error_count <= timed_out ? 16'hFFFF : result_ones;
+          symbol_error_count <= timed_out ? 16'hFFFF : result_total;
+          check_unlocked <= timed_out || result_unlocked;
+          check_lost <= !timed_out && result_lost;
           state <= FINISH;
         end
 
@@ -779,6 +830,8 @@ module elam_rx_train #(
           check_passed <= timed_out ? '0 : result_passed;
           bit_error_count <= timed_out ? 16'hFFFF : result_ones;
           symbol_error_count <= timed_out ? 16'hFFFF : result_total;
+          check_unlocked <= timed_out || result_unlocked;
+          check_lost <= !timed_out && result_lost;
           if (timed_out) timeout_seen <= 1'b1;
           busy <= 1'b0;
           state <= IDLE;

@@ -20,12 +20,15 @@ module elam_rx_word #(
   input  logic [15:0]         settle_words,
   input  logic [15:0]         count_words,
   input  logic                request,
+  input  logic                abort,
   output logic                acknowledge,
 
   // static results for the register clock domain
   output logic [LANES-1:0]    passed,
   output logic [15:0]         ones,
-  output logic [15:0]         total
+  output logic [15:0]         total,
+  output logic                count_unlocked,
+  output logic                count_lost
 );
   localparam logic [2:0] MODE_TRIM = 3'd0;
   localparam logic [2:0] MODE_SEARCH = 3'd1;
@@ -36,11 +39,12 @@ module elam_rx_word #(
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, HOLD} state_t;
 
   state_t state;
-  logic request_synced, restart, full;
+  logic request_synced, abort_synced, restart, full;
   logic [15:0] counter;
   logic [LANES-1:0] locked, loss, word_error, error_seen, loss_seen;
 
   elam_sync_bit request_sync (.clock, .reset_n, .value(request), .synced(request_synced));
+  elam_sync_bit abort_sync (.clock, .reset_n, .value(abort), .synced(abort_synced));
 
   // the demultiplexer delivers its words retimed to this clock, so they are used without a register
   for (genvar l = 0; l < LANES; l++) begin : capture
@@ -61,43 +65,46 @@ module elam_rx_word #(
       .locked(locked[l]), .word_error(word_error[l]), .loss(loss[l]));
   end
 
-  // one free-running checker on the selected lane gives the expected symbols for adaptation
-  // and counts errors, in PRBS7, PRBS15 or PRBS31
-  logic [15:0] selected_word, decided_word, counted_errors;
-  logic [7:0] selected_msb, selected_lsb, expected;
-  logic selected_locked, selected_loss, selected_error;
+  // one checker on the selected lane gives the expected symbols for adaptation and counts
+  // errors, in PRBS7, PRBS15 or PRBS31; once locked its generator runs free
+  logic [15:0] selected_word, counted_errors;
+  logic [7:0] selected_msb, selected_lsb, expected_msb, expected_lsb;
+  logic selected_locked, selected_lost;
 
   always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) begin
-      selected_word <= '0;
-      decided_word <= '0;
-    end else begin
-      selected_word <= word[lane*16 +: 16];
-      decided_word <= selected_word;
-    end
+    if (!reset_n) selected_word <= '0;
+    else selected_word <= word[lane*16 +: 16];
 
   elam_checker selected_checker (
     .clock, .reset_n, .word(selected_word), .full, .pattern,
-    .active(mode == MODE_ADAPT || mode == MODE_CHECK), .restart, .may_lock(1'b1),
-    .locked(selected_locked), .bit_errors(counted_errors), .word_error(selected_error),
-    .expected_msb(expected), .loss(selected_loss));
+    .active(mode == MODE_ADAPT || mode == MODE_CHECK), .restart, .free_run(mode == MODE_ADAPT),
+    .locked(selected_locked), .errors(counted_errors),
+    .expected_msb, .expected_lsb, .lost(selected_lost));
 
-  // the decided word, newest symbol first, in step with the checker's outputs
+  // the selected word's decisions, newest symbol first, in step with the checker's outputs
   for (genvar p = 0; p < 8; p++) begin : decided_symbols
-    assign selected_msb[p] = decided_word[15-2*p];
-    assign selected_lsb[p] = decided_word[14-2*p];
+    assign selected_msb[p] = selected_word[15-2*p];
+    assign selected_lsb[p] = selected_word[14-2*p];
   end
 
-  // expected MSBs of the selected lane, newest in bit 0
-  logic [62:0] expected_history;
-  logic [3:0] filled;
-
   // The count runs two words behind the checker: one register holds each word's qualifying
-  // bits, the next their sums, and the saturating add follows, so no path carries the
-  // qualifying logic, the sums and the add in one cycle. A measurement's words travel with
+  // bits and errors, the next their sums, and the saturating add follows, so no path carries
+  // the checker, the sums and the add in one cycle. A measurement's words travel with
   // their own valid bits and the answer waits for the last of them.
   logic [15:0] ones_bits;
   logic [7:0] total_bits;
+
+  // ones in a word, summed as a tree of pairs
+  function automatic logic [4:0] count_ones(input logic [15:0] value);
+    logic [1:0] pairs [8];
+    logic [2:0] fours [4];
+    logic [3:0] eights [2];
+    for (int k = 0; k < 8; k++) pairs[k] = 2'(value[2*k]) + 2'(value[2*k+1]);
+    for (int k = 0; k < 4; k++) fours[k] = 3'(pairs[2*k]) + 3'(pairs[2*k+1]);
+    for (int k = 0; k < 2; k++) eights[k] = 4'(fours[2*k]) + 4'(fours[2*k+1]);
+    return 5'(eights[0]) + 5'(eights[1]);
+  endfunction
+
   logic [4:0] word_ones;
   logic [3:0] word_total;
   logic bits_valid, sums_valid;
@@ -108,13 +115,13 @@ module elam_rx_word #(
       state <= IDLE;
       acknowledge <= 1'b0;
       counter <= '0;
-      filled <= '0;
-      expected_history <= '0;
       error_seen <= '0;
       loss_seen <= '0;
       passed <= '0;
       ones <= '0;
       total <= '0;
+      count_unlocked <= 1'b0;
+      count_lost <= 1'b0;
       ones_bits <= '0;
       total_bits <= '0;
       bits_valid <= 1'b0;
@@ -125,16 +132,18 @@ module elam_rx_word #(
       logic [7:0] decision, phase_mask, qualifies;
       logic [7:0] symbol_errors;
       logic [16:0] ones_sum, total_sum;
-      logic [4:0] ones_count;
-      logic [3:0] total_count;
+      logic counted;
 
       decision = (slicer == 2'd1) ? selected_msb : selected_lsb;
       phase_mask = phase ? 8'b0101_0101 : 8'b1010_1010;
 
-      // in PRBS7 the LSB of a symbol is the MSB sent 63 symbols earlier
-      qualifies = phase_mask & {8{filled[3]}} & ~(expected ^ {8{target[1]}}) &
-                  ~(expected_history[62:55] ^ {8{target[0]}});
+      // adaptation counts only the symbols of a locked checker whose expected level is the target
+      qualifies = phase_mask & {8{selected_locked}} & ~(expected_msb ^ {8{target[1]}}) &
+                  ~(expected_lsb ^ {8{target[0]}});
 
+      // a word that the checker did not compare while locked, or that lost the signal,
+      // counts every bit and symbol as an error
+      counted = selected_locked && !selected_lost;
       for (int k = 0; k < 8; k++) symbol_errors[k] = counted_errors[2*k] | counted_errors[2*k+1];
 
       // qualifying bits
@@ -148,8 +157,8 @@ module elam_rx_word #(
           total_bits <= qualifies;
         end
         MODE_CHECK: begin
-          ones_bits <= counted_errors;
-          total_bits <= symbol_errors;
+          ones_bits <= counted ? counted_errors : '1;
+          total_bits <= counted ? symbol_errors : '1;
         end
         default: begin
           ones_bits <= '0;
@@ -159,30 +168,28 @@ module elam_rx_word #(
       bits_valid <= state == COUNT;
 
       // word sums
-      ones_count = '0;
-      for (int k = 0; k < 16; k++) ones_count += 5'(ones_bits[k]);
-      total_count = '0;
-      for (int k = 0; k < 8; k++) total_count += 4'(total_bits[k]);
-      word_ones <= ones_count;
-      word_total <= total_count;
+      word_ones <= count_ones(ones_bits);
+      word_total <= 4'(count_ones({8'd0, total_bits}));
       sums_valid <= bits_valid;
 
       // saturating add
       ones_sum = 17'(ones) + 17'(word_ones);
       total_sum = 17'(total) + 17'(word_total);
 
-      expected_history <= {expected_history[54:0], expected};
-      if (!filled[3]) filled <= filled + 4'd1;
-
-      // a request that falls before the answer is a time-out of the engine, which abandons the count
-      if (!request_synced && state != IDLE && !acknowledge) begin
+      // The engine raises abort when a wait times out. The abort clears the count and results
+      // in whatever state this domain is, and the acknowledge answers it, so a domain whose
+      // clock stopped cannot hand an old count to the next request.
+      if (abort_synced) begin
         state <= IDLE;
+        acknowledge <= 1'b1;
         counter <= '0;
         error_seen <= '0;
         loss_seen <= '0;
         passed <= '0;
         ones <= '0;
         total <= '0;
+        count_unlocked <= 1'b0;
+        count_lost <= 1'b0;
         bits_valid <= 1'b0;
         sums_valid <= 1'b0;
       end else begin
@@ -192,9 +199,10 @@ module elam_rx_word #(
         end
         case (state)
           IDLE:
-            if (request_synced && !acknowledge) begin
+            if (acknowledge) begin
+              if (!request_synced) acknowledge <= 1'b0;
+            end else if (request_synced) begin
               counter <= settle_words;
-              filled <= '0;
               state <= SETTLE;
             end
           SETTLE:
@@ -204,19 +212,25 @@ module elam_rx_word #(
               loss_seen <= '0;
               ones <= '0;
               total <= '0;
+              count_unlocked <= 1'b0;
+              count_lost <= 1'b0;
               state <= COUNT;
             end else counter <= counter - 16'd1;
           COUNT: begin
             error_seen <= error_seen | word_error;
             loss_seen <= loss_seen | loss;
+            count_unlocked <= count_unlocked | !selected_locked;
+            count_lost <= count_lost | selected_lost;
             if (counter <= 16'd1) state <= HOLD;
             else counter <= counter - 16'd1;
           end
           HOLD:
-            if (!acknowledge && !bits_valid && !sums_valid) begin
-              passed <= ~error_seen & ~loss_seen & ((mode == MODE_SEARCH) ? {LANES{1'b1}} : locked);
-              acknowledge <= 1'b1;
-            end else if (acknowledge && !request_synced) begin
+            if (!acknowledge) begin
+              if (!bits_valid && !sums_valid) begin
+                passed <= ~error_seen & ~loss_seen & ((mode == MODE_SEARCH) ? {LANES{1'b1}} : locked);
+                acknowledge <= 1'b1;
+              end
+            end else if (!request_synced) begin
               acknowledge <= 1'b0;
               state <= IDLE;
             end

@@ -10,6 +10,7 @@ module elam_tx #(
   input  logic                  read,
   output logic [15:0]           read_data,
   output logic                  read_valid,
+  output logic [7:0]            read_address,
 
   input  logic                  word_clock,
   input  logic [LANES*16-1:0]   data_in,
@@ -53,12 +54,15 @@ module elam_tx #(
       endcase
     end
 
+  // an answer carries the address it answers
   always_ff @(posedge register_clock or negedge register_reset_n)
     if (!register_reset_n) begin
       read_data <= '0;
       read_valid <= 1'b0;
+      read_address <= '0;
     end else begin
       read_valid <= read;
+      if (read) read_address <= address;
       if (read)
         case (address)
           TX_CONTROL: read_data <= {12'd0, use_data, pattern, run};

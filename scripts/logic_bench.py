@@ -32,13 +32,26 @@ HALF_SKEW_PS = 200
 TRAINING_CYCLES = 400000
 LIMIT_NS = 20_000_000
 
+# figures that a case prints as result lines, printed again by the bench under the same names
+CASE_FIGURES = {
+    "stopped_transmit": [f"stopped_{kind}_errors_{pattern}" for pattern in ("prbs7", "prbs15", "prbs31")
+                         for kind in ("bit", "symbol")],
+    "clock_stop": ["clock_stop_timed_out_bit_errors", "clock_stop_fresh_bit_errors", "clock_stop_fresh_cycles"],
+    "late_answer": ["late_answer_first_read", "late_answer_second_read"],
+    "status_reads": ["status_reads", "status_read_training_cycles"],
+    "half_miss": ["half_miss_flag", "half_miss_mispaired_words"],
+    "prbs15": ["prbs15_bit_errors", "prbs15_symbol_errors"],
+    "prbs31": ["prbs31_bit_errors", "prbs31_symbol_errors"],
+}
+
 
 def parse_case_log(text):
     """Checks and results of one case's simulation log.
 
-    Returns a dict with the failed check names, the failure count the bench reports, and the
-    tap and calibration flag where the case prints them. A log without its failure count, with
-    a count that disagrees with its failed checks, or with no check at all is an error.
+    Returns a dict with the failed check names, the failure count the bench reports, the
+    tap and calibration flag where the case prints them, and every result line. A log without
+    its failure count, with a count that disagrees with its failed checks, or with no check at
+    all is an error.
     """
     checks = []
     results = {}
@@ -62,7 +75,17 @@ def parse_case_log(text):
     if results["failures"] != len(failed):
         raise BenchError(f"the log reports {results['failures']} failures but lists {len(failed)} failed checks")
     return {"failed": failed, "failures": results["failures"], "tap": results.get("tap"),
-            "calibration_flagged": results.get("calibration_flagged")}
+            "calibration_flagged": results.get("calibration_flagged"), "results": results}
+
+
+def case_figures(case, outcome):
+    """The figures that a case must print, from its parsed log, in CASE_FIGURES order."""
+    figures = {}
+    for name in CASE_FIGURES.get(case, []):
+        if name not in outcome["results"]:
+            raise BenchError(f"case {case} printed no {name}")
+        figures[name] = outcome["results"][name]
+    return figures
 
 
 def parse_reset_log(text, expected_outputs):
@@ -193,6 +216,13 @@ def main():
             ("unanswered_read", "good", [tap]),
             ("silent_transmit", "good", []),
             ("measure_abort", "good", []),
+            ("stopped_transmit", "good", [tap]),
+            ("clock_stop", "good", [tap]),
+            ("late_answer", "good", [tap]),
+            ("status_reads", "good", [tap]),
+            ("half_miss", "good", [tap]),
+            ("prbs15", "good", [tap]),
+            ("prbs31", "good", [tap]),
         ]
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             outcomes = list(pool.map(lambda case: simulate(*case), cases))
@@ -203,6 +233,9 @@ def main():
         expected_outputs = sum(len(top_outputs((ROOT / "rtl" / source).read_text())) for source in TOPS.values())
         unknown = parse_reset_log(reset_log, expected_outputs)
         spent["reset test"] = child_cpu_s() - mark
+        figures = {}
+        for (case, _, _), outcome in zip(cases, outcomes):
+            figures.update(case_figures(case, outcome))
     except (BenchError, OSError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
@@ -215,6 +248,8 @@ def main():
     flagged = sum(1 for outcome in outcomes if outcome["calibration_flagged"] == 1)
     print(f"# trained tap {good['tap']}, training trace in {folder / 'training_trace.txt'}")
     print("# CPU s of " + ", ".join(f"{step} {seconds:.1f}" for step, seconds in spent.items()) + f" ({args.simulator})")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     print(f"failures = {failures}")
     print(f"calibration_failures_flagged = {flagged}")
     print(f"unknown_outputs = {unknown}")

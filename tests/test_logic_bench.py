@@ -24,6 +24,46 @@ def test_case_log_known_answer():
     assert outcome["failed"] == ["good_mask"]
     assert outcome["tap"] == 17
     assert outcome["calibration_flagged"] == 1
+    assert outcome["results"] == {"tap": 17, "calibration_flagged": 1, "failures": 1}
+
+
+STOPPED_LOG = """\
+check stopped_transmit_prbs7 pass 16384 bit and 8192 symbol errors against 16384 and 8192, status 0x6072
+result stopped_bit_errors_prbs7 = 16384
+result stopped_symbol_errors_prbs7 = 8192
+result stopped_bit_errors_prbs15 = 16380
+result stopped_symbol_errors_prbs15 = 8190
+result stopped_bit_errors_prbs31 = 0
+result stopped_symbol_errors_prbs31 = 0
+result failures = 0
+"""
+
+
+def test_case_figures_known_answer():
+    figures = logic_bench.case_figures("stopped_transmit", logic_bench.parse_case_log(STOPPED_LOG))
+    assert list(figures) == ["stopped_bit_errors_prbs7", "stopped_symbol_errors_prbs7",
+                             "stopped_bit_errors_prbs15", "stopped_symbol_errors_prbs15",
+                             "stopped_bit_errors_prbs31", "stopped_symbol_errors_prbs31"]
+    assert figures["stopped_bit_errors_prbs15"] == 16380
+    assert figures["stopped_symbol_errors_prbs15"] == 8190
+    assert figures["stopped_bit_errors_prbs31"] == 0
+
+
+def test_case_figures_missing_figure_fails():
+    log = STOPPED_LOG.replace("result stopped_symbol_errors_prbs31 = 0\n", "")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.case_figures("stopped_transmit", logic_bench.parse_case_log(log))
+
+
+def test_case_figures_garbled_figure_fails():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_case_log(STOPPED_LOG.replace("prbs31 = 0", "prbs31 = none"))
+
+
+def test_every_case_with_figures_runs():
+    source = (Path(__file__).resolve().parent.parent / "scripts" / "logic_bench.py").read_text()
+    for case in logic_bench.CASE_FIGURES:
+        assert f'("{case}", "good"' in source
 
 
 def test_case_log_without_count_fails():
@@ -153,7 +193,7 @@ endmodule
 def test_rtl_tops_have_their_outputs():
     root = Path(__file__).resolve().parent.parent / "rtl"
     assert len(logic_bench.top_outputs((root / "elam_rx.sv").read_text())) == 12
-    assert len(logic_bench.top_outputs((root / "elam_tx.sv").read_text())) == 5
+    assert len(logic_bench.top_outputs((root / "elam_tx.sv").read_text())) == 6
 
 
 def test_trace_known_answer(tmp_path):

@@ -41,8 +41,8 @@ module tb_logic;
   logic read_valid;
 
   // parts
-  logic [7:0] remote_address;
-  logic [15:0] remote_write_data, remote_read_data;
+  logic [7:0] remote_address, remote_read_address, tx_read_address;
+  logic [15:0] remote_write_data, remote_read_data, tx_read_data;
   logic remote_write, remote_read, remote_read_valid, tx_read_valid;
   logic answer_reads = 1'b1;
   logic [LANES*16-1:0] data_in = '0;
@@ -56,9 +56,10 @@ module tb_logic;
 
   // receive dividers: both outputs stop while reset, restart with a whole source cycle and
   // rise together on its first edge; each output has its own delay, and half_skew_ps moves
-  // the half clock against the word clock
+  // the half clock against the word clock. skip_half_pulse makes the half clock's stage miss
+  // one pulse of the word clock.
   real half_skew_ps, half_delay_ns;
-  logic divider_running = 1'b1, rx_divided, half_divided = 1'b0;
+  logic divider_running = 1'b1, rx_divided, half_divided = 1'b0, skip_half_pulse = 1'b0;
 
   always @(negedge rx_source_clock or negedge divider_reset_n)
     if (!divider_reset_n) divider_running <= 1'b0;
@@ -67,6 +68,7 @@ module tb_logic;
 
   always @(posedge rx_divided or negedge divider_reset_n)
     if (!divider_reset_n) half_divided <= 1'b0;
+    else if (skip_half_pulse) skip_half_pulse <= 1'b0;
     else half_divided <= ~half_divided;
 
   initial begin
@@ -76,20 +78,80 @@ module tb_logic;
   always @(rx_divided) rx_word_clock <= #0.5 rx_divided;
   always @(half_divided) rx_half_clock <= #(half_delay_ns) half_divided;
 
-  // the transmit part answers reads only while the case lets it
-  assign remote_read_valid = tx_read_valid & answer_reads;
+  // The transmit part answers reads only while the case lets it. Each armed hold holds back
+  // the next answer that carries its address by its number of register cycles; answers due in
+  // the same cycle follow each other in the order they came.
+  localparam int QUEUE = 4;
+  logic [15:0] queued_data [QUEUE];
+  logic [7:0] queued_address [QUEUE];
+  int queued_due [QUEUE];
+  bit queued [QUEUE];
+  bit queued_late [QUEUE];
+  logic [7:0] hold_address [2];
+  int hold_cycles [2];
+  bit hold_armed [2];
+  logic [15:0] delivered_data = '0;
+  logic [7:0] delivered_address = '0;
+  logic delivered_valid = 1'b0;
+  bit late_met_read = 1'b0, late_delivered = 1'b0;
+  int answer_cycle = 0, delay, slot, first;
+
+  initial for (int h = 0; h < 2; h++) hold_armed[h] = 1'b0;
+  initial for (int q = 0; q < QUEUE; q++) queued[q] = 1'b0;
+
+  always @(negedge register_clock) begin
+    answer_cycle++;
+    if (tx_read_valid && answer_reads) begin
+      delay = 0;
+      slot = -1;
+      for (int h = 0; h < 2; h++)
+        if (slot < 0 && hold_armed[h] && tx_read_address == hold_address[h]) begin
+          delay = hold_cycles[h];
+          hold_armed[h] = 1'b0;
+          slot = h;
+        end
+      for (int q = 0; q < QUEUE; q++)
+        if (!queued[q] && delay >= 0) begin
+          queued[q] = 1'b1;
+          queued_data[q] = tx_read_data;
+          queued_address[q] = tx_read_address;
+          queued_due[q] = answer_cycle + delay;
+          queued_late[q] = slot == 0;
+          delay = -1;
+        end
+      if (delay >= 0) $fatal(1, "bench: more than %0d answers held back", QUEUE);
+    end
+    delivered_valid = 1'b0;
+    first = -1;
+    for (int q = 0; q < QUEUE; q++)
+      if (queued[q] && queued_due[q] <= answer_cycle && (first < 0 || queued_due[q] < queued_due[first])) first = q;
+    if (first >= 0) begin
+      delivered_valid = 1'b1;
+      delivered_data = queued_data[first];
+      delivered_address = queued_address[first];
+      queued[first] = 1'b0;
+      if (queued_late[first]) begin
+        late_delivered = 1'b1;
+        late_met_read = rx.train.host_read_pending || rx.train.engine_read_pending;
+      end
+    end
+  end
+  assign remote_read_valid = delivered_valid;
+  assign remote_read_data = delivered_data;
+  assign remote_read_address = delivered_address;
 
   elam_tx #(.LANES(LANES)) tx (
     .register_clock, .reset_n,
     .address(remote_address), .write_data(remote_write_data), .write(remote_write), .read(remote_read),
-    .read_data(remote_read_data), .read_valid(tx_read_valid),
+    .read_data(tx_read_data), .read_valid(tx_read_valid), .read_address(tx_read_address),
     .word_clock(tx_word_clock), .data_in, .tx_msb, .tx_lsb, .launch_tap);
 
   elam_rx #(.LANES(LANES), .TAPS(40)) rx (
     .register_clock, .reset_n,
     .address, .write_data, .write, .read, .read_data, .read_valid,
     .remote_address, .remote_write_data, .remote_write, .remote_read, .remote_read_data, .remote_read_valid,
-    .word_clock(rx_word_clock),
+    .remote_read_address,
+    .word_clock(rx_word_clock), .half_clock(rx_half_clock),
     .rx_msb_a, .rx_lsb_a, .rx_msb_b, .rx_lsb_b, .rx_data,
     .slicer_code, .ctle_cal, .divider_reset_n, .training_done, .good_lanes);
 
@@ -120,31 +182,46 @@ module tb_logic;
     return -1;
   endfunction
 
-  // channel: the pattern position of the transmitted word, carried for LATENCY words
+  // Channel: the pattern position of the transmitted word, carried for LATENCY words, and
+  // the words themselves. A word of PRBS15 or PRBS31 has no position in the table's PRBS7
+  // pattern and is marked OTHER_PATTERN; its symbols take the table's sample of a symbol of
+  // PRBS7 with the same level and the same neighbours.
+  localparam int IDLE_LINE = -1;
+  localparam int OTHER_PATTERN = -2;
   int sent_start [LATENCY];
+  logic [15:0] sent_words [LATENCY+1];
   int tracked, slip, tap_changes, last_search_change_ns, divider_reset_ns, unequal_lanes;
   logic [15:0] pattern_word [PERIOD];
   logic [15:0] sent_word;
+  int context_at [64];
 
   initial begin
-    tracked = -1;
+    tracked = IDLE_LINE;
     unequal_lanes = 0;
-    for (int d = 0; d < LATENCY; d++) sent_start[d] = -1;
+    for (int d = 0; d < LATENCY; d++) sent_start[d] = IDLE_LINE;
+    for (int d = 0; d <= LATENCY; d++) sent_words[d] = '0;
     #0;
     for (int start = 0; start < PERIOD; start++)
       for (int j = 0; j < 8; j++)
         {pattern_word[start][8+j], pattern_word[start][j]} = pattern_level[(start + j) % PERIOD];
+    for (int c = 0; c < 64; c++) context_at[c] = -1;
+    for (int k = PERIOD - 1; k >= 0; k--)
+      context_at[{pattern_level[(k + PERIOD - 1) % PERIOD], pattern_level[k], pattern_level[(k + 1) % PERIOD]}] = k;
+    for (int c = 0; c < 64; c++) if (context_at[c] < 0) $fatal(1, "bench: context %0d missing from the pattern", c);
   end
 
   // every lane carries the one generator's pattern, so lane 0 stands for all
   always @(posedge tx_word_clock) begin
     sent_word = {tx_msb[7:0], tx_lsb[7:0]};
     if (tx_msb != {LANES{tx_msb[7:0]}} || tx_lsb != {LANES{tx_lsb[7:0]}}) unequal_lanes++;
-    if (tracked >= 0 && sent_word == pattern_word[(tracked + 8) % PERIOD]) tracked = (tracked + 8) % PERIOD;
+    if (tx.pattern != 2'd0) tracked = OTHER_PATTERN;
+    else if (tracked >= 0 && sent_word == pattern_word[(tracked + 8) % PERIOD]) tracked = (tracked + 8) % PERIOD;
     else if (sent_word != 0) tracked = pattern_start(tx_msb[7:0], tx_lsb[7:0]);
-    else tracked = -1;
+    else tracked = IDLE_LINE;
     for (int d = LATENCY - 1; d > 0; d--) sent_start[d] = sent_start[d-1];
     sent_start[0] = tracked;
+    for (int d = LATENCY; d > 0; d--) sent_words[d] = sent_words[d-1];
+    sent_words[0] = sent_word;
   end
 
   // behavioural receiver: decisions are cached for every pattern position and refreshed
@@ -162,7 +239,11 @@ module tb_logic;
 
   // static and inline on purpose: calls and automatic variables are slow in Icarus
   int threshold_uv [6];
-  int tap_in_use, low_uv, input_uv;
+  int tap_in_use, low_uv, input_uv, agree, best_agree, context_entry;
+  int shift_of [LANES];
+  int shift_tap [LANES];
+  logic [1:0] context_a [LANES][64];
+  logic [1:0] context_b [LANES][64];
   logic [1:0] level_a [PERIOD];
   logic [1:0] level_b [PERIOD];
   logic [2:0] thermometer;
@@ -189,6 +270,31 @@ module tb_logic;
         {cached_msb_a[start][lane*4+i], cached_lsb_a[start][lane*4+i]} = level_a[(start + 2*i) % PERIOD];
         {cached_msb_b[start][lane*4+i], cached_lsb_b[start][lane*4+i]} = level_b[(start + 2*i + 1) % PERIOD];
       end
+
+    // The symbol that a tap's samples carry is the one whose MSB the trimmed middle threshold
+    // reads best among the pattern shifted by -2 to 2 symbols; the decision for a symbol of
+    // another pattern is made on the sample that carries a PRBS7 symbol of its context.
+    if (shift_tap[lane] != tap_in_use) begin
+      best_agree = -1;
+      for (int d = -2; d <= 2; d++) begin
+        agree = 0;
+        for (int k = 0; k < PERIOD; k++)
+          if ((sample_uv[lane][tap_in_use][k] > cal_uv[lane]) == pattern_level[(k + d + PERIOD) % PERIOD][1]) agree++;
+        if (agree > best_agree) begin
+          best_agree = agree;
+          shift_of[lane] = d;
+        end
+      end
+      shift_tap[lane] = tap_in_use;
+    end
+    for (int c = 0; c < 64; c++) begin
+      context_entry = (context_at[c] - shift_of[lane] + PERIOD) % PERIOD;
+      input_uv = sample_uv[lane][tap_in_use][context_entry];
+      thermometer = {input_uv > threshold_uv[2], input_uv > threshold_uv[1], input_uv > threshold_uv[0]};
+      context_a[lane][c] = {thermometer[1], ^thermometer};
+      thermometer = {input_uv > threshold_uv[5], input_uv > threshold_uv[4], input_uv > threshold_uv[3]};
+      context_b[lane][c] = {thermometer[1], ^thermometer};
+    end
 
     // an idle line sits at level 0, taken as the lowest sample at this tap
     low_uv = sample_uv[lane][tap_in_use][0];
@@ -250,9 +356,30 @@ module tb_logic;
   int word_edges = 0;
   realtime last_word_edge = 0.0;
 
+  // sent symbols around the word on the line, from the word before it to the word after it
+  logic [1:0] around [24];
+  int at;
+
   always @(posedge rx_word_clock) if (table_ready) begin
     line_start = sent_start[LATENCY-1];
-    if (line_start < 0) begin
+    if (line_start == OTHER_PATTERN) begin
+      for (int j = 0; j < 8; j++) begin
+        around[j] = {sent_words[LATENCY][8+j], sent_words[LATENCY][j]};
+        around[8+j] = {sent_words[LATENCY-1][8+j], sent_words[LATENCY-1][j]};
+        around[16+j] = {sent_words[LATENCY-2][8+j], sent_words[LATENCY-2][j]};
+      end
+      for (int l = 0; l < LANES; l++)
+        for (int i = 0; i < 4; i++) begin
+          at = 8 + 2*i + shift_of[l];
+          {next_msb_a[l*4+i], next_lsb_a[l*4+i]} = context_a[l][{around[at-1], around[at], around[at+1]}];
+          at = 9 + 2*i + shift_of[l];
+          {next_msb_b[l*4+i], next_lsb_b[l*4+i]} = context_b[l][{around[at-1], around[at], around[at+1]}];
+        end
+      next_msb_a = (next_msb_a & ~cal_mask) | (cal_msb_a & cal_mask);
+      next_lsb_a = (next_lsb_a & ~cal_mask) | (cal_lsb_a & cal_mask);
+      next_msb_b = (next_msb_b & ~cal_mask) | (cal_msb_b & cal_mask);
+      next_lsb_b = (next_lsb_b & ~cal_mask) | (cal_lsb_b & cal_mask);
+    end else if (line_start < 0) begin
       next_msb_a = (idle_msb_a & ~cal_mask) | (cal_msb_a & cal_mask);
       next_lsb_a = (idle_lsb_a & ~cal_mask) | (cal_lsb_a & cal_mask);
       next_msb_b = (idle_msb_b & ~cal_mask) | (cal_msb_b & cal_mask);
@@ -295,6 +422,10 @@ module tb_logic;
     slip = 0;
     divider_reset_ns = int'($time);
   end
+
+  // the transmit pattern that the adaptation of lane 0 saw
+  logic [1:0] adapted_pattern = 2'd0;
+  always @(rx.train.step) if (rx.train.step == 3'd5) adapted_pattern = tx.pattern;
 
   // training trace of lane 0
   int trace_file;
@@ -530,6 +661,8 @@ module tb_logic;
     read_lanes(mask, tap);
     check(status[1] && !status[0], {label, "_done"}, $sformatf("status 0x%04h", status));
     check(!status[2], {label, "_slice_ok"}, $sformatf("status 0x%04h", status));
+    check(!status[15] && !status[13] && !status[14], {label, "_check_flags_clear"},
+          $sformatf("status 0x%04h (bit 13 unlocked, 14 loss of signal, 15 gearbox realigned)", status));
     check(mask == expected_mask, {label, "_mask"}, $sformatf("mask 0x%04h expected 0x%04h", mask, expected_mask));
     $display("result tap = %0d", tap);
     // The trim leaves each middle threshold within one DAC step of the calibration level, so
@@ -567,6 +700,24 @@ module tb_logic;
     check(value == 0, {label, "_bit_errors"}, $sformatf("%0d", value));
     check(divider_reset_ns > last_search_change_ns, {label, "_divider_reset_after_search"},
           $sformatf("last tap change %0d ns, divider reset %0d ns", last_search_change_ns, divider_reset_ns));
+  endtask
+
+  // MEASURE on COUNTER_LANE in a pattern, with its error counts and the status after it
+  string pattern_name [3] = '{"prbs7", "prbs15", "prbs31"};
+
+  task automatic measure(input logic [1:0] pattern, output logic [15:0] bit_errors,
+                         output logic [15:0] symbol_errors, output logic [15:0] status);
+    register_write(10'h000, {12'd0, pattern, 2'b10});
+    wait_idle(status);
+    register_read(10'h011, bit_errors);
+    register_read(10'h012, symbol_errors);
+  endtask
+
+  // the transmit part stopped and restarted in a pattern, through the host bus
+  task automatic transmit_pattern(input logic [1:0] pattern);
+    register_write(10'h100, 16'h0000);
+    register_write(10'h100, {13'd0, pattern, 1'b1});
+    repeat (20) @(posedge register_clock);
   endtask
 
   task automatic check_failed_lane(input int lane, input logic [2:0] step, input string label);
@@ -615,7 +766,8 @@ module tb_logic;
   int search_cycles;
 
   initial begin
-    logic [15:0] status, mask, value;
+    logic [15:0] status, mask, value, bits, symbols, second;
+    int reads, stalled, cycles;
     failures = 0;
     tap_changes = 0;
     slip = 0;
@@ -630,6 +782,10 @@ module tb_logic;
     trace_file = 0;
     if ($value$plusargs("trace=%s", trace_path)) trace_file = $fopen(trace_path, "w");
     load_table();
+    for (int l = 0; l < LANES; l++) begin
+      shift_tap[l] = -1;
+      shift_of[l] = 0;
+    end
     cal_mask = '0;
     {cal_msb_a, cal_lsb_a, cal_msb_b, cal_lsb_b} = '0;
     refresh_all();
@@ -745,6 +901,129 @@ module tb_logic;
       check(slip == 0 && tap_changes >= slip_at_change, "slip_happened_and_cleared",
             $sformatf("%0d tap changes", tap_changes));
       check_trained(16'hFFFF, "slip");
+    end else if (case_name == "stopped_transmit") begin
+      // a stopped transmitter reads as errors at full count in every pattern
+      train(status);
+      check_trained(16'hFFFF, case_name);
+      register_write(10'h100, 16'h0000);
+      repeat (20) @(posedge register_clock);
+      for (int p = 0; p < 3; p++) begin
+        measure(2'(p), bits, symbols, status);
+        check(bits == 16'd16384 && symbols == 16'd8192 && status[13] && status[14] && !status[3],
+              {"stopped_transmit_", pattern_name[p]},
+              $sformatf("%0d bit and %0d symbol errors against 16384 and 8192, status 0x%04h", bits, symbols, status));
+        $display("result stopped_bit_errors_%s = %0d", pattern_name[p], bits);
+        $display("result stopped_symbol_errors_%s = %0d", pattern_name[p], symbols);
+      end
+    end else if (case_name == "clock_stop") begin
+      // the word clock stops in the middle of a count, which times out; with the clock back,
+      // the next MEASURE must count afresh
+      train(status);
+      check_trained(16'hFFFF, case_name);
+      register_write(10'h00F, 16'd16);
+      register_write(10'h000, 16'h0002);
+      repeat (100) @(posedge register_clock);
+      @(posedge rx_source_clock);
+      #1 forwarded_alive = 1'b0;
+      wait_idle(status);
+      register_read(10'h011, value);
+      check(status[3] && value == 16'hFFFF, "clock_stop_timeout",
+            $sformatf("status 0x%04h, bit errors 0x%04h after %0d cycles", status, value, cycles_used));
+      $display("result clock_stop_timed_out_bit_errors = %0d", value);
+      @(negedge rx_source_clock);
+      #1 forwarded_alive = 1'b1;
+      register_write(10'h00F, 16'd512);
+      measure(2'd0, bits, symbols, status);
+      register_read(10'h013, mask);
+      check(bits == 0 && symbols == 0 && mask[0] && !status[13] && !status[14] && cycles_used >= 400,
+            "clock_stop_fresh_count",
+            $sformatf("%0d bit and %0d symbol errors, pass 0x%04h, status 0x%04h, %0d cycles against at least 400 for a whole count",
+                      bits, symbols, mask, status, cycles_used));
+      $display("result clock_stop_fresh_bit_errors = %0d", bits);
+      $display("result clock_stop_fresh_cycles = %0d", cycles_used);
+    end else if (case_name == "late_answer") begin
+      // a read of TX_LANES as the phase search begins is answered 34 cycles late, after its
+      // time-out, and a read of TX_CONTROL follows at once
+      register_write(10'h004, 16'(table_taps));
+      register_write(10'h000, 16'h0001);
+      wait_step(3'd3);
+      hold_address[0] = 8'h02;
+      hold_cycles[0] = 34;
+      hold_armed[0] = 1'b1;
+      hold_address[1] = 8'h00;
+      hold_cycles[1] = 6;
+      hold_armed[1] = 1'b1;
+      register_read(10'h102, value);
+      check(value === 16'hDEAD && read_cycles <= 34, "late_answer_error_value",
+            $sformatf("0x%04h after %0d cycles", value, read_cycles));
+      // the second read follows in the cycle of the first one's answer, and its own answer
+      // takes six cycles, so that the late answer arrives while it waits
+      address = 10'h100;
+      read = 1'b1;
+      @(negedge register_clock);
+      read_answer(second);
+      check(second === 16'h0001, "late_answer_second_read",
+            $sformatf("TX_CONTROL read 0x%04h after %0d cycles", second, read_cycles));
+      wait (late_delivered);
+      check(late_met_read, "late_answer_met_a_read", "the late answer arrived while a read of the transmit part waited for its answer");
+      $display("result late_answer_first_read = %0d", value);
+      $display("result late_answer_second_read = %0d", second);
+      wait_done(status);
+      check_trained(16'hFFFF, case_name);
+    end else if (case_name == "status_reads") begin
+      // STATUS read on every register cycle from START to DONE
+      register_write(10'h004, 16'(table_taps));
+      register_write(10'h000, 16'h0001);
+      @(negedge register_clock);
+      address = 10'h001;
+      read = 1'b1;
+      reads = 0;
+      stalled = 0;
+      status = 16'h0001;
+      for (cycles = 0; cycles < cycle_limit && !status[1]; cycles++) begin
+        @(negedge register_clock);
+        if (read_valid) begin
+          status = read_data;
+          reads++;
+        end else stalled++;
+      end
+      read = 1'b0;
+      $display("bench: training took %0d register cycles under status reads, status 0x%04h", cycles, status);
+      check(status[1] && stalled == 0, "status_reads_answered",
+            $sformatf("%0d reads answered, %0d cycles without an answer", reads, stalled));
+      $display("result status_reads = %0d", reads);
+      $display("result status_read_training_cycles = %0d", cycles);
+      check_trained(16'hFFFF, case_name);
+    end else if (case_name == "half_miss") begin
+      // the half clock's divider stage misses one pulse after training
+      train(status);
+      check_trained(16'hFFFF, case_name);
+      @(posedge rx_half_clock);
+      skip_half_pulse = 1'b1;
+      repeat (8) @(posedge rx_word_clock);
+      register_read(10'h001, status);
+      check(status[15], "half_miss_flagged", $sformatf("status 0x%04h", status));
+      count_errors(good_lanes, 2000);
+      check(gearbox_errors == 0 && data_errors == 0, "half_miss_realigned",
+            $sformatf("%0d words that are not the pair of words delivered before the half clock's edge, %0d bit errors",
+                      gearbox_errors, data_errors));
+      $display("result half_miss_flag = %0d", status[15]);
+      $display("result half_miss_mispaired_words = %0d", gearbox_errors);
+    end else if (case_name == "prbs15" || case_name == "prbs31") begin
+      // adaptation in the pattern, then MEASURE in it on a clean link
+      value = (case_name == "prbs15") ? 16'd1 : 16'd2;
+      register_write(10'h004, 16'(table_taps));
+      register_write(10'h000, {12'd0, value[1:0], 2'b01});
+      wait_done(status);
+      check(adapted_pattern == value[1:0], {case_name, "_adapted_in_pattern"},
+            $sformatf("transmit pattern %0d during adaptation", adapted_pattern));
+      check_trained(16'hFFFF, case_name);
+      transmit_pattern(value[1:0]);
+      measure(value[1:0], bits, symbols, status);
+      check(bits == 0 && symbols == 0 && !status[3] && !status[13] && !status[14], {case_name, "_check"},
+            $sformatf("%0d bit and %0d symbol errors, status 0x%04h", bits, symbols, status));
+      $display("result %s_bit_errors = %0d", case_name, bits);
+      $display("result %s_symbol_errors = %0d", case_name, symbols);
     end else $fatal(1, "bench: unknown case %s", case_name);
 
     if (trace_file != 0) $fclose(trace_file);
