@@ -526,7 +526,8 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - a dead lane reads clean
      - Errors count only while locked. Unlocked, loss of signal or a stopped transmitter
        reads as errors at full count and a status flag.
-     - ``logic`` bench cases with the transmitter stopped in each pattern.
+     - ``logic`` bench case ``stopped_transmit``: 16,384 bit and 8,192 symbol errors
+       with the flags set in PRBS7, PRBS15 and PRBS31 (logic bench on commit dfcc5c6).
    * - X6
      - A measurement aborted by its time-out while the word clock was stopped left its
        request to be raised again once the acknowledge fell, which the stopped domain
@@ -534,8 +535,9 @@ covers it. Where that test is not built yet, the case stands on the pending list
        (1,628 bit errors).
      - stale counts after a clock stop
      - The word domain acknowledges the abort.
-     - ``logic`` bench case with the word clock stopped during a measurement, then a
-       clean measurement.
+     - ``logic`` bench case ``clock_stop``: the stopped count times out at 65,535, and
+       the next measurement counts 0 errors over 436 cycles (logic bench on commit
+       dfcc5c6).
    * - X7
      - A transmit register answer carried no address. An answer 34 cycles late was taken
        by the next read, and at 33 to 40 cycles a late answer set the launch tap to 62.
@@ -544,15 +546,17 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - wrong tap, and a host can fail training
      - Answers carry their address and late answers are dropped. Only reads that need
        the sequencer's bus wait for it.
-     - ``logic`` bench cases with a transmit answer 34 cycles late followed by a second
-       read, and with status reads back to back throughout training.
+     - ``logic`` bench cases ``late_answer`` (an answer 34 cycles late reads 0xDEAD, and
+       the second read gets its own answer) and ``status_reads`` (a status read on every
+       register cycle of training, with the same tap) on commit dfcc5c6.
    * - X8
      - One word-clock pulse missed by the 125 MHz divider stage mispaired every
        following word with no flag. Only the divider reset set the pairing.
      - silent word corruption
      - The gearbox checks its pairing against the half clock at every word and realigns
        with a flag.
-     - ``logic`` bench case with one missed half-clock pulse.
+     - ``logic`` bench case ``half_miss``: the flag is set and none of 2,000 words after
+       it is mispaired (logic bench on commit dfcc5c6).
    * - X9
      - The blocks, lane and DAC benches shared their block decks through a run cache,
        and the lane's CPU row counted runs that another bench made.
@@ -639,8 +643,8 @@ covers it. Where that test is not built yet, the case stands on the pending list
      - check mode failed in PRBS15 and PRBS31, and adaptation was biased
      - Loss of signal by the pattern's longest run. Once locked, the checker's generator
        runs free and adaptation takes its expected levels from it.
-     - ``logic`` bench cases in check mode and adaptation in PRBS15 and PRBS31 on a
-       clean link.
+     - ``logic`` bench cases ``prbs15`` and ``prbs31``: adaptation and check mode on a
+       clean link with 0 bit and 0 symbol errors (logic bench on commit dfcc5c6).
    * - X19
      - A trial of the stock flow missed setup at the slow Liberty corner (1.08 V, 125 C)
        by 1.63 ns on elam_rx's 4 ns word clock, from the checker through the error
