@@ -6,7 +6,7 @@ CONFIG = signoff/elam.toml
 VENV = .venv
 RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv test layout extract layout-png lane reference-lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
+.PHONY: all venv test flow layout extract layout-png lane reference-lane blocks signoff eye-scan train-cold-run-hot two-lane-reset vref-lanes demux-margins ctle-corners slicer-replay gearbox-zero-fault plots clean
 
 all: test
 
@@ -19,6 +19,11 @@ venv: $(VENV)/stamp
 
 test: venv
 	$(RUN) python3 -m pytest -q tests
+
+# the stock OpenROAD flow on both logic tops, each step on FLOW_THREADS threads
+FLOW_THREADS ?= 4
+flow:
+	$(PYTHON) scripts/flow.py --threads $(FLOW_THREADS) --dir $(CURDIR)/runs/flow
 
 # the CTLE drawn on the kit's PCells, rebuilt every time because a planted fault patches its script
 layout:
