@@ -17,7 +17,7 @@ set_load 0.01 [all_outputs]
 
 # bus from the receive part, 30 % of the period outside
 set register_inputs [get_ports {address[*] write_data[*] write read}]
-set register_outputs [get_ports {read_data[*] read_valid launch_tap[*]}]
+set register_outputs [get_ports {read_data[*] read_valid read_address[*] launch_tap[*]}]
 set_input_delay -clock register_clock -max 3.0 $register_inputs
 set_input_delay -clock register_clock -min 0.0 $register_inputs
 set_output_delay -clock register_clock -max 3.0 $register_outputs
