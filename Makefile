@@ -21,7 +21,7 @@ test: venv
 	$(RUN) python3 -m pytest -q tests
 
 # the stock OpenROAD flow on both logic tops, each step on FLOW_THREADS threads
-FLOW_THREADS ?= 4
+FLOW_THREADS ?= 2
 flow:
 	$(PYTHON) scripts/flow.py --threads $(FLOW_THREADS) --dir $(CURDIR)/runs/flow
 
