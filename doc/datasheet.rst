@@ -420,6 +420,49 @@ against the data at the transmit pads moves by 155 ps between vddtx 1.26 and 1.1
 die temperature has moved by more than 50 degrees or vddtx by more than 10 mV, which keeps
 the drift under about 13 ps of the 40 ps sampling budget.
 
+Routed logic
+------------
+
+Both logic parts go through the kit's stock OpenROAD flow (``make flow``, the ``flow`` bench)
+with 5 % of derate on every cell and net delay, repaired and timed at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, which lie outside the
+specification's supply range on both sides. The register clock is asynchronous to both word
+clocks, and every crossing is bounded in the constraints under ``flow/``. Power is the
+flow's estimate at each corner with PRBS on the symbol inputs (half of their bits change
+each word) and 0.1 changes a cycle on the other inputs. The figures are those of the
+sign-off run of commit d1725d6 on two threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - Cell area (um2)
+     - Die area (um2)
+     - Setup slack, slow / fast (ns)
+     - Hold slack, slow / fast (ns)
+     - Power, slow / fast (mW)
+   * - ``elam_rx``
+     - 19,486
+     - 322,042
+     - 653,842
+     - 0.051 / 1.089
+     - 0.202 / 0.097
+     - 49.6 / 76.2
+   * - ``elam_tx``
+     - 2,385
+     - 38,708
+     - 77,090
+     - 1.276 / 2.255
+     - 0.129 / 0.050
+     - 7.4 / 11.4
+
+Both parts route with no violation. The cell counts include the flow's own buffers and
+clock tree and leave out the fillers. The receive part's worst set-up path at the slow
+corner runs from a symbol input, 2 ns after the word clock as the demultiplexer delivers it,
+through a lane checker's lock count. The receive logic serves all sixteen lanes, so its share of a lane's energy is
+1/16 of its power.
+
 Models
 ------
 

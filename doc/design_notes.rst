@@ -3200,3 +3200,75 @@ training at typical. Two shorter runs of the same lane deck and stimulus show wh
 Stopped at 20 ps, the operating point and the first 16 points took 22.0 CPU s. Stopped at
 the end of the 30 ns start-up, the run took 230.2 CPU s and 2,994 points, so the start-up
 costs about a third of the transient and the 74 ns of pattern and latency tail the rest.
+
+Receive logic at the slow Liberty corner
+----------------------------------------
+
+A trial of the kit's stock flow on the logic of commit 0c4d66a missed set-up at the slow
+Liberty corner (1.08 V, 125 C) by 1.63 ns on the 4 ns receive word clock (design review
+X19). The measurement block formed each word's qualifying bits, counted them and added the
+count to its saturating total in one cycle, 24 cells from the checker's expected MSBs, and
+the checker's lock ran through three chained 16-bit pattern steps, 21 cells. The qualifying
+bits, their sums and the saturating add now sit in three register stages, and the checker
+registers its prediction of the next word, so each count arrives one word later. The codes
+that training finds on the model moved by at most one step at typical and slow, and with the
+old logic's answer delayed by two words they came out the same, so the latency is the only
+change.
+
+Detailed routing of the receive logic
+-------------------------------------
+
+With 30 % of every routing layer held back in global routing, the detailed router's first
+pass on elam_rx left 8,262 violations, and the route step took 37 minutes on two threads,
+5,037 CPU s of the flow's 5,440 (flow on the logic of commit dfcc5c6). Metal2 carries most
+of the cells' pin access. Held back 60 %, it left 4,556 violations after the first pass and
+the route step took 17 minutes on the same logic and threads, with set-up slack at the slow
+corner of +0.051 ns against +0.045 ns.
+
+Checker and sequencer
+---------------------
+
+Five faults of the training logic were found in cases that the logic bench did not run
+(design review X5 to X8 and X18). Each now has its own bench case, and each case failed
+when that finding's old behaviour was put back into a scratch copy.
+
+- With the transmitter stopped, the selected checker predicted zeros from zeros and counted
+  no error. Errors now count only while the checker is locked, and an unlocked word or one
+  that loses the signal counts every bit and symbol, with a status flag.
+- A measurement aborted while the word clock stood still left its request to be raised
+  again, and the next count returned the old one. The time-out now raises an abort that the
+  word domain acknowledges in any state.
+- A transmit register answer carried no address, so a late answer was taken by the next
+  read, and any host read held the training engine. Answers now carry their address, late
+  ones are dropped, and only reads of the transmit part wait for its bus.
+- One missed pulse of the half clock's divider stage mispaired every later word. The
+  gearbox now samples the half clock on the falling word-clock edge at every word and
+  realigns with a flag.
+- Loss of signal was a run of more than 7 equal MSBs, which PRBS15 and PRBS31 hold on a
+  clean link, and a middle slicer parked on a level's median during adaptation unlocked the
+  checker. Loss is now a run longer than the pattern's longest, and once locked the
+  checker's generator runs free and gives adaptation its expected levels.
+
+Sign-off run of commit d1725d6
+------------------------------
+
+The sign-off run of commit d1725d6 in a fresh clone (``.ci/run`` with an empty HOME) took
+4,525 s and 16,474 CPU s with its children on 8 cores, against 12,000 CPU s, and ended
+SIGNOFF OPEN with 33 of 38 spec items met, every failing one pending, and the three faults
+caught. Two flow runs of another working copy shared the machine for most of it, so the
+simulators' CPU seconds may read a little high. The split by bench is below, from the
+figures that each bench prints.
+
+================================  ======  ===========
+Bench                             Runs    CPU s
+================================  ======  ===========
+lane                              6       8,075
+blocks                            4       2,656
+flow (elam_rx and elam_tx)        1       3,278
+faults (two blocks runs mostly)   3       about 1,300
+logic, slicer_trim, ladder, CTLE  many    about 1,150
+================================  ======  ===========
+
+The flow bench started 34 minutes in, once the pool had room, and set the end of the spec
+rows at 63 minutes, so the faults that signoff runs after every spec row ended the run at
+75 minutes. On a 2-core machine the total alone is about 137 minutes, above CI's 120.

@@ -20,12 +20,13 @@ model of a package trace, and no compliance with any standard is claimed.
 ## Results
 
 The rows below are the specification's. Their figures come from the sign-off run of commit
-8df967f in a fresh clone (`.ci/run` with an empty HOME, 2026-12-21, 46 minutes on 8 cores,
-SIGNOFF OPEN with every failing item on the pending list). Every figure comes from
+d1725d6 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-22, WALLMIN minutes and CPUS CPU s
+on 8 cores, SIGNOFF OPEN with every failing item on the pending list). Every figure comes from
 transistor netlists. The CTLE is simulated from its drawn layout, extracted with its
 parallel fingers merged (`make extract`), and every other block from its schematic with the
 kit's junction areas and the estimated wire loads of its floorplan. The model and AMI rows
-are model estimates and the logic rows RTL in Verilator, with the reset test in Icarus. The CTLE's own configuration
+are model estimates, the logic rows RTL in Verilator with the reset test in Icarus, and the
+flow rows the routed logic timed by OpenSTA at the kit's Liberty corners. The CTLE's own configuration
 (`signoff/ctle.toml`) ended SIGNOFF PASS in the same run: DRC clean, LVS match, 23,746 um2,
 5.55 dB of peaking at slow and 5.73 dB at slow_cold on Magic's finger-by-finger extraction,
 and its layout fault caught. The project's own rows on the design review's budgets are in
@@ -37,41 +38,43 @@ and its layout fault caught. The project's own rows on the design review's budge
 | PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 0 | symbols | every corner | met |
 | PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 1 | symbols | slow, slicer b2 (0 at slow_cold) | missed, pending |
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met |
-| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 53.4 | mV | slow (58.4 at slow_cold) | met |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 56.3 | mV | slow (62.4 at slow_cold) | met |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 53.3 | mV | slow (58.5 at slow_cold) | met |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 56.3 | mV | slow (62.5 at slow_cold) | met |
 | CTLE gain at 1 GHz over its DC gain | at least 5 | 5.55 | dB | slow (5.72 at slow_cold) | met on the merged extraction |
 | worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met |
 | residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met |
 | driver to decoded word, with a sixteenth of the forwarded clock path (transistors) | at most 10 | 4.72 | pJ/bit | typical | met |
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
 | far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
-| model inner eye against the transistor inner eye at the same corner | at most 20 | 9.2 | % | slow | met (model) |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 9.2 | % | slow | met (model) |
+| model inner eye against the transistor inner eye at the same corner | at most 20 | 9.1 | % | slow | met (model) |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 9.1 | % | slow | met (model) |
 | model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -5.75 | mV | slow_cold | missed (model estimate, stretch) |
 | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
 | bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | outputs | RTL | met |
-| slack and route rows of the logic's OpenROAD flow (five rows) |  |  |  |  | not measured, pending |
+| worst setup slack of the routed logic at the slow corner | at least 0 | 0.051 | ns | elam_rx, 1.08 V 125 C | met |
+| worst hold slack of the routed logic at the slow corner | at least 0 | 0.129 | ns | elam_tx, 1.08 V 125 C | met |
+| worst setup slack of the routed logic at the fast corner | at least 0 | 1.089 | ns | elam_rx, 1.32 V -40 C | met |
+| worst hold slack of the routed logic at the fast corner | at least 0 | 0.050 | ns | elam_tx, 1.32 V -40 C | met |
+| detailed-route violations of the logic after the stock flow | at most 0 | 0 | violations | both tops | met |
 
 Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 396 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
 neighbours switch with the victim's edges, as the lanes of a slice do. All are the lane
-benches of the sign-off run of commit 8df967f.
+benches of the sign-off run of commit d1725d6.
 
 | Corner | Symbol errors | Smallest inner eye (mV) | Model eye (mV) | Model error (%) | Sampling offset (ps) | Tap | Codes a0 a1 a2 / b0 b1 b2 | Energy (pJ/bit) | Lane and training CPU (s) | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 51.7 | 50.3 | 2.7 | -13.8 | 3 | -45 -3 39 / -45 -2 39 | 4.72 | 1279 | 2083 |
-| slow | 0 | 53.4 | 48.5 | 9.2 | -24.1 | 11 | -43 -5 34 / -44 -5 34 | 3.92 | 1184 | 1678 |
-| slow_cold | 0 | 58.4 | 55.9 | 4.4 | -20.8 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1281 | 2080 |
-| fast | 0 | 54.2 | 58.9 | 8.7 | -39.3 | 7 | -43 -1 42 / -43 -1 42 | 5.68 | 1361 | 2443 |
-| slow, 60 mVpp | 1 (b2) | 56.3 | 48.5 | 13.9 | -27.6 | 11 | -43 -5 35 / -44 -5 34 | 3.93 | 1148 | 1757 |
-| slow_cold, 60 mVpp | 0 | 62.4 | 55.8 | 10.6 | -26.1 | 1 | -53 -7 37 / -52 -7 38 | 4.24 | 1268 | 1708 |
+| typical | 0 | 51.7 | 50.3 | 2.7 | -13.8 | 3 | -45 -2 39 / -45 -3 39 | 4.72 | 891 | 1279 |
+| slow | 0 | 53.3 | 48.5 | 9.1 | -23.8 | 11 | -44 -5 34 / -44 -6 34 | 3.92 | 778 | 1183 |
+| slow_cold | 0 | 58.5 | 55.8 | 4.5 | -20.5 | 1 | -52 -8 37 / -52 -8 38 | 4.22 | 874 | 1460 |
+| fast | 0 | 54.1 | 58.9 | 8.8 | -39.4 | 7 | -43 -1 42 / -43 -1 41 | 5.68 | 1009 | 1438 |
+| slow, 60 mVpp | 1 (b2) | 56.3 | 48.5 | 13.9 | -27.6 | 11 | -44 -5 34 / -44 -6 34 | 3.92 | 754 | 1177 |
+| slow_cold, 60 mVpp | 0 | 62.5 | 51.3 | 10.7 | -25.9 | 1 | -52 -8 37 / -52 -8 38 | 4.22 | 919 | 1538 |
 
-The lane CPU time counts the training in Verilator (51 to 57 s) and the transistor run. The
-bench CPU time adds the block decks that the bench simulated itself. The blocks, lane and
-DAC benches of one corner share each block deck through the run cache, so a bench's own
-share of its corner's 1051 to 1497 CPU s of block decks depends on which bench reached each
-deck first. Every slicer's own decisions agree with the level sent at every corner except
+The lane CPU time counts the training in Verilator (40 to 50 s) and the transistor run. The
+bench CPU time adds the ten block decks that the lane bench simulated itself at its corner
+(354 to 555 CPU s), with the slicer timing and DAC decks in their lane-only form. Every slicer's own decisions agree with the level sent at every corner except
 slicer b2 at slow with the supply noise. Its decisions there fit no single threshold, and
 the same slicer replayed on an earlier run's saved inputs at a constant supply decided every
 symbol right, so the noise reaches it through its supply and clock (pending, with three
@@ -120,7 +123,8 @@ highest input read low and the lowest read high bracket its threshold against th
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together
-with ngspice 45, KLayout, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5 and g++. Only a `signoff run`
+with ngspice 45, KLayout, the SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator 5, g++, and
+OpenROAD-flow-scripts with Yosys and OpenROAD in `$FLOW_HOME`. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off. Anything short of that is work in progress,
 and the items still open are listed in `signoff/pending`. The Makefile builds its own Python
 environment in `.venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest,
@@ -132,6 +136,7 @@ scikit-rf and pyibis-ami).
 | `make extract` | extracts the drawn CTLE (`signoff extract`) and merges its parallel fingers into `build/extracted/ctle_lane.spice`, the CTLE that every bench and hand run simulates |
 | `make lane` | the whole transistor lane at the typical corner, trained on the model (`signoff sim signoff/elam.toml lane --corner typical`) |
 | `make test` | the tests of the measurement code, the model and the logic bench's parser |
+| `make flow` | the kit's stock OpenROAD flow on `elam_rx` and `elam_tx` at the slow and fast Liberty corners (`flow/`, `scripts/flow.py`), on `FLOW_THREADS` threads |
 | `make blocks CORNER=slow` | every block bench and the model at one corner |
 | `make signoff` | `signoff run signoff/ctle.toml`, the drawn CTLE, then `signoff run signoff/elam.toml`, every bench at every corner |
 | `make eye-scan CORNER=slow` | the lane with its tap and codes from an eye scan of the lane itself |
@@ -170,6 +175,7 @@ the `flow` bench takes the logic through the kit's stock OpenROAD flow.
 | `benches/` | ngspice decks, one for each block bench and one for the lane; the logic benches in `benches/logic/` |
 | `elam/` | the deck runner, the lane's stimulus and analysis, and the measurement code |
 | `scripts/` | the `blocks` and `lane` benches (`bench.py`), the logic bench (`logic_bench.py`), the CTLE's layout (`ctle_layout.py`) and the merge of its extracted fingers (`merge_fingers.py`), and the plots |
+| `flow/` | the OpenROAD flow's settings and the logic's timing constraints, one folder a top |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the model, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the plots |
