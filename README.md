@@ -20,7 +20,7 @@ model of a package trace, and no compliance with any standard is claimed.
 ## Results
 
 The rows below are the specification's. Their figures come from the sign-off run of commit
-d1725d6 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-22, WALLMIN minutes and CPUS CPU s
+d1725d6 in a fresh clone (`.ci/run` with an empty HOME, 2026-12-22, 75 minutes and 16,474 CPU s
 on 8 cores, SIGNOFF OPEN with every failing item on the pending list). Every figure comes from
 transistor netlists. The CTLE is simulated from its drawn layout, extracted with its
 parallel fingers merged (`make extract`), and every other block from its schematic with the
