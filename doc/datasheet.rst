@@ -64,7 +64,9 @@ Signalling
        1.3 pF a lane
    * - Sampling
      - half rate, three slicers on each of ckA and ckB, thresholds by 8-bit signed
-       DAC codes, at the clock crossing plus the slicer's aperture delay (59 to 95 ps)
+       DAC codes, at the clock crossing plus the slicer's aperture delay (59 to 95 ps on
+       the slicer bench's clock driver; under the lane's own slower-edged slicer clock
+       the decision comes later at slow_cold)
    * - Training
      - offset trim, phase search over the launch-delay taps, PRBS lock and sign-sign
        threshold adaptation by the receive logic (see the logic reference)
@@ -375,6 +377,10 @@ on the victim's edges. The runs are the lane benches of the sign-off run of comm
      - -26.1
      - 4.24
 
+The eyes are read at each slicer's clock crossing plus the aperture delay from the slicer
+benches, whose clock driver has faster edges than the lane's slicer clock. At slow_cold the
+lane's slower clock edges delay the decision, and the eye at the instant the slicers decide
+is smaller than the figure given, most of all with the supply ripple.
 The energy counts all supply energy of the lane, driver to decoded word, with a sixteenth
 of the forwarded clock path, over the bits compared. The error at slow with the supply noise
 is slicer b2's own decision.
@@ -468,4 +474,6 @@ Models
 
 The model and its IBIS-AMI receiver (``ami/elam_rx.ami``, ``ami/elam_rx.ibs`` and the shared
 object built by ``make -C ami``) are described in the model reference, with the noise,
-jitter, crosstalk and lane spread that the statistical eye assumes.
+jitter, crosstalk and lane spread that the statistical eye assumes. The shipped
+``elam_rx.ami`` holds the nominal table's values, not a corner's fit, and does not meet
+the specification's row of AMI inner eye within 20 % of the transistors'.

@@ -207,7 +207,13 @@ decisions (``(decisions ...)`` in its output parameters). The bench reads inner 
 :math:`k` at each clock time plus the aperture of slicer a\ :math:`k` or b\ :math:`k`.
 ``python3 -m model.ami`` writes ``elam_rx.ami`` and ``elam_rx.ibs`` with the
 nominal table's values as defaults and checks both with pyibis-ami's parsers. The bench
-passes the corner's values.
+passes the corner's fitted values and the model's own waveform. The shipped ``.ami``
+holds the nominal defaults (40 ps of delay and aperture, a static curve of gain 1.3), not
+any corner's fit, and does not meet the specification's 20 % row: run with those defaults
+on the receive pad waveform of a transistor lane, its smallest inner eye lies more than
+20 % from the transistors' at typical and at slow_cold, because its delay, apertures and
+filter are not the extracted CTLE's. No bench runs it on a transistor waveform yet
+(``ami_own_path`` on the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -341,11 +347,14 @@ found on the model of the same corner, which is the tap the transistor lane ran 
      - 8.7
 
 Every corner is within the specification's 20 %, the worst being 9.2 % at slow. The AMI
-model's eye follows the model's within 0.01 mV, so its error is the model's at every
-corner. The model's sampling offset differs from the lane's by 10 to 36 ps over the four
-corners (``model_sampling_offset_ps`` against ``sampling_offset_ps``). The smallest eye at
-1e-12 over 16 lanes, from the blocks benches of the same run, is -5.75 mV at its worst
-corner, slow_cold, against the 15 mV of the stretch row.
+code run with the model's fitted parameters of each corner on the model's own waveform
+gives an eye within 0.01 mV of the model's, so that figure's error is the model's at
+every corner. It is not the shipped ``.ami``'s, which fails the row at typical and
+slow_cold (see AMI model above). The model's sampling offset differs from the lane's by 10
+to 36 ps over the four corners (``model_sampling_offset_ps`` against
+``sampling_offset_ps``). The smallest eye at 1e-12 over 16 lanes, from the blocks benches
+of the same run, is -5.75 mV at its worst corner, slow_cold, against the 15 mV of the
+stretch row.
 
 With a threshold and aperture grid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -25,8 +25,9 @@ on 8 cores, SIGNOFF OPEN with every failing item on the pending list). Every fig
 transistor netlists. The CTLE is simulated from its drawn layout, extracted with its
 parallel fingers merged (`make extract`), and every other block from its schematic with the
 kit's junction areas and the estimated wire loads of its floorplan. The model and AMI rows
-are model estimates, the logic rows RTL in Verilator with the reset test in Icarus, and the
-flow rows the routed logic timed by OpenSTA at the kit's Liberty corners. The CTLE's own configuration
+are model estimates (the AMI row's figure is not the shipped model's; see below the
+table), the logic rows RTL in Verilator with the reset test in Icarus, and the flow rows
+the routed logic timed by OpenSTA at the kit's Liberty corners. The CTLE's own configuration
 (`signoff/ctle.toml`) ended SIGNOFF PASS in the same run: DRC clean, LVS match, 23,746 um2,
 5.55 dB of peaking at slow and 5.73 dB at slow_cold on Magic's finger-by-finger extraction,
 and its layout fault caught. The project's own rows on the design review's budgets are in
@@ -38,8 +39,8 @@ and its layout fault caught. The project's own rows on the design review's budge
 | PRBS7 symbol errors at every corner, neighbours switching, extracted CTLE (transistors) | at most 0 | 0 | symbols | every corner | met |
 | PRBS7 symbol errors with 60 mVpp at 125 MHz on the receiver supply (transistors) | at most 0 | 1 | symbols | slow, slicer b2 (0 at slow_cold) | missed, pending |
 | PAM4 symbols compared with those sent in each lane run (transistors) | at least 127 | 127 | symbols | every corner | met |
-| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 53.3 | mV | slow (58.5 at slow_cold) | met |
-| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 56.3 | mV | slow (62.5 at slow_cold) | met |
+| smallest inner eye at the slicer inputs, differential, neighbours switching (transistors) | at least 35 | 53.3 | mV | slow (58.5 at slow_cold; at the slicer bench's aperture, smaller at slow_cold at the lane's decision instant) | met |
+| smallest inner eye with 60 mVpp at 125 MHz on the receiver supply (transistors) | at least 25 | 56.3 | mV | slow (62.5 at slow_cold; at the slicer bench's aperture, smaller at slow_cold at the lane's decision instant) | met |
 | CTLE gain at 1 GHz over its DC gain | at least 5 | 5.55 | dB | slow (5.72 at slow_cold) | met on the merged extraction |
 | worst receiver input return loss from 10 MHz to 1 GHz, pad included (transistors) | at least 14 | 21.3 | dB | slow | met |
 | residual slicer offset after trim, every fixed-seed mismatch sample (transistors) | at most 12 | 3.26 | mV | slow_cold, sample 4 of 20 | met |
@@ -47,7 +48,7 @@ and its layout fault caught. The project's own rows on the design review's budge
 | victim insertion loss at 1 GHz, 50 ohm ports | at least 7, at most 7.5 | 7.25 | dB | every corner | met |
 | far-end crosstalk from each neighbour at 1 GHz, the weaker of the two | at least -30, at most -29 | -29.54 | dB | every corner | met |
 | model inner eye against the transistor inner eye at the same corner | at most 20 | 9.1 | % | slow | met (model) |
-| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 9.1 | % | slow | met (model) |
+| IBIS-AMI inner eye against the transistor inner eye at the same corner | at most 20 | 9.1 (fitted corner parameters, model's waveform) | % | slow | not met by the shipped model, pending |
 | model estimate of the smallest inner eye at 1e-12 over 16 lanes | at least 15 | -5.75 | mV | slow_cold | missed (model estimate, stretch) |
 | failed checks of the self-checking logic bench closed around the model | at most 0 | 0 | checks | RTL | met |
 | bench cases whose calibration cannot succeed and that the logic flags within its time-out | at least 1 | 1 | cases | RTL | met |
@@ -57,6 +58,15 @@ and its layout fault caught. The project's own rows on the design review's budge
 | worst setup slack of the routed logic at the fast corner | at least 0 | 1.089 | ns | elam_rx, 1.32 V -40 C | met |
 | worst hold slack of the routed logic at the fast corner | at least 0 | 0.050 | ns | elam_tx, 1.32 V -40 C | met |
 | detailed-route violations of the logic after the stock flow | at most 0 | 0 | violations | both tops | met |
+
+The shipped IBIS-AMI model does not meet its row. `ami/elam_rx.ami` holds the nominal
+table's values as defaults (40 ps of delay and aperture, a static curve of gain 1.3), not
+any corner's fit. Run with those defaults on the receive pad waveform of a transistor lane,
+its smallest inner eye lies more than 20 % from the transistors' at typical and at
+slow_cold. The 9.1 % in the table is the AMI code run with the model's fitted parameters
+of each corner on the model's own waveform, so it follows the model row and cannot tell a
+package team how the shipped model compares with the transistors. No bench runs the shipped
+`.ami` on a transistor waveform yet (`ami_own_path` on the pending list).
 
 Lane runs, one PRBS7 pass of 127 symbols after 30 ns of start-up, 396 bits simulated a run,
 with the tap and lane 0's codes that the logic found on the model of the same corner. The
@@ -71,6 +81,13 @@ benches of the sign-off run of commit d1725d6.
 | fast | 0 | 54.1 | 58.9 | 8.8 | -39.4 | 7 | -43 -1 42 / -43 -1 41 | 5.68 | 1009 | 1438 |
 | slow, 60 mVpp | 1 (b2) | 56.3 | 48.5 | 13.9 | -27.6 | 11 | -44 -5 34 / -44 -6 34 | 3.92 | 754 | 1177 |
 | slow_cold, 60 mVpp | 0 | 62.5 | 51.3 | 10.7 | -25.9 | 1 | -52 -8 37 / -52 -8 38 | 4.22 | 919 | 1538 |
+
+The eyes in the results table above and in the lane table are read at each slicer's clock
+crossing plus the aperture delay from the slicer benches, whose clock driver has faster
+edges than the lane's own slicer clock. At slow_cold the lane's slower clock edges delay
+the decision past that aperture, so the eye at the instant the slicers decide is smaller
+than the figures given, most of all with the supply ripple. Every limit still holds at
+those instants.
 
 The lane CPU time counts the training in Verilator (40 to 50 s) and the transistor run. The
 bench CPU time adds the ten block decks that the lane bench simulated itself at its corner
