@@ -86,8 +86,8 @@ The eyes in the results table above and in the lane table are read at each slice
 crossing plus the aperture delay from the slicer benches, whose clock driver has faster
 edges than the lane's own slicer clock. At slow_cold the lane's slower clock edges delay
 the decision past that aperture, so the eye at the instant the slicers decide is smaller
-than the figures given, most of all with the supply ripple. Every limit still holds at
-those instants.
+than the figures given, most of all with the supply ripple. No slicer bench is yet clocked
+by the lane's own clock (`slicer_lane_clock` on the pending list).
 
 The lane CPU time counts the training in Verilator (40 to 50 s) and the transistor run. The
 bench CPU time adds the ten block decks that the lane bench simulated itself at its corner
